@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile    builds, tests and signs off the receiver lane
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+BUILD   := build
+CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists check lane lane-short lane-long xcc-sweep signoff clean
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
+# xschem needs $HOME/.xschem, and several netlisters started together need
+# undo kept in memory.
+
+netlists: $(NETLIST)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $${HOME:-/root}/.xschem
+	$(XSCHEM) --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and benches
+# ----------------------------------------------------------------------------
+
+check: netlists
+	$(PYTHON) -m pytest -q
+
+lane: lane-short lane-long
+
+lane-short lane-long: lane-%: netlists
+	$(PYTHON) model/lane.py --channel $* --plot doc/eye_$*.png
+
+xcc-sweep: netlists
+	$(PYTHON) model/xcc_sweep.py
+
+signoff: netlists
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf $(BUILD)

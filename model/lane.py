@@ -1,0 +1,379 @@
+# ----------------------------------------------------------------------------
+# lane.py    transistor lane bench: PRBS through pads and channel
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+RATE = 12e9
+UNIT = 1 / RATE
+IDLE_UI = 20
+TOTAL_UI = 700
+EDGE = 20e-12
+CLOCK_EDGE = 15e-12
+SWING = 0.4
+DRIVER_CM = 0.35
+SETTLE_UI = 60
+PULSE_UI = 30
+
+# This window puts the run of 15 ones mid-run, and the pads of both channels
+# average under 1 mV over the first 127 UI (from the ladders' pulse responses),
+# so a charged coupling capacitor stands out.
+PATTERN_START = 32302
+
+UPPER = ["spice/lane.sp", "spice/clocking.sp", "spice/demux.sp"]
+LANES = [f"lane{index}" for index in range(7, -1, -1)]
+ERRS = [f"err{index}" for index in range(3, -1, -1)]
+PROBES = ["inp", "inn", "ck0", "xl.cks0", "xl.cks180", "xl.sep", "xl.sen", "xl.sop", "xl.son", "xl.de", "xl.do",
+          "ck750", "ck1g5", *LANES, *ERRS]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------------
+
+def pattern(count=TOTAL_UI - IDLE_UI, start=PATTERN_START):
+    """The PRBS15 window sent, which must hold a run of 15 away from both ends."""
+    bits = measure.prbs15(start + count)[start:]
+    if measure.longest_run(bits[100:count - 100]) < 15:
+        raise LaneError("the PRBS15 window holds no run of 15 away from its ends")
+    return start, bits
+
+
+def pwl(levels, start, unit=UNIT, edge=EDGE):
+    """Points of an NRZ of levels from start on, each edge centred on its bit boundary."""
+    points = [(0.0, 0.0), (start - edge / 2, 0.0)]
+    previous = 0.0
+    for index, level in enumerate(levels):
+        if level != previous:
+            boundary = start + index * unit
+            points += [(boundary - edge / 2, previous), (boundary + edge / 2, level)]
+            previous = level
+    return points
+
+
+def pwl_text(name, node, points, scale, offset):
+    words = " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points)
+    return f"{name} {node} 0 pwl({words})"
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def code_sources(codes):
+    lines = []
+    for prefix, key in (("ctle", "ctle"), ("tap", "tap"), ("thr", "thr"), ("ofe", "ofs_even"), ("ofo", "ofs_odd"),
+                        ("ofr", "ofs_err")):
+        value = int(codes[key])
+        if not 0 <= value < 64:
+            raise LaneError(f"code {key} = {value} is not six bits")
+        for bit in range(6):
+            level = "{vdd}" if value >> bit & 1 else "0"
+            lines.append(f"vc_{prefix}{bit} {prefix}{bit} 0 {level}")
+    lines.append("vc_zero zero 0 0")
+    return lines
+
+
+def deck(channel, codes, levels, clock_delay, stop, folder, header, cells):
+    ports = " ".join(["inp inn ck0 ck180 iref rstb"]
+                     + [f"{prefix}{bit}" for prefix in ("ctle", "tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1)]
+                     + ["zero", *LANES, *ERRS, "ck1g5 ck750 vdd 0"])
+    half = 1 / 6e9 / 2
+    lines = [f"* lane_{channel} bench", f".include \"{header}\"", f".include \"{cells}\""]
+    lines += [f".include \"{ROOT / path}\"" for path in UPPER + [f"spice/channel_{channel}.sp"]]
+    lines += [
+        "",
+        "* supply, reference and reset",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        "vrst rstb 0 pwl(0 0 200p 0 215p {vdd})",
+        *code_sources(codes),
+        "",
+        "* driver: 800 mVppd into 100 ohm, 20 ps edges, 200 fF pads",
+        pwl_text("vdp", "dp0", pwl(levels, IDLE_UI * UNIT), SWING, DRIVER_CM),
+        pwl_text("vdn", "dn0", pwl(levels, IDLE_UI * UNIT), -SWING, DRIVER_CM),
+        "rdp dp0 dp 50",
+        "rdn dn0 dn 50",
+        "cdp dp 0 200f",
+        "cdn dn 0 200f",
+        f"xch dp dn cp cn channel_{channel}",
+        "ccp cp inp 100n",
+        "ccn cn inn 100n",
+        "",
+        "* bench clocks through 50 ohm, 15 ps edges",
+        f"vk0 k0 0 pulse(0 {{vdd}} {clock_delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
+        f"vk1 k1 0 pulse(0 {{vdd}} {clock_delay + half:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
+        "rk0 k0 ck0 50",
+        "rk1 k1 ck180 50",
+        "",
+        f"xl {ports} lane",
+        "",
+        f".tran 0.5p {stop:.6e} 0 1p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "linearize " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)",
+        f"wrdata {folder / 'lane.txt'} " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"lane_{channel}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells):
+    path = deck(channel, codes, levels, clock_delay, stop, folder, header, cells)
+    try:
+        spice.run(path, folder, timeout=3000)
+    except spice.SpiceError as error:
+        raise LaneError(str(error)) from error
+    return read(folder / "lane.txt", stop)
+
+
+def read(path, stop):
+    """The linearised waveforms, refused when short, unreadable or not a number."""
+    if not path.exists() or path.stat().st_size == 0:
+        raise LaneError(f"ngspice wrote no waveforms ({path})")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise LaneError(f"unreadable waveforms in {path}: {error}") from error
+    if data.shape[1] != len(PROBES) + 2:
+        raise LaneError(f"{path} holds {data.shape[1]} columns, not {len(PROBES) + 2}")
+    if not np.all(np.isfinite(data)):
+        raise LaneError(f"{path} holds values that are not numbers")
+    if data[-1, 0] < 0.999 * stop:
+        raise LaneError(f"the run stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
+    waves = {probe: data[:, index + 1] for index, probe in enumerate(PROBES)}
+    waves["supply"] = -data[:, -1]
+    return data[:, 0], waves
+
+
+# ----------------------------------------------------------------------------
+# Sampling phase
+# ----------------------------------------------------------------------------
+
+def sampling_phase(channel, codes, folder, header, cells, vdd):
+    """Clock delay that puts the slicer clock edge on the peak of an isolated one at the summer output."""
+    pulse = np.zeros(PULSE_UI)
+    pulse[0] = 1
+    levels = np.concatenate((np.full(4, -1.0), 2 * pulse - 1))
+    quiet = dict(codes, tap=0)
+    start = IDLE_UI * UNIT
+    stop = start + len(levels) * UNIT
+    t, waves = simulate(channel, quiet, levels, 0.0, stop, folder, header, cells)
+    summer = waves["xl.sep"] - waves["xl.sen"]
+    launch = start + 4 * UNIT
+    window = (t > launch) & (t < launch + (PULSE_UI - 4) * UNIT)
+    baseline = np.interp(launch, t, summer)
+    peak = float(t[window][np.argmax(summer[window] - baseline)])
+    bench_edges = measure.crossings(t, waves["ck0"], vdd / 2)
+    slicer_edges = measure.crossings(t, waves["xl.cks0"], vdd / 2)
+    buffer = float(np.median([slicer_edges[slicer_edges > edge][0] - edge for edge in bench_edges[2:-2]]))
+    return (peak - launch - buffer - CLOCK_EDGE / 2) % UNIT + UNIT, peak - launch, buffer
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def lane_samples(t, waves, vdd, after):
+    """Lane levels at both edges of the word clock, which fall in the middle of the lane data."""
+    rising = measure.crossings(t, waves["ck750"], vdd / 2, rising=True)
+    falling = measure.crossings(t, waves["ck750"], vdd / 2, rising=False)
+    edges = np.sort(np.concatenate((rising, falling)))
+    edges = edges[(edges > after) & (edges < t[-1] - 10e-12)]
+    kinds = np.isin(edges, falling)
+    levels = {lane: (measure.sample(t, waves[lane], edges) > vdd / 2).astype(np.int8) for lane in LANES + ERRS}
+    return edges, kinds, levels
+
+
+def figures(t, waves, bits, vdd, start, pad_delay_guess=None):
+    figure = {}
+    pad = waves["inp"] - waves["inn"]
+    pad_delay = measure.delay(t, pad, bits[:300], start, UNIT)
+    figure["pad_delay_ps"] = pad_delay * 1e12
+    opening_window = (t >= pad_delay) & (t < pad_delay + 127 * UNIT)
+    figure["pad_mean_mv"] = 1e3 * float(np.mean(pad[opening_window]))
+
+    # lanes against the sent bits
+    first = start + pad_delay + SETTLE_UI * UNIT
+    edges, kinds, levels = lane_samples(t, waves, vdd, first)
+    base = int(np.floor((edges[0] - start - pad_delay) / UNIT))
+    offsets, errors, count = {}, 0, 0
+    for lane in LANES:
+        offset, missed, compared = measure.align(levels[lane], bits, 8, range(base - 80, base + 8))
+        offsets[lane], errors, count = offset, errors + missed, count + compared
+    residues = sorted(offset % 8 for offset in offsets.values())
+    if residues != list(range(8)):
+        errors += count
+    figure["errors"] = errors
+    figure["bits"] = count
+
+    # latency to the rising word-clock edge after each first half-word
+    latencies = []
+    for index in np.flatnonzero(kinds[:-1]):
+        first_bit = min(offsets[lane] + 8 * index for lane in LANES)
+        if 0 <= first_bit < len(bits):
+            latencies.append((edges[index + 1] - (start + first_bit * UNIT + pad_delay)) / UNIT)
+    if not latencies:
+        raise LaneError("no whole word reached the word clock")
+    figure["latency_ui"] = float(np.max(latencies))
+
+    # summer eyes at the slicer clock edges
+    eyes = []
+    for clock, plus, minus, decided in (("xl.cks0", "xl.sep", "xl.sen", "xl.de"), ("xl.cks180", "xl.sop", "xl.son", "xl.do")):
+        clock_edges = measure.crossings(t, waves[clock], vdd / 2)
+        clock_edges = clock_edges[(clock_edges > first) & (clock_edges < t[-1] - 2 * UNIT)]
+        after = (measure.sample(t, waves[decided], clock_edges + 0.9 * UNIT) > vdd / 2).astype(np.int8)
+        guess = int(round((clock_edges[0] - start - pad_delay) / UNIT))
+        offset, _, _ = measure.align(after, bits, 2, range(guess - 30, guess + 4))
+        index = offset + 2 * np.arange(clock_edges.size)
+        keep = index < len(bits)
+        eyes.append(measure.eye(t, waves[plus] - waves[minus], clock_edges[keep], bits[index[keep]], UNIT))
+    height, width = measure.worst_eye(eyes)
+    figure["summer_eye_mv"] = height * 1e3
+    figure["summer_eye_width_ps"] = width * 1e12
+
+    # supply energy over the data part of the run
+    figure["energy_pj"] = 1e12 * measure.energy_per_bit(t, waves["supply"], vdd, first, t[-1], RATE)
+    return figure, eyes
+
+
+def loop_time(t, waves, vdd, first):
+    """First-tap loop: from the even slicer clock edge to 95% of the tap step in the summers' difference."""
+    difference = (waves["xl.sep"] - waves["xl.sen"]) - (waves["xl.sop"] - waves["xl.son"])
+    edges = measure.crossings(t, waves["xl.cks0"], vdd / 2)
+    edges = edges[(edges > first) & (edges < t[-1] - 3 * UNIT)]
+    even = measure.sample(t, waves["xl.de"], edges + 0.9 * UNIT) > vdd / 2
+    odd_before = measure.sample(t, waves["xl.do"], edges - 0.1 * UNIT) > vdd / 2
+    odd_after = measure.sample(t, waves["xl.do"], edges + 0.9 * UNIT + UNIT) > vdd / 2
+    times = []
+    for index in range(1, edges.size):
+        if even[index] != even[index - 1] and odd_before[index] == odd_after[index]:
+            times.append(measure.settling(t, difference, edges[index], edges[index] + UNIT + 25e-12))
+    return times
+
+
+def plot(t, waves, bits, vdd, start, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
+    for axis, clock, plus, minus, name in ((axes[0], "xl.cks0", "xl.sep", "xl.sen", "even"),
+                                          (axes[1], "xl.cks180", "xl.sop", "xl.son", "odd")):
+        edges = measure.crossings(t, waves[clock], vdd / 2)
+        edges = edges[(edges > start + SETTLE_UI * UNIT) & (edges < t[-1] - UNIT)]
+        span = np.arange(-UNIT, UNIT, 0.5e-12)
+        for edge in edges:
+            axis.plot(span * 1e12, 1e3 * np.interp(edge + span, t, waves[plus] - waves[minus]), color="C0", lw=0.3, alpha=0.4)
+        axis.axvline(0, color="k", lw=0.5)
+        axis.set_xlabel("time from slicer clock edge (ps)")
+        axis.set_title(f"{name} summer")
+    axes[0].set_ylabel("differential (mV)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def cells_file(folder):
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not netlists:
+        raise LaneError("no cell netlists in build/xschem: run make netlists")
+    path = folder / "cells.spice"
+    path.write_text("\n".join(netlist.read_text() for netlist in netlists))
+    return path
+
+
+def header_file(folder, corner):
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    path = folder / "header.spice"
+    path.write_text(spice.header(corner))
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="transistor lane bench")
+    parser.add_argument("--channel", choices=("short", "long"), required=True)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--cells", help="netlist of the cells (default: $SIGNOFF_NETLIST or build/xschem)")
+    parser.add_argument("--plot", help="write the summer eyes to this PNG")
+    options = parser.parse_args()
+
+    folder = Path(options.folder or ROOT / "build" / "lane" / f"{options.channel}-{options.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(ROOT / "model" / "codes.toml", "rb") as handle:
+        codes = tomllib.load(handle)[options.channel]
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[options.corner]["vdd"])
+    header = header_file(folder, options.corner)
+    cells = Path(options.cells).resolve() if options.cells else cells_file(folder)
+
+    try:
+        delay, peak, buffer = sampling_phase(options.channel, codes, folder / "phase", header, cells, vdd)
+        print(f"pulse_peak_ps = {peak * 1e12:.2f}")
+        print(f"clock_buffer_ps = {buffer * 1e12:.2f}")
+        print(f"clock_delay_ps = {delay * 1e12:.2f}")
+
+        start_pattern, bits = pattern()
+        levels = 2.0 * bits - 1.0
+        start = IDLE_UI * UNIT
+        stop = TOTAL_UI * UNIT
+        t, waves = simulate(options.channel, codes, levels, delay, stop, folder, header, cells)
+        result, _ = figures(t, waves, bits, vdd, start)
+        loops = loop_time(t, waves, vdd, start + result["pad_delay_ps"] * 1e-12 + SETTLE_UI * UNIT)
+    except (LaneError, measure.MeasureError) as problem:
+        print(f"lane bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+    if abs(result["pad_mean_mv"]) > 5:
+        print(f"lane bench failed: the pads' mean differential over the first 127 UI is {result['pad_mean_mv']:.2f} mV, "
+              "so the coupling capacitors are not centred", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    if loops:
+        print(f"loop_time_ps = {1e12 * max(loops):.3f}")
+        print(f"loop_time_median_ps = {1e12 * float(np.median(loops)):.3f}")
+    print(f"simulated_ui = {TOTAL_UI}")
+    print(f"prbs15_start = {start_pattern}")
+    print(f"cpu_s = {cpu:.1f}")
+    if options.plot:
+        plot(t, waves, bits, vdd, start, options.plot,
+             f"make lane: {options.channel} channel, {options.corner}, schematic, {result['bits']} bits compared")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

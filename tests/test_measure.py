@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    lane measurements on signals of known answer
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import measure
+
+UNIT = 1 / 12e9
+
+
+def staircase(bits, unit, shifts, level=0.05, rise=1e-12, step=0.25e-12, lead=2):
+    """NRZ of +-level whose transition after bit n sits at (n + 1)*unit + shifts[n]."""
+    times, values = [-lead * unit], [level * (2 * bits[0] - 1)]
+    for index in range(len(bits) - 1):
+        if bits[index + 1] != bits[index]:
+            middle = (index + 1) * unit + shifts[index]
+            times += [middle - rise / 2, middle + rise / 2]
+            values += [level * (2 * bits[index] - 1), level * (2 * bits[index + 1] - 1)]
+    times.append((len(bits) + lead) * unit)
+    values.append(level * (2 * bits[-1] - 1))
+    grid = np.arange(times[0], times[-1], step)
+    return grid, np.interp(grid, times, values)
+
+
+# ----------------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------------
+
+def test_prbs15_period_balance_and_run():
+    bits = measure.prbs15(2 * 32767)
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert int(bits[:32767].sum()) == 16384
+    assert measure.longest_run(bits[:32767]) == 15
+
+
+def test_prbs15_refuses_zero_state():
+    with pytest.raises(measure.MeasureError):
+        measure.prbs15(10, state=0)
+
+
+def test_longest_run():
+    assert measure.longest_run([0, 1, 1, 1, 0, 0]) == 3
+    assert measure.longest_run([1, 0, 0, 0, 0]) == 4
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_a_ramp_and_its_direction():
+    t = np.linspace(0, 100e-12, 101)
+    v = 0.7 * t / 100e-12
+    assert measure.crossings(t, v, 0.35, rising=True) == pytest.approx([50e-12])
+    assert measure.crossings(t, v, 0.35, rising=False).size == 0
+    assert measure.crossings(t, v[::-1], 0.35, rising=False) == pytest.approx([50e-12])
+
+
+def test_crossings_refuse_garbled_waveforms():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 1], [0, 1, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([], [], 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Delay and alignment
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lag", [123e-12, 246e-12])
+def test_delay_of_a_shifted_pattern(lag):
+    bits = measure.prbs15(200)
+    t = np.arange(0, 200 * UNIT + 4e-9, 0.5e-12)
+    v = 0.1 * measure.nrz(bits, 1e-9 + lag, UNIT, t)
+    assert measure.delay(t, v, bits, 1e-9, UNIT) == pytest.approx(lag, abs=1e-12)
+
+
+def test_delay_of_an_inverted_pattern_is_not_its_lag():
+    bits = measure.prbs15(200)
+    t = np.arange(0, 200 * UNIT + 4e-9, 0.5e-12)
+    v = -0.1 * measure.nrz(bits, 1e-9 + 100e-12, UNIT, t)
+    assert abs(measure.delay(t, v, bits, 1e-9, UNIT) - 100e-12) > 10e-12
+
+
+def test_delay_refuses_a_short_waveform():
+    bits = measure.prbs15(200)
+    t = np.arange(0, 100 * UNIT, 0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.delay(t, np.zeros_like(t), bits, 0.0, UNIT)
+
+
+def test_align_finds_offset_and_counts_errors():
+    sent = measure.prbs15(400)
+    received = sent[5::8][:40].copy()
+    received[[3, 17]] ^= 1
+    assert measure.align(received, sent, 8, range(0, 64)) == (5, 2, 40)
+
+
+def test_align_of_an_inverted_lane_reports_errors():
+    sent = measure.prbs15(400)
+    received = 1 - sent[5::8][:40]
+    offset, errors, count = measure.align(received, sent, 8, range(0, 64))
+    assert errors > 5
+
+
+def test_align_refuses_empty_lane():
+    with pytest.raises(measure.MeasureError):
+        measure.align([], measure.prbs15(10), 8, range(4))
+
+
+# ----------------------------------------------------------------------------
+# Eye
+# ----------------------------------------------------------------------------
+
+def test_eye_height_and_width_of_jittered_nrz():
+    bits = measure.prbs15(300)
+    shifts = np.where(np.arange(300) % 2 == 0, 10e-12, -10e-12)
+    t, v = staircase(bits, UNIT, shifts)
+    centres = (np.arange(20, 280) + 0.5) * UNIT
+    height, width = measure.eye(t, v, centres, bits[20:280], UNIT)
+    assert height == pytest.approx(0.1, rel=1e-3)
+    assert width == pytest.approx(UNIT - 20e-12, abs=1.5e-12)
+
+
+def test_eye_of_inverted_data_is_closed():
+    bits = measure.prbs15(300)
+    t, v = staircase(bits, UNIT, np.zeros(300))
+    centres = (np.arange(20, 280) + 0.5) * UNIT
+    height, width = measure.eye(t, -v, centres, bits[20:280], UNIT)
+    assert height == pytest.approx(-0.1, rel=1e-3)
+    assert width == 0.0
+
+
+def test_eye_width_about_a_late_sampling_phase():
+    bits = measure.prbs15(300)
+    t, v = staircase(bits, UNIT, np.zeros(300))
+    late = (np.arange(20, 280) + 1) * UNIT - 5e-12
+    height, width = measure.eye(t, v, late, bits[20:280], UNIT)
+    assert height == pytest.approx(0.1, rel=1e-3)
+    assert width == pytest.approx(0.5 * UNIT + 5e-12, abs=1.5e-12)
+
+
+def test_eye_refuses_one_sided_bits():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.eye(t, np.ones_like(t), [0.4e-9, 0.5e-9], [1, 1], UNIT)
+
+
+def test_worst_eye_in_both_orders():
+    assert measure.worst_eye([(0.010, 50e-12), (0.008, 60e-12)]) == (0.008, 50e-12)
+    assert measure.worst_eye([(0.008, 60e-12), (0.010, 50e-12)]) == (0.008, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_eye([])
+
+
+# ----------------------------------------------------------------------------
+# Energy and settling
+# ----------------------------------------------------------------------------
+
+def test_energy_of_a_constant_current():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, 1e-3)
+    assert measure.energy_per_bit(t, current, 0.7, 1e-9, 9e-9, 12e9) == pytest.approx(0.7e-3 / 12e9, rel=1e-6)
+
+
+def test_energy_window_counts_only_its_span():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, 1e-3, 3e-3)
+    assert measure.energy_per_bit(t, current, 0.7, 5e-9, 10e-9, 12e9) == pytest.approx(3 * 0.7e-3 / 12e9, rel=1e-3)
+
+
+def test_energy_refuses_a_window_outside_the_run():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.energy_per_bit(t, np.ones_like(t), 0.7, 5e-9, 12e-9, 12e9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_first_order_step(sign):
+    t = np.linspace(0, 200e-12, 20001)
+    tau = 10e-12
+    v = sign * 0.1 * np.where(t < 50e-12, 0.0, 1 - np.exp(-(t - 50e-12) / tau))
+    assert measure.settling(t, v, 50e-12, 200e-12) == pytest.approx(tau * np.log(20), abs=0.05e-12)
+
+
+def test_settling_refuses_a_flat_waveform():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(t, np.zeros_like(t), 0.1e-9, 0.9e-9)
