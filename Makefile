@@ -24,7 +24,7 @@ netlists: $(NETLIST)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $${HOME:-/root}/.xschem
-	$(XSCHEM) --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o $(abspath $(@D)) $<
+	$(XSCHEM) --rcfile xschem/xschemrc --tcl 'set undo_type memory; set lvs_netlist 1' -n -s -q -x -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ----------------------------------------------------------------------------

@@ -24,19 +24,30 @@ EDGE = 20e-12
 CLOCK_EDGE = 15e-12
 SWING = 0.4
 DRIVER_CM = 0.35
-SETTLE_UI = 60
-PULSE_UI = 30
+SETTLE_UI = 30
+PULSE_UI = 36
+LEAD_UI = 16
 
 # This window puts the run of 15 ones mid-run, and the pads of both channels
 # average under 1 mV over the first 127 UI (from the ladders' pulse responses),
 # so a charged coupling capacitor stands out.
 PATTERN_START = 32302
 
-UPPER = ["spice/lane.sp", "spice/clocking.sp", "spice/demux.sp"]
+UPPER = ["spice/frontend.sp", "spice/dfe.sp", "spice/lane.sp", "spice/clocking.sp", "spice/demux.sp"]
 LANES = [f"lane{index}" for index in range(7, -1, -1)]
 ERRS = [f"err{index}" for index in range(3, -1, -1)]
-PROBES = ["inp", "inn", "ck0", "xl.cks0", "xl.cks180", "xl.sep", "xl.sen", "xl.sop", "xl.son", "xl.de", "xl.do",
-          "ck750", "ck1g5", *LANES, *ERRS]
+LANE_PROBES = {"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "cks180": "xl.cks180",
+               "sep": "xl.xdfe.sep", "sen": "xl.xdfe.sen", "sop": "xl.xdfe.sop", "son": "xl.xdfe.son",
+               "de": "xl.de", "do": "xl.do", "ck750": "ck750", "ck1g5": "ck1g5"} | {name: name for name in LANES + ERRS}
+PHASE_PROBES = {"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "cks0", "sep": "xdfe.sep", "sen": "xdfe.sen"}
+CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
+CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
+
+# Each run steps at 5 ps at most, and ngspice's truncation-error control
+# takes finer steps on every edge. 1 ps steps agreed within 1 mV but cost
+# four times the CPU, past the bench's budget.
+OPTIONS = ".options reltol=2e-3 vntol=1e-5"
+MAX_STEP = 5e-12
 
 
 class LaneError(RuntimeError):
@@ -62,7 +73,9 @@ def pwl(levels, start, unit=UNIT, edge=EDGE):
     for index, level in enumerate(levels):
         if level != previous:
             boundary = start + index * unit
-            points += [(boundary - edge / 2, previous), (boundary + edge / 2, level)]
+            if boundary - edge / 2 > points[-1][0]:
+                points.append((boundary - edge / 2, previous))
+            points.append((boundary + edge / 2, level))
             previous = level
     return points
 
@@ -90,12 +103,10 @@ def code_sources(codes):
     return lines
 
 
-def deck(channel, codes, levels, clock_delay, stop, folder, header, cells):
-    ports = " ".join(["inp inn ck0 ck180 iref rstb"]
-                     + [f"{prefix}{bit}" for prefix in ("ctle", "tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1)]
-                     + ["zero", *LANES, *ERRS, "ck1g5 ck750 vdd 0"])
+def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind="lane"):
     half = 1 / 6e9 / 2
-    lines = [f"* lane_{channel} bench", f".include \"{header}\"", f".include \"{cells}\""]
+    probes = LANE_PROBES if kind == "lane" else PHASE_PROBES
+    lines = [f"* lane_{channel} {kind} bench", f".include \"{header}\"", f".include \"{cells}\""]
     lines += [f".include \"{ROOT / path}\"" for path in UPPER + [f"spice/channel_{channel}.sp"]]
     lines += [
         "",
@@ -116,21 +127,30 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells):
         "ccp cp inp 100n",
         "ccn cn inn 100n",
         "",
-        "* bench clocks through 50 ohm, 15 ps edges",
+        "* bench clocks through 50 ohm, 15 ps edges, complementary from the start",
         f"vk0 k0 0 pulse(0 {{vdd}} {clock_delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
-        f"vk1 k1 0 pulse(0 {{vdd}} {clock_delay + half:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
+        f"vk1 k1 0 pulse({{vdd}} 0 {clock_delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
         "rk0 k0 ck0 50",
         "rk1 k1 ck180 50",
         "",
-        f"xl {ports} lane",
+    ]
+    if kind == "lane":
+        lines.append(f"xl inp inn ck0 ck180 iref rstb {CTLE_PORTS} {CODE_PORTS} zero {' '.join(LANES + ERRS)} ck1g5 ck750 vdd 0 lane")
+    else:
+        lines += [f"xfe inp inn iref {CTLE_PORTS} gp gn ibe ibo vdd 0 frontend",
+                  "xbuf ck0 ck180 cks0 cks180 ckr0 ckr180 vdd 0 clk_buf",
+                  f"xdfe gp gn cks0 cks180 ibe ibo {CODE_PORTS} zero de deb do dob derr derrb vdd 0 dfe"]
+    vectors = " ".join(f"v({name})" for name in probes.values()) + " i(vdd)"
+    lines += [
         "",
-        f".tran 0.5p {stop:.6e} 0 1p",
+        OPTIONS,
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "linearize " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)",
-        f"wrdata {folder / 'lane.txt'} " + " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)",
+        f"linearize {vectors}",
+        f"wrdata {folder / 'lane.txt'} {vectors}",
         "quit",
         ".endc",
         ".end",
@@ -138,19 +158,19 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"lane_{channel}.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    return path, list(probes)
 
 
-def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells):
-    path = deck(channel, codes, levels, clock_delay, stop, folder, header, cells)
+def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells, kind="lane"):
+    path, names = deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind)
     try:
         spice.run(path, folder, timeout=3000)
     except spice.SpiceError as error:
         raise LaneError(str(error)) from error
-    return read(folder / "lane.txt", stop)
+    return read(folder / "lane.txt", stop, names)
 
 
-def read(path, stop):
+def read(path, stop, names):
     """The linearised waveforms, refused when short, unreadable or not a number."""
     if not path.exists() or path.stat().st_size == 0:
         raise LaneError(f"ngspice wrote no waveforms ({path})")
@@ -158,13 +178,13 @@ def read(path, stop):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise LaneError(f"unreadable waveforms in {path}: {error}") from error
-    if data.shape[1] != len(PROBES) + 2:
-        raise LaneError(f"{path} holds {data.shape[1]} columns, not {len(PROBES) + 2}")
+    if data.shape[1] != len(names) + 2:
+        raise LaneError(f"{path} holds {data.shape[1]} columns, not {len(names) + 2}")
     if not np.all(np.isfinite(data)):
         raise LaneError(f"{path} holds values that are not numbers")
     if data[-1, 0] < 0.999 * stop:
         raise LaneError(f"the run stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
-    waves = {probe: data[:, index + 1] for index, probe in enumerate(PROBES)}
+    waves = {name: data[:, index + 1] for index, name in enumerate(names)}
     waves["supply"] = -data[:, -1]
     return data[:, 0], waves
 
@@ -174,21 +194,30 @@ def read(path, stop):
 # ----------------------------------------------------------------------------
 
 def sampling_phase(channel, codes, folder, header, cells, vdd):
-    """Clock delay that puts the slicer clock edge on the peak of an isolated one at the summer output."""
-    pulse = np.zeros(PULSE_UI)
-    pulse[0] = 1
-    levels = np.concatenate((np.full(4, -1.0), 2 * pulse - 1))
+    """Clock delay that puts the slicer clock edge midway across an isolated one at the summer output.
+
+    The midpoint of the pulse's half-height crossings stays at the centre of the bit where the gain stage limits,
+    where the peak of a flattened pulse does not.
+    """
+    levels = -np.ones(PULSE_UI)
+    levels[LEAD_UI] = 1
     quiet = dict(codes, tap=0)
     start = IDLE_UI * UNIT
     stop = start + len(levels) * UNIT
-    t, waves = simulate(channel, quiet, levels, 0.0, stop, folder, header, cells)
-    summer = waves["xl.sep"] - waves["xl.sen"]
-    launch = start + 4 * UNIT
-    window = (t > launch) & (t < launch + (PULSE_UI - 4) * UNIT)
-    baseline = np.interp(launch, t, summer)
-    peak = float(t[window][np.argmax(summer[window] - baseline)])
+    t, waves = simulate(channel, quiet, levels, 0.0, stop, folder, header, cells, kind="phase")
+    summer = waves["sep"] - waves["sen"]
+    launch = start + LEAD_UI * UNIT
+    window = (t > launch) & (t < stop)
+    baseline = float(np.median(summer[window]))
+    top = int(np.argmax(np.where(window, summer, -np.inf)))
+    half = (baseline + summer[top]) / 2
+    before = np.flatnonzero((summer[:top] < half) & window[:top])
+    after = np.flatnonzero((summer[top:] < half) & window[top:])
+    if not before.size or not after.size:
+        raise LaneError("the isolated one never rose above half its height at the summer output")
+    peak = float(t[before[-1]] + t[top + after[0]]) / 2
     bench_edges = measure.crossings(t, waves["ck0"], vdd / 2)
-    slicer_edges = measure.crossings(t, waves["xl.cks0"], vdd / 2)
+    slicer_edges = measure.crossings(t, waves["cks0"], vdd / 2)
     buffer = float(np.median([slicer_edges[slicer_edges > edge][0] - edge for edge in bench_edges[2:-2]]))
     return (peak - launch - buffer - CLOCK_EDGE / 2) % UNIT + UNIT, peak - launch, buffer
 
@@ -220,29 +249,19 @@ def figures(t, waves, bits, vdd, start, pad_delay_guess=None):
     first = start + pad_delay + SETTLE_UI * UNIT
     edges, kinds, levels = lane_samples(t, waves, vdd, first)
     base = int(np.floor((edges[0] - start - pad_delay) / UNIT))
-    offsets, errors, count = {}, 0, 0
-    for lane in LANES:
-        offset, missed, compared = measure.align(levels[lane], bits, 8, range(base - 80, base + 8))
-        offsets[lane], errors, count = offset, errors + missed, count + compared
-    residues = sorted(offset % 8 for offset in offsets.values())
-    if residues != list(range(8)):
-        errors += count
+    data = {lane: levels[lane] for lane in LANES}
+    offsets, errors, count = measure.compare_lanes(data, bits, 8, range(base - 80, base + 8))
     figure["errors"] = errors
     figure["bits"] = count
-
-    # latency to the rising word-clock edge after each first half-word
-    latencies = []
-    for index in np.flatnonzero(kinds[:-1]):
-        first_bit = min(offsets[lane] + 8 * index for lane in LANES)
-        if 0 <= first_bit < len(bits):
-            latencies.append((edges[index + 1] - (start + first_bit * UNIT + pad_delay)) / UNIT)
-    if not latencies:
-        raise LaneError("no whole word reached the word clock")
-    figure["latency_ui"] = float(np.max(latencies))
+    figure["latency_ui"] = measure.word_latency(edges, kinds, offsets, start, UNIT, pad_delay, len(bits))
+    first_falling = int(np.flatnonzero(kinds)[0])
+    word_start = min(offset + 8 * first_falling for offset in offsets.values())
+    for lane in LANES:
+        figure[f"word_bit_{lane}"] = offsets[lane] + 8 * first_falling - word_start
 
     # summer eyes at the slicer clock edges
     eyes = []
-    for clock, plus, minus, decided in (("xl.cks0", "xl.sep", "xl.sen", "xl.de"), ("xl.cks180", "xl.sop", "xl.son", "xl.do")):
+    for clock, plus, minus, decided in (("cks0", "sep", "sen", "de"), ("cks180", "sop", "son", "do")):
         clock_edges = measure.crossings(t, waves[clock], vdd / 2)
         clock_edges = clock_edges[(clock_edges > first) & (clock_edges < t[-1] - 2 * UNIT)]
         after = (measure.sample(t, waves[decided], clock_edges + 0.9 * UNIT) > vdd / 2).astype(np.int8)
@@ -262,12 +281,12 @@ def figures(t, waves, bits, vdd, start, pad_delay_guess=None):
 
 def loop_time(t, waves, vdd, first):
     """First-tap loop: from the even slicer clock edge to 95% of the tap step in the summers' difference."""
-    difference = (waves["xl.sep"] - waves["xl.sen"]) - (waves["xl.sop"] - waves["xl.son"])
-    edges = measure.crossings(t, waves["xl.cks0"], vdd / 2)
+    difference = (waves["sep"] - waves["sen"]) - (waves["sop"] - waves["son"])
+    edges = measure.crossings(t, waves["cks0"], vdd / 2)
     edges = edges[(edges > first) & (edges < t[-1] - 3 * UNIT)]
-    even = measure.sample(t, waves["xl.de"], edges + 0.9 * UNIT) > vdd / 2
-    odd_before = measure.sample(t, waves["xl.do"], edges - 0.1 * UNIT) > vdd / 2
-    odd_after = measure.sample(t, waves["xl.do"], edges + 0.9 * UNIT + UNIT) > vdd / 2
+    even = measure.sample(t, waves["de"], edges + 0.9 * UNIT) > vdd / 2
+    odd_before = measure.sample(t, waves["do"], edges - 0.1 * UNIT) > vdd / 2
+    odd_after = measure.sample(t, waves["do"], edges + 0.9 * UNIT + UNIT) > vdd / 2
     times = []
     for index in range(1, edges.size):
         if even[index] != even[index - 1] and odd_before[index] == odd_after[index]:
@@ -280,8 +299,8 @@ def plot(t, waves, bits, vdd, start, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), sharey=True)
-    for axis, clock, plus, minus, name in ((axes[0], "xl.cks0", "xl.sep", "xl.sen", "even"),
-                                          (axes[1], "xl.cks180", "xl.sop", "xl.son", "odd")):
+    for axis, clock, plus, minus, name in ((axes[0], "cks0", "sep", "sen", "even"),
+                                          (axes[1], "cks180", "sop", "son", "odd")):
         edges = measure.crossings(t, waves[clock], vdd / 2)
         edges = edges[(edges > start + SETTLE_UI * UNIT) & (edges < t[-1] - UNIT)]
         span = np.arange(-UNIT, UNIT, 0.5e-12)
@@ -309,8 +328,21 @@ def cells_file(folder):
     if not netlists:
         raise LaneError("no cell netlists in build/xschem: run make netlists")
     path = folder / "cells.spice"
-    path.write_text("\n".join(netlist.read_text() for netlist in netlists))
+    path.write_text("\n".join(plain_subcircuit(netlist.read_text()) for netlist in netlists))
     return path
+
+
+def plain_subcircuit(text):
+    """A cell netlist as an includable subcircuit: xschem may comment out its top .subckt and ends with .end."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("**.subckt") or line.startswith("**.ends"):
+            line = line[2:]
+        elif line.startswith("*+") and lines and lines[-1].startswith((".subckt", "+")):
+            line = "+" + line[2:]
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def header_file(folder, corner):

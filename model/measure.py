@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import numpy as np
+from scipy import signal
 
 
 class MeasureError(ValueError):
@@ -90,7 +91,7 @@ def delay(t, v, bits, start, unit, longest=3e-9, step=0.5e-12):
     wave = np.interp(np.arange(start, grid[-1] + (lags + 1) * step, step), t, v)
     wave = wave - wave.mean()
     ideal = nrz(bits, start, unit, grid)
-    score = np.correlate(wave, ideal, mode="valid")[:lags + 1]
+    score = signal.correlate(wave, ideal, mode="valid", method="fft")[:lags + 1]
     return float(np.argmax(score) * step)
 
 
@@ -113,6 +114,40 @@ def align(received, sent, spacing, offsets):
     if best is None:
         raise MeasureError("no offset puts the lane's samples inside the pattern")
     return best
+
+
+def compare_lanes(levels, sent, spacing, offsets):
+    """Align each lane alone. Lanes that repeat a bit position lose every bit they carry as errors."""
+    if not levels:
+        raise MeasureError("no lanes to compare")
+    found = {lane: align(samples, sent, spacing, offsets) for lane, samples in levels.items()}
+    errors = sum(errors for _, errors, _ in found.values())
+    count = sum(count for _, _, count in found.values())
+    if len({offset % spacing for offset, _, _ in found.values()}) != len(found):
+        errors = count
+    return {lane: offset for lane, (offset, _, _) in found.items()}, errors, count
+
+
+def word_latency(edges, falling, offsets, start, unit, delay, sent):
+    """Worst time, in UI, from the first bit of a word at the pad to the rising word-clock edge that registers it.
+
+    edges are the word clock's edges in order, falling marks the falling ones. The lanes at sample k hold bits
+    offsets[lane] + spacing*k, where spacing is the number of lanes. The first half-word is taken at a falling
+    edge and the word is loaded at the next rising edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    falling = np.asarray(falling, dtype=bool)
+    if edges.shape != falling.shape or edges.size < 2 or not offsets:
+        raise MeasureError("word latency needs matching edges and lane offsets")
+    spacing = len(offsets)
+    latencies = []
+    for index in np.flatnonzero(falling[:-1] & ~falling[1:]):
+        first = min(offset + spacing * index for offset in offsets.values())
+        if 0 <= first < sent:
+            latencies.append((edges[index + 1] - (start + first * unit + delay)) / unit)
+    if not latencies:
+        raise MeasureError("no whole word reached the word clock")
+    return float(np.max(latencies))
 
 
 # ----------------------------------------------------------------------------

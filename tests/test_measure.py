@@ -190,3 +190,67 @@ def test_settling_refuses_a_flat_waveform():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):
         measure.settling(t, np.zeros_like(t), 0.1e-9, 0.9e-9)
+
+
+# ----------------------------------------------------------------------------
+# Lanes and word latency
+# ----------------------------------------------------------------------------
+
+def lanes_of(sent, offsets, count):
+    return {lane: sent[offset::8][:count].copy() for lane, offset in offsets.items()}
+
+
+def test_compare_lanes_of_a_clean_demultiplexer():
+    sent = measure.prbs15(600)
+    offsets = {f"lane{index}": 40 + (index * 3) % 8 for index in range(8)}
+    found, errors, count = measure.compare_lanes(lanes_of(sent, offsets, 60), sent, 8, range(0, 100))
+    assert found == offsets
+    assert (errors, count) == (0, 480)
+
+
+def test_compare_lanes_counts_flipped_bits():
+    sent = measure.prbs15(600)
+    offsets = {f"lane{index}": 40 + index for index in range(8)}
+    levels = lanes_of(sent, offsets, 60)
+    levels["lane3"][[5, 9, 30]] ^= 1
+    _, errors, _ = measure.compare_lanes(levels, sent, 8, range(0, 100))
+    assert errors == 3
+
+
+def test_compare_lanes_with_a_repeated_lane_fails_every_bit():
+    sent = measure.prbs15(600)
+    offsets = {f"lane{index}": 40 + index for index in range(8)}
+    levels = lanes_of(sent, offsets, 60)
+    levels["lane7"] = levels["lane6"].copy()
+    _, errors, count = measure.compare_lanes(levels, sent, 8, range(0, 100))
+    assert errors == count
+
+
+def test_compare_lanes_refuses_no_lanes():
+    with pytest.raises(measure.MeasureError):
+        measure.compare_lanes({}, measure.prbs15(10), 8, range(4))
+
+
+def test_word_latency_of_a_known_pipeline():
+    unit = 1.0
+    # word clock edges every 8 UI, falling first, lanes at sample k holding bits 8k-3 .. 8k+4
+    edges = np.arange(10) * 8.0 + 100.0
+    falling = np.arange(10) % 2 == 0
+    offsets = {f"lane{index}": index - 3 for index in range(8)}
+    latency = measure.word_latency(edges, falling, offsets, 10.0, unit, 5.0, 200)
+    # a word's first bit 8k-3 enters the pad at 10 + 5 + 8k - 3 and its word loads at 108 + 8k
+    assert latency == pytest.approx(108 - 12)
+
+
+def test_word_latency_follows_the_lanes_delay():
+    edges = np.arange(10) * 8.0 + 100.0
+    falling = np.arange(10) % 2 == 0
+    early = {f"lane{index}": index for index in range(8)}
+    late = {lane: offset - 8 for lane, offset in early.items()}
+    assert measure.word_latency(edges, falling, early, 0.0, 1.0, 0.0, 200) == pytest.approx(108.0)
+    assert measure.word_latency(edges, falling, late, 0.0, 1.0, 0.0, 200) == pytest.approx(116.0)
+
+
+def test_word_latency_refuses_mismatched_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.word_latency([1.0, 2.0], [True], {"lane0": 0}, 0.0, 1.0, 0.0, 10)

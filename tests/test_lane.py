@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# test_lane.py    lane bench pattern, stimulus and waveform reading
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from model import lane, measure
+
+
+def test_pattern_holds_a_run_of_fifteen_and_a_centred_start():
+    start, bits = lane.pattern()
+    assert len(bits) == lane.TOTAL_UI - lane.IDLE_UI
+    assert measure.longest_run(bits) >= 15
+    assert abs(2 * int(bits[:107].sum()) - 107) <= 3
+
+
+def test_pattern_refuses_a_window_without_the_run():
+    with pytest.raises(lane.LaneError):
+        lane.pattern(start=1)
+
+
+def test_pwl_edges_sit_on_bit_boundaries():
+    points = lane.pwl([-1.0, 1.0, 1.0, -1.0], start=1e-9, unit=100e-12, edge=20e-12)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # idle at zero, then -1 from the first boundary, +1 from the second, -1 from the fourth
+    assert np.interp(1.05e-9, times, [value for _, value in points]) == -1.0
+    assert np.interp(1.15e-9, times, [value for _, value in points]) == 1.0
+    assert np.interp(1.35e-9, times, [value for _, value in points]) == -1.0
+    assert np.interp(0.5e-9, times, [value for _, value in points]) == 0.0
+
+
+def test_code_sources_follow_the_bits():
+    lines = lane.code_sources({"ctle": 5, "tap": 0, "thr": 63, "ofs_even": 32, "ofs_odd": 1, "ofs_err": 2})
+    assert "vc_ctle0 ctle0 0 {vdd}" in lines
+    assert "vc_ctle1 ctle1 0 0" in lines
+    assert "vc_ctle2 ctle2 0 {vdd}" in lines
+    assert "vc_ofe5 ofe5 0 {vdd}" in lines
+    assert "vc_ofe4 ofe4 0 0" in lines
+
+
+def test_code_sources_refuse_a_code_of_seven_bits():
+    with pytest.raises(lane.LaneError):
+        lane.code_sources({"ctle": 64, "tap": 0, "thr": 0, "ofs_even": 0, "ofs_odd": 0, "ofs_err": 0})
+
+
+def write(path, rows, names):
+    header = " time " + " ".join(f"v({name})" for name in names) + " i(vdd)\n"
+    path.write_text(header + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def test_read_gives_supply_current_as_delivered(tmp_path):
+    names = ["a", "b"]
+    write(tmp_path / "lane.txt", [[0, 0.1, 0.2, -1e-3], [1e-9, 0.3, 0.4, -2e-3]], names)
+    t, waves = lane.read(tmp_path / "lane.txt", 1e-9, names)
+    assert waves["supply"] == pytest.approx([1e-3, 2e-3])
+    assert waves["b"] == pytest.approx([0.2, 0.4])
+
+
+def test_read_refuses_a_short_run(tmp_path):
+    names = ["a"]
+    write(tmp_path / "lane.txt", [[0, 0.1, -1e-3], [0.5e-9, 0.3, -2e-3]], names)
+    with pytest.raises(lane.LaneError):
+        lane.read(tmp_path / "lane.txt", 1e-9, names)
+
+
+def test_read_refuses_missing_garbled_and_nan_files(tmp_path):
+    names = ["a"]
+    with pytest.raises(lane.LaneError):
+        lane.read(tmp_path / "absent.txt", 1e-9, names)
+    (tmp_path / "garbled.txt").write_text(" time v(a) i(vdd)\n0 0.1 zero\n")
+    with pytest.raises(lane.LaneError):
+        lane.read(tmp_path / "garbled.txt", 1e-9, names)
+    write(tmp_path / "nan.txt", [[0, float("nan"), 0], [1e-9, 0.1, 0]], names)
+    with pytest.raises(lane.LaneError):
+        lane.read(tmp_path / "nan.txt", 1e-9, names)
+    write(tmp_path / "narrow.txt", [[0, 0], [1e-9, 0]], [])
+    with pytest.raises(lane.LaneError):
+        lane.read(tmp_path / "narrow.txt", 1e-9, names)
