@@ -10,7 +10,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long xcc-sweep signoff clean
+.PHONY: all netlists check lane lane-short lane-long startup-vcm xcc-sweep signoff clean
 
 all: netlists
 
@@ -38,6 +38,11 @@ lane: lane-short lane-long
 
 lane-short lane-long: lane-%: netlists
 	$(PYTHON) model/lane.py --channel $* --plot doc/eye_$*.png
+
+startup-vcm: $(BUILD)/xschem/rx_term.spice
+	@mkdir -p $(BUILD)/startup
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/startup) $(PYTHON) -c "from model import spice; spice.write_spiceinit('$(BUILD)/startup')"
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/startup) ngspice -b benches/startup_vcm.sp | grep -E "^vcm_at"
 
 xcc-sweep: netlists
 	$(PYTHON) model/xcc_sweep.py

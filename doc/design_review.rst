@@ -114,7 +114,10 @@ nothing. Its cases are listed in the following table.
      - Blocks training on silicon while every bench passes.
      - The sequencer must hold training until vcm_ref is in range, by a
        ready input or a stated minimum reset time.
-     - Not built yet (pending ``startup-vcm``).
+     - Holds on the schematic: ``make startup-vcm`` (rx_term at tt, host
+       driver at 0.35 V, capacitors discharged) leaves vcm_ref at 0.353 V
+       after 23 us and 0.456 V after 3 ms, against 0.475 V settled. The
+       sequencer is not built yet (pending ``startup-vcm``).
    * - S2
      - On the short channel the signal exceeds the 150 mV threshold DAC, so
        the threshold pins and LMS and the CTLE search are blind.

@@ -44,8 +44,9 @@ CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo"
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
 # Each run steps at 5 ps at most, and ngspice's truncation-error control
-# takes finer steps on every edge. 1 ps steps agreed within 1 mV but cost
-# four times the CPU, past the bench's budget.
+# takes finer steps on every edge. Against 0.5 ps steps this moved the summer
+# output at the slicer clock edges by 2 mV and the edges by 0.4 ps, at a
+# fifth of the CPU; 0.5 ps steps put the lane far past its CPU budget.
 OPTIONS = ".options reltol=2e-3 vntol=1e-5"
 MAX_STEP = 5e-12
 
