@@ -7,32 +7,27 @@ ctle: two-stage CTLE peaking at the lowest and highest code
 .include ../build/xschem/rx_term.spice
 .include ../build/xschem/ctle_stage.spice
 .include ../build/xschem/bias.spice
+.include ../build/xschem/xcc_amp.spice
 
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
 
 * ----------------------------------------------------------------------------
 * Front end from the pads to the gain stage's input pair
 * ----------------------------------------------------------------------------
-* The load stands in for the gain stage's input pair (nfin 400, about 0.8 mA
-* a side). Its 150 ohm drain resistors give the pair a gain of about 2.5 to
-* its drains, near what the cross-coupled cascodes leave at their sources, so
-* the Miller part of its gate capacitance is about right.
+* The gain stage itself is the load, so its input capacitance is exact. Its
+* outputs carry the two summers' input capacitance (about 6.2 fF a side each).
 .subckt front_end inp inn iref rs2 rs1 rs0 cs2 cs1 cs0 outp outn vdd vss
 xterm  inp inn vcm vdd vss rx_term
 xbias  iref ibc1 ibc2 ibx ibe ibo vdd vss bias
 xctle1 inp inn c1p c1n rs2 rs1 rs0 cs2 cs1 cs0 ibc1 vdd vss ctle_stage
 xctle2 c1p c1n outp outn rs2 rs1 rs0 cs2 cs1 cs0 ibc2 vdd vss ctle_stage
-Nbx    ibx    ibx   vss  vss  nmos_lvt  l=20n  nfin=5
-Ntail  tail   ibx   vss  vss  nmos_lvt  l=20n  nfin=800
-Npair1 drainn outp  tail vss  nmos_lvt  l=20n  nfin=400
-Npair2 drainp outn  tail vss  nmos_lvt  l=20n  nfin=400
-rdrn   vdd    drainn  {150*rscale}
-rdrp   vdd    drainp  {150*rscale}
+xgain  outp outn gp gn ibx vdd vss xcc_amp
+cgp    gp     vss   {12.4f*cscale}
+cgn    gn     vss   {12.4f*cscale}
 Nbe    ibe    ibe   vss  vss  nmos_lvt  l=20n  nfin=4
 Nbo    ibo    ibo   vss  vss  nmos_lvt  l=20n  nfin=4
-cwt    tail   vss   {cwire*cscale}
-cwn    drainn vss   {cwire*cscale}
-cwp    drainp vss   {cwire*cscale}
+cwgp   gp     vss   {cwire*cscale}
+cwgn   gn     vss   {cwire*cscale}
 cwx    ibx    vss   {cwire*cscale}
 cwe    ibe    vss   {cwire*cscale}
 cwo    ibo    vss   {cwire*cscale}

@@ -18,6 +18,7 @@ from model import spice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "xcc_sweep.sp"
 NETLIST = ROOT / "build" / "xschem" / "xcc_amp.spice"
+SUMMER = ROOT / "build" / "xschem" / "dfe_summer.spice"
 RUNS = ROOT / "build" / "xcc" / "sweep"
 
 CORNERS = ("tt", "ss", "ff")
@@ -30,6 +31,9 @@ FULL_SWING = 0.150
 HYSTERESIS_MAX = 0.002
 VDS_MIN = 0.120
 LOOP_GAIN_MAX = 0.5
+COMPRESSION_MAX_DB = 1.0
+OUTPUT_CM = (0.500, 0.530)
+BANDWIDTH_MIN = 9e9
 
 
 class SweepError(ValueError):
@@ -128,14 +132,17 @@ def cells(netlist):
     cascodes = {words[1]: (index, words) for index, words in devices if words[1] in ("outp", "outn")}
     if sorted(inputs) != ["inn", "inp"] or sorted(cascodes) != ["outn", "outp"]:
         raise SweepError("cannot find the input pair and the cascodes of xcc_amp")
-    if inputs["inp"][3] != inputs["inn"][3]:
-        raise SweepError("the input pair has no shared tail")
+    inner = {inputs[side][index] for side in ("inp", "inn") for index in (1, 3)}
+    if len(inner) != 4 or inner & set(ports):
+        raise SweepError("the input pair's drains and sources are not four internal nets")
     return_n, return_p = cascodes["outn"][1][2], cascodes["outp"][1][2]
     if return_n in ports or return_p in ports:
         raise SweepError("a cascode gate is not an internal net")
 
+    # The pair is degenerated between split tails, so each device's Vds is
+    # taken to its own source.
     probe = [".subckt xcc_amp_probe " + " ".join(ports) +
-             f" {inputs['inp'][1]} {inputs['inn'][1]} {inputs['inp'][3]} {return_n} {return_p}"]
+             f" {inputs['inp'][1]} {inputs['inn'][1]} {inputs['inp'][3]} {inputs['inn'][3]} {return_n} {return_p}"]
     probe += lines + [".ends"]
 
     opened = list(lines)
@@ -160,24 +167,27 @@ def _columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
-def run(corner, rscale, vcm, netlist=NETLIST):
-    folder = RUNS / f"{corner}_r{rscale:g}_cm{vcm:g}"
+def run(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS):
+    folder = Path(runs).resolve() / f"{corner}_r{rscale:g}_cm{vcm:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(spice.header(corner, {"rscale": rscale}) + f".param vcm={vcm}\n")
-    (folder / "cells.inc").write_text(cells(netlist))
+    (folder / "cells.inc").write_text(cells(netlist) + "\n" + Path(summer).read_text())
     shutil.copy(DECK, folder / DECK.name)
     spice.run(folder / DECK.name, folder)
 
-    _, rest = _columns(folder / "rest.txt", 10)
-    outp, outn, drain_p, drain_n, tail, open_n, open_p, closed_n, closed_p, supply = (v[0] for v in rest)
+    _, rest = _columns(folder / "rest.txt", 11)
+    outp, outn, drain_p, drain_n, source_p, source_n, open_n, open_p, closed_n, closed_p, supply = (v[0] for v in rest)
     if max(abs(open_n - closed_n), abs(open_p - closed_p)) > 1e-3:
         raise SweepError(f"{folder.name}: the opened copy left the operating point")
 
-    frequency, (loop, _, gain) = _columns(folder / "ac.txt", 3)
+    frequency, (loop, _, gain, plain) = _columns(folder / "ac.txt", 4)
+    corners_hz = []
+    for response in (gain, plain):
+        below = np.nonzero(response < response[0] / np.sqrt(2))[0]
+        if below.size == 0:
+            raise SweepError(f"{folder.name}: no -3 dB point below {frequency[-1]:.3g} Hz")
+        corners_hz.append(frequency[below[0]])
     low = gain[0]
-    below = np.nonzero(gain < low / np.sqrt(2))[0]
-    if below.size == 0:
-        raise SweepError(f"{folder.name}: no -3 dB point below {frequency[-1]:.3g} Hz")
 
     time, (vin, vout, vds_p, vds_n) = _columns(folder / "sweep.txt", 4)
     apex = int(np.argmax(vin))
@@ -189,7 +199,9 @@ def run(corner, rscale, vcm, netlist=NETLIST):
 
     found = {
         "gain": float(low),
-        "bandwidth_ghz": float(frequency[below[0]] / 1e9),
+        "bandwidth_ghz": float(corners_hz[0] / 1e9),
+        "plain_gain": float(plain[0]),
+        "plain_bandwidth_ghz": float(corners_hz[1] / 1e9),
         "peaking_db": float(20 * np.log10(np.max(gain) / low)),
         "output_cm_mv": 1000 * (outp + outn) / 2,
         "supply_ma": -1000 * supply,
@@ -197,7 +209,7 @@ def run(corner, rscale, vcm, netlist=NETLIST):
         "hysteresis_mv": 1000 * hysteresis(vin[up], vout[up], vin[down], vout[down]),
         "vds_min_mv": 1000 * float(min(np.min(vds_p[extremes]), np.min(vds_n[extremes]))),
         "vds_swing_mv": 1000 * float(min(np.min(vds_p[within]), np.min(vds_n[within]))),
-        "vds_rest_mv": 1000 * float(drain_p - tail),
+        "vds_rest_mv": 1000 * float(min(drain_p - source_p, drain_n - source_n)),
         "swing_mv": (1000 * float(vout[apex]), 1000 * float(vout[0])),
         "compression_db": compression_db(vin[up], vout[up]),
     }
@@ -208,6 +220,12 @@ def run(corner, rscale, vcm, netlist=NETLIST):
         faults.append("Vds1 at full swing")
     if not 0 <= found["loop_gain"] <= LOOP_GAIN_MAX:
         faults.append("loop gain")
+    if found["compression_db"] > COMPRESSION_MAX_DB:
+        faults.append("compression")
+    if not OUTPUT_CM[0] <= found["output_cm_mv"] / 1000 <= OUTPUT_CM[1]:
+        faults.append("output CM")
+    if found["bandwidth_ghz"] < BANDWIDTH_MIN / 1e9:
+        faults.append("bandwidth")
     if faults:
         raise SweepError(f"{folder.name}: " + ", ".join(faults) + f" out of limits {found}")
     return found
@@ -217,24 +235,26 @@ def main():
     parser = argparse.ArgumentParser(description="xcc_amp hysteresis sweep over corners")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--runs", type=Path, default=RUNS)
     arguments = parser.parse_args()
 
     failed = 0
     print(f"{'run':<18}{'hyst mV':>9}{'Vds1 min':>10}{'at 150':>8}{'swing+':>8}{'swing-':>8}{'loop':>7}{'gain':>7}"
-          f"{'f3dB GHz':>10}{'peak dB':>9}{'comp dB':>9}{'CM mV':>8}{'mA':>7}")
+          f"{'f3dB GHz':>10}{'plain':>7}{'GHz':>7}{'peak dB':>9}{'comp dB':>9}{'CM mV':>8}{'mA':>7}")
     for corner in arguments.corners:
         for rscale in RSCALES:
             for vcm in COMMON_MODES:
                 name = f"{corner} r{rscale:g} cm{vcm:g}"
                 try:
-                    found = run(corner, rscale, vcm, arguments.netlist)
+                    found = run(corner, rscale, vcm, arguments.netlist, runs=arguments.runs)
                 except (SweepError, spice.SpiceError) as error:
                     print(f"{name:<18}failed: {error}")
                     failed += 1
                     continue
                 print(f"{name:<18}{found['hysteresis_mv']:9.2f}{found['vds_min_mv']:10.1f}{found['vds_swing_mv']:8.1f}"
                       f"{found['swing_mv'][0]:8.1f}{found['swing_mv'][1]:8.1f}{found['loop_gain']:7.3f}"
-                      f"{found['gain']:7.2f}{found['bandwidth_ghz']:10.1f}{found['peaking_db']:9.2f}"
+                      f"{found['gain']:7.2f}{found['bandwidth_ghz']:10.1f}{found['plain_gain']:7.2f}"
+                      f"{found['plain_bandwidth_ghz']:7.1f}{found['peaking_db']:9.2f}"
                       f"{found['compression_db']:9.2f}{found['output_cm_mv']:8.1f}{found['supply_ma']:7.3f}")
     return 1 if failed else 0
 

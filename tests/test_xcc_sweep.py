@@ -87,3 +87,44 @@ def test_inverted_or_short_transfer_fails():
         xcc_sweep.compression_db(UP, -2.5 * UP)
     with pytest.raises(xcc_sweep.SweepError):
         xcc_sweep.compression_db(UP, 0.5 * UP)
+
+
+# ----------------------------------------------------------------------------
+# Probe and opened copies
+# ----------------------------------------------------------------------------
+
+SPLIT = """.subckt xcc_amp inp inn outp outn ibias vdd vss
+R1 vdd tapn 300
+R2 tapn outn 140
+R3 vdd tapp 300
+R4 tapp outp 140
+N6 outn tapp xn vss nmos_lvt l=20n nfin=200
+N7 outp tapn xp vss nmos_lvt l=20n nfin=200
+N4 xn inp tailn vss nmos_lvt l=20n nfin=400
+N5 xp inn tailp vss nmos_lvt l=20n nfin=400
+R8 tailn tailp 350
+.ends
+"""
+
+
+def test_probe_brings_out_both_drains_and_sources(tmp_path):
+    netlist = tmp_path / "xcc_amp.spice"
+    netlist.write_text(SPLIT)
+    text = xcc_sweep.cells(netlist)
+    assert ".subckt xcc_amp_probe inp inn outp outn ibias vdd vss xn xp tailn tailp tapp tapn" in text
+    opened = text[text.index(".subckt xcc_amp_open"):]
+    assert "N6 outn drive_n xn" in opened and "N7 outp drive_p xp" in opened
+
+
+def test_cascode_gate_on_a_port_fails(tmp_path):
+    netlist = tmp_path / "xcc_amp.spice"
+    netlist.write_text(SPLIT.replace("N6 outn tapp xn", "N6 outn vdd xn"))
+    with pytest.raises(xcc_sweep.SweepError):
+        xcc_sweep.cells(netlist)
+
+
+def test_missing_input_device_fails(tmp_path):
+    netlist = tmp_path / "xcc_amp.spice"
+    netlist.write_text(SPLIT.replace("N5 xp inn tailp", "N5 xp vdd tailp"))
+    with pytest.raises(xcc_sweep.SweepError):
+        xcc_sweep.cells(netlist)
