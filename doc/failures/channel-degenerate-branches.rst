@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. channel-degenerate-branches.rst    collapsed ladder branches
+.. ----------------------------------------------------------------------------
+
 Collapsed ladder branches
 =========================
 

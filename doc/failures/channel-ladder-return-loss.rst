@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. channel-ladder-return-loss.rst    channel ladder return loss
+.. ----------------------------------------------------------------------------
+
 Channel ladder return loss
 ==========================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. clocking-retime-phase.rst    retimed streams on opposite phases
+.. ----------------------------------------------------------------------------
+
 Retimed streams on opposite phases
 ==================================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. frontend-code0-droop.rst    ctle droop at the lowest code
+.. ----------------------------------------------------------------------------
+
 CTLE droop at the lowest code
 =============================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. frontend-gain-plan.rst    front end gain too high for a linear lane
+.. ----------------------------------------------------------------------------
+
 Front end gain too high for a linear lane
 =========================================
 

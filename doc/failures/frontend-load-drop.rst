@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. frontend-load-drop.rst    ctle load drop over corners
+.. ----------------------------------------------------------------------------
+
 CTLE load drop over corners
 ===========================
 

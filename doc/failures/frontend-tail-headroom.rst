@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. frontend-tail-headroom.rst    ctle tail headroom
+.. ----------------------------------------------------------------------------
+
 CTLE tail headroom
 ==================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. slicer-sr-latch-delay.rst    sr latch too slow into the tap load
+.. ----------------------------------------------------------------------------
+
 SR latch too slow into the tap load
 ===================================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. slicer-trim-kickback.rst    trim and threshold gain lost to kickback
+.. ----------------------------------------------------------------------------
+
 Trim and threshold gain lost to kickback
 ========================================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. summer-input-zeroing.rst    summer input zeroing behind a source impedance
+.. ----------------------------------------------------------------------------
+
 Summer input zeroing behind a source impedance
 ==============================================
 

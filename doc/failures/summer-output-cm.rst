@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. summer-output-cm.rst    summer output common mode with fixed tail currents
+.. ----------------------------------------------------------------------------
+
 Summer output common mode with fixed tail currents
 ==================================================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. xcc-gain-and-common-mode.rst    gain stage gain, linearity and common-mode loop
+.. ----------------------------------------------------------------------------
+
 Gain stage gain, linearity and common-mode loop
 ===============================================
 

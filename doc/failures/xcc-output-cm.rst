@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. xcc-output-cm.rst    gain stage output common mode over corners
+.. ----------------------------------------------------------------------------
+
 Gain stage output common mode over corners
 ==========================================
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. xcc-sweep-lag.rst    gain stage sweep read lag as hysteresis
+.. ----------------------------------------------------------------------------
+
 Gain stage sweep read lag as hysteresis
 =======================================
 
