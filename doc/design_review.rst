@@ -33,8 +33,10 @@ The findings of the first review are listed in the following table.
      - Each cascode gate takes the tap between the two load resistors of the
        opposite side, about 60 mV above the output with 0.68 of its swing.
        A common-mode loop on part of the tail holds the output common mode.
-     - ``make xcc-sweep``: tt, ss, ff with rscale 0.8 and 1.2 and input
-       CM 0.34 and 0.38 V. No mismatch seeds yet.
+     - ``make xcc-sweep`` (schematic, tt, ss, ff, rscale 0.8 and 1.2, input
+       CM 0.34 and 0.38 V, both summers as load): hysteresis 0.33 mV or
+       less, Vds1 139.9 mV or more at 150 mV output at ss, loop gain 0.031
+       to 0.049. No mismatch seeds yet.
    * - R2
      - One error sample a word cannot prove a 1e-3 flag rate in 50 us, the
        metric was degenerate, and no cycles were left for latency after a
@@ -125,9 +127,11 @@ nothing. Its cases are listed in the following table.
      - The short mode must use codes that keep the data level under 150 mV
        at every corner, and the search must reject a code whose threshold
        pins.
-     - Holds on the schematic: the phase run of ``lane_short`` at tt gives
-       a summer main cursor of about 270 mV at code 0. Pending
-       ``short-channel-levels``.
+     - Held on the first-cut schematic (summer main cursor about 270 mV at
+       code 0). After the gain plan, code 56 (rs 7, cs 0) keeps the gain
+       stage output at 131, 118 and 120 mV at tt, ss and ff (schematic
+       pulse runs), so the short mode has a usable code. The training rule
+       is not built yet (pending ``short-channel-levels``).
    * - S3
      - Fixed-length training steps never reach their time-outs, so no
        failure flag is ever set.
