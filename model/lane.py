@@ -47,7 +47,11 @@ CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 # takes finer steps on every edge. Against 0.5 ps steps this moved the summer
 # output at the slicer clock edges by 2 mV and the edges by 0.4 ps, at a
 # fifth of the CPU; 0.5 ps steps put the lane far past its CPU budget.
-OPTIONS = ".options reltol=2e-3 vntol=1e-5"
+# The retiming latches hold their state as charge on inverter gates, so the
+# operating point has nodes that only off devices reach. A 1 Gohm shunt on
+# every node (0.7 nA at most, a 1 us time constant on 1 fF against 0.67 ns
+# of holding) lets gmin stepping converge.
+OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e9"
 MAX_STEP = 5e-12
 
 

@@ -1,0 +1,36 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -10 -60 100 {}
+L 4 60 -10 60 100 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=d dir=in}
+L 4 -80 10 -60 10 {}
+T {d} -55 6 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=ck dir=in}
+L 4 -80 30 -60 30 {}
+T {ck} -55 26 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=ckb dir=in}
+L 4 -80 50 -60 50 {}
+T {ckb} -55 46 0 0 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=q0 dir=out}
+L 4 60 10 80 10 {}
+T {q0} 55 6 0 1 0.2 0.2 {}
+B 5 77.5 27.5 82.5 32.5 {name=q1 dir=out}
+L 4 60 30 80 30 {}
+T {q1} 55 26 0 1 0.2 0.2 {}
+B 5 77.5 47.5 82.5 52.5 {name=vdd dir=inout}
+L 4 60 50 80 50 {}
+T {vdd} 55 46 0 1 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=vss dir=inout}
+L 4 60 70 80 70 {}
+T {vss} 55 66 0 1 0.2 0.2 {}
+T {@symname} -30 105 0 0 0.2 0.2 {}
+T {@name} -30 -25 0 0 0.2 0.2 {}
