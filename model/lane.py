@@ -284,19 +284,20 @@ def figures(t, waves, bits, vdd, start, pad_delay_guess=None):
     return figure, eyes
 
 
-def loop_time(t, waves, vdd, first):
-    """First-tap loop: from the even slicer clock edge to 95% of the tap step in the summers' difference."""
-    difference = (waves["sep"] - waves["sen"]) - (waves["sop"] - waves["son"])
+def clock_to_output(t, waves, vdd, first):
+    """Even data slicer: slicer clock edge to its SR latch output crossing half supply, where the decision changes."""
     edges = measure.crossings(t, waves["cks0"], vdd / 2)
-    edges = edges[(edges > first) & (edges < t[-1] - 3 * UNIT)]
-    even = measure.sample(t, waves["de"], edges + 0.9 * UNIT) > vdd / 2
-    odd_before = measure.sample(t, waves["do"], edges - 0.1 * UNIT) > vdd / 2
-    odd_after = measure.sample(t, waves["do"], edges + 0.9 * UNIT + UNIT) > vdd / 2
-    times = []
-    for index in range(1, edges.size):
-        if even[index] != even[index - 1] and odd_before[index] == odd_after[index]:
-            times.append(measure.settling(t, difference, edges[index], edges[index] + UNIT + 25e-12))
-    return times
+    edges = edges[(edges > first) & (edges < t[-1] - UNIT)]
+    before = measure.sample(t, waves["de"], edges - 0.1 * UNIT) > vdd / 2
+    after = measure.sample(t, waves["de"], edges + 0.9 * UNIT) > vdd / 2
+    rising = measure.crossings(t, waves["de"], vdd / 2, rising=True)
+    falling = measure.crossings(t, waves["de"], vdd / 2, rising=False)
+    delays = []
+    for edge, old, new in zip(edges, before, after):
+        if old != new:
+            crossings = rising if new else falling
+            delays.append(crossings[crossings > edge][0] - edge)
+    return delays
 
 
 def plot(t, waves, bits, vdd, start, path, title):
@@ -388,7 +389,7 @@ def main():
         stop = TOTAL_UI * UNIT
         t, waves = simulate(options.channel, codes, levels, delay, stop, folder, header, cells)
         result, _ = figures(t, waves, bits, vdd, start)
-        loops = loop_time(t, waves, vdd, start + result["pad_delay_ps"] * 1e-12 + SETTLE_UI * UNIT)
+        delays = clock_to_output(t, waves, vdd, start + result["pad_delay_ps"] * 1e-12 + SETTLE_UI * UNIT)
     except (LaneError, measure.MeasureError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         return 1
@@ -400,9 +401,9 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    if loops:
-        print(f"loop_time_ps = {1e12 * max(loops):.3f}")
-        print(f"loop_time_median_ps = {1e12 * float(np.median(loops)):.3f}")
+    if delays:
+        print(f"slicer_clock_to_output_ps = {1e12 * max(delays):.3f}")
+        print(f"slicer_clock_to_output_median_ps = {1e12 * float(np.median(delays)):.3f}")
     print(f"simulated_ui = {TOTAL_UI}")
     print(f"prbs15_start = {start_pattern}")
     print(f"cpu_s = {cpu:.1f}")
