@@ -48,10 +48,12 @@ CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 # output at the slicer clock edges by 2 mV and the edges by 0.4 ps, at a
 # fifth of the CPU; 0.5 ps steps put the lane far past its CPU budget.
 # The retiming latches hold their state as charge on inverter gates, so the
-# operating point has nodes that only off devices reach. A 1 Gohm shunt on
-# every node (0.7 nA at most, a 1 us time constant on 1 fF against 0.67 ns
-# of holding) lets gmin stepping converge.
-OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e9"
+# operating point has nodes that only off devices reach. A 100 Mohm shunt on
+# every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of
+# holding) lets gmin stepping converge at every corner; 1 Gohm failed at ss.
+# At ff the long channel's run stopped at 7.5 ns with a time step too small
+# after ten Newton iterations; fifty let it pass at the same tolerances.
+OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e8 itl4=50"
 MAX_STEP = 5e-12
 
 
@@ -115,9 +117,11 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind=
     lines += [f".include \"{ROOT / path}\"" for path in UPPER + [f"spice/channel_{channel}.sp"]]
     lines += [
         "",
-        "* supply, reference and reset",
+        "* supply, reference with 1 Mohm and 1 pF on its line, reset",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 20u",
+        "riref vdd iref 1meg",
+        "ciref iref 0 1p",
         "vrst rstb 0 pwl(0 0 200p 0 215p {vdd})",
         *code_sources(codes),
         "",

@@ -17,7 +17,22 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-RESULTS
+The figures below come from the schematic netlists (no layout is drawn on ASAP7). The lane figures at tt come from `make lane` (`model/lane.py`, 700 UI of PRBS15 through pads and channel, codes from `model/codes.toml`); the corner figures from the clean-clone CI run of `signoff run signoff/lane.toml`. No rate is claimed from a run of a few hundred bits.
+
+| Figure | Short channel | Long channel | Limit | Run |
+|---|---|---|---|---|
+| Bit errors / bits compared, tt | 0 / 648 | 0 / 640 | 0 / at least 500 | make lane |
+| Summer eye height, tt | 233 mV | 74 mV | 40 mV at ss, long | make lane |
+| Summer eye width, tt | 78.5 ps | 48.0 ps | | make lane |
+| Energy per bit, tt | 0.391 pJ | 0.391 pJ | at most 1.2 pJ | make lane |
+| Latency, pad to word-clock edge, tt | 24.3 UI | 24.2 UI | at most 48 UI (40 stretch) | make lane |
+| Mean pad differential, first 127 UI | 2.29 mV | 1.36 mV | within 5 mV | make lane |
+| Slicer clock to output, worst, tt | 20.0 ps | 21.2 ps | | make lane |
+| CPU per simulated UI, tt | 1.10 s | 1.08 s | 900 s a bench | make lane |
+
+CORNERS
+
+The design review and its runs are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
