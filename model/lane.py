@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 import tomllib
@@ -158,6 +159,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind=
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "let run_end = time[length(time) - 1]",
+        "print run_end",
         f"linearize {vectors}",
         f"wrdata {folder / 'lane.txt'} {vectors}",
         "quit",
@@ -173,10 +176,24 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind=
 def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells, kind="lane"):
     path, names = deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind)
     try:
-        spice.run(path, folder, timeout=3000)
+        log = spice.run(path, folder, timeout=3000)
     except spice.SpiceError as error:
         raise LaneError(str(error)) from error
+    check_end(log, stop)
     return read(folder / "lane.txt", stop, names)
+
+
+def check_end(log, stop):
+    """The transient's own last time point. linearize pads a run that stopped early out to its stop time."""
+    found = re.findall(r"(?m)^run_end\s*=\s*(\S+)", log)
+    if not found:
+        raise LaneError("ngspice printed no run_end, so the length of the run is unknown")
+    try:
+        end = float(found[-1])
+    except ValueError as error:
+        raise LaneError(f"unreadable run_end {found[-1]!r}") from error
+    if end < 0.999 * stop:
+        raise LaneError(f"the transient stopped at {end:.4g} s of {stop:.4g} s")
 
 
 def read(path, stop, names):

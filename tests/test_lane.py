@@ -98,3 +98,13 @@ def test_clock_to_output_sees_no_change_in_constant_data():
     t = np.arange(0, 100 * unit, 0.25e-12)
     clock = 0.7 * (np.floor(t / unit) % 2 == 0)
     assert lane.clock_to_output(t, {"cks0": clock, "de": np.full_like(t, 0.7)}, 0.7, 4 * unit) == []
+
+
+def test_check_end_refuses_a_run_that_stopped_early():
+    lane.check_end("run_end = 5.8333e-08\n", 5.8333e-08)
+    with pytest.raises(lane.LaneError):
+        lane.check_end("run_end = 7.49e-09\n", 5.8333e-08)
+    with pytest.raises(lane.LaneError):
+        lane.check_end("No. of Data Rows : 2317\n", 5.8333e-08)
+    with pytest.raises(lane.LaneError):
+        lane.check_end("run_end = nonsense\n", 5.8333e-08)
