@@ -17,20 +17,33 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-The figures below come from the schematic netlists (no layout is drawn on ASAP7). The lane figures at tt come from `make lane` (`model/lane.py`, 700 UI of PRBS15 through pads and channel, codes from `model/codes.toml`); the corner figures from the clean-clone CI run of `signoff run signoff/lane.toml`. No rate is claimed from a run of a few hundred bits.
+The figures below come from the schematic netlists (no layout is drawn on ASAP7), in the clean-clone CI run of `signoff run signoff/lane.toml` (lane benches: `model/lane.py`, 700 UI of PRBS15 through pads and channel, codes from `model/codes.toml`, no mismatch). A run of a few hundred bits proves no error rate. The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt.
 
-| Figure | Short channel | Long channel | Limit | Run |
+The lane figures at each corner are listed in the following table, as short channel / long channel.
+
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bit errors / bits compared, tt | 0 / 648 | 0 / 640 | 0 / at least 500 | make lane |
-| Summer eye height, tt | 233 mV | 74 mV | 40 mV at ss, long | make lane |
-| Summer eye width, tt | 78.5 ps | 48.0 ps | | make lane |
-| Energy per bit, tt | 0.391 pJ | 0.391 pJ | at most 1.2 pJ | make lane |
-| Latency, pad to word-clock edge, tt | 24.3 UI | 24.2 UI | at most 48 UI (40 stretch) | make lane |
-| Mean pad differential, first 127 UI | 2.29 mV | 1.36 mV | within 5 mV | make lane |
-| Slicer clock to output, worst, tt | 20.0 ps | 21.2 ps | | make lane |
-| CPU per simulated UI, tt | 1.10 s | 1.08 s | 900 s a bench | make lane |
+| Bit errors | 0 / 0 | 0 / 0 | 0 / run stopped | 0 |
+| Bits compared | 648 / 640 | 648 / 640 | 648 / run stopped | at least 500 |
+| Summer eye height (mV) | 232 / 73.7 | 179 / 72.5 | 238 / – | at least 40, long at ss |
+| Summer eye width (ps) | 78.5 / 48.0 | 78.5 / 54.5 | 79.0 / – | |
+| Energy per bit (pJ) | 0.391 / 0.391 | 0.293 / 0.294 | 0.557 / – | at most 1.2 at tt |
+| Latency, pad to word-clock edge (UI) | 24.3 / 24.2 | 24.7 / 24.6 | 24.1 / – | at most 48 (40 stretch) |
+| Mean pad differential, first 127 UI (mV) | 2.29 / 1.36 | 2.48 / 1.61 | 2.04 / – | within 5 |
+| Slicer clock to output, worst (ps) | 20.0 / 21.2 | 27.4 / 29.5 | 15.9 / – | |
+| CPU of the bench (s) | 668 / 693 | 625 / 584 | 710 / – | at most 900 |
 
-CORNERS
+At ff the long-channel run stops at 7.5 ns with a time step too small, so its rows stand in `signoff/pending`. The CPU per simulated UI is about 0.9 s (668 s at tt for 700 UI plus a 56 UI phase run).
+
+The front-end decks give the figures in the following table.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Return loss, worst to 6 GHz (dB) | 14.35 | 12.25 | 14.47 | at least 8 |
+| CTLE peaking, code 0 (dB) | 0.39 | 0.53 | 0.24 | at most 2 |
+| CTLE peaking, code 63 (dB) | 16.67 | 15.61 | 15.24 | at least 12 |
+
+The whole CI run took 737 s of wall time on 8 cores, of which the spec check took 714 s and the planted fault 2 s (from report.json); its verdict was SIGNOFF OPEN.
 
 The design review and its runs are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
