@@ -10,15 +10,15 @@ from model import measure
 UNIT = 1 / 12e9
 
 
-def staircase(bits, unit, shifts, level=0.05, rise=1e-12, step=0.25e-12, lead=2):
+def staircase(bits, unit, shifts, level=0.05, rise=1e-12, step=0.25e-12, idle=2):
     """NRZ of +-level whose transition after bit n sits at (n + 1)*unit + shifts[n]."""
-    times, values = [-lead * unit], [level * (2 * bits[0] - 1)]
+    times, values = [-idle * unit], [level * (2 * bits[0] - 1)]
     for index in range(len(bits) - 1):
         if bits[index + 1] != bits[index]:
             middle = (index + 1) * unit + shifts[index]
             times += [middle - rise / 2, middle + rise / 2]
             values += [level * (2 * bits[index] - 1), level * (2 * bits[index + 1] - 1)]
-    times.append((len(bits) + lead) * unit)
+    times.append((len(bits) + idle) * unit)
     values.append(level * (2 * bits[-1] - 1))
     grid = np.arange(times[0], times[-1], step)
     return grid, np.interp(grid, times, values)
