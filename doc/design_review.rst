@@ -52,8 +52,9 @@ The findings of the first review are listed in the following table.
      - Dummy StrongARM on ck180, separate slicer and divider clock buffers,
        SR latch with direct pull-downs (32.7 ps clock to output at ss,
        20 mV).
-     - Lane bench prints ``loop_time_ps`` at every corner; the dfe_loop
-       bench is not built yet.
+     - Lane bench prints the slicer clock to output (long channel, 21.2 ps
+       at tt, 29.5 ps at ss, schematic, CI run). The first-tap loop time
+       waits for the dfe_loop bench, which is not built yet.
    * - R4
      - Error sample of unknown phase and owner.
      - Training fails on silicon while every row passes.
@@ -92,7 +93,8 @@ The findings of the first review are listed in the following table.
      - Costs schedule.
      - One lane bench and one model bench per channel, 700 UI a lane run,
        5 ps largest time step.
-     - Timed clean-clone CI run, given in the README.
+     - Clean-clone CI run: 737 s of wall time on 8 cores, lane benches 584
+       to 710 CPU s each.
 
 2 Second review
 ---------------
