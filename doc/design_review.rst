@@ -132,8 +132,10 @@ nothing. Its cases are listed in the following table.
      - Held on the first-cut schematic (summer main cursor about 270 mV at
        code 0). After the gain plan, code 56 (rs 7, cs 0) keeps the gain
        stage output at 131, 118 and 120 mV at tt, ss and ff (schematic
-       pulse runs), so the short mode has a usable code. The training rule
-       is not built yet (pending ``short-channel-levels``).
+       pulse runs by a scratch script that is not kept in the repository),
+       and ``lane_short`` runs error-free at that code at every corner in
+       CI. The training rule is not built yet (pending
+       ``short-channel-levels``).
    * - S3
      - Fixed-length training steps never reach their time-outs, so no
        failure flag is ever set.

@@ -39,17 +39,8 @@ def header(name="tt", overrides=None):
     return "\n".join(lines) + "\n"
 
 
-def corner_header():
-    """The header of this run: signoff's where it gives one, else the typical corner's."""
-    given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return Path(given).read_text()
-    return header(os.environ.get("SIGNOFF_CORNER", "tt"))
 
 
-def corner_vdd():
-    value = os.environ.get("SIGNOFF_VDD")
-    return float(value) if value else corners()[os.environ.get("SIGNOFF_CORNER", "tt")]["vdd"]
 
 
 def write_spiceinit(folder):
@@ -93,11 +84,3 @@ def read_wrdata(path, names):
     if data.shape[1] != 2 * len(names):
         raise SpiceError(f"{path} holds {data.shape[1]} columns, not {2 * len(names)}")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
-def values(text):
-    """The 'name = number' lines of a log."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", text):
-        found[name.lower()] = float(value)
-    return found

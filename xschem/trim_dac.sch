@@ -357,3 +357,21 @@ C {capa.sym} 1360 1820 0 0 {name=CW30 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 1360 1790 0 1 {name=l215 lab=outp}
 C {lab_pin.sym} 1360 1850 0 1 {name=l216 lab=vss}
 T {wire load, one per local net} -200 1580 0 0 0.3 0.3 {}
+T {2R leg} 140 713.0000000000001 0 0 0.18 0.18 {}
+T {2R leg} 440 713.0000000000001 0 0 0.18 0.18 {}
+T {R series} 590.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg} 740 713.0000000000001 0 0 0.18 0.18 {}
+T {R series} 890.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg} 1040 713.0000000000001 0 0 0.18 0.18 {}
+T {R series} 1190.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg} 1340 713.0000000000001 0 0 0.18 0.18 {}
+T {R series} 1490.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg} 140 1241.0000000000002 0 0 0.18 0.18 {}
+T {2R leg} 440 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series} 590.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg} 740 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series} 890.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg} 1040 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series} 1190.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg} 1340 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series} 1490.0 1461.0000000000002 0 0 0.18 0.18 {}

@@ -6,7 +6,8 @@ High CTLE codes over-equalise the long channel
 ==============================================
 
 After the gain plan was fixed, pulse runs of the front end and summers at tt
-(tap off) gave a negative first post-cursor on the long channel at every
+(schematic, the deck of make lane's phase run with the tap off, cursors read
+by a scratch script that is not kept) gave a negative first post-cursor on the long channel at every
 code with full capacitance: h1 is -37 mV at code 63, -30 mV at 61 and
 -21 mV at 55. The tap DAC only subtracts a positive h1, so at those codes
 the DFE can do nothing and the residual ISI closes the eye. The CTLE's
