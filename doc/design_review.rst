@@ -93,8 +93,8 @@ The findings of the first review are listed in the following table.
      - Costs schedule.
      - One lane bench and one model bench per channel, 700 UI a lane run,
        5 ps largest time step.
-     - Clean-clone CI run: 737 s of wall time on 8 cores, lane benches 584
-       to 710 CPU s each.
+     - Clean-clone CI run: 737 s of wall time on 8 cores, lane benches 563
+       to 711 CPU s each.
 
 2 Second review
 ---------------

@@ -31,9 +31,9 @@ The lane figures at each corner are listed in the following table, as short chan
 | Latency, pad to word-clock edge (UI) | 24.3 / 24.2 | 24.7 / 24.6 | 24.1 / – | at most 48 (40 stretch) |
 | Mean pad differential, first 127 UI (mV) | 2.29 / 1.36 | 2.48 / 1.61 | 2.04 / – | within 5 |
 | Slicer clock to output, worst (ps) | 20.0 / 21.2 | 27.4 / 29.5 | 15.9 / – | |
-| CPU of the bench (s) | 668 / 693 | 625 / 584 | 710 / – | at most 900 |
+| CPU of the bench (s) | 621 / 659 | 589 / 563 | 711 / – | at most 900 |
 
-At ff the long-channel run stops at 7.5 ns with a time step too small, so its rows stand in `signoff/pending`. The CPU per simulated UI is about 0.9 s (668 s at tt for 700 UI plus a 56 UI phase run).
+At ff the long-channel run stops at 7.5 ns with a time step too small, so its rows stand in `signoff/pending`. The CPU per simulated UI is about 0.9 s (621 s at tt for 700 UI plus a 56 UI phase run); it moves by about 10% with the load on the machine.
 
 The front-end decks give the figures in the following table.
 
@@ -43,7 +43,7 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.39 | 0.53 | 0.24 | at most 2 |
 | CTLE peaking, code 63 (dB) | 16.67 | 15.61 | 15.24 | at least 12 |
 
-The whole CI run took 737 s of wall time on 8 cores, of which the spec check took 714 s and the planted fault 2 s (from report.json); its verdict was SIGNOFF OPEN.
+The whole CI run took 737 s of wall time on 8 cores, of which the spec check took 716 s and the planted fault 2 s (from report.json); its verdict was SIGNOFF OPEN.
 
 The design review and its runs are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
