@@ -10,7 +10,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long startup-vcm xcc-sweep signoff clean
+.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep signoff clean
 
 all: netlists
 
@@ -38,6 +38,14 @@ lane: lane-short lane-long
 
 lane-short lane-long: lane-%: netlists
 	$(PYTHON) model/lane.py --channel $* --plot doc/eye_$*.png
+
+model: model-short model-long
+
+model-short model-long: model-%: netlists
+	$(PYTHON) model/model_bench.py --channel $*
+
+logic:
+	$(PYTHON) tb/logic_bench.py
 
 startup-vcm: $(BUILD)/xschem/rx_term.spice
 	@mkdir -p $(BUILD)/startup

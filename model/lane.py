@@ -7,13 +7,13 @@ import os
 import re
 import resource
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import corner as bench  # noqa: E402
 from model import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -26,8 +26,6 @@ CLOCK_EDGE = 15e-12
 SWING = 0.4
 DRIVER_CM = 0.35
 SETTLE_UI = 30
-PULSE_UI = 36
-LEAD_UI = 16
 
 # This window puts the run of 15 ones mid-run, and the pads of both channels
 # average under 1 mV over the first 127 UI (from the ladders' pulse responses),
@@ -37,10 +35,11 @@ PATTERN_START = 32302
 UPPER = ["spice/frontend.sp", "spice/dfe.sp", "spice/lane.sp", "spice/clocking.sp", "spice/demux.sp"]
 LANES = [f"lane{index}" for index in range(7, -1, -1)]
 ERRS = [f"err{index}" for index in range(3, -1, -1)]
-LANE_PROBES = {"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "cks180": "xl.cks180",
-               "sep": "xl.xdfe.sep", "sen": "xl.xdfe.sen", "sop": "xl.xdfe.sop", "son": "xl.xdfe.son",
-               "de": "xl.de", "do": "xl.do", "ck750": "ck750", "ck1g5": "ck1g5"} | {name: name for name in LANES + ERRS}
-PHASE_PROBES = {"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "cks0", "sep": "xdfe.sep", "sen": "xdfe.sen"}
+OUTPUTS = LANES + ERRS
+LANE_PROBES = ({"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "cks180": "xl.cks180",
+                "sep": "xl.xdfe.sep", "sen": "xl.xdfe.sen", "sop": "xl.xdfe.sop", "son": "xl.xdfe.son",
+                "de": "xl.de", "do": "xl.do", "ck750": "ck750", "ck1g5": "ck1g5"}
+               | {f"fall_{name}": f"qf_{name}" for name in OUTPUTS} | {f"rise_{name}": f"qr_{name}" for name in OUTPUTS})
 CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
@@ -60,6 +59,10 @@ MAX_STEP = 5e-12
 
 class LaneError(RuntimeError):
     pass
+
+
+cells_file = bench.cells_file
+header_file = bench.header_file
 
 
 # ----------------------------------------------------------------------------
@@ -111,15 +114,24 @@ def code_sources(codes):
     return lines
 
 
-def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind="lane"):
+def flop_loads():
+    """Each lane and err output drives the gearbox's falling-edge flop (first half-word) and its word register bit."""
+    lines = ["* gearbox first flip-flops, kit cells on their own supply so that the lane's energy leaves them out"]
+    for name in OUTPUTS:
+        lines.append(f"xf_{name} ck750 {name} qf_{name} vlogic 0 {bench.FLOPS[1]}")
+        lines.append(f"xr_{name} ck750 {name} qr_{name} vlogic 0 {bench.FLOPS[0]}")
+    return lines
+
+
+def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops):
     half = 1 / 6e9 / 2
-    probes = LANE_PROBES if kind == "lane" else PHASE_PROBES
-    lines = [f"* lane_{channel} {kind} bench", f".include \"{header}\"", f".include \"{cells}\""]
+    lines = [f"* lane_{channel} bench", f".include \"{header}\"", f".include \"{cells}\"", f".include \"{flops}\""]
     lines += [f".include \"{ROOT / path}\"" for path in UPPER + [f"spice/channel_{channel}.sp"]]
     lines += [
         "",
-        "* supply, reference with 1 Mohm and 1 pF on its line, reset",
+        "* supplies, reference with 1 Mohm and 1 pF on its line, reset",
         "vdd vdd 0 {vdd}",
+        "vlg vlogic 0 {vdd}",
         "iref vdd iref 20u",
         "riref vdd iref 1meg",
         "ciref iref 0 1p",
@@ -143,14 +155,11 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind=
         "rk0 k0 ck0 50",
         "rk1 k1 ck180 50",
         "",
+        f"xl inp inn ck0 ck180 iref rstb {CTLE_PORTS} {CODE_PORTS} zero {' '.join(OUTPUTS)} ck1g5 ck750 vdd 0 lane",
+        "",
+        *flop_loads(),
     ]
-    if kind == "lane":
-        lines.append(f"xl inp inn ck0 ck180 iref rstb {CTLE_PORTS} {CODE_PORTS} zero {' '.join(LANES + ERRS)} ck1g5 ck750 vdd 0 lane")
-    else:
-        lines += [f"xfe inp inn iref {CTLE_PORTS} gp gn ibe ibo vdd 0 frontend",
-                  "xbuf ck0 ck180 cks0 cks180 ckr0 ckr180 vdd 0 clk_buf",
-                  f"xdfe gp gn cks0 cks180 ibe ibo {CODE_PORTS} zero de deb do dob derr derrb vdd 0 dfe"]
-    vectors = " ".join(f"v({name})" for name in probes.values()) + " i(vdd)"
+    vectors = " ".join(f"v({name})" for name in LANE_PROBES.values()) + " i(vdd)"
     lines += [
         "",
         OPTIONS,
@@ -170,11 +179,11 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind=
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"lane_{channel}.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path, list(probes)
+    return path, list(LANE_PROBES)
 
 
-def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells, kind="lane"):
-    path, names = deck(channel, codes, levels, clock_delay, stop, folder, header, cells, kind)
+def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells, flops):
+    path, names = deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops)
     try:
         log = spice.run(path, folder, timeout=3000)
     except spice.SpiceError as error:
@@ -216,62 +225,41 @@ def read(path, stop, names):
 
 
 # ----------------------------------------------------------------------------
-# Sampling phase
-# ----------------------------------------------------------------------------
-
-def sampling_phase(channel, codes, folder, header, cells, vdd):
-    """Clock delay that puts the slicer clock edge midway across an isolated one at the summer output.
-
-    The midpoint of the pulse's half-height crossings stays at the centre of the bit where the gain stage limits,
-    where the peak of a flattened pulse does not.
-    """
-    levels = -np.ones(PULSE_UI)
-    levels[LEAD_UI] = 1
-    quiet = dict(codes, tap=0)
-    start = IDLE_UI * UNIT
-    stop = start + len(levels) * UNIT
-    t, waves = simulate(channel, quiet, levels, 0.0, stop, folder, header, cells, kind="phase")
-    summer = waves["sep"] - waves["sen"]
-    launch = start + LEAD_UI * UNIT
-    window = (t > launch) & (t < stop)
-    baseline = float(np.median(summer[window]))
-    top = int(np.argmax(np.where(window, summer, -np.inf)))
-    half = (baseline + summer[top]) / 2
-    before = np.flatnonzero((summer[:top] < half) & window[:top])
-    after = np.flatnonzero((summer[top:] < half) & window[top:])
-    if not before.size or not after.size:
-        raise LaneError("the isolated one never rose above half its height at the summer output")
-    peak = float(t[before[-1]] + t[top + after[0]]) / 2
-    bench_edges = measure.crossings(t, waves["ck0"], vdd / 2)
-    slicer_edges = measure.crossings(t, waves["cks0"], vdd / 2)
-    buffer = float(np.median([slicer_edges[slicer_edges > edge][0] - edge for edge in bench_edges[2:-2]]))
-    return (peak - launch - buffer - CLOCK_EDGE / 2) % UNIT + UNIT, peak - launch, buffer
-
-
-# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
 def lane_samples(t, waves, vdd, after):
-    """Lane levels at both edges of the word clock, which fall in the middle of the lane data."""
+    """What the gearbox's flops captured at each edge of the word clock, in time order.
+
+    The falling-edge flop holds the first half-word and the rising-edge flop the second. Each is read 0.4 of a
+    word-clock period after its edge, once its output has settled and before it can change again. The flops give
+    QN, so a low output is a captured one.
+    """
     rising = measure.crossings(t, waves["ck750"], vdd / 2, rising=True)
     falling = measure.crossings(t, waves["ck750"], vdd / 2, rising=False)
     edges = np.sort(np.concatenate((rising, falling)))
-    edges = edges[(edges > after) & (edges < t[-1] - 10e-12)]
+    period = float(np.median(np.diff(rising))) if rising.size > 1 else 0.0
+    if period <= 0:
+        raise LaneError("the word clock has fewer than two rising edges")
+    edges = edges[(edges > after) & (edges + 0.4 * period < t[-1])]
     kinds = np.isin(edges, falling)
-    levels = {lane: (measure.sample(t, waves[lane], edges) > vdd / 2).astype(np.int8) for lane in LANES + ERRS}
+    levels = {}
+    for name in OUTPUTS:
+        captured_fall = measure.sample(t, waves[f"fall_{name}"], edges + 0.4 * period) < vdd / 2
+        captured_rise = measure.sample(t, waves[f"rise_{name}"], edges + 0.4 * period) < vdd / 2
+        levels[name] = np.where(kinds, captured_fall, captured_rise).astype(np.int8)
     return edges, kinds, levels
 
 
-def figures(t, waves, bits, vdd, start, pad_delay_guess=None):
+def figures_of(t, waves, bits, vdd, start):
     figure = {}
     pad = waves["inp"] - waves["inn"]
     pad_delay = measure.delay(t, pad, bits[:300], start, UNIT)
     figure["pad_delay_ps"] = pad_delay * 1e12
-    opening_window = (t >= pad_delay) & (t < pad_delay + 127 * UNIT)
+    opening_window = (t >= start + pad_delay) & (t < start + pad_delay + 127 * UNIT)
     figure["pad_mean_mv"] = 1e3 * float(np.mean(pad[opening_window]))
 
-    # lanes against the sent bits
+    # what the gearbox's flops captured, against the sent bits
     first = start + pad_delay + SETTLE_UI * UNIT
     edges, kinds, levels = lane_samples(t, waves, vdd, first)
     base = int(np.floor((edges[0] - start - pad_delay) / UNIT))
@@ -284,25 +272,19 @@ def figures(t, waves, bits, vdd, start, pad_delay_guess=None):
     word_start = min(offset + 8 * first_falling for offset in offsets.values())
     for lane in LANES:
         figure[f"word_bit_{lane}"] = offsets[lane] + 8 * first_falling - word_start
+    figure["offsets"] = offsets
+    figure["levels"] = levels
 
-    # summer eyes at the slicer clock edges
-    eyes = []
-    for clock, plus, minus, decided in (("cks0", "sep", "sen", "de"), ("cks180", "sop", "son", "do")):
+    # slicer decisions at their clock edges, for the summer eyes
+    for phase, clock, decided in (("even", "cks0", "de"), ("odd", "cks180", "do")):
         clock_edges = measure.crossings(t, waves[clock], vdd / 2)
-        clock_edges = clock_edges[(clock_edges > first) & (clock_edges < t[-1] - 2 * UNIT)]
-        after = (measure.sample(t, waves[decided], clock_edges + 0.9 * UNIT) > vdd / 2).astype(np.int8)
-        guess = int(round((clock_edges[0] - start - pad_delay) / UNIT))
-        offset, _, _ = measure.align(after, bits, 2, range(guess - 30, guess + 4))
-        index = offset + 2 * np.arange(clock_edges.size)
-        keep = index < len(bits)
-        eyes.append(measure.eye(t, waves[plus] - waves[minus], clock_edges[keep], bits[index[keep]], UNIT))
-    height, width = measure.worst_eye(eyes)
-    figure["summer_eye_mv"] = height * 1e3
-    figure["summer_eye_width_ps"] = width * 1e12
+        clock_edges = clock_edges[clock_edges < t[-1] - UNIT]
+        figure[f"edges_{phase}"] = clock_edges
+        figure[f"decided_{phase}"] = (measure.sample(t, waves[decided], clock_edges + 0.9 * UNIT) > vdd / 2).astype(np.int8)
 
     # supply energy over the data part of the run
     figure["energy_pj"] = 1e12 * measure.energy_per_bit(t, waves["supply"], vdd, first, t[-1], RATE)
-    return figure, eyes
+    return figure, None
 
 
 def clock_to_output(t, waves, vdd, first):
@@ -344,90 +326,162 @@ def plot(t, waves, bits, vdd, start, path, title):
 
 
 # ----------------------------------------------------------------------------
+# Model replay
+# ----------------------------------------------------------------------------
+
+def summer_eyes(t, plus_minus, edges, decisions, bits, origin, first, stop):
+    """Eyes of the even and odd summer waveforms at their own slicer clock edges, bits found from the decisions.
+
+    origin is the time at which the first bit reaches the pads; the summer lags it by a few UI.
+    """
+    eyes = []
+    for wave, clock_edges, decided in zip(plus_minus, edges, decisions):
+        keep = (clock_edges > first) & (clock_edges < stop - 2 * UNIT)
+        clock_edges, decided = np.asarray(clock_edges)[keep], np.asarray(decided)[keep]
+        guess = int(round((clock_edges[0] - origin) / UNIT))
+        offset, _, _ = measure.align(decided, bits, 2, range(guess - 40, guess + 8))
+        index = offset + 2 * np.arange(clock_edges.size)
+        inside = (index >= 0) & (index < len(bits))
+        eyes.append(measure.eye(t, wave, clock_edges[inside], bits[index[inside]], UNIT))
+    return measure.worst_eye(eyes)
+
+
+def error_agreement(levels, offsets, model_errors, shifts=(-4, -2, 0, 2, 4)):
+    """Transistor err lanes against the model's error samples on the same bits, at the stated bit positions.
+
+    err j carries the error sample of half-word bit 2j, so at half-word k it holds bit offsets['lane0'] + 8k + 2j.
+    The same comparison with the bits moved by whole even bits shows whether another position fits better.
+    """
+    from model.bitmodel import ERR_BIT
+    scores = {}
+    for shift in shifts:
+        same = total = 0
+        for index, name in enumerate(ERRS[::-1]):
+            bit = offsets["lane0"] + ERR_BIT[index] + shift + 8 * np.arange(levels[name].size)
+            known = np.array([position in model_errors for position in bit])
+            if not np.any(known):
+                continue
+            expected = np.array([model_errors[position] for position in bit[known]])
+            same += int(np.count_nonzero(levels[name][known] == expected))
+            total += int(np.count_nonzero(known))
+        if total == 0:
+            raise LaneError("no err sample lies on a bit that the model decided")
+        scores[shift] = (100.0 * same / total, total)
+    return scores
+
+
+def replay_error_samples(replay, bits, origin, first, stop):
+    """The model's error samples by bit index, placed by aligning its even decisions with the bits sent."""
+    edges = np.asarray(replay["edges_even"])
+    keep = (edges > first) & (edges < stop - 2 * UNIT)
+    decided = np.asarray(replay["decisions_even"])[keep]
+    errors = np.asarray(replay["decisions_err"])[keep]
+    guess = int(round((edges[keep][0] - origin) / UNIT))
+    offset, _, _ = measure.align(decided, bits, 2, range(guess - 40, guess + 8))
+    return {int(offset + 2 * index): int(value) for index, value in enumerate(errors)}
+
+
+def agreement(model, transistor):
+    return measure.relative_error_pct(model, transistor)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def cells_file(folder):
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return Path(given)
-    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    if not netlists:
-        raise LaneError("no cell netlists in build/xschem: run make netlists")
-    path = folder / "cells.spice"
-    path.write_text("\n".join(plain_subcircuit(netlist.read_text()) for netlist in netlists))
-    return path
-
-
-def plain_subcircuit(text):
-    """A cell netlist as an includable subcircuit: xschem may comment out its top .subckt and ends with .end."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("**.subckt") or line.startswith("**.ends"):
-            line = line[2:]
-        elif line.startswith("*+") and lines and lines[-1].startswith((".subckt", "+")):
-            line = "+" + line[2:]
-        if line.strip().lower() != ".end":
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def header_file(folder, corner):
-    given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return Path(given)
-    path = folder / "header.spice"
-    path.write_text(spice.header(corner))
-    return path
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
-    parser = argparse.ArgumentParser(description="transistor lane bench")
+    parser = argparse.ArgumentParser(description="transistor lane bench on trained codes")
     parser.add_argument("--channel", choices=("short", "long"), required=True)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--cells", help="netlist of the cells (default: $SIGNOFF_NETLIST or build/xschem)")
     parser.add_argument("--plot", help="write the summer eyes to this PNG")
     options = parser.parse_args()
 
+    from model.bitmodel import LANE_BIT, BlockError, Blocks, ModelError, Receiver
+
     folder = Path(options.folder or ROOT / "build" / "lane" / f"{options.channel}-{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    with open(ROOT / "model" / "codes.toml", "rb") as handle:
-        codes = tomllib.load(handle)[options.channel]
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[options.corner]["vdd"])
-    header = header_file(folder, options.corner)
-    cells = Path(options.cells).resolve() if options.cells else cells_file(folder)
-
+    vdd = bench.supply(options.corner)
     try:
-        delay, peak, buffer = sampling_phase(options.channel, codes, folder / "phase", header, cells, vdd)
-        print(f"pulse_peak_ps = {peak * 1e12:.2f}")
-        print(f"clock_buffer_ps = {buffer * 1e12:.2f}")
-        print(f"clock_delay_ps = {delay * 1e12:.2f}")
+        header = bench.header_file(folder, options.corner)
+        cells = bench.cells_file(folder)
+        flops = bench.flop_cells(folder)
 
+        # block runs, model and training at this corner
+        figures, path = bench.block_figures(options.channel, folder, header, cells, options.corner, vdd)
+        rx = Receiver(Blocks.from_dict(figures), rate=RATE)
+        trained = bench.train(path, options.channel, folder)
+        codes = trained["codes"]
+        delay = rx.sampling_phase(codes["ctle"])
+        cpu_before_lane = cpu_seconds()
+
+        # transistor lane on the trained codes
         start_pattern, bits = pattern()
         levels = 2.0 * bits - 1.0
         start = IDLE_UI * UNIT
         stop = TOTAL_UI * UNIT
-        t, waves = simulate(options.channel, codes, levels, delay, stop, folder, header, cells)
-        result, _ = figures(t, waves, bits, vdd, start)
-        delays = clock_to_output(t, waves, vdd, start + result["pad_delay_ps"] * 1e-12 + SETTLE_UI * UNIT)
-    except (LaneError, measure.MeasureError) as problem:
+        t, waves = simulate(options.channel, codes, levels, delay, stop, folder, header, cells, flops)
+        result, _ = figures_of(t, waves, bits, vdd, start)
+        origin = start + result["pad_delay_ps"] * 1e-12
+        first = origin + SETTLE_UI * UNIT
+        delays = clock_to_output(t, waves, vdd, first)
+        cpu_lane = cpu_seconds() - cpu_before_lane
+
+        # the same run replayed in the model, noise and jitter off
+        replay = rx.replay(levels, start, codes, delay, stop)
+        transistor = summer_eyes(t, (waves["sep"] - waves["sen"], waves["sop"] - waves["son"]),
+                                 (result.pop("edges_even"), result.pop("edges_odd")),
+                                 (result.pop("decided_even"), result.pop("decided_odd")), bits, origin, first, stop)
+        model = summer_eyes(replay["t"], (replay["even"], replay["odd"]),
+                            (replay["edges_even"], replay["edges_odd"]),
+                            (replay["decisions_even"], replay["decisions_odd"]), bits, origin, first, stop)
+        errors_model = replay_error_samples(replay, bits, origin, first, stop)
+        scores = error_agreement(result.pop("levels"), result["offsets"], errors_model)
+    except (LaneError, measure.MeasureError, bench.CornerError, BlockError, ModelError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         return 1
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
     if abs(result["pad_mean_mv"]) > 5:
         print(f"lane bench failed: the pads' mean differential over the first 127 UI is {result['pad_mean_mv']:.2f} mV, "
               "so the coupling capacitors are not centred", file=sys.stderr)
         return 1
+    order = [result[f"word_bit_{lane}"] for lane in LANES[::-1]]
+    if order != list(LANE_BIT):
+        print(f"lane bench failed: lanes 0 to 7 carry word bits {order}, not {list(LANE_BIT)}", file=sys.stderr)
+        return 1
+
+    result.pop("offsets")
+    result["summer_eye_mv"] = transistor[0] * 1e3
+    result["summer_eye_width_ps"] = transistor[1] * 1e12
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    for name, value in codes.items():
+        print(f"code_{name} = {value}")
+    print(f"train_us = {trained['train_us']:.4f}")
+    print(f"clock_delay_ps = {delay * 1e12:.2f}")
+
+    # model against transistors, one eye function on both summer waveforms
+    print(f"model_eye_mv = {model[0] * 1e3:.4f}")
+    print(f"model_eye_width_ps = {model[1] * 1e12:.4f}")
+    print(f"height_error_pct = {agreement(model[0], transistor[0]):.4f}")
+    print(f"width_error_pct = {agreement(model[1], transistor[1]):.4f}")
+    print(f"err_agreement_pct = {scores[0][0]:.3f}")
+    print(f"err_compared = {scores[0][1]}")
+    print(f"err_best_shift_bits = {max(scores, key=lambda shift: (scores[shift][0], shift == 0))}")
+
     if delays:
         print(f"slicer_clock_to_output_ps = {1e12 * max(delays):.3f}")
         print(f"slicer_clock_to_output_median_ps = {1e12 * float(np.median(delays)):.3f}")
     print(f"simulated_ui = {TOTAL_UI}")
     print(f"prbs15_start = {start_pattern}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_lane_s = {cpu_lane:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if options.plot:
         plot(t, waves, bits, vdd, start, options.plot,
              f"make lane: {options.channel} channel, {options.corner}, schematic, {result['bits']} bits compared")

@@ -181,6 +181,18 @@ def eye(t, v, edges, bits, unit, step=0.5e-12):
     return float(height), float(offsets[right] - offsets[left])
 
 
+def relative_error_pct(model, transistor):
+    """Model against transistors, in per cent of the transistors' figure. An eye that is shut in the transistors has
+    no relative error to speak of, so it is refused."""
+    model = float(model)
+    transistor = float(transistor)
+    if not (np.isfinite(model) and np.isfinite(transistor)):
+        raise MeasureError("an agreement figure is not a number")
+    if transistor <= 0:
+        raise MeasureError("the transistors' eye is shut, so the model cannot be compared with it")
+    return 100.0 * abs(model - transistor) / transistor
+
+
 def worst_eye(eyes):
     """The smaller height and the smaller width of several eyes, each a (height, width) pair."""
     if not eyes:

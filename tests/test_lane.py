@@ -108,3 +108,76 @@ def test_check_end_refuses_a_run_that_stopped_early():
         lane.check_end("No. of Data Rows : 2317\n", 5.8333e-08)
     with pytest.raises(lane.LaneError):
         lane.check_end("run_end = nonsense\n", 5.8333e-08)
+
+
+# ----------------------------------------------------------------------------
+# Gearbox flops and err lanes
+# ----------------------------------------------------------------------------
+
+def flop_waves(period, count, first_half, second_half, step=1e-12, delay=40e-12):
+    """Word clock from low, falling-edge flops showing first_half and rising-edge flops second_half as QN."""
+    t = np.arange(0, count * period, step)
+    clock = 0.7 * ((t % period) < period / 2)
+    waves = {"ck750": clock}
+    for index, name in enumerate(lane.OUTPUTS):
+        fall = np.ones_like(t) * 0.7
+        rise = np.ones_like(t) * 0.7
+        for cycle in range(count):
+            fell = cycle * period + period / 2 + delay
+            rose = (cycle + 1) * period + delay
+            fall[t >= fell] = 0.7 * (1 - first_half[cycle][index])
+            rise[t >= rose] = 0.7 * (1 - second_half[cycle][index])
+        waves[f"fall_{name}"] = fall
+        waves[f"rise_{name}"] = rise
+    return t, waves
+
+
+def test_lane_samples_read_both_flops_in_time_order():
+    period = 1 / 750e6
+    rng = np.random.default_rng(3)
+    first_half = rng.integers(0, 2, (6, 12))
+    second_half = rng.integers(0, 2, (6, 12))
+    t, waves = flop_waves(period, 6, first_half, second_half)
+    edges, kinds, levels = lane.lane_samples(t, waves, 0.7, 0.0)
+    assert kinds[0] and not kinds[1]
+    for index, name in enumerate(lane.OUTPUTS):
+        expected = np.ravel(np.column_stack((first_half[:, index], second_half[:, index])))[:edges.size]
+        assert np.array_equal(levels[name], expected)
+
+
+def test_lane_samples_refuse_a_stopped_word_clock():
+    t = np.arange(0, 4e-9, 1e-12)
+    waves = {"ck750": np.zeros_like(t)} | {f"{kind}_{name}": np.zeros_like(t) for kind in ("fall", "rise")
+                                           for name in lane.OUTPUTS}
+    with pytest.raises(lane.LaneError):
+        lane.lane_samples(t, waves, 0.7, 0.0)
+
+
+def test_error_agreement_finds_the_stated_position():
+    rng = np.random.default_rng(5)
+    model_errors = {bit: int(rng.integers(0, 2)) for bit in range(0, 400, 2)}
+    offsets = {"lane0": 16}
+    levels = {}
+    for index, name in enumerate(lane.ERRS[::-1]):
+        bits = 16 + 2 * index + 8 * np.arange(40)
+        levels[name] = np.array([model_errors[bit] for bit in bits], dtype=np.int8)
+    scores = lane.error_agreement(levels, offsets, model_errors)
+    assert scores[0][0] == 100.0
+    assert all(scores[shift][0] < 80.0 for shift in scores if shift)
+
+
+def test_error_agreement_sees_samples_two_bits_late():
+    rng = np.random.default_rng(6)
+    model_errors = {bit: int(rng.integers(0, 2)) for bit in range(0, 400, 2)}
+    levels = {}
+    for index, name in enumerate(lane.ERRS[::-1]):
+        bits = 16 + 2 * index - 2 + 8 * np.arange(40)
+        levels[name] = np.array([model_errors[bit] for bit in bits], dtype=np.int8)
+    scores = lane.error_agreement(levels, {"lane0": 16}, model_errors)
+    assert max(scores, key=lambda shift: scores[shift][0]) == -2
+
+
+def test_error_agreement_refuses_bits_the_model_never_decided():
+    levels = {name: np.zeros(4, dtype=np.int8) for name in lane.ERRS}
+    with pytest.raises(lane.LaneError):
+        lane.error_agreement(levels, {"lane0": 1000}, {0: 1, 2: 0})

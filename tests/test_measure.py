@@ -254,3 +254,37 @@ def test_word_latency_follows_the_lanes_delay():
 def test_word_latency_refuses_mismatched_edges():
     with pytest.raises(measure.MeasureError):
         measure.word_latency([1.0, 2.0], [True], {"lane0": 0}, 0.0, 1.0, 0.0, 10)
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def test_relative_error_of_equal_doubled_and_halved_figures():
+    assert measure.relative_error_pct(0.05, 0.05) == 0.0
+    assert measure.relative_error_pct(0.05, 0.10) == pytest.approx(50.0)
+    assert measure.relative_error_pct(0.10, 0.05) == pytest.approx(100.0)
+
+
+def test_relative_error_catches_a_swapped_sign():
+    assert measure.relative_error_pct(-0.05, 0.05) == pytest.approx(200.0)
+
+
+def test_relative_error_of_eyes_from_one_eye_function():
+    unit = 100e-12
+    bits = measure.prbs15(200)
+    t, v = staircase(bits, unit, np.zeros(len(bits)))
+    edges = (np.arange(20, 180) + 0.5) * unit
+    transistor = measure.eye(t, v, edges, bits[20:180], unit)
+    model = measure.eye(t, 0.5 * v, edges, bits[20:180], unit)
+    assert measure.relative_error_pct(transistor[0], transistor[0]) == 0.0
+    assert measure.relative_error_pct(model[0], transistor[0]) == pytest.approx(50.0, abs=0.5)
+    swapped = measure.eye(t, -v, edges, bits[20:180], unit)
+    assert measure.relative_error_pct(swapped[0], transistor[0]) > 100.0
+
+
+def test_relative_error_refuses_a_shut_eye_and_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.relative_error_pct(0.01, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.relative_error_pct(float("nan"), 0.05)

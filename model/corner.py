@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# corner.py    block runs and training at one corner, for the benches
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+from pathlib import Path
+
+from model import spice
+
+ROOT = spice.ROOT
+
+# CTLE codes that training searches in each channel mode (ctle5..3 = rs, ctle2..0 = cs)
+MODE_CODES = {"short": range(56, 64), "long": range(48, 56)}
+
+# Gearbox flip-flops the logic maps to, from the kit's standard cells
+FLOPS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R")
+CELL_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
+
+
+class CornerError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Header and cells
+# ----------------------------------------------------------------------------
+
+def cells_file(folder):
+    """$SIGNOFF_NETLIST, or the leaf cells of build/xschem gathered into one includable file."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not netlists:
+        raise CornerError("no cell netlists in build/xschem: run make netlists")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text("\n".join(plain_subcircuit(netlist.read_text()) for netlist in netlists))
+    return path
+
+
+def plain_subcircuit(text):
+    """A cell netlist as an includable subcircuit: xschem may comment out its top .subckt and ends with .end."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("**.subckt") or line.startswith("**.ends"):
+            line = line[2:]
+        elif line.startswith("*+") and lines and lines[-1].startswith((".subckt", "+")):
+            line = "+" + line[2:]
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def header_file(folder, corner):
+    """$SIGNOFF_HEADER, or the same models, temperature and parameters written for a locked corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(spice.header(corner))
+    return path
+
+
+def supply(corner):
+    return float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+
+
+def flop_cells(folder, names=FLOPS, library=None):
+    """The gearbox's flip-flops as subcircuits from the kit's transistor netlist.
+
+    The kit writes its devices as M instances with a fin width. The OSDI BSIM-CMG model takes N instances and
+    counts fins, so each device is renamed with a leading N and its w is dropped; nothing else changes.
+    """
+    library = Path(library or spice.PDK_ROOT / CELL_LIBRARY)
+    if not library.exists():
+        raise CornerError(f"no standard-cell netlist at {library}")
+    text = library.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\b.*?^\.ends", text)
+        if not match:
+            raise CornerError(f"{library.name} holds no cell {name}")
+        lines = []
+        for line in match.group(0).splitlines():
+            if re.match(r"(?i)^m\S+\s", line):
+                line = "N" + re.sub(r"(?i)\s+w=\S+", "", line)
+            lines.append(line)
+        devices = sum(1 for line in lines if line.startswith("N"))
+        if devices == 0:
+            raise CornerError(f"cell {name} holds no transistor")
+        found.append("\n".join(lines))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "flops.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Block runs and training
+# ----------------------------------------------------------------------------
+
+def block_figures(channel, folder, header, cells, corner, vdd):
+    """Block runs of this corner, written beside the bench's other files and read back by nothing else."""
+    from model.bitmodel.characterise import characterise
+    folder = Path(folder)
+    figures = characterise(channel=channel, codes=MODE_CODES[channel], folder=folder / "blocks", header=header,
+                           cells=cells, corner=corner, vdd=vdd)
+    path = folder / "blocks.json"
+    path.write_text(json.dumps(figures))
+    return figures, path
+
+
+def train(figures_path, channel, folder):
+    """One training from reset of the RTL in Icarus against the model of these block figures."""
+    from tb.train import train as run_training
+    result = run_training(figures_path, channel, Path(folder) / "train")
+    flags = [name for name in ("offset_fail", "ctle_fail", "lms_fail", "timeout") if result["flags"].get(name)]
+    if flags or not result["flags"].get("done"):
+        raise CornerError(f"training ended with {', '.join(flags) or 'no done'}; codes {result['codes']}")
+    return result
