@@ -256,7 +256,7 @@ def figures_of(t, waves, bits, vdd, start):
     pad = waves["inp"] - waves["inn"]
     pad_delay = measure.delay(t, pad, bits[:300], start, UNIT)
     figure["pad_delay_ps"] = pad_delay * 1e12
-    opening_window = (t >= start + pad_delay) & (t < start + pad_delay + 127 * UNIT)
+    opening_window = (t >= pad_delay) & (t < pad_delay + 127 * UNIT)
     figure["pad_mean_mv"] = 1e3 * float(np.mean(pad[opening_window]))
 
     # what the gearbox's flops captured, against the sent bits

@@ -1,0 +1,597 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py    block-run parsers and measurements on known signals
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from model import lane, spice
+from model.bitmodel import characterise as blocks
+from model.bitmodel.characterise import CharacteriseError
+
+PERIOD = blocks.PERIOD
+VDD = 0.7
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+NETLIST = """* two cells
+.subckt dfe_summer inp inn outp outn vdd vss
+R1 vdd outp {280*rscale} m=1
+R2 vdd outn {280*rscale} m=1
+.ends
+.subckt other a b vdd vss
+R1 vdd outq {90*rscale} m=1
+.ends
+"""
+
+
+def test_instances_join_continuation_lines():
+    text = "xa 1 2 3 cell\nxb 4\n+ 5 6 cell\nxc 7 8 other\nR1 cell 0 1k\n"
+    assert blocks.instances(text, "cell") == [["1", "2", "3"], ["4", "5", "6"]]
+    assert blocks.instances(text, "none") == []
+
+
+def test_one_instance_refuses_none_and_two(tmp_path):
+    path = tmp_path / "upper.sp"
+    path.write_text("xa 1 2 cell\nxb 3 4 cell\n")
+    with pytest.raises(CharacteriseError):
+        blocks.one_instance(path, "cell")
+    with pytest.raises(CharacteriseError):
+        blocks.one_instance(path, "absent")
+
+
+def test_load_resistor_reads_the_cell_and_refuses_a_missing_one(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert blocks.load_resistor(path, "dfe_summer") == "280"
+    with pytest.raises(CharacteriseError):
+        blocks.load_resistor(path, "other")
+    with pytest.raises(CharacteriseError):
+        blocks.load_resistor(path, "ctle_stage")
+
+
+def test_gain_stage_and_summer_nodes_come_from_the_upper_netlists():
+    gain = blocks.one_instance(blocks.UPPER["frontend"], "xcc_amp")
+    summers = blocks.instances(blocks.UPPER["dfe"].read_text(), "dfe_summer")
+    assert len(gain) == 7 and len(summers) == 2
+    assert [nodes[11:13] for nodes in summers] == [["sep", "sen"], ["sop", "son"]]
+
+
+def test_slicer_pins_match_the_dfe():
+    found = blocks.instances(blocks.UPPER["dfe"].read_text(), "strongarm")
+    data = next(nodes for nodes in found if nodes[-4:-2] == ["de", "deb"])
+    error = next(nodes for nodes in found if nodes[-4:-2] == ["derr", "derrb"])
+    mine = blocks.data_slicer("x", data[0], data[1], data[2], (data[3], data[4]), "de", "deb").split()[1:-1]
+    assert mine == [node if node != "vss" else "0" for node in data]
+    threshold = ("thp", "thn")
+    mine = blocks.error_slicer("x", *error[:3], (error[3], error[4]), threshold, "derr", "derrb").split()[1:-1]
+    assert mine[5:7] == error[5:7] == ["thn", "thp"]
+
+
+def test_latch_loads_take_what_touches_the_odd_latch():
+    lines = blocks.latch_loads(blocks.UPPER["demux"], ("do", "dob"))
+    elements = [line for line in lines if not line.startswith("cw_")]
+    assert elements and all(" do " in f" {line} " or " dob " in f" {line} " for line in elements)
+    assert not any(" de " in f" {line} " for line in elements)
+    local = {word for line in elements for word in line.split() if word.startswith("dmx_")}
+    assert local and all(any(line.startswith(f"cw_{net} ") for line in lines) for net in local)
+    assert not any(" vss " in f" {line} " for line in lines)
+
+
+def test_latch_loads_refuse_an_output_nothing_takes(tmp_path):
+    path = tmp_path / "demux.sp"
+    path.write_text(".subckt demux d q vdd vss\nxa d q vdd vss retime\n.ends\n")
+    with pytest.raises(CharacteriseError):
+        blocks.latch_loads(path, ("absent",))
+    path.write_text("* nothing\n")
+    with pytest.raises(CharacteriseError):
+        blocks.latch_loads(path, ("d",))
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def test_check_end_passes_a_whole_run_and_refuses_short_missing_and_garbled():
+    blocks.check_end("tran_end = 1.0000e-09\n", "tran_end", 1e-9)
+    with pytest.raises(CharacteriseError):
+        blocks.check_end("tran_end = 4.0000e-10\n", "tran_end", 1e-9)
+    with pytest.raises(CharacteriseError):
+        blocks.check_end("nothing here\n", "tran_end", 1e-9)
+    with pytest.raises(CharacteriseError):
+        blocks.check_end("tran_end = 1.0e-09,0.0\n", "tran_end", 1e-9)
+
+
+def test_printed_reads_the_last_value_and_refuses_missing_garbled_and_nan():
+    assert blocks.printed("op_pads = 4.0e-01\nop_pads = 4.7e-01\n", "op_pads") == pytest.approx(0.47)
+    for text in ("", "op_pads = zero\n", "op_pads = nan\n"):
+        with pytest.raises(CharacteriseError):
+            blocks.printed(text, "op_pads")
+
+
+def write(path, header, rows):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_table_reads_real_and_complex_columns(tmp_path):
+    write(tmp_path / "real.txt", " time v(a) v(b)", [[0, 1, 2], [1e-12, 3, 4]])
+    t, columns = blocks.table(tmp_path / "real.txt", ["a", "b"])
+    assert t == pytest.approx([0, 1e-12]) and columns["b"] == pytest.approx([2, 4])
+    write(tmp_path / "ac.txt", " frequency v(a)", [[1e7, 0.5, -0.25], [2e7, 0.25, 0.5]])
+    _, columns = blocks.table(tmp_path / "ac.txt", ["a"], complex_values=True)
+    assert columns["a"] == pytest.approx([0.5 - 0.25j, 0.25 + 0.5j])
+
+
+@pytest.mark.parametrize("garble", ["absent", "empty", "text", "columns", "nan", "scale", "one_row"])
+def test_table_refuses_garbled_output(tmp_path, garble):
+    path = tmp_path / "wave.txt"
+    rows = [[0, 1, 2], [1e-12, 3, 4], [2e-12, 5, 6]]
+    if garble == "empty":
+        path.write_text("")
+    elif garble == "text":
+        path.write_text(" time v(a) v(b)\n0 1 two\n")
+    elif garble == "columns":
+        write(path, " time v(a)", [row[:2] for row in rows])
+    elif garble == "nan":
+        rows[1][1] = float("nan")
+        write(path, " time v(a) v(b)", rows)
+    elif garble == "scale":
+        rows[2][0] = 0.5e-12
+        write(path, " time v(a) v(b)", rows)
+    elif garble == "one_row":
+        write(path, " time v(a) v(b)", rows[:1])
+    with pytest.raises(CharacteriseError):
+        blocks.table(path, ["a", "b"])
+
+
+def test_node_guesses_leave_out_branches_and_refuse_garbled_dumps():
+    text = "\n".join(f"node{index} = {0.1 * index:.4e}" for index in range(12)) + "\nvdd#branch = -1.0e-3\n"
+    guesses = blocks.node_guesses(text, "op.txt")
+    assert len(guesses) == 2 and "v(node11)=1.100000000e+00" in guesses[1]
+    assert not any("#" in line for line in guesses)
+    with pytest.raises(CharacteriseError):
+        blocks.node_guesses(text + "bad = value\n", "op.txt")
+    with pytest.raises(CharacteriseError):
+        blocks.node_guesses("a = 1.0\n", "op.txt")
+
+
+def test_code_bits_and_sources():
+    assert blocks.bits_of(50) == [1, 1, 0, 0, 1, 0]
+    lines = blocks.code_sources("ctle", 50)
+    assert lines[0] == "vc_ctle5 ctle5 0 {vdd}" and lines[2] == "vc_ctle3 ctle3 0 0"
+    for code in (64, -1):
+        with pytest.raises(CharacteriseError):
+            blocks.bits_of(code)
+
+
+# ----------------------------------------------------------------------------
+# Small signal
+# ----------------------------------------------------------------------------
+
+def ac_files(folder, codes, top=100.01e9):
+    frequency = np.linspace(10e6, top, 1001)
+    for code in codes:
+        driver = np.ones_like(frequency, dtype=complex)
+        pads = 0.5 * np.exp(-2j * np.pi * frequency * 1e-9)
+        gain_in = pads * (code / 10) * (1 + 1j * frequency / 6e9)
+        gain_out = 1.8 * gain_in
+        summer_out = -1.4 * gain_out
+        rows = [[f] + [part for value in values for part in (value.real, value.imag)]
+                for f, *values in zip(frequency, driver, pads, gain_in, gain_out, summer_out)]
+        write(folder / f"ac_{code}.txt", " frequency", rows)
+
+
+def test_frontend_figures_take_each_ratio(tmp_path):
+    ac_files(tmp_path, [48, 49, 50])
+    names = ["driver", "pads", "gain_in", "gain_out", "summer_out"]
+    channel, ctle, gain, summer = blocks.frontend_figures(tmp_path, [48, 49, 50], names)
+    assert complex(channel["re"][0], channel["im"][0]) == pytest.approx(0.5 * np.exp(-2j * np.pi * 1e7 * 1e-9))
+    assert ctle["49"]["re"][0] == pytest.approx(4.9, rel=1e-6)
+    frequency = channel["freq_hz"][599]
+    assert abs(complex(ctle["50"]["re"][599], ctle["50"]["im"][599])) == pytest.approx(5 * math.hypot(1, frequency / 6e9))
+    assert gain["re"][10] == pytest.approx(1.8) and summer["re"][10] == pytest.approx(-1.4)
+    assert blocks.gain_at(channel, 6e9) == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+
+
+def test_frontend_figures_refuse_a_short_grid_and_a_missing_code(tmp_path):
+    names = ["driver", "pads", "gain_in", "gain_out", "summer_out"]
+    ac_files(tmp_path, [48], top=50e9)
+    with pytest.raises(CharacteriseError):
+        blocks.frontend_figures(tmp_path, [48], names)
+    ac_files(tmp_path, [48])
+    with pytest.raises(CharacteriseError):
+        blocks.frontend_figures(tmp_path, [48, 49], names)
+
+
+# ----------------------------------------------------------------------------
+# Gain stage sweep
+# ----------------------------------------------------------------------------
+
+def relay(inputs, threshold, level=0.25, gain=2.0):
+    """Clipped linear stage whose output jumps by level at +-threshold, like a latched stage."""
+    state = -1.0 if inputs[0] < 0 else 1.0
+    outputs = []
+    for value in inputs:
+        if value > threshold:
+            state = 1.0
+        elif value < -threshold:
+            state = -1.0
+        outputs.append(np.clip(gain * value + state * level / 2, -0.3, 0.3))
+    return np.array(outputs)
+
+
+def triangle(span=0.15, step=0.001):
+    up = np.linspace(-span, span, int(round(2 * span / step)) + 1)
+    return np.concatenate([up, up[-2::-1]])
+
+
+def test_split_sweep_gives_both_passes_on_the_up_inputs():
+    inputs = triangle()
+    outputs = 2 * inputs + np.where(np.arange(inputs.size) > inputs.size // 2, 0.01, 0.0)
+    up_in, up, down = blocks.split_sweep(inputs, outputs)
+    assert up_in[0] == pytest.approx(-0.15) and up_in[-1] == pytest.approx(0.15)
+    assert up == pytest.approx(2 * up_in)
+    assert down[:-1] == pytest.approx(2 * up_in[:-1] + 0.01)
+
+
+@pytest.mark.parametrize("garble", ["even", "apart", "falls", "nan"])
+def test_split_sweep_refuses_garbled_sweeps(garble):
+    inputs = triangle()
+    outputs = 2 * inputs
+    if garble == "even":
+        inputs, outputs = inputs[:-1], outputs[:-1]
+    elif garble == "apart":
+        inputs = inputs.copy()
+        inputs[-3] += 1e-3
+    elif garble == "falls":
+        inputs = -inputs
+    elif garble == "nan":
+        outputs = outputs.copy()
+        outputs[5] = np.nan
+    with pytest.raises(CharacteriseError):
+        blocks.split_sweep(inputs, outputs)
+
+
+def test_hysteresis_of_split_passes_reads_a_latch_and_a_clean_stage():
+    inputs = triangle()
+    apex = inputs.size // 2
+    latched = np.concatenate([relay(inputs[:apex + 1], 0.05), relay(inputs[apex:], 0.05)[1:]])
+    up_in, up, down = blocks.split_sweep(inputs, latched)
+    assert blocks.xcc_sweep.hysteresis(up_in, up, up_in[::-1], down[::-1]) == pytest.approx(0.25, abs=0.01)
+    clean = 0.3 * np.tanh(2 * inputs / 0.3)
+    up_in, up, down = blocks.split_sweep(inputs, clean)
+    assert blocks.xcc_sweep.hysteresis(up_in, up, up_in[::-1], down[::-1]) < 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Bisections
+# ----------------------------------------------------------------------------
+
+def balance_log(name, flip, low, high, steps, polarity=1.0):
+    """The echo lines of a balance bisection against a slicer that decides one above flip."""
+    lines = []
+    for step in range(steps):
+        middle = (low + high) / 2
+        one = (middle > flip) == (polarity > 0)
+        lines.append(f"bisect {name} {step} {middle:g} {0.7 if one else -0.7:g}")
+        if one:
+            high = middle
+        else:
+            low = middle
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("flip", [0.0373, -0.1402])
+def test_balance_bisection_finds_the_flip(flip):
+    log = balance_log("e63", flip, -0.25, 0.25, 11)
+    low, high, tried = blocks.bisection(log, "e63", -0.25, 0.25, 11, blocks.decided(VDD))
+    assert low <= flip <= high and high - low == pytest.approx(0.5 / 2 ** 11)
+    assert blocks.inside("e63", low, high, (-0.25, 0.25)) == pytest.approx(flip, abs=0.13e-3)
+    assert tried[0] == 0.0 and len(tried) == 11
+
+
+def test_balance_bisection_with_swapped_decisions_ends_at_the_range_end():
+    log = balance_log("d0", 0.0586, -0.25, 0.25, 11, polarity=-1.0)
+    low, high, _ = blocks.bisection(log, "d0", -0.25, 0.25, 11, blocks.decided(VDD))
+    with pytest.raises(CharacteriseError):
+        blocks.inside("d0", low, high, (-0.25, 0.25))
+
+
+@pytest.mark.parametrize("garble", ["missing", "middle", "text", "undecided", "nan"])
+def test_balance_bisection_refuses_garbled_logs(garble):
+    lines = balance_log("d16", 0.02, -0.25, 0.25, 11).splitlines()
+    if garble == "missing":
+        lines = lines[:-1]
+    elif garble == "middle":
+        lines[3] = "bisect d16 3 0.1 0.7"
+    elif garble == "text":
+        lines[2] = "bisect d16 2 half 0.7"
+    elif garble == "undecided":
+        words = lines[4].split()
+        lines[4] = " ".join(words[:3] + ["0.01"])
+    elif garble == "nan":
+        words = lines[4].split()
+        lines[4] = " ".join(words[:3] + ["nan"])
+    with pytest.raises(CharacteriseError):
+        blocks.bisection("\n".join(lines), "d16", -0.25, 0.25, 11, blocks.decided(VDD))
+
+
+def timing_log(name, flip_ps, signs, low=-30.0, high=90.0):
+    """A step-time bisection against a slicer that follows the after level for steps before flip_ps."""
+    lines = []
+    for step, sign in enumerate(signs):
+        middle = (low + high) / 2
+        early = middle < flip_ps
+        decision = -sign if early else sign
+        lines.append(f"bisect {name} {step} {middle:g} {0.7 * decision:g}")
+        if early:
+            low = middle
+        else:
+            high = middle
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first", [1, -1])
+def test_step_time_bisection_finds_the_flip_whichever_sign_comes_first(first):
+    signs = [first * (1 if step % 2 == 0 else -1) for step in range(11)]
+    log = timing_log("small", 21.3, signs)
+    low, high, _ = blocks.bisection(log, "small", -30.0, 90.0, 11, blocks.early_rule(signs, VDD))
+    assert low <= 21.3 <= high and high - low == pytest.approx(120 / 2 ** 11)
+
+
+def test_step_time_bisection_read_with_the_wrong_signs_is_refused():
+    signs = [1 if step % 2 == 0 else -1 for step in range(11)]
+    log = timing_log("small", 21.3, signs)
+    with pytest.raises(CharacteriseError):
+        blocks.bisection(log, "small", -30.0, 90.0, 11, blocks.early_rule([-sign for sign in signs], VDD))
+
+
+def test_check_stops_passes_punctual_pauses_and_refuses_early_late_and_missing():
+    reads = [1e-10, 2e-10, 3e-10]
+    good = "".join(f"stopped {step} {read + 1e-12:.5E}\n" for step, read in enumerate(reads))
+    blocks.check_stops(good, reads)
+    with pytest.raises(CharacteriseError):
+        blocks.check_stops(good.replace("2.01000E-10", "8.00000E-11"), reads)
+    with pytest.raises(CharacteriseError):
+        blocks.check_stops(good.replace("3.01000E-10", "3.50000E-10"), reads)
+    with pytest.raises(CharacteriseError):
+        blocks.check_stops("".join(good.splitlines(True)[:2]), reads)
+    with pytest.raises(CharacteriseError):
+        blocks.check_stops(good.replace("stopped 1 ", "stopped one "), reads)
+
+
+# ----------------------------------------------------------------------------
+# Slicer timing
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("before, after", [(0.005, -0.005), (-0.05, 0.005)])
+def test_input_lag_of_a_delayed_ramp(before, after):
+    t = np.arange(0, 200e-12, 0.25e-12)
+    step_time, delay = 100e-12, 1.5e-12
+    v = before + (after - before) * np.clip((t - step_time - delay) / 5e-12 + 0.5, 0, 1)
+    assert blocks.input_lag(t, v, step_time, before, after) == pytest.approx(delay, abs=0.05e-12)
+
+
+def test_input_lag_refuses_an_input_that_never_steps():
+    t = np.arange(0, 200e-12, 0.25e-12)
+    with pytest.raises(CharacteriseError):
+        blocks.input_lag(t, np.full_like(t, 0.005), 100e-12, 0.005, -0.005)
+
+
+def test_aperture_reads_a_boxcar_width_and_refuses_swapped_flips():
+    start, width = 2e-12, 9e-12
+    early = start + width * 0.005 / 0.055
+    late = start + width * 0.050 / 0.055
+    assert blocks.aperture(early, late) == pytest.approx(width)
+    with pytest.raises(CharacteriseError):
+        blocks.aperture(late, early)
+
+
+# ----------------------------------------------------------------------------
+# Tap
+# ----------------------------------------------------------------------------
+
+def test_tap_levels_alternate_and_carry_the_overdrives():
+    levels = blocks.tap_levels(0.001, 4, (0.005, 0.02))
+    assert levels == pytest.approx([0.051, -0.049, 0.051, -0.049, 0.006, -0.004, 0.021, -0.019])
+
+
+def test_pwl_levels_change_between_sampling_edges():
+    points = blocks.pwl_levels([1.0, -1.0, 2.0], 100e-12, edge=20e-12)
+    times, values = zip(*points)
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(95e-12, times, values) == pytest.approx(0.5)
+    assert np.interp(100e-12 + PERIOD, times, values) == pytest.approx(0.5)
+    assert np.interp(150e-12, times, values) == -1.0
+
+
+def test_tap_code_sources_hold_each_code_until_its_change():
+    lines = blocks.tap_code_sources((0, 8, 63), [1e-9, 2e-9], VDD)
+    assert len(lines) == 6 and lines[0].startswith("vc_tap5 tap5 0 pwl(")
+
+    def level(line, time):
+        words = [float(word) for word in line[line.index("(") + 1:-1].split()]
+        return np.interp(time, words[0::2], words[1::2])
+
+    bits = {int(line.split()[0][-1]): line for line in lines}
+    for time, code in ((0.5e-9, 0), (1.5e-9, 8), (2.5e-9, 63)):
+        assert sum((level(bits[bit], time) > VDD / 2) << bit for bit in range(6)) == code
+
+
+def tap_wave(states, swing, settle=5e-12, delay=20e-12, offset=0.002):
+    """Summer output that moves to offset -/+ swing, after delay and with time constant settle, at each edge."""
+    t = np.arange(0, (len(states) + 1) * PERIOD, 0.25e-12)
+    edges = 50e-12 + PERIOD * np.arange(len(states))
+    v = np.full_like(t, offset)
+    for edge, state in zip(edges, states):
+        target = offset - swing if state else offset + swing
+        after = t >= edge + delay
+        start = np.interp(edge + delay, t, v)
+        v[after] = target + (start - target) * np.exp(-(t[after] - edge - delay) / settle)
+    return t, v, edges
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_tap_swing_reads_a_subtracting_tap_whichever_state_comes_first(first):
+    states = np.array([first, not first] * 3)
+    t, v, edges = tap_wave(states, 0.06)
+    finals = blocks.settled(t, v, edges)
+    assert blocks.tap_swing(finals, states[:-1]) == pytest.approx(0.06, rel=1e-3)
+
+
+def test_tap_swing_of_an_adding_tap_is_negative_and_one_state_is_refused():
+    states = np.array([True, False] * 3)
+    t, v, edges = tap_wave(~states, 0.06)
+    finals = blocks.settled(t, v, edges)
+    assert blocks.tap_swing(finals, states[:-1]) == pytest.approx(-0.06, rel=1e-3)
+    with pytest.raises(CharacteriseError):
+        blocks.tap_swing(finals, np.ones(finals.size, dtype=bool))
+    with pytest.raises(CharacteriseError):
+        blocks.tap_swing(finals[:-1], states[:-1])
+
+
+def test_settle_shape_and_time_of_a_known_step():
+    states = np.array([True, False] * 3)
+    t, v, edges = tap_wave(states, 0.06, settle=5e-12, delay=20e-12)
+    finals = blocks.settled(t, v, edges)
+    grid, shape = blocks.settle_shape(t, v, edges[1:5], finals[1:5], PERIOD - blocks.SETTLED_WINDOW)
+    assert shape[0] == pytest.approx(0) and shape[-1] == pytest.approx(1, abs=1e-3)
+    assert np.interp(19e-12, grid, shape) == pytest.approx(0, abs=1e-3)
+    assert blocks.settle_time(grid, shape) == pytest.approx(20e-12 + 5e-12 * math.log(20), abs=0.6e-12)
+
+
+def test_settle_shape_refuses_a_flat_step_and_settle_time_one_that_never_settles():
+    t = np.arange(0, 4 * PERIOD, 0.25e-12)
+    edges = np.array([50e-12, 50e-12 + PERIOD])
+    with pytest.raises(CharacteriseError):
+        blocks.settle_shape(t, np.zeros_like(t), edges, [0.0, 0.0], 150e-12)
+    grid = np.arange(0, 150e-12, 0.5e-12)
+    with pytest.raises(CharacteriseError):
+        blocks.settle_time(grid, 0.5 * np.ones_like(grid))
+    with pytest.raises(CharacteriseError):
+        blocks.settle_time(grid, np.full_like(grid, np.nan))
+
+
+def latch_wave(decisions, rise=25e-12, fall=20e-12):
+    t = np.arange(0, (len(decisions) + 1) * PERIOD, 0.25e-12)
+    edges = 50e-12 + PERIOD * np.arange(len(decisions))
+    q = np.zeros_like(t) if decisions[0] else np.full_like(t, VDD)
+    for edge, decision in zip(edges, decisions):
+        middle = edge + (rise if decision else fall)
+        ramp = np.clip((t - middle) / 8e-12 + 0.5, 0, 1)
+        q = np.where(t >= middle - 4e-12, VDD * ramp if decision else VDD * (1 - ramp), q)
+    return t, q, edges
+
+
+def test_clock_to_q_reads_each_direction():
+    decisions = np.array([True, False, True, False])
+    t, q, edges = latch_wave(decisions)
+    delays = blocks.clock_to_q(t, q, edges, decisions, VDD)
+    assert delays == pytest.approx([25e-12, 20e-12, 25e-12, 20e-12], abs=0.1e-12)
+
+
+def test_clock_to_q_refuses_swapped_decisions():
+    decisions = np.array([True, False, True, False])
+    t, q, edges = latch_wave(decisions)
+    with pytest.raises(CharacteriseError):
+        blocks.clock_to_q(t, q, edges, ~decisions, VDD)
+
+
+def test_worst_of_pairs_takes_the_later_in_either_order():
+    assert blocks.worst_of_pairs([25e-12, 20e-12, 18e-12, 22e-12]) == [25e-12, 22e-12]
+    with pytest.raises(CharacteriseError):
+        blocks.worst_of_pairs([25e-12, 20e-12, 18e-12])
+
+
+def square(t, delay, period=PERIOD):
+    return np.where(((t - delay) % period) < period / 2, VDD, 0.0)
+
+
+def test_buffer_delay_from_pin_to_slicer_clock():
+    t = np.arange(0, 6 * PERIOD, 0.1e-12)
+    pin = square(t, 50e-12)
+    assert blocks.buffer_delay(t, pin, square(t, 67e-12), VDD, 0.0) == pytest.approx(17e-12, abs=0.2e-12)
+    with pytest.raises(CharacteriseError):
+        blocks.buffer_delay(t, pin, np.zeros_like(t), VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Block figures
+# ----------------------------------------------------------------------------
+
+def curve(value=1.0):
+    frequency = [1e7 + 1e8 * index for index in range(1001)]
+    return {"freq_hz": frequency, "re": [value] * 1001, "im": [0.0] * 1001}
+
+
+def figures():
+    return {
+        "corner": "tt", "vdd": 0.7, "temp": 25.0, "channel": "long", "codes": [48, 49],
+        "channel_response": curve(0.4), "ctle": {"48": curve(0.3), "49": curve(0.3)},
+        "gain_stage": {"response": curve(1.8), "sweep_in_v": [-0.1, 0.0, 0.1], "sweep_out_up_v": [-0.2, 0.0, 0.2],
+                       "sweep_out_down_v": [-0.2, 0.0, 0.2], "hysteresis_v": 0.0},
+        "summer": {"response": curve(1.4), "tap_codes": [0, 32], "tap_v": [0.0, 0.06],
+                   "tap_settle_time_s": [0.0, 1e-11], "tap_settle_fraction": [0.0, 1.0]},
+        "slicer": {"trim_codes": [0, 63], "trim_balance_v": [0.06, -0.06], "threshold_codes": [0, 63],
+                   "threshold_balance_v": [-0.14, 0.14], "sampling_delay_s": 4e-12, "aperture_s": 1e-11,
+                   "clock_to_q_input_v": [0.005, 0.1], "clock_to_q_s": [2.8e-11, 2e-11]},
+        "clock": {"buffer_delay_s": 1.7e-11},
+    }
+
+
+def test_check_figures_passes_a_whole_set():
+    assert blocks.check_figures(figures())["corner"] == "tt"
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "length", "order", "short_grid", "ctle_code"])
+def test_check_figures_refuses_a_bad_figure(garble):
+    broken = figures()
+    if garble == "missing":
+        del broken["slicer"]["aperture_s"]
+    elif garble == "nan":
+        broken["summer"]["tap_v"][1] = float("nan")
+    elif garble == "length":
+        broken["gain_stage"]["sweep_out_down_v"].pop()
+    elif garble == "order":
+        broken["summer"]["tap_settle_time_s"] = [1e-11, 0.0]
+    elif garble == "short_grid":
+        broken["channel_response"] = {key: values[:500] for key, values in curve().items()}
+    elif garble == "ctle_code":
+        del broken["ctle"]["49"]
+    with pytest.raises(CharacteriseError):
+        blocks.check_figures(broken)
+
+
+# ----------------------------------------------------------------------------
+# Transistor runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.slow
+def test_characterise_short_channel_at_tt(tmp_path):
+    """Every block run at tt on the short channel with two CTLE codes: about a minute of ngspice.
+
+    Marked slow, so that pytest -m "not slow" leaves it out.
+    """
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    header = lane.header_file(tmp_path, "tt")
+    cells = lane.cells_file(tmp_path)
+    vdd = spice.corners()["tt"]["vdd"]
+    found = blocks.characterise(channel="short", codes=range(56, 58), folder=tmp_path / "runs", header=header,
+                                cells=cells, corner="tt", vdd=vdd)
+    assert os.path.exists(tmp_path / "runs" / "runs.json")
+    assert sorted(found["ctle"]) == ["56", "57"]
+    assert np.all(np.diff(found["summer"]["tap_v"]) > 0)
+    assert np.all(np.diff(found["slicer"]["trim_balance_v"]) < 0)
+    assert np.all(np.diff(found["slicer"]["threshold_balance_v"]) > 0)
+    assert np.all(np.diff(found["slicer"]["clock_to_q_s"]) < 0)
+    assert 0 < found["slicer"]["sampling_delay_s"] < 20e-12 and 2e-12 < found["slicer"]["aperture_s"] < 30e-12
+    assert found["gain_stage"]["hysteresis_v"] < 2e-3
+    assert 5e-12 < found["clock"]["buffer_delay_s"] < 40e-12
