@@ -303,7 +303,7 @@ each step is 1.5 times its counted cycles.
        highest threshold at which fewer than 1 in 1,000 ones fall below it,
        each step counting 1,000 ones (about 250 words). A code whose LMS
        threshold ends at code 63 scores zero and is not scanned.
-     - The best code's metric is at least code 34 (ctle_fail).
+     - The best code's metric is at least code 33 (ctle_fail).
      - 14,248
      - 21,372
    * - Final LMS
@@ -329,11 +329,11 @@ error sample of 1 and d[n−1] is the previous (odd) bit as ±1. Each moves one
 code per net count of 8 agreeing signs, and a move starts the 4-word wait
 again. Tap code 0 is a valid result because the tap DAC has one polarity.
 
-The threshold DAC is offset binary. Code c gives 150 mV·(2c − 63)/63 nominal,
-about 4.8 mV a step, with no zero code. The metric of a CTLE code is the
+The threshold DAC is offset binary. Code c gives 235 mV·(2c − 63)/63 nominal
+at tt, about 7.5 mV a step, with no zero code. The metric of a CTLE code is the
 highest passing threshold code, and the best code is the one with the highest
 metric (the lower code on a tie). The floor of 10 mV at the summer output is
-code 34 (11.9 mV) by the same formula.
+code 33 (11.2 mV) by the same formula.
 
 A failed check sets its flag and ends the sequencer with done set, busy
 clear and zero released. The codes of the failed step stay readable: the
@@ -381,13 +381,13 @@ results from the last run.
    * - long
      - Long route, long mode
      - Pass, 22.3 µs, CTLE 54
-     - 483, 14,267, 2,000
+     - 483, 14,270, 2,000
    * - restart
      - After long, short mode and start, then long mode and start, no
        reset. Each start clears tap and threshold, offset codes within 1 of
        the run from reset.
      - Pass
-     - 483, 14,281, 2,000 and 483, 14,302, 2,000
+     - 483, 14,278, 2,000 and 483, 14,289, 2,000
    * - offset_beyond_range
      - Even slicer offset of 100 mV, beyond the ±60 mV trim
      - offset_fail, ofs_even at 63, ends after 488 cycles
@@ -395,8 +395,8 @@ results from the last run.
    * - closed_eye
      - Long route with a tenth of the summer gain, so every code's data
        level is under 9 mV
-     - ctle_fail, metric code 33, ends after 14,734 cycles
-     - 483, 14,246, 0
+     - ctle_fail, metric code 32, ends after 14,753 cycles
+     - 483, 14,265, 0
    * - stall_timeout
      - Lanes held at zero from the start of the CTLE search, so the first
        threshold step never counts its ones
@@ -408,8 +408,8 @@ results from the last run.
      - none
    * - short_frontend_offset
      - Short route with a +8 mV front-end offset
-     - Pass, 20.6 µs, code 63 scored zero
-     - 483, 12,979, 2,000
+     - Pass, 22.3 µs
+     - 483, 14,267, 2,000
    * - trim_noise_off
      - Offsets of +13.3, −24.9 and +5.1 mV, no noise
      - Pass, codes exactly at the DAC figures' crossings
@@ -436,7 +436,6 @@ driven from a fixed-seed LFSR. Every output bit is checked on both clock
 edges from the first release on, and any bit found at x or z is counted in
 ``reset_unknown``.
 
-The whole bench took 62 to 67 CPU seconds on one core over the last three
-runs. ``tb/train.py`` runs one training from reset against the model of a
+The whole bench took 60 CPU seconds on one core in its last run by hand. ``tb/train.py`` runs one training from reset against the model of a
 JSON file of block figures, for the model and lane benches, in about 16 CPU
 seconds.

@@ -88,18 +88,18 @@ C {lab_pin.sym} 300 -50 0 1 {name=l57 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 -80 0 0 {name=l58 sig_type=std_logic lab=trimn}
 C {lab_pin.sym} 300 -80 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {nfin 5: matches N11} 340 -90 0 0 0.16 0.16 {}
-C {nfet.sym} -320 40 0 0 {name=N13 model=nmos_lvt l=20n nfin=13}
+C {nfet.sym} -320 40 0 0 {name=N13 model=nmos_lvt l=20n nfin=23}
 C {lab_pin.sym} -300 10 0 1 {name=l60 sig_type=std_logic lab=sidep}
 C {lab_pin.sym} -300 70 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -340 40 0 0 {name=l62 sig_type=std_logic lab=thrp}
 C {lab_pin.sym} -300 40 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {nfin 13: 150 mV reads as 150 mV, gates sit 50 mV below the input CM} -260 30 0 0 0.16 0.16 {}
-C {nfet.sym} 280 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=13}
+T {nfin 23: the 150 mV DAC span reads as 234 mV at tt, 215 mV at ss} -260 30 0 0 0.16 0.16 {}
+C {nfet.sym} 280 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 300 10 0 1 {name=l64 sig_type=std_logic lab=siden}
 C {lab_pin.sym} 300 70 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 40 0 0 {name=l66 sig_type=std_logic lab=thrn}
 C {lab_pin.sym} 300 40 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {nfin 13: matches N13} 340 30 0 0 0.16 0.16 {}
+T {nfin 23: matches N13} 340 30 0 0 0.16 0.16 {}
 C {nfet.sym} -20 180 0 0 {name=N15 model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 0 150 0 1 {name=l68 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 210 0 1 {name=l69 sig_type=std_logic lab=vss}

@@ -46,8 +46,8 @@ THRESHOLD_CODES = (0, 16, 32, 48, 63)
 MID_CODE = 32
 
 # balance search, differential at the slicer input
-BALANCE_RANGE = (-0.25, 0.25)
-BALANCE_STEPS = 11
+BALANCE_RANGE = (-0.3, 0.3)
+BALANCE_STEPS = 12
 
 # step-time search, from the bench clock's mid-edge
 STEP_RANGE = (-30e-12, 90e-12)
