@@ -41,6 +41,7 @@ module rx_training #(
     localparam int SETTLE       = SETTLE_WORDS + 1;
     localparam int TRIM_WORDS   = 64;
     localparam int TRIM_HALF    = TRIM_WORDS * 8 / 2;
+    localparam int TRIM_SLACK   = TRIM_WORDS * 8 / 16;
     localparam int LMS_CYCLES   = SETTLE + 500;
     localparam int SCAN_ONES    = 1000;
     localparam int SCAN_WORDS   = SCAN_ONES / 4;
@@ -179,14 +180,21 @@ module rx_training #(
     // A six-step binary search runs on the three slicers at once, then one
     // more count at the neighbour that the search did not measure. A slicer
     // passes when its final code and that neighbour lie on opposite sides of
-    // one half and the final code is at neither end.
+    // one half and the final code is at neither end. The neighbour's side is
+    // judged within 1/16 of half, the counting error of 512 samples, because
+    // a balance that falls on a code reads as half there and could land on
+    // either side of it.
 
-    logic [2:0] above;
+    logic [2:0] above, near_above, near_below;
     logic [5:0] bit_mask;
     logic [5:0] kept_even, kept_odd, kept_err;
     logic       trim_ok;
 
     assign above    = {err_next > 10'(TRIM_HALF), odd_next > 10'(TRIM_HALF), even_next > 10'(TRIM_HALF)};
+    assign near_above = {err_next >= 10'(TRIM_HALF - TRIM_SLACK), odd_next >= 10'(TRIM_HALF - TRIM_SLACK),
+                         even_next >= 10'(TRIM_HALF - TRIM_SLACK)};
+    assign near_below = {err_next <= 10'(TRIM_HALF + TRIM_SLACK), odd_next <= 10'(TRIM_HALF + TRIM_SLACK),
+                         even_next <= 10'(TRIM_HALF + TRIM_SLACK)};
     assign bit_mask = 6'd1 << trim_bit;
     assign kept_even = above[0] ? (ofs_even & ~bit_mask) : ofs_even;
     assign kept_odd  = above[1] ? (ofs_odd & ~bit_mask) : ofs_odd;
@@ -200,7 +208,7 @@ module rx_training #(
         within_range = (code != 6'd0) && (code != TOP_CODE);
     endfunction
 
-    assign trim_ok = (above == expect_above)
+    assign trim_ok = ((expect_above & near_above) | (~expect_above & near_below)) == 3'b111
                      && within_range(final_even) && within_range(final_odd) && within_range(final_err);
 
     // ------------------------------------------------------------------------

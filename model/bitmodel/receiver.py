@@ -299,6 +299,18 @@ class Receiver:
         return window_mean(times, main, offset + self.unit * np.arange(levels.size), self.blocks.aperture,
                            period=points * step)
 
+    def main_period(self, levels, code):
+        """One period of the main-path summer waveform of a repeating pattern, compression included, on a grid
+        of STREAM_POINTS a UI. Bit n spans n to n + 1 UI."""
+        levels = np.asarray(levels, dtype=float)
+        points = levels.size * STREAM_POINTS
+        step = self.unit / STREAM_POINTS
+        freq, bit, channel, gain, summer = self._stream_spectra(points, step)
+        front = bit * channel * spectrum(self.blocks.ctle[code], freq) * gain
+        pattern = fft.fft(levels)[np.arange(freq.size) % levels.size]
+        linear = fft.irfft(pattern * front, points)
+        return step * np.arange(points), fft.irfft(fft.rfft(self.blocks.compress(linear)) * summer, points)
+
     def _stream_spectra(self, points, step):
         key = ("stream", points, step)
         if key not in self._impulses:

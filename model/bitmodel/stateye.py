@@ -15,6 +15,9 @@ SMALLEST_CURSOR = 0.05e-3
 BIN = 0.02e-3
 COARSE_STEPS = 64
 JITTER_SPAN = 8
+FIT_ORDER = 11
+FIT_BEFORE = 8
+FIT_AFTER = 200
 JITTER_STEPS = 4
 NOISE_SPAN = 9
 
@@ -82,6 +85,39 @@ def mixture(parts, weights):
 
 
 # ----------------------------------------------------------------------------
+# Pulse response with the gain stage's compression
+# ----------------------------------------------------------------------------
+
+def prbs(order):
+    """Maximal-length sequence of 2**order - 1 levels of +-1, from scipy."""
+    return 2.0 * signal.max_len_seq(order)[0] - 1.0
+
+
+def fitted_pulse(rx, code, order=FIT_ORDER, before=FIT_BEFORE, after=FIT_AFTER):
+    """Pulse response at the summer output fitted by least squares to a compressed PRBS run.
+
+    The main path is run on a repeating PRBS with the gain stage's compression, and at each point of the UI
+    the samples are fitted as a sum of cursors times the bits before and after them. The fitted cursors are
+    the linear pulse that best stands in for the compressed chain at the data's own swing, so the data level
+    and the ISI carry the compression that the small-signal pulse leaves out. The result is placed as
+    rx.pulse() places its own, one bit launched at LAUNCH.
+    """
+    levels = prbs(order)
+    count = levels.size
+    if before + after + 1 > count // 2:
+        raise ModelError(f"a PRBS of {count} bits is too short to fit {before + after + 1} cursors")
+    times, main = rx.main_period(levels, code)
+    points = main.size // count
+    lags = np.arange(-before, after + 1)
+    design = np.column_stack([np.roll(levels, lag) for lag in lags] + [np.ones(count)])
+    solution = np.linalg.pinv(design) @ main.reshape(count, points)
+    pulse = solution[:-1]
+    step = rx.unit / points
+    t = LAUNCH + lags[0] * rx.unit + step * np.arange(lags.size * points)
+    return t, pulse.reshape(-1)
+
+
+# ----------------------------------------------------------------------------
 # Eye
 # ----------------------------------------------------------------------------
 
@@ -95,7 +131,7 @@ class Eye:
         self.unit = rx.unit
         self.delay = rx.sampling_phase(code) if clock_delay is None else clock_delay
         offset = rx.sampling_offset(code, self.delay)
-        t, pulse = rx.pulse(code)
+        t, pulse = fitted_pulse(rx, code)
         self.t = t
         self.pulse = window_mean(t, pulse, t, blocks.aperture)
 
@@ -200,8 +236,9 @@ def refine(eye, edge, outward, probability, noise, jitter):
 def stat_eye(rx, code, tap, noise_rms=1.5e-3, jitter_rms=300e-15, q=7.03, clock_delay=None):
     """Margins at the tail probability of q sigma a side (1e-12 at 7.03), before residual offset.
 
-    The pulse response is that of the whole chain at the summer output, linear, so the gain stage acts at
-    its small-signal gain. Gaussian noise is added at the summer output and Gaussian jitter weights the ISI
+    The pulse response is that of the whole chain at the summer output, fitted by least squares to a PRBS run
+    through the gain stage's compression (fitted_pulse), so the data level and ISI are those at the data's
+    own swing. Gaussian noise is added at the summer output and Gaussian jitter weights the ISI
     distribution over sampling phase. Cursors under 0.05 mV are left out of the distribution and added as
     Gaussian noise of their variance. margin_mv is the full vertical opening at the sampling phase
     and margin_ui the horizontal opening at the threshold that centres the eye. A figure of zero or below is
