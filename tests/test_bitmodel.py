@@ -65,7 +65,24 @@ def halve_sweep(table, key):
         table[key][sweep] = [value / 2 for value in table[key][sweep]]
 
 
-@pytest.mark.parametrize("path", ["channel_response", "ctle.50", "gain_stage.sweep_out_down_v", "summer.tap_v",
+def invert_sweep(table, key):
+    for sweep in ("sweep_out_up_v", "sweep_out_down_v"):
+        table[key][sweep] = [-value for value in table[key][sweep]]
+
+
+def invert_ctle(table, key):
+    for code in table[key]:
+        invert(table[key], code)
+    invert_sweep(table, "ctle_sweep")
+
+
+def ctle_curve(figures, pads, outputs):
+    figures["ctle_sweep"].update(sweep_in_v=list(pads), sweep_out_up_v=list(outputs), sweep_out_down_v=list(outputs))
+    return figures
+
+
+@pytest.mark.parametrize("path", ["channel_response", "ctle.50", "ctle_sweep", "ctle_sweep.sweep_out_up_v",
+                                  "ctle_sweep.code", "gain_stage.sweep_out_down_v", "summer.tap_v",
                                   "summer.tap_settle_fraction", "slicer.aperture_s", "slicer.threshold_balance_v",
                                   "clock.buffer_delay_s", "channel_response.im"])
 def test_a_missing_figure_is_refused_by_name(path):
@@ -91,8 +108,8 @@ def test_a_figure_of_the_wrong_length_is_refused():
         Blocks.from_dict(garble(ideal_blocks(), "ctle.50.im", lambda table, key: table[key].pop()))
 
 
-@pytest.mark.parametrize("path", ["channel_response.freq_hz", "gain_stage.sweep_in_v", "summer.tap_settle_time_s",
-                                  "slicer.trim_codes"])
+@pytest.mark.parametrize("path", ["channel_response.freq_hz", "ctle_sweep.sweep_in_v", "gain_stage.sweep_in_v",
+                                  "summer.tap_settle_time_s", "slicer.trim_codes"])
 def test_a_vector_out_of_order_is_refused(path):
     def swap(table, key):
         table[key][1], table[key][2] = table[key][2], table[key][1]
@@ -122,6 +139,21 @@ def test_a_gain_stage_whose_response_and_sweep_disagree_is_refused():
         Blocks.from_dict(garble(ideal_blocks(), "gain_stage", halve_sweep))
 
 
+def test_a_ctle_sweep_that_is_garbled_or_disagrees_with_its_code_is_refused():
+    def spoil(table, key):
+        table[key][5] = math.nan
+    with pytest.raises(BlockError, match=r"ctle_sweep\.sweep_out_down_v"):
+        Blocks.from_dict(garble(ideal_blocks(), "ctle_sweep.sweep_out_down_v", spoil))
+    with pytest.raises(BlockError, match=r"ctle_sweep\.sweep_out_up_v holds 40 values, not 41"):
+        Blocks.from_dict(garble(ideal_blocks(), "ctle_sweep.sweep_out_up_v", lambda table, key: table[key].pop()))
+    with pytest.raises(BlockError, match="ctle_sweep has a slope of -0.25"):
+        Blocks.from_dict(garble(ideal_blocks(), "ctle_sweep", invert_sweep))
+    with pytest.raises(BlockError, match="ctle_sweep has a slope of 0.125"):
+        Blocks.from_dict(garble(ideal_blocks(), "ctle_sweep", halve_sweep))
+    with pytest.raises(BlockError, match="ctle_sweep.code = 51"):
+        Blocks.from_dict(garble(ideal_blocks(), "ctle_sweep.code", lambda table, key: table.__setitem__(key, 51)))
+
+
 def test_codes_outside_the_measured_ones_are_refused(ideal):
     with pytest.raises(BlockError, match="CTLE code 51"):
         ideal.replay([1.0, -1.0], 0.0, dict(CODES, ctle=51), 0.0, 1e-9)
@@ -149,6 +181,23 @@ def test_compression_follows_the_mean_sweep_and_clamps():
     assert blocks.compress(0.05) == pytest.approx((0.001 + 0.102) / 2)
     assert blocks.compress(0.5) == pytest.approx(0.17)
     assert blocks.compress(-0.5) == pytest.approx(-0.18)
+
+
+def test_ctle_compression_follows_a_tanh_of_known_gain_and_limit():
+    pads = np.linspace(-1.0, 1.0, 2001)
+    blocks = Blocks.from_dict(ctle_curve(ideal_blocks(level=LEVEL), pads, 0.15 * np.tanh(0.25 * pads / 0.15)))
+    # linear outputs are the small-signal gain times the pads, so the curve reads 0.15 tanh(linear / 0.15)
+    assert blocks.ctle_sweep_gain() == pytest.approx(0.25, rel=1e-4)
+    assert blocks.compress_ctle(0.05) == pytest.approx(0.15 * math.tanh(0.05 / 0.15), rel=1e-4)
+    assert blocks.compress_ctle(-0.2) == pytest.approx(-0.15 * math.tanh(0.2 / 0.15), rel=1e-4)
+    assert blocks.compress_ctle(0.5) == pytest.approx(0.15 * math.tanh(0.25 / 0.15), rel=1e-4)
+
+
+def test_an_identity_ctle_curve_leaves_a_waveform_unchanged():
+    pads = np.linspace(-1.0, 1.0, 41)
+    blocks = Blocks.from_dict(ctle_curve(ideal_blocks(level=0.5 * 0.8), pads, pads))
+    wave = 0.6 * np.sin(np.linspace(0, 20, 997)) * np.cos(np.linspace(0, 3, 997))
+    assert blocks.compress_ctle(wave) == pytest.approx(wave, abs=1e-12)
 
 
 def test_the_error_slicer_takes_its_threshold_from_the_measured_balance_points():
@@ -189,7 +238,7 @@ def test_replay_of_a_delay_only_channel_decides_the_bits_sent(ideal):
     assert result["edges_even"][0] - result["ck0"][0] == pytest.approx(20e-12)
 
 
-@pytest.mark.parametrize("path, action", [("channel_response", invert), ("ctle.50", invert),
+@pytest.mark.parametrize("path, action", [("channel_response", invert), ("ctle", invert_ctle),
                                           ("gain_stage", invert_gain_stage), ("summer.response", invert)])
 def test_replay_inverts_its_decisions_when_a_response_changes_sign(ideal, path, action):
     swapped = Receiver(Blocks.from_dict(garble(ideal_blocks(level=LEVEL, delay=DELAY), path, action)))
@@ -199,6 +248,32 @@ def test_replay_inverts_its_decisions_when_a_response_changes_sign(ideal, path, 
     index, decisions = decided_bits(swapped, result, "even", start, DELAY)
     inside = (index >= 0) & (index < bits.size)
     assert np.array_equal(decisions[inside], 1 - bits[index[inside]])
+
+
+def test_a_hard_limit_at_the_ctle_output_caps_the_summer_level():
+    # pads at +-0.4 V and a CTLE of 0.25 make a 100 mV level, which a limit at 60 mV cuts
+    pads = np.linspace(-1.0, 1.0, 401)
+    free = Receiver(Blocks.from_dict(ideal_blocks(level=LEVEL, delay=DELAY)))
+    limited = Receiver(Blocks.from_dict(ctle_curve(ideal_blocks(level=LEVEL, delay=DELAY), pads,
+                                                   np.clip(0.25 * pads, -0.06, 0.06))))
+    bits = pattern(120)
+    start = 20 * UNIT
+    delay = limited.sampling_phase(50)
+    levels = {}
+    for name, rx in (("free", free), ("limited", limited)):
+        result = rx.replay(2.0 * bits - 1, start, CODES, delay, start + (bits.size + 20) * UNIT)
+        index, decisions = decided_bits(rx, result, "even", start, DELAY)
+        inside = (index >= 0) & (index < bits.size)
+        assert np.array_equal(decisions[inside], bits[index[inside]])
+        during = (result["t"] > start + DELAY) & (result["t"] < start + DELAY + bits.size * UNIT)
+        levels[name] = (result["even"][during].max(), result["even"][during].min())
+    assert levels["free"] == pytest.approx((0.1, -0.1), abs=2e-3)
+    assert levels["limited"] == pytest.approx((0.06, -0.06), abs=2e-3)
+
+    # the stream is limited alike, and the small-signal pulse is not
+    main = limited.sampled_main(2.0 * bits - 1, 50)
+    assert np.abs(main) == pytest.approx(0.06 * np.ones(bits.size), abs=1e-3)
+    assert limited.pulse(50)[1].max() == pytest.approx(0.1, abs=1e-3)
 
 
 def test_replay_closes_each_tap_on_the_other_phase():

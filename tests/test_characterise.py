@@ -271,6 +271,68 @@ def test_hysteresis_of_split_passes_reads_a_latch_and_a_clean_stage():
 
 
 # ----------------------------------------------------------------------------
+# CTLE sweep
+# ----------------------------------------------------------------------------
+
+def test_ctle_sweep_deck_drives_the_pads_floating_at_the_mode_code():
+    lines = blocks.ctle_sweep_deck("header.spice", "cells.spice", VDD, 57)
+    assert [line for line in lines if line.startswith("vc_ctle")] == [
+        "vc_ctle5 ctle5 0 {vdd}", "vc_ctle4 ctle4 0 {vdd}", "vc_ctle3 ctle3 0 {vdd}",
+        "vc_ctle2 ctle2 0 0", "vc_ctle1 ctle1 0 0", "vc_ctle0 ctle0 0 {vdd}"]
+    assert "bpad dp dn v = 1.0*(1 - 2*abs(v(s) - 1))" in lines
+    assert "rdp dp inp 50" in lines and "rdn dn inn 50" in lines
+    assert [line.split()[0] for line in lines if {"inp", "inn"} & set(line.split()[1:3])] == ["rdp", "rdn", "xfe"]
+    assert any(line.startswith("xfe inp inn iref ctle5 ctle4 ctle3 ctle2 ctle1 ctle0 gp gn") for line in lines)
+    assert any(line.startswith("xdfe gp gn ") for line in lines)
+    assert "wrdata ctle_sweep.txt v(inp)-v(inn) v(xfe.c2p)-v(xfe.c2n)" in lines
+    assert "dc vs 0 2.002500000 5.000000000e-03" in lines
+
+
+def test_degeneration_code_is_the_first_and_refuses_two_settings():
+    assert blocks.degeneration_code(list(range(56, 64))) == 56
+    assert blocks.degeneration_code([48, 50]) == 48
+    with pytest.raises(CharacteriseError, match="rs settings"):
+        blocks.degeneration_code([55, 56])
+
+
+def write_sweep(path, inputs, outputs):
+    rows = [" v-sweep v(inp)-v(inn) v(xfe.c2p)-v(xfe.c2n)"]
+    rows += [f" {index * 5e-3:.10e} {value:.10e} {out:.10e}" for index, (value, out) in enumerate(zip(inputs, outputs))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_ctle_sweep_figure_reads_both_passes(tmp_path):
+    pads = 0.5 * triangle(span=1.0, step=0.01)
+    path = tmp_path / "ctle_sweep.txt"
+    write_sweep(path, pads, 0.14 * np.tanh(0.2 * pads / 0.14))
+    found = blocks.ctle_sweep_figure(path, 56)
+    assert found["code"] == 56
+    assert len(found["sweep_in_v"]) == 201
+    assert found["sweep_in_v"][0] == pytest.approx(-0.5) and found["sweep_in_v"][-1] == pytest.approx(0.5)
+    assert found["sweep_out_up_v"][-1] == pytest.approx(0.14 * math.tanh(0.1 / 0.14), rel=1e-6)
+    assert found["sweep_out_down_v"] == pytest.approx(found["sweep_out_up_v"])
+
+
+@pytest.mark.parametrize("garble", ["missing", "column", "nan", "falls"])
+def test_ctle_sweep_figure_refuses_a_garbled_file(tmp_path, garble):
+    pads = 0.5 * triangle(span=1.0, step=0.01)
+    outputs = 0.2 * pads
+    path = tmp_path / "ctle_sweep.txt"
+    if garble == "nan":
+        outputs = outputs.copy()
+        outputs[7] = np.nan
+    elif garble == "falls":
+        pads = -pads
+    if garble == "column":
+        path.write_text("\n".join([" v-sweep v(inp)-v(inn)"] + [f" {index} {value}" for index, value in
+                                                                enumerate(pads)]) + "\n")
+    elif garble != "missing":
+        write_sweep(path, pads, outputs)
+    with pytest.raises(CharacteriseError):
+        blocks.ctle_sweep_figure(path, 56)
+
+
+# ----------------------------------------------------------------------------
 # Bisections
 # ----------------------------------------------------------------------------
 
@@ -535,6 +597,8 @@ def figures():
     return {
         "corner": "tt", "vdd": 0.7, "temp": 25.0, "channel": "long", "codes": [48, 49],
         "channel_response": curve(0.4), "ctle": {"48": curve(0.3), "49": curve(0.3)},
+        "ctle_sweep": {"sweep_in_v": [-0.5, 0.0, 0.5], "sweep_out_up_v": [-0.12, 0.0, 0.12],
+                       "sweep_out_down_v": [-0.12, 0.0, 0.12], "code": 48},
         "gain_stage": {"response": curve(1.8), "sweep_in_v": [-0.1, 0.0, 0.1], "sweep_out_up_v": [-0.2, 0.0, 0.2],
                        "sweep_out_down_v": [-0.2, 0.0, 0.2], "hysteresis_v": 0.0},
         "summer": {"response": curve(1.4), "tap_codes": [0, 32], "tap_v": [0.0, 0.06],
@@ -550,7 +614,8 @@ def test_check_figures_passes_a_whole_set():
     assert blocks.check_figures(figures())["corner"] == "tt"
 
 
-@pytest.mark.parametrize("garble", ["missing", "nan", "length", "order", "short_grid", "ctle_code"])
+@pytest.mark.parametrize("garble", ["missing", "nan", "length", "order", "short_grid", "ctle_code", "ctle_sweep",
+                                    "ctle_sweep_length", "ctle_sweep_code"])
 def test_check_figures_refuses_a_bad_figure(garble):
     broken = figures()
     if garble == "missing":
@@ -565,6 +630,12 @@ def test_check_figures_refuses_a_bad_figure(garble):
         broken["channel_response"] = {key: values[:500] for key, values in curve().items()}
     elif garble == "ctle_code":
         del broken["ctle"]["49"]
+    elif garble == "ctle_sweep":
+        del broken["ctle_sweep"]
+    elif garble == "ctle_sweep_length":
+        broken["ctle_sweep"]["sweep_out_up_v"].pop()
+    elif garble == "ctle_sweep_code":
+        broken["ctle_sweep"]["code"] = 56
     with pytest.raises(CharacteriseError):
         blocks.check_figures(broken)
 
@@ -594,4 +665,7 @@ def test_characterise_short_channel_at_tt(tmp_path):
     assert np.all(np.diff(found["slicer"]["clock_to_q_s"]) < 0)
     assert 0 < found["slicer"]["sampling_delay_s"] < 20e-12 and 2e-12 < found["slicer"]["aperture_s"] < 30e-12
     assert found["gain_stage"]["hysteresis_v"] < 2e-3
+    ctle_sweep = found["ctle_sweep"]
+    assert ctle_sweep["code"] == 56 and ctle_sweep["sweep_in_v"][-1] > 0.4
+    assert 0 < ctle_sweep["sweep_out_up_v"][-1] < 0.2
     assert 5e-12 < found["clock"]["buffer_delay_s"] < 40e-12

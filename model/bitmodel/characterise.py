@@ -40,6 +40,10 @@ AC_STOP = 100.01e9
 SWEEP_SPAN = 0.150
 SWEEP_STEP = 0.001
 
+# CTLE sweep, open-circuit differential of the floating pad source, about half of it at the pads
+CTLE_SWEEP_SPAN = 1.0
+CTLE_SWEEP_STEP = 0.010
+
 # DAC codes measured
 TRIM_CODES = (0, 16, 32, 48, 63)
 THRESHOLD_CODES = (0, 16, 32, 48, 63)
@@ -459,6 +463,71 @@ def split_sweep(inputs, outputs):
     if np.max(np.abs(up_in - down_in)) > 1e-6:
         raise CharacteriseError("the sweep's two passes do not meet the same inputs")
     return up_in, outputs[:apex + 1], outputs[apex:][::-1]
+
+
+# ----------------------------------------------------------------------------
+# CTLE sweep
+# ----------------------------------------------------------------------------
+
+def ctle_sweep_deck(header, cells, vdd, code):
+    """Termination and both CTLE stages at one code, the pads swept from -span up to +span and back.
+
+    The drive is a floating source with the bench driver's 50 ohm a side, so the pads take their common mode
+    from rx_term's own centre tap. The real gain stage and both summers load the second stage, and the sweep
+    reads the differential at the gain stage's input.
+    """
+    gain = one_instance(UPPER["frontend"], "xcc_amp")
+    triangle = f"{CTLE_SWEEP_SPAN}*(1 - 2*abs(v(s) - 1))"
+    step = CTLE_SWEEP_STEP / (2 * CTLE_SWEEP_SPAN)
+    lines = preamble(f"characterise: CTLE DC sweep from the pads at code {code}, up and down", header, cells,
+                     ("frontend", "dfe"))
+    lines.append("* CTLE code bits, ctle5..3 = rs2..0 and ctle2..0 = cs2..0")
+    lines += code_sources("ctle", code)
+    lines += lane_codes()
+    lines += [
+        "",
+        "* floating pad source, 50 ohm a side, with no path for common-mode current",
+        "vs s 0 0",
+        f"bpad dp dn v = {triangle}",
+        "rdp dp inp 50", "rdn dn inn 50",
+        "",
+        "* front end loaded by both summers and their slicers, held in reset",
+        f"xfe inp inn iref {code_nodes('ctle')} gp gn ibe ibo vdd 0 frontend",
+        *quiet_clocks(),
+        "xbuf ck0 ck180 cks0 cks180 ckr0 ckr180 vdd 0 clk_buf",
+        dfe_ports("gp", "gn", ("cks0", "cks180"), ("de", "deb", "do", "dob", "derr", "derrb")),
+        *nodesets(vdd, (("de", "deb"), ("do", "dob"), ("derr", "derrb"))),
+        STRAIGHT_TO_GMIN,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vs 0 {2 + step / 2:.9f} {step:.9e}",
+        *control_end("dc_end", "v(s)"),
+        f"wrdata ctle_sweep.txt v(inp)-v(inn) v(xfe.{gain[0]})-v(xfe.{gain[1]})",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def ctle_sweep_figure(path, code):
+    """Pad differential in and gain-stage input differential out, both passes on the up pass's inputs."""
+    _, columns = table(path, ["input", "output"])
+    sweep_in, sweep_up, sweep_down = split_sweep(columns["input"], columns["output"])
+    return {"sweep_in_v": [float(value) for value in sweep_in], "sweep_out_up_v": [float(value) for value in sweep_up],
+            "sweep_out_down_v": [float(value) for value in sweep_down], "code": int(code)}
+
+
+def degeneration_code(codes):
+    """The mode's first code, refused where the codes differ in their rs bits (ctle5..3), because one sweep
+    then stands for all of them."""
+    settings = sorted({code >> 3 for code in codes})
+    if len(settings) != 1:
+        raise CharacteriseError(f"CTLE codes {codes[0]} to {codes[-1]} span rs settings {settings}, "
+                                "and the CTLE sweep holds for one")
+    return codes[0]
 
 
 # ----------------------------------------------------------------------------
@@ -989,6 +1058,12 @@ def check_figures(figures):
         curve("channel_response", figures["channel_response"])
         for code in figures["codes"]:
             curve(f"ctle.{code}", figures["ctle"].get(str(code)))
+        ctle_sweep = figures["ctle_sweep"]
+        vector("ctle_sweep.sweep_in_v", ctle_sweep["sweep_in_v"], increasing=True)
+        for name in ("sweep_out_up_v", "sweep_out_down_v"):
+            vector(f"ctle_sweep.{name}", ctle_sweep[name], len(ctle_sweep["sweep_in_v"]))
+        if ctle_sweep["code"] not in figures["codes"]:
+            raise CharacteriseError(f"ctle_sweep.code {ctle_sweep['code']!r} is not a characterised code")
         gain = figures["gain_stage"]
         curve("gain_stage.response", gain["response"])
         vector("gain_stage.sweep_in_v", gain["sweep_in_v"], increasing=True)
@@ -1037,6 +1112,11 @@ def sweep_run(folder, header, cells, vdd, modes, cpu):
     hysteresis = xcc_sweep.hysteresis(sweep_in, sweep_up, sweep_in[::-1], sweep_down[::-1])
     return {"sweep_in_v": [float(value) for value in sweep_in], "sweep_out_up_v": [float(value) for value in sweep_up],
             "sweep_out_down_v": [float(value) for value in sweep_down], "hysteresis_v": float(hysteresis)}
+
+
+def ctle_sweep_run(folder, header, cells, vdd, code, cpu):
+    _, cpu["ctle_sweep"] = simulate(ctle_sweep_deck(header, cells, vdd, code), "ctle_sweep", folder, {"dc_end": 2.0})
+    return ctle_sweep_figure(Path(folder) / "ctle_sweep.txt", code)
 
 
 def balance_run(folder, header, cells, vdd, modes, cpu):
@@ -1110,6 +1190,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         raise CharacteriseError("no CTLE codes to characterise")
     for code in codes:
         bits_of(code)
+    sweep_code = degeneration_code(codes)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = Path(header).resolve(), Path(cells).resolve()
@@ -1117,6 +1198,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
     try:
         modes, (channel_response, ctle, gain_response, summer_response) = frontend_run(
             channel, codes, folder, header, cells, vdd, cpu)
+        ctle_sweep = ctle_sweep_run(folder, header, cells, vdd, sweep_code, cpu)
         sweep = sweep_run(folder, header, cells, vdd, modes, cpu)
         balances = balance_run(folder, header, cells, vdd, modes, cpu)
         centre = balances[f"d{MID_CODE}"]
@@ -1132,6 +1214,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         "codes": codes,
         "channel_response": channel_response,
         "ctle": ctle,
+        "ctle_sweep": ctle_sweep,
         "gain_stage": {"response": gain_response, **sweep},
         "summer": {"response": summer_response, "tap_codes": sorted(TAP_ORDER),
                    "tap_v": [taps["tap_v"][code] for code in sorted(TAP_ORDER)],
@@ -1173,6 +1256,14 @@ def summary(figures, notes):
     for code, curve in figures["ctle"].items():
         low, high = gain_at(curve, 10e6), gain_at(curve, 6e9)
         lines.append(f"ctle_{code}_db_10mhz_6ghz_peaking = {low:.2f} {high:.2f} {high - low:.2f}")
+    ctle_sweep = figures["ctle_sweep"]
+    pads = np.asarray(ctle_sweep["sweep_in_v"])
+    up, down = np.asarray(ctle_sweep["sweep_out_up_v"]), np.asarray(ctle_sweep["sweep_out_down_v"])
+    lines += [f"ctle_sweep_code = {ctle_sweep['code']}",
+              f"ctle_sweep_dc_gain = {np.interp(0.0, pads, np.gradient((up + down) / 2, pads)):.4f}",
+              "ctle_sweep_out_mv = " + pairs([f"{value * 1e3:.0f}mV" for value in (pads[0], pads[-1])],
+                                             ((up[0] + down[0]) / 2, (up[-1] + down[-1]) / 2), 1e3),
+              f"ctle_sweep_hysteresis_mv = {np.max(np.abs(up - down)) * 1e3:.3f}"]
     lines += [
         "gain_stage_db = " + pairs(("10M", "6G"), [gain_at(gain["response"], frequency) for frequency in (10e6, 6e9)], 1),
         f"gain_stage_compression_db = {xcc_sweep.compression_db(gain['sweep_in_v'], gain['sweep_out_up_v']):.3f}",

@@ -127,6 +127,10 @@ class Blocks:
     codes:             tuple
     channel_response:  Response
     ctle:              dict
+    ctle_sweep_code:   int
+    ctle_sweep_in:     np.ndarray
+    ctle_sweep_up:     np.ndarray
+    ctle_sweep_down:   np.ndarray
     gain_response:     Response
     sweep_in:          np.ndarray
     sweep_up:          np.ndarray
@@ -157,6 +161,12 @@ class Blocks:
         ctle_table = {str(key): value for key, value in ctle_table.items()}
         ctle = {code: Response.from_dict(_entry(ctle_table, str(code), "ctle"), f"ctle.{code}") for code in codes}
 
+        ctle_sweep = _entry(figures, "ctle_sweep", "")
+        ctle_sweep_in = _vector(ctle_sweep, "sweep_in_v", "ctle_sweep", increasing=True, least=2)
+        ctle_sweep_code = _number(ctle_sweep, "code", "ctle_sweep")
+        if ctle_sweep_code not in codes:
+            raise BlockError(f"ctle_sweep.code = {ctle_sweep_code:g} is not one of the codes {list(codes)}")
+
         gain = _entry(figures, "gain_stage", "")
         sweep_in = _vector(gain, "sweep_in_v", "gain_stage", increasing=True, least=2)
         summer = _entry(figures, "summer", "")
@@ -178,6 +188,10 @@ class Blocks:
             codes=codes,
             channel_response=Response.from_dict(_entry(figures, "channel_response", ""), "channel_response"),
             ctle=ctle,
+            ctle_sweep_code=int(ctle_sweep_code),
+            ctle_sweep_in=ctle_sweep_in,
+            ctle_sweep_up=_vector(ctle_sweep, "sweep_out_up_v", "ctle_sweep", length=ctle_sweep_in.size),
+            ctle_sweep_down=_vector(ctle_sweep, "sweep_out_down_v", "ctle_sweep", length=ctle_sweep_in.size),
             gain_response=Response.from_dict(_entry(gain, "response", "gain_stage"), "gain_stage.response"),
             sweep_in=sweep_in,
             sweep_up=_vector(gain, "sweep_out_up_v", "gain_stage", length=sweep_in.size),
@@ -198,17 +212,24 @@ class Blocks:
             buffer_delay=_number(_entry(figures, "clock", ""), "buffer_delay_s", "clock"),
         )
         blocks.check_gain_stage()
+        blocks.check_ctle_sweep()
         return blocks
 
     def check_gain_stage(self):
         """The small-signal run and the DC sweep of the gain stage must agree in sign and, within 25%, in gain,
         because compress() scales one by the other."""
-        transfer = (self.sweep_up + self.sweep_down) / 2
-        centre = float(np.clip(0.0, self.sweep_in[0], self.sweep_in[-1]))
-        slope = float(np.interp(centre, self.sweep_in, np.gradient(transfer, self.sweep_in)))
+        slope = _slope(self.sweep_in, (self.sweep_up + self.sweep_down) / 2)
         gain = self.gain_dc()
         if slope == 0 or not 0.75 <= gain / slope <= 1 / 0.75:
             raise BlockError(f"gain_stage.response has a DC gain of {gain:.4g}, but the sweep a slope of {slope:.4g}")
+
+    def check_ctle_sweep(self):
+        """The CTLE's DC sweep and the small-signal run of its code must agree in sign and, within 25%, in gain."""
+        slope = self.ctle_sweep_gain()
+        gain = self.ctle[self.ctle_sweep_code].flat_band()
+        if slope == 0 or not 0.75 <= gain / slope <= 1 / 0.75:
+            raise BlockError(f"ctle_sweep has a slope of {slope:.4g}, but ctle.{self.ctle_sweep_code} a DC gain "
+                             f"of {gain:.4g}")
 
     # ------------------------------------------------------------------------
     # DACs, between measured codes
@@ -236,6 +257,14 @@ class Blocks:
         transfer = (self.sweep_up + self.sweep_down) / 2
         return np.interp(np.asarray(linear) / self.gain_dc(), self.sweep_in, transfer)
 
+    def compress_ctle(self, linear):
+        """Swept CTLE output at the pad input that gives this linear output, clamped at the sweep's ends."""
+        transfer = (self.ctle_sweep_up + self.ctle_sweep_down) / 2
+        return np.interp(np.asarray(linear) / self.ctle_sweep_gain(), self.ctle_sweep_in, transfer)
+
+    def ctle_sweep_gain(self):
+        return _slope(self.ctle_sweep_in, (self.ctle_sweep_up + self.ctle_sweep_down) / 2)
+
     def gain_dc(self):
         gain = self.gain_response.flat_band()
         if gain == 0:
@@ -253,6 +282,12 @@ class Blocks:
         if width == 0:
             return float(self.settle(centre))
         return float(np.mean(self.settle(centre + width * (np.arange(points) + 0.5) / points - width / 2)))
+
+
+def _slope(inputs, outputs):
+    """Small-signal gain of a DC sweep at zero input, or at its nearer end where zero lies outside it."""
+    centre = float(np.clip(0.0, inputs[0], inputs[-1]))
+    return float(np.interp(centre, inputs, np.gradient(outputs, inputs)))
 
 
 def _between(code, codes, values, name):

@@ -94,8 +94,9 @@ class Receiver:
     def pads(self, source):
         return convolve(source, self._impulse("channel", self._record(source)))
 
-    def gain_input(self, pads, code):
-        return convolve(pads, self._impulse(self._ctle_code(code), self._record(pads)))
+    def gain_input(self, pads, code, linear=False):
+        output = convolve(pads, self._impulse(self._ctle_code(code), self._record(pads)))
+        return output if linear else self.blocks.compress_ctle(output)
 
     def gain_output(self, gain_input, linear=False):
         output = convolve(gain_input, self._impulse("gain", self._record(gain_input)))
@@ -110,7 +111,7 @@ class Receiver:
         return RECORD * max(1, math.ceil(STEP * len(wave) / RECORD - 1e-9))
 
     def chain(self, source, code, linear=False):
-        return self.summer_main(self.gain_output(self.gain_input(self.pads(source), code), linear))
+        return self.summer_main(self.gain_output(self.gain_input(self.pads(source), code, linear), linear))
 
     # ------------------------------------------------------------------------
     # Slicers
@@ -277,39 +278,31 @@ class Receiver:
         return Stream(self, bits, noise_rms, seed, offsets, clock_delay)
 
     def sampled_main(self, levels, code, clock_delay=None):
-        """Main-path summer sample of every bit of a repeating pattern, at its slicer's sampling instant.
-
-        One period is worked on a grid of STREAM_POINTS a UI, in the frequency domain, so the pattern's own
-        tails wrap as they should. The spectrum of a pattern of impulses a UI apart is the pattern's own
-        spectrum repeated, and a bit is SWING wide one UI with linear edges.
-        """
-        levels = np.asarray(levels, dtype=float)
+        """Main-path summer sample of every bit of a repeating pattern, at its slicer's sampling instant."""
         delay = self.sampling_phase(code) if clock_delay is None else clock_delay
         offset = self.sampling_offset(code, delay)
-        points = levels.size * STREAM_POINTS
-        step = self.unit / STREAM_POINTS
-        freq, bit, channel, gain, summer = self._stream_spectra(points, step)
-
-        front = bit * channel * spectrum(self.blocks.ctle[code], freq) * gain
-        pattern = fft.fft(levels)[np.arange(freq.size) % levels.size]
-        linear = fft.irfft(pattern * front, points)
-        main = fft.irfft(fft.rfft(self.blocks.compress(linear)) * summer, points)
-
-        times = step * np.arange(points)
-        return window_mean(times, main, offset + self.unit * np.arange(levels.size), self.blocks.aperture,
-                           period=points * step)
+        times, main = self.main_period(levels, code)
+        return window_mean(times, main, offset + self.unit * np.arange(len(levels)), self.blocks.aperture,
+                           period=len(levels) * self.unit)
 
     def main_period(self, levels, code):
         """One period of the main-path summer waveform of a repeating pattern, compression included, on a grid
-        of STREAM_POINTS a UI. Bit n spans n to n + 1 UI."""
+        of STREAM_POINTS a UI. Bit n spans n to n + 1 UI.
+
+        Each linear stretch is worked in the frequency domain, so the pattern's own tails wrap as they should.
+        The spectrum of a pattern of impulses a UI apart is the pattern's own spectrum repeated, and a bit is
+        SWING wide one UI with linear edges.
+        """
         levels = np.asarray(levels, dtype=float)
         points = levels.size * STREAM_POINTS
         step = self.unit / STREAM_POINTS
         freq, bit, channel, gain, summer = self._stream_spectra(points, step)
-        front = bit * channel * spectrum(self.blocks.ctle[code], freq) * gain
         pattern = fft.fft(levels)[np.arange(freq.size) % levels.size]
-        linear = fft.irfft(pattern * front, points)
-        return step * np.arange(points), fft.irfft(fft.rfft(self.blocks.compress(linear)) * summer, points)
+
+        ctle_out = fft.irfft(pattern * bit * channel * spectrum(self.blocks.ctle[code], freq), points)
+        gain_out = fft.irfft(fft.rfft(self.blocks.compress_ctle(ctle_out)) * gain, points)
+        main = fft.irfft(fft.rfft(self.blocks.compress(gain_out)) * summer, points)
+        return step * np.arange(points), main
 
     def _stream_spectra(self, points, step):
         key = ("stream", points, step)

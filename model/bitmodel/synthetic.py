@@ -43,6 +43,7 @@ CTLE_DEGENERATION  = 1.18
 CTLE_ZERO          = 12e9
 CTLE_ZERO_RATIO    = 1.35
 CTLE_POLE          = 16e9
+CTLE_LIMIT         = 1.0
 GAIN_STAGE         = 1.8
 GAIN_STAGE_POLES   = (12e9, 45e9)
 GAIN_STAGE_LIMIT   = 0.25
@@ -145,7 +146,8 @@ def synthetic_blocks(channel, corner="tt"):
     about 100 to 130 mV where the first post-cursor turns from small and positive to negative (codes 58 and
     59 short, 53 and 54 long), and the lower codes of each mode are under-equalised. The DACs sit on their
     nominal formulae: threshold 235 mV (2c - 63)/63 with no zero code, trim 60 mV (63 - 2c)/63 (a higher
-    trim code lowers the balance point, as on the data slicers), tap 1.86 mV a code.
+    trim code lowers the balance point, as on the data slicers), tap 1.86 mV a code. The CTLE's DC curve is a
+    tanh that limits at 1 V, so it moves no data level by more than 0.5%.
     """
     if channel not in ROUTES:
         raise ValueError(f"no synthetic route {channel!r}; known are {', '.join(ROUTES)}")
@@ -159,6 +161,11 @@ def synthetic_blocks(channel, corner="tt"):
     route = np.concatenate(([0.0], route_response(positive, channel)))
     codes = list(MODE_CODES[channel])
     ctle = {str(code): stored(ctle_stage(freq, code, settings) ** 2, freq) for code in codes}
+
+    # the CTLE limits far above the data, so its curve is nearly linear
+    pads = np.linspace(-2.0, 2.0, 401)
+    ctle_dc = float(np.real(ctle_stage(0.0, codes[0], settings)) ** 2)
+    ctle_out = CTLE_LIMIT * np.tanh(ctle_dc * pads / CTLE_LIMIT)
 
     sweep = np.linspace(-0.15, 0.15, 61)
     transfer = GAIN_STAGE_LIMIT * np.tanh(GAIN_STAGE * settings["gain"] * sweep / GAIN_STAGE_LIMIT)
@@ -174,6 +181,8 @@ def synthetic_blocks(channel, corner="tt"):
         "codes": codes,
         "channel_response": stored(route, freq),
         "ctle": ctle,
+        "ctle_sweep": {"sweep_in_v": pads.tolist(), "sweep_out_up_v": ctle_out.tolist(),
+                       "sweep_out_down_v": ctle_out.tolist(), "code": codes[0]},
         "gain_stage": {
             "response": stored(poles(freq, GAIN_STAGE, GAIN_STAGE_POLES, settings), freq),
             "sweep_in_v": sweep.tolist(),
@@ -220,6 +229,8 @@ def ideal_blocks(level=0.1, delay=0.3e-9, echo=0.0, unit=1 / 12e9, codes=(50,), 
         "codes": list(codes),
         "channel_response": stored(0.5 * turn, freq),
         "ctle": {str(code): stored(level / (0.5 * SWING) * flat, freq) for code in codes},
+        "ctle_sweep": {"sweep_in_v": sweep.tolist(), "sweep_out_up_v": (level / (0.5 * SWING) * sweep).tolist(),
+                       "sweep_out_down_v": (level / (0.5 * SWING) * sweep).tolist(), "code": codes[0]},
         "gain_stage": {"response": stored(flat, freq), "sweep_in_v": sweep.tolist(),
                        "sweep_out_up_v": sweep.tolist(), "sweep_out_down_v": sweep.tolist()},
         "summer": {"response": stored(flat, freq), "tap_codes": [0, 63], "tap_v": [0.0, 63 * 1e-3],
