@@ -329,11 +329,11 @@ error sample of 1 and d[n−1] is the previous (odd) bit as ±1. Each moves one
 code per net count of 8 agreeing signs, and a move starts the 4-word wait
 again. Tap code 0 is a valid result because the tap DAC has one polarity.
 
-The threshold DAC is offset binary. Code c gives 235 mV·(2c − 63)/63 nominal
-at tt, about 7.5 mV a step, with no zero code. The metric of a CTLE code is the
+The threshold DAC is offset binary. Code c gives 246 mV·(2c − 63)/63 nominal
+at tt, about 7.8 mV a step, with no zero code. The metric of a CTLE code is the
 highest passing threshold code, and the best code is the one with the highest
 metric (the lower code on a tie). The floor of 10 mV at the summer output is
-code 33 (11.2 mV) by the same formula.
+code 33 (11.7 mV) by the same formula.
 
 A failed check sets its flag and ends the sequencer with done set, busy
 clear and zero released. The codes of the failed step stay readable: the

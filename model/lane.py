@@ -20,7 +20,7 @@ ROOT = spice.ROOT
 RATE = 12e9
 UNIT = 1 / RATE
 IDLE_UI = 20
-TOTAL_UI = 700
+TOTAL_UI = 620
 EDGE = 20e-12
 CLOCK_EDGE = 15e-12
 SWING = 0.4
@@ -43,18 +43,25 @@ LANE_PROBES = ({"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "ck
 CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
-# Each run steps at 5 ps at most, and ngspice's truncation-error control
-# takes finer steps on every edge. Against 0.5 ps steps this moved the summer
-# output at the slicer clock edges by 2 mV and the edges by 0.4 ps, at a
-# fifth of the CPU; 0.5 ps steps put the lane far past its CPU budget.
+# ngspice's truncation-error control takes finer steps on every edge, and no
+# step exceeds 3 ps. A StrongARM's cross-coupled pair regenerates with a time
+# constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a trapezoidal
+# step of twice that leaves the latch's Newton matrix singular, so a 5 ps
+# limit stopped the ff run on slicer clock edges. 3 ps is 0.63 of that step
+# at ff; 2.5 ps cost a further 10% of CPU.
 # The retiming latches hold their state as charge on inverter gates, so the
 # operating point has nodes that only off devices reach. A 100 Mohm shunt on
 # every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of
 # holding) lets gmin stepping converge at every corner; 1 Gohm failed at ss.
-# At ff the long channel's run stopped at 7.5 ns with a time step too small
-# after ten Newton iterations; fifty let it pass at the same tolerances.
-OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e8 itl4=50"
-MAX_STEP = 5e-12
+OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e8"
+MAX_STEP = 3e-12
+
+# Codes, zero and reset come from the logic's flip-flops, so each drives its
+# gates through about the on-resistance of the kit flop's output devices
+# (1.9 to 2.7 kohm at tt). From an ideal source those gates draw only
+# displacement current, which ngspice holds to abstol, so a step cut short at
+# a slicer edge could not converge again.
+CODE_DRIVE = 2.2e3
 
 
 class LaneError(RuntimeError):
@@ -108,9 +115,9 @@ def code_sources(codes):
         if not 0 <= value < 64:
             raise LaneError(f"code {key} = {value} is not six bits")
         for bit in range(6):
-            level = "{vdd}" if value >> bit & 1 else "0"
-            lines.append(f"vc_{prefix}{bit} {prefix}{bit} 0 {level}")
-    lines.append("vc_zero zero 0 0")
+            rail = "vdd" if value >> bit & 1 else "0"
+            lines.append(f"rc_{prefix}{bit} {prefix}{bit} {rail} {CODE_DRIVE:g}")
+    lines.append(f"rc_zero zero 0 {CODE_DRIVE:g}")
     return lines
 
 
@@ -135,7 +142,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         "iref vdd iref 20u",
         "riref vdd iref 1meg",
         "ciref iref 0 1p",
-        "vrst rstb 0 pwl(0 0 200p 0 215p {vdd})",
+        "vrst rst0 0 pwl(0 0 200p 0 215p {vdd})",
+        f"rrst rst0 rstb {CODE_DRIVE:g}",
         *code_sources(codes),
         "",
         "* driver: 800 mVppd into 100 ohm, 20 ps edges, 200 fF pads",

@@ -52,10 +52,10 @@ module rx_training #(
     localparam logic [5:0] MID_CODE = 6'd32;
     localparam logic [5:0] TOP_CODE = 6'd63;
 
-    // Lowest threshold code whose nominal level, 235 mV * (2c - 63) / 63,
+    // Lowest threshold code whose nominal level, 246 mV * (2c - 63) / 63,
     // reaches the 10 mV floor of the CTLE check
     localparam int FLOOR_MV   = 10;
-    localparam int SPAN_MV    = 235;
+    localparam int SPAN_MV    = 246;
     localparam int FLOOR_CODE = (63 * FLOOR_MV + SPAN_MV * 63 + 2 * SPAN_MV - 1) / (2 * SPAN_MV);
 
     // Counted cycles of each step, the scan at 4 ones a word, and time-outs

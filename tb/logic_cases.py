@@ -283,6 +283,7 @@ async def closed_eye(dut, case):
     # A summer gain of a tenth leaves every long-route code under 9 mV of
     # data level, below the 10 mV floor.
     figures = scaled(synthetic_blocks("long"), "summer", "response", 0.1)
+    figures = scaled(figures, "summer", "sweep_out_v", 0.1)
     driver = WordDriver(dut, stream_for(figures, MISMATCH))
     end = await train_from_reset(driver, "long")
     case.training(driver, end)

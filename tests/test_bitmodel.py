@@ -60,6 +60,11 @@ def invert_gain_stage(table, key):
         table[key][sweep] = [-value for value in table[key][sweep]]
 
 
+def invert_summer(table, key):
+    invert(table["summer"], "response")
+    table["summer"]["sweep_out_v"] = [-value for value in table["summer"]["sweep_out_v"]]
+
+
 def halve_sweep(table, key):
     for sweep in ("sweep_out_up_v", "sweep_out_down_v"):
         table[key][sweep] = [value / 2 for value in table[key][sweep]]
@@ -239,7 +244,7 @@ def test_replay_of_a_delay_only_channel_decides_the_bits_sent(ideal):
 
 
 @pytest.mark.parametrize("path, action", [("channel_response", invert), ("ctle", invert_ctle),
-                                          ("gain_stage", invert_gain_stage), ("summer.response", invert)])
+                                          ("gain_stage", invert_gain_stage), ("summer", invert_summer)])
 def test_replay_inverts_its_decisions_when_a_response_changes_sign(ideal, path, action):
     swapped = Receiver(Blocks.from_dict(garble(ideal_blocks(level=LEVEL, delay=DELAY), path, action)))
     bits = pattern(120)
@@ -373,3 +378,30 @@ def test_stream_samples_agree_with_a_replay_of_the_same_pattern():
     samples = window_mean(result["t"], result["even"], instants[inside], rx.blocks.aperture)
     assert np.max(np.abs(samples - main[index[inside]])) < 0.5e-3
     assert np.ptp(main) > 0.1
+
+
+# ----------------------------------------------------------------------------
+# Summer compression
+# ----------------------------------------------------------------------------
+
+def test_summer_compression_follows_its_sweep_and_clamps():
+    figures = synthetic_blocks("long")
+    sweep = np.linspace(-0.4, 0.4, 81)
+    figures["summer"]["sweep_in_v"] = sweep.tolist()
+    gain = Blocks.from_dict(synthetic_blocks("long")).summer_response.flat_band()
+    figures["summer"]["sweep_out_v"] = (0.1 * np.tanh(gain * sweep / 0.1)).tolist()
+    blocks = Blocks.from_dict(figures)
+    assert blocks.compress_summer(0.05) == pytest.approx(0.1 * np.tanh(0.5), rel=0.02)
+    assert blocks.compress_summer(-0.05) == pytest.approx(-0.1 * np.tanh(0.5), rel=0.02)
+    assert blocks.compress_summer(10.0) == pytest.approx(0.1 * np.tanh(gain * 0.4 / 0.1))
+
+
+def test_summer_sweep_missing_or_sign_swapped_is_refused():
+    figures = synthetic_blocks("long")
+    del figures["summer"]["sweep_out_v"]
+    with pytest.raises(BlockError):
+        Blocks.from_dict(figures)
+    figures = synthetic_blocks("long")
+    figures["summer"]["sweep_out_v"] = [-value for value in figures["summer"]["sweep_out_v"]]
+    with pytest.raises(BlockError):
+        Blocks.from_dict(figures)

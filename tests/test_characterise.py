@@ -601,7 +601,8 @@ def figures():
                        "sweep_out_down_v": [-0.12, 0.0, 0.12], "code": 48},
         "gain_stage": {"response": curve(1.8), "sweep_in_v": [-0.1, 0.0, 0.1], "sweep_out_up_v": [-0.2, 0.0, 0.2],
                        "sweep_out_down_v": [-0.2, 0.0, 0.2], "hysteresis_v": 0.0},
-        "summer": {"response": curve(1.4), "tap_codes": [0, 32], "tap_v": [0.0, 0.06],
+        "summer": {"response": curve(1.4), "sweep_in_v": [-0.2, 0.0, 0.2], "sweep_out_v": [-0.28, 0.0, 0.28],
+                   "tap_codes": [0, 32], "tap_v": [0.0, 0.06],
                    "tap_settle_time_s": [0.0, 1e-11], "tap_settle_fraction": [0.0, 1.0]},
         "slicer": {"trim_codes": [0, 63], "trim_balance_v": [0.06, -0.06], "threshold_codes": [0, 63],
                    "threshold_balance_v": [-0.14, 0.14], "sampling_delay_s": 4e-12, "aperture_s": 1e-11,
@@ -669,3 +670,26 @@ def test_characterise_short_channel_at_tt(tmp_path):
     assert ctle_sweep["code"] == 56 and ctle_sweep["sweep_in_v"][-1] > 0.4
     assert 0 < ctle_sweep["sweep_out_up_v"][-1] < 0.2
     assert 5e-12 < found["clock"]["buffer_delay_s"] < 40e-12
+
+
+# ----------------------------------------------------------------------------
+# Summer compression from the gain stage's sweep
+# ----------------------------------------------------------------------------
+
+def test_summer_sweep_takes_the_up_pass():
+    from model.bitmodel.characterise import summer_sweep
+    up = np.linspace(-0.3, 0.3, 7)
+    gain_out = np.concatenate((up, up[-2::-1]))
+    summer_out = np.concatenate((1.4 * np.tanh(up), 9.0 * up[-2::-1]))
+    rising, output = summer_sweep(gain_out, summer_out)
+    assert rising == pytest.approx(up)
+    assert output == pytest.approx(1.4 * np.tanh(up))
+
+
+def test_summer_sweep_refuses_a_falling_or_short_input():
+    from model.bitmodel.characterise import CharacteriseError, summer_sweep
+    up = np.linspace(-0.3, 0.3, 7)
+    with pytest.raises(CharacteriseError):
+        summer_sweep(np.concatenate((up[::-1], up[1:])), np.zeros(13))
+    with pytest.raises(CharacteriseError):
+        summer_sweep(np.zeros(4), np.zeros(4))

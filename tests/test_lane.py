@@ -33,11 +33,11 @@ def test_pwl_edges_sit_on_bit_boundaries():
 
 def test_code_sources_follow_the_bits():
     lines = lane.code_sources({"ctle": 5, "tap": 0, "thr": 63, "ofs_even": 32, "ofs_odd": 1, "ofs_err": 2})
-    assert "vc_ctle0 ctle0 0 {vdd}" in lines
-    assert "vc_ctle1 ctle1 0 0" in lines
-    assert "vc_ctle2 ctle2 0 {vdd}" in lines
-    assert "vc_ofe5 ofe5 0 {vdd}" in lines
-    assert "vc_ofe4 ofe4 0 0" in lines
+    assert "rc_ctle0 ctle0 vdd 2200" in lines
+    assert "rc_ctle1 ctle1 0 2200" in lines
+    assert "rc_ctle2 ctle2 vdd 2200" in lines
+    assert "rc_ofe5 ofe5 vdd 2200" in lines
+    assert "rc_ofe4 ofe4 0 2200" in lines
 
 
 def test_code_sources_refuse_a_code_of_seven_bits():

@@ -440,7 +440,7 @@ def sweep_deck(header, cells, vdd, input_cm, resistance):
         "set wr_vecnames",
         f"dc vs 0 {2 + step / 2:.9f} {step:.9e}",
         *control_end("dc_end", "v(s)"),
-        "wrdata sweep.txt v(gip)-v(gin) v(gp)-v(gn)",
+        "wrdata sweep.txt v(gip)-v(gin) v(gp)-v(gn) v(xdfe.sep)-v(xdfe.sen)",
         "quit",
         ".endc",
         ".end",
@@ -1072,6 +1072,8 @@ def check_figures(figures):
         number("gain_stage.hysteresis_v", gain["hysteresis_v"])
         summer = figures["summer"]
         curve("summer.response", summer["response"])
+        vector("summer.sweep_in_v", summer["sweep_in_v"], increasing=True)
+        vector("summer.sweep_out_v", summer["sweep_out_v"], len(summer["sweep_in_v"]))
         vector("summer.tap_codes", summer["tap_codes"], increasing=True)
         vector("summer.tap_v", summer["tap_v"], len(summer["tap_codes"]))
         vector("summer.tap_settle_time_s", summer["tap_settle_time_s"], increasing=True)
@@ -1105,13 +1107,30 @@ def frontend_run(channel, codes, folder, header, cells, vdd, cpu):
 
 
 def sweep_run(folder, header, cells, vdd, modes, cpu):
+    """The gain stage's up and down sweeps, and the even summer's output against the gain stage's output on the
+    up pass, which gives the summer's own compression."""
     lines = sweep_deck(header, cells, vdd, modes["gain_in"], load_resistor(cells, "ctle_stage"))
     _, cpu["gain_sweep"] = simulate(lines, "gain_sweep", folder, {"dc_end": 2.0})
-    _, columns = table(Path(folder) / "sweep.txt", ["input", "output"])
+    _, columns = table(Path(folder) / "sweep.txt", ["input", "output", "summer"])
     sweep_in, sweep_up, sweep_down = split_sweep(columns["input"], columns["output"])
     hysteresis = xcc_sweep.hysteresis(sweep_in, sweep_up, sweep_in[::-1], sweep_down[::-1])
-    return {"sweep_in_v": [float(value) for value in sweep_in], "sweep_out_up_v": [float(value) for value in sweep_up],
-            "sweep_out_down_v": [float(value) for value in sweep_down], "hysteresis_v": float(hysteresis)}
+    summer_in, summer_out = summer_sweep(columns["output"], columns["summer"])
+    return ({"sweep_in_v": [float(value) for value in sweep_in], "sweep_out_up_v": [float(value) for value in sweep_up],
+             "sweep_out_down_v": [float(value) for value in sweep_down], "hysteresis_v": float(hysteresis)},
+            {"sweep_in_v": [float(value) for value in summer_in], "sweep_out_v": [float(value) for value in summer_out]})
+
+
+def summer_sweep(gain_out, summer_out):
+    """The up pass of the triangle sweep as the summer's transfer, its input rising."""
+    gain_out = np.asarray(gain_out, dtype=float)
+    summer_out = np.asarray(summer_out, dtype=float)
+    if gain_out.ndim != 1 or gain_out.shape != summer_out.shape or gain_out.size < 5 or gain_out.size % 2 == 0:
+        raise CharacteriseError("a triangle sweep needs an odd number of points, at least five")
+    middle = gain_out.size // 2 + 1
+    rising, output = gain_out[:middle], summer_out[:middle]
+    if not np.all(np.diff(rising) > 0):
+        raise CharacteriseError("the gain stage's output does not rise through the up pass of its sweep")
+    return rising, output
 
 
 def ctle_sweep_run(folder, header, cells, vdd, code, cpu):
@@ -1199,7 +1218,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         modes, (channel_response, ctle, gain_response, summer_response) = frontend_run(
             channel, codes, folder, header, cells, vdd, cpu)
         ctle_sweep = ctle_sweep_run(folder, header, cells, vdd, sweep_code, cpu)
-        sweep = sweep_run(folder, header, cells, vdd, modes, cpu)
+        sweep, summer_curve = sweep_run(folder, header, cells, vdd, modes, cpu)
         balances = balance_run(folder, header, cells, vdd, modes, cpu)
         centre = balances[f"d{MID_CODE}"]
         flips = timing_run(folder, header, cells, vdd, modes, centre, cpu)
@@ -1216,7 +1235,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         "ctle": ctle,
         "ctle_sweep": ctle_sweep,
         "gain_stage": {"response": gain_response, **sweep},
-        "summer": {"response": summer_response, "tap_codes": sorted(TAP_ORDER),
+        "summer": {"response": summer_response, **summer_curve, "tap_codes": sorted(TAP_ORDER),
                    "tap_v": [taps["tap_v"][code] for code in sorted(TAP_ORDER)],
                    "tap_settle_time_s": [float(value) for value in grid],
                    "tap_settle_fraction": [float(value) for value in shape]},

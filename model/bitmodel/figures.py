@@ -136,6 +136,8 @@ class Blocks:
     sweep_up:          np.ndarray
     sweep_down:        np.ndarray
     summer_response:   Response
+    summer_sweep_in:   np.ndarray
+    summer_sweep_out:  np.ndarray
     tap_codes:         tuple
     tap_v:             np.ndarray
     settle_time:       np.ndarray
@@ -170,6 +172,7 @@ class Blocks:
         gain = _entry(figures, "gain_stage", "")
         sweep_in = _vector(gain, "sweep_in_v", "gain_stage", increasing=True, least=2)
         summer = _entry(figures, "summer", "")
+        summer_sweep_in = _vector(summer, "sweep_in_v", "summer", increasing=True, least=2)
         tap_codes = _codes(summer, "tap_codes", "summer")
         settle_time = _vector(summer, "tap_settle_time_s", "summer", increasing=True, least=2)
         slicer = _entry(figures, "slicer", "")
@@ -197,6 +200,8 @@ class Blocks:
             sweep_up=_vector(gain, "sweep_out_up_v", "gain_stage", length=sweep_in.size),
             sweep_down=_vector(gain, "sweep_out_down_v", "gain_stage", length=sweep_in.size),
             summer_response=Response.from_dict(_entry(summer, "response", "summer"), "summer.response"),
+            summer_sweep_in=summer_sweep_in,
+            summer_sweep_out=_vector(summer, "sweep_out_v", "summer", length=summer_sweep_in.size),
             tap_codes=tap_codes,
             tap_v=_vector(summer, "tap_v", "summer", length=len(tap_codes)),
             settle_time=settle_time,
@@ -213,6 +218,7 @@ class Blocks:
         )
         blocks.check_gain_stage()
         blocks.check_ctle_sweep()
+        blocks.check_summer_sweep()
         return blocks
 
     def check_gain_stage(self):
@@ -230,6 +236,13 @@ class Blocks:
         if slope == 0 or not 0.75 <= gain / slope <= 1 / 0.75:
             raise BlockError(f"ctle_sweep has a slope of {slope:.4g}, but ctle.{self.ctle_sweep_code} a DC gain "
                              f"of {gain:.4g}")
+
+    def check_summer_sweep(self):
+        """The summer's DC sweep and its small-signal run must agree in sign and, within 25%, in gain."""
+        slope = self.summer_sweep_gain()
+        gain = self.summer_response.flat_band()
+        if slope == 0 or not 0.75 <= gain / slope <= 1 / 0.75:
+            raise BlockError(f"summer sweep has a slope of {slope:.4g}, but summer.response a DC gain of {gain:.4g}")
 
     # ------------------------------------------------------------------------
     # DACs, between measured codes
@@ -261,6 +274,13 @@ class Blocks:
         """Swept CTLE output at the pad input that gives this linear output, clamped at the sweep's ends."""
         transfer = (self.ctle_sweep_up + self.ctle_sweep_down) / 2
         return np.interp(np.asarray(linear) / self.ctle_sweep_gain(), self.ctle_sweep_in, transfer)
+
+    def compress_summer(self, linear):
+        """Swept summer output at the gain-stage output that gives this linear output, clamped at the sweep's ends."""
+        return np.interp(np.asarray(linear) / self.summer_sweep_gain(), self.summer_sweep_in, self.summer_sweep_out)
+
+    def summer_sweep_gain(self):
+        return _slope(self.summer_sweep_in, self.summer_sweep_out)
 
     def ctle_sweep_gain(self):
         return _slope(self.ctle_sweep_in, (self.ctle_sweep_up + self.ctle_sweep_down) / 2)

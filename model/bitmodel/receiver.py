@@ -102,8 +102,9 @@ class Receiver:
         output = convolve(gain_input, self._impulse("gain", self._record(gain_input)))
         return output if linear else self.blocks.compress(output)
 
-    def summer_main(self, gain_output, offset=0.0):
-        return convolve(gain_output, self._impulse("summer", self._record(gain_output))) + offset
+    def summer_main(self, gain_output, offset=0.0, linear=False):
+        output = convolve(gain_output, self._impulse("summer", self._record(gain_output)))
+        return (output if linear else self.blocks.compress_summer(output)) + offset
 
     @staticmethod
     def _record(wave):
@@ -111,7 +112,7 @@ class Receiver:
         return RECORD * max(1, math.ceil(STEP * len(wave) / RECORD - 1e-9))
 
     def chain(self, source, code, linear=False):
-        return self.summer_main(self.gain_output(self.gain_input(self.pads(source), code, linear), linear))
+        return self.summer_main(self.gain_output(self.gain_input(self.pads(source), code, linear), linear), linear=linear)
 
     # ------------------------------------------------------------------------
     # Slicers
@@ -301,7 +302,7 @@ class Receiver:
 
         ctle_out = fft.irfft(pattern * bit * channel * spectrum(self.blocks.ctle[code], freq), points)
         gain_out = fft.irfft(fft.rfft(self.blocks.compress_ctle(ctle_out)) * gain, points)
-        main = fft.irfft(fft.rfft(self.blocks.compress(gain_out)) * summer, points)
+        main = self.blocks.compress_summer(fft.irfft(fft.rfft(self.blocks.compress(gain_out)) * summer, points))
         return step * np.arange(points), main
 
     def _stream_spectra(self, points, step):

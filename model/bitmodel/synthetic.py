@@ -54,7 +54,7 @@ TAP_STEP           = 1.86e-3
 TAP_SWITCH         = 22e-12
 TAP_TIME_CONSTANT  = 7e-12
 TRIM_SPAN          = 60e-3
-THRESHOLD_SPAN     = 235e-3
+THRESHOLD_SPAN     = 246e-3
 SAMPLING_DELAY     = 5e-12
 APERTURE           = 6e-12
 CLOCK_TO_Q         = ((5e-3, 24e-12), (10e-3, 21e-12), (20e-3, 18e-12), (50e-3, 15e-12), (100e-3, 13e-12))
@@ -145,7 +145,7 @@ def synthetic_blocks(channel, corner="tt"):
     lane's loss at 6 GHz (short 5 dB, long 16 dB) and delay. At tt the data level at the summer output is
     about 100 to 130 mV where the first post-cursor turns from small and positive to negative (codes 58 and
     59 short, 53 and 54 long), and the lower codes of each mode are under-equalised. The DACs sit on their
-    nominal formulae: threshold 235 mV (2c - 63)/63 with no zero code, trim 60 mV (63 - 2c)/63 (a higher
+    nominal formulae: threshold 246 mV (2c - 63)/63 with no zero code, trim 60 mV (63 - 2c)/63 (a higher
     trim code lowers the balance point, as on the data slicers), tap 1.86 mV a code. The CTLE's DC curve is a
     tanh that limits at 1 V, so it moves no data level by more than 0.5%.
     """
@@ -191,6 +191,8 @@ def synthetic_blocks(channel, corner="tt"):
         },
         "summer": {
             "response": stored(poles(freq, SUMMER_GAIN, SUMMER_POLES, settings), freq),
+            "sweep_in_v": (4 * sweep).tolist(),
+            "sweep_out_v": (4 * SUMMER_GAIN * sweep).tolist(),
             "tap_codes": TAP_CODES,
             "tap_v": [TAP_STEP * code for code in TAP_CODES],
             "tap_settle_time_s": settle_time.tolist(),
@@ -233,7 +235,8 @@ def ideal_blocks(level=0.1, delay=0.3e-9, echo=0.0, unit=1 / 12e9, codes=(50,), 
                        "sweep_out_down_v": (level / (0.5 * SWING) * sweep).tolist(), "code": codes[0]},
         "gain_stage": {"response": stored(flat, freq), "sweep_in_v": sweep.tolist(),
                        "sweep_out_up_v": sweep.tolist(), "sweep_out_down_v": sweep.tolist()},
-        "summer": {"response": stored(flat, freq), "tap_codes": [0, 63], "tap_v": [0.0, 63 * 1e-3],
+        "summer": {"response": stored(flat, freq), "sweep_in_v": sweep.tolist(), "sweep_out_v": sweep.tolist(),
+                   "tap_codes": [0, 63], "tap_v": [0.0, 63 * 1e-3],
                    "tap_settle_time_s": settle_time.tolist(),
                    "tap_settle_fraction": (settle_time >= 20e-12).astype(float).tolist()},
         "slicer": {"trim_codes": [0, 32, 63], "trim_balance_v": [64e-3, 0.0, -62e-3],
