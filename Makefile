@@ -47,10 +47,30 @@ model-short model-long: model-%: netlists
 logic:
 	$(PYTHON) tb/logic_bench.py
 
+# Start-up of vcm_ref from discharged host capacitors at each locked corner.
+# The run fails unless ngspice printed a settling time with no error and the
+# end of the run lies inside the 10 mV window.
+STARTUP_CORNERS := tt ss ff
+
 startup-vcm: $(BUILD)/xschem/rx_term.spice
-	@mkdir -p $(BUILD)/startup
-	SPICE_USERINIT_DIR=$(abspath $(BUILD)/startup) $(PYTHON) -c "from model import spice; spice.write_spiceinit('$(BUILD)/startup')"
-	SPICE_USERINIT_DIR=$(abspath $(BUILD)/startup) ngspice -b benches/startup_vcm.sp | grep -E "^vcm_at"
+	@for corner in $(STARTUP_CORNERS); do \
+	  folder=$(abspath $(BUILD)/startup/$$corner); \
+	  mkdir -p $$folder && cp $(BUILD)/xschem/rx_term.spice $$folder/cells.spice && \
+	  $(PYTHON) -c "import sys; from model import spice; spice.write_spiceinit(sys.argv[1]); \
+	    open(sys.argv[1] + '/header.spice', 'w').write(spice.header(sys.argv[2]))" $$folder $$corner || exit 1; \
+	  (cd $$folder && SPICE_USERINIT_DIR=$$folder ngspice -b $(abspath benches/startup_vcm.sp) > run.log 2>&1) || \
+	    { echo "startup-vcm: ngspice failed at $$corner, see $$folder/run.log"; exit 1; }; \
+	  if grep -qiE "^\s*(error|fatal)|aborted|failed" $$folder/run.log; then \
+	    echo "startup-vcm: errors at $$corner, see $$folder/run.log"; exit 1; fi; \
+	  settle=$$(sed -n 's/^vcm_settle_us = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  final=$$(sed -n 's/^vcm_final_v = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  left=$$(sed -n 's/^vcm_end_error_mv = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  if [ -z "$$settle" ] || [ -z "$$final" ] || [ -z "$$left" ]; then \
+	    echo "startup-vcm: no settling time at $$corner, see $$folder/run.log"; exit 1; fi; \
+	  awk -v left=$$left 'BEGIN { exit !(left < 10) }' || \
+	    { echo "startup-vcm: vcm_ref still $$left mV off at the end of the run at $$corner"; exit 1; }; \
+	  echo "$$corner: vcm_ref $$final V, within 10 mV from $$settle us on"; \
+	done
 
 xcc-sweep: netlists
 	$(PYTHON) model/xcc_sweep.py

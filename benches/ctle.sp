@@ -3,14 +3,6 @@ ctle: two-stage CTLE peaking at the lowest and highest code
 * ctle.sp    CTLE peaking from the pads, codes 0 and 63
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../build/xschem/rx_term.spice
-.include ../build/xschem/ctle_stage.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/xcc_amp.spice
-
-.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
-
 * ----------------------------------------------------------------------------
 * Front end from the pads to the gain stage's input pair
 * ----------------------------------------------------------------------------

@@ -3,13 +3,6 @@ rx_input: differential return loss at the pads
 * rx_input.sp    pad return loss into termination and CTLE
 * ----------------------------------------------------------------------------
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include ../build/xschem/rx_term.spice
-.include ../build/xschem/ctle_stage.spice
-.include ../build/xschem/bias.spice
-
-.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
-
 * ----------------------------------------------------------------------------
 * Supplies, reference and code
 * ----------------------------------------------------------------------------

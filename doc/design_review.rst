@@ -42,9 +42,14 @@ The findings of the first review are listed in the following table.
        metric was degenerate, and no cycles were left for latency after a
        code change.
      - Blocks both training rows.
-     - Error slicer demultiplexed 1:4 (err3 to err0 built); metric and
-       counting rules as in the plan.
-     - Not built yet: training logic (pending ``logic``, ``training``).
+     - Error slicer demultiplexed 1:4 (err3 to err0); the metric is the
+       highest threshold with fewer than 1 in 1,000 ones below it, by 5
+       bisection steps of 1,000 ones; counting starts 4 words after every
+       code change (5 with the registered tallies).
+     - ``logic`` bench (cocotb against the model, synthetic figures) and
+       ``model_short``, ``model_long`` at every corner (block runs of the
+       schematic): cycles of each step and ``train_us`` printed.
+       Results in the README.
    * - R3
      - First-tap loop misses one UI at ss, and the allowed clock skew
        exceeds its margin.
@@ -61,14 +66,19 @@ The findings of the first review are listed in the following table.
      - Every slicer output is retimed on the opposite phase before the
        demultiplexer; even and error data take a second flop on ck0, so all
        three streams change together.
-     - Lane bench aligns every data lane; err lanes built. Comparison with
-       the model's err is not built yet (pending ``model``).
+     - ``lane_short`` and ``lane_long`` compare the transistor err lanes,
+       as captured by the kit's flip-flops, with the model's error samples
+       of the same bits at the stated positions and at positions moved by
+       2 and 4 bits either way; they print the agreement and the best
+       shift (0 expected). Results in the README.
    * - R5
      - Model and transistors compared on unlike eyes.
      - Blocks the four agreement rows.
-     - One eye function measures both waveforms at the slicer clock edges.
-     - ``tests/test_measure.py`` covers the eye function; the model replay is
-       not built yet.
+     - The model replays each transistor run (same bits, codes, clock phase
+       and starting state, noise and jitter off), and one eye function
+       measures both summer waveforms at their slicer clock edges.
+     - ``tests/test_measure.py`` (identical eyes 0%, a halved eye 50%, a
+       swapped sign over 100%); the four agreement rows in CI.
    * - R6
      - Coupling capacitors start charged to a data level.
      - Blocks every lane row.
@@ -87,7 +97,10 @@ The findings of the first review are listed in the following table.
        threshold.
      - Breaks retraining.
      - Every start clears tap and threshold codes unless override is set.
-     - Not built yet: logic bench case (pending ``logic``).
+     - ``logic`` bench case ``restart`` (long, short, long without reset:
+       offset codes within 1 code of a run from reset, no failure bit), and
+       the planted fault ``training_start_keeps_tap``, which the case
+       catches.
    * - R9
      - CI over its time aim with faults run last on shared cores.
      - Costs schedule.
@@ -129,21 +142,22 @@ nothing. Its cases are listed in the following table.
      - The short mode must use codes that keep the data level under 150 mV
        at every corner, and the search must reject a code whose threshold
        pins.
-     - Held on the first-cut schematic (summer main cursor about 270 mV at
-       code 0). After the gain plan, code 56 (rs 7, cs 0) keeps the gain
-       stage output at 131, 118 and 120 mV at tt, ss and ff (schematic
-       pulse runs by a scratch script that is not kept in the repository),
-       and ``lane_short`` runs error-free at that code at every corner in
-       CI. The training rule is not built yet (pending
-       ``short-channel-levels``).
+     - The short mode searches codes 56 to 63 (rs 7) and the long mode 48
+       to 55 (rs 6). A code whose LMS threshold ends at code 63 scores
+       zero. ``model_short`` and ``model_long`` print the trained code's
+       data level against the threshold's top at every corner
+       (``data_level_pct_of_top``, front-end offset of 8 mV added).
+       Results in the README.
    * - S3
      - Fixed-length training steps never reach their time-outs, so no
        failure flag is ever set.
      - Leaves the failing calibration case undefined.
-     - Each step gets a result check (ones density near half after trim, a
-       least eye threshold for the best CTLE code, tap and threshold not
-       pinned after LMS); time-outs stay for stalls.
-     - Not built yet (pending ``logic``).
+     - Each step gets a result check (ones densities on both sides of one
+       half after trim, a least eye threshold for the best CTLE code, tap
+       and threshold not pinned after LMS); time-outs stay for stalls.
+     - ``logic`` bench cases ``offset_beyond_range`` (offset_fail),
+       ``closed_eye`` (ctle_fail) and ``stall_timeout`` (timeout after
+       exactly 1.5 times the CTLE step's count).
    * - S4
      - Training starts at reset before the host can set the channel mode,
        so the first run trains the wrong mode.
@@ -151,4 +165,61 @@ nothing. Its cases are listed in the following table.
      - No automatic start: the host writes mode and start together after
        reset, and training time is measured from reset release including
        that write.
-     - Not built yet (pending ``logic``).
+     - Built in ``rx_training`` and ``rx_regs``; every training case of the
+       ``logic`` bench and the training of ``model_short`` and
+       ``model_long`` count from reset release.
+
+3 Review of the revised training plan
+-------------------------------------
+
+A third review worked training runs through the revised plan by hand. Its
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - Threshold code 0 is the DAC's bottom, so a start that clears it to 0
+       fails every offset trim.
+     - Blocks both training rows.
+     - The threshold is offset binary in the RTL, the model and the docs;
+       every start sets it to code 32; the CTLE floor is 10 mV (code 33).
+       The model takes the DAC's offset and step from the block runs.
+     - ``logic`` cases ``short``, ``long`` and ``restart``; both model
+       benches at every corner.
+   * - T2
+     - The trim's pass window was narrower than one trim step.
+     - Blocks both training rows.
+     - Pass when the final code and its neighbour lie on opposite sides of
+       one half, the neighbour judged within 1/16 of half (see the failure
+       note *Offset trim failed on a balanced slicer*).
+     - ``logic`` cases ``trim_noise_off`` and ``trim_noise_on``; the model
+       benches at ff, where the error slicer balances on a code.
+   * - T3
+     - Tap code 0 read as an end, so a small h1 set lms_fail.
+     - Blocks the long training row.
+     - Code 0 is a valid tap; only code 63 is an end; the tap moves one
+       code per net count of 8 agreeing signs.
+     - ``logic`` case ``long_small_h1`` (no lms_fail, tap 0).
+   * - T4
+     - The short channel's data level sat 12 mV under the threshold's top.
+     - Trains a wrong DFE on part of production.
+     - The threshold range was widened at the error slicer (see the failure
+       note *Threshold pinned above the short channel*).
+     - Model benches print ``data_level_pct_of_top`` at every corner;
+       ``logic`` case ``short_frontend_offset`` (+8 mV). Results in the
+       README.
+   * - T5
+     - A second full lane run for the start polarity breaks the lane
+       bench's CPU budget.
+     - Costs schedule.
+     - The second-polarity run is to be short (about 150 UI) or a make
+       target; it is not built yet (pending ``lane-start-polarity``).
+     - The lane benches print their CPU (``cpu_s``, ``cpu_lane_s``).
+

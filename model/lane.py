@@ -20,7 +20,7 @@ ROOT = spice.ROOT
 RATE = 12e9
 UNIT = 1 / RATE
 IDLE_UI = 20
-TOTAL_UI = 620
+TOTAL_UI = 590
 EDGE = 20e-12
 CLOCK_EDGE = 15e-12
 SWING = 0.4
@@ -44,17 +44,18 @@ CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo"
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
 # ngspice's truncation-error control takes finer steps on every edge, and no
-# step exceeds 3 ps. A StrongARM's cross-coupled pair regenerates with a time
-# constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a trapezoidal
-# step of twice that leaves the latch's Newton matrix singular, so a 5 ps
-# limit stopped the ff run on slicer clock edges. 3 ps is 0.63 of that step
-# at ff; 2.5 ps cost a further 10% of CPU.
+# step exceeds 2.5 ps. A StrongARM's cross-coupled pair regenerates with a
+# time constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a
+# trapezoidal step of twice that leaves the latch's Newton matrix singular,
+# so a 5 ps limit stopped the ff run on slicer clock edges. A 3 ps limit
+# stopped the short channel at ff 0.45 ns into the run, just after reset,
+# where the dividers start.
 # The retiming latches hold their state as charge on inverter gates, so the
 # operating point has nodes that only off devices reach. A 100 Mohm shunt on
 # every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of
 # holding) lets gmin stepping converge at every corner; 1 Gohm failed at ss.
 OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e8"
-MAX_STEP = 3e-12
+MAX_STEP = 2.5e-12
 
 # Codes, zero and reset come from the logic's flip-flops, so each drives its
 # gates through about the on-resistance of the kit flop's output devices

@@ -20,14 +20,11 @@ xeven2    even1   ckr0    ckr180  even           vdd vss  retime
 xerror2   error1  ckr0    ckr180  error          vdd vss  retime
 
 * complement loads
-* Each slicer's qb drives a copy of the flop's input gate (nfin 1), clocked
-* like it, so the SR latch sees the same load on both sides.
-Nevenb1   evenb_q  ckr0    deb    vss  nmos_lvt l=20n nfin=1 asej={1.1e-15*1} adej={1.1e-15*1} psej={88e-9+27e-9*1} pdej={88e-9+27e-9*1}
-Nevenb2   evenb_q  ckr180  deb    vdd  pmos_lvt l=20n nfin=1 asej={1.1e-15*1} adej={1.1e-15*1} psej={88e-9+27e-9*1} pdej={88e-9+27e-9*1}
-Nerrorb1  errorb_q ckr0    derrb  vss  nmos_lvt l=20n nfin=1 asej={1.1e-15*1} adej={1.1e-15*1} psej={88e-9+27e-9*1} pdej={88e-9+27e-9*1}
-Nerrorb2  errorb_q ckr180  derrb  vdd  pmos_lvt l=20n nfin=1 asej={1.1e-15*1} adej={1.1e-15*1} psej={88e-9+27e-9*1} pdej={88e-9+27e-9*1}
-Noddb1    oddb_q   ckr180  dob    vss  nmos_lvt l=20n nfin=1 asej={1.1e-15*1} adej={1.1e-15*1} psej={88e-9+27e-9*1} pdej={88e-9+27e-9*1}
-Noddb2    oddb_q   ckr0    dob    vdd  pmos_lvt l=20n nfin=1 asej={1.1e-15*1} adej={1.1e-15*1} psej={88e-9+27e-9*1} pdej={88e-9+27e-9*1}
+* Each slicer's qb drives a copy of its flop's input stage, clocked like it,
+* so the SR latch sees the same load on both sides.
+xevenb    deb     ckr180  ckr0                   vdd vss  retime_load
+xerrorb   derrb   ckr180  ckr0                   vdd vss  retime_load
+xoddb     dob     ckr0    ckr180                 vdd vss  retime_load
 
 * ----------------------------------------------------------------------------
 * 3 GHz demux
@@ -57,9 +54,6 @@ Cerror1   error1   vss  {cwire*cscale}
 Codd      odd      vss  {cwire*cscale}
 Ceven     even     vss  {cwire*cscale}
 Cerror    error    vss  {cwire*cscale}
-Cevenb    evenb_q  vss  {cwire*cscale}
-Cerrorb   errorb_q vss  {cwire*cscale}
-Coddb     oddb_q   vss  {cwire*cscale}
 Ceven_0   even_0   vss  {cwire*cscale}
 Ceven_1   even_1   vss  {cwire*cscale}
 Codd_0    odd_0    vss  {cwire*cscale}

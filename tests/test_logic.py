@@ -19,7 +19,14 @@ import train  # noqa: E402
 import word_driver  # noqa: E402
 from model import measure  # noqa: E402
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not on the PATH")
+def needs_icarus(test):
+    """The logic tests need Icarus; where it is missing they fail rather than skip."""
+    def checked(*args, **kwargs):
+        assert shutil.which("iverilog") is not None, "Icarus Verilog is not on the PATH"
+        return test(*args, **kwargs)
+    checked.__name__ = test.__name__
+    checked.__wrapped__ = test
+    return checked
 
 
 # ----------------------------------------------------------------------------

@@ -76,30 +76,30 @@ C {lab_pin.sym} 300 -170 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 -200 0 0 {name=l50 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 300 -200 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {nfin 10: matches N9} 340 -210 0 0 0.16 0.16 {}
-C {nfet.sym} -320 -80 0 0 {name=N11 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} -320 -80 0 0 {name=N11 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -300 -110 0 1 {name=l52 sig_type=std_logic lab=sidep}
 C {lab_pin.sym} -300 -50 0 1 {name=l53 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -340 -80 0 0 {name=l54 sig_type=std_logic lab=trimp}
 C {lab_pin.sym} -300 -80 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {nfin 5: 150 mV of trim reads as 62 mV at the input} -260 -90 0 0 0.16 0.16 {}
-C {nfet.sym} 280 -80 0 0 {name=N12 model=nmos_lvt l=20n nfin=5}
+T {nfin 4: gates at the input CM, so 150 mV of trim reads as 60 mV} -260 -90 0 0 0.16 0.16 {}
+C {nfet.sym} 280 -80 0 0 {name=N12 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 300 -110 0 1 {name=l56 sig_type=std_logic lab=siden}
 C {lab_pin.sym} 300 -50 0 1 {name=l57 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 -80 0 0 {name=l58 sig_type=std_logic lab=trimn}
 C {lab_pin.sym} 300 -80 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {nfin 5: matches N11} 340 -90 0 0 0.16 0.16 {}
-C {nfet.sym} -320 40 0 0 {name=N13 model=nmos_lvt l=20n nfin=23}
+T {nfin 4: matches N11} 340 -90 0 0 0.16 0.16 {}
+C {nfet.sym} -320 40 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} -300 10 0 1 {name=l60 sig_type=std_logic lab=sidep}
 C {lab_pin.sym} -300 70 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -340 40 0 0 {name=l62 sig_type=std_logic lab=thrp}
 C {lab_pin.sym} -300 40 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {nfin 23: the 150 mV DAC span reads as 234 mV at tt, 215 mV at ss} -260 30 0 0 0.16 0.16 {}
-C {nfet.sym} 280 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=23}
+T {nfin 16: 1.6 times N9 at its gate CM, so the 150 mV span reads as 242 mV at tt, 221 at ss, 262 at ff} -260 30 0 0 0.16 0.16 {}
+C {nfet.sym} 280 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 300 10 0 1 {name=l64 sig_type=std_logic lab=siden}
 C {lab_pin.sym} 300 70 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 40 0 0 {name=l66 sig_type=std_logic lab=thrn}
 C {lab_pin.sym} 300 40 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {nfin 23: matches N13} 340 30 0 0 0.16 0.16 {}
+T {nfin 16: matches N13} 340 30 0 0 0.16 0.16 {}
 C {nfet.sym} -20 180 0 0 {name=N15 model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 0 150 0 1 {name=l68 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 210 0 1 {name=l69 sig_type=std_logic lab=vss}

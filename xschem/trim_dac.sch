@@ -200,11 +200,11 @@ C {res.sym} 2000 668.0000000000001 0 0 {name=R12 value="\{400k*rscale\}" m=1}
 C {lab_pin.sym} 2000 638.0000000000001 0 1 {name=l119 lab=lp0}
 C {lab_pin.sym} 2000 698.0000000000001 0 1 {name=l120 lab=vss}
 T {2R termination} 1940 713.0000000000001 0 0 0.18 0.18 {}
-C {res.sym} 2300 668.0000000000001 0 0 {name=R13 value="\{81.3k*rscale\}" m=1}
+C {res.sym} 2300 668.0000000000001 0 0 {name=R13 value="\{71.5k*rscale\}" m=1}
 C {lab_pin.sym} 2300 638.0000000000001 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2300 698.0000000000001 0 1 {name=l122 lab=outp}
-T {sets CM 0.45 V} 2240 713.0000000000001 0 0 0.18 0.18 {}
-C {res.sym} 2450.0 668.0000000000001 0 0 {name=R14 value="\{177k*rscale\}" m=1}
+T {sets CM 0.50 V, the summer output's} 2240 713.0000000000001 0 0 0.18 0.18 {}
+C {res.sym} 2450.0 668.0000000000001 0 0 {name=R14 value="\{243k*rscale\}" m=1}
 C {lab_pin.sym} 2450.0 638.0000000000001 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 2450.0 698.0000000000001 0 1 {name=l124 lab=vss}
 T {and 150 mV full scale} 2390.0 713.0000000000001 0 0 0.18 0.18 {}
@@ -252,11 +252,11 @@ C {res.sym} 2000 1196.0000000000002 0 0 {name=R26 value="\{400k*rscale\}" m=1}
 C {lab_pin.sym} 2000 1166.0000000000002 0 1 {name=l149 lab=ln0}
 C {lab_pin.sym} 2000 1226.0000000000002 0 1 {name=l150 lab=vss}
 T {2R termination} 1940 1241.0000000000002 0 0 0.18 0.18 {}
-C {res.sym} 2300 1196.0000000000002 0 0 {name=R27 value="\{81.3k*rscale\}" m=1}
+C {res.sym} 2300 1196.0000000000002 0 0 {name=R27 value="\{71.5k*rscale\}" m=1}
 C {lab_pin.sym} 2300 1166.0000000000002 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 2300 1226.0000000000002 0 1 {name=l152 lab=outn}
-T {sets CM 0.45 V} 2240 1241.0000000000002 0 0 0.18 0.18 {}
-C {res.sym} 2450.0 1196.0000000000002 0 0 {name=R28 value="\{177k*rscale\}" m=1}
+T {sets CM 0.50 V, the summer output's} 2240 1241.0000000000002 0 0 0.18 0.18 {}
+C {res.sym} 2450.0 1196.0000000000002 0 0 {name=R28 value="\{243k*rscale\}" m=1}
 C {lab_pin.sym} 2450.0 1166.0000000000002 0 1 {name=l153 lab=outn}
 C {lab_pin.sym} 2450.0 1226.0000000000002 0 1 {name=l154 lab=vss}
 T {and 150 mV full scale} 2390.0 1241.0000000000002 0 0 0.18 0.18 {}
