@@ -129,12 +129,11 @@ nothing. Its cases are listed in the following table.
        with a time constant of about 1.5 ms, so training started at reset
        sees no valid common mode.
      - Blocks training on silicon while every bench passes.
-     - The sequencer must hold training until vcm_ref is in range, by a
-       ready input or a stated minimum reset time.
-     - Holds on the schematic: ``make startup-vcm`` (rx_term at tt, host
-       driver at 0.35 V, capacitors discharged) leaves vcm_ref at 0.353 V
-       after 23 us and 0.456 V after 3 ms, against 0.475 V settled. The
-       sequencer is not built yet (pending ``startup-vcm``).
+     - No start-up path in rx_term. The least time from power-up to the
+       first start is stated as 5 ms, and nothing starts at reset (S4).
+     - ``make startup-vcm`` (rx_term from discharged capacitors at tt, ss
+       and ff, schematic, run by hand): vcm_ref within 10 mV of its level
+       from 3.87 ms at tt, 4.25 ms at ss and 3.31 ms at ff.
    * - S2
      - On the short channel the signal exceeds the 150 mV threshold DAC, so
        the threshold pins and LMS and the CTLE search are blind.

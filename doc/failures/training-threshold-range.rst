@@ -13,8 +13,10 @@ data level alone was 126 mV at tt (96% of the top). Every short-channel code
 drove the threshold to code 63, scored zero, and left no code above the
 floor.
 
-The threshold pair of the StrongARM was raised from nfin 13 to nfin 23, so
-the same 150 mV DAC span now reads as 234 mV at tt, 215 mV at ss and 255 mV
-at ff (block runs of ``model/model_bench.py``). The slicer's clock to output
-at 20 mV and ss moved from 32.5 ps to 33.5 ps. The RTL's 10 mV floor follows
-the new span (threshold code 33).
+The threshold pair of the StrongARM was first raised from nfin 13 to
+nfin 23, which read the 150 mV DAC span as 234 mV at tt and 215 mV at ss.
+The final cell instead sets the DAC's output common mode to 0.50 V, the
+summer output's, so the threshold and trim pairs work at the input pair's
+own overdrive. The threshold pair is nfin 16 (246 mV at tt, 224 mV at ss and
+266 mV at ff) and the trim pair nfin 4 (about 60 mV of trim). The RTL's
+10 mV floor follows the new span (threshold code 33).

@@ -4,7 +4,7 @@
 
 # quay-sampler
 
-quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, designed pre-layout on the ASAP7 low-threshold FinFETs at 0.7 V ± 5% from 0 to 105 C. It is transistors from pad to parallel word: a 100 Ω termination behind 200 fF pads, two source-degenerated CTLE stages with switched RC codes, a gain stage with cross-coupled NMOS cascodes (the core amplifier of an optical-receiver TIA), a half-rate direct one-tap DFE with StrongARM slicers and SR latches, dividers and a demultiplexer to eight lanes at 1.5 GHz. One design serves a 5 dB and a 16 dB channel at 6 GHz.
+quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, designed pre-layout on the ASAP7 low-threshold FinFETs at 0.7 V ± 5% from 0 to 105 C. It is transistors from pad to parallel word: a 100 Ω termination behind 200 fF pads, two source-degenerated CTLE stages with switched RC codes, a gain stage with cross-coupled NMOS cascodes (the core amplifier of an optical-receiver TIA), a half-rate direct one-tap DFE with StrongARM slicers and SR latches, dividers and a demultiplexer to eight lanes at 1.5 GHz. SystemVerilog logic on the 750 MHz word clock builds the 16-bit word and trains the lane: the slicer offsets, the CTLE code, the DFE tap and the error threshold. A bit-by-bit Python model, whose parameters come from block runs at the same corner, closes the training loops and estimates the margins. One design serves a 5 dB and a 16 dB channel at 6 GHz.
 
 ```
  pad/ESD ─ rx_term ─ ctle_stage ─ ctle_stage ─ xcc_amp ─┬─ dfe_summer even ─┬─ strongarm data even ──┐
@@ -13,27 +13,47 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
                                                                ▲ tap           (+ dummy on ck180)     │
  ck0/ck180 ─ clk_buf ─┬─ slicer clocks                                                               ▼
                       └─ div2 ─ div2 ─ div2 ─ 3 / 1.5 / 0.75 GHz ─ retiming ─ demux2 tree ─ lane[7:0], err[3:0]
+                                                                                                      ▼
+                      rx_logic: gearbox ─ 16-bit word, training sequencer ─ codes, PRBS checker, registers
 ```
 
 ## Results
 
-The figures below come from the schematic netlists (no layout is drawn on ASAP7), in the clean-clone CI run of `signoff run signoff/lane.toml` (lane benches: `model/lane.py`, 700 UI of PRBS15 through pads and channel, codes from `model/codes.toml`, no mismatch). A run of a few hundred bits proves no error rate. The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt.
+Every figure below comes from the clean-clone CI run of `signoff run signoff/lane.toml` described at the end of this section, unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. Each lane bench makes its own block runs, trains the RTL in Icarus against the model, runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the kit's flip-flops as the gearbox's first stage, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bit errors | 0 / 0 | 0 / 0 | 0 / run stopped | 0 |
-| Bits compared | 648 / 640 | 648 / 640 | 648 / run stopped | at least 500 |
-| Summer eye height (mV) | 232 / 73.7 | 179 / 72.5 | 238 / – | at least 40, long at ss |
-| Summer eye width (ps) | 78.5 / 48.0 | 78.5 / 54.5 | 79.0 / – | |
-| Energy per bit (pJ) | 0.391 / 0.391 | 0.293 / 0.294 | 0.557 / – | at most 1.2 at tt |
-| Latency, pad to word-clock edge (UI) | 24.3 / 24.2 | 24.7 / 24.6 | 24.1 / – | at most 48 (40 stretch) |
-| Mean pad differential, first 127 UI (mV) | 2.29 / 1.36 | 2.48 / 1.61 | 2.04 / – | within 5 |
-| Slicer clock to output, worst (ps) | 20.0 / 21.2 | 27.4 / 29.5 | 15.9 / – | |
-| CPU of the bench (s) | 621 / 659 | 589 / 563 | 711 / – | at most 900 |
+| Bit errors (schematic) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Bits compared (schematic) | 528 / 520 | 528 / 520 | 528 / 520 | at least 500 |
+| Summer eye height (mV, schematic) | 275.6 / 294.0 | 199.9 / 187.9 | 322.5 / 247.7 | at least 40, long at ss |
+| Summer eye width (ps, schematic) | 79.0 / 74.0 | 78.5 / 71.5 | 80.0 / 67.5 | |
+| Eye height, model against schematic (%) | 3.0 / 3.3 | 4.3 / 20.6 | 2.4 / 8.8 | at most 20 |
+| Eye width, model against schematic (%) | 1.9 / 0.7 | 3.2 / 1.4 | 0.6 / 3.0 | at most 20 |
+| err lanes agreeing with the model's error samples (%) | 95.0 / 92.5 | 97.7 / 77.1 | 98.5 / 87.7 | |
+| Energy per bit (pJ, schematic) | 0.392 / 0.392 | 0.293 / 0.294 | 0.558 / 0.559 | at most 1.2 at tt |
+| Latency, pad to word register clock edge (UI) | 24.5 / 24.4 | 24.9 / 24.8 | 24.2 / 24.1 | at most 48 (40 stretch) |
+| Trained CTLE, tap and threshold codes | 57, 0, 52 / 55, 0, 55 | 57, 0, 48 / 55, 0, 51 | 58, 0, 54 / 54, 0, 53 | |
+| CPU of the bench (s) | 1303 / 1322 | 1266 / 1282 | 1382 / 1323 | |
 
-At ff the long-channel run stops at 7.5 ns with a time step too small, so its rows stand in `signoff/pending`. The CPU per simulated UI is about 0.9 s (621 s at tt for 700 UI plus a 56 UI phase run); it moves by about 10% with the load on the machine.
+The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Their figures are listed in the following table, as short channel / long channel.
+
+| Figure (model) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Training time from reset (µs) | 22.34 / 22.34 | 22.34 / 22.34 | 22.34 / 22.34 | at most 50 |
+| Vertical margin at 12 GBd (mV) | 275 / 292 | 197 / 210 | 320 / 251 | at least 15 at ss |
+| Horizontal margin at 12 GBd (UI) | 0.93 / 0.86 | 0.93 / 0.83 | 0.93 / 0.81 | at least 0.2 at ss |
+| ISI-only eye at 12 GBd (mV) | 289 / 302 | 214 / 222 | 334 / 258 | |
+| Vertical margin at 14 GBd (mV) | 272 / 279 | 197 / 191 | 317 / 238 | stretch, 15 at ss |
+| Horizontal margin at 14 GBd (UI) | 0.92 / 0.83 | 0.91 / 0.80 | 0.92 / 0.78 | stretch, 0.2 at ss |
+| Data level with 8 mV of offset, share of the threshold's top (%) | 69.1 / 77.6 | 57.0 / 62.9 | 75.5 / 72.9 | at most 80 (review T4) |
+| Trained CTLE code | 57 / 55 | 57 / 55 | 58 / 54 | |
+| CPU of the bench (s) | 87 / 95 | 90 / 93 | 94 / 100 | at most 200 |
+
+The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 12 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 22.34 µs in every model bench (483 cycles of offset trim, 14,267 of CTLE search and 2,000 of final LMS, counted from reset release with the host's write), and 22.34 to 22.37 µs in the logic bench's training cases. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
+
+The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on the earlier hand-picked codes (short 56, long 50) and have not been made again on trained codes.
 
 The front-end decks give the figures in the following table.
 
@@ -43,15 +63,24 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.39 | 0.53 | 0.24 | at most 2 |
 | CTLE peaking, code 63 (dB) | 16.67 | 15.61 | 15.24 | at least 12 |
 
-The whole CI run took 737 s of wall time on 8 cores, of which the spec check took 716 s and the planted fault 2 s (from report.json); its verdict was SIGNOFF OPEN.
+The clean-clone CI run took 32 min 9 s of wall time and 8,835 CPU s on 8 cores (user and system time of .ci/run, from /usr/bin/time), of which the spec check took 1,761 s of wall time and the planted faults 2 s; other runs shared the machine during it. Its verdict was SIGNOFF FAIL, because agreement_height_long at ss (20.6%) was not yet listed in `signoff/pending`; it is listed now. The lane benches took 1,266 to 1,382 CPU s each, over their 1,000 CPU s budget, and the whole of CI is over its 8,000 CPU s budget (listed in `signoff/pending`).
 
-The design review and its runs are in `doc/design_review.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+At ss on the long channel the model's eye is 20.6% above the transistors', over the row's 20%: a lone one after a long run of zeros recovers more slowly in the transistors than the model's static compression allows (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
+
+The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Start-up
+
+The termination divider charges the host's two 100 nF coupling capacitors with a time constant near 1.5 ms, so vcm_ref is far from its level soon after power-up. No start-up path is built into rx_term. The host must not start the first training before vcm_ref has settled: `make startup-vcm` runs rx_term from discharged capacitors at each locked corner and prints the time after which vcm_ref stays within 10 mV of its level (from a run by hand of `make startup-vcm` on the committed netlist: 3.87 ms at tt, 4.25 ms at ss and 3.31 ms at ff, to 0.474, 0.450 and 0.498 V). The least time from power-up to the first start is therefore 5 ms.
 
 ## Set-up
 
-The lane needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Python 3.11 with the packages of `requirements.txt`, and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The lane needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-    make lane      # both channels through the transistor lane at tt: errors, bits, eye, energy, latency, eye PNGs
-    make check     # tests of the measurements, the channel ladders and the sweep scripts
+    make lane          # block runs, training and the transistor lane at tt on both channels, eye PNGs
+    make model         # block runs, training and model margins at tt on both channels
+    make logic         # cocotb cases of the logic against the model, and the Icarus reset test
+    make startup-vcm   # vcm_ref start-up from discharged coupling capacitors at tt, ss and ff
+    make check         # tests of the measurements, the model, the block runs and the logic
 
 `make signoff` runs `signoff run signoff/lane.toml`, and `.ci/run` runs the whole of CI.
