@@ -5,10 +5,10 @@
 import numpy as np
 from scipy import fft, signal
 
-STEP   = 0.5e-12
-RECORD = 32e-9
-LEAD   = 0.25e-9
-SPAN   = 256e-9
+STEP     = 0.5e-12
+RECORD   = 32e-9
+HEADROOM = 0.25e-9
+SPAN     = 256e-9
 
 
 # ----------------------------------------------------------------------------
@@ -52,10 +52,10 @@ def spectrum(response, freq):
 # constant through the whole record. Each response is therefore taken over
 # SPAN and cut to the record that the model uses.
 
-def impulse(responses, step=STEP, record=RECORD, lead=LEAD):
-    """Discrete impulse response of responses in cascade over record, its first sample at -lead (whole steps)."""
+def impulse(responses, step=STEP, record=RECORD, headroom=HEADROOM):
+    """Discrete impulse response of responses in cascade over record, its first sample at -headroom (whole steps)."""
     count = 2 * int(np.ceil(SPAN / step / 2))
-    early = int(round(lead / step))
+    early = int(round(headroom / step))
     freq = fft.rfftfreq(count, step)
     values = np.exp(-2j * np.pi * freq * early * step)
     for response in responses:
