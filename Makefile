@@ -50,10 +50,9 @@ logic:
 # Start-up of vcm_ref from discharged host capacitors at each locked corner.
 # The run fails unless ngspice printed a settling time with no error and the
 # end of the run lies inside the 10 mV window.
-STARTUP_CORNERS := tt ss ff
 
 startup-vcm: $(BUILD)/xschem/rx_term.spice
-	@for corner in $(STARTUP_CORNERS); do \
+	@for corner in tt ss ff; do \
 	  folder=$(abspath $(BUILD)/startup/$$corner); \
 	  mkdir -p $$folder && cp $(BUILD)/xschem/rx_term.spice $$folder/cells.spice && \
 	  $(PYTHON) -c "import sys; from model import spice; spice.write_spiceinit(sys.argv[1]); \

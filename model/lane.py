@@ -48,8 +48,8 @@ CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 # time constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a
 # trapezoidal step of twice that leaves the latch's Newton matrix singular,
 # so a 5 ps limit stopped the ff run on slicer clock edges. A 3 ps limit
-# stopped the short channel at ff 0.45 ns into the run, just after reset,
-# where the dividers start.
+# stopped the short channel at ff 0.45 ns into the run, on a latch of the
+# kit's flip-flops, whose nets carry no wire load and regenerate faster.
 # The retiming latches hold their state as charge on inverter gates, so the
 # operating point has nodes that only off devices reach. A 100 Mohm shunt on
 # every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of

@@ -21,6 +21,13 @@ h = 2τ, 4.8 ps at ff. The 5 ps limit therefore reached a singular Newton
 matrix at ff alone. Newton diverged on that step, and none of the shorter
 retries converged.
 
+The gearbox flip-flops that now load the lane's outputs come from the kit's
+netlist with no wire load and no junction area on any net, so their latches
+regenerate faster still. With them, ff runs at a 3 ps limit stopped at
+0.47 ns and a tt run at 5 ps at 0.51 ns, each just after a step across one
+of their latches. With 0.15 fF and the junction areas of the cells on every
+net of the flip-flops, ff runs at 5 ps and 3 ps ran through.
+
 A second cause stopped runs once the step was short enough. The codes, zero
 and reset were ideal voltage sources on gates, whose branch current is only
 the gates' displacement current. ngspice holds a branch current to abstol
@@ -34,9 +41,11 @@ Each code bit, zero and reset drives its gates through 2.2 kohm to its rail,
 the on-resistance of the kit flip-flop's output devices (1.9 to 2.7 kohm at
 tt), as the logic will drive them. The options are reltol 2e-3, vntol 1e-5
 and rshunt 1e8 at every corner and channel, and the Newton limit of 50
-iterations added under *Lane operating point failed at ss* is gone. The runs
-below were made on the long-channel deck while the cause was found, each of
-700 UI, with the bench clocks moved by 0 to 0.9 ps between runs.
+iterations added under *Lane operating point failed at ss* is gone.
+
+The runs below were made on the long-channel deck while the cause was found,
+before the gearbox flip-flops were added, each of 700 UI and with the bench
+clocks moved by 0 to 0.9 ps between runs.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +93,10 @@ below were made on the long-channel deck while the cause was found, each of
      - 2 kohm to the rail
      - 1
      - 1
+
+With the 2.5 ps limit and the code drive above, the lane ran 700 UI with no
+error at tt, ss and ff on both channels (632 bits compared on the long
+channel, 640 on the short), on the trained codes and with the flip-flops as
+the kit gives them. Each run took 1,120 to 1,300 CPU s for the transistor
+lane alone, over its 700 s budget. A tt run of the same deck at 5 ps with
+wire-loaded flip-flops took 918 CPU s, and at 2.5 ps 1,256 CPU s.

@@ -35,7 +35,7 @@ The lane figures at each corner are listed in the following table, as short chan
 | Energy per bit (pJ, schematic) | 0.392 / 0.392 | 0.293 / 0.294 | 0.558 / 0.559 | at most 1.2 at tt |
 | Latency, pad to word register clock edge (UI) | 24.5 / 24.4 | 24.9 / 24.8 | 24.2 / 24.1 | at most 48 (40 stretch) |
 | Trained CTLE, tap and threshold codes | 57, 0, 52 / 55, 0, 55 | 57, 0, 48 / 55, 0, 51 | 58, 0, 54 / 54, 0, 53 | |
-| CPU of the bench (s) | 1303 / 1322 | 1266 / 1282 | 1382 / 1323 | |
+| CPU of the bench (s) | 1107 / 1058 | 1010 / 1021 | 1153 / 1141 | 1,000 (budget) |
 
 The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Their figures are listed in the following table, as short channel / long channel.
 
@@ -49,7 +49,7 @@ The model benches train the RTL against the model at each corner and estimate th
 | Horizontal margin at 14 GBd (UI) | 0.92 / 0.83 | 0.91 / 0.80 | 0.92 / 0.78 | stretch, 0.2 at ss |
 | Data level with 8 mV of offset, share of the threshold's top (%) | 69.1 / 77.6 | 57.0 / 62.9 | 75.5 / 72.9 | at most 80 (review T4) |
 | Trained CTLE code | 57 / 55 | 57 / 55 | 58 / 54 | |
-| CPU of the bench (s) | 87 / 95 | 90 / 93 | 94 / 100 | at most 200 |
+| CPU of the bench (s) | 87 / 85 | 86 / 75 | 81 / 79 | at most 200 (budget) |
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 12 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 22.34 µs in every model bench (483 cycles of offset trim, 14,267 of CTLE search and 2,000 of final LMS, counted from reset release with the host's write), and 22.34 to 22.37 µs in the logic bench's training cases. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
 
@@ -63,7 +63,7 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.39 | 0.53 | 0.24 | at most 2 |
 | CTLE peaking, code 63 (dB) | 16.67 | 15.61 | 15.24 | at least 12 |
 
-The clean-clone CI run took 32 min 9 s of wall time and 8,835 CPU s on 8 cores (user and system time of .ci/run, from /usr/bin/time), of which the spec check took 1,761 s of wall time and the planted faults 2 s; other runs shared the machine during it. Its verdict was SIGNOFF FAIL, because agreement_height_long at ss (20.6%) was not yet listed in `signoff/pending`; it is listed now. The lane benches took 1,266 to 1,382 CPU s each, over their 1,000 CPU s budget, and the whole of CI is over its 8,000 CPU s budget (listed in `signoff/pending`).
+The clean-clone CI run took 23 min 41 s of wall time and 7,382 CPU s on 8 cores (user and system time of `.ci/run`, from /usr/bin/time), of which the spec check took 1,227 s of wall time and the two planted faults 60 s (from report.json). Its verdict was SIGNOFF OPEN. An earlier clean-clone run of the same benches, made while other runs shared the machine, gave the same figures in 32 min 9 s and 8,835 CPU s, and ended SIGNOFF FAIL because the row below was not yet listed in `signoff/pending`. The lane benches took 1,010 to 1,153 CPU s each, over their 1,000 CPU s budget (listed in `signoff/pending`).
 
 At ss on the long channel the model's eye is 20.6% above the transistors', over the row's 20%: a lone one after a long run of zeros recovers more slowly in the transistors than the model's static compression allows (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
