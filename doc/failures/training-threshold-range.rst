@@ -17,6 +17,7 @@ The threshold pair of the StrongARM was first raised from nfin 13 to
 nfin 23, which read the 150 mV DAC span as 234 mV at tt and 215 mV at ss.
 The final cell instead sets the DAC's output common mode to 0.50 V, the
 summer output's, so the threshold and trim pairs work at the input pair's
-own overdrive. The threshold pair is nfin 16 (246 mV at tt, 224 mV at ss and
-266 mV at ff) and the trim pair nfin 4 (about 60 mV of trim). The RTL's
+own overdrive. The threshold pair is nfin 16 and the trim pair nfin 4 (about
+60 mV of trim). The block runs of the clean-clone CI run put the threshold's
+top at 244 mV at tt, 223 mV at ss and 262 mV at ff. The RTL's
 10 mV floor follows the new span (threshold code 33).
