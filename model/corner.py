@@ -75,7 +75,9 @@ def flop_cells(folder, names=FLOPS, library=None):
     """The gearbox's flip-flops as subcircuits from the kit's transistor netlist.
 
     The kit writes its devices as M instances with a fin width. The OSDI BSIM-CMG model takes N instances and
-    counts fins, so each device is renamed with a leading N and its w is dropped; nothing else changes.
+    counts fins, so each device is renamed with a leading N and its w is dropped. The kit's netlist carries no
+    junction areas and no wire loads, so each device gets the junction areas that the project's own cells give
+    (from nfin), and every net of the cell, its ports but the supplies included, the wire load of a local net.
     """
     library = Path(library or spice.PDK_ROOT / CELL_LIBRARY)
     if not library.exists():
@@ -87,9 +89,19 @@ def flop_cells(folder, names=FLOPS, library=None):
         if not match:
             raise CornerError(f"{library.name} holds no cell {name}")
         lines = []
+        nets = []
         for line in match.group(0).splitlines():
             if re.match(r"(?i)^m\S+\s", line):
-                line = "N" + re.sub(r"(?i)\s+w=\S+", "", line)
+                fins = re.search(r"(?i)\bnfin=(\d+)", line)
+                if not fins:
+                    raise CornerError(f"a device of {name} gives no fin count: {line.strip()}")
+                count = int(fins.group(1))
+                line = "N" + re.sub(r"(?i)\s+w=\S+", "", line) + junctions(count)
+                nets += line.split()[1:5]
+            elif line.lower().startswith(".ends"):
+                for index, net in enumerate(dict.fromkeys(nets)):
+                    if net.upper() not in ("VDD", "VSS"):
+                        lines.append(f"Cw{index} {net} VSS {{cwire*cscale}}")
             lines.append(line)
         devices = sum(1 for line in lines if line.startswith("N"))
         if devices == 0:
@@ -100,6 +112,13 @@ def flop_cells(folder, names=FLOPS, library=None):
     path = folder / "flops.spice"
     path.write_text("\n".join(found) + "\n")
     return path
+
+
+def junctions(fins):
+    """Source and drain junction areas and perimeters of a device of this many fins, as the project's cells give."""
+    area = f"{{1.1e-15*{fins}}}"
+    perimeter = f"{{88e-9+27e-9*{fins}}}"
+    return f" asej={area} adej={area} psej={perimeter} pdej={perimeter}"
 
 
 # ----------------------------------------------------------------------------

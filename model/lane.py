@@ -44,18 +44,18 @@ CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo"
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
 # ngspice's truncation-error control takes finer steps on every edge, and no
-# step exceeds 2.5 ps. A StrongARM's cross-coupled pair regenerates with a
-# time constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a
-# trapezoidal step of twice that leaves the latch's Newton matrix singular,
-# so a 5 ps limit stopped the ff run on slicer clock edges. A 3 ps limit
-# stopped the short channel at ff 0.45 ns into the run, on a latch of the
-# kit's flip-flops, whose nets carry no wire load and regenerate faster.
+# step exceeds 4 ps. A StrongARM's cross-coupled pair regenerates with a time
+# constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a trapezoidal
+# step of twice that leaves the latch's Newton matrix singular, so a 5 ps
+# limit stopped the ff run on slicer clock edges. The kit's flip-flops
+# regenerate faster still without their wire loads and junction areas, and
+# stopped 3 ps runs at ff until flop_cells gave them those.
 # The retiming latches hold their state as charge on inverter gates, so the
 # operating point has nodes that only off devices reach. A 100 Mohm shunt on
 # every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of
 # holding) lets gmin stepping converge at every corner; 1 Gohm failed at ss.
 OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e8"
-MAX_STEP = 2.5e-12
+MAX_STEP = 4e-12
 
 # Codes, zero and reset come from the logic's flip-flops, so each drives its
 # gates through about the on-resistance of the kit flop's output devices
