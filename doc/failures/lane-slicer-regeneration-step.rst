@@ -100,3 +100,9 @@ channel, 640 on the short), on the trained codes and with the flip-flops as
 the kit gives them. Each run took 1,120 to 1,300 CPU s for the transistor
 lane alone, over its 700 s budget. A tt run of the same deck at 5 ps with
 wire-loaded flip-flops took 918 CPU s, and at 2.5 ps 1,256 CPU s.
+
+The bench now gives the kit's flip-flops the junction areas of the project's
+cells and a wire load on every net, and steps at up to 4 ps. The clean-clone
+CI run then carried PRBS with no error at every corner on both channels, and
+each lane bench took 898 to 997 CPU s.
+

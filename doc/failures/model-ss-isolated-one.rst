@@ -21,7 +21,7 @@ Two attempts were made on the model. With the CTLE's compression from a DC
 sweep of the front end (see *Model level high on the short channel*), a lane
 run by hand at code 53 read a height error of 52%. Adding the summer's
 compression from the gain stage's sweep brought the replay of that same run
-to 46%. The clean-clone CI run, which trained to code 55, read 20.6% against
+to 46%. The clean-clone CI run, which trained to code 55, read 20.5% against
 a row of 20%. Every other corner and channel lies within 9%. A model of the
 slow recovery (a compression whose limit follows the recent data) is the
 next step.

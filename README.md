@@ -27,15 +27,15 @@ The lane figures at each corner are listed in the following table, as short chan
 |---|---|---|---|---|
 | Bit errors (schematic) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | Bits compared (schematic) | 528 / 520 | 528 / 520 | 528 / 520 | at least 500 |
-| Summer eye height (mV, schematic) | 275.6 / 294.0 | 199.9 / 187.9 | 322.5 / 247.7 | at least 40, long at ss |
-| Summer eye width (ps, schematic) | 79.0 / 74.0 | 78.5 / 71.5 | 80.0 / 67.5 | |
-| Eye height, model against schematic (%) | 3.0 / 3.3 | 4.3 / 20.6 | 2.4 / 8.8 | at most 20 |
-| Eye width, model against schematic (%) | 1.9 / 0.7 | 3.2 / 1.4 | 0.6 / 3.0 | at most 20 |
-| err lanes agreeing with the model's error samples (%) | 95.0 / 92.5 | 97.7 / 77.1 | 98.5 / 87.7 | |
-| Energy per bit (pJ, schematic) | 0.392 / 0.392 | 0.293 / 0.294 | 0.558 / 0.559 | at most 1.2 at tt |
-| Latency, pad to word register clock edge (UI) | 24.5 / 24.4 | 24.9 / 24.8 | 24.2 / 24.1 | at most 48 (40 stretch) |
-| Trained CTLE, tap and threshold codes | 57, 0, 52 / 55, 0, 55 | 57, 0, 48 / 55, 0, 51 | 58, 0, 54 / 54, 0, 53 | |
-| CPU of the bench (s) | 1107 / 1058 | 1010 / 1021 | 1153 / 1141 | 1,000 (budget) |
+| Summer eye height (mV, schematic) | 275.5 / 294.1 | 199.9 / 188.1 | 320.7 / 248.0 | at least 40, long at ss |
+| Summer eye width (ps, schematic) | 79.0 / 74.0 | 78.5 / 72.0 | 80.0 / 68.0 |  |
+| Eye height, model against schematic (%) | 3.1 / 3.2 | 4.3 / 20.5 | 3.0 / 8.6 | at most 20 |
+| Eye width, model against schematic (%) | 1.9 / 0.7 | 3.2 / 2.1 | 0.6 / 2.2 | at most 20 |
+| err lanes agreeing with the model's error samples (%) | 95.0 / 92.5 | 97.7 / 77.1 | 98.5 / 88.1 |  |
+| Energy per bit (pJ, schematic) | 0.392 / 0.392 | 0.294 / 0.295 | 0.558 / 0.559 | at most 1.2 at tt |
+| Latency, pad to word register clock edge (UI) | 24.6 / 24.5 | 25.1 / 25.1 | 24.3 / 24.2 | at most 48 (40 stretch) |
+| Trained CTLE, tap and threshold codes | 57, 0, 52 / 55, 0, 55 | 57, 0, 48 / 55, 0, 51 | 58, 0, 54 / 54, 0, 53 |  |
+| CPU of the bench (s) | 996 / 943 | 898 / 908 | 957 / 988 | 1,000 (budget) |
 
 The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Their figures are listed in the following table, as short channel / long channel.
 
@@ -44,12 +44,12 @@ The model benches train the RTL against the model at each corner and estimate th
 | Training time from reset (µs) | 22.34 / 22.34 | 22.34 / 22.34 | 22.34 / 22.34 | at most 50 |
 | Vertical margin at 12 GBd (mV) | 275 / 292 | 197 / 210 | 320 / 251 | at least 15 at ss |
 | Horizontal margin at 12 GBd (UI) | 0.93 / 0.86 | 0.93 / 0.83 | 0.93 / 0.81 | at least 0.2 at ss |
-| ISI-only eye at 12 GBd (mV) | 289 / 302 | 214 / 222 | 334 / 258 | |
+| ISI-only eye at 12 GBd (mV) | 289 / 302 | 214 / 222 | 334 / 258 |  |
 | Vertical margin at 14 GBd (mV) | 272 / 279 | 197 / 191 | 317 / 238 | stretch, 15 at ss |
 | Horizontal margin at 14 GBd (UI) | 0.92 / 0.83 | 0.91 / 0.80 | 0.92 / 0.78 | stretch, 0.2 at ss |
 | Data level with 8 mV of offset, share of the threshold's top (%) | 69.1 / 77.6 | 57.0 / 62.9 | 75.5 / 72.9 | at most 80 (review T4) |
-| Trained CTLE code | 57 / 55 | 57 / 55 | 58 / 54 | |
-| CPU of the bench (s) | 87 / 85 | 86 / 75 | 81 / 79 | at most 200 (budget) |
+| Trained CTLE code | 57 / 55 | 57 / 55 | 58 / 54 |  |
+| CPU of the bench (s) | 88 / 107 | 84 / 112 | 91 / 114 | at most 200 (budget) |
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 12 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 22.34 µs in every model bench (483 cycles of offset trim, 14,267 of CTLE search and 2,000 of final LMS, counted from reset release with the host's write), and 22.34 to 22.37 µs in the logic bench's training cases. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
 
@@ -63,9 +63,9 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.39 | 0.53 | 0.24 | at most 2 |
 | CTLE peaking, code 63 (dB) | 16.67 | 15.61 | 15.24 | at least 12 |
 
-The clean-clone CI run took 23 min 41 s of wall time and 7,382 CPU s on 8 cores (user and system time of `.ci/run`, from /usr/bin/time), of which the spec check took 1,227 s of wall time and the two planted faults 60 s (from report.json). Its verdict was SIGNOFF OPEN. An earlier clean-clone run of the same benches, made while other runs shared the machine, gave the same figures in 32 min 9 s and 8,835 CPU s, and ended SIGNOFF FAIL because the row below was not yet listed in `signoff/pending`. The lane benches took 1,010 to 1,153 CPU s each, over their 1,000 CPU s budget (listed in `signoff/pending`).
+The clean-clone CI run took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (user and system time of `.ci/run`, from /usr/bin/time), with the kit flip-flops carrying their wire loads and junction areas and the lane stepping at up to 4 ps. Its verdict was SIGNOFF OPEN. The lane benches took 898 to 996 CPU s each, within their 1,000 CPU s budget. Two earlier clean-clone runs, with the flip-flops as the kit gives them and 2.5 ps steps, took 23 min 41 s and 7,382 CPU s (SIGNOFF OPEN) and 32 min 9 s and 8,835 CPU s with other runs sharing the machine (SIGNOFF FAIL, before the row below was listed in `signoff/pending`).
 
-At ss on the long channel the model's eye is 20.6% above the transistors', over the row's 20%: a lone one after a long run of zeros recovers more slowly in the transistors than the model's static compression allows (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
+At ss on the long channel the model's eye is 20.5% above the transistors', over the row's 20%: a lone one after a long run of zeros recovers more slowly in the transistors than the model's static compression allows (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
 The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
