@@ -104,5 +104,5 @@ wire-loaded flip-flops took 918 CPU s, and at 2.5 ps 1,256 CPU s.
 The bench now gives the kit's flip-flops the junction areas of the project's
 cells and a wire load on every net, and steps at up to 4 ps. The clean-clone
 CI run then carried PRBS with no error at every corner on both channels, and
-each lane bench took 898 to 997 CPU s.
+each lane bench took 898 to 996 CPU s.
 
