@@ -10,7 +10,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep signoff clean
+.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep start-polarity signoff clean
 
 all: netlists
 
@@ -73,6 +73,13 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice
 
 xcc-sweep: netlists
 	$(PYTHON) model/xcc_sweep.py
+
+# Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
+# each; both must give the same error count with the pads centred.
+
+start-polarity: netlists
+	$(PYTHON) model/start_polarity.py --channel long --corner tt
+	$(PYTHON) model/start_polarity.py --channel short --corner tt
 
 signoff: netlists
 	signoff run signoff/lane.toml
