@@ -296,22 +296,6 @@ def figures_of(t, waves, bits, vdd, start):
     return figure, None
 
 
-def clock_to_output(t, waves, vdd, first):
-    """Even data slicer: slicer clock edge to its SR latch output crossing half supply, where the decision changes."""
-    edges = measure.crossings(t, waves["cks0"], vdd / 2)
-    edges = edges[(edges > first) & (edges < t[-1] - UNIT)]
-    before = measure.sample(t, waves["de"], edges - 0.1 * UNIT) > vdd / 2
-    after = measure.sample(t, waves["de"], edges + 0.9 * UNIT) > vdd / 2
-    rising = measure.crossings(t, waves["de"], vdd / 2, rising=True)
-    falling = measure.crossings(t, waves["de"], vdd / 2, rising=False)
-    delays = []
-    for edge, old, new in zip(edges, before, after):
-        if old != new:
-            crossings = rising if new else falling
-            delays.append(crossings[crossings > edge][0] - edge)
-    return delays
-
-
 def plot(t, waves, bits, vdd, start, path, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -439,7 +423,6 @@ def main():
         result, _ = figures_of(t, waves, bits, vdd, start)
         origin = start + result["pad_delay_ps"] * 1e-12
         first = origin + SETTLE_UI * UNIT
-        delays = clock_to_output(t, waves, vdd, first)
         cpu_lane = cpu_seconds() - cpu_before_lane
 
         # the same run replayed in the model, noise and jitter off
@@ -484,9 +467,6 @@ def main():
     print(f"err_compared = {scores[0][1]}")
     print(f"err_best_shift_bits = {max(scores, key=lambda shift: (scores[shift][0], shift == 0))}")
 
-    if delays:
-        print(f"slicer_clock_to_output_ps = {1e12 * max(delays):.3f}")
-        print(f"slicer_clock_to_output_median_ps = {1e12 * float(np.median(delays)):.3f}")
     print(f"simulated_ui = {TOTAL_UI}")
     print(f"prbs15_start = {start_pattern}")
     print(f"cpu_lane_s = {cpu_lane:.1f}")

@@ -80,26 +80,6 @@ def test_read_refuses_missing_garbled_and_nan_files(tmp_path):
         lane.read(tmp_path / "narrow.txt", 1e-9, names)
 
 
-def test_clock_to_output_of_a_known_delay():
-    unit = lane.UNIT
-    t = np.arange(0, 200 * unit, 0.25e-12)
-    clock = 0.7 * (np.floor(t / unit) % 2 == 0)
-    decisions = measure.prbs15(100)
-    edges = np.arange(0, 200, 2) * unit
-    index = np.clip(np.searchsorted(edges + 20e-12, t, side="right") - 1, 0, 99)
-    output = 0.7 * decisions[index] * (t >= 20e-12)
-    delays = lane.clock_to_output(t, {"cks0": clock, "de": output}, 0.7, 4 * unit)
-    assert delays
-    assert np.median(delays) == pytest.approx(20e-12, abs=0.5e-12)
-
-
-def test_clock_to_output_sees_no_change_in_constant_data():
-    unit = lane.UNIT
-    t = np.arange(0, 100 * unit, 0.25e-12)
-    clock = 0.7 * (np.floor(t / unit) % 2 == 0)
-    assert lane.clock_to_output(t, {"cks0": clock, "de": np.full_like(t, 0.7)}, 0.7, 4 * unit) == []
-
-
 def test_check_end_refuses_a_run_that_stopped_early():
     lane.check_end("run_end = 5.8333e-08\n", 5.8333e-08)
     with pytest.raises(lane.LaneError):
