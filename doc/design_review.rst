@@ -57,9 +57,12 @@ The findings of the first review are listed in the following table.
      - Dummy StrongARM on ck180, separate slicer and divider clock buffers,
        SR latch with direct pull-downs (32.7 ps clock to output at ss,
        20 mV).
-     - Lane bench prints the slicer clock to output (long channel, 21.2 ps
-       at tt, 29.5 ps at ss, schematic, CI run). The first-tap loop time
-       waits for the dfe_loop bench, which is not built yet.
+     - ``dfe_loop`` at every corner (schematic, both loops, 20 mV at the
+       deciding slicer, ck180 moved 4 ps either way, tap code 63), by
+       ``signoff sim`` at tt, ss and ff: loop time 32.7 ps at tt and
+       46.3 ps at ss (50.8 ps with every wire load doubled), least timing
+       margin 33.2 ps at ss (28.6 ps doubled). Report in
+       ``doc/dfe_loop.rst``.
    * - R4
      - Error sample of unknown phase and owner.
      - Training fails on silicon while every row passes.
@@ -86,12 +89,18 @@ The findings of the first review are listed in the following table.
        first 20 UI; the pattern window is chosen so that both channels'
        pads average under 1 mV over the first 127 UI.
      - Lane bench fails when the mean pad differential over the first
-       127 UI exceeds 5 mV; starting on a one and on a zero is not run yet.
+       127 UI exceeds 5 mV. ``make start-polarity`` trains at tt and runs
+       150 UI of the same window starting on a one and, inverted, on a
+       zero (schematic, run by hand): 0 errors in 133 bits both ways on the
+       long channel (pads -1.37 and +1.37 mV) and 0 errors in 132 bits both
+       ways on the short channel (pads -2.29 and +2.29 mV).
    * - R7
      - Slow-corner eye target leaves 4 mV of 1e-12 margin.
      - Degrades a margin.
      - Summer eye target of 55 mV at ss on the long channel.
-     - ``lane_long`` at ss in CI; ISI-only model eye not built yet.
+     - ``lane_long`` at ss in CI (summer eye 188.1 mV, schematic); the
+       model benches print the ISI-only eye beside the margin (222 mV on
+       the long channel at ss, model, CI run).
    * - R8
      - A restart trims the slicers against the previous mode's tap and
        threshold.
