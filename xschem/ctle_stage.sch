@@ -166,46 +166,50 @@ C {lab_pin.sym} 250 360 2 0 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 210 330 0 0 {name=l89 sig_type=std_logic lab=cs0}
 C {lab_pin.sym} 250 330 2 0 {name=l90 sig_type=std_logic lab=vss}
 T {nfin 32: as N15} 290 320 0 0 0.22 0.22 {}
-C {capa.sym} 500 150 0 0 {name=C4 m=1 value="\{100f*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 500 150 0 0 {name=C4 m=1 value="\{110f*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 500 120 2 0 {name=l91 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 500 180 2 0 {name=l92 sig_type=std_logic lab=cp1}
-T {100 fF: bit 1, to ground through N17} 540 140 0 0 0.22 0.22 {}
-C {nfet.sym} 480 330 0 0 {name=N17 model=nmos_lvt l=20n nfin=64}
+T {110 fF: bit 1, to ground through N17} 540 140 0 0 0.22 0.22 {}
+C {nfet.sym} 480 330 0 0 {name=N17 model=nmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 500 300 2 0 {name=l93 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 500 360 2 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 330 0 0 {name=l95 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 500 330 2 0 {name=l96 sig_type=std_logic lab=vss}
-T {nfin 64: 82 ohm on, a third of 1/wC at 6 GHz} 540 320 0 0 0.22 0.22 {}
-C {capa.sym} 750 150 0 0 {name=C5 m=1 value="\{100f*cscale\}" footprint=1206 device="ceramic capacitor"}
+T {nfin 256: 20 ohm on, a twelfth of 1/wC at 6 GHz} 540 320 0 0 0.22 0.22 {}
+C {capa.sym} 750 150 0 0 {name=C5 m=1 value="\{110f*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 750 120 2 0 {name=l97 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 750 180 2 0 {name=l98 sig_type=std_logic lab=cn1}
-T {100 fF: as C4} 790 140 0 0 0.22 0.22 {}
-C {nfet.sym} 730 330 0 0 {name=N18 model=nmos_lvt l=20n nfin=64}
+T {110 fF: as C4} 790 140 0 0 0.22 0.22 {}
+C {nfet.sym} 730 330 0 0 {name=N18 model=nmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 750 300 2 0 {name=l99 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 750 360 2 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 710 330 0 0 {name=l101 sig_type=std_logic lab=cs1}
 C {lab_pin.sym} 750 330 2 0 {name=l102 sig_type=std_logic lab=vss}
-T {nfin 64: as N17} 790 320 0 0 0.22 0.22 {}
-C {capa.sym} 1000 150 0 0 {name=C6 m=1 value="\{200f*cscale\}" footprint=1206 device="ceramic capacitor"}
+T {nfin 256: as N17} 790 320 0 0 0.22 0.22 {}
+C {capa.sym} 1000 150 0 0 {name=C6 m=1 value="\{220f*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 120 2 0 {name=l103 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1000 180 2 0 {name=l104 sig_type=std_logic lab=cp2}
-T {200 fF: bit 2, to ground through N19} 1040 140 0 0 0.22 0.22 {}
-C {nfet.sym} 980 330 0 0 {name=N19 model=nmos_lvt l=20n nfin=128}
+T {220 fF: bit 2, to ground through N19} 1040 140 0 0 0.22 0.22 {}
+C {nfet.sym} 980 330 0 0 {name=N19 model=nmos_lvt l=20n nfin=512}
 C {lab_pin.sym} 1000 300 2 0 {name=l105 sig_type=std_logic lab=cp2}
 C {lab_pin.sym} 1000 360 2 0 {name=l106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 330 0 0 {name=l107 sig_type=std_logic lab=cs2}
 C {lab_pin.sym} 1000 330 2 0 {name=l108 sig_type=std_logic lab=vss}
-T {nfin 128: 41 ohm on, a third of 1/wC at 6 GHz} 1040 320 0 0 0.22 0.22 {}
-C {capa.sym} 1250 150 0 0 {name=C7 m=1 value="\{200f*cscale\}" footprint=1206 device="ceramic capacitor"}
+T {nfin 512: 10 ohm on, a twelfth of 1/wC at 6 GHz} 1040 320 0 0 0.22 0.22 {}
+C {capa.sym} 1250 150 0 0 {name=C7 m=1 value="\{220f*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1250 120 2 0 {name=l109 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1250 180 2 0 {name=l110 sig_type=std_logic lab=cn2}
-T {200 fF: as C6} 1290 140 0 0 0.22 0.22 {}
-C {nfet.sym} 1230 330 0 0 {name=N20 model=nmos_lvt l=20n nfin=128}
+T {220 fF: as C6} 1290 140 0 0 0.22 0.22 {}
+C {nfet.sym} 1230 330 0 0 {name=N20 model=nmos_lvt l=20n nfin=512}
 C {lab_pin.sym} 1250 300 2 0 {name=l111 sig_type=std_logic lab=cn2}
 C {lab_pin.sym} 1250 360 2 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1210 330 0 0 {name=l113 sig_type=std_logic lab=cs2}
 C {lab_pin.sym} 1250 330 2 0 {name=l114 sig_type=std_logic lab=vss}
-T {nfin 128: as N19} 1290 320 0 0 0.22 0.22 {}
+T {nfin 512: as N19} 1290 320 0 0 0.22 0.22 {}
+T {Bits 1 and 2 have oversized switches, so code 63 keeps 12 dB of peaking at the slow process with rscale 0.8} 0 420 0 0 0.22 0.22 {}
+T {and cscale 0.9, where Ron is highest and Rs Cs lowest. Lower Ron adds gain near 6 GHz, while more capacitance} 0 450 0 0 0.22 0.22 {}
+T {would also raise the long channel's main cursor and so its data level against the threshold DAC. Bit 0 alone} 0 480 0 0 0.22 0.22 {}
+T {sets the short channel's lowest codes and keeps its smaller switch.} 0 510 0 0 0.22 0.22 {}
 T {Junction capacitance comes from the areas that the device symbols write (asej and adej 1.1 fF a fin,} 1400 450 0 0 0.22 0.22 {}
 T {psej and pdej 88 nm plus 27 nm a fin), which BSIM-CMG turns into bias-dependent source and drain} 1400 480 0 0 0.22 0.22 {}
 T {junction capacitance. A 160-fin pair device shows about 2.1 fF at its drain (cjdt) in the operating point.} 1400 510 0 0 0.22 0.22 {}
