@@ -7,7 +7,8 @@ Training logic
 
 The lane's logic runs on the 750 MHz word clock. A gearbox builds each 16-bit
 word from two half-words of the 1.5 GHz lanes, a sequencer trains the slicer
-offsets, the CTLE code, the DFE tap and the error threshold, a PRBS15 checker
+offsets, the CTLE code, the DFE tap, the error threshold and the front end's
+offset, a PRBS15 checker
 counts bit errors, and a register block serves the host. The logic is
 synthesisable SystemVerilog for the ASAP7 standard cells, one module a file
 under ``rtl/``.
@@ -30,8 +31,8 @@ The modules are listed in the following table.
      - First half-word on the falling edge, word and error samples on the
        rising edge.
    * - ``rx_training``
-     - Sequencer of the offset trim, CTLE search and final LMS, with the
-       result checks and time-outs. Holds the six code registers. The CTLE
+     - Sequencer of the offset trim, CTLE search, final LMS and front-end
+       offset correction, with the result checks and time-outs. Holds the six code registers. The CTLE
        code range of each mode is a parameter of this module only.
    * - ``rx_regs``
      - Host register port and the channel-mode register.
@@ -232,7 +233,8 @@ The fields are listed in the following table. Bits not named read as zero.
      - 10:8
      - step
      - 0
-     - 0 idle, 1 offset trim, 2 CTLE search, 3 final LMS.
+     - 0 idle, 1 offset trim, 2 CTLE search, 3 final LMS, 4 front-end
+       offset.
    * - STATUS
      - 21:16
      - metric
@@ -273,7 +275,7 @@ not start the first training before vcm_ref has settled. The least time from
 power-up to the first start is 5 ms, from the start-up run of vcm_ref at
 every corner (3.9 ms at tt, 4.2 ms at ss, 3.3 ms at ff to within 10 mV).
 
-Training runs the three steps of the following table in a fixed order. The
+Training runs the four steps of the following table in a fixed order. The
 counted cycles assume 4 ones a word in the threshold scan. The time-out of
 each step is 1.5 times its counted cycles.
 
@@ -313,10 +315,25 @@ each step is 1.5 times its counted cycles.
        63 (lms_fail).
      - 2,000
      - 3,000
+   * - Front-end offset
+     - Tap frozen. The threshold starts at the ones' level mirrored about
+       code 32 and follows the error samples whose even bit is zero for
+       2,000 words. The ones' and zeros' levels are the mean threshold
+       codes over the last 1,024 cycles of the final LMS and of this pass.
+       Their mean less code 32 is the offset at the summer output, which
+       is subtracted from all three trim codes at 2.03 trim codes a
+       threshold code of ones + zeros − 64. The threshold then follows the
+       ones again for 500 words.
+     - The ones' level is above code 32, the zeros' level below it and
+       not at code 0, and every corrected trim code lies within 1 to 62
+       (offset_fail). After the last 500 words, the check of the final LMS
+       (lms_fail).
+     - 2,500
+     - 3,750
    * - Total
      -
      -
-     - 16,731 (22.3 µs)
+     - 19,231 (25.6 µs)
      -
 
 Counting starts 4 words after every code change, to cover the data path's
@@ -336,9 +353,33 @@ highest passing threshold code, and the best code is the one with the highest
 metric (the lower code on a tie). The floor of 10 mV at the summer output is
 code 33 (11.7 mV) by the same formula.
 
+The front end's own offset (termination to gain stage) enters ahead of the
+summers' input-zeroing switch, so the offset trim cannot see it. The error
+slicer sees it as a shift of both data levels. Its trim was found with the
+threshold at code 32, so the error slicer's zero lies at code 32 and not at
+the DAC's nominal 31.5, and the offset is the mean of the two levels less
+code 32. A positive offset lifts the summer output, so each slicer's balance
+point must rise by the same voltage, which is a lower trim code. The trim
+DACs cover ±60 mV at the slicer input in steps of about 1.9 mV. The ratio of
+half a threshold step to one trim step is 1.99 to 2.07 over each DAC's whole
+scale and 2.02 to 2.09 near mid-scale, at tt, ss and ff (block runs of the
+model benches, schematic). The logic takes it as 65/32 (2.03), within 3% of
+every corner, so the ratio adds at most 0.5 mV to the correction of a 15 mV
+offset.
+
+The error slicer's trim is corrected with the data slicers' trims. All three
+slicers then share one zero, and the final threshold reads the ones' level
+above the data slicers' decision point. The threshold is therefore moved to
+32 + (ones − zeros)/2 before the last 500 words. The levels are means over
+1,024 cycles, because sign-sign LMS dithers between the codes on either side
+of each level. The mean resolves the offset more finely than the 3.9 mV that
+one code of ones + zeros would give.
+
 A failed check sets its flag and ends the sequencer with done set, busy
 clear and zero released. The codes of the failed step stay readable: the
-trim's final codes, or the best CTLE code with its tap and level. A time-out
+trim's final codes, the best CTLE code with its tap and level, or after a
+failed front-end check the trim's own codes with the threshold on the zeros'
+level. A time-out
 sets timeout and ends the sequencer the same way. It can only come from a
 stall, such as lanes held at zero during a threshold scan.
 
@@ -361,7 +402,10 @@ prints its figures as ``name = number`` lines, counts a failed case in
 model is built from its stated synthetic block figures at no corner, with a
 PRBS15 pattern, 1.5 mV rms noise and planted slicer offsets of +7, −11 and
 +4 mV (even, odd, error) unless a case says otherwise. Each training case
-also checks the trim codes against the DAC figures (within 1 code), the tap
+also checks the trim's codes, before the front-end correction, against the
+DAC figures (within 1 code), the offset left at each data slicer after
+training (the front-end offset less the slicer's balance point) against 1.5
+trim steps plus half a threshold step (6.76 mV on these figures), the tap
 reached at every CTLE code against the model's first post-cursor (within 2
 codes), the registers read through the host port, and 4,096 bits at the codes
 found (no errors). The cases are listed in the following table, with their
@@ -374,43 +418,49 @@ results from the last run.
    * - Case
      - Condition
      - Result
-     - Cycles (trim, CTLE, final)
+     - Cycles (trim, CTLE, final, front end)
    * - short
      - Short route, short mode
-     - Pass, 22.3 µs, CTLE 60
-     - 483, 14,267, 2,000
+     - Pass, 25.7 µs, CTLE 59, residual +1.6 and +0.5 mV
+     - 483, 14,267, 2,000, 2,500
    * - long
      - Long route, long mode
-     - Pass, 22.3 µs, CTLE 54
-     - 483, 14,270, 2,000
+     - Pass, 25.7 µs, CTLE 55, residual −0.3 and −1.4 mV
+     - 483, 14,270, 2,000, 2,500
    * - restart
      - After long, short mode and start, then long mode and start, no
        reset. Each start clears tap and threshold, offset codes within 1 of
        the run from reset.
      - Pass
-     - 483, 14,278, 2,000 and 483, 14,289, 2,000
+     - 483, 14,248, 2,000, 2,500 and 483, 14,255, 2,000, 2,500
    * - offset_beyond_range
      - Even slicer offset of 100 mV, beyond the ±60 mV trim
      - offset_fail, ofs_even at 63, ends after 488 cycles
-     - 483, 0, 0
+     - 483, 0, 0, 0
    * - closed_eye
      - Long route with a tenth of the summer gain, so every code's data
        level is under 9 mV
-     - ctle_fail, metric code 32, ends after 14,753 cycles
-     - 483, 14,265, 0
+     - ctle_fail, metric code 32, ends after 14,734 cycles
+     - 483, 14,246, 0, 0
    * - stall_timeout
      - Lanes held at zero from the start of the CTLE search, so the first
        threshold step never counts its ones
      - timeout after exactly 21,372 CTLE cycles
-     - 483, 21,372, 0
+     - 483, 21,372, 0, 0
    * - prbs_errors
      - PRBS15 driven on the lanes, 7 bits flipped in 4 words after lock
      - 7 counted, lock kept, cleared by prbs_enable = 0
      - none
    * - short_frontend_offset
      - Short route with a +8 mV front-end offset
-     - Pass, 22.3 µs
-     - 483, 14,267, 2,000
+     - Pass, 25.7 µs, trims 4 codes lower, residual +0.1 and −1.0 mV
+       (+7.7 and +6.6 mV before the correction)
+     - 483, 14,267, 2,000, 2,500
+   * - long_frontend_offset
+     - Long route with a −12 mV front-end offset
+     - Pass, 25.7 µs, trims 7 codes higher, residual +1.0 and −0.1 mV
+       (−12.3 and −13.4 mV before the correction)
+     - 483, 14,319, 2,000, 2,500
    * - trim_noise_off
      - Offsets of +13.3, −24.9 and +5.1 mV, no noise
      - Pass, codes exactly at the DAC figures' crossings
@@ -423,12 +473,17 @@ results from the last run.
      - Long route with a tap step of 59.5 mV (32 times the DAC figure),
        more than twice the first post-cursor at every code
      - Pass, tap 0, no lms_fail
-     - 483, 14,269, 2,000
+     - 483, 14,267, 2,000, 2,500
    * - override
      - Codes written without and with override, and while busy; a start
        under override with the lanes at zero
      - Pass, tap and threshold kept, trim ends in offset_fail
-     - 483, 0, 0
+     - 483, 0, 0, 0
+
+The residuals are the even and odd data slicers' offsets at the summer output
+after training. The table comes from one run of ``python3 tb/logic_bench.py``
+(model, synthetic block figures): 13 cases, no failure, no unknown output in
+the reset test.
 
 The reset test is a plain Icarus run of ``rx_logic``. It asserts reset
 between clock edges, releases it, reads every address, starts a training,
@@ -437,6 +492,7 @@ driven from a fixed-seed LFSR. Every output bit is checked on both clock
 edges from the first release on, and any bit found at x or z is counted in
 ``reset_unknown``.
 
-The whole bench took 60 CPU seconds on one core in its last run by hand. ``tb/train.py`` runs one training from reset against the model of a
-JSON file of block figures, for the model and lane benches, in about 16 CPU
+The whole bench took 161 CPU seconds on one core in that run.
+``tb/train.py`` runs one training from reset against the model of a JSON
+file of block figures, for the model and lane benches, in about 16 CPU
 seconds.

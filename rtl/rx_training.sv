@@ -46,6 +46,9 @@ module rx_training #(
     localparam int SCAN_ONES    = 1000;
     localparam int SCAN_WORDS   = SCAN_ONES / 4;
     localparam int FINAL_CYCLES = 2000;
+    localparam int ZERO_CYCLES  = 2000;
+    localparam int RETURN_CYCLES = 500;
+    localparam int MEAN_WORDS   = 1024;
 
     localparam logic signed [5:0] VOTES = 6'sd8;
 
@@ -58,16 +61,25 @@ module rx_training #(
     localparam int SPAN_MV    = 246;
     localparam int FLOOR_CODE = (63 * FLOOR_MV + SPAN_MV * 63 + 2 * SPAN_MV - 1) / (2 * SPAN_MV);
 
+    // Half a threshold step over one trim step, 1.99 to 2.09 in the block
+    // runs at tt, ss and ff, taken as 65/32
+    localparam int RATIO        = 65;
+    localparam int RATIO_SHIFT  = 5;
+    localparam int MEAN_SHIFT   = 10;
+    localparam int MID_SUM      = 2 * 32 * MEAN_WORDS;
+
     // Counted cycles of each step, the scan at 4 ones a word, and time-outs
     // at 1.5 times each. SETTLE includes the tally register's cycle.
     localparam int TRIM_COUNT  = 7 * (SETTLE + TRIM_WORDS);
     localparam int CTLE_COUNT  = 8 * (LMS_CYCLES + 5 * (SETTLE + SCAN_WORDS) + 1);
     localparam int FINAL_COUNT = FINAL_CYCLES;
+    localparam int FRONT_COUNT = ZERO_CYCLES + RETURN_CYCLES;
     localparam int TRIM_LIMIT  = TRIM_COUNT * 3 / 2;
     localparam int CTLE_LIMIT  = CTLE_COUNT * 3 / 2;
     localparam int FINAL_LIMIT = FINAL_COUNT * 3 / 2;
+    localparam int FRONT_LIMIT = FRONT_COUNT * 3 / 2;
 
-    typedef enum logic [2:0] {IDLE, TRIM, LMS, SCAN, RANK, FINAL} state_t;
+    typedef enum logic [2:0] {IDLE, TRIM, LMS, SCAN, RANK, FINAL, ZERO, RETURN} state_t;
 
     state_t      state;
     logic [2:0]  settle;
@@ -96,6 +108,10 @@ module rx_training #(
     // LMS
     logic signed [5:0] thr_sum, tap_sum;
 
+    // Front-end offset
+    logic [15:0]       ones_sum, zeros_sum;
+    logic signed [8:0] trim_correction;
+
     // ------------------------------------------------------------------------
     // Word tallies
     // ------------------------------------------------------------------------
@@ -117,6 +133,7 @@ module rx_training #(
 
     logic [7:0]  even_bits, odd_bits, agree;
     logic [3:0]  even_ones, odd_ones, err_ones, above_ones, agree_ones;
+    logic [3:0]  even_zeros, zeros_above;
     logic [9:0]  even_next, odd_next, err_next;
     logic [10:0] ones_next, flags_next;
     logic        counting;
@@ -133,6 +150,8 @@ module rx_training #(
             err_ones     <= '0;
             above_ones   <= '0;
             agree_ones   <= '0;
+            even_zeros   <= '0;
+            zeros_above  <= '0;
         end else begin
             previous_odd <= word[15];
             even_ones    <= ones_in(even_bits);
@@ -140,6 +159,8 @@ module rx_training #(
             err_ones     <= ones_in(word_err);
             above_ones   <= ones_in(even_bits & word_err);
             agree_ones   <= ones_in(even_bits & agree);
+            even_zeros   <= ones_in(~even_bits);
+            zeros_above  <= ones_in(~even_bits & word_err);
         end
     end
 
@@ -155,12 +176,17 @@ module rx_training #(
     // ------------------------------------------------------------------------
     // The threshold follows sign(e) and the tap sign(e) * d[n-1], on error
     // samples whose even bit is one. Each moves one code per net count of 8.
+    // In the zeros' pass the threshold follows the samples whose even bit is
+    // zero instead, and the tap stays where the final LMS left it.
 
     logic signed [5:0] thr_total, tap_total;
+    logic [3:0] level_count, level_above;
     logic thr_up, thr_down, tap_up, tap_down;
     logic thr_moves, tap_moves;
 
-    assign thr_total = thr_sum + $signed({1'b0, above_ones, 1'b0}) - $signed({2'b0, even_ones});
+    assign level_count = (state == ZERO) ? even_zeros : even_ones;
+    assign level_above = (state == ZERO) ? zeros_above : above_ones;
+    assign thr_total = thr_sum + $signed({1'b0, level_above, 1'b0}) - $signed({2'b0, level_count});
     assign tap_total = tap_sum + $signed({1'b0, agree_ones, 1'b0}) - $signed({2'b0, even_ones});
     assign thr_up    = thr_total >= VOTES;
     assign thr_down  = thr_total <= -VOTES;
@@ -169,10 +195,52 @@ module rx_training #(
     assign thr_moves = (thr_up && thr_code != TOP_CODE) || (thr_down && thr_code != 6'd0);
     assign tap_moves = (tap_up && tap_code != TOP_CODE) || (tap_down && tap_code != 6'd0);
 
-    logic adapting;
+    logic tap_adapting, thr_adapting;
 
-    assign adapting = counting && ((state == LMS && words != 11'(LMS_CYCLES - 1))
-                                   || (state == FINAL && words != 11'(FINAL_CYCLES - 1)));
+    assign tap_adapting = counting && ((state == LMS && words != 11'(LMS_CYCLES - 1))
+                                       || (state == FINAL && words != 11'(FINAL_CYCLES - 1)));
+    assign thr_adapting = tap_adapting || (counting && ((state == ZERO && words != 11'(ZERO_CYCLES - 1))
+                                                        || (state == RETURN && words != 11'(RETURN_CYCLES - 1))));
+
+    // ------------------------------------------------------------------------
+    // Front-end offset
+    // ------------------------------------------------------------------------
+    // The error slicer was trimmed at code 32, so its zero lies at code 32
+    // and not at the DAC's nominal 31.5. The mean of the ones' and zeros'
+    // levels over MEAN_WORDS cycles at the end of each pass is the front
+    // end's offset, (ones + zeros) / 2 - 32 threshold codes, and 2.03 trim
+    // codes a code of ones + zeros - 64. A positive offset lifts the summer,
+    // so every slicer's balance is raised by it, which is a lower trim code.
+    // The zeros' mean stops 2 cycles before the pass ends, so the correction
+    // can be registered before it is applied.
+
+    logic signed [17:0] level_excess;
+    logic signed [24:0] scaled_excess;
+    logic signed [8:0]  trim_shift;
+    logic signed [9:0]  shifted_even, shifted_odd, shifted_err;
+    logic [5:0]         ones_level;
+    logic               averaging, offset_ok;
+
+    assign averaging     = (state == FINAL && words >= 11'(FINAL_CYCLES - MEAN_WORDS))
+                           || (state == ZERO && words >= 11'(ZERO_CYCLES - 2 - MEAN_WORDS)
+                               && words < 11'(ZERO_CYCLES - 2));
+    assign level_excess  = $signed({2'b0, ones_sum}) + $signed({2'b0, zeros_sum}) - 18'(MID_SUM);
+    assign scaled_excess = 25'(level_excess) * 25'(RATIO);
+    assign trim_shift    = 9'((scaled_excess + 25'(1 << (MEAN_SHIFT + RATIO_SHIFT - 1)))
+                              >>> (MEAN_SHIFT + RATIO_SHIFT));
+    assign shifted_even  = $signed({4'b0, ofs_even}) - 10'(trim_correction);
+    assign shifted_odd   = $signed({4'b0, ofs_odd}) - 10'(trim_correction);
+    assign shifted_err   = $signed({4'b0, ofs_err}) - 10'(trim_correction);
+
+    // The ones' level seen from the corrected error slicer, rounded
+    assign ones_level    = 6'((18'(ones_sum) + 18'(MID_SUM) + 18'(MEAN_WORDS) - 18'(zeros_sum)) >> (MEAN_SHIFT + 1));
+
+    function automatic logic trim_within(input logic signed [9:0] code);
+        trim_within = (code >= 10'sd1) && (code <= 10'sd62);
+    endfunction
+
+    assign offset_ok = ones_sum > 16'(MID_SUM / 2) && zeros_sum < 16'(MID_SUM / 2) && zeros_sum != 16'd0
+                       && trim_within(shifted_even) && trim_within(shifted_odd) && trim_within(shifted_err);
 
     // ------------------------------------------------------------------------
     // Offset trim decisions
@@ -241,6 +309,7 @@ module rx_training #(
             TRIM:              expired = watchdog == 15'(TRIM_LIMIT - 1);
             LMS, SCAN, RANK:   expired = watchdog == 15'(CTLE_LIMIT - 1);
             FINAL:             expired = watchdog == 15'(FINAL_LIMIT - 1);
+            ZERO, RETURN:      expired = watchdog == 15'(FRONT_LIMIT - 1);
             default:           expired = 1'b0;
         endcase
     end
@@ -250,6 +319,7 @@ module rx_training #(
             TRIM:              step = 3'd1;
             LMS, SCAN, RANK:   step = 3'd2;
             FINAL:             step = 3'd3;
+            ZERO, RETURN:      step = 3'd4;
             default:           step = 3'd0;
         endcase
     end
@@ -302,6 +372,9 @@ module rx_training #(
             best_index   <= '0;
             thr_sum      <= '0;
             tap_sum      <= '0;
+            ones_sum     <= '0;
+            zeros_sum    <= '0;
+            trim_correction <= '0;
         end else begin
             if (settle != 3'd0)
                 settle <= settle - 3'd1;
@@ -309,20 +382,28 @@ module rx_training #(
                 watchdog <= watchdog + 15'd1;
 
             // LMS moves, overridden below where a phase ends
-            if (adapting) begin
+            if (thr_adapting) begin
                 thr_sum <= (thr_up || thr_down) ? 6'sd0 : thr_total;
-                tap_sum <= (tap_up || tap_down) ? 6'sd0 : tap_total;
                 if (thr_up && thr_code != TOP_CODE)
                     thr_code <= thr_code + 6'd1;
                 else if (thr_down && thr_code != 6'd0)
                     thr_code <= thr_code - 6'd1;
+            end
+            if (tap_adapting) begin
+                tap_sum <= (tap_up || tap_down) ? 6'sd0 : tap_total;
                 if (tap_up && tap_code != TOP_CODE)
                     tap_code <= tap_code + 6'd1;
                 else if (tap_down && tap_code != 6'd0)
                     tap_code <= tap_code - 6'd1;
-                if (thr_moves || tap_moves)
-                    settle <= 3'(SETTLE);
             end
+            if ((thr_adapting && thr_moves) || (tap_adapting && tap_moves))
+                settle <= 3'(SETTLE);
+
+            // Level means
+            if (averaging && state == FINAL)
+                ones_sum <= ones_sum + 16'(thr_code);
+            if (averaging && state == ZERO)
+                zeros_sum <= zeros_sum + 16'(thr_code);
 
             case (state)
 
@@ -352,6 +433,8 @@ module rx_training #(
                         ofs_even    <= MID_CODE;
                         ofs_odd     <= MID_CODE;
                         ofs_err     <= MID_CODE;
+                        ones_sum    <= '0;
+                        zeros_sum   <= '0;
                         trim_bit    <= 3'd5;
                         checking    <= 1'b0;
                         count_even  <= '0;
@@ -529,11 +612,63 @@ module rx_training #(
                 // ------------------------------------------------------------
                 // Final LMS and its check
                 // ------------------------------------------------------------
-                // Tap code 0 is a valid result because the tap DAC has one
-                // polarity. Only its top code counts as an end.
 
                 FINAL: begin
                     if (words != 11'(FINAL_CYCLES - 1)) begin
+                        words <= words + 11'd1;
+                    end else if ((tap_code == TOP_CODE) || !within_range(thr_code)) begin
+                        state    <= IDLE;
+                        busy     <= 1'b0;
+                        done     <= 1'b1;
+                        lms_fail <= 1'b1;
+                    end else begin
+                        state    <= ZERO;
+                        words    <= '0;
+                        watchdog <= '0;
+                        thr_sum  <= '0;
+                        thr_code <= 6'(7'd64 - 7'(thr_code));
+                        settle   <= 3'(SETTLE);
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Front-end offset: zeros' level, correction and its check
+                // ------------------------------------------------------------
+                // The zeros' pass starts from the ones' level mirrored about
+                // code 32, so it only has to travel the offset. A failed
+                // check leaves the trims uncorrected and the threshold on
+                // the zeros' level.
+
+                ZERO: begin
+                    if (words == 11'(ZERO_CYCLES - 2))
+                        trim_correction <= trim_shift;
+                    if (words != 11'(ZERO_CYCLES - 1)) begin
+                        words <= words + 11'd1;
+                    end else if (!offset_ok) begin
+                        state       <= IDLE;
+                        busy        <= 1'b0;
+                        done        <= 1'b1;
+                        offset_fail <= 1'b1;
+                    end else begin
+                        state    <= RETURN;
+                        words    <= '0;
+                        thr_sum  <= '0;
+                        thr_code <= ones_level;
+                        ofs_even <= 6'(shifted_even);
+                        ofs_odd  <= 6'(shifted_odd);
+                        ofs_err  <= 6'(shifted_err);
+                        settle   <= 3'(SETTLE);
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Front-end offset: ones' level again, and the final check
+                // ------------------------------------------------------------
+                // Tap code 0 is a valid result because the tap DAC has one
+                // polarity. Only its top code counts as an end.
+
+                RETURN: begin
+                    if (words != 11'(RETURN_CYCLES - 1)) begin
                         words <= words + 11'd1;
                     end else begin
                         state    <= IDLE;

@@ -17,7 +17,8 @@ import simulate  # noqa: E402
 ROOT = simulate.ROOT
 FOLDER = ROOT / "build" / "logic"
 CASES = ["short", "long", "restart", "offset_beyond_range", "closed_eye", "stall_timeout", "prbs_errors",
-         "short_frontend_offset", "trim_noise_off", "trim_noise_on", "long_small_h1", "override"]
+         "short_frontend_offset", "long_frontend_offset", "trim_noise_off", "trim_noise_on", "long_small_h1",
+         "override"]
 
 
 # ----------------------------------------------------------------------------

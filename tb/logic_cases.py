@@ -9,7 +9,7 @@ import cocotb
 
 from model.bitmodel import Blocks, Receiver, synthetic_blocks
 from word_driver import (CODES_LINK, CODES_OFFSET, CTRL, FLAGS, LONG, OVERRIDE, PRBS, PRBS_ENABLE, START,
-                         STATUS, WORD_CLOCK_HZ, WordDriver, pack, prbs15, trim_targets)
+                         STATUS, WORD_CLOCK_HZ, WordDriver, pack, prbs15, residual_offsets, trim_targets)
 
 PATTERN = prbs15(32767)
 NOISE = 1.5e-3
@@ -132,11 +132,29 @@ def check_taps(case, driver, stream, tolerance=2):
     case.figures["tap_targets_largest"] = max(targets.values())
 
 
-def check_trim(case, driver, targets, tolerance):
-    codes = driver.result()["codes"]
+def check_trim(case, driver, targets, tolerance, codes=None):
+    codes = codes or driver.result()["codes"]
     for name, target in targets.items():
         case.expect(abs(codes[name] - target) <= tolerance,
                     f"{name} {codes[name]} is not within {tolerance} of {target}")
+
+
+def check_residual(case, driver, blocks, offsets):
+    """The data slicers' offset after the front-end correction, against 1.5 trim steps and half a threshold
+    step. The trim's own codes, before the correction, give the offset that was left without it."""
+    trim_step = blocks.trim_balance(31) - blocks.trim_balance(32)
+    threshold_step = blocks.threshold_balance_at(33) - blocks.threshold_balance_at(32)
+    limit = 1e3 * (1.5 * trim_step + 0.5 * threshold_step)
+    if not case.expect(driver.trimmed is not None, "the front-end step never ran"):
+        return
+    after = residual_offsets(blocks, driver.result()["codes"], offsets)
+    before = residual_offsets(blocks, driver.trimmed, offsets)
+    for name in ("even", "odd"):
+        case.figures[f"residual_{name}_mv"] = round(after[name], 2)
+        case.figures[f"uncorrected_{name}_mv"] = round(before[name], 2)
+        case.expect(abs(after[name]) <= limit,
+                    f"{name} slicer {after[name]:.2f} mV off after training, limit {limit:.2f} mV")
+    case.figures["trim_shift"] = driver.trimmed["ofs_even"] - driver.result()["codes"]["ofs_even"]
 
 
 def check_clean(case, driver, mode):
@@ -200,7 +218,9 @@ async def full_case(dut, case, channel, figures, offsets):
     end = await train_from_reset(driver, channel)
     case.training(driver, end)
     check_clean(case, driver, channel)
-    check_trim(case, driver, trim_targets(stream.receiver.blocks, offsets), 1)
+    if case.expect(driver.trimmed is not None, "no trim codes before the front-end correction"):
+        check_trim(case, driver, trim_targets(stream.receiver.blocks, offsets), 1, driver.trimmed)
+    check_residual(case, driver, stream.receiver.blocks, offsets)
     check_taps(case, driver, stream)
     case.expect(case.figures.get("train_us", TRAINING_LIMIT_US + 1) <= TRAINING_LIMIT_US,
                 f"training took {case.figures.get('train_us')} us")
@@ -244,6 +264,12 @@ async def long_then_restart(dut, case, restart):
 @bench_case("short_frontend_offset")
 async def short_frontend_offset(dut, case):
     driver = await full_case(dut, case, "short", synthetic_blocks("short"), dict(MISMATCH, frontend=8e-3))
+    case.figures["codes_scored_zero"] = sum(1 for rank in driver.ranks if rank["score"] == 0)
+
+
+@bench_case("long_frontend_offset")
+async def long_frontend_offset(dut, case):
+    driver = await full_case(dut, case, "long", synthetic_blocks("long"), dict(MISMATCH, frontend=-12e-3))
     case.figures["codes_scored_zero"] = sum(1 for rank in driver.ranks if rank["score"] == 0)
 
 

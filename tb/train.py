@@ -26,7 +26,7 @@ class TrainingError(RuntimeError):
 def train(figures_json_path, mode, folder, seed=1, offsets=None, noise_rms=1.5e-3):
     """Train the RTL from reset in Icarus against the model built from one corner's block figures.
 
-    Returns the codes found, the STATUS flags, step_cycles (trim, ctle, final), cycles from reset release to
+    Returns the codes found, the STATUS flags, step_cycles (trim, ctle, final, frontend), cycles from reset release to
     done (the host's write of CTRL included), train_us for a run that ends done with no failure flag (None
     otherwise), and the code trace as rows of [cycle, ctle, tap, thr, ofs_even, ofs_odd, ofs_err].
     """

@@ -21,7 +21,7 @@ LONG = 1 << 1
 PRBS_ENABLE = 1 << 2
 OVERRIDE = 1 << 3
 
-STEPS = {1: "trim", 2: "ctle", 3: "final"}
+STEPS = {1: "trim", 2: "ctle", 3: "final", 4: "frontend"}
 FLAGS = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
 CODE_NAMES = ("ctle", "tap", "thr", "ofs_even", "ofs_odd", "ofs_err")
 
@@ -39,6 +39,8 @@ PROBE = (
 )
 CODE_MASK = (1 << 37) - 1
 RANK_STATE = 4
+ZERO_STATE = 6
+OFFSET_NAMES = ("ofs_even", "ofs_odd", "ofs_err")
 
 
 def decode(raw):
@@ -67,6 +69,7 @@ class WordDriver:
         self.step_cycles = {name: 0 for name in STEPS.values()}
         self.trace = []
         self.ranks = []
+        self.trimmed = None
         self.count_errors = False
         self.bits_compared = 0
         self.bit_errors = 0
@@ -86,6 +89,8 @@ class WordDriver:
         if state["state"] == RANK_STATE and (not self.ranks or self.ranks[-1]["cycle"] != self.cycle - 1):
             self.ranks.append({"cycle": self.cycle, "ctle": state["ctle"], "tap": state["tap"],
                                "level": state["level"], "score": state["score"]})
+        if state["state"] == ZERO_STATE:
+            self.trimmed = {name: state[name] for name in OFFSET_NAMES}
 
         # The model takes codes from the first training on, because the reset
         # CTLE code lies outside the codes that the figures characterise.
@@ -143,6 +148,7 @@ class WordDriver:
         self.step_cycles = {name: 0 for name in STEPS.values()}
         self.trace = []
         self.ranks = []
+        self.trimmed = None
 
     async def write(self, address, data):
         dut = self.dut
@@ -162,6 +168,7 @@ class WordDriver:
         """Start one training and run it to its end; the cycle of the end is returned."""
         self.step_cycles = {name: 0 for name in STEPS.values()}
         self.ranks = []
+        self.trimmed = None
         begun = self.cycle
         self.started_cycle = begun
         await self.write(CTRL, START | (LONG if mode == "long" else 0) | settings)
@@ -190,6 +197,19 @@ def trim_targets(blocks, offsets):
         "ofs_err": lambda code: blocks.error_balance(32, code) + planted["err"],
     }
     return {name: max([code for code in range(64) if rule(code) >= 0], default=0) for name, rule in balance.items()}
+
+
+def residual_offsets(blocks, codes, offsets):
+    """Offset of each data slicer at the summer output, in mV, after training: the front end's offset less
+    the slicer's balance point (its trim and its own offset). Positive reads a one where the main path is at zero."""
+    residual = {}
+    for name in ("even", "odd"):
+        code = codes.get(f"ofs_{name}") if isinstance(codes, dict) else None
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise ValueError(f"no trim code ofs_{name} among the codes")
+        balance = blocks.trim_balance(code) + offsets.get(name, 0.0)
+        residual[name] = 1e3 * (offsets.get("frontend", 0.0) - balance)
+    return residual
 
 
 def prbs15(count, state=0x7FFF):

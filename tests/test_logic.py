@@ -110,6 +110,35 @@ def test_trim_target_beyond_range_sits_at_an_end():
     assert word_driver.trim_targets(LinearDacs(), {"even": -0.1})["ofs_even"] == 0
 
 
+def test_residual_offsets_follow_the_front_end_and_the_trim():
+    # Trim codes 31 put both balance points at +1 mV, so a +8 mV front end
+    # leaves 7 mV, and four codes lower (+9 mV) leave -1 mV
+    codes = {"ofs_even": 31, "ofs_odd": 27}
+    residual = word_driver.residual_offsets(LinearDacs(), codes, {"frontend": 8e-3, "odd": -8e-3})
+    assert residual["even"] == pytest.approx(7.0)
+    assert residual["odd"] == pytest.approx(7.0)
+    corrected = word_driver.residual_offsets(LinearDacs(), {"ofs_even": 27, "ofs_odd": 31}, {"frontend": 8e-3})
+    assert corrected["even"] == pytest.approx(-1.0)
+    assert corrected["odd"] == pytest.approx(7.0)
+
+
+def test_residual_offsets_swap_with_the_front_end_sign():
+    codes = {"ofs_even": 36, "ofs_odd": 36}
+    raised = word_driver.residual_offsets(LinearDacs(), codes, {"frontend": 12e-3})
+    lowered = word_driver.residual_offsets(LinearDacs(), codes, {"frontend": -12e-3})
+    assert raised["even"] == pytest.approx(21.0)
+    assert lowered["even"] == pytest.approx(-3.0)
+
+
+def test_residual_offsets_refuse_missing_codes():
+    with pytest.raises(ValueError):
+        word_driver.residual_offsets(LinearDacs(), {"ofs_even": 31}, {})
+    with pytest.raises(ValueError):
+        word_driver.residual_offsets(LinearDacs(), {"ofs_even": 31, "ofs_odd": "31"}, {})
+    with pytest.raises(ValueError):
+        word_driver.residual_offsets(LinearDacs(), None, {})
+
+
 # ----------------------------------------------------------------------------
 # Training runner inputs
 # ----------------------------------------------------------------------------
