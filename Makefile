@@ -10,7 +10,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep start-polarity signoff clean
+.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep xcc-technique start-polarity signoff clean
 
 all: netlists
 
@@ -73,6 +73,9 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice
 
 xcc-sweep: netlists
 	$(PYTHON) model/xcc_sweep.py
+
+xcc-technique: netlists
+	$(PYTHON) model/xcc_technique.py
 
 # Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
 # each; both must give the same error count with the pads centred.

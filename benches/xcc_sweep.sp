@@ -96,7 +96,7 @@ op
 wrdata rest.txt v(outp3) v(outn3) v(drain_p3) v(drain_n3) v(source_p3) v(source_n3) v(return_n2) v(return_p2) v(return_n3) v(return_p3) i(vdd)
 
 * loop gain and stage response
-ac dec 20 1e7 2e11
+ac dec 50 1e7 2e11
 let loop = v(return_n2)-v(return_p2)
 let gain = v(outp3)-v(outn3)
 let plain = v(outp4)-v(outn4)

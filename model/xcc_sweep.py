@@ -34,6 +34,12 @@ LOOP_GAIN_MAX = 0.5
 COMPRESSION_MAX_DB = 1.0
 OUTPUT_CM = (0.500, 0.530)
 BANDWIDTH_MIN = 9e9
+EXTREME_MIN = 0.19
+
+# Mismatch is a threshold shift on every device of xcc_amp, delvtrand in
+# BSIM-CMG, drawn with sigma 20 mV/sqrt(nfin) in netlist order.
+SEEDS = (1, 2, 3, 4)
+SIGMA_VT = 0.020
 
 
 class SweepError(ValueError):
@@ -98,6 +104,74 @@ def compression_db(inputs, outputs, swing=FULL_SWING, span=0.005):
     return float(worst)
 
 
+def corner_frequency(frequency, response):
+    """-3 dB frequency against the first point, interpolated in log frequency and dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 2:
+        raise SweepError("a response needs equal frequency and magnitude vectors of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise SweepError("a response holds a value that is not a number")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise SweepError("the frequencies do not rise from above zero")
+    if np.any(response <= 0):
+        raise SweepError("a magnitude is not above zero")
+
+    target = -10 * np.log10(2)
+    level = 20 * np.log10(response / response[0])
+    below = np.nonzero(level < target)[0]
+    if below.size == 0:
+        raise SweepError(f"no -3 dB point below {frequency[-1]:.3g} Hz")
+    index = below[0]
+    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
+    y0, y1 = level[index - 1], level[index]
+    return float(10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def extremes(inputs, vds_p, vds_n, reach=EXTREME_MIN):
+    """Smaller Vds1 of the pair at the positive and at the negative input extreme of a sweep."""
+    inputs, vds_p, vds_n = (np.asarray(values, dtype=float) for values in (inputs, vds_p, vds_n))
+    if inputs.ndim != 1 or inputs.size < 3 or inputs.shape != vds_p.shape or inputs.shape != vds_n.shape:
+        raise SweepError("a sweep needs equal input and Vds vectors of three points or more")
+    if not all(np.all(np.isfinite(values)) for values in (inputs, vds_p, vds_n)):
+        raise SweepError("a sweep holds a value that is not a number")
+    if inputs.max() < reach or inputs.min() > -reach:
+        raise SweepError(f"the sweep does not reach +-{1000 * reach:g} mV")
+    high = inputs >= inputs.max() - 1e-6
+    low = inputs <= inputs.min() + 1e-6
+    return (float(min(vds_p[high].min(), vds_n[high].min())),
+            float(min(vds_p[low].min(), vds_n[low].min())))
+
+
+# ----------------------------------------------------------------------------
+# Mismatch
+# ----------------------------------------------------------------------------
+
+def draws(lines, seed, sigma=SIGMA_VT):
+    """Threshold offset of every device, in V, by instance name."""
+    random = np.random.default_rng(seed)
+    offsets = {}
+    for _, words in _devices(lines):
+        if any(word.lower().startswith("delvtrand=") for word in words):
+            raise SweepError(f"{words[0]} already carries delvtrand")
+        fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+        if len(fins) != 1 or not re.fullmatch(r"[1-9][0-9]*", fins[0]):
+            raise SweepError(f"{words[0]} has no integer nfin")
+        offsets[words[0]] = float(random.normal(0.0, sigma / np.sqrt(int(fins[0]))))
+    if not offsets:
+        raise SweepError("no device to draw for")
+    return offsets
+
+
+def with_mismatch(lines, offsets):
+    """The cell's lines with each device's delvtrand appended."""
+    devices = dict((index, words) for index, words in _devices(lines))
+    if sorted(words[0] for words in devices.values()) != sorted(offsets):
+        raise SweepError("the draws do not match the devices of the cell")
+    return [" ".join(devices[index] + [f"delvtrand={offsets[devices[index][0]]:.6e}"]) if index in devices else line
+            for index, line in enumerate(lines)]
+
+
 # ----------------------------------------------------------------------------
 # Cells from the netlist
 # ----------------------------------------------------------------------------
@@ -123,9 +197,11 @@ def _devices(lines):
     return devices
 
 
-def cells(netlist):
-    """The probe and opened copies of xcc_amp, as SPICE text."""
+def cells(netlist, seed=None):
+    """The probe and opened copies of xcc_amp, as SPICE text, with a seed's mismatch if one is given."""
     ports, lines = _cell(netlist)
+    if seed is not None:
+        lines = with_mismatch(lines, draws(lines, seed))
     devices = _devices(lines)
 
     inputs = {words[2]: words for _, words in devices if words[2] in ("inp", "inn")}
@@ -167,11 +243,12 @@ def _columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
-def run(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS):
-    folder = Path(runs).resolve() / f"{corner}_r{rscale:g}_cm{vcm:g}"
+def measure(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS, seed=None):
+    name = f"{corner}_r{rscale:g}_cm{vcm:g}" + ("" if seed is None else f"_s{seed}")
+    folder = Path(runs).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.inc").write_text(spice.header(corner, {"rscale": rscale}) + f".param vcm={vcm}\n")
-    (folder / "cells.inc").write_text(cells(netlist) + "\n" + Path(summer).read_text())
+    (folder / "cells.inc").write_text(cells(netlist, seed) + "\n" + Path(summer).read_text())
     shutil.copy(DECK, folder / DECK.name)
     spice.run(folder / DECK.name, folder)
 
@@ -181,12 +258,7 @@ def run(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS):
         raise SweepError(f"{folder.name}: the opened copy left the operating point")
 
     frequency, (loop, _, gain, plain) = _columns(folder / "ac.txt", 4)
-    corners_hz = []
-    for response in (gain, plain):
-        below = np.nonzero(response < response[0] / np.sqrt(2))[0]
-        if below.size == 0:
-            raise SweepError(f"{folder.name}: no -3 dB point below {frequency[-1]:.3g} Hz")
-        corners_hz.append(frequency[below[0]])
+    corners_hz = [corner_frequency(frequency, response) for response in (gain, plain)]
     low = gain[0]
 
     time, (vin, vout, vds_p, vds_n) = _columns(folder / "sweep.txt", 4)
@@ -194,8 +266,12 @@ def run(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS):
     if not (0 < apex < time.size - 1) or vin[apex] < 0.19 or min(vin[0], vin[-1]) > -0.19:
         raise SweepError(f"{folder.name}: the sweep did not reach +-200 mV")
     up, down = slice(0, apex + 1), slice(apex, None)
-    extremes = [0, apex, time.size - 1]
+    vds_high, vds_low = extremes(vin, vds_p, vds_n)
     within = np.abs(vout) <= FULL_SWING
+
+    # Compression is read about the output at zero input, so that a seed's
+    # offset does not count as lost gain.
+    offset_up = float(np.interp(0.0, vin[up], vout[up]))
 
     found = {
         "gain": float(low),
@@ -207,55 +283,83 @@ def run(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS):
         "supply_ma": -1000 * supply,
         "loop_gain": float(loop[0]),
         "hysteresis_mv": 1000 * hysteresis(vin[up], vout[up], vin[down], vout[down]),
-        "vds_min_mv": 1000 * float(min(np.min(vds_p[extremes]), np.min(vds_n[extremes]))),
+        "vds_high_mv": 1000 * vds_high,
+        "vds_low_mv": 1000 * vds_low,
+        "offset_mv": 1000 * (outp - outn),
         "vds_swing_mv": 1000 * float(min(np.min(vds_p[within]), np.min(vds_n[within]))),
         "vds_rest_mv": 1000 * float(min(drain_p - source_p, drain_n - source_n)),
         "swing_mv": (1000 * float(vout[apex]), 1000 * float(vout[0])),
-        "compression_db": compression_db(vin[up], vout[up]),
+        "compression_db": compression_db(vin[up], vout[up] - offset_up),
     }
-    faults = []
-    if found["hysteresis_mv"] > 1000 * HYSTERESIS_MAX:
-        faults.append("hysteresis")
-    if corner == "ss" and found["vds_swing_mv"] < 1000 * VDS_MIN:
-        faults.append("Vds1 at full swing")
-    if not 0 <= found["loop_gain"] <= LOOP_GAIN_MAX:
-        faults.append("loop gain")
-    if found["compression_db"] > COMPRESSION_MAX_DB:
-        faults.append("compression")
-    if not OUTPUT_CM[0] <= found["output_cm_mv"] / 1000 <= OUTPUT_CM[1]:
-        faults.append("output CM")
-    if found["bandwidth_ghz"] < BANDWIDTH_MIN / 1e9:
-        faults.append("bandwidth")
-    if faults:
-        raise SweepError(f"{folder.name}: " + ", ".join(faults) + f" out of limits {found}")
     return found
+
+
+def faults(corner, found):
+    """The R1 limits that a sweep's figures miss."""
+    missed = []
+    if found["hysteresis_mv"] > 1000 * HYSTERESIS_MAX:
+        missed.append("hysteresis")
+    if corner == "ss" and found["vds_swing_mv"] < 1000 * VDS_MIN:
+        missed.append("Vds1 at full swing")
+    if not 0 <= found["loop_gain"] <= LOOP_GAIN_MAX:
+        missed.append("loop gain")
+    if found["compression_db"] > COMPRESSION_MAX_DB:
+        missed.append("compression")
+    if not OUTPUT_CM[0] <= found["output_cm_mv"] / 1000 <= OUTPUT_CM[1]:
+        missed.append("output CM")
+    if found["bandwidth_ghz"] < BANDWIDTH_MIN / 1e9:
+        missed.append("bandwidth")
+    return missed
+
+
+def run(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS, seed=None):
+    found = measure(corner, rscale, vcm, netlist, summer, runs, seed)
+    missed = faults(corner, found)
+    if missed:
+        name = f"{corner}_r{rscale:g}_cm{vcm:g}" + ("" if seed is None else f"_s{seed}")
+        raise SweepError(f"{name}: " + ", ".join(missed) + f" out of limits {found}")
+    return found
+
+
+def _row(name, found):
+    return (f"{name:<22}{found['hysteresis_mv']:8.2f}{found['vds_high_mv']:8.1f}{found['vds_low_mv']:8.1f}"
+            f"{found['vds_swing_mv']:8.1f}{found['swing_mv'][0]:8.1f}{found['swing_mv'][1]:8.1f}"
+            f"{found['offset_mv']:8.2f}{found['loop_gain']:7.3f}{found['gain']:7.2f}{found['bandwidth_ghz']:7.1f}"
+            f"{found['plain_gain']:7.2f}{found['plain_bandwidth_ghz']:7.1f}{found['peaking_db']:7.2f}"
+            f"{found['compression_db']:7.2f}{found['output_cm_mv']:7.1f}{found['supply_ma']:7.3f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="xcc_amp hysteresis sweep over corners")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--seeds", nargs="*", type=int, default=list(SEEDS))
     parser.add_argument("--runs", type=Path, default=RUNS)
     arguments = parser.parse_args()
 
-    failed = 0
-    print(f"{'run':<18}{'hyst mV':>9}{'Vds1 min':>10}{'at 150':>8}{'swing+':>8}{'swing-':>8}{'loop':>7}{'gain':>7}"
-          f"{'f3dB GHz':>10}{'plain':>7}{'GHz':>7}{'peak dB':>9}{'comp dB':>9}{'CM mV':>8}{'mA':>7}")
-    for corner in arguments.corners:
-        for rscale in RSCALES:
-            for vcm in COMMON_MODES:
-                name = f"{corner} r{rscale:g} cm{vcm:g}"
-                try:
-                    found = run(corner, rscale, vcm, arguments.netlist, runs=arguments.runs)
-                except (SweepError, spice.SpiceError) as error:
-                    print(f"{name:<18}failed: {error}")
-                    failed += 1
-                    continue
-                print(f"{name:<18}{found['hysteresis_mv']:9.2f}{found['vds_min_mv']:10.1f}{found['vds_swing_mv']:8.1f}"
-                      f"{found['swing_mv'][0]:8.1f}{found['swing_mv'][1]:8.1f}{found['loop_gain']:7.3f}"
-                      f"{found['gain']:7.2f}{found['bandwidth_ghz']:10.1f}{found['plain_gain']:7.2f}"
-                      f"{found['plain_bandwidth_ghz']:7.1f}{found['peaking_db']:9.2f}"
-                      f"{found['compression_db']:9.2f}{found['output_cm_mv']:8.1f}{found['supply_ma']:7.3f}")
+    print(f"schematic, both dfe_summers as load; mismatch seeds {arguments.seeds or 'none'}, "
+          f"delvtrand sigma {1000 * SIGMA_VT:g} mV/sqrt(nfin)")
+    print(f"{'run':<22}{'hyst':>8}{'Vds1 at input':>16}{'Vds1':>8}{'swing':>16}{'offset':>8}{'loop':>7}"
+          f"{'gain':>7}{'GHz':>7}{'plain':>7}{'GHz':>7}{'peak':>7}{'comp':>7}{'CM':>7}{'':>7}")
+    print(f"{'':<22}{'mV':>8}{'+200':>8}{'-200':>8}{'at 150':>8}{'+':>8}{'-':>8}{'mV':>8}{'':>7}"
+          f"{'':>7}{'':>7}{'':>7}{'':>7}{'dB':>7}{'dB':>7}{'mV':>7}{'mA':>7}")
+    failed = []
+    for seed in [None] + list(arguments.seeds):
+        for corner in arguments.corners:
+            for rscale in RSCALES:
+                for vcm in COMMON_MODES:
+                    name = f"{corner} r{rscale:g} cm{vcm:g}" + ("" if seed is None else f" s{seed}")
+                    try:
+                        found = measure(corner, rscale, vcm, arguments.netlist, runs=arguments.runs, seed=seed)
+                    except (SweepError, spice.SpiceError) as error:
+                        print(f"{name:<22}failed: {error}", flush=True)
+                        failed.append(name)
+                        continue
+                    missed = faults(corner, found)
+                    print(_row(name, found) + ("  misses " + ", ".join(missed) if missed else ""), flush=True)
+                    if missed:
+                        failed.append(name)
+    print(f"{len(failed)} failed" + (": " + ", ".join(failed) if failed else ""))
     return 1 if failed else 0
 
 

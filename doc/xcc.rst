@@ -1,0 +1,490 @@
+.. ----------------------------------------------------------------------------
+.. xcc.rst    gain stage with cross-coupled cascodes, measured
+.. ----------------------------------------------------------------------------
+
+Gain stage
+==========
+
+The gain stage ``xcc_amp`` sits between the second CTLE stage and the two
+DFE summers. It is a differential pair with NMOS cascodes whose gates are
+cross-coupled, the core voltage amplifier of optical-receiver TIAs. Four
+devices are stacked in the main branch: the tail, the input device, the
+cascode and the load. Each cascode gate takes a tap of the opposite load,
+so that the gate rises on the side whose output falls.
+
+Every figure in this document comes from ngspice runs of the schematic
+netlist ``build/xschem/xcc_amp.spice`` with estimated wire loads. No layout
+is drawn. Each table names the command that made it.
+
+1 Design
+--------
+
+The parts of the cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Part
+     - Devices
+     - Value and purpose
+   * - Input pair
+     - N4, N5
+     - 400 fins each, 1.0 mV threshold sigma
+   * - Degeneration
+     - R8
+     - 300 ohm between the split tails, sets the gain near 1.9 at tt
+   * - Fixed tails
+     - N2, N12
+     - 70 fins each, mirrored from ``ibias``
+   * - Servo tails
+     - N3, N13
+     - 250 fins each, driven by the common-mode loop
+   * - Cascodes
+     - N6, N7
+     - 200 fins each, gate on the tap of the opposite load
+   * - Loads
+     - R1 to R4
+     - 300 ohm from vdd to the tap and 140 ohm from the tap to the output,
+       so the tap carries 0.68 of the output swing and sits about 60 mV
+       above the output
+   * - Common-mode loop
+     - R5 to R7, N1, N8 to N11
+     - output common mode divided by 0.554 and compared with the Vgs of the
+       bias diode N1
+
+The tap is the level shift of the cross connection. It keeps the input
+devices' drain-source voltage (Vds1) near 190 mV at rest at tt, well away
+from the gain singularity at low Vds1.
+
+2 Cross-coupled against fixed-gate cascodes
+-------------------------------------------
+
+The testbench ``benches/xcc_technique.sp`` holds four copies of the stage,
+each loaded by both ``dfe_summer`` cells as in the lane, each with its own
+supply. The first is the cell as drawn. The second has its cascode gates on
+DC sources set to the voltages that the cross connection gives them at zero
+input, so it runs at the same current, load and operating point. The third
+is the second with its four load resistors scaled until its gain matches the
+cross-coupled gain within 0.2%. Its common-mode loop then lowers its current.
+The fourth is opened at the cascode gates for the loop gain. The inputs are
+driven at the pins at a common mode of 0.36 V, and each corner uses its own
+rscale and cscale.
+
+The results are given in the following table (``model/xcc_technique.py``
+after ``make netlists``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Figure
+     - tt cross
+     - tt fixed
+     - ss cross
+     - ss fixed
+     - ff cross
+     - ff fixed
+   * - DC gain
+     - 1.919
+     - 1.854
+     - 1.605
+     - 1.544
+     - 2.241
+     - 2.149
+   * - -3 dB bandwidth (GHz)
+     - 23.39
+     - 16.76
+     - 21.34
+     - 14.81
+     - 24.53
+     - 18.93
+   * - Supply current (mA)
+     - 0.823
+     - 0.823
+     - 0.581
+     - 0.581
+     - 1.326
+     - 1.326
+
+At equal current and load, the cross connection adds 3.5%, 4.0% and 4.3% of
+gain and 40%, 44% and 30% of bandwidth at tt, ss and ff. At equal gain, the
+fixed-gate stage needs its load raised by 6.2%, 6.9% and 9.1%. It then
+reaches 15.87, 13.93 and 17.49 GHz at 0.778, 0.547 and 1.219 mA. The value of
+the technique in this cell is therefore bandwidth: 47%, 53% and 40% more at
+equal gain, for 6 to 9% more current.
+
+Most of this does not come from the DC loop gain, which is only 0.034 at tt.
+In a plain cascode the capacitance of the cascode source node (the input
+device's drain junction and the cascode's gate and source) takes part of the
+signal current above a few GHz. The cross connection lifts the cascode gate
+on the side whose current rises, so that node should move less. This
+reading rests on the loop gain, which rises with frequency; the swing of
+the node itself was not printed. In the R1 sweep's AC run at tt, rscale 1.2
+and an input common mode of 0.38 V it reads 0.036 at 10 MHz, 0.126 at 6 GHz,
+0.182 at 10 GHz and 0.322 at 40 GHz, and it stays under 0.4 up to 200 GHz.
+
+3 Loop gain
+-----------
+
+The cross connection closes its loop through the drain conductance of the
+input device. With a fraction f of the output swing on the opposite gate,
+the DC loop gain is L = G0 f gds/gm, where G0 is the fixed-gate gain and
+gds/gm is that of the input device at its operating point. The stage gain
+is G = G0/(1 - L). The bench prints both sides of this relation, and the
+input device's gds/gm at 120 mV from a separate sweep of one device at the
+same current. The results are given in the following table
+(``model/xcc_technique.py``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Unit
+     - Note
+   * - Loop gain, measured
+     - 0.034
+     - 0.038
+     - 0.041
+     -
+     - opened copy
+   * - G0 f gds/gm
+     - 0.035
+     - 0.039
+     - 0.042
+     -
+     - f = 0.682
+   * - Vds1 at rest
+     - 191.4
+     - 172.3
+     - 189.0
+     - mV
+     -
+   * - gds/gm at rest
+     - 0.0273
+     - 0.0373
+     - 0.0287
+     -
+     -
+   * - gds/gm at 120 mV
+     - 0.0553
+     - 0.0766
+     - 0.0565
+     -
+     -
+   * - Bound on L
+     - 0.096
+     - 0.110
+     - 0.112
+     -
+     - f = 1, gain held
+
+Holding G near its present value, L/(1 - L) = G f gds/gm. With f = 1 and
+the input device at 120 mV, the loop gain is bounded near 0.1. A loop gain
+of 0.5 would need gds/gm of 0.52 at tt and 0.62 at ss. A drain sweep of one
+400-fin input device at its rest current (40 to 240 mV, a scratch deck of
+the same kind as the bench's) reaches those values only near 50 mV of Vds
+(0.47 at tt and 0.60 at ss at 50 mV), in the latching region that the
+design review describes. The design review's limit of 0.5 therefore cannot
+be approached while Vds1 stays at 120 mV or more.
+
+Variants of the cell were run to see how much of the bound can be taken.
+Each was a copy of the netlist with the listed values changed, run with
+``model/xcc_technique.py --corners tt --netlist COPY`` and with ``run`` of
+``model/xcc_sweep.py`` at ss, rscale 0.8 and an input common mode of 0.38 V, where Vds1 is
+least. The other points of the R1 grid were not run for the variants, so
+"holds" means only that these two runs met every R1 limit. The results are
+given in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 12 12 10 10
+
+   * - R1/R2 (ohm)
+     - f
+     - Cascode fins
+     - L at tt
+     - Gain at tt
+     - Bandwidth at tt (GHz)
+     - Vds1 at 150 mV, ss (mV)
+     - L at ss
+     - Result
+   * - 300/140
+     - 0.68
+     - 200
+     - 0.034
+     - 1.919
+     - 23.39
+     - 139.9
+     - 0.049
+     - as drawn
+   * - 350/90
+     - 0.80
+     - 200
+     - 0.044
+     - 1.931
+     - 24.72
+     - 133.7
+     - 0.070
+     - holds
+   * - 365/75
+     - 0.83
+     - 200
+     - 0.048
+     - 1.936
+     - 25.10
+     - 131.1
+     - 0.079
+     - holds
+   * - 380/60
+     - 0.86
+     - 200
+     - 0.052
+     - 1.941
+     - 25.46
+     - 124.3
+     - 0.088
+     - holds
+   * - 350/90
+     - 0.80
+     - 160
+     - 0.047
+     - 1.929
+     - 27.77
+     - 118.5
+     - 0.086
+     - Vds1 misses
+   * - 350/90
+     - 0.80
+     - 400
+     - 0.038
+     - 1.935
+     - 15.88
+     - 165.9
+     - 0.047
+     - bandwidth falls
+   * - 440/0.01
+     - 1.00
+     - 800
+     - 0.051
+     - 1.960
+     - 8.69
+     - 148.0
+     - 0.059
+     - bandwidth falls
+
+Raising the tap to 0.86 takes the loop gain from 0.034 to 0.052 at tt and
+from 0.049 to 0.088 at ss. Gain, current and output common mode barely move,
+and hysteresis stayed at 0.13 mV. The bandwidth gains 9% at tt, but the
+response at 6 GHz improves by only 0.04 dB (-0.35 to -0.31 dB), while the
+Vds1 margin at ss falls from 19.9 to 4.3 mV. No variant is a clear win for
+the lane, so the cell is left as drawn. Its loop gain stays at 0.031 to
+0.049 over the R1 sweep.
+
+4 R1 sweep with mismatch
+------------------------
+
+The R1 sweep (``make xcc-sweep``) drives the stage, loaded by both summers,
+with a triangle of -200 to +200 mV and back in two 80 ns passes, at tt, ss
+and ff, rscale 0.8 and 1.2, and input common modes of 0.34 and 0.38 V. It
+checks hysteresis (2 mV), Vds1 at 150 mV of output at ss (120 mV), loop gain
+(0 to 0.5), compression at 150 mV (1 dB, read about the output at zero
+input), output common mode (0.50 to 0.53 V) and bandwidth (9 GHz). Vds1 is
+printed at both input extremes, as the least of the two input devices.
+
+Mismatch is a threshold shift on every device of the cell (``delvtrand``
+of BSIM-CMG), drawn with numpy ``default_rng(seed)`` in netlist order with a
+sigma of 20 mV/sqrt(nfin), and written into the copy of the netlist that
+each run makes. The seeds are 1, 2, 3 and 4. Each seed runs the whole grid,
+so the sweep makes 60 runs and takes about 95 CPU minutes.
+Note that a positive ``delvtrand`` raises the drain current of nmos_lvt in
+this model; the draws are symmetric, so the sign does not matter here.
+
+The results are given in the following table (``make xcc-sweep``,
+schematic, 60 runs). Each row holds the four runs of one seed at one corner
+(rscale 0.8 and 1.2, input common mode 0.34 and 0.38 V). Hysteresis is the
+largest of the four, Vds1 the least, and the other columns give the range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 9 9 9 9 12 12 12 14
+
+   * - Seed
+     - Corner
+     - Hysteresis (mV)
+     - Vds1 at +200 mV in (mV)
+     - Vds1 at -200 mV in (mV)
+     - Vds1 at 150 mV out (mV)
+     - Loop gain
+     - Output offset (mV)
+     - Output CM (mV)
+     - Limits missed
+   * - none
+     - tt
+     - 0.22
+     - 122.0
+     - 122.0
+     - 167.1
+     - 0.031 to 0.038
+     - 0.0
+     - 521.6 to 524.9
+     - none
+   * - none
+     - ss
+     - 0.19
+     - 106.9
+     - 106.9
+     - 139.9
+     - 0.033 to 0.049
+     - 0.0
+     - 516.3 to 521.3
+     - none
+   * - none
+     - ff
+     - 0.33
+     - 88.8
+     - 88.8
+     - 160.1
+     - 0.037 to 0.044
+     - 0.0
+     - 502.5 to 505.5
+     - none
+   * - 1
+     - tt
+     - 0.23
+     - 94.1
+     - 96.1
+     - 147.5
+     - 0.037 to 0.049
+     - 1.10 to 1.89
+     - 496.3 to 499.7
+     - output CM, 4 of 4
+   * - 1
+     - ss
+     - 0.20
+     - 87.7
+     - 89.4
+     - 126.7
+     - 0.042 to 0.071
+     - 1.41 to 1.90
+     - 491.9 to 496.5
+     - output CM, 4 of 4
+   * - 1
+     - ff
+     - 0.41
+     - 63.5
+     - 64.7
+     - 140.5
+     - 0.042 to 0.054
+     - 0.26 to 1.81
+     - 476.9 to 480.0
+     - output CM, 4 of 4
+   * - 2
+     - tt
+     - 0.23
+     - 92.1
+     - 94.4
+     - 146.2
+     - 0.038 to 0.051
+     - 2.38 to 3.21
+     - 494.1 to 497.6
+     - output CM, 4 of 4
+   * - 2
+     - ss
+     - 0.20
+     - 87.3
+     - 88.9
+     - 126.7
+     - 0.043 to 0.073
+     - 2.48 to 3.06
+     - 490.8 to 495.7
+     - output CM, 4 of 4
+   * - 2
+     - ff
+     - 0.41
+     - 61.1
+     - 63.1
+     - 139.1
+     - 0.043 to 0.056
+     - 1.87 to 3.48
+     - 473.9 to 477.2
+     - output CM, 4 of 4
+   * - 3
+     - tt
+     - 0.25
+     - 173.5
+     - 169.3
+     - 200.7
+     - 0.022 to 0.024
+     - -0.34 to 0.33
+     - 578.1 to 582.8
+     - output CM, 4 of 4
+   * - 3
+     - ss
+     - 0.28
+     - 136.2
+     - 132.2
+     - 153.5
+     - 0.021 to 0.027
+     - 0.52 to 1.03
+     - 560.3 to 573.0
+     - output CM and compression (1.10 to 1.82 dB), 4 of 4
+   * - 3
+     - ff
+     - 0.24
+     - 162.4
+     - 161.3
+     - 204.2
+     - 0.028 to 0.030
+     - -2.27 to -1.91
+     - 562.5 to 565.7
+     - output CM, 4 of 4
+   * - 4
+     - tt
+     - 0.22
+     - 125.9
+     - 126.4
+     - 167.5
+     - 0.031 to 0.037
+     - -3.68 to -1.36
+     - 526.6 to 530.8
+     - output CM at rscale 0.8, CM 0.34 V
+   * - 4
+     - ss
+     - 0.19
+     - 107.4
+     - 108.5
+     - 140.0
+     - 0.033 to 0.047
+     - -1.90 to -0.58
+     - 519.5 to 526.5
+     - none
+   * - 4
+     - ff
+     - 0.32
+     - 94.4
+     - 93.2
+     - 160.4
+     - 0.036 to 0.042
+     - -5.99 to -2.37
+     - 508.0 to 511.5
+     - none
+
+Every run holds the hysteresis, Vds1, loop gain and bandwidth limits. The
+largest hysteresis is 0.41 mV, Vds1 at 150 mV of output at ss is 126.7 mV or
+more, the loop gain lies between 0.021 and 0.073, and the least bandwidth is
+16.9 GHz. The output offset stays within 6 mV.
+
+The output common mode fails. Seeds 1, 2 and 3 miss its window in all 36 of
+their runs, and seed 4 misses it once (530.8 mV), so 37 of the 48 mismatch
+runs miss a limit. The common-mode loop rests on 4-fin devices with 10 mV of
+threshold sigma, and it moves the output common mode by about 1.8 times their
+offset (36 mV sigma at tt). Seed 3 lifts the common mode by 55 mV. The stage
+then draws about 30% less current, so at ss its gain falls to 1.22 to 1.35
+and it compresses by up to 1.82 dB at 150 mV. This is not fixed in the
+cell. The cause and the figures are kept in the design failure note on the
+gain stage output common mode under mismatch.
