@@ -85,3 +85,11 @@ The next model needs a common-mode path through the CTLE: the first stage's
 output common mode as a state driven by its large transitions, and the
 second stage's limit on its low output side as a function of that common
 mode. Both can be measured by a short step of the two stages at each corner.
+
+After the CTLE's capacitor bank was enlarged on bits 1 and 2 (see *Larger CTLE
+bank lifts the long-mode data level*), training at ss on the long channel
+picked code 54, and a lane bench run by hand at ss (schematic, 590 UI) read
+190.9 mV in the transistors against 222.4 mV in the model, a height error
+of 16.5%, inside the row. The common-mode limit of the second stage is
+still there and the model still leaves it out, so the margin to the row is
+small.
