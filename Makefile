@@ -10,7 +10,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep xcc-technique start-polarity signoff clean
+.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep xcc-technique start-polarity crossings signoff clean
 
 all: netlists
 
@@ -76,6 +76,12 @@ xcc-sweep: netlists
 
 xcc-technique: netlists
 	$(PYTHON) model/xcc_technique.py
+
+# Short benches and lanes at the crossed corners that the ranges allow;
+# results go to build/crossings/results.rst.
+
+crossings: netlists
+	$(PYTHON) model/crossings.py
 
 # Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
 # each; both must give the same error count with the pads centred.

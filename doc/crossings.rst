@@ -1,0 +1,234 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst    the lane at crossed corners
+.. ----------------------------------------------------------------------------
+
+Crossed corners
+===============
+
+The locked corners pair the slow process with 105 C, the low supply and the
+high passives, and the fast process with 0 C, the high supply and the low
+passives. Some references of the lane lean on that pairing. The gain stage
+sets its output common mode against the Vgs of one device at a fixed
+current, and the CTLE sets its current against the Vsg of another, and their
+process and temperature terms cancel where slow meets hot. The crossings
+below pair process, temperature, supply and passives otherwise. They are not
+sign-off corners and carry no row of their own. The specification's rows
+are read against them to show where the design leans on the pairing.
+
+``make crossings`` runs at every crossing the rx_input and ctle decks, the
+gain stage sweep of ``make xcc-sweep`` at the crossing's rscale and both
+input common modes, the vcm_ref start-up of ``make startup-vcm``, the block
+runs of the long channel, and the transistor lane on codes that the RTL
+trained against the model of that crossing's block runs. The lane runs on
+the long channel at every crossing, and on the short channel at ss_cold and
+ff_passives_high as well. Each job runs one ngspice process at a time, two
+jobs run at once unless ``JOBS`` says otherwise, and the results table is
+written to ``build/crossings/results.rst``. Every figure in this document
+comes from the schematic netlists.
+
+1 Crossings
+-----------
+
+The crossings are listed in the following table. Every local net carries
+0.15 fF times cscale, as at the locked corners.
+
+================  =======  ========  =======  ======  ======  ====================================
+Crossing          Process  Temp (C)  vdd (V)  rscale  cscale  Case
+================  =======  ========  =======  ======  ======  ====================================
+ss_cold           ss       0         0.665    1.2     1.1     slow and cold
+ff_hot_low        ff       105       0.665    0.8     0.9     fast and hot at low supply
+ss_passives_low   ss       105       0.665    0.8     0.9     low passives with slow devices
+ss_review         ss       105       0.665    0.8     1.1     low resistors, high capacitors
+ff_passives_high  ff       0         0.735    1.2     1.1     high passives with fast devices
+================  =======  ========  =======  ======  ======  ====================================
+
+A crossing's header holds the kit's model file for its process, its
+temperature, and the parameters vdd, rscale, cscale and cwire, written as
+for a locked corner. The block runs and the lane bench are given the
+crossing's process as their corner name, because the block figures take a
+temperature label from a locked corner. Every simulation uses the
+crossing's own header.
+
+Two runs of ``model/crossings.py``, the script behind ``make crossings``,
+are reported. The first ran on the cells as they stood before the crossings
+were run, with the lane at three crossings only. The second ran on the cells of the
+final lane runs, in which ctle_stage has a larger capacitor bank (bits 1 and
+2 at 110 and 220 fF, with switches of 256 and 512 fins). The bias cell,
+xcc_amp and dfe_summer are the same in both runs.
+
+2 Front-end decks and start-up
+------------------------------
+
+The figures of the decks and of the vcm_ref start-up are listed in the
+following table, as first run / second run. A star marks a figure that
+misses its row of the specification, or a start-up that ends more than
+10 mV from its level.
+
+================  ================  ===================  ====================  ====================  =============
+Crossing          Return loss (dB)  Peaking code 0 (dB)  Peaking code 63 (dB)  vcm_ref settled (ms)  vcm_ref (V)
+================  ================  ===================  ====================  ====================  =============
+ss_cold           12.24 / 12.23     0.58 / 0.78          17.69 / 18.96         4.25 / 4.25           0.450 / 0.450
+ff_hot_low        14.47 / 14.46     0.21 / 0.30          13.14 / 14.13         2.83 / 2.83           0.450 / 0.450
+ss_passives_low   14.49 / 14.48     0.18 / 0.25          11.42 * / 12.49       2.83 / 2.83           0.450 / 0.450
+ss_review         13.33 / 13.32     0.24 / 0.32          12.11 / 13.32         2.83 / 2.83           0.450 / 0.450
+ff_passives_high  12.17 / 12.16     0.68 / 0.90          20.40 / 21.56         4.96 / 4.96           0.498 / 0.498
+================  ================  ===================  ====================  ====================  =============
+
+The CTLE's peaking at code 63 missed 12 dB at ss_passives_low on the first
+cells, where the resistors and capacitors are both low with slow devices.
+The second run meets it with 0.49 dB to spare. vcm_ref settles latest at
+ff_passives_high, 4.96 ms after power-up, against 4.25 ms at the worst
+locked corner, which leaves 0.04 ms within the 5 ms that the host must wait
+before its first start. rx_input was repeated with ``signoff sim`` at ss
+with temp 0, which is ss_cold, and gave 12.236 dB as above.
+
+3 Gain stage sweep
+------------------
+
+The sweep's figures are listed in the following table, each the worse of
+the two input common modes (0.34 and 0.38 V). The stage and its summer
+load did not change between the runs, and the second run repeats the first
+within 0.01 dB. The sweep feeds each stage 10 uA of ibias from an ideal
+source, as ``make xcc-sweep`` does, so the bias cell is no part of it.
+
+================  ====  ==============  ================  ===============  ===================  =========  =============================
+Crossing          Gain  Output CM (mV)  Compression (dB)  Hysteresis (mV)  Vds1 at 150 mV (mV)  Loop gain  Limits missed
+================  ====  ==============  ================  ===============  ===================  =========  =============================
+ss_cold           1.51  569 to 570      1.46              0.36             184                  0.021      compression * and output CM *
+ff_hot_low        1.83  446 to 447      0.22              0.19             100                  0.136      output CM *
+ss_passives_low   1.49  520 to 521      0.45              0.17             140                  0.049      none
+ss_review         1.49  520 to 521      0.45              0.17             140                  0.049      none
+ff_passives_high  2.18  502 to 503      0.08              0.33             160                  0.040      none
+================  ====  ==============  ================  ===============  ===================  =========  =============================
+
+The output common mode leaves its 0.50 to 0.53 V window at ss_cold and
+ff_hot_low, and the compression at 150 mV exceeds 1 dB at ss_cold. Vds1 is
+held to 120 mV at slow crossings only, as at the locked corners. The
+hysteresis and the loop gain stay within their limits everywhere.
+
+4 Block runs of the long channel
+--------------------------------
+
+The block runs' main figures are listed in the following table. Only the
+CTLE's figures changed between the runs, so the others are given once.
+
+================  =========================  =========================  =====================  ================  ===================  ========================
+Crossing          CTLE code 55 peaking (dB)  Gain stage at 10 MHz (dB)  Summer at 10 MHz (dB)  Tap code 63 (mV)  Threshold span (mV)  Clock to Q at 20 mV (ps)
+================  =========================  =========================  =====================  ================  ===================  ========================
+ss_cold           14.68 / 15.87              3.56                       3.16                   128.1             448                  30.8
+ff_hot_low        10.53 / 11.38              5.63                       2.06                   105.1             455                  23.0
+ss_passives_low   9.17 / 10.10               3.29                       -0.18                  84.5              394                  31.7
+ss_review         9.85 / 10.93               3.29                       -0.18                  84.6              394                  32.3
+ff_passives_high  17.06 / 18.15              7.44                       5.13                   163.9             549                  19.1
+================  =========================  =========================  =====================  ================  ===================  ========================
+
+At rscale 0.8 with slow devices the summer's gain falls below one, and the
+tap DAC reaches 84.5 mV at code 63 against the 120 mV of the plan.
+
+5 Bias cell
+-----------
+
+The bias cell is unchanged. A constant-gm reference, whose currents follow
+1/rscale, was considered for the gain stage and the summers and rejected on
+the runs below.
+
+The gain stage's and summers' currents are not set by the fixed reference.
+Each stage's common-mode loop sets its current to a fixed load drop over
+the load resistance, so the current already rises as the resistors fall.
+Their ibias sets other things. In xcc_amp it is the current at which the
+diode N1 gives the common-mode reference, and in dfe_summer it feeds the tap
+DAC, whose current flows in the summer loads at every code, and the
+common-mode amplifier. A stage's gain is gm/Id times its load drop, and
+gm/Id falls as the current density rises at low rscale.
+
+The runs are listed in the following table. Each is the operating point and
+AC analysis of the block runs' front-end deck (driver, long channel, front
+end and both summers at code 52) with the first run's cells, made by a
+scratch script that is not kept. A reference of 30 uA stands for a bias
+that follows 1/rscale from ss to ss_review.
+
+===================================  ==================  ===============  ===========  ============================  ==================
+Run                                  CTLE at 6 GHz (dB)  Gain stage (dB)  Summer (dB)  Pads to summer at 6 GHz (dB)  Gain stage CM (mV)
+===================================  ==================  ===============  ===========  ============================  ==================
+ss, as committed                     -0.75               4.06             1.86         4.66                          523
+ss_review, as committed              -5.60               3.29             -0.18        -2.84                         526
+ss_review, reference 30 uA           -5.61               2.18             -0.32        -4.06                         561
+ss_review, summers' ibias 1.5 times  -5.60               3.29             -0.25        -2.91                         526
+ss, reference 13.3 uA                -0.74               4.98             2.12         5.78                          488
+ss, summer pair 108 fins             -0.75               4.06             3.74         6.03                          523
+ss_review, summer pair 108 fins      -5.60               3.29             2.16         -0.84                         526
+===================================  ==================  ===============  ===========  ============================  ==================
+
+From ss to ss_review, which differ only in rscale, the gain from the pads to
+the summer output at 6 GHz falls by 7.5 dB, of which the CTLE loses 4.9 dB,
+the summer 2.0 dB and the gain stage 0.8 dB. A reference raised as 1/rscale
+raises the gain stage's common-mode reference and lowers its gain by
+1.1 dB, and the summers lose gain as their tap DAC takes more of the load
+current. A lower reference raises the gain stage's gain but moves its
+output common mode out of its window. The summer's main pair at 108 fins
+instead of 72 gains 2.3 dB at ss_review, which is a change to dfe_summer.
+The gains therefore cannot be held by the bias cell, and the summer eye
+meets its row at every crossing without a change to it (section 6).
+
+6 Lane at the crossings
+-----------------------
+
+The lane bench (``model/lane.py``, as in sign-off) ran at each crossing in
+the second run of ``make crossings``: block runs, training of the RTL
+against the model, then 590 UI of PRBS15 through the pads, the channel and
+the transistor lane on the trained codes, and the model's replay of the
+same run. Its figures are listed in the following table (schematic; the
+model's height and width are its errors against the transistors). A run
+of a few hundred bits proves no error rate.
+
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
+Crossing          Channel  Errors  Bits  Summer eye (mV)  Model height (%)  Model width (%)  CTLE, tap, threshold  Energy (pJ/bit)  CPU (s)
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
+ss_cold           long     0       520   157.9            59.3 *            1.4              53, 0, 52             0.271            1180
+ss_cold           short    0       528   213.6            5.1               4.6              56, 1, 48             0.270            1196
+ff_hot_low        long     0       520   157.6            15.8              3.6              55, 0, 48             0.460            1125
+ss_passives_low   long     0       520   73.3             18.7              4.4              55, 1, 41             0.390            1120
+ss_review         long     0       520   77.7             19.9              4.4              54, 0, 42             0.390            999
+ff_passives_high  long     0       520   426.4            3.0               3.5              53, 0, 58             0.402            1143
+ff_passives_high  short    0       528   388.0            8.7               1.9              57, 0, 58             0.400            1196
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
+
+Every run compared its bits with no error, and the summer eye meets the
+specification's 40 mV at every crossing, lowest at ss_passives_low. Energy
+per bit is held at the typical corner only. It reads 0.27 to 0.46 pJ/bit
+here, and the bias cell's share of it did not change. The model's eye is
+59.3% above the transistors' at ss_cold on the long channel, where the row
+allows 20%.
+
+The first run's lane bench was made at three crossings before the
+ctle_stage change, with the figures in the following table (schematic). On
+the codes that the RTL trained, ss_review reads 75.8 mV, where an earlier
+run on hand-picked codes had read 20.9 mV.
+
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============
+Crossing          Channel  Errors  Bits  Summer eye (mV)  Model height (%)  Model width (%)  CTLE, tap, threshold  Energy (pJ/bit)
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============
+ff_hot_low        long     0       520   143.0            21.7 *            3.7              55, 1, 47             0.460
+ss_passives_low   long     0       520   67.6             17.9              3.7              55, 2, 41             0.390
+ss_review         long     0       520   75.8             15.2              3.6              54, 3, 41             0.391
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============
+
+7 Design failures
+-----------------
+
+The failures that the crossings found are described in their own notes,
+listed in the following table.
+
+=================================================  ==========================================
+Note                                               State
+=================================================  ==========================================
+CTLE peaking short of 12 dB with low passives      fixed in ctle_stage
+Gain stage output common mode at crossed corners   open, the fix belongs in xcc_amp
+Stage gains fall with the resistor spread          open, row met, the fix belongs in dfe_summer
+Model eye high on the long channel at ss_cold      open, the fix belongs in the model
+=================================================  ==========================================
+
+At the crossings, the gain stage's output common mode (ss_cold and
+ff_hot_low), its compression (ss_cold) and the model's eye height on the
+long channel (ss_cold, and ff_hot_low on the first cells) failed, and the
+CTLE's peaking at ss_passives_low failed on the first cells only.
