@@ -174,12 +174,14 @@ meets its row at every crossing without a change to it (section 6).
 -----------------------
 
 The lane bench (``model/lane.py``, as in sign-off) ran at each crossing in
-the second run of ``make crossings``: block runs, training of the RTL
+the second run: block runs, training of the RTL
 against the model, then 590 UI of PRBS15 through the pads, the channel and
 the transistor lane on the trained codes, and the model's replay of the
 same run. Its figures are listed in the following table (schematic; the
 model's height and width are its errors against the transistors). A run
-of a few hundred bits proves no error rate.
+of a few hundred bits proves no error rate. The training logic changed while
+this run was made, so the two ss_cold runs trained on the earlier RTL and
+the other five on the later one. Every run trained in 25.67 us.
 
 ================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
 Crossing          Channel  Errors  Bits  Summer eye (mV)  Model height (%)  Model width (%)  CTLE, tap, threshold  Energy (pJ/bit)  CPU (s)
@@ -195,8 +197,9 @@ ff_passives_high  short    0       528   388.0            8.7               1.9 
 
 Every run compared its bits with no error, and the summer eye meets the
 specification's 40 mV at every crossing, lowest at ss_passives_low. Energy
-per bit is held at the typical corner only. It reads 0.27 to 0.46 pJ/bit
-here, and the bias cell's share of it did not change. The model's eye is
+per bit is held at the typical corner only, and it reads 0.27 to
+0.46 pJ/bit here. The typical corner's 0.39 pJ/bit was not rerun, because
+the bias cell did not change. The model's eye is
 59.3% above the transistors' at ss_cold on the long channel, where the row
 allows 20%.
 

@@ -469,6 +469,24 @@ def load(runs):
 # Main
 # ----------------------------------------------------------------------------
 
+def run_all(options, runs):
+    """The short benches of each crossing, then its lane runs, options.jobs at a time."""
+    work = []
+    if options.only != "lanes":
+        work += [(benches_job, (name, runs, options.netlists)) for name in options.crossings]
+    if options.only != "benches":
+        work += [(lane_job, (name, channel, runs, options.netlists)) for name in options.crossings
+                 for channel in LANE_CHANNELS.get(name, ("long",))]
+    benches, lanes = [], []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=options.jobs) as pool:
+        futures = [pool.submit(job, *arguments) for job, arguments in work]
+        for future in concurrent.futures.as_completed(futures):
+            result = future.result()
+            (lanes if "channel" in result else benches).append(result)
+            print(f"done: {result['crossing']} {result.get('channel', 'benches')}", flush=True)
+    return benches, lanes
+
+
 def main():
     parser = argparse.ArgumentParser(description="short benches and lane runs at crossed corners")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="runs at once, one ngspice process each")
@@ -484,23 +502,14 @@ def main():
 
     runs = options.runs.resolve()
     runs.mkdir(parents=True, exist_ok=True)
-    work = []
-    if options.only != "lanes":
-        work += [(benches_job, (name, runs, options.netlists)) for name in options.crossings]
-    if options.only != "benches":
-        work += [(lane_job, (name, channel, runs, options.netlists)) for name in options.crossings
-                 for channel in LANE_CHANNELS.get(name, ("long",))]
-
-    benches, lanes = [], []
     if options.table_only:
-        work = []
-        benches, lanes = load(runs)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=options.jobs) as pool:
-        futures = [pool.submit(job, *arguments) for job, arguments in work]
-        for future in futures:
-            result = future.result()
-            (lanes if "channel" in result else benches).append(result)
-            print(f"done: {result['crossing']} {result.get('channel', 'benches')}", flush=True)
+        try:
+            benches, lanes = load(runs)
+        except CrossingError as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+    else:
+        benches, lanes = run_all(options, runs)
 
     text = report(benches, lanes)
     path = options.table or runs / "results.rst"

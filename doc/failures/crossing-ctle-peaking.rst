@@ -24,8 +24,9 @@ faster than the gain at 6 GHz, and peaking fell to 11.08 dB with the CTLE
 reference resistor at 40 kohm and 10.57 dB at 36 kohm (ctle deck at
 ss_passives_low with a changed bias netlist, schematic).
 
-The fix is in ctle_stage. Bits 1 and 2 of the capacitor bank are now 110
-and 220 fF, and their switches have 256 and 512 fins. With these cells
+The fix is in ctle_stage (see *Larger CTLE bank lifts the long-mode data
+level*). Bits 1 and 2 of the capacitor bank are now 110 and 220 fF, and
+their switches have 256 and 512 fins. With these cells
 the deck gives 12.49 dB at ss_passives_low, 13.32 dB at ss_review and
 14.13 dB at ff_hot_low, and 0.90 dB or less at code 0 at every crossing
 (``make crossings``, schematic). A bank raised by a quarter on every bit

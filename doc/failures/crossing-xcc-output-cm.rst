@@ -28,4 +28,6 @@ AC at code 52, schematic).
 
 The fix belongs in xcc_amp and is not made here. Its common-mode reference
 needs a voltage that does not follow the threshold of one device, whose
-process and temperature terms only cancel at the locked corners.
+process and temperature terms only cancel at the locked corners. The same
+reference also moves with mismatch (see *Gain stage output common mode
+under mismatch*).
