@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+JOBS    ?= 2
 XSCHEM  ?= xschem
 BUILD   := build
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -81,7 +82,7 @@ xcc-technique: netlists
 # results go to build/crossings/results.rst.
 
 crossings: netlists
-	$(PYTHON) model/crossings.py
+	$(PYTHON) model/crossings.py -j $(JOBS)
 
 # Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
 # each; both must give the same error count with the pads centred.

@@ -143,10 +143,12 @@ nothing. Its cases are listed in the following table.
        sees no valid common mode.
      - Blocks training on silicon while every bench passes.
      - No start-up path in rx_term. The least time from power-up to the
-       first start is stated as 5 ms, and nothing starts at reset (S4).
+       first start is stated as 6 ms, and nothing starts at reset (S4).
      - ``make startup-vcm`` (rx_term from discharged capacitors at tt, ss
        and ff, schematic, run by hand): vcm_ref within 10 mV of its level
-       from 3.87 ms at tt, 4.25 ms at ss and 3.31 ms at ff.
+       from 3.87 ms at tt, 4.25 ms at ss and 3.31 ms at ff; ``make
+       crossings`` (run by hand): 4.96 ms at ff_passives_high, the latest
+       of the crossed corners.
    * - S2
      - On the short channel the signal exceeds the 150 mV threshold DAC, so
        the threshold pins and LMS and the CTLE search are blind.

@@ -272,8 +272,9 @@ mid-scale (code 32), so that the offset trim never runs against feedback from
 an earlier training. With override set, the tap and threshold written by the
 host are kept. No start-up hold-off is built into the logic. The host must
 not start the first training before vcm_ref has settled. The least time from
-power-up to the first start is 5 ms, from the start-up run of vcm_ref at
-every corner (3.9 ms at tt, 4.2 ms at ss, 3.3 ms at ff to within 10 mV).
+power-up to the first start is 6 ms, from the start-up run of vcm_ref at
+every corner (3.9 ms at tt, 4.2 ms at ss, 3.3 ms at ff to within 10 mV) and
+at the crossed corners (5.0 ms at the latest).
 
 Training runs the four steps of the following table in a fixed order. The
 counted cycles assume 4 ones a word in the threshold scan. The time-out of

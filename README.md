@@ -71,7 +71,7 @@ The design review and its runs are in `doc/design_review.rst`, the training logi
 
 ## Start-up
 
-The termination divider charges the host's two 100 nF coupling capacitors with a time constant near 1.5 ms, so vcm_ref is far from its level soon after power-up. No start-up path is built into rx_term. The host must not start the first training before vcm_ref has settled: `make startup-vcm` runs rx_term from discharged capacitors at each locked corner and prints the time after which vcm_ref stays within 10 mV of its level (from a run by hand of `make startup-vcm` on the committed netlist: 3.87 ms at tt, 4.25 ms at ss and 3.31 ms at ff, to 0.474, 0.450 and 0.498 V). The least time from power-up to the first start is therefore 5 ms.
+The termination divider charges the host's two 100 nF coupling capacitors with a time constant near 1.5 ms, so vcm_ref is far from its level soon after power-up. No start-up path is built into rx_term. The host must not start the first training before vcm_ref has settled: `make startup-vcm` runs rx_term from discharged capacitors at each locked corner and prints the time after which vcm_ref stays within 10 mV of its level (from a run by hand of `make startup-vcm` on the committed netlist: 3.87 ms at tt, 4.25 ms at ss and 3.31 ms at ff, to 0.474, 0.450 and 0.498 V). At the crossed corners of `make crossings` it settles by 4.96 ms at the latest (fast devices at 0 C and 0.735 V with high passives, run by hand). The least time from power-up to the first start is therefore 6 ms.
 
 ## Set-up
 
