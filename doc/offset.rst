@@ -159,11 +159,9 @@ current (the seeds' offsets are the same with them and without them).
 
 The results at each locked corner are listed in the following table. Each
 column comes from a run by hand of ``SIGNOFF_CORNER=<corner> python3
-model/offset.py --folder runs/offset/<corner>_bench`` on the committed
-netlists (schematic). The same command with ``--memory`` (folders
-``runs/offset/<corner>``) printed the same figures and added those of
-section 6. Offsets are the worst magnitude over the three slicers and the 16
-seeds, at the slicer input. The front-end figures are at the summer input,
+model/offset.py --folder runs/offset/<corner>`` on the committed netlists
+(schematic). Offsets are the worst magnitude over the three slicers and the
+16 seeds, at the slicer input. The front-end figures are at the summer input,
 at the worse of the two codes.
 
 .. list-table::
@@ -185,19 +183,19 @@ at the worse of the two codes.
    * - Trimmed offset, worst (mV)
      - 2.61 (error, seed 10)
      - 2.23 (error, seed 12)
-     - 5.47 (error, seed 7)
+     - 6.03 (error, seed 4)
    * - Trimmed offset, rms (mV)
-     - 1.20
-     - 0.92
-     - 1.38
+     - 1.28
+     - 0.94
+     - 1.81
    * - Trim codes, lowest to highest
      - 13 to 46
      - 12 to 46
      - 15 to 46
    * - Slicers failing the result check
+     - 1 of 48
      - 2 of 48
-     - 2 of 48
-     - 2 of 48
+     - 1 of 48
    * - Summer gain, lowest to highest
      - 1.17 to 1.58
      - 1.02 to 1.30
@@ -211,12 +209,12 @@ at the worse of the two codes.
      - 7.37 (seed 15)
      - 11.65 (seed 15)
    * - CPU of the bench (s)
-     - 1191
-     - 1041
-     - 1446
+     - 1890
+     - 1681
+     - 1729
 
 The trimmed offset meets the specification's 12 mV at every corner. Most
-residuals lie within one nominal trim step (2 mV). The largest, 5.47 mV at ff,
+residuals lie within one nominal trim step (2 mV). The largest, 6.03 mV at ff,
 belongs to an error slicer whose balance depends on its own recent decisions
 (section 6).
 
@@ -225,9 +223,13 @@ belongs to an error slicer whose balance depends on its own recent decisions
 
 The front end misses its 3 mV sigma at every corner. Two thirds of the
 variance comes from current sources, the split tails of the second CTLE
-stage alone from half of it. The cause, the devices and the fix proposed
-(trimming on an idle line with the summers' zero released) are in the design
-failure note on the front-end offset budget.
+stage alone from half of it. Training therefore measures the front end's
+offset on live data after the final LMS, from the mean of the ones' and the
+zeros' levels at the error slicer, and subtracts it from the three trim codes
+(see the logic's description of its training steps). The cause, the devices
+and the fix are in the design failure note on the front-end offset budget.
+The offset bench runs the trim search alone and prints the front end's offset
+before that step.
 
 The seeds' rms lies below the sum of the single-device shares (8.18 mV at tt,
 5.59 mV at ss, 10.37 mV at ff). Each seed also moves the bias currents and
@@ -246,7 +248,10 @@ way down at a lower level than it turns back to one on the way up, the gap
 between those levels is a least bound of its hysteresis. A band narrower
 than the 1 mV steps near zero is not resolved. The largest least bounds over
 the 16 seeds, referred to the slicer input, are listed in the following
-table (the ``--memory`` runs named in section 4, schematic).
+table. They come from runs by hand of the same command with ``--memory``
+(folders ``runs/offset/<corner>_memory``, schematic), made while the first
+decision of each count was still counted. Their final codes differ from
+those of section 4 for 3, 2 and 8 of the 48 slicers at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -284,31 +289,31 @@ first run at tt without those guesses ended five slicers one code away.
 7 Result check
 --------------
 
-Two slicers failed the logic's result check at each corner: at tt the odd
-slicers of seeds 2 and 14, at ss the error slicer of seed 8 and the odd
-slicer of seed 13, at ff the even slicer of seed 8 and the error slicer of
-seed 15. In each, one code read ones in one count and zeros or half in
-another, so the final code and its neighbour fell on the same side. The
-decisions near a balance depend on the slicer's own recent decisions
+One or two slicers failed the logic's result check at each corner: at tt
+the odd slicer of seed 14, at ss the even and error slicers of seed 8, at ff
+the even slicer of seed 8. In each, one code read ones in one count and
+zeros in another, so the final code and its neighbour fell on the same side.
+The decisions near a balance depend on the slicer's own recent decisions
 (section 6) and on the other phase's SR latch, which drives this summer's
-tap pair.
-Seed 14's odd slicer at tt read code 36 as ones with the even latch at one
-and as zeros with it at zero. With two noiseless decisions a count and a
-first decision that follows the operating point, such a slicer fails the
-check as a balance on a code does with noise. These are not slicers beyond
-the trim's range, and their trimmed offsets are within 2.8 mV.
+tap pair. Seed 14's odd slicer at tt read code 36 as ones with the even latch
+at one and as zeros with it at zero. With two noiseless decisions a count,
+such a slicer fails the check as a balance on a code does with noise. These
+are not slicers beyond the trim's range, and their trimmed offsets are within
+2.2 mV. Counting the first decision after each operating point as well, as
+an earlier version of the bench did, failed two slicers at every corner.
 
 8 CPU time
 ----------
 
-The bench took 1,191 CPU s at tt, 1,041 s at ss and 1,446 s at ff, and 10.1,
-8.9 and 12.7 minutes of wall time on two cores of a shared machine, against
-150 CPU s asked of it and 300 s in the plan. With ``--memory`` it took
-1,884, 1,741 and 1,946 CPU s (16.0, 15.2 and 16.8 minutes). A clock cycle of
-one seed's DFE costs about 1.3 CPU s at 3 ps steps (371 devices of the kit's
-OSDI model at about 11 us an evaluation), and each seed needs about 45
-cycles: 16 for the seven search counts, 15 for the untrimmed bisection and
-13 for the trimmed one. The front end takes about 35 s. Within 150 s only about 5 cycles a seed
-would fit. The ways to lower the cost are fewer seeds, one decision a count
-(about 15% less) and 5 ps steps (about a third less, at up to 1 mV of error
-at the summer input).
+The bench took 1,890 CPU s at tt, 1,681 s at ss and 1,729 s at ff, and 16.2,
+14.5 and 15.4 minutes of wall time on two cores, against 150 CPU s asked of
+it and 300 s in the plan. The machine carried a load average of 8 to 13 from
+other work during these runs. The same bench counting every decision, on a
+less loaded machine, took 1,041 to 1,446 CPU s and 8.9 to 12.7 minutes. A
+clock cycle of one seed's DFE costs about 1.3 CPU s at 3 ps steps (371
+devices of the kit's OSDI model at about 11 us an evaluation), and each seed
+needs about 52 cycles: 23 for the seven search counts, 15 for the untrimmed
+bisection and 13 for the trimmed one. The front end takes about 35 s. Within
+150 s only about 5 cycles a seed would fit. The ways to lower the cost are
+fewer seeds, one counted decision a step (about 13% less) and 5 ps steps
+(about a third less, at up to 1 mV of error at the summer input).

@@ -62,15 +62,15 @@ stage's tail offset only from 4.14 to 3.39 mV per device at +1 sigma (tt,
 long-mode code, a probe run on a copy of the cell). Sizing therefore cannot
 reach 3 mV at any reasonable cost in capacitance.
 
-The fix proposed is to let the trim see the front end. The offset trim runs
-with the summers' zero released while the host holds the line at zero
-differential for the trim's 1,250 word cycles (1.7 us), so that the search
-cancels the front end, the summers and the slicers together. It costs no
-bandwidth and no power. The trim must then cover the slicer and the front end
-at once: at tt the worst untrimmed slicer (32.6 mV) plus the worst front-end
-offset times the largest summer gain (9.67 mV times 1.58) is 48 mV, inside
-the DAC's 60 mV. The host's idle line becomes a requirement of the datasheet,
-and the logic bench and the model must add the front-end offset to the
-trimmed slicers. Degenerating the CTLE tails with source resistors would
-also reduce the tails' share, at a cost in headroom that has not been
-simulated.
+The fix taken is a training step that sees the front end's offset on live
+data (see *Front-end offset left after the slicer trim*). After the final LMS the
+threshold is also run on the zeros' level, the offset at the error slicer is
+the mean of the two levels, and it is subtracted from all three trim codes.
+It needs no idle line from the host. In the logic bench a planted offset of
++8 mV (short channel) and -12 mV (long channel) at the summer output was
+left at 1.0 mV or less at the data slicers, against the whole planted offset
+with the trim alone. Running the trim with the summers' zero released while
+the host holds the line idle would also cancel it, but it makes the idle
+line a requirement on the host. Degenerating the CTLE tails with source
+resistors would reduce the tails' share, at a cost in headroom that has not
+been simulated.

@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. offset-slicer-memory.rst    error slicer balance follows its recent decisions
+.. offset-slicer-memory.rst    error slicer follows its recent decisions
 .. ----------------------------------------------------------------------------
 
 Error slicer balance follows its recent decisions
