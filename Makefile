@@ -11,7 +11,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep xcc-technique start-polarity crossings signoff clean
+.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep xcc-technique start-polarity crossings offset signoff clean
 
 all: netlists
 
@@ -83,6 +83,14 @@ xcc-technique: netlists
 
 crossings: netlists
 	$(PYTHON) model/crossings.py -j $(JOBS)
+
+# Slicer offsets over 16 fixed mismatch seeds at each locked corner, about
+# 1,800 CPU s and 15 minutes a corner with two ngspice runs side by side.
+
+offset: netlists
+	@for corner in tt ss ff; do \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) model/offset.py --folder $(abspath $(BUILD)/offset/$$corner) || exit 1; \
+	done
 
 # Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
 # each; both must give the same error count with the pads centred.
