@@ -21,7 +21,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 Every figure below comes from the clean-clone CI run of `signoff run signoff/lane.toml` described at the end of this section, unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. Each lane bench makes its own block runs, trains the RTL in Icarus against the model, runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the kit's flip-flops as the gearbox's first stage, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
-The lane figures at each corner are listed in the following table, as short channel / long channel.
+The lane figures at each corner are listed in the following table, as short channel / long channel. They come from the clean-clone CI run of commit b610ac3, before the CTLE bank was enlarged and the front-end offset step was added to training; the lane benches of the later CI runs had not given their figures when this table was written (see the CI runs below). A lane bench run by hand on the enlarged bank at ss on the long channel trained to code 54 and read a summer eye of 190.9 mV, 0 errors in 520 bits, and a model height error of 16.5%.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summe
 | Tap step, 10% to 95% (ps) | 10.5 / 11.0 | 16.7 / 18.2 | 8.2 / 8.3 |  |
 | Summer eye in the bench (mV) | 31.6 / 31.4 | 39.5 / 39.7 | 31.0 / 30.3 | stretch, printed |
 
-The `offset` bench gives every device of the lane a threshold offset of sigma 20 mV/√nfin over 16 fixed seeds, runs the trim search that the logic performs on the transistors of the three slicers with their summers, and reads each slicer's balance at mid-scale and at its trimmed code. From the same draws it reads the front end's offset at the summer input. Its figures are listed in the following table (schematic, worst of three slicers and 16 seeds); `doc/offset.rst` gives the method.
+The `offset` bench gives every device of the lane a threshold offset of sigma 20 mV/√nfin over 16 fixed seeds, runs the trim search that the logic performs on the transistors of the three slicers with their summers, and reads each slicer's balance at mid-scale and at its trimmed code. From the same draws it reads the front end's offset at the summer input. It takes about 1,800 CPU s and 15 minutes a corner, and in a clean-clone CI run (commit 58bbf8c) it held the lane benches past their time-out, so it now runs outside CI as `make offset` until it is cut. Its figures from that CI run, in which the offset bench itself completed at every corner, are listed in the following table (schematic, worst of three slicers and 16 seeds); `doc/offset.rst` gives the method.
 
 | Figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -83,11 +83,11 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 | Front end's offset at the summer input, rms / worst (mV) | 5.34 / 9.67 | 4.01 / 7.37 | 6.95 / 11.65 | 3 mV rms planned |
 | CPU of the bench (s) | 1,802 | 1,823 | 1,983 | 200 (budget, missed) |
 
-The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm; the training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). A slicer search fails its result check where the slicer's balance moves with its own recent decisions by 1 to 5 mV, mostly on the error slicer (`doc/failures/offset-slicer-memory.rst`); such a die would end training with offset_fail. Both, and the bench's CPU, stand in `signoff/pending`.
+The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm; the training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). A slicer search fails its result check where the slicer's balance moves with its own recent decisions by 1 to 5 mV, mostly on the error slicer (`doc/failures/offset-slicer-memory.rst`); such a die would end training with offset_fail. Both stand in `signoff/pending`, and so does the offset row, until the bench fits CI.
 
-The clean-clone CI run took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (user and system time of `.ci/run`, from /usr/bin/time), with the kit flip-flops carrying their wire loads and junction areas and the lane stepping at up to 4 ps. Its verdict was SIGNOFF OPEN. The lane benches took 898 to 996 CPU s each, within their 1,000 CPU s budget. Two earlier clean-clone runs, with the flip-flops as the kit gives them and 2.5 ps steps, took 23 min 41 s and 7,382 CPU s (SIGNOFF OPEN) and 32 min 9 s and 8,835 CPU s with other runs sharing the machine (SIGNOFF FAIL, before the row below was listed in `signoff/pending`).
+The clean-clone CI run of commit b610ac3 took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (SIGNOFF OPEN). The clean-clone CI run of commit 58bbf8c, with the offset bench in it, took 58 min 23 s and 9,521 CPU s and ended SIGNOFF FAIL: the offset bench's six ngspice runs of about 15 minutes each held the six lane benches past their 30-minute time-out, so the lane rows gave no value (its other benches' figures are those in the tables above). The offset bench was then taken out of CI and the lane benches given 45 minutes; the clean-clone CI run of that commit (c71d740) was still running its lane benches, at about 21 CPU minutes each, when this README was written.
 
-At ss on the long channel the model's eye is 20.5% above the transistors', over the row's 20%: a lone one after a long run of zeros recovers more slowly in the transistors than the model's static compression allows (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
+At ss on the long channel the model's eye was 20.5% above the transistors' in the run of b610ac3, over the row's 20%: the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
 The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
