@@ -21,21 +21,21 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 Every figure below comes from the clean-clone CI run of `signoff run signoff/lane.toml` described at the end of this section, unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. Each lane bench makes its own block runs, trains the RTL in Icarus against the model, runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the kit's flip-flops as the gearbox's first stage, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
-The lane figures at each corner are listed in the following table, as short channel / long channel. They come from the clean-clone CI run of commit b610ac3, before the CTLE bank was enlarged and the front-end offset step was added to training; the lane benches of the later CI runs had not given their figures when this table was written (see the CI runs below). A lane bench run by hand on the enlarged bank at ss on the long channel trained to code 54 and read a summer eye of 190.9 mV, 0 errors in 520 bits, and a model height error of 16.5%.
+The lane figures at each corner are listed in the following table, as short channel / long channel. They come from the clean-clone CI run of commit c71d740, on the enlarged CTLE bank and with the front-end offset step in training. The lane benches ran six at once and took 1,428 to 1,628 CPU s each, over their 1,000 CPU s budget.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Bit errors (schematic) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | Bits compared (schematic) | 528 / 520 | 528 / 520 | 528 / 520 | at least 500 |
-| Summer eye height (mV, schematic) | 275.5 / 294.1 | 199.9 / 188.1 | 320.7 / 248.0 | at least 40, long at ss |
-| Summer eye width (ps, schematic) | 79.0 / 74.0 | 78.5 / 72.0 | 80.0 / 68.0 |  |
-| Eye height, model against schematic (%) | 3.1 / 3.2 | 4.3 / 20.5 | 3.0 / 8.6 | at most 20 |
-| Eye width, model against schematic (%) | 1.9 / 0.7 | 3.2 / 2.1 | 0.6 / 2.2 | at most 20 |
-| err lanes agreeing with the model's error samples (%) | 95.0 / 92.5 | 97.7 / 77.1 | 98.5 / 88.1 |  |
-| Energy per bit (pJ, schematic) | 0.392 / 0.392 | 0.294 / 0.295 | 0.558 / 0.559 | at most 1.2 at tt |
-| Latency, pad to word register clock edge (UI) | 24.6 / 24.5 | 25.1 / 25.1 | 24.3 / 24.2 | at most 48 (40 stretch) |
-| Trained CTLE, tap and threshold codes | 57, 0, 52 / 55, 0, 55 | 57, 0, 48 / 55, 0, 51 | 58, 0, 54 / 54, 0, 53 |  |
-| CPU of the bench (s) | 996 / 943 | 898 / 908 | 957 / 988 | 1,000 (budget) |
+| Summer eye height (mV, schematic) | 275.1 / 300.4 | 200.7 / 190.9 | 319.9 / 272.9 | at least 40, long at ss |
+| Summer eye width (ps, schematic) | 79.0 / 74.0 | 78.5 / 72.5 | 79.5 / 70.0 |  |
+| Eye height, model against schematic (%) | 3.5 / 1.5 | 4.6 / 16.5 | 2.5 / 0.3 | at most 20 |
+| Eye width, model against schematic (%) | 1.9 / 0.7 | 3.2 / 1.4 | 1.3 / 2.1 | at most 20 |
+| err lanes agreeing with the model's error samples (%) | 100.0 / 99.6 | 100.0 / 88.1 | 82.6 / 92.1 |  |
+| Energy per bit (pJ, schematic) | 0.392 / 0.393 | 0.294 / 0.295 | 0.558 / 0.559 | at most 1.2 at tt |
+| Latency, pad to word register clock edge (UI) | 24.6 / 24.5 | 25.1 / 25.0 | 24.3 / 24.1 | at most 48 (40 stretch) |
+| Trained CTLE, tap and threshold codes | 57, 0, 53 / 55, 0, 57 | 57, 0, 49 / 54, 0, 51 | 57, 0, 53 / 54, 0, 55 |  |
+| CPU of the bench (s) | 1,520 / 1,541 | 1,428 / 1,464 | 1,584 / 1,628 | 1,000 (budget) |
 
 The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Their figures are listed in the following table, as short channel / long channel.
 
@@ -85,9 +85,9 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 
 The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm; the training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). A slicer search fails its result check where the slicer's balance moves with its own recent decisions by 1 to 5 mV, mostly on the error slicer (`doc/failures/offset-slicer-memory.rst`); such a die would end training with offset_fail. Both stand in `signoff/pending`, and so does the offset row, until the bench fits CI.
 
-The clean-clone CI run of commit b610ac3 took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (SIGNOFF OPEN). The clean-clone CI run of commit 58bbf8c, with the offset bench in it, took 58 min 23 s and 9,521 CPU s and ended SIGNOFF FAIL: the offset bench's six ngspice runs of about 15 minutes each held the six lane benches past their 30-minute time-out, so the lane rows gave no value (its other benches' figures are those in the tables above). The offset bench was then taken out of CI and the lane benches given 45 minutes; the clean-clone CI run of that commit (c71d740) was still running its lane benches, at about 21 CPU minutes each, when this README was written.
+The clean-clone CI run of commit b610ac3 took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (SIGNOFF OPEN). The clean-clone CI run of commit 58bbf8c, with the offset bench in it, took 58 min 23 s and 9,521 CPU s and ended SIGNOFF FAIL: the offset bench's six ngspice runs of about 15 minutes each held the six lane benches past their 30-minute time-out, so the lane rows gave no value (its other benches' figures are those in the tables above). The clean-clone CI run of that commit (c71d740) gave every lane row at every corner; its verdict was SIGNOFF FAIL only because the pending row of the untrimmed offset, a stretch row, had nothing under it (the row was then dropped), and its faults were still running when this README was written.
 
-At ss on the long channel the model's eye was 20.5% above the transistors' in the run of b610ac3, over the row's 20%: the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
+At ss on the long channel the model's eye is 16.5% above the transistors' (20.5% in the run of b610ac3, before the CTLE bank changed): the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
 The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
