@@ -85,7 +85,7 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 
 The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm; the training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). A slicer search fails its result check where the slicer's balance moves with its own recent decisions by 1 to 5 mV, mostly on the error slicer (`doc/failures/offset-slicer-memory.rst`); such a die would end training with offset_fail. Both stand in `signoff/pending`, and so does the offset row, until the bench fits CI.
 
-The clean-clone CI run of commit b610ac3 took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (SIGNOFF OPEN). The clean-clone CI run of commit 58bbf8c, with the offset bench in it, took 58 min 23 s and 9,521 CPU s and ended SIGNOFF FAIL: the offset bench's six ngspice runs of about 15 minutes each held the six lane benches past their 30-minute time-out, so the lane rows gave no value (its other benches' figures are those in the tables above). The clean-clone CI run of that commit (c71d740) gave every lane row at every corner; its verdict was SIGNOFF FAIL only because the pending row of the untrimmed offset, a stretch row, had nothing under it (the row was then dropped), and its faults were still running when this README was written.
+The clean-clone CI run of commit b610ac3 took 19 min 23 s of wall time and 6,554 CPU s on 8 cores (SIGNOFF OPEN). The clean-clone CI run of commit 58bbf8c, with the offset bench in it, took 58 min 23 s and 9,521 CPU s and ended SIGNOFF FAIL: the offset bench's six ngspice runs of about 15 minutes each held the six lane benches past their 30-minute time-out, so the lane rows gave no value (its other benches' figures are those in the tables above). The clean-clone CI run of that commit (c71d740) gave every lane row at every corner; its verdict was SIGNOFF FAIL only because the pending row of the untrimmed offset, a stretch row, had nothing under it (the row was then dropped), and both planted faults were caught. It took 34 min 36 s of wall time and 11,108 CPU s on 8 cores, over the 8,000 CPU s that CI may take, because the six lane benches, run at once, took 1,428 to 1,628 CPU s each.
 
 At ss on the long channel the model's eye is 16.5% above the transistors' (20.5% in the run of b610ac3, before the CTLE bank changed): the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner; they agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
