@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `signoff run signoff/lane.toml` described at the end of this section, unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. Each lane bench makes its own block runs, trains the RTL in Icarus against the model, runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the kit's flip-flops as the gearbox's first stage, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit c71d740 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise; its model, logic and deck figures were the same in the earlier run of 58bbf8c. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. Each lane bench makes its own block runs, trains the RTL in Icarus against the model, runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the kit's flip-flops as the gearbox's first stage, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel. They come from the clean-clone CI run of commit c71d740, on the enlarged CTLE bank and with the front-end offset step in training. The lane benches ran six at once and took 1,428 to 1,628 CPU s each, over their 1,000 CPU s budget.
 
@@ -49,7 +49,7 @@ The model benches train the RTL against the model at each corner and estimate th
 | Horizontal margin at 14 GBd (UI) | 0.92 / 0.83 | 0.91 / 0.80 | 0.91 / 0.81 | stretch, 0.2 at ss |
 | Data level with 8 mV of offset, share of the threshold's top (%) | 69.9 / 79.0 | 57.3 / 63.2 | 71.3 / 75.6 | at most 80 (review T4) |
 | Trained CTLE code | 57 / 55 | 57 / 54 | 57 / 54 |  |
-| CPU of the bench (s) | 149 / 160 | 134 / 122 | 141 / 134 | at most 200 (budget) |
+| CPU of the bench (s) | 158 / 159 | 159 / 161 | 162 / 158 | at most 200 (budget) |
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 13 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 25.67 µs in every model bench, counted from reset release with the host's write: 483 cycles of offset trim, 14,267 of CTLE search, 2,000 of final LMS and 2,500 of the front-end offset step. That last step runs the threshold on the zeros' level as well as the ones', takes the mean of the two as the front end's offset, which the trim cannot see, and subtracts it from the three trim codes. In the logic bench it left a planted front-end offset of +8 mV (short channel) and -12 mV (long channel) at 1.0 mV or less at the data slicers. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
 
@@ -63,7 +63,7 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.52 | 0.71 | 0.33 | at most 2 |
 | CTLE peaking, code 63 (dB) | 17.84 | 16.86 | 16.26 | at least 12 |
 
-The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures are listed in the following table (schematic), at the nominal wire load / with every wire load doubled; `doc/dfe_loop.rst` gives the bench and how each figure moves.
+The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures from the clean-clone CI run of c71d740 (58 to 66 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled; `doc/dfe_loop.rst` gives the bench and how each figure moves.
 
 | Figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
