@@ -2,6 +2,8 @@
 # corner.py    block runs and training at one corner, for the benches
 # ----------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -114,6 +116,34 @@ def flop_cells(folder, names=FLOPS, library=None):
     return path
 
 
+def flop_inputs(folder, names=FLOPS, library=None):
+    """The input stages of the gearbox's flip-flops, as loads with the flop's own pins (CLK D VDD VSS).
+
+    Each keeps, from flop_cells, the devices whose gate is D or CLK and the inverter that the clock's first inverter
+    drives, with their nets' wire loads. A whole flop costs the lane as much as its analog part does, and its pins
+    see only these gates.
+    """
+    whole = flop_cells(folder, names, library).read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", whole)
+        if not match or match.group(1).split() != ["CLK", "D", "QN", "VDD", "VSS"]:
+            raise CornerError(f"{name} does not have the pins CLK D QN VDD VSS")
+        devices = [line.split() for line in match.group(2).splitlines() if line.startswith("N")]
+        inverted = {words[1] for words in devices if words[2] == "CLK"}
+        kept = [words for words in devices
+                if words[2] in ("D", "CLK") or words[2] in inverted and words[3] in ("VDD", "VSS")]
+        if not any(words[2] == "D" for words in kept) or not any(words[2] == "CLK" for words in kept):
+            raise CornerError(f"{name} has no device on D or on CLK")
+        nets = dict.fromkeys(net for words in kept for net in words[1:4] if net not in ("VDD", "VSS"))
+        lines = [f".subckt {name}_input CLK D VDD VSS", *(" ".join(words) for words in kept)]
+        lines += [f"Cw{index} {net} VSS {{cwire*cscale}}" for index, net in enumerate(nets)]
+        found.append("\n".join(lines + [".ends"]))
+    path = Path(folder) / "flop_inputs.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
 def junctions(fins):
     """Source and drain junction areas and perimeters of a device of this many fins, as the project's cells give."""
     area = f"{{1.1e-15*{fins}}}"
@@ -134,6 +164,45 @@ def block_figures(channel, folder, header, cells, corner, vdd):
     path = folder / "blocks.json"
     path.write_text(json.dumps(figures))
     return figures, path
+
+
+def shared_runs(channel, folder, header, cells, corner, vdd):
+    """Block runs and training of one corner and channel mode, made once for every bench that asks with equal inputs.
+
+    The model and lane benches of one corner and mode start together. The first takes a lock on a folder under
+    build/shared named by a hash of everything the runs read, makes the runs there and leaves a mark, and the others
+    wait on the lock and read the same files. A copy of the project with any source changed hashes differently
+    and makes its own. Returns the figures, the path of blocks.json in the bench's folder, and the training.
+    """
+    place = ROOT / "build" / "shared" / f"{corner}-{channel}-{inputs_key(channel, header, cells, corner, vdd)}"
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = place / "trained.json"
+        if done.exists():
+            figures = json.loads((place / "blocks.json").read_text())
+            trained = json.loads(done.read_text())
+        else:
+            figures, _ = block_figures(channel, place, header, cells, corner, vdd)
+            trained = train(place / "blocks.json", channel, place)
+            done.write_text(json.dumps(trained))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    path = Path(folder) / "blocks.json"
+    path.write_text(json.dumps(figures))
+    return figures, path, trained
+
+
+def inputs_key(channel, header, cells, corner, vdd):
+    """A hash of the header, the cells without comments, the corner and mode, and the sources that the runs read."""
+    digest = hashlib.sha256(f"{channel} {corner} {float(vdd):.6f}\n".encode())
+    digest.update(Path(header).read_bytes())
+    cells_text = Path(cells).read_text()
+    digest.update("\n".join(line for line in cells_text.splitlines() if not line.startswith("*")).encode())
+    for pattern in ("model/**/*.py", "tb/*.py", "tb/*.sv", "rtl/*.sv", "spice/*.sp"):
+        for source in sorted(ROOT.glob(pattern)):
+            digest.update(str(source.relative_to(ROOT)).encode())
+            digest.update(source.read_bytes())
+    return digest.hexdigest()[:16]
 
 
 def train(figures_path, channel, folder):

@@ -27,6 +27,11 @@ SWING = 0.4
 DRIVER_CM = 0.35
 SETTLE_UI = 30
 
+# capture window of the gearbox's flops, the largest setup and hold time in
+# the kit's sequential Liberty (RVT, SS) over every data and clock slew
+SETUP = 60e-12
+HOLD = 80e-12
+
 # This window puts the run of 15 ones mid-run, and the pads of both channels
 # average under 1 mV over the first 127 UI (from the ladders' pulse responses),
 # so a charged coupling capacitor stands out.
@@ -39,7 +44,7 @@ OUTPUTS = LANES + ERRS
 LANE_PROBES = ({"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "cks180": "xl.cks180",
                 "sep": "xl.xdfe.sep", "sen": "xl.xdfe.sen", "sop": "xl.xdfe.sop", "son": "xl.xdfe.son",
                 "de": "xl.de", "do": "xl.do", "ck750": "ck750", "ck1g5": "ck1g5"}
-               | {f"fall_{name}": f"qf_{name}" for name in OUTPUTS} | {f"rise_{name}": f"qr_{name}" for name in OUTPUTS})
+               | {f"out_{name}": name for name in OUTPUTS})
 CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
@@ -47,9 +52,7 @@ CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 # step exceeds 4 ps. A StrongARM's cross-coupled pair regenerates with a time
 # constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a trapezoidal
 # step of twice that leaves the latch's Newton matrix singular, so a 5 ps
-# limit stopped the ff run on slicer clock edges. The kit's flip-flops
-# regenerate faster still without their wire loads and junction areas, and
-# stopped 3 ps runs at ff until flop_cells gave them those.
+# limit stopped the ff run on slicer clock edges.
 # The retiming latches hold their state as charge on inverter gates, so the
 # operating point has nodes that only off devices reach. A 100 Mohm shunt on
 # every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of
@@ -104,6 +107,33 @@ def pwl_text(name, node, points, scale, offset):
     return f"{name} {node} 0 pwl({words})"
 
 
+# Every corner of a pulse or pwl source is a breakpoint, after which ngspice
+# restarts at a tenth of its last step. The lane's 2,300 corners cost a third
+# of its time points, so data and clocks come from B-source tables, which set
+# none. The edges are the same.
+
+def table_text(name, node, points, scale, offset):
+    words = ", ".join(f"{time:.6e}, {offset + scale * value:.6f}" for time, value in points)
+    return f"{name} {node} 0 v = pwl(time, {words})"
+
+
+def clock_text(name, node, points):
+    words = ", ".join(f"{time:.6e}, {level:g}" for time, level in points)
+    return f"{name} {node} 0 v = {{vdd}} * pwl(time, {words})"
+
+
+def clock_points(delay, period, edge, stop, inverted=False):
+    """Corners of a clock of 50% duty from low, first rising at delay, to one period past stop."""
+    low, high = (1.0, 0.0) if inverted else (0.0, 1.0)
+    points = [(0.0, low), (delay, low)]
+    start = delay
+    while start < stop + period:
+        points += [(start + edge, high), (start + period / 2, high), (start + period / 2 + edge, low),
+                   (start + period, low)]
+        start += period
+    return points
+
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -124,10 +154,10 @@ def code_sources(codes):
 
 def flop_loads():
     """Each lane and err output drives the gearbox's falling-edge flop (first half-word) and its word register bit."""
-    lines = ["* gearbox first flip-flops, kit cells on their own supply so that the lane's energy leaves them out"]
+    lines = ["* gearbox flip-flops' input stages, on their own supply so that the lane's energy leaves them out"]
     for name in OUTPUTS:
-        lines.append(f"xf_{name} ck750 {name} qf_{name} vlogic 0 {bench.FLOPS[1]}")
-        lines.append(f"xr_{name} ck750 {name} qr_{name} vlogic 0 {bench.FLOPS[0]}")
+        lines.append(f"xf_{name} ck750 {name} vlogic 0 {bench.FLOPS[1]}_input")
+        lines.append(f"xr_{name} ck750 {name} vlogic 0 {bench.FLOPS[0]}_input")
     return lines
 
 
@@ -148,8 +178,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         *code_sources(codes),
         "",
         "* driver: 800 mVppd into 100 ohm, 20 ps edges, 200 fF pads",
-        pwl_text("vdp", "dp0", pwl(levels, IDLE_UI * UNIT), SWING, DRIVER_CM),
-        pwl_text("vdn", "dn0", pwl(levels, IDLE_UI * UNIT), -SWING, DRIVER_CM),
+        table_text("bdp", "dp0", pwl(levels, IDLE_UI * UNIT), SWING, DRIVER_CM),
+        table_text("bdn", "dn0", pwl(levels, IDLE_UI * UNIT), -SWING, DRIVER_CM),
         "rdp dp0 dp 50",
         "rdn dn0 dn 50",
         "cdp dp 0 200f",
@@ -159,8 +189,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         "ccn cn inn 100n",
         "",
         "* bench clocks through 50 ohm, 15 ps edges, complementary from the start",
-        f"vk0 k0 0 pulse(0 {{vdd}} {clock_delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
-        f"vk1 k1 0 pulse({{vdd}} 0 {clock_delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half - CLOCK_EDGE:.6e} {2 * half:.6e})",
+        clock_text("bk0", "k0", clock_points(clock_delay, 2 * half, CLOCK_EDGE, stop)),
+        clock_text("bk1", "k1", clock_points(clock_delay, 2 * half, CLOCK_EDGE, stop, inverted=True)),
         "rk0 k0 ck0 50",
         "rk1 k1 ck180 50",
         "",
@@ -238,26 +268,36 @@ def read(path, stop, names):
 # ----------------------------------------------------------------------------
 
 def lane_samples(t, waves, vdd, after):
-    """What the gearbox's flops captured at each edge of the word clock, in time order.
+    """What the gearbox's flops capture at each edge of the word clock, in time order, and the capture margins.
 
-    The falling-edge flop holds the first half-word and the rising-edge flop the second. Each is read 0.4 of a
-    word-clock period after its edge, once its output has settled and before it can change again. The flops give
-    QN, so a low output is a captured one.
+    The falling-edge flop takes the first half-word and the rising-edge flop the second. A lane output that
+    crosses half the supply within SETUP before or HOLD after an edge gives level 2, which matches no bit. Returns
+    edges, kinds (true at falling edges), levels by output, and the least time from a crossing to the next edge
+    and from an edge to the next crossing.
     """
     rising = measure.crossings(t, waves["ck750"], vdd / 2, rising=True)
     falling = measure.crossings(t, waves["ck750"], vdd / 2, rising=False)
     edges = np.sort(np.concatenate((rising, falling)))
-    period = float(np.median(np.diff(rising))) if rising.size > 1 else 0.0
-    if period <= 0:
+    if rising.size < 2:
         raise LaneError("the word clock has fewer than two rising edges")
-    edges = edges[(edges > after) & (edges + 0.4 * period < t[-1])]
+    edges = edges[(edges > after) & (edges + HOLD < t[-1])]
+    if edges.size == 0:
+        raise LaneError("no word-clock edge lies inside the compared part of the run")
     kinds = np.isin(edges, falling)
-    levels = {}
+    levels, setup, hold = {}, np.inf, np.inf
     for name in OUTPUTS:
-        captured_fall = measure.sample(t, waves[f"fall_{name}"], edges + 0.4 * period) < vdd / 2
-        captured_rise = measure.sample(t, waves[f"rise_{name}"], edges + 0.4 * period) < vdd / 2
-        levels[name] = np.where(kinds, captured_fall, captured_rise).astype(np.int8)
-    return edges, kinds, levels
+        wave = waves[f"out_{name}"]
+        crossings = np.sort(np.concatenate((measure.crossings(t, wave, vdd / 2, rising=True),
+                                            measure.crossings(t, wave, vdd / 2, rising=False))))
+        level = (measure.sample(t, wave, edges) > vdd / 2).astype(np.int8)
+        before = np.searchsorted(crossings, edges)
+        last = np.where(before > 0, crossings[np.maximum(before - 1, 0)], -np.inf)
+        following = np.where(before < crossings.size, crossings[np.minimum(before, crossings.size - 1)], np.inf)
+        level[(edges - last < SETUP) | (following - edges < HOLD)] = 2
+        levels[name] = level
+        setup = min(setup, float(np.min(edges - last)))
+        hold = min(hold, float(np.min(following - edges)))
+    return edges, kinds, levels, (setup, hold)
 
 
 def figures_of(t, waves, bits, vdd, start):
@@ -270,7 +310,9 @@ def figures_of(t, waves, bits, vdd, start):
 
     # what the gearbox's flops captured, against the sent bits
     first = start + pad_delay + SETTLE_UI * UNIT
-    edges, kinds, levels = lane_samples(t, waves, vdd, first)
+    edges, kinds, levels, (setup, hold) = lane_samples(t, waves, vdd, first)
+    figure["capture_setup_ps"] = setup * 1e12
+    figure["capture_hold_ps"] = hold * 1e12
     base = int(np.floor((edges[0] - start - pad_delay) / UNIT))
     data = {lane: levels[lane] for lane in LANES}
     offsets, errors, count = measure.compare_lanes(data, bits, 8, range(base - 80, base + 8))
@@ -404,12 +446,11 @@ def main():
     try:
         header = bench.header_file(folder, options.corner)
         cells = bench.cells_file(folder)
-        flops = bench.flop_cells(folder)
+        flops = bench.flop_inputs(folder)
 
         # block runs, model and training at this corner
-        figures, path = bench.block_figures(options.channel, folder, header, cells, options.corner, vdd)
+        figures, _, trained = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
         rx = Receiver(Blocks.from_dict(figures), rate=RATE)
-        trained = bench.train(path, options.channel, folder)
         codes = trained["codes"]
         delay = rx.sampling_phase(codes["ctle"])
         cpu_before_lane = cpu_seconds()

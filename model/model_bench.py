@@ -40,9 +40,8 @@ def main():
     try:
         header = bench.header_file(folder, options.corner)
         cells = bench.cells_file(folder)
-        figures, path = bench.block_figures(options.channel, folder, header, cells, options.corner, vdd)
+        figures, _, result = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
         blocks = Blocks.from_dict(figures)
-        result = bench.train(path, options.channel, folder)
         codes = result["codes"]
         at12 = margins(blocks, codes, 12e9)
         at14 = margins(blocks, codes, 14e9)

@@ -563,19 +563,20 @@ SLICERS = {"even": ("de", "deb"), "odd": ("do", "dob"), "error": ("derr", "derrb
 TRIM_PREFIX = {"even": "ofe", "odd": "ofo", "error": "ofr"}
 SUMMERS = {"even": ("sep", "sen"), "odd": ("sop", "son")}
 SUMMER_OF = {"even": "even", "odd": "odd", "error": "even"}
+GROUPS = {"ck0": ("even", "error"), "odd": ("odd",)}
 CLOCK_START = 20e-12
 CLOCK_EDGE = 15e-12
 READ_AFTER = 0.7 * PERIOD
 
-# Every step of the trim search counts the decisions of two clock cycles. The
-# logic starts counting 4 words after a code change, so the first decision
-# after each run's operating point is left out of the count.
-DECISIONS = 2
+# Every step of the trim search counts one decision of each slicer. The logic
+# starts counting 4 words after a code change, so the first decision after
+# each run's operating point is left out of the count.
+DECISIONS = 1
 SKIPPED = 1
 
 # bisection ranges and steps at the summer input, before and after trim
-UNTRIMMED = ((-0.064, 0.064), 7)
-TRIMMED = ((-0.016, 0.016), 6)
+UNTRIMMED = ((-0.064, 0.064), 6)
+TRIMMED = ((-0.008, 0.008), 5)
 GAIN_STEP = 0.005
 
 # staircase at the summer input for the decision memory, each level held for
@@ -593,11 +594,16 @@ GUESS_STOP = CLOCK_START + 1.6 * PERIOD
 
 
 def clock_sources(start=CLOCK_START, once=False):
-    """Bench clocks, both low until ck0 first rises. With once, each gives one pulse and then rests low."""
+    """Bench clocks, both low until ck0 first rises. With once, each gives one pulse and then rests low.
+
+    ck180 rises exactly where ck0's fall ends. Written to seven digits, the two corners lay 3e-17 s apart, and
+    ngspice cut its step to about 1e-18 s after every such pair and took some twenty steps to grow it back.
+    """
     high = PERIOD / 2 - CLOCK_EDGE
     period = 1.0 if once else PERIOD
-    return [f"vk0 k0 0 pulse(0 {{vdd}} {start:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.6e} {period:.6e})",
-            f"vk1 k1 0 pulse(0 {{vdd}} {start + PERIOD / 2:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {high:.6e} {period:.6e})"]
+    delay = start + CLOCK_EDGE + high
+    return [f"vk0 k0 0 pulse(0 {{vdd}} {start!r} {CLOCK_EDGE!r} {CLOCK_EDGE!r} {high!r} {period!r})",
+            f"vk1 k1 0 pulse(0 {{vdd}} {delay!r} {CLOCK_EDGE!r} {CLOCK_EDGE!r} {high!r} {period!r})"]
 
 
 def latch_loads(cells, ending, shifts, tag, written):
@@ -648,20 +654,23 @@ def slicer_copy(cells, number, seed, shifts, cm, codes, written):
 class Slicers:
     """The slicer copies of some seeds, run in one folder."""
 
-    def __init__(self, cells, seeds, shifts, modes, header, folder, vdd):
+    def __init__(self, cells, seeds, shifts, modes, header, folder, vdd, shared=None):
+        """shared holds the node guesses and the DAC table of an earlier instance with as many seeds; without it,
+        they are made here from a nominal copy at the mean common mode of all seeds in modes."""
         self.cells, self.seeds, self.shifts, self.modes = cells, list(seeds), shifts, modes
         self.header, self.folder, self.vdd = header, Path(folder), vdd
         self.folder.mkdir(parents=True, exist_ok=True)
         self.names = [(slicer, seed) for seed in self.seeds for slicer in SLICERS]
         self.searched = 0
-        zeros = {path: 0.0 for path in shifts[self.seeds[0]]}
-        middle = {slicer: MID_CODE for slicer in SLICERS}
-        copy, written = slicer_copy(cells, 0, None, zeros, float(np.mean([modes[seed] for seed in self.seeds])),
-                                    middle, {})
-        path = self.folder / "slicer_nominal.spice"
-        path.write_text("\n\n".join(written.values()) + "\n")
-        self.settled = {zero: self.settled_guesses(path, copy, zero) for zero in (True, False)}
-        self.dacs = self.dac_table()
+        if shared is None:
+            zeros = {path: 0.0 for path in shifts[self.seeds[0]]}
+            middle = {slicer: MID_CODE for slicer in SLICERS}
+            copy, written = slicer_copy(cells, 0, None, zeros, float(np.mean(list(modes.values()))), middle, {})
+            path = self.folder / "slicer_nominal.spice"
+            path.write_text("\n\n".join(written.values()) + "\n")
+            shared = ({zero: self.settled_guesses(path, copy, zero) for zero in (True, False)}, self.dac_table())
+        self.settled, self.dacs = shared
+        self.shared = shared
 
     def settled_guesses(self, path, copy, zero):
         """Node guesses with every SR latch decided, from the end of a one-copy run whose clocks give one pulse.
@@ -769,12 +778,12 @@ class Slicers:
             lines.append(f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}")
         return lines + [".control", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
 
-    def run(self, name, title, codes, zero, stop=None, control=()):
+    def run(self, name, title, codes, zero, stop=None, control=(), whole=True):
         path, copies = self.netlist(codes, name)
         lines = self.deck(title, path, copies, zero, stop, control)
         split = lines.index(".control")
         log = run_deck(lines[:split] + self.guesses(codes, zero) + lines[split:], name, self.folder)
-        if stop is not None:
+        if stop is not None and whole:
             check_end(log, "tran_end", stop)
         return log
 
@@ -782,8 +791,8 @@ class Slicers:
     # Summer gain
     # ------------------------------------------------------------------------
 
-    def gains(self):
-        """Each summer's DC gain from the summer input to its output, by summer and seed, clocks low."""
+    def gain_control(self):
+        """Control lines for each summer's DC gain from the summer input to its output, clocks low."""
         control = []
         for sign, label in ((1, "up"), (-1, "down")):
             for number in range(len(self.seeds)):
@@ -794,8 +803,12 @@ class Slicers:
                     vector = f"{label}_{summer}_c{number}"
                     control += [f"let {vector} = v(xdfe_c{number}.{plus}) - v(xdfe_c{number}.{minus})",
                                 f"print {vector}"]
-        log = self.run("gain", "offset: summer gain at DC, clocks low", {name: MID_CODE for name in self.names},
-                       zero=False, control=control)
+        for number in range(len(self.seeds)):
+            control += [f"alter va{index}_c{number} dc = 0" for index in range(3)]
+        return control + ["setplot const"]
+
+    def gains(self, log):
+        """The gains that gain_control printed, by summer and seed."""
         found = {}
         for number, seed in enumerate(self.seeds):
             for summer in SUMMERS:
@@ -830,54 +843,66 @@ class Slicers:
     # Balance points
     # ------------------------------------------------------------------------
 
-    def balances(self, codes, limits, steps, name):
+    def balances(self, codes, limits, steps, name, before=()):
         """Balance points at the summer input by bisection, zero released, by slicer and seed.
 
         The input alternates each half period between the level for ck0's slicers and the level for the odd
         slicer. Each level is set 0.7 of a period after the decision before it, once that decision is read, and
-        holds half a period before its own. The even data slicer is bisected first and the error slicer after it
-        on the same edges, the odd slicer alongside the even one.
+        holds half a period before its own. The odd slicer is bisected on its own edges. The even data and error
+        slicers share ck0's edges and their input, so ck0's level is the even slicer's next level until it is
+        done and the error slicer's after that, and every decision taken at a slicer's own next level counts for
+        it. The run stops at the first pause after every slicer is done.
         """
         edges = edge_times(CLOCK_START, 2 * steps)
-        stops = sorted([(float(edge + READ_AFTER), "even", index) for index, edge in enumerate(edges)]
+        stops = sorted([(float(edge + READ_AFTER), "ck0", index) for index, edge in enumerate(edges)]
                        + [(float(edge + PERIOD / 2 + READ_AFTER), "odd", index)
                           for index, edge in enumerate(edges[:steps])])
         stop = stops[-1][0] + 5e-12
         middle = sum(limits) / 2
-        labels = [f"{slicer}_c{number}" for number in range(len(self.seeds)) for slicer in SLICERS]
-        control = [f"let lo_{label} = {limits[0]}" for label in labels]
+        numbers = range(len(self.seeds))
+        labels = [f"{slicer}_c{number}" for number in numbers for slicer in SLICERS]
+        last = "[length(time) - 1]"
+        control = list(before) + [f"let lo_{label} = {limits[0]}" for label in labels]
         control += [f"let hi_{label} = {limits[1]}" for label in labels]
         control += [f"let mid_{label} = {middle}" for label in labels]
-        control += [f"stop when time > {stops[0][0]:.6e}", "run"]
+        control += [f"let steps_{label} = 0" for label in labels]
+        control += [f"let ck0_level_c{number} = {middle}" for number in numbers]
+        control += ["let going = 1", f"stop when time > {stops[0][0]:.6e}", "run"]
         for order, (_, phase, index) in enumerate(stops):
-            control += stopped(order)
-            if phase == "even":
-                slicer = "even" if index < steps else "error"
-                following = "even" if index + 1 < steps else "error"
-                done = index + 1 == 2 * steps
-            else:
-                slicer, following, done = "odd", "odd", index + 1 == steps
-            plus, minus = SLICERS[slicer]
-            for number in range(len(self.seeds)):
-                label = f"{slicer}_c{number}"
-                last = "[length(time) - 1]"
-                control += [f"let d_{label} = v({plus}_c{number}){last} - v({minus}_c{number}){last}",
-                            f"echo \"bisect {label} {index % steps} $&mid_{label} $&d_{label}\"",
-                            f"if d_{label} > 0", f"let hi_{label} = mid_{label}", "else",
-                            f"let lo_{label} = mid_{label}", "end", f"let mid_{label} = (lo_{label} + hi_{label}) / 2"]
-                if not done:
-                    level = f"$&mid_{following}_c{number}"
-                    control += move_input(f"c{number}", (level, level))
+            control += ["if going > 0", *stopped(order)]
+            for number in numbers:
+                for slicer in GROUPS[phase]:
+                    plus, minus = SLICERS[slicer]
+                    label = f"{slicer}_c{number}"
+                    taken = f"abs(mid_{label} - ck0_level_c{number}) < 1e-9" if phase == "ck0" else "1 > 0"
+                    control += [f"let d_{label} = v({plus}_c{number}){last} - v({minus}_c{number}){last}",
+                                f"if steps_{label} < {steps}", f"if {taken}",
+                                f"echo \"bisect {label} $&steps_{label} $&mid_{label} $&d_{label}\"",
+                                f"if d_{label} > 0", f"let hi_{label} = mid_{label}", "else",
+                                f"let lo_{label} = mid_{label}", "end",
+                                f"let mid_{label} = (lo_{label} + hi_{label}) / 2",
+                                f"let steps_{label} = steps_{label} + 1", "end", "end"]
+                if phase == "ck0":
+                    even, error = f"even_c{number}", f"error_c{number}"
+                    control += [f"let ck0_level_c{number} = mid_{error}", f"if steps_{even} < {steps}",
+                                f"let ck0_level_c{number} = mid_{even}", "end",
+                                f"if steps_{error} < {steps}", *move_input(f"c{number}", (f"$&ck0_level_c{number}",) * 2),
+                                "end"]
+                elif index + 1 < steps:
+                    control += move_input(f"c{number}", (f"$&mid_odd_c{number}",) * 2)
+            waiting = [f"steps_{label} < {steps}" for label in labels]
+            control += ["let going = 0"] + [line for test in waiting for line in (f"if {test}", "let going = 1", "end")]
             control.append("delete all")
             if order + 1 < len(stops):
-                control.append(f"stop when time > {stops[order + 1][0]:.6e}")
-            control.append("resume")
+                control += ["if going > 0", f"stop when time > {stops[order + 1][0]:.6e}", "resume", "end"]
+            control.append("end")
         control += end_print("tran_end")
         log = self.run(name, f"offset: balance points by bisection, {name}", codes, zero=False, stop=stop,
-                       control=control)
-        check_stops(log, [time for time, _, _ in stops])
+                       control=control, whole=False)
+        paused = len(re.findall(r"(?m)^stopped ", log))
+        check_stops(log, [time for time, _, _ in stops[:paused]])
         return {(slicer, seed): balance(log, f"{slicer}_c{number}", limits, steps, self.vdd)
-                for number, seed in enumerate(self.seeds) for slicer in SLICERS}
+                for number, seed in enumerate(self.seeds) for slicer in SLICERS}, log
 
     # ------------------------------------------------------------------------
     # All of it
@@ -920,11 +945,12 @@ class Slicers:
     def measure(self, memory=False):
         """Summer gains, balance points at mid-scale, the trim search and balance points at the final codes; with
         memory, the staircase at the final codes as well."""
-        gains = self.gains()
-        untrimmed = self.balances({name: MID_CODE for name in self.names}, *UNTRIMMED, "untrimmed")
+        untrimmed, log = self.balances({name: MID_CODE for name in self.names}, *UNTRIMMED, "untrimmed",
+                                       self.gain_control())
+        gains = self.gains(log)
         search = trim_search(self.count, self.names)
         finals = {name: search[name]["final"] for name in self.names}
-        trimmed = self.balances(finals, *TRIMMED, "trimmed")
+        trimmed, _ = self.balances(finals, *TRIMMED, "trimmed")
         found = {"gains": gains, "untrimmed": untrimmed, "search": search, "trimmed": trimmed}
         if memory:
             found["staircase"] = {name: band(MEMORY_LEVELS, decided, MEMORY_HOLD)
@@ -961,8 +987,8 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def slicer_part(cells, seeds, shifts, modes, header, folder, vdd, memory):
-    return Slicers(cells, seeds, shifts, modes, header, folder, vdd).measure(memory)
+def slicer_part(cells, seed, shifts, modes, header, folder, vdd, memory, shared):
+    return Slicers(cells, [seed], shifts, modes, header, folder, vdd, shared).measure(memory)
 
 
 def at_slicer(balances, gains):
@@ -1051,21 +1077,20 @@ def main():
     folder = Path(options.folder or ROOT / "build" / "offset" / options.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = bench.supply(options.corner)
-    half = len(SEEDS) // 2
     try:
         header = bench.header_file(folder, options.corner)
         cells = library([bench.cells_file(folder).read_text()] + [path.read_text() for path in UPPER])
         shifts = {seed: draws(cells, seed) for seed in SEEDS}
 
-        # two ngspice runs at a time: front end beside its sensitivity, then half the seeds each
+        # two ngspice runs at a time: front end beside its sensitivity, then one seed each
         with ThreadPoolExecutor(max_workers=2) as pool:
             front = pool.submit(frontend_run, cells, SEEDS, shifts, header, folder / "frontend", vdd)
             spread = pool.submit(sensitivity_run, cells, header, folder / "frontend", vdd)
             offsets, modes = front.result()
             sensitivity = spread.result()
-            parts = [pool.submit(slicer_part, cells, seeds, shifts, modes, header, folder / f"slicers_{index}", vdd,
-                                 options.memory)
-                     for index, seeds in enumerate((SEEDS[:half], SEEDS[half:]))]
+            shared = Slicers(cells, SEEDS[:1], shifts, modes, header, folder / "slicers", vdd).shared
+            parts = [pool.submit(slicer_part, cells, seed, shifts, modes, header, folder / "slicers" / f"s{seed}",
+                                 vdd, options.memory, shared) for seed in SEEDS]
             found = [part.result() for part in parts]
         slicers = {key: {name: value for part in found for name, value in part[key].items()} for key in found[0]}
         lines = report(offsets, sensitivity, slicers)

@@ -68,10 +68,10 @@ def main():
     try:
         header = bench.header_file(folder, options.corner)
         cells = bench.cells_file(folder)
-        flops = bench.flop_cells(folder)
-        figures, path = bench.block_figures(options.channel, folder, header, cells, options.corner, vdd)
+        flops = bench.flop_inputs(folder)
+        figures, _, trained = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
         rx = Receiver(Blocks.from_dict(figures), rate=lane.RATE)
-        codes = bench.train(path, options.channel, folder)["codes"]
+        codes = trained["codes"]
         delay = rx.sampling_phase(codes["ctle"])
 
         _, window = lane.pattern()

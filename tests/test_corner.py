@@ -25,7 +25,86 @@ def test_flop_cells_refuse_a_missing_cell_and_library(tmp_path):
         corner.flop_cells(tmp_path, library=tmp_path / "nokit.cdl")
 
 
+def test_flop_inputs_keep_the_gates_of_d_and_clk(tmp_path):
+    text = corner.flop_inputs(tmp_path).read_text()
+    for name in corner.FLOPS:
+        block = text[text.index(f".subckt {name}_input CLK D VDD VSS"):]
+        block = block[:block.index(".ends")]
+        devices = [line.split() for line in block.splitlines() if line.startswith("N")]
+        gates = sorted(words[2] for words in devices)
+        assert gates == ["CLK", "CLK", "D", "D", "clkn", "clkn"]
+        assert not any("QN" in words[1:5] for words in devices)
+        assert all(words[3] in ("VDD", "VSS") for words in devices)
+
+
+def test_flop_inputs_refuse_a_cell_without_the_flop_pins(tmp_path):
+    library = tmp_path / "nokit.cdl"
+    library.write_text(".SUBCKT DFFnokit A Y VDD VSS\nMM1 Y A VSS VSS nmos_rvt l=20n nfin=1 w=81n\n.ENDS\n")
+    with pytest.raises(corner.CornerError):
+        corner.flop_inputs(tmp_path, names=("DFFnokit",), library=library)
+
+
 def test_mode_codes_are_eight_each_and_apart():
     assert len(corner.MODE_CODES["short"]) == 8
     assert len(corner.MODE_CODES["long"]) == 8
     assert not set(corner.MODE_CODES["short"]) & set(corner.MODE_CODES["long"])
+
+
+# ----------------------------------------------------------------------------
+# Shared block runs
+# ----------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, tmp_path, calls):
+    def block_figures(channel, folder, header, cells, corner_name, vdd):
+        calls.append(("blocks", channel, corner_name))
+        path = corner.Path(folder) / "blocks.json"
+        path.write_text(corner.json.dumps({"corner": corner_name, "channel": channel}))
+        return {"corner": corner_name, "channel": channel}, path
+
+    def train(path, channel, folder):
+        calls.append(("train", channel))
+        return {"codes": {"ctle": 50}, "train_us": 25.0}
+
+    monkeypatch.setattr(corner, "ROOT", tmp_path / "root")
+    monkeypatch.setattr(corner, "block_figures", block_figures)
+    monkeypatch.setattr(corner, "train", train)
+
+
+def test_shared_runs_are_made_once_for_equal_inputs(monkeypatch, tmp_path):
+    calls = []
+    fake_runs(monkeypatch, tmp_path, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench model_long\n.subckt a x\n.ends\n")
+    first = corner.shared_runs("long", tmp_path / "model", header, cells, "tt", 0.7)
+    cells.write_text("* The cells of bench lane_long\n.subckt a x\n.ends\n")
+    second = corner.shared_runs("long", tmp_path / "lane", header, cells, "tt", 0.7)
+    assert calls == [("blocks", "long", "tt"), ("train", "long")]
+    assert first[0] == second[0] and first[2] == second[2]
+    assert (tmp_path / "lane" / "blocks.json").exists()
+
+
+def test_shared_runs_are_made_again_for_other_inputs(monkeypatch, tmp_path):
+    calls = []
+    fake_runs(monkeypatch, tmp_path, calls)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt a x\n.ends\n")
+    corner.shared_runs("long", tmp_path / "one", header, cells, "tt", 0.7)
+    corner.shared_runs("short", tmp_path / "two", header, cells, "tt", 0.7)
+    cells.write_text(".subckt a x y\n.ends\n")
+    corner.shared_runs("long", tmp_path / "three", header, cells, "tt", 0.7)
+    header.write_text(".temp 105\n")
+    corner.shared_runs("long", tmp_path / "four", header, cells, "tt", 0.7)
+    assert [call for call in calls if call[0] == "blocks"] == [("blocks", "long", "tt"), ("blocks", "short", "tt"),
+                                                              ("blocks", "long", "tt"), ("blocks", "long", "tt")]
+
+
+def test_shared_runs_refuse_a_missing_header(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, [])
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt a x\n.ends\n")
+    with pytest.raises(OSError):
+        corner.shared_runs("long", tmp_path / "one", tmp_path / "nothing.spice", cells, "tt", 0.7)

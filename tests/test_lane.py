@@ -94,43 +94,78 @@ def test_check_end_refuses_a_run_that_stopped_early():
 # Gearbox flops and err lanes
 # ----------------------------------------------------------------------------
 
-def flop_waves(period, count, first_half, second_half, step=1e-12, delay=40e-12):
-    """Word clock from low, falling-edge flops showing first_half and rising-edge flops second_half as QN."""
+def lane_waves(period, count, first_half, second_half, step=1e-12, moved=None):
+    """Word clock starting high, and lane outputs that change a quarter period after each edge.
+
+    The falling edge of cycle k takes first_half[k] and the next rising edge second_half[k]. moved = (output,
+    capture, shift) moves the change that leads to one capture by shift.
+    """
     t = np.arange(0, count * period, step)
-    clock = 0.7 * ((t % period) < period / 2)
-    waves = {"ck750": clock}
+    waves = {"ck750": 0.7 * ((t % period) < period / 2)}
     for index, name in enumerate(lane.OUTPUTS):
-        fall = np.ones_like(t) * 0.7
-        rise = np.ones_like(t) * 0.7
+        wave = np.zeros_like(t)
         for cycle in range(count):
-            fell = cycle * period + period / 2 + delay
-            rose = (cycle + 1) * period + delay
-            fall[t >= fell] = 0.7 * (1 - first_half[cycle][index])
-            rise[t >= rose] = 0.7 * (1 - second_half[cycle][index])
-        waves[f"fall_{name}"] = fall
-        waves[f"rise_{name}"] = rise
+            for half, value in ((0, first_half[cycle][index]), (1, second_half[cycle][index])):
+                capture = 2 * cycle + half
+                change = cycle * period + period / 4 + half * period / 2
+                if moved and moved[0] == name and moved[1] == capture:
+                    change += moved[2]
+                wave[t >= change] = 0.7 * value
+        waves[f"out_{name}"] = wave
     return t, waves
 
 
-def test_lane_samples_read_both_flops_in_time_order():
+def test_lane_samples_read_both_edges_in_time_order():
     period = 1 / 750e6
     rng = np.random.default_rng(3)
     first_half = rng.integers(0, 2, (6, 12))
     second_half = rng.integers(0, 2, (6, 12))
-    t, waves = flop_waves(period, 6, first_half, second_half)
-    edges, kinds, levels = lane.lane_samples(t, waves, 0.7, 0.0)
+    t, waves = lane_waves(period, 6, first_half, second_half)
+    edges, kinds, levels, (setup, hold) = lane.lane_samples(t, waves, 0.7, 0.0)
     assert kinds[0] and not kinds[1]
     for index, name in enumerate(lane.OUTPUTS):
         expected = np.ravel(np.column_stack((first_half[:, index], second_half[:, index])))[:edges.size]
         assert np.array_equal(levels[name], expected)
+    assert setup == pytest.approx(period / 4, abs=3e-12)
+    assert hold == pytest.approx(period / 4, abs=3e-12)
+
+
+def test_lane_samples_mark_a_change_inside_the_capture_window():
+    period = 1 / 750e6
+    first_half = np.tile([0, 1], (6, 6))
+    second_half = 1 - first_half
+    late = period / 4 - 30e-12
+    t, waves = lane_waves(period, 6, first_half, second_half, moved=("lane3", 4, late))
+    _, _, levels, (setup, hold) = lane.lane_samples(t, waves, 0.7, 0.0)
+    assert levels["lane3"][4] == 2
+    assert np.count_nonzero(levels["lane3"] == 2) == 1
+    assert all(np.all(levels[name] < 2) for name in lane.OUTPUTS if name != "lane3")
+    assert setup == pytest.approx(30e-12, abs=3e-12)
+    assert hold == pytest.approx(period / 4, abs=3e-12)
+
+    early = -(period / 4 - 50e-12)
+    t, waves = lane_waves(period, 6, first_half, second_half, moved=("err0", 3, early))
+    _, _, levels, (_, hold) = lane.lane_samples(t, waves, 0.7, 0.0)
+    assert levels["err0"][2] == 2
+    assert hold == pytest.approx(50e-12, abs=3e-12)
 
 
 def test_lane_samples_refuse_a_stopped_word_clock():
     t = np.arange(0, 4e-9, 1e-12)
-    waves = {"ck750": np.zeros_like(t)} | {f"{kind}_{name}": np.zeros_like(t) for kind in ("fall", "rise")
-                                           for name in lane.OUTPUTS}
+    waves = {"ck750": np.zeros_like(t)} | {f"out_{name}": np.zeros_like(t) for name in lane.OUTPUTS}
     with pytest.raises(lane.LaneError):
         lane.lane_samples(t, waves, 0.7, 0.0)
+
+
+def test_clock_points_match_a_pulse_source():
+    points = lane.clock_points(100e-12, 166.7e-12, 15e-12, 400e-12)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert points[:6] == [(0.0, 0.0), (100e-12, 0.0), (115e-12, 1.0), (pytest.approx(183.35e-12), 1.0),
+                          (pytest.approx(198.35e-12), 0.0), (pytest.approx(266.7e-12), 0.0)]
+    inverted = lane.clock_points(100e-12, 166.7e-12, 15e-12, 400e-12, inverted=True)
+    assert [level for _, level in inverted] == [1.0 - level for _, level in points]
+    assert times[-1] >= 400e-12 + 166.7e-12
 
 
 def test_error_agreement_finds_the_stated_position():
