@@ -50,13 +50,20 @@ output. That node has about 40 kohm of source resistance and 20 fF to vss,
 a time constant near 1 ns or six clock cycles. The drain of the threshold
 pair swings differently after a one than after a zero, and its gate-drain
 capacitance leaves a charge on the DAC node that decays only over several
-cycles. The balance then follows the recent decisions. This cause is
-inferred from where the memory appears and has not been confirmed by a run
-that changes the DAC node alone.
+cycles. The balance would then follow the recent decisions.
+
+A probe run refuted this. With 200 fF added from each threshold DAC output
+(thp and thn in the DFE) to vss, ten times the node's own capacitance, the
+bench with ``--memory`` at ff (run by hand on a copy of the project,
+schematic) gave the error slicer a largest least bound of 1.50 mV against
+1.61 mV, the same worst trimmed offset (6.03 mV, error slicer of seed 4)
+and one failed result check, now on a data slicer. The DAC node is
+therefore not the cause, and the capacitors were not kept. The memory more
+likely sits inside the StrongARM, where the conducting 16-fin threshold pair
+adds capacitance to the integration nodes that the reset devices must clear
+within half a clock period. That has not been probed yet.
 
 A hysteresis this wide makes a balance point known only to within it. The
 trim search settles inside the band from whatever history its counts leave,
 and the error slicer's threshold in operation moves with the last error
-decision, which the model leaves out. A probe with a lower impedance or a
-larger capacitor on thrp and thrn (inside ``strongarm``) would show whether
-the cause is the DAC node, before the cell is changed.
+decision, which the model leaves out.
