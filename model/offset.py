@@ -481,42 +481,60 @@ def frontend_deck(title, header, copies, subcircuits, count, code, vdd):
     return lines + ["quit", ".endc", ".end"]
 
 
-def frontend_runs(name, title, copies, nominal, count, header, folder, vdd):
-    """One deck a mode, each started from a one-copy operating point at the same code. The values printed are
-    returned by mode and copy number as (offset, common mode) in volts.
+def instance_name(path, ending):
+    """ngspice's name of a device of a front-end copy, from its path in the lane (xfe.xctle2.N4)."""
+    for prefix, instance in (("xfe.", "xfe"), ("xdfe.xsume.", "xxsume"), ("xdfe.xsumo.", "xxsumo")):
+        if path.startswith(prefix) and len(path) > len(prefix):
+            return f"n.{instance}{ending}.{path[len(prefix):]}".lower()
+    raise OffsetError(f"{path} is in no front-end copy")
 
-    Each mode runs in its own deck because an operating point after a code change, from the last solution or
-    after reset, fell back to gmin stepping and cost twenty times as much.
+
+def altered_runs(name, title, cells, cases, header, folder, vdd, load):
+    """Offset and common mode at the summer input of one nominal front-end copy, and with each case's draws.
+
+    cases is a list of {device path: delvtrand}, and a device that a case leaves out is at zero. Each mode runs
+    as one deck, with an operating point for the nominal copy and one after each case's delvtrand values are
+    altered. Returns, by mode, the nominal (offset, common mode) in volts and a list of the same for the cases.
     """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = [path for path, _ in devices(cells, "lane") if path.startswith(("xfe.", "xdfe.xsume.", "xdfe.xsumo."))]
+    copy, written = frontend_copy(cells, 0, {path: 0.0 for path in paths}, "nominal", {}, load=load)
+    subcircuits = folder / f"{name}_nominal.spice"
+    subcircuits.write_text("\n\n".join(written.values()) + "\n")
+    steps, present = [], {}
+    for number, case in enumerate(cases):
+        for path in sorted(set(present) | set(case)):
+            value = case.get(path, 0.0)
+            if value != present.get(path, 0.0):
+                steps.append(f"alter {instance_name(path, tail(0))} delvtrand = {value:.6e}")
+        present = {path: value for path, value in case.items() if value != 0.0}
+        steps += ["op", f"let off_k{number} = v(gp_c0) - v(gn_c0)", f"let cm_k{number} = (v(gp_c0) + v(gn_c0)) / 2",
+                  f"print off_k{number} cm_k{number}"]
     found = {}
     for mode, code in FRONTEND_CODES.items():
-        guesses = first_guesses(frontend_deck(f"offset: {title}, nominal guesses, code {code}", header, nominal[0],
-                                              nominal[1], 1, code, vdd), f"{name}_{mode}_guess", folder, count)
-        lines = frontend_deck(f"offset: {title}, code {code}", header, copies[0], copies[1], count, code, vdd)
+        lines = frontend_deck(f"offset: {title}, code {code}", header, copy, subcircuits, 1, code, vdd)
+        guesses = first_guesses(lines, f"{name}_{mode}_guess", folder, 1)
         control = lines.index(".control")
-        log = run_deck(lines[:control] + guesses + lines[control:], f"{name}_{mode}", folder)
-        found[mode] = [(printed_value(log, f"off{tail(number)}"), printed_value(log, f"cm{tail(number)}"))
-                       for number in range(count)]
+        # At the deck's reltol these operating points stopped 0.4% short of what copies solved side by side in
+        # one deck give, so they are converged further.
+        lines = lines[:control] + guesses + [".options reltol=1e-6"] + lines[control:-3] + steps + lines[-3:]
+        log = run_deck(lines, f"{name}_{mode}", folder)
+        found[mode] = ((printed_value(log, "off_c0"), printed_value(log, "cm_c0")),
+                       [(printed_value(log, f"off_k{number}"), printed_value(log, f"cm_k{number}"))
+                        for number in range(len(cases))])
     return found
 
 
 def frontend_run(cells, seeds, shifts, header, folder, vdd):
     """Offset at the summer input by mode and seed, and the common mode there by seed, in volts."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    copy, written = frontend_copy(cells, 0, {path: 0.0 for path in shifts[seeds[0]]}, "nominal", {})
-    nominal = (copy, folder / "frontend_nominal.spice")
-    nominal[1].write_text("\n\n".join(written.values()) + "\n")
-    written, lines = {}, []
-    for number, seed in enumerate(seeds):
-        copy, written = frontend_copy(cells, number, shifts[seed], f"s{seed}", written)
-        lines += copy
-    copies = (lines, folder / "frontend_cells.spice")
-    copies[1].write_text("\n\n".join(written.values()) + "\n")
-    found = frontend_runs("frontend", f"front end at zero differential, seeds {seeds[0]} to {seeds[-1]}", copies,
-                          nominal, len(seeds), header, folder, vdd)
-    offsets = {mode: {seed: values[number][0] for number, seed in enumerate(seeds)} for mode, values in found.items()}
-    modes = {seed: found["long"][number][1] for number, seed in enumerate(seeds)}
+    cases = [{path: value for path, value in shifts[seed].items()
+              if path.startswith(("xfe.", "xdfe.xsume.", "xdfe.xsumo."))} for seed in seeds]
+    found = altered_runs("frontend", "front end at zero differential, one seed at a time", cells, cases, header,
+                         folder, vdd, load=True)
+    offsets = {mode: {seed: results[number][0] for number, seed in enumerate(seeds)}
+               for mode, (_, results) in found.items()}
+    modes = {seed: found["long"][1][number][1] for number, seed in enumerate(seeds)}
     return offsets, modes
 
 
@@ -525,27 +543,12 @@ def sensitivity_run(cells, header, folder, vdd):
 
     The summers are left out here because their inputs draw no DC current.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     listed = [(path, count) for path, count in devices(cells, "lane") if path.startswith("xfe.")]
-    zeros = {path: 0.0 for path, _ in listed}
-    copy, written = frontend_copy(cells, 0, zeros, "nominal", {}, load=False)
-    nominal = (copy, folder / "sensitivity_nominal.spice")
-    nominal[1].write_text("\n\n".join(written.values()) + "\n")
-    written, lines = {}, []
-    for number in range(len(listed) + 1):
-        shifts = dict(zeros)
-        if number:
-            path, count = listed[number - 1]
-            shifts[path] = SIGMA_VT / math.sqrt(count)
-        copy, written = frontend_copy(cells, number, shifts, f"d{number}", written, load=False)
-        lines += copy
-    copies = (lines, folder / "sensitivity_cells.spice")
-    copies[1].write_text("\n\n".join(written.values()) + "\n")
-    found = frontend_runs("sensitivity", "front end, one device at +1 sigma a copy", copies, nominal,
-                          len(listed) + 1, header, folder, vdd)
-    return {mode: {path: values[number + 1][0] - values[0][0] for number, (path, _) in enumerate(listed)}
-            for mode, values in found.items()}
+    cases = [{path: SIGMA_VT / math.sqrt(count)} for path, count in listed]
+    found = altered_runs("sensitivity", "front end, one device at +1 sigma at a time", cells, cases, header, folder,
+                         vdd, load=False)
+    return {mode: {path: results[number][0] - nominal[0] for number, (path, _) in enumerate(listed)}
+            for mode, (nominal, results) in found.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -557,7 +560,8 @@ def sensitivity_run(cells, header, folder, vdd):
 # is a stepped source at the seed's own gain-stage common mode. Even data and
 # error slicers fire on ck0 and the odd slicer on ck180, whose first rising
 # edge comes half a period after ck0's, so no slicer decides in the operating
-# point.
+# point. Each seed has decks of its own: the summer gains with the untrimmed
+# bisection, one deck a count of the trim search, and the trimmed bisection.
 
 SLICERS = {"even": ("de", "deb"), "odd": ("do", "dob"), "error": ("derr", "derrb")}
 TRIM_PREFIX = {"even": "ofe", "odd": "ofo", "error": "ofr"}
@@ -585,8 +589,9 @@ MEMORY_LEVELS = (0.008, 0.004, 0.002, 0.001, 0.0, -0.001, -0.002, -0.004, -0.008
                  -0.004, -0.002, -0.001, 0.0, 0.001, 0.002, 0.004, 0.008)
 MEMORY_HOLD = 2
 
-# Against 0.5 ps steps on two seeds, 3 ps moved no balance point by more than
-# 0.13 mV at the summer input, where 5 ps moved one by 1 mV.
+# Against 0.5 ps steps on seeds 2 and 10 at tt, 3 ps moved one of 12 balance
+# points by one last interval and one final code by one, where 5 ps moved five
+# balance points and two final codes, one of them by two.
 MAX_STEP = 3e-12
 
 # end of the run that decides every latch once, after both slicer clocks have fallen
@@ -717,6 +722,14 @@ class Slicers:
             nets = [f"{port}_k{code}" if port not in ("vdd", "vss") else ("vdd" if port == "vdd" else "0")
                     for port in ports]
             lines.append(f"xk{code} {' '.join(nets)} {cell}")
+        # inverter guesses: without them the operating point of the 64 copies took 189 iterations, with them 5
+        body = " ".join(self.cells["trim_dac"]["body"])
+        for bit in range(6):
+            if not re.search(rf"\bcodet{bit}\b", body) or not re.search(rf"\bcodeb{bit}\b", body):
+                raise OffsetError(f"trim_dac has no nodes codet{bit} and codeb{bit} to guess")
+        for code in range(TOP_CODE + 1):
+            lines += [f".nodeset v(xk{code}.codet{bit})={level * self.vdd:.4f} v(xk{code}.codeb{bit})="
+                      f"{(1 - level) * self.vdd:.4f}" for bit, level in zip(range(5, -1, -1), bits_of(code))]
         lines += [lane.OPTIONS, ".control", "op", "print all > dac_table.txt", "quit", ".endc", ".end"]
         run_deck(lines, "dac_table", self.folder)
         table = self.folder / "dac_table.txt"
@@ -821,7 +834,11 @@ class Slicers:
     # ------------------------------------------------------------------------
 
     def count(self, codes):
-        """Ones among DECISIONS decisions of every slicer, zero asserted, from the run's own operating point."""
+        """Ones among DECISIONS decisions of every slicer, zero asserted, from the run's own operating point.
+
+        Every count is a run of its own because the trim DAC's output settles with a time constant of about
+        0.47 ns, near three clock periods, so codes moved within one transient would take many cycles to settle.
+        """
         name = f"search_{self.searched}"
         self.searched += 1
         edges = edge_times(CLOCK_START, SKIPPED + DECISIONS)[SKIPPED:]

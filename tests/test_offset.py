@@ -229,6 +229,64 @@ def test_balance_refuses_a_swapped_sign_a_short_log_an_end_and_an_undecided_latc
         offset.balance(bisection_log("x", 0.004, limits, steps).replace("0.7000", "nan"), "x", limits, steps, VDD)
 
 
+def shared_log(number, even, error, limits, steps):
+    """The lines a deck echoes while ck0's even and error slicers share their input: the level is the even
+    slicer's next one until it is done and the error slicer's after that, and a decision counts for every slicer
+    whose own next level it was."""
+    state = {"even": [*limits, 0, even], "error": [*limits, 0, error]}
+    lines = []
+    while any(found[2] < steps for found in state.values()):
+        slicer = "even" if state["even"][2] < steps else "error"
+        level = sum(state[slicer][:2]) / 2
+        for name, found in state.items():
+            low, high, taken, balance = found
+            if taken < steps and (low + high) / 2 == level:
+                one = level > balance
+                lines.append(f"bisect {name}_c{number} {taken} {level:.6f} {0.7 if one else -0.7:.4f}")
+                found[:3] = [low, level, taken + 1] if one else [level, high, taken + 1]
+    return lines
+
+
+@pytest.mark.parametrize("even, error", [(0.0021, 0.0034), (0.0034, 0.0021), (-0.0052, 0.0061), (0.0061, -0.0052)])
+def test_balance_reads_slicers_that_shared_their_levels(even, error):
+    limits, steps = offset.TRIMMED
+    resolution = (limits[1] - limits[0]) / 2 ** steps
+    lines = shared_log(0, even, error, limits, steps)
+    assert len(lines) == 2 * steps
+    log = "\n".join(lines) + "\n"
+    assert offset.balance(log, "even_c0", limits, steps, VDD) == pytest.approx(even, abs=resolution / 2)
+    assert offset.balance(log, "error_c0", limits, steps, VDD) == pytest.approx(error, abs=resolution / 2)
+
+
+def test_shared_levels_save_decisions_and_a_misplaced_level_fails():
+    limits, steps = offset.TRIMMED
+    lines = shared_log(0, 0.0021, 0.0034, limits, steps)
+    # the two balances part only at the last level but one, so ck0 takes steps + 1 decisions
+    assert len({line.split()[3] for line in lines}) == steps + 1
+    moved = [line.replace(" 0.002000 ", " 0.003000 ") if line.startswith("bisect error_c0") else line
+             for line in lines]
+    with pytest.raises(OffsetError):
+        offset.balance("\n".join(moved) + "\n", "error_c0", limits, steps, VDD)
+
+
+def test_clock_corners_coincide_exactly():
+    first, second = offset.clock_sources()
+    start, rise, fall, high = (float(word) for word in first.split("(")[1].split()[2:6])
+    delay = float(second.split("(")[1].split()[2])
+    assert delay == start + rise + high
+    assert delay == pytest.approx(offset.CLOCK_START + offset.PERIOD / 2, abs=1e-20)
+    assert rise == fall == offset.CLOCK_EDGE
+
+
+def test_instance_names_follow_the_copy():
+    assert offset.instance_name("xfe.xctle2.N4", "_c0") == "n.xfe_c0.xctle2.n4"
+    assert offset.instance_name("xdfe.xsumo.N12", "_c3") == "n.xxsumo_c3.n12"
+    with pytest.raises(OffsetError):
+        offset.instance_name("xdfe.xsle.N1", "_c0")
+    with pytest.raises(OffsetError):
+        offset.instance_name("xfe.", "_c0")
+
+
 def test_referred_multiplies_by_the_summer_gain():
     assert offset.referred(0.002, 1.5) == pytest.approx(0.003)
     assert offset.referred(-0.002, 1.5) == pytest.approx(-0.003)

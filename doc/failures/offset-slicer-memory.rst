@@ -58,10 +58,18 @@ bench with ``--memory`` at ff (run by hand on a copy of the project,
 schematic) gave the error slicer a largest least bound of 1.50 mV against
 1.61 mV, the same worst trimmed offset (6.03 mV, error slicer of seed 4)
 and one failed result check, now on a data slicer. The DAC node is
-therefore not the cause, and the capacitors were not kept. The memory more
-likely sits inside the StrongARM, where the conducting 16-fin threshold pair
-adds capacitance to the integration nodes that the reset devices must clear
-within half a clock period. That has not been probed yet.
+therefore not the cause, and the capacitors were not kept.
+
+A second probe ran one StrongARM alone at ff (schematic, ideal drive through
+440 ohm at the summer's 0.50 V common mode, trims and threshold through 40
+kohm, 2 fF on each output), with its threshold pair at 0.5 V as in the error
+slicer and at 0 V as in the data slicers, on ±10 mV inputs in runs of eight
+and then alternating. Just before each rising clock edge, sidep less siden
+held 0.10 mV (threshold pair on) and 0.27 mV (off) of the opposite sign to
+the last decision, and setb less resetb 0.05 mV. A latch alone therefore
+keeps far less than the millivolts seen in the DFE, so the memory comes from
+its surroundings there (the summer, the trim and threshold DACs and the
+other phase's tap drive together) and is not located yet.
 
 A hysteresis this wide makes a balance point known only to within it. The
 trim search settles inside the band from whatever history its counts leave,
