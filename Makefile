@@ -85,7 +85,7 @@ crossings: netlists
 	$(PYTHON) model/crossings.py -j $(JOBS)
 
 # Slicer offsets over 16 fixed mismatch seeds at each locked corner, about
-# 1,800 CPU s and 15 minutes a corner with two ngspice runs side by side.
+# 600 CPU s and 5 minutes a corner with two ngspice runs side by side.
 
 offset: netlists
 	@for corner in tt ss ff; do \

@@ -589,9 +589,8 @@ MEMORY_LEVELS = (0.008, 0.004, 0.002, 0.001, 0.0, -0.001, -0.002, -0.004, -0.008
                  -0.004, -0.002, -0.001, 0.0, 0.001, 0.002, 0.004, 0.008)
 MEMORY_HOLD = 2
 
-# Against 0.5 ps steps on seeds 2 and 10 at tt, 3 ps moved one of 12 balance
-# points by one last interval and one final code by one, where 5 ps moved five
-# balance points and two final codes, one of them by two.
+# Against 0.5 ps steps on seeds 2 and 10 at tt, 3 ps moved one final code of
+# six by one, where 4 ps moved three (one by three) and 5 ps two (one by two).
 MAX_STEP = 3e-12
 
 # end of the run that decides every latch once, after both slicer clocks have fallen
@@ -791,12 +790,12 @@ class Slicers:
             lines.append(f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}")
         return lines + [".control", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
 
-    def run(self, name, title, codes, zero, stop=None, control=(), whole=True):
+    def run(self, name, title, codes, zero, stop=None, control=(), reach_stop=True):
         path, copies = self.netlist(codes, name)
         lines = self.deck(title, path, copies, zero, stop, control)
         split = lines.index(".control")
         log = run_deck(lines[:split] + self.guesses(codes, zero) + lines[split:], name, self.folder)
-        if stop is not None and whole:
+        if stop is not None and reach_stop:
             check_end(log, "tran_end", stop)
         return log
 
@@ -901,10 +900,10 @@ class Slicers:
                                 f"let steps_{label} = steps_{label} + 1", "end", "end"]
                 if phase == "ck0":
                     even, error = f"even_c{number}", f"error_c{number}"
+                    level = f"$&ck0_level_c{number}"
                     control += [f"let ck0_level_c{number} = mid_{error}", f"if steps_{even} < {steps}",
                                 f"let ck0_level_c{number} = mid_{even}", "end",
-                                f"if steps_{error} < {steps}", *move_input(f"c{number}", (f"$&ck0_level_c{number}",) * 2),
-                                "end"]
+                                f"if steps_{error} < {steps}", *move_input(f"c{number}", (level, level)), "end"]
                 elif index + 1 < steps:
                     control += move_input(f"c{number}", (f"$&mid_odd_c{number}",) * 2)
             waiting = [f"steps_{label} < {steps}" for label in labels]
@@ -915,7 +914,7 @@ class Slicers:
             control.append("end")
         control += end_print("tran_end")
         log = self.run(name, f"offset: balance points by bisection, {name}", codes, zero=False, stop=stop,
-                       control=control, whole=False)
+                       control=control, reach_stop=False)
         paused = len(re.findall(r"(?m)^stopped ", log))
         check_stops(log, [time for time, _, _ in stops[:paused]])
         return {(slicer, seed): balance(log, f"{slicer}_c{number}", limits, steps, self.vdd)

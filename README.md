@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c71d740 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise; its model, logic and deck figures were the same in the earlier run of 58bbf8c. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. Each lane bench makes its own block runs, trains the RTL in Icarus against the model, runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the kit's flip-flops as the gearbox's first stage, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit c71d740 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise; its model, logic and deck figures were the same in the earlier run of 58bbf8c. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. The model and lane benches of one corner and channel mode share one set of block runs and one training of the RTL in Icarus against the model (made once under `build/shared`, keyed by a hash of everything they read). Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel. They come from the clean-clone CI run of commit c71d740, on the enlarged CTLE bank and with the front-end offset step in training. The lane benches ran six at once and took 1,428 to 1,628 CPU s each, over their 1,000 CPU s budget.
 
