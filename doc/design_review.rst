@@ -233,7 +233,8 @@ findings are listed in the following table.
      - A second full lane run for the start polarity breaks the lane
        bench's CPU budget.
      - Costs schedule.
-     - The second-polarity run is to be short (about 150 UI) or a make
-       target; it is not built yet (pending ``lane-start-polarity``).
-     - The lane benches print their CPU (``cpu_s``, ``cpu_lane_s``).
+     - The second-polarity runs are a make target of 150 UI each way, outside
+       CI.
+     - ``make start-polarity`` at tt (run by hand, results in the README).
+       The lane benches print their CPU (``cpu_s``, ``cpu_lane_s``).
 

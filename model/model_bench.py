@@ -15,6 +15,11 @@ from model.bitmodel import BlockError, Blocks, Receiver, stat_eye  # noqa: E402
 
 FRONTEND_OFFSET = 8e-3
 
+# A residual offset moves the slicer's threshold off the eye's centre, and
+# the vertical margin loses twice its size. The figure beside each margin
+# takes the largest offset after trim that the specification allows.
+RESIDUAL_OFFSET = 12e-3
+
 
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -59,10 +64,12 @@ def main():
 
     # margins, estimates at 1.5 mV rms noise and 300 fs rms jitter
     print(f"margin_mv = {at12['margin_mv']:.4f}")
+    print(f"margin_offset_mv = {at12['margin_mv'] - 2e3 * RESIDUAL_OFFSET:.4f}")
     print(f"margin_ui = {at12['margin_ui']:.4f}")
     print(f"isi_eye_mv = {at12['isi_eye_mv']:.4f}")
     print(f"isi_eye_ui = {at12['isi_eye_ui']:.4f}")
     print(f"margin14_mv = {at14['margin_mv']:.4f}")
+    print(f"margin14_offset_mv = {at14['margin_mv'] - 2e3 * RESIDUAL_OFFSET:.4f}")
     print(f"margin14_ui = {at14['margin_ui']:.4f}")
     print(f"isi_eye14_mv = {at14['isi_eye_mv']:.4f}")
     print(f"isi_eye14_ui = {at14['isi_eye_ui']:.4f}")
