@@ -68,8 +68,16 @@ and then alternating. Just before each rising clock edge, sidep less siden
 held 0.10 mV (threshold pair on) and 0.27 mV (off) of the opposite sign to
 the last decision, and setb less resetb 0.05 mV. A latch alone therefore
 keeps far less than the millivolts seen in the DFE, so the memory comes from
-its surroundings there (the summer, the trim and threshold DACs and the
-other phase's tap drive together) and is not located yet.
+its surroundings there.
+
+A third probe held both summers' tap inputs static (at vdd and vss instead
+of the other phase's SR latch) in a copy of the DFE, and ran the bench with
+``--memory`` at tt on seeds 2, 8, 9 and 12 beside an unchanged copy (runs by
+hand, schematic). Seed 8's error slicer kept the same band, from 1.43 to
+5.71 mV at the slicer input, in both. The tap feedback is therefore not the
+cause either. What remains is the summer's own output network under the
+kickback of two slicers, and the trim DAC of the error slicer, neither of
+which has been probed.
 
 A hysteresis this wide makes a balance point known only to within it. The
 trim search settles inside the band from whatever history its counts leave,
