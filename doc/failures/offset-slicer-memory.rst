@@ -75,9 +75,12 @@ of the other phase's SR latch) in a copy of the DFE, and ran the bench with
 ``--memory`` at tt on seeds 2, 8, 9 and 12 beside an unchanged copy (runs by
 hand, schematic). Seed 8's error slicer kept the same band, from 1.43 to
 5.71 mV at the slicer input, in both. The tap feedback is therefore not the
-cause either. What remains is the summer's own output network under the
-kickback of two slicers, and the trim DAC of the error slicer, neither of
-which has been probed.
+cause either. A fourth probe of the same kind, with 200 fF from each output
+of the error slicer's trim DAC to vss, also kept that band. The staircase's
+levels are 1 to 4 mV apart at the summer input, so these probes show only
+that none of the changes brought the band under 1 mV, as the data slicers'
+bands are. What remains is the summer's own output network under the
+kickback of two slicers, which has not been probed.
 
 A hysteresis this wide makes a balance point known only to within it. The
 trim search settles inside the band from whatever history its counts leave,
