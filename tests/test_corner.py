@@ -68,14 +68,16 @@ def fake_runs(monkeypatch, tmp_path, calls):
     monkeypatch.setattr(corner, "ROOT", tmp_path / "root")
     monkeypatch.setattr(corner, "block_figures", block_figures)
     monkeypatch.setattr(corner, "train", train)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt a x\n.ends\n")
+    return header, cells
 
 
 def test_shared_runs_are_made_once_for_equal_inputs(monkeypatch, tmp_path):
     calls = []
-    fake_runs(monkeypatch, tmp_path, calls)
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    cells = tmp_path / "cells.spice"
+    header, cells = fake_runs(monkeypatch, tmp_path, calls)
     cells.write_text("* The cells of bench model_long\n.subckt a x\n.ends\n")
     first = corner.shared_runs("long", tmp_path / "model", header, cells, "tt", 0.7)
     cells.write_text("* The cells of bench lane_long\n.subckt a x\n.ends\n")
@@ -87,11 +89,7 @@ def test_shared_runs_are_made_once_for_equal_inputs(monkeypatch, tmp_path):
 
 def test_shared_runs_are_made_again_for_other_inputs(monkeypatch, tmp_path):
     calls = []
-    fake_runs(monkeypatch, tmp_path, calls)
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt a x\n.ends\n")
+    header, cells = fake_runs(monkeypatch, tmp_path, calls)
     corner.shared_runs("long", tmp_path / "one", header, cells, "tt", 0.7)
     corner.shared_runs("short", tmp_path / "two", header, cells, "tt", 0.7)
     cells.write_text(".subckt a x y\n.ends\n")
@@ -103,8 +101,6 @@ def test_shared_runs_are_made_again_for_other_inputs(monkeypatch, tmp_path):
 
 
 def test_shared_runs_refuse_a_missing_header(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, [])
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt a x\n.ends\n")
+    _, cells = fake_runs(monkeypatch, tmp_path, [])
     with pytest.raises(OSError):
         corner.shared_runs("long", tmp_path / "one", tmp_path / "nothing.spice", cells, "tt", 0.7)
