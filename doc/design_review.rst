@@ -36,11 +36,13 @@ The findings of the first review are listed in the following table.
      - ``make xcc-sweep`` (schematic, tt, ss, ff, rscale 0.8 and 1.2, input
        CM 0.34 and 0.38 V, both summers as load): hysteresis 0.33 mV or
        less, Vds1 139.9 mV or more at 150 mV output at ss, loop gain 0.031
-       to 0.049. Mismatch seeds 1 to 4 (20 mV/sqrt(nfin), ``make
-       xcc-sweep``): hysteresis, Vds1 and loop gain hold, but the output
-       common mode leaves its window in 37 of 48 runs, because the
-       common-mode loop runs on 4-fin devices (not fixed, listed in
-       ``signoff/pending``; ``doc/failures/xcc-cm-mismatch.rst``).
+       to 0.049. Mismatch seeds 1 to 4 (20 mV/sqrt(nfin)): on the cell
+       with one common-mode loop the output common mode left its window in
+       37 of 48 runs. With the slow second loop on stacked devices, the
+       runs with no mismatch and seeds 1 and 2 (36, transient) met every
+       limit (common mode 505.8 to 526.1 mV, hysteresis 0.59 mV at most),
+       and seeds 3 and 4 read 507.3 to 525.6 mV at their operating points
+       (``doc/failures/xcc-cm-mismatch.rst``, runs by hand).
    * - R2
      - One error sample a word cannot prove a 1e-3 flag rate in 50 us, the
        metric was degenerate, and no cycles were left for latency after a

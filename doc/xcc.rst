@@ -48,10 +48,16 @@ The parts of the cell are listed in the following table.
      - 300 ohm from vdd to the tap and 140 ohm from the tap to the output,
        so the tap carries 0.68 of the output swing and sits about 60 mV
        above the output
-   * - Common-mode loop
-     - R5 to R7, N1, N8 to N11
+   * - Fast common-mode loop
+     - R5 to R7, N8 to N11
      - output common mode divided by 0.554 and compared with the Vgs of the
-       bias diode N1
+       4-fin mirror load N9, holds the common mode at GHz rates
+   * - Slow common-mode loop
+     - R11 to R13, N1, N14 to N18, C15
+     - output common mode divided by 0.576 and compared with the bias diode N1
+       on stacks of 16 devices of 64 fins, integrated on 3 pF (about 15 MHz),
+       and fed back as 6 to 9 uA into the fast loop's sense node, which
+       trims out the fast loop's offset
 
 The tap is the level shift of the cross connection. It keeps the input
 devices' drain-source voltage (Vds1) near 190 mV at rest at tt, well away
@@ -485,6 +491,20 @@ runs miss a limit. The common-mode loop rests on 4-fin devices with 10 mV of
 threshold sigma, and it moves the output common mode by about 1.8 times their
 offset (36 mV sigma at tt). Seed 3 lifts the common mode by 55 mV. The stage
 then draws about 30% less current, so at ss its gain falls to 1.22 to 1.35
-and it compresses by up to 1.82 dB at 150 mV. This is not fixed in the
-cell. The cause and the figures are kept in the design failure note on the
-gain stage output common mode under mismatch.
+and it compresses by up to 1.82 dB at 150 mV. The figures above are those
+of the cell with one common-mode loop.
+
+The cell now has a second, slow loop on stacked devices (section 1), which
+cuts the output common mode's mismatch sigma from 30.9 to 2.5 mV over 40
+seeds at tt. On the new cell, the sweep's runs with no mismatch and with
+seeds 1 and 2 (36 runs, transient, called from the sweep's own measurement
+code two at a time because each run takes about 3.5 CPU minutes) met every
+limit: output common mode 505.8 to 526.1 mV, hysteresis 0.59 mV at most,
+compression 0.49 dB at most, Vds1 at 150 mV of output at ss 138.8 mV at
+least and loop gain 0.050 at most. Seeds 3 and 4 were read only from the
+operating point that the sweep takes its rest values from (which matched
+the transient runs within 0.1 mV), at 507.3 to 525.6 mV. Gain moved by -0.4
+to -1.9%, bandwidth by +0.3 to +0.8% and supply current by +0.9 to +4.7%
+over the 12 unseeded runs. These are runs by hand on a copy of the project,
+schematic. The crossed corners still miss the window (see the design
+failure note on the gain stage output common mode at crossed corners).
