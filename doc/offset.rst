@@ -24,7 +24,7 @@ Every transistor gets its own threshold shift through the instance
 parameter ``delvtrand`` of the kit's BSIM-CMG model, drawn as
 z x 20 mV / sqrt(nfin) with z from ``numpy.random.default_rng(seed)``. The
 draws follow the order in which the lane subcircuit (``spice/lane.sp`` and
-everything under it, 710 devices) lists its devices, and each device's value
+everything under it, 790 devices) lists its devices, and each device's value
 is written into its own copy of its cell, or for the front end altered into
 one nominal copy (section 3). A seed therefore gives the same
 draw at every corner, and the front-end and slicer runs of a seed share it.
@@ -244,8 +244,11 @@ against the earlier decks rerun in ``runs/offset3/fe1``).
 The results at each locked corner are listed in the following table. Each
 column comes from a run by hand on 21 December 2026 of the command that
 ``make offset`` gives that corner, ``SIGNOFF_CORNER=<corner> python3
-model/offset.py --folder runs/offset3/<corner>``, on the committed netlists
-(schematic). Offsets are the worst magnitude over the three slicers and the
+model/offset.py --folder runs/offset3/<corner>``, on the netlists of that
+day (schematic), when the lane held 710 devices. The gain stage has since
+gained 80 devices in its second common-mode loop, which moves every later
+device's draw, so the same seeds now give other slicer offsets. The CI
+figures on the present netlists are in the README. Offsets are the worst magnitude over the three slicers and the
 16 seeds, at the slicer input. The front-end figures are at the summer input,
 at the worse of the two codes.
 
