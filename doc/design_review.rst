@@ -119,10 +119,13 @@ The findings of the first review are listed in the following table.
    * - R9
      - CI over its time aim with faults run last on shared cores.
      - Costs schedule.
-     - One lane bench and one model bench per channel, 700 UI a lane run,
-       5 ps largest time step.
-     - Clean-clone CI run: 737 s of wall time on 8 cores, lane benches 563
-       to 711 CPU s each.
+     - One lane bench and one model bench per channel, sharing their block
+       runs and training, 590 UI a lane run at a 4 ps largest step, data and
+       clocks from B-source tables that set no breakpoints, and the input
+       stages of the kit's flip-flops as the gearbox's load.
+     - Clean-clone CI run of 335718a: 19 min 8 s of wall time and 5,913 CPU
+       s on 8 cores, lane benches 582 to 625 CPU s each, offset bench 486 to
+       502 CPU s a corner.
 
 2 Second review
 ---------------
