@@ -106,6 +106,14 @@ ff_hot_low, and the compression at 150 mV exceeds 1 dB at ss_cold. Vds1 is
 held to 120 mV at slow crossings only, as at the locked corners. The
 hysteresis and the loop gain stay within their limits everywhere.
 
+These runs used the cell with one common-mode loop. The cell has since
+gained a slow second loop on stacked devices, which holds the common mode
+under mismatch. The sweep at the two failing crossings alone, on the new
+cell (runs by hand, schematic), read 566.7 mV with 1.51 dB of compression
+and 3.08 to 3.85 mV of hysteresis at ss_cold, and 453.5 mV at ff_hot_low.
+The slow loop follows the common-mode shift of a compressed stage within
+the sweep's 80 ns passes, hence the hysteresis.
+
 4 Block runs of the long channel
 --------------------------------
 
@@ -226,7 +234,7 @@ listed in the following table.
 Note                                               State
 =================================================  ==========================================
 CTLE peaking short of 12 dB with low passives      fixed in ctle_stage
-Gain stage output common mode at crossed corners   open, the fix belongs in xcc_amp
+Gain stage output common mode at crossed corners   open, the reference belongs in xcc_amp
 Stage gains fall with the resistor spread          open, row met, the fix belongs in dfe_summer
 Model eye high on the long channel at ss_cold      open, the fix belongs in the model
 =================================================  ==========================================
