@@ -76,7 +76,8 @@ The findings of the first review are listed in the following table.
        demultiplexer; even and error data take a second flop on ck0, so all
        three streams change together.
      - ``lane_short`` and ``lane_long`` compare the transistor err lanes,
-       as captured by the kit's flip-flops, with the model's error samples
+       as read at the word-clock edges that the gearbox's flip-flops take
+       them on, with the model's error samples
        of the same bits at the stated positions and at positions moved by
        2 and 4 bits either way; they print the agreement and the best
        shift (0 expected). Results in the README.

@@ -27,8 +27,9 @@ SWING = 0.4
 DRIVER_CM = 0.35
 SETTLE_UI = 30
 
-# capture window of the gearbox's flops, the largest setup and hold time in
-# the kit's sequential Liberty (RVT, SS) over every data and clock slew
+# capture window of the gearbox's flops, the largest setup (55.7 ps) and
+# hold time (76.1 ps) in the kit's sequential Liberty (RVT, SS) over every
+# data and clock slew, rounded up
 SETUP = 60e-12
 HOLD = 80e-12
 
@@ -112,14 +113,10 @@ def pwl_text(name, node, points, scale, offset):
 # of its time points, so data and clocks come from B-source tables, which set
 # none. The edges are the same.
 
-def table_text(name, node, points, scale, offset):
+def table_text(name, node, points, scale=1.0, offset=0.0, factor=""):
+    """A B-source of the table offset + scale * value, times factor (an expression such as {vdd}) if given."""
     words = ", ".join(f"{time:.6e}, {offset + scale * value:.6f}" for time, value in points)
-    return f"{name} {node} 0 v = pwl(time, {words})"
-
-
-def clock_text(name, node, points):
-    words = ", ".join(f"{time:.6e}, {level:g}" for time, level in points)
-    return f"{name} {node} 0 v = {{vdd}} * pwl(time, {words})"
+    return f"{name} {node} 0 v = {factor + ' * ' if factor else ''}pwl(time, {words})"
 
 
 def clock_points(delay, period, edge, stop, inverted=False):
@@ -189,8 +186,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         "ccn cn inn 100n",
         "",
         "* bench clocks through 50 ohm, 15 ps edges, complementary from the start",
-        clock_text("bk0", "k0", clock_points(clock_delay, 2 * half, CLOCK_EDGE, stop)),
-        clock_text("bk1", "k1", clock_points(clock_delay, 2 * half, CLOCK_EDGE, stop, inverted=True)),
+        table_text("bk0", "k0", clock_points(clock_delay, 2 * half, CLOCK_EDGE, stop), factor="{vdd}"),
+        table_text("bk1", "k1", clock_points(clock_delay, 2 * half, CLOCK_EDGE, stop, inverted=True), factor="{vdd}"),
         "rk0 k0 ck0 50",
         "rk1 k1 ck180 50",
         "",

@@ -196,3 +196,11 @@ def test_error_agreement_refuses_bits_the_model_never_decided():
     levels = {name: np.zeros(4, dtype=np.int8) for name in lane.ERRS}
     with pytest.raises(lane.LaneError):
         lane.error_agreement(levels, {"lane0": 1000}, {0: 1, 2: 0})
+
+
+def test_table_text_scales_and_multiplies():
+    points = [(0.0, -1.0), (20e-12, 1.0)]
+    data = lane.table_text("bdp", "dp0", points, 0.4, 0.35)
+    assert data == "bdp dp0 0 v = pwl(time, 0.000000e+00, -0.050000, 2.000000e-11, 0.750000)"
+    clock = lane.table_text("bk0", "k0", points, factor="{vdd}")
+    assert clock.startswith("bk0 k0 0 v = {vdd} * pwl(time, 0.000000e+00, -1.000000")
