@@ -89,7 +89,7 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 
 The largest offsets before trim belong to the error slicers (52 to 58 mV against 20 to 29 mV for the data slicers), whose conducting 16-fin threshold pair adds its own mismatch. The trim codes then reach 5 and 59 of the DAC's 0 to 63. The bench's CPU stays over its 200 s budget: the seven search counts alone take about 16 clock periods a seed, and a period of one seed's DFE costs 0.8 to 1.5 CPU s, so 200 s would allow about 4 seeds. The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). One slicer search a corner fails its result check, because the slicer's balance moves with its recent decisions by 1 to 5 mV (`doc/failures/offset-slicer-memory.rst`), and such a die would end training with offset_fail. This stands in `signoff/pending`.
 
-The clean-clone CI run of commit 335718a took 19 min 8 s of wall time and 5,913 CPU s on 8 cores (`.ci/run` under `/usr/bin/time`, empty HOME), and ended SIGNOFF OPEN with only the six rows of the logic's OpenROAD flow open, which is not built yet. Both planted faults were caught. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
+The clean-clone CI run of commit 335718a took 19 min 8 s of wall time and 5,913 CPU s on 8 cores (`.ci/run` under `/usr/bin/time`, empty HOME), and ended SIGNOFF OPEN with only the six rows of the logic's OpenROAD flow open, which is not built yet. Both planted faults were caught. The clean-clone CI run of the next code change, f36631f (one table source for data and clocks in the lane bench), gave every figure of every bench the same, in 19 min 52 s and 6,116 CPU s, with the lane benches at 568 to 647 CPU s and the offset bench at 526 to 539 CPU s a corner. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
 
 At ss on the long channel the model's eye is 12.6% above the transistors': the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner. They agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
