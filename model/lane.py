@@ -46,6 +46,9 @@ LANE_PROBES = ({"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "ck
                 "sep": "xl.xdfe.sep", "sen": "xl.xdfe.sen", "sop": "xl.xdfe.sop", "son": "xl.xdfe.son",
                 "de": "xl.de", "do": "xl.do", "ck750": "ck750", "ck1g5": "ck1g5"}
                | {f"out_{name}": name for name in OUTPUTS})
+# Block supplies of spice/lane.sp, each read through its zero-volt source
+BLOCK_SUPPLIES = {"frontend": "v.xl.vsupply_fe", "dfe": "v.xl.vsupply_dfe",
+                  "clocking": "v.xl.vsupply_clk", "demux": "v.xl.vsupply_dmx"}
 CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
@@ -195,7 +198,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         "",
         *flop_loads(),
     ]
-    vectors = " ".join(f"v({name})" for name in LANE_PROBES.values()) + " i(vdd)"
+    vectors = " ".join([f"v({name})" for name in LANE_PROBES.values()]
+                       + [f"i({source})" for source in BLOCK_SUPPLIES.values()] + ["i(vdd)"])
     lines += [
         "",
         OPTIONS,
@@ -249,13 +253,16 @@ def read(path, stop, names):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise LaneError(f"unreadable waveforms in {path}: {error}") from error
-    if data.shape[1] != len(names) + 2:
-        raise LaneError(f"{path} holds {data.shape[1]} columns, not {len(names) + 2}")
+    columns = len(names) + len(BLOCK_SUPPLIES) + 2
+    if data.shape[1] != columns:
+        raise LaneError(f"{path} holds {data.shape[1]} columns, not {columns}")
     if not np.all(np.isfinite(data)):
         raise LaneError(f"{path} holds values that are not numbers")
     if data[-1, 0] < 0.999 * stop:
         raise LaneError(f"the run stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
     waves = {name: data[:, index + 1] for index, name in enumerate(names)}
+    for index, block in enumerate(BLOCK_SUPPLIES):
+        waves[f"supply_{block}"] = data[:, len(names) + 1 + index]
     waves["supply"] = -data[:, -1]
     return data[:, 0], waves
 
@@ -332,6 +339,9 @@ def figures_of(t, waves, bits, vdd, start):
 
     # supply energy over the data part of the run
     figure["energy_pj"] = 1e12 * measure.energy_per_bit(t, waves["supply"], vdd, first, t[-1], RATE)
+    for block in BLOCK_SUPPLIES:
+        figure[f"energy_{block}_pj"] = 1e12 * measure.energy_per_bit(t, waves[f"supply_{block}"], vdd, first, t[-1],
+                                                                     RATE)
     return figure, None
 
 

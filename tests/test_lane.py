@@ -45,22 +45,30 @@ def test_code_sources_refuse_a_code_of_seven_bits():
         lane.code_sources({"ctle": 64, "tap": 0, "thr": 0, "ofs_even": 0, "ofs_odd": 0, "ofs_err": 0})
 
 
+BLOCKS = len(lane.BLOCK_SUPPLIES)
+
+
 def write(path, rows, names):
-    header = " time " + " ".join(f"v({name})" for name in names) + " i(vdd)\n"
+    header = (" time " + " ".join(f"v({name})" for name in names) + " "
+              + " ".join(f"i({source})" for source in lane.BLOCK_SUPPLIES.values()) + " i(vdd)\n")
     path.write_text(header + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
 def test_read_gives_supply_current_as_delivered(tmp_path):
     names = ["a", "b"]
-    write(tmp_path / "lane.txt", [[0, 0.1, 0.2, -1e-3], [1e-9, 0.3, 0.4, -2e-3]], names)
+    blocks = [[1e-4, 2e-4, 3e-4, 4e-4], [5e-4, 6e-4, 7e-4, 8e-4]]
+    write(tmp_path / "lane.txt", [[0, 0.1, 0.2, *blocks[0], -1e-3], [1e-9, 0.3, 0.4, *blocks[1], -2e-3]], names)
     t, waves = lane.read(tmp_path / "lane.txt", 1e-9, names)
     assert waves["supply"] == pytest.approx([1e-3, 2e-3])
     assert waves["b"] == pytest.approx([0.2, 0.4])
+    # the zero-volt sources carry the current into each block, in the listed order
+    assert waves["supply_frontend"] == pytest.approx([1e-4, 5e-4])
+    assert waves["supply_demux"] == pytest.approx([4e-4, 8e-4])
 
 
 def test_read_refuses_a_short_run(tmp_path):
     names = ["a"]
-    write(tmp_path / "lane.txt", [[0, 0.1, -1e-3], [0.5e-9, 0.3, -2e-3]], names)
+    write(tmp_path / "lane.txt", [[0, 0.1, *[0] * BLOCKS, -1e-3], [0.5e-9, 0.3, *[0] * BLOCKS, -2e-3]], names)
     with pytest.raises(lane.LaneError):
         lane.read(tmp_path / "lane.txt", 1e-9, names)
 
@@ -72,7 +80,7 @@ def test_read_refuses_missing_garbled_and_nan_files(tmp_path):
     (tmp_path / "garbled.txt").write_text(" time v(a) i(vdd)\n0 0.1 zero\n")
     with pytest.raises(lane.LaneError):
         lane.read(tmp_path / "garbled.txt", 1e-9, names)
-    write(tmp_path / "nan.txt", [[0, float("nan"), 0], [1e-9, 0.1, 0]], names)
+    write(tmp_path / "nan.txt", [[0, float("nan"), *[0] * BLOCKS, 0], [1e-9, 0.1, *[0] * BLOCKS, 0]], names)
     with pytest.raises(lane.LaneError):
         lane.read(tmp_path / "nan.txt", 1e-9, names)
     write(tmp_path / "narrow.txt", [[0, 0], [1e-9, 0]], [])
