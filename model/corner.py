@@ -166,13 +166,16 @@ def block_figures(channel, folder, header, cells, corner, vdd):
     return figures, path
 
 
-def shared_runs(channel, folder, header, cells, corner, vdd):
+def shared_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
     """Block runs and training of one corner and channel mode, made once for every bench that asks with equal inputs.
 
     The model and lane benches of one corner and mode start together. The first takes a lock on a folder under
     build/shared named by a hash of everything the runs read, makes the runs there and leaves a mark, and the others
     wait on the lock and read the same files. A copy of the project with any source changed hashes differently
     and makes its own. Returns the figures, the path of blocks.json in the bench's folder, and the training.
+
+    A training that ends done with a failure flag is kept as it ended, and raises CornerError here unless
+    allow_flags is set. The model bench sets it to report the flags and the codes left.
     """
     place = ROOT / "build" / "shared" / f"{corner}-{channel}-{inputs_key(channel, header, cells, corner, vdd)}"
     place.mkdir(parents=True, exist_ok=True)
@@ -189,6 +192,14 @@ def shared_runs(channel, folder, header, cells, corner, vdd):
     Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / "blocks.json"
     path.write_text(json.dumps(figures))
+
+    failures = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
+    flags = trained.get("flags") if isinstance(trained, dict) else None
+    if not isinstance(flags, dict) or any(name not in flags for name in ("done", "busy") + failures):
+        raise CornerError(f"the training in {place} holds no full set of STATUS flags")
+    raised = [name for name in failures if flags[name]]
+    if raised and not allow_flags:
+        raise CornerError(f"training ended with {', '.join(raised)}; codes {trained.get('codes')}")
     return figures, path, trained
 
 
@@ -206,10 +217,17 @@ def inputs_key(channel, header, cells, corner, vdd):
 
 
 def train(figures_path, channel, folder):
-    """One training from reset of the RTL in Icarus against the model of these block figures."""
+    """One training from reset of the RTL in Icarus against the model of these block figures.
+
+    A run that ends done, failure flags or not, is returned as it ended. One that never reached done, or ended
+    still busy, raises CornerError.
+    """
     from tb.train import train as run_training
     result = run_training(figures_path, channel, Path(folder) / "train")
-    flags = [name for name in ("offset_fail", "ctle_fail", "lms_fail", "timeout") if result["flags"].get(name)]
-    if flags or not result["flags"].get("done"):
-        raise CornerError(f"training ended with {', '.join(flags) or 'no done'}; codes {result['codes']}")
+    flags = result.get("flags")
+    if not isinstance(flags, dict):
+        raise CornerError("the training returned no STATUS flags")
+    if not flags.get("done") or flags.get("busy"):
+        raised = [name for name, value in flags.items() if value and name not in ("busy", "done")]
+        raise CornerError(f"training never reached done ({', '.join(raised) or 'no flag'}); codes {result['codes']}")
     return result

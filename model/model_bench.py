@@ -8,10 +8,13 @@ import resource
 import sys
 from pathlib import Path
 
+from scipy import special
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import corner as bench  # noqa: E402
-from model.bitmodel import BlockError, Blocks, Receiver, stat_eye  # noqa: E402
+from model.bitmodel import BlockError, Blocks, ModelError, Receiver, stat_eye  # noqa: E402
+from model.bitmodel.stateye import Eye  # noqa: E402
 
 FRONTEND_OFFSET = 8e-3
 
@@ -19,6 +22,13 @@ FRONTEND_OFFSET = 8e-3
 # the vertical margin loses twice its size. The figure beside each margin
 # takes the largest offset after trim that the specification allows.
 RESIDUAL_OFFSET = 12e-3
+
+# noise, jitter and tail of the margins
+NOISE_RMS  = 1.5e-3
+JITTER_RMS = 300e-15
+Q          = 7.03
+
+FAILURES = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
 
 
 def cpu_seconds():
@@ -28,16 +38,46 @@ def cpu_seconds():
 
 
 def margins(blocks, codes, rate):
+    """Margins at the trained codes.
+
+    stat_eye refuses an eye that is closed at every phase. Such an eye has no width, and its height at the
+    sampling phase is the 1e-12 point of the ones there, which lies below the centred threshold.
+    """
     rx = Receiver(blocks, rate=rate)
-    return stat_eye(rx, codes["ctle"], codes["tap"], clock_delay=rx.sampling_phase(codes["ctle"]))
+    delay = rx.sampling_phase(codes["ctle"])
+    try:
+        return stat_eye(rx, codes["ctle"], codes["tap"], noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS, q=Q,
+                        clock_delay=delay)
+    except ModelError:
+        eye = Eye(rx, codes["ctle"], codes["tap"], delay)
+        probability = float(special.ndtr(-Q))
+        centre = eye.lower(0.0, probability, NOISE_RMS, JITTER_RMS)
+        if centre > 0:
+            raise
+        return {"margin_mv": 2e3 * centre, "margin_ui": 0.0,
+                "isi_eye_mv": 2e3 * eye.lower(0.0, probability, 0.0, 0.0),
+                "data_level_mv": 1e3 * float(eye.heights(0.0)[eye.cursors == 0][0]), "closed": True,
+                "note": "closed at every sampling phase"}
 
 
-def main():
+def report_margins(figures, suffix, rate):
+    """Margins at one rate, estimates at NOISE_RMS and JITTER_RMS."""
+    if figures["closed"]:
+        print(f"the eye at {rate:g} GBd is {figures['note']}")
+    print(f"margin{suffix}_mv = {figures['margin_mv']:.4f}")
+    print(f"margin{suffix}_offset_mv = {figures['margin_mv'] - 2e3 * RESIDUAL_OFFSET:.4f}")
+    print(f"margin{suffix}_ui = {figures['margin_ui']:.4f}")
+    print(f"isi_eye{suffix}_mv = {figures['isi_eye_mv']:.4f}")
+    if "isi_eye_ui" in figures:
+        print(f"isi_eye{suffix}_ui = {figures['isi_eye_ui']:.4f}")
+
+
+def main(arguments=None):
     parser = argparse.ArgumentParser(description="model bench: block runs, training, margins")
     parser.add_argument("--channel", choices=("short", "long"), required=True)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args()
+    options = parser.parse_args(arguments)
 
     folder = Path(options.folder or bench.ROOT / "build" / "model" / f"{options.channel}-{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -45,39 +85,48 @@ def main():
     try:
         header = bench.header_file(folder, options.corner)
         cells = bench.cells_file(folder)
-        figures, _, result = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
+        figures, _, result = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd,
+                                               allow_flags=True)
         blocks = Blocks.from_dict(figures)
         codes = result["codes"]
-        at12 = margins(blocks, codes, 12e9)
-        at14 = margins(blocks, codes, 14e9)
-    except (bench.CornerError, BlockError, RuntimeError, ValueError) as problem:
+        flags = {name: int(result["flags"][name]) for name in ("done",) + FAILURES}
+    except (bench.CornerError, BlockError, RuntimeError, ValueError, KeyError, TypeError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
 
     # training
-    print(f"train_us = {result['train_us']:.4f}")
-    print(f"train_cycles = {result['cycles']}")
-    for step, cycles in result["step_cycles"].items():
-        print(f"cycles_{step} = {cycles}")
+    for name, value in flags.items():
+        print(f"flag_{name} = {value}")
+    raised = [name for name in FAILURES if flags[name]]
+    if raised:
+        print(f"training ended with {', '.join(raised)}, so it has no training time; the margins are those "
+              "of the codes it left")
+    else:
+        print(f"train_us = {result['train_us']:.4f}")
+        print(f"train_cycles = {result['cycles']}")
+        for step, cycles in result["step_cycles"].items():
+            print(f"cycles_{step} = {cycles}")
     for name, value in codes.items():
         print(f"code_{name} = {value}")
 
-    # margins, estimates at 1.5 mV rms noise and 300 fs rms jitter
-    print(f"margin_mv = {at12['margin_mv']:.4f}")
-    print(f"margin_offset_mv = {at12['margin_mv'] - 2e3 * RESIDUAL_OFFSET:.4f}")
-    print(f"margin_ui = {at12['margin_ui']:.4f}")
-    print(f"isi_eye_mv = {at12['isi_eye_mv']:.4f}")
-    print(f"isi_eye_ui = {at12['isi_eye_ui']:.4f}")
-    print(f"margin14_mv = {at14['margin_mv']:.4f}")
-    print(f"margin14_offset_mv = {at14['margin_mv'] - 2e3 * RESIDUAL_OFFSET:.4f}")
-    print(f"margin14_ui = {at14['margin_ui']:.4f}")
-    print(f"isi_eye14_mv = {at14['isi_eye_mv']:.4f}")
-    print(f"isi_eye14_ui = {at14['isi_eye_ui']:.4f}")
+    # margins
+    found = {}
+    for suffix, rate in (("", 12), ("14", 14)):
+        try:
+            found[rate] = margins(blocks, codes, rate * 1e9)
+        except (ModelError, BlockError) as problem:
+            print(f"no eye was found at {rate} GBd on the codes of the training, so no margin is reported")
+            print(f"margins at {rate} GBd: {problem}", file=sys.stderr)
+            continue
+        report_margins(found[rate], suffix, rate)
+    if 12 not in found:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 0
 
     # data level against the threshold's top, front-end offset added
     slicer = figures["slicer"]
     top = slicer["threshold_balance_v"][slicer["threshold_codes"].index(63)]
-    level = at12["data_level_mv"] * 1e-3
+    level = found[12]["data_level_mv"] * 1e-3
     print(f"data_level_mv = {level * 1e3:.3f}")
     print(f"threshold_top_mv = {top * 1e3:.3f}")
     print(f"data_level_pct_of_top = {100 * (level + FRONTEND_OFFSET) / top:.2f}")

@@ -63,7 +63,8 @@ def fake_runs(monkeypatch, tmp_path, calls):
 
     def train(path, channel, folder):
         calls.append(("train", channel))
-        return {"codes": {"ctle": 50}, "train_us": 25.0}
+        flags = {"busy": 0, "done": 1, "offset_fail": 0, "ctle_fail": 0, "lms_fail": 0, "timeout": 0}
+        return {"codes": {"ctle": 50}, "train_us": 25.0, "flags": flags}
 
     monkeypatch.setattr(corner, "ROOT", tmp_path / "root")
     monkeypatch.setattr(corner, "block_figures", block_figures)

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py    model bench reports on trainings of known end
+# ----------------------------------------------------------------------------
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from model import corner, model_bench
+from model.bitmodel.synthetic import ideal_blocks
+
+LEVEL = 0.1
+NOISE = 1.5e-3
+Q = 7.03
+
+CLEAN = {"busy": 0, "done": 1, "offset_fail": 0, "ctle_fail": 0, "lms_fail": 0, "timeout": 0}
+CODES = {"ctle": 50, "tap": 0, "thr": 40, "ofs_even": 31, "ofs_odd": 33, "ofs_err": 30}
+STEPS = {"trim": 483, "ctle": 14267, "final": 2000, "frontend": 2500}
+
+
+def training(**flags):
+    """A training result as the Icarus run returns it, clean unless flags are given."""
+    flags = {**CLEAN, **flags}
+    clean = flags["done"] and not flags["busy"] and not any(flags[name] for name in model_bench.FAILURES)
+    return {"mode": "long", "codes": dict(CODES), "flags": flags, "passed": bool(clean), "metric_code": 12,
+            "step_cycles": dict(STEPS), "cycles": 19255, "train_us": 25.6733 if clean else None}
+
+
+@pytest.fixture
+def runs(monkeypatch, tmp_path):
+    """Real shared runs in a root of their own, on ideal block figures and a stand-in for the Icarus training."""
+    state = {"figures": ideal_blocks(level=LEVEL, codes=(50,)), "training": training(), "trainings": 0}
+
+    def block_figures(channel, folder, header, cells, corner_name, vdd):
+        path = Path(folder) / "blocks.json"
+        path.write_text(json.dumps(state["figures"]))
+        return state["figures"], path
+
+    def run_training(figures_path, channel, folder):
+        state["trainings"] += 1
+        return json.loads(json.dumps(state["training"]))
+
+    monkeypatch.setattr(corner, "ROOT", tmp_path / "root")
+    monkeypatch.setattr(corner, "block_figures", block_figures)
+    monkeypatch.setattr("tb.train.train", run_training)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 105\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt a x\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    state["header"], state["cells"] = header, cells
+    return state
+
+
+def bench(tmp_path, capsys, name="run"):
+    status = model_bench.main(["--channel", "long", "--corner", "ss", "--folder", str(tmp_path / name)])
+    printed = capsys.readouterr()
+    figures = {found[0]: float(found[1]) for found in re.findall(r"(?m)^(\w+) = (\S+)$", printed.out)}
+    return status, figures, printed
+
+
+# ----------------------------------------------------------------------------
+# Clean and flagged trainings
+# ----------------------------------------------------------------------------
+
+def test_a_clean_training_reports_its_time_and_margins(runs, tmp_path, capsys):
+    status, figures, _ = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["train_us"] == pytest.approx(25.6733)
+    assert figures["flag_done"] == 1 and figures["flag_ctle_fail"] == 0
+    assert figures["margin_mv"] == pytest.approx(2e3 * (LEVEL - Q * NOISE), abs=0.05)
+    assert figures["code_ctle"] == 50
+
+
+@pytest.mark.parametrize("flag", ("offset_fail", "timeout"))
+def test_a_flagged_training_reports_flags_codes_and_margins_but_no_time(runs, tmp_path, capsys, flag):
+    runs["training"] = training(**{flag: 1})
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 0
+    assert "train_us" not in figures and "train_cycles" not in figures
+    assert figures[f"flag_{flag}"] == 1 and figures["flag_done"] == 1
+    assert sum(figures[f"flag_{name}"] for name in model_bench.FAILURES) == 1
+    assert figures["code_thr"] == 40 and figures["code_ofs_odd"] == 33
+    assert figures["margin_mv"] == pytest.approx(2e3 * (LEVEL - Q * NOISE), abs=0.05)
+    assert f"training ended with {flag}" in printed.out
+
+
+def test_a_training_that_never_reached_done_fails_the_bench(runs, tmp_path, capsys):
+    runs["training"] = training(done=0, busy=1, timeout=1)
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 1
+    assert not figures
+    assert "never reached done" in printed.err
+
+
+def test_a_training_done_but_still_busy_fails_the_bench(runs, tmp_path, capsys):
+    runs["training"] = training(busy=1)
+    assert bench(tmp_path, capsys)[0] == 1
+
+
+def test_a_training_without_its_flags_fails_the_bench(runs, tmp_path, capsys):
+    runs["training"] = {key: value for key, value in training().items() if key != "flags"}
+    status, _, printed = bench(tmp_path, capsys)
+    assert status == 1
+    assert "STATUS flags" in printed.err
+
+
+# ----------------------------------------------------------------------------
+# The lane bench stays strict
+# ----------------------------------------------------------------------------
+
+def test_shared_runs_refuse_flags_unless_allowed_and_keep_the_training(runs, tmp_path):
+    runs["training"] = training(lms_fail=1)
+    arguments = ("long", tmp_path / "lane", runs["header"], runs["cells"], "ss", 0.665)
+    with pytest.raises(corner.CornerError, match="lms_fail"):
+        corner.shared_runs(*arguments)
+    _, _, trained = corner.shared_runs(*arguments, allow_flags=True)
+    assert trained["flags"]["lms_fail"] == 1
+    with pytest.raises(corner.CornerError, match="lms_fail"):
+        corner.shared_runs(*arguments)
+    assert runs["trainings"] == 1
+
+
+# ----------------------------------------------------------------------------
+# Closed eyes
+# ----------------------------------------------------------------------------
+
+def test_an_eye_closed_at_every_phase_reports_its_negative_margin(runs, tmp_path, capsys):
+    faint = 5e-3
+    runs["figures"] = ideal_blocks(level=faint, codes=(50,))
+    runs["training"] = training(ctle_fail=1)
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["margin_mv"] == pytest.approx(2e3 * (faint - Q * NOISE), abs=0.05)
+    assert figures["margin_ui"] == 0.0
+    assert figures["isi_eye_mv"] == pytest.approx(2e3 * faint, abs=0.05)
+    assert "closed at every sampling phase" in printed.out
+
+
+def test_codes_outside_the_block_runs_give_no_margin(runs, tmp_path, capsys):
+    runs["training"] = dict(training(ctle_fail=1), codes={**CODES, "ctle": 48})
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["code_ctle"] == 48
+    assert not any(name.startswith(("margin", "isi_eye")) for name in figures)
+    assert "no margin is reported" in printed.out
