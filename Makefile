@@ -11,7 +11,7 @@ NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic startup-vcm xcc-sweep xcc-technique start-polarity crossings offset signoff clean
+.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic flow startup-vcm xcc-sweep xcc-technique start-polarity crossings offset margin-scan training-trace loss-sweep signoff clean
 
 all: netlists
 
@@ -98,6 +98,25 @@ offset: netlists
 start-polarity: netlists
 	$(PYTHON) model/start_polarity.py --channel long --corner tt
 	$(PYTHON) model/start_polarity.py --channel short --corner tt
+
+# Model margin and bathtub against sampling phase at ss, both modes, on
+# trained codes (doc/margin_scan.png).
+
+margin-scan: netlists
+	$(PYTHON) benches/margin_scan.py --corner ss
+
+# Codes of one RTL training against the model at tt on the long channel
+# (doc/training_trace.png).
+
+training-trace: netlists
+	$(PYTHON) benches/training_trace.py --corner tt --channel long
+
+# Training and model margins from 2 to 36 dB at 6 GHz in both modes at tt
+# and ss (doc/loss_sweep.png), about 11 CPU minutes a corner with JOBS
+# points at once.
+
+loss-sweep: netlists
+	$(PYTHON) benches/loss_sweep.py --corner tt ss --jobs $(JOBS)
 
 signoff: netlists
 	signoff run signoff/lane.toml
