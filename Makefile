@@ -2,12 +2,13 @@
 # Makefile    builds, tests and signs off the receiver lane
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
-JOBS    ?= 2
-XSCHEM  ?= xschem
-BUILD   := build
-CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLIST := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+JOBS       ?= 2
+XSCHEM     ?= xschem
+BUILD      := build
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST    := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
@@ -47,6 +48,13 @@ model-short model-long: model-%: netlists
 
 logic:
 	$(PYTHON) tb/logic_bench.py
+
+# The logic through the stock OpenROAD flow in build/flow, and a picture of
+# the routed layout (klayout's Python module).
+
+flow:
+	$(PYTHON) flow/run.py
+	$(PYTHON_EXE) flow/plot.py
 
 # Start-up of vcm_ref from discharged host capacitors at each locked corner.
 # The run fails unless ngspice printed a settling time with no error and the

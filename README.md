@@ -121,17 +121,21 @@ The termination divider charges the host's two 100 nF coupling capacitors with a
 
 ## Set-up
 
-The lane needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The lane needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the stock OpenROAD-flow-scripts flow with its asap7 platform at `$FLOW_HOME` (OpenROAD, Yosys with read_slang, KLayout), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
     make lane          # block runs, training and the transistor lane at tt on both channels, eye PNGs
     make model         # block runs, training and model margins at tt on both channels
     make logic         # cocotb cases of the logic against the model, and the Icarus reset test
+    make flow          # the logic through the stock OpenROAD flow for asap7, slack and violations, routed plot
     make startup-vcm   # vcm_ref start-up from discharged coupling capacitors at tt, ss and ff
     make crossings     # short benches and lanes at the crossed corners (JOBS=2 runs at once)
     make start-polarity  # lane runs starting on a one and on a zero at tt
     make offset        # slicer and front-end offsets over 16 mismatch seeds at tt, ss and ff
     make xcc-sweep     # gain stage hysteresis sweep over corners, rscale and mismatch seeds
     make xcc-technique # gain stage against the same stage with fixed cascode gates
+    make margin-scan   # model margin and bathtub against sampling phase at ss, both modes
+    make training-trace  # codes of one RTL training against the model at tt, long channel
+    make loss-sweep    # training and model margins from 2 to 36 dB of channel loss at tt and ss
     make check         # tests of the measurements, the model, the block runs and the logic
 
 `make signoff` runs `signoff run signoff/lane.toml`, and `.ci/run` runs the whole of CI.
