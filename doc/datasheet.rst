@@ -1,0 +1,1051 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    quay-sampler receiver lane datasheet
+.. ----------------------------------------------------------------------------
+
+quay-sampler: 12 GBd NRZ receiver lane
+======================================
+
+quay-sampler receives 12 GBd NRZ data on one differential pair and delivers
+a 16-bit word at 750 MHz. It is built in transistors from pad to parallel
+word on the ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ± 5%
+from 0 to 105 C. A 100 Ω termination sits behind 200 fF pads. Two
+source-degenerated CTLE stages with switched RC codes and a gain stage with
+cross-coupled NMOS cascodes follow, then a half-rate direct one-tap DFE with
+StrongARM slicers and SR latches, dividers and a demultiplexer to eight
+lanes at 1.5 GHz. Logic on the word clock builds the word and trains the
+lane. One design serves a 5 dB and a 16 dB channel at 6 GHz.
+
+.. code-block:: text
+
+    pad/ESD ─ rx_term ─ ctle_stage ─ ctle_stage ─ xcc_amp ─┬─ dfe_summer even ─┬─ strongarm data even
+                                                           │      ▲ tap        └─ strongarm error even
+                                                           └─ dfe_summer odd ──── strongarm data odd
+    ck0/ck180 ─ clk_buf ─┬─ slicer clocks
+                         └─ div2 ─ div2 ─ div2 ─ retiming ─ demux2 tree ─ lane[7:0], err[3:0]
+                         rx_logic: gearbox ─ 16-bit word, training, PRBS checker, registers
+
+Every figure in this datasheet names its run and its source. Schematic
+figures come from ngspice runs of the xschem netlists with junction areas
+and 0.15 fF of estimated wire load on every local net. No analog layout is
+drawn on ASAP7. Model figures come from the bit-by-bit model, whose
+parameters come from block runs of the schematic at the same corner. Layout
+figures come from the logic's routed database. A transistor run of a few
+hundred bits proves no error rate, and ngspice's devices are silent in
+transient. Every rate below is an estimate of the model, with the noise and
+jitter that it assumes. The channels are the project's own RLGC models, and
+no compliance with a standard is claimed.
+
+1 Operating conditions
+----------------------
+
+The lane is specified at the three corners of the following table. Resistors
+and capacitors are ideal, with the spreads given as rscale and cscale, and
+every local net carries cwire times cscale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 14 18
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - rscale
+     - cscale
+     - cwire (fF)
+   * - tt
+     - typical
+     - 0.700
+     - 25
+     - 1.0
+     - 1.0
+     - 0.15
+   * - ss
+     - slow
+     - 0.665
+     - 105
+     - 1.2
+     - 1.1
+     - 0.15
+   * - ff
+     - fast
+     - 0.735
+     - 0
+     - 0.8
+     - 0.9
+     - 0.15
+
+The bench driver gives 800 mVppd into a matched 100 Ω load with 20 ps edges
+behind 200 fF pads, through 100 nF coupling capacitors of the host board.
+The bench clocks ck0 and ck180 are 6 GHz, rail to rail, driven through 50 Ω
+with 15 ps edges. The reference input iref takes 20 µA.
+
+2 Channel modes
+---------------
+
+One design serves both channels. The channel-mode register selects only the
+range of CTLE codes that training searches. The modes are listed in the
+following table, and their insertion loss is plotted in
+``doc/channel_loss.png``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 16 18 18
+
+   * - Mode
+     - Channel
+     - Loss at 6 GHz
+     - CTLE codes
+     - CTRL.mode
+   * - short
+     - package-and-trace route, RLGC ladder of 12 sections
+     - 5 dB
+     - 56 to 63
+     - 0
+   * - long
+     - board trace, RLGC ladder of 18 sections
+     - 16 dB
+     - 48 to 55
+     - 1
+
+.. image:: channel_loss.png
+
+The loss that each mode supports with training is given in section 8.
+
+3 Ports
+-------
+
+The analog part has the ports of the following table at its boundary with
+the bench and the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Meaning
+   * - inp, inn
+     - in
+     - Line input at the pads, AC coupled by the host
+   * - ck0, ck180
+     - in
+     - 6 GHz clocks, 0 and 180 degrees
+   * - iref
+     - in
+     - 20 µA reference current
+   * - rstb
+     - in
+     - Divider reset, active low
+   * - ctle5 to ctle0
+     - in
+     - CTLE code (rs[2:0] on bits 5 to 3, cs[2:0] on bits 2 to 0)
+   * - tap5 to tap0, thr5 to thr0
+     - in
+     - DFE tap code and error threshold code
+   * - ofe, ofo, ofr (6 bits each)
+     - in
+     - Offset trim codes of the even, odd and error slicers
+   * - zero
+     - in
+     - Input-zeroing switch of both summers
+   * - lane7 to lane0
+     - out
+     - Demultiplexed data at 1.5 GHz
+   * - err3 to err0
+     - out
+     - Demultiplexed error samples at 1.5 GHz
+   * - ck1g5, ck750
+     - out
+     - Lane clock and word clock
+   * - vdd, vss
+     - supply
+     - 0.7 V ± 5%
+
+The logic (``rx_logic``) has the ports of the following table. Every output
+but the word is driven from a flop with an asynchronous reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 50
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk
+     - in
+     - 1
+     - 750 MHz word clock (ck750)
+   * - rst_n
+     - in
+     - 1
+     - Reset, active low, asserted asynchronously and released on the clock
+   * - lane, err
+     - in
+     - 8, 4
+     - Demultiplexed data and error samples
+   * - reg_write, reg_address, reg_write_data
+     - in
+     - 1, 3, 32
+     - Host register port, written on the rising edge
+   * - reg_read_data
+     - out
+     - 32
+     - Register addressed at the previous rising edge
+   * - ctle_code, tap_code, thr_code
+     - out
+     - 6 each
+     - Codes to the analog part
+   * - ofs_even, ofs_odd, ofs_err
+     - out
+     - 6 each
+     - Offset trim codes to the analog part
+   * - zero
+     - out
+     - 1
+     - Asserted during the offset trim
+   * - word, word_err
+     - out
+     - 16, 8
+     - Parallel data, bit 0 first in time, and its error samples
+
+4 Codes
+-------
+
+The codes are static between trainings. Their ranges are listed in the
+following table (schematic, tt, from the block runs of the model benches,
+the ctle and dfe_loop benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Code
+     - Range
+     - Effect
+   * - ctle_code
+     - 0 to 63
+     - rs[2:0] sets the degeneration resistance and cs[2:0] the capacitor
+       bank of both CTLE stages. Code 0 peaks 0.52 dB and code 63 17.83 dB
+       at tt (section 6).
+   * - tap_code
+     - 0 to 63
+     - First-tap current of both summers, one polarity, 0 to about
+       120 mV at the summer output (a step of 242 mV between the two
+       decisions at code 63, tt)
+   * - thr_code
+     - 0 to 63, offset binary
+     - Error threshold, 246 mV·(2c − 63)/63 at the error slicer's input
+       (about 7.8 mV a step), no zero code
+   * - ofs_even, ofs_odd, ofs_err
+     - 0 to 63, mid-scale 32
+     - Slicer offset trim, ±60 mV at the slicer input in steps of about
+       1.9 mV
+
+5 Registers and word bits
+-------------------------
+
+Writes are taken on the rising edge at which reg_write is high, and reads are
+registered. Addresses 5 to 7 read as zero. The register map is listed in the
+following table. Fields and their reset values are given in section 4 of
+the training logic document (``doc/logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 54
+
+   * - Address
+     - Register
+     - Access
+     - Fields (bits)
+   * - 0
+     - CTRL
+     - write, read
+     - start (0), mode (1), prbs_enable (2), override (3)
+   * - 1
+     - STATUS
+     - read
+     - busy (0), done (1), offset_fail (2), ctle_fail (3), lms_fail (4),
+       timeout (5), step (10:8), metric (21:16)
+   * - 2
+     - CODES_LINK
+     - read, write under override
+     - ctle_code (5:0), tap_code (13:8), thr_code (21:16)
+   * - 3
+     - CODES_OFFSET
+     - read, write under override
+     - ofs_even (5:0), ofs_odd (13:8), ofs_err (21:16)
+   * - 4
+     - PRBS
+     - read
+     - errors (15:0), lock (16)
+
+Lane k carries half-word bit k, and half-word bit 0 is the first in time.
+Error lane j carries the error sample of half-word bit 2j. The gearbox
+captures the first half-word on the falling edge of the word clock and loads
+the word on the rising edge. The RTL and the model use the same positions,
+listed in the following table. Every lane bench checks the lane order on the
+transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Word bit
+     - Source
+     - Slicer
+   * - word[k], k = 0 to 7
+     - lane[k], first half-word
+     - even k on ck0, odd k on ck180
+   * - word[8 + k], k = 0 to 7
+     - lane[k], second half-word
+     - even k on ck0, odd k on ck180
+   * - word_err[j], j = 0 to 3
+     - err[j], first half-word, sample of word[2j]
+     - error slicer on ck0
+   * - word_err[4 + j], j = 0 to 3
+     - err[j], second half-word, sample of word[8 + 2j]
+     - error slicer on ck0
+
+6 Electrical characteristics
+----------------------------
+
+Every row of the specification is listed in the following table with its
+figure at each corner where it is held, its source and its limit. The
+figures come from the clean-clone CI run of commit 3af29a2 (``signoff run
+signoff/lane.toml``), which met every row. A row held at fewer corners
+leaves the others blank (·). The rows of the logic and its layout are held
+once, in the tt column, because they simulate no process corner, and the
+flow times its own slow and fast corners. Stretch rows gate nothing. The lane rows come
+from 536 bits (short channel) and 528 bits (long channel) of PRBS15 through
+pads, channel and the transistor lane on the codes that the RTL found
+against the model at the same corner. The model's margins are estimates at
+1e-12 with 1.5 mV rms noise at the summer output and 300 fs rms jitter,
+before residual offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 10 10 10 16
+
+   * - Row
+     - Source
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Differential return loss, worst from DC to 6 GHz (dB)
+     - schematic
+     - 14.33
+     - 12.24
+     - 14.47
+     - ≥ 8
+   * - CTLE peaking, gain at 6 GHz over gain at DC, lowest code (dB)
+     - schematic
+     - 0.523
+     - 0.711
+     - 0.323
+     - ≤ 2
+   * - CTLE peaking, gain at 6 GHz over gain at DC, highest code (dB)
+     - schematic
+     - 17.83
+     - 16.85
+     - 16.26
+     - ≥ 12
+   * - Slicer input-referred offset after trim, worst slicer and seed (mV)
+     - schematic
+     - 2.80
+     - 2.32
+     - 2.94
+     - ≤ 12
+   * - Slicer input-referred offset before trim, worst slicer and seed (mV)
+     - schematic
+     - 52.85
+     - 52.18
+     - 58.12
+     - printed, stretch
+   * - First-tap feedback settled ahead of the next sampling edge, worst of both loops at 20 mV input with ck180 moved 4 ps either way (ps)
+     - schematic
+     - 46.70
+     - 33.25
+     - 54.12
+     - ≥ 0
+   * - First-tap feedback timing margin, as dfe_timing_margin with every wire load doubled (ps)
+     - schematic
+     - 44.09
+     - 28.64
+     - 52.77
+     - ≥ 0, stretch
+   * - Summer output eye in the feedback-path bench (mV)
+     - schematic
+     - 31.59
+     - 39.53
+     - 30.89
+     - printed, stretch
+   * - Summer output eye in the feedback-path bench, wire loads doubled (mV)
+     - schematic
+     - 31.36
+     - 39.74
+     - 30.18
+     - printed, stretch
+   * - Bit errors, short channel, PRBS on the transistor lane
+     - schematic
+     - 0
+     - ·
+     - ·
+     - ≤ 0
+   * - Bits compared, short channel, transistor lane
+     - schematic
+     - 536
+     - ·
+     - ·
+     - ≥ 500
+   * - Bit errors, long channel, PRBS on the transistor lane
+     - schematic
+     - 0
+     - ·
+     - ·
+     - ≤ 0
+   * - Bits compared, long channel, transistor lane
+     - schematic
+     - 528
+     - ·
+     - ·
+     - ≥ 500
+   * - Bit errors, short channel, PRBS on the transistor lane
+     - schematic
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+   * - Bits compared, short channel, transistor lane
+     - schematic
+     - 536
+     - 536
+     - 536
+     - ≥ 500
+   * - Bit errors, long channel, PRBS on the transistor lane
+     - schematic
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+   * - Bits compared, long channel, transistor lane
+     - schematic
+     - 528
+     - 528
+     - 528
+     - ≥ 500
+   * - Differential eye at the summer output, long channel (mV)
+     - schematic
+     - ·
+     - 197.9
+     - ·
+     - ≥ 40
+   * - Energy per bit, pad to eight lanes, clock buffers and dividers included, short channel (pJ)
+     - schematic
+     - 0.394
+     - ·
+     - ·
+     - ≤ 1.2
+   * - Energy per bit, pad to eight lanes, clock buffers and dividers included, long channel (pJ)
+     - schematic
+     - 0.394
+     - ·
+     - ·
+     - ≤ 1.2
+   * - First bit of a word at the pad to the word-clock edge that registers it, short channel (UI)
+     - schematic and counted logic cycles
+     - 24.62
+     - 25.13
+     - 24.31
+     - ≤ 48
+   * - First bit of a word at the pad to the word-clock edge that registers it, long channel (UI)
+     - schematic and counted logic cycles
+     - 24.47
+     - 25.04
+     - 24.15
+     - ≤ 48
+   * - Latency, short channel, stretch bound (UI)
+     - schematic and counted logic cycles
+     - 24.62
+     - 25.13
+     - 24.31
+     - ≤ 40, stretch
+   * - Latency, long channel, stretch bound (UI)
+     - schematic and counted logic cycles
+     - 24.47
+     - 25.04
+     - 24.15
+     - ≤ 40, stretch
+   * - Summer-output eye height, model against transistors, short channel (%)
+     - model and schematic
+     - 4.20
+     - 4.87
+     - 3.40
+     - ≤ 20
+   * - Summer-output eye width, model against transistors, short channel (%)
+     - model and schematic
+     - 1.26
+     - 3.18
+     - 1.26
+     - ≤ 20
+   * - Summer-output eye height, model against transistors, long channel (%)
+     - model and schematic
+     - 1.31
+     - 12.64
+     - 0.499
+     - ≤ 20
+   * - Summer-output eye width, model against transistors, long channel (%)
+     - model and schematic
+     - 0
+     - 0.709
+     - 2.14
+     - ≤ 20
+   * - Training from reset, short channel, logic against the model (µs)
+     - model
+     - 25.67
+     - 25.67
+     - 25.67
+     - ≤ 50
+   * - Training from reset, long channel, logic against the model (µs)
+     - model
+     - 25.67
+     - 25.67
+     - 25.67
+     - ≤ 50
+   * - Vertical eye opening at BER 1e-12, short channel, 12 GBd (mV)
+     - model
+     - ·
+     - 195.0
+     - ·
+     - ≥ 15
+   * - Horizontal eye opening at BER 1e-12, short channel, 12 GBd (UI)
+     - model
+     - ·
+     - 0.932
+     - ·
+     - ≥ 0.2
+   * - Vertical eye opening at BER 1e-12, long channel, 12 GBd (mV)
+     - model
+     - ·
+     - 212.6
+     - ·
+     - ≥ 15
+   * - Horizontal eye opening at BER 1e-12, long channel, 12 GBd (UI)
+     - model
+     - ·
+     - 0.834
+     - ·
+     - ≥ 0.2
+   * - Vertical eye opening at BER 1e-12, short channel, 14 GBd (mV)
+     - model
+     - ·
+     - 194.5
+     - ·
+     - ≥ 15, stretch
+   * - Horizontal eye opening at BER 1e-12, short channel, 14 GBd (UI)
+     - model
+     - ·
+     - 0.91
+     - ·
+     - ≥ 0.2, stretch
+   * - Vertical eye opening at BER 1e-12, long channel, 14 GBd (mV)
+     - model
+     - ·
+     - 196.9
+     - ·
+     - ≥ 15, stretch
+   * - Horizontal eye opening at BER 1e-12, long channel, 14 GBd (UI)
+     - model
+     - ·
+     - 0.798
+     - ·
+     - ≥ 0.2, stretch
+   * - Failed checks of the self-checking logic bench
+     - RTL against the model
+     - 0
+     - ·
+     - ·
+     - ≤ 0
+   * - Cases run by the logic bench, one of them a calibration that cannot succeed
+     - RTL
+     - 13
+     - ·
+     - ·
+     - ≥ 4
+   * - Output bits unknown after reset in Icarus
+     - RTL
+     - 0
+     - ·
+     - ·
+     - ≤ 0
+   * - Detailed-routing violations of the logic after the stock flow
+     - routed layout
+     - 0
+     - ·
+     - ·
+     - ≤ 0
+   * - Antenna violations of the routed logic
+     - routed layout
+     - 0
+     - ·
+     - ·
+     - ≤ 0
+   * - Worst setup slack at the slow corner with a 5% derate (ns)
+     - routed layout
+     - 0.114
+     - ·
+     - ·
+     - ≥ 0
+   * - Worst hold slack at the slow corner with a 5% derate (ns)
+     - routed layout
+     - 0.0443
+     - ·
+     - ·
+     - ≥ 0
+   * - Worst setup slack at the fast corner with a 5% derate (ns)
+     - routed layout
+     - 0.383
+     - ·
+     - ·
+     - ≥ 0
+   * - Worst hold slack at the fast corner with a 5% derate (ns)
+     - routed layout
+     - 0.0211
+     - ·
+     - ·
+     - ≥ 0
+
+7 Training
+----------
+
+Nothing starts at reset. After reset release the host writes CTRL with the
+mode and start together, and the training time runs from reset release, that
+write included. The host must not start the first training before vcm_ref
+has settled, at least 6 ms after power-up (section 11). Training runs the
+steps of the following table in a fixed order. The cycles come from every
+model bench of the CI run named in section 6 (model, RTL in Icarus against
+the block runs of each corner), which gave the same counts at every corner
+and on both channels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 18 18
+
+   * - Step
+     - Method
+     - Cycles
+     - Time (µs)
+   * - Offset trim
+     - Zero asserted, binary search of each slicer's trim on the ones
+       density
+     - 483
+     - 0.64
+   * - CTLE search
+     - Sign-sign LMS on tap and threshold at each code of the mode, then a
+       threshold scan for the eye metric
+     - 14,267
+     - 19.02
+   * - Final LMS
+     - Best code, tap and threshold
+     - 2,000
+     - 2.67
+   * - Front-end offset
+     - Threshold on the zeros' and the ones' levels, the mean subtracted
+       from the three trims
+     - 2,500
+     - 3.33
+   * - Reset release to the first step, host write included
+     -
+     - 5
+     - 0.01
+   * - Total
+     -
+     - 19,255
+     - 25.67
+
+A failed result check sets its STATUS flag (offset_fail, ctle_fail,
+lms_fail, or timeout for a stall) and ends training with done set and busy
+clear, the codes of the failed step left readable. The training trace of
+``doc/training_trace.png`` shows the codes against time.
+
+The trace below comes from ``make training-trace`` (RTL in Icarus against
+the model of the tt block runs, long channel, run by hand). Training ended
+at 25.67 µs with CTLE 55, tap 0, threshold 56 and trims 32, 32 and 34. The
+threshold visits each CTLE code's ones' level and then scans below it, and
+in the front-end step it follows the zeros' level before it returns.
+
+.. image:: training_trace.png
+
+8 Supported channel loss
+------------------------
+
+The loss that each mode supports was found by training the RTL against the
+model over channels from 2 to 36 dB at 6 GHz (``make loss-sweep``, model, run
+by hand at tt and ss). Each channel is an RLGC ladder fitted by
+``channel/ladder.py`` with the long route's skin-effect and dielectric terms
+scaled by its loss over 16 dB, with the long route's 18 sections and 1 ns
+of delay, so that the 16 dB point is the long route itself. The loss is the
+ladder's S21 at 6 GHz in ngspice. The block runs are those of the corner,
+with the channel's response taken through the same driver, pads and
+termination. A point is supported when training ends done with no failure
+flag and the margins at 1e-12 meet the specification's 15 mV and 0.2 UI.
+The margins are listed in the following table (mV / UI at 12 GBd, 1.5 mV
+rms noise, 300 fs rms jitter, before residual offset).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Loss (dB)
+     - short mode, tt
+     - short mode, ss
+     - long mode, tt
+     - long mode, ss
+   * - 2
+     - 282.1 / 0.93
+     - 202.0 / 0.94
+     - 353.7 / 0.94
+     - 251.3 / 0.94
+   * - 5
+     - 271.1 / 0.92
+     - 194.6 / 0.93
+     - 335.5 / 0.93
+     - 240.4 / 0.93
+   * - 8
+     - 265.9 / 0.90
+     - 182.7 / 0.91
+     - 337.7 / 0.92
+     - 239.0 / 0.90
+   * - 11
+     - 267.4 / 0.87
+     - 190.7 / 0.86
+     - 321.1 / 0.90
+     - 232.4 / 0.88
+   * - 14
+     - 241.8 / 0.87
+     - 189.5 / 0.82
+     - 306.9 / 0.88
+     - 227.4 / 0.85
+   * - 16
+     - 223.3 / 0.85
+     - 167.3 / 0.82
+     - 297.0 / 0.86
+     - 212.6 / 0.83
+   * - 18
+     - 231.0 / 0.83
+     - 150.5 / 0.80
+     - 269.0 / 0.84
+     - 192.6 / 0.81
+   * - 20
+     - 190.5 / 0.80
+     - 129.6 / 0.77
+     - 234.9 / 0.80
+     - 166.5 / 0.78
+   * - 24
+     - 147.2 / 0.73
+     - 102.0 / 0.70
+     - 131.6 / 0.67
+     - 97.4 / 0.70
+   * - 28
+     - 58.8 / 0.55
+     - 52.9 / 0.63
+     - 30.6 / 0.36
+     - 9.9 / 0.32 (missed)
+   * - 32
+     - 15.9 / 0.35
+     - 17.3 / 0.47
+     - no end
+     - no end
+   * - 36
+     - no end
+     - no end
+     - no end
+     - no end
+
+Every trained point ended done with no failure flag, in 25.67 to 25.79 µs.
+The short mode is supported from 2 to 32 dB and the long mode from 2 to
+24 dB at ss (28 dB at tt). The two modes overlap over most of the range,
+and the long mode's codes give the larger margin up to 20 dB. From 24 dB
+the short mode's codes, which peak more, give the larger margin, and at
+28 dB the long mode misses 15 mV at ss (9.9 mV).
+
+At the points marked no end, training did not end. During the CTLE search
+the model's sampling-phase rule found no isolated one above half its height
+at the lowest code of the mode (48 or 56) and stopped the run, so no flag
+was set and no codes were left. This is a fault of the model, not a defined
+end of the logic, and it is open. The plot ``doc/loss_sweep.png`` shows the
+table.
+
+.. image:: loss_sweep.png
+
+9 Energy
+--------
+
+The lane's energy per bit is the mean supply power over the data part of
+each lane bench's run, divided by 12 Gb/s. It covers the whole analog part
+from the termination to the demultiplexer outputs, the clock buffers and
+dividers included, and leaves out the logic and the bench's own sources.
+Each block's share is read through a zero-volt source in its supply in
+``spice/lane.sp``. The figures are listed in the following table (schematic,
+CI run of section 6, pJ per bit, short channel / long channel).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - tt
+     - ss
+     - ff
+   * - Front end
+     - 0.2025 / 0.2032
+     - 0.1492 / 0.1499
+     - 0.2992 / 0.3000
+   * - DFE
+     - 0.1805 / 0.1805
+     - 0.1363 / 0.1363
+     - 0.2480 / 0.2478
+   * - Clock buffers and dividers
+     - 0.0072 / 0.0072
+     - 0.0063 / 0.0063
+     - 0.0087 / 0.0087
+   * - Retiming and demultiplexer
+     - 0.0021 / 0.0020
+     - 0.0019 / 0.0020
+     - 0.0024 / 0.0022
+   * - Reference current (20 µA)
+     - 0.0012 / 0.0012
+     - 0.0011 / 0.0011
+     - 0.0013 / 0.0013
+   * - Total
+     - 0.3936 / 0.3941
+     - 0.2949 / 0.2957
+     - 0.5595 / 0.5600
+
+The front end carries the CTLE stages, the gain stage, the bias and the
+termination's divider, and the DFE the summers with their tap currents,
+the four DACs and the slicers with their SR latches. The clock buffers and
+dividers switch small loads, so their share is under 2%. The specification
+binds the total at tt to 1.2 pJ.
+
+10 Latency
+----------
+
+Latency runs from the start of a word's first bit at the pad to the
+word-clock edge that loads the word register. The lane bench reads it from
+the transistor lane's outputs at the word clock, with the gearbox's counted
+cycles, as the worst over every whole word of the run. Its steps are listed
+in the following table (schematic, CI run of section 6, short channel /
+long channel).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Step (UI)
+     - tt
+     - ss
+     - ff
+   * - Rest of the word at the pad (counted)
+     - 15 / 15
+     - 15 / 15
+     - 15 / 15
+   * - Pad to lane outputs, last half-word (at most)
+     - 5.5 / 5.3
+     - 5.9 / 5.8
+     - 5.2 / 5.1
+   * - Lane outputs to the registering edge (least)
+     - 4.1 / 4.1
+     - 4.2 / 4.2
+     - 4.1 / 4.1
+   * - Total (worst word)
+     - 24.62 / 24.47
+     - 25.13 / 25.04
+     - 24.31 / 24.15
+
+The rest of the word is counted. The wait in the gearbox is the least time
+from a change of the lane outputs to the word-clock edge that takes it, so
+the step from pad to lane outputs is the remainder and is at most what the
+table gives.
+
+11 Start-up
+-----------
+
+No start-up path is built into rx_term. The termination divider charges the
+host's coupling capacitors with a time constant near 1.5 ms. ``make
+startup-vcm`` runs rx_term from discharged capacitors at each corner and
+prints when vcm_ref stays within 10 mV of its level: 3.87 ms at tt, 4.25 ms
+at ss and 3.31 ms at ff (schematic, run by hand on the committed netlist),
+and 4.96 ms at the latest at the crossed corners of ``make crossings``. The
+least time from power-up to the first start is therefore 6 ms.
+
+12 DFE feedback with doubled wire loads
+---------------------------------------
+
+The first tap is fed back directly. Each data slicer's SR latch drives the
+tap pair of the other phase's summer, which must settle within one UI. The
+``dfe_loop`` bench drives both loops with the deciding slicer at 20 mV, tap
+code 63 and ck180 moved 4 ps early and late, at the nominal wire load and
+with every wire load doubled. Its figures are listed in the following table
+(schematic, CI run of section 6), as nominal / doubled. The timing margin is
+the time from the tap's settling to 95% to the receiving slicer's clock
+edge. ``doc/dfe_loop.rst`` describes the bench and how each figure moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Timing margin, worst (ps)
+     - 46.7 / 44.1
+     - 33.2 / 28.6
+     - 54.1 / 52.8
+   * - Loop time (ps)
+     - 32.6 / 35.3
+     - 46.3 / 50.8
+     - 25.3 / 26.6
+   * - Clock to SR output (ps)
+     - 24.7 / 26.9
+     - 33.3 / 36.7
+     - 19.2 / 20.5
+   * - Tap step, 10% to 95% (ps)
+     - 10.5 / 11.0
+     - 16.7 / 18.1
+     - 8.2 / 8.3
+   * - Summer eye (mV)
+     - 31.6 / 31.4
+     - 39.5 / 39.7
+     - 30.9 / 30.2
+
+13 Logic layout
+---------------
+
+The logic is synthesised and laid out by the kit's stock OpenROAD flow for
+asap7 (``flow/run.py`` with ``flow/config.mk`` and ``flow/constraint.sdc``,
+``make flow``). It is synthesised in LVT cells against the slow Liberty,
+placed at 20% utilisation, given a
+clock tree, repaired at the slow and fast corners together and routed, with
+a timing derate of 5% on both corners (early 0.95, late 1.05). The word
+clock is 1,333 ps. The lanes change a quarter period after each edge of the
+word clock, and the host port, codes and word take a fifth of the period
+each way. The routed database is timed at each corner on its own, with the
+parasitics extracted from its wires. The figures are listed in the following
+table (layout, CI run of section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (routed layout)
+     - Value
+     - Limit
+   * - Detailed-routing violations
+     - 0
+     - 0
+   * - Antenna violations
+     - 0
+     - 0
+   * - Setup slack, slow (ns)
+     - 0.114
+     - ≥ 0
+   * - Hold slack, slow (ns)
+     - 0.044
+     - ≥ 0
+   * - Setup slack, fast (ns)
+     - 0.383
+     - ≥ 0
+   * - Hold slack, fast (ns)
+     - 0.021
+     - ≥ 0
+   * - Cells
+     - 4,724
+     - 
+   * - Core area (µm²)
+     - 2,640
+     - 
+   * - CPU of the bench (s)
+     - 1,160
+     - 
+
+.. image:: flow_routed.png
+
+14 Margins from the model
+-------------------------
+
+The vertical margin and the bit error rate at the slow corner against the
+sampling phase are plotted in ``doc/margin_scan.png`` (``make margin-scan``,
+model, run by hand at ss on trained codes: short channel CTLE 57, long
+channel CTLE 55, tap 0 on both). The margins are estimates at 1e-12 with
+1.5 mV rms noise at the summer output and 300 fs rms jitter, before residual
+offset. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure (model, ss)
+     - short channel
+     - long channel
+   * - Margin at the trained phase (mV)
+     - 195.0
+     - 212.6
+   * - Highest margin (mV), phase from the trained one (UI)
+     - 195.6, −0.19
+     - 218.6, −0.12
+   * - Width at 0 mV (UI)
+     - 0.93
+     - 0.83
+   * - Width at 15 mV (UI)
+     - 0.91
+     - 0.81
+
+.. image:: margin_scan.png
+
+15 Open items
+-------------
+
+Every item that is not met stands in ``signoff/pending``, which CI prints.
+Beyond the rows of section 6, the items of the following table are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - State
+   * - Gain stage at crossed corners
+     - The output common mode leaves its 0.50 to 0.53 V window at the
+       crossings ss_cold (567 mV, 1.5 dB of compression, 3.9 mV of
+       hysteresis) and ff_hot_low (453 mV), schematic, ``make crossings``
+       and ``make xcc-sweep``. The lane carried PRBS with no error at both.
+   * - Model at ss_cold
+     - The model's summer eye on the long channel is 59.3% above the
+       transistors' at the crossing ss_cold (``make crossings``).
+   * - Slicer memory
+     - One trim search in 48 fails its result check at each corner in the
+       ``offset`` bench, because the slicer's balance moves with its recent
+       decisions by 1 to 5 mV. Such a die would end training with
+       offset_fail.
+   * - Lossy channels
+     - Training does not end on channels of 32 dB and more (section 8).
+   * - Gearbox load
+     - The lane bench loads each lane output with the input stages of the
+       kit's x1 RVT flops, and the routed logic uses x4 LVT flops. Their D
+       and CLK devices have the same fin counts.
+
+16 Sign-off
+-----------
+
+``signoff run signoff/lane.toml`` is the sign-off of the lane, and only its
+last line SIGNOFF PASS signs it off. The clean-clone CI run of commit
+3af29a2 ended SIGNOFF PASS, with 37 of 37 rows met and the four planted
+faults caught (a CTLE switch polarity, a training start that keeps the tap,
+the error slicer's threshold pair crossed twice, and the flow's hold margin
+left at -200 ps). It took 31 min 54 s and 7,883 CPU s on 8 cores.
+
+@RELEASE@

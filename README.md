@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 335718a (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), and model figures from the bit-by-bit model on that corner's block runs. The model and lane benches of one corner and channel mode share one set of block runs and one training of the RTL in Icarus against the model (made once under `build/shared`, keyed by a hash of everything they read). Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 3af29a2 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. The model and lane benches of one corner and channel mode share one set of block runs and one training of the RTL in Icarus against the model (made once under `build/shared`, keyed by a hash of everything they read). Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel. A bench's CPU includes the shared block runs and training (about 120 s) where that bench made them; in this run the lane benches made all six.
 
@@ -35,7 +35,8 @@ The lane figures at each corner are listed in the following table, as short chan
 | Energy per bit (pJ, schematic) | 0.394 / 0.394 | 0.295 / 0.296 | 0.560 / 0.560 | at most 1.2 at tt |
 | Latency, pad to word register clock edge (UI) | 24.6 / 24.5 | 25.1 / 25.0 | 24.3 / 24.1 | at most 48 (40 stretch) |
 | Trained CTLE, tap and threshold codes | 57, 0, 54 / 55, 0, 56 | 57, 0, 49 / 55, 0, 51 | 58, 0, 54 / 54, 0, 54 |  |
-| CPU of the bench (s) | 610 / 609 | 601 / 594 | 625 / 582 | 1,000 (budget) |
+| Energy of the front end / DFE (pJ, short channel, schematic) | 0.203 / 0.180 | 0.149 / 0.136 | 0.299 / 0.248 |  |
+| CPU of the bench (s) | 583 / 561 | 546 / 521 | 571 / 555 | 1,000 (budget) |
 
 The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Their figures are listed in the following table, as short channel / long channel. In this run they read the shared block runs and training that the lane benches had made, so their own CPU is small.
 
@@ -51,11 +52,11 @@ The model benches train the RTL against the model at each corner and estimate th
 | Horizontal margin at 14 GBd (UI) | 0.92 / 0.83 | 0.91 / 0.80 | 0.91 / 0.80 | stretch, 0.2 at ss |
 | Data level with 8 mV of offset, share of the threshold's top (%) | 69.4 / 78.5 | 56.4 / 63.3 | 73.8 / 74.7 | at most 80 (review T4) |
 | Trained CTLE code | 57 / 55 | 57 / 55 | 58 / 54 |  |
-| CPU of the bench (s) | 7 / 8 | 6 / 7 | 9 / 9 | at most 200 (budget) |
+| CPU of the bench (s) | 4 / 5 | 5 / 5 | 5 / 5 | at most 200 (budget) |
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 13 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 25.67 µs in every model bench, counted from reset release with the host's write: 483 cycles of offset trim, 14,267 of CTLE search, 2,000 of final LMS and 2,500 of the front-end offset step. That last step runs the threshold on the zeros' level as well as the ones', takes the mean of the two as the front end's offset, which the trim cannot see, and subtracts it from the three trim codes. In the logic bench it left a planted front-end offset of +8 mV (short channel) and -12 mV (long channel) at 1.0 mV or less at the data slicers. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
 
-The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on the earlier hand-picked codes (short 56, long 50) and have not been made again on trained codes.
+The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on trained codes (short 57, long 55), run by hand at commit a128a8e with the same figures as the CI run. The clock buffers and dividers take under 2% of the energy and the retiming and demultiplexer under 1%, because they switch small loads (the datasheet, section 9).
 
 The front-end decks give the figures in the following table.
 
@@ -65,7 +66,7 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.52 | 0.71 | 0.33 | at most 2 |
 | CTLE peaking, code 63 (dB) | 17.84 | 16.86 | 16.26 | at least 12 |
 
-The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures (48 to 67 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled. `doc/dfe_loop.rst` gives the bench and how each figure moves.
+The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures (56 to 68 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled. `doc/dfe_loop.rst` gives the bench and how each figure moves.
 
 | Figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -85,11 +86,26 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 | Slicer searches failing the result check (of 48) | 1 | 1 | 1 |  |
 | Trim codes, lowest to highest | 10 to 56 | 7 to 58 | 5 to 59 | 0 to 63 |
 | Front end's offset at the summer input, rms / worst (mV) | 5.58 / 10.18 | 4.24 / 7.73 | 6.71 / 12.06 | 3 mV rms planned |
-| CPU of the bench (s) | 502 | 486 | 501 | 200 (budget, missed) |
+| CPU of the bench (s) | 479 | 469 | 493 | 200 (budget, missed) |
 
 The largest offsets before trim belong to the error slicers (52 to 58 mV against 20 to 29 mV for the data slicers), whose conducting 16-fin threshold pair adds its own mismatch. The trim codes then reach 5 and 59 of the DAC's 0 to 63. The bench's CPU stays over its 200 s budget: the seven search counts alone take about 16 clock periods a seed, and a period of one seed's DFE costs 0.8 to 1.5 CPU s, so 200 s would allow about 4 seeds. The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). One slicer search a corner fails its result check, because the slicer's balance moves with its recent decisions by 1 to 5 mV (`doc/failures/offset-slicer-memory.rst`), and such a die would end training with offset_fail. This stands in `signoff/pending`.
 
-The clean-clone CI run of commit 335718a took 19 min 8 s of wall time and 5,913 CPU s on 8 cores (`.ci/run` under `/usr/bin/time`, empty HOME), and ended SIGNOFF OPEN with only the six rows of the logic's OpenROAD flow open, which is not built yet. Both planted faults were caught. The clean-clone CI run of the next code change, f36631f (one table source for data and clocks in the lane bench), gave every figure of every bench the same, in 19 min 52 s and 6,116 CPU s, with the lane benches at 568 to 647 CPU s and the offset bench at 526 to 539 CPU s a corner. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
+The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in a session of its own, with the parasitics that the flow extracted. Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
+
+| Figure (routed layout) | Value | Limit |
+|---|---|---|
+| Detailed-routing violations | 0 | 0 |
+| Antenna violations | 0 | 0 |
+| Setup slack, slow / fast (ns) | 0.114 / 0.383 | at least 0 |
+| Hold slack, slow / fast (ns) | 0.044 / 0.021 | at least 0 |
+| Cells, core area | 4,724, 2,640 µm² |  |
+| CPU of the bench (s) | 1,160 | 600 (budget, missed) |
+
+The detailed router takes about 70% of the flow's CPU in two passes over every net, and a denser floorplan made it slower (1,146 CPU s at 40% in a run by hand), so the bench stays over its budget (`doc/failures/flow-router-cpu.rst`).
+
+Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
+
+The clean-clone CI run of commit 3af29a2 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 31 min 54 s of wall time and 7,883 CPU s (7,630 s user and 252 s system), within the 8,000 CPU s that CI allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 3,337 s with the shared block runs and training, the offset bench 1,441 s, the flow bench 1,160 s and the dfe_loop bench 378 s, and the tests about 450 s (455 s in a run of `make check` by hand). The faults took 648 s of wall time at the end, most of it the flow's own fault. The figures of every circuit bench equal those of the earlier runs of 335718a and f36631f, which took 5,913 and 6,116 CPU s without the flow and its fault. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
 
 At ss on the long channel the model's eye is 12.6% above the transistors': the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner. They agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
