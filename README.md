@@ -103,7 +103,7 @@ The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROA
 
 The detailed router takes about 70% of the flow's CPU in two passes over every net, and a denser floorplan made it slower (1,146 CPU s at 40% in a run by hand), so the bench stays over its budget (`doc/failures/flow-router-cpu.rst`).
 
-Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
+Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV against 212.6 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run; `signoff sim` of model_long at ss on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
 
 The clean-clone CI run of commit 3af29a2 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 31 min 54 s of wall time and 7,883 CPU s (7,630 s user and 252 s system), within the 8,000 CPU s that CI allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 3,337 s with the shared block runs and training, the offset bench 1,441 s, the flow bench 1,160 s and the dfe_loop bench 378 s, and the tests about 450 s (455 s in a run of `make check` by hand). The faults took 648 s of wall time at the end, most of it the flow's own fault. The figures of every circuit bench equal those of the earlier runs of 335718a and f36631f, which took 5,913 and 6,116 CPU s without the flow and its fault. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
 
@@ -126,6 +126,8 @@ Longer sweeps are make targets, run by hand, whose results are recorded here and
 | ff_passives_high | ff, 0 C, 0.735 V, 1.2, 1.1 | long / short | 0 in 520 / 0 in 528 | 426.4 / 388.0 | 3.0 / 8.7 |
 
 Three things failed at the crossings. The CTLE's peaking at code 63 fell to 11.42 dB at ss_passives_low, and the capacitor bank was enlarged (12.49 dB there now, 16.26 dB or more at the locked corners). The gain stage's output common mode leaves its 0.50 to 0.53 V window at ss_cold (570 mV, with 1.46 dB of compression) and at ff_hot_low (446 mV), because its common-mode reference follows the thresholds, whose process and temperature terms cancel only at the locked corners. With the second common-mode loop that the cell now has, it reads 567 mV with 1.51 dB and 3.9 mV of hysteresis at ss_cold and 453 mV at ff_hot_low (the gain stage's sweep alone at those crossings, run by hand), and no reference of the low-threshold devices that holds both pairings was found. At ss_cold the model's eye on the long channel is 59.3% above the transistors', from the second CTLE stage's common-mode limit after long runs, which the model leaves out; this is not fixed either. Both stand in `signoff/pending`. The stage gains fall with low resistors (60% of the long channel's eye is lost from ss to ss_review), but the eye stays at 73 mV or more, over the 40 mV of the specification's slow-corner row.
+
+`make loss-sweep` trains the RTL against the model over channels from 2 to 36 dB at 6 GHz in both modes at tt and ss, on ladders fitted with the long route's loss terms scaled and its delay kept (model, run by hand, `doc/loss_sweep.png`). Every point up to 28 dB trained with no failure flag. The margins meet 15 mV and 0.2 UI up to 32 dB in the short mode and up to 24 dB in the long mode at ss (28 dB at tt). At 32 dB in the long mode and 36 dB in both, training does not end: the model's sampling-phase rule stops the run at the lowest code of the mode (pending training-end-lossy, `doc/failures/loss-sweep-sampling-phase.rst`). `make margin-scan` gives the margin and bathtub against sampling phase at ss (`doc/margin_scan.png`, 0.91 and 0.81 UI wide at 15 mV on the short and long channels), and `make training-trace` the codes of one training at tt (`doc/training_trace.png`). The datasheet, sections 7, 8 and 14, gives their tables.
 
 `make start-polarity` trains at tt and runs 150 UI of the lane's PRBS window starting on a one and, inverted, on a zero (review R6). On the long channel both gave 0 errors in 133 bits with the pads' mean over the first 127 UI at -1.37 and +1.37 mV; on the short channel 0 errors in 132 bits with -2.29 and +2.29 mV (run by hand).
 
