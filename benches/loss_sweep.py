@@ -111,33 +111,8 @@ def swept_deck(loss_db, folder):
 
 def deck_loss(deck, name, folder):
     """The deck's differential S21 at 6 GHz between 50 ohm terminations, from ngspice .ac."""
-    folder = Path(folder)
-    data = folder / "s21.txt"
-    data.unlink(missing_ok=True)
-    points = int(round(AC_TOP / AC_STEP)) + 1
-    source = folder / "s21.sp"
-    source.write_text("\n".join([
-        f"* {name} differential S21 between 50 ohm terminations",
-        f".include \"{deck}\"",
-        "Vp sp 0 dc 0 ac 1", "Vn sn 0 dc 0 ac -1",
-        "Rsp sp inp 50", "Rsn sn inn 50",
-        f"Xchannel inp inn outp outn {name}",
-        "Rlp outp 0 50", "Rln outn 0 50",
-        ".control",
-        f"ac lin {points} 0 {AC_TOP:g}",
-        "let sdd = v(outp) - v(outn)",
-        "let sdd_re = real(sdd)",
-        "let sdd_im = imag(sdd)",
-        f"wrdata {data.name} sdd_re sdd_im",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    spice.run(source, folder, timeout=600)
-    frequency, columns = spice.read_wrdata(data, ["real", "imag"])
-    if frequency.size != points:
-        raise SweepError(f"{data} holds {frequency.size} points, not {points}")
-    return check.loss_at(frequency, columns["real"] + 1j * columns["imag"], NYQUIST)
+    frequency, response = check.run_ac(name, folder, step=AC_STEP, top=AC_TOP, channel=deck)
+    return check.loss_at(frequency, response, NYQUIST)
 
 
 def channel_response(mode, deck, name, folder, header, cells, vdd):

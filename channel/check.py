@@ -113,10 +113,12 @@ def cursors(time, pulse, ui=UI, pre=1, post=4):
 # ngspice decks
 # ----------------------------------------------------------------------------
 
-def fixture(key, source):
-    name = ladder.ROUTES[key].name
+def fixture(key, source, deck=None):
+    """The channel between 50 ohm terminations: a route of ladder.ROUTES, or the subcircuit of a deck of its own name."""
+    name = ladder.ROUTES[key].name if deck is None else Path(deck).stem
+    path = ROOT / "spice" / f"{name}.sp" if deck is None else Path(deck)
     return "\n".join([
-        f".include {ROOT / 'spice' / (name + '.sp')}",
+        f".include {path}",
         source,
         "Rsp sp inp 50",
         "Rsn sn inn 50",
@@ -126,8 +128,8 @@ def fixture(key, source):
     ])
 
 
-def run_ac(key, folder=BUILD, step=AC_STEP, top=AC_TOP):
-    """Differential S21 of a channel deck from ngspice .ac, on a uniform sweep from DC."""
+def run_ac(key, folder=BUILD, step=AC_STEP, top=AC_TOP, channel=None):
+    """Differential S21 of a channel from ngspice .ac, on a uniform sweep from DC: a route, or a deck of its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     points = int(round(top / step)) + 1
@@ -135,8 +137,8 @@ def run_ac(key, folder=BUILD, step=AC_STEP, top=AC_TOP):
     data.unlink(missing_ok=True)
     deck = folder / f"{key}_ac.sp"
     deck.write_text("\n".join([
-        f"* {ladder.ROUTES[key].name} differential S21 between 50 ohm terminations",
-        fixture(key, "Vp sp 0 dc 0 ac 1\nVn sn 0 dc 0 ac -1"),
+        f"* {ladder.ROUTES[key].name if channel is None else key} differential S21 between 50 ohm terminations",
+        fixture(key, "Vp sp 0 dc 0 ac 1\nVn sn 0 dc 0 ac -1", channel),
         ".control",
         f"ac lin {points} 0 {top:g}",
         "let sdd = v(outp) - v(outn)",
