@@ -1048,4 +1048,8 @@ faults caught (a CTLE switch polarity, a training start that keeps the tap,
 the error slicer's threshold pair crossed twice, and the flow's hold margin
 left at -200 ps). It took 31 min 54 s and 7,883 CPU s on 8 cores.
 
-@RELEASE@
+The release check, ``signoff run signoff/lane.toml --release``, was run once
+in the same clean clone of 3af29a2 after CI. It ended SIGNOFF PASS, with 37
+of 37 rows met and the four faults caught, in 32 min 7 s and 7,192 CPU s. No
+row is unmet, so none carries an out-of-reach record. The items of section
+15 are the project's own and hold no row of the specification.

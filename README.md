@@ -107,6 +107,8 @@ Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/
 
 The clean-clone CI run of commit 3af29a2 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 31 min 54 s of wall time and 7,883 CPU s (7,630 s user and 252 s system), within the 8,000 CPU s that CI allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 3,337 s with the shared block runs and training, the offset bench 1,441 s, the flow bench 1,160 s and the dfe_loop bench 378 s, and the tests about 450 s (455 s in a run of `make check` by hand). The faults took 648 s of wall time at the end, most of it the flow's own fault. The figures of every circuit bench equal those of the earlier runs of 335718a and f36631f, which took 5,913 and 6,116 CPU s without the flow and its fault. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
 
+The release check, `signoff run signoff/lane.toml --release`, was run once in the same clean clone of 3af29a2 after CI (its first five minutes beside a `make check` of a later clone). It ended SIGNOFF PASS, with 37 of 37 rows met and all four faults caught, in 32 min 7 s and 7,192 CPU s. No row of the specification is unmet, so none carries an out-of-reach record. The items that `signoff/pending` still lists are the project's own (bounds of the design review at crossed corners and under mismatch, training on channels beyond the modes, and the gearbox's load in the lane bench), and none is a row of the specification.
+
 At ss on the long channel the model's eye is 12.6% above the transistors': the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner. They agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
 The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
