@@ -5,7 +5,7 @@
 set results $::env(MEASURE_RESULTS)
 set corner  $::env(MEASURE_CORNER)
 
-# One corner a session, because a session with both maps the fast XOR and
+# One corner a process, because a process with both maps the fast XOR and
 # XNOR arcs onto the slow ones (STA-1111) and would time them slow.
 foreach liberty $::env(MEASURE_LIBERTY) {
     read_liberty $liberty

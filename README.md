@@ -90,7 +90,7 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 
 The largest offsets before trim belong to the error slicers (52 to 58 mV against 20 to 29 mV for the data slicers), whose conducting 16-fin threshold pair adds its own mismatch. The trim codes then reach 5 and 59 of the DAC's 0 to 63. The bench's CPU stays over its 200 s budget: the seven search counts alone take about 16 clock periods a seed, and a period of one seed's DFE costs 0.8 to 1.5 CPU s, so 200 s would allow about 4 seeds. The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). One slicer search a corner fails its result check, because the slicer's balance moves with its recent decisions by 1 to 5 mV (`doc/failures/offset-slicer-memory.rst`), and such a die would end training with offset_fail. This stands in `signoff/pending`.
 
-The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in a session of its own, with the parasitics that the flow extracted. Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
+The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in an OpenROAD process of its own, with the parasitics that the flow extracted. Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
 
 | Figure (routed layout) | Value | Limit |
 |---|---|---|
