@@ -139,10 +139,10 @@ def channel_response(mode, deck, name, folder, header, cells, vdd):
 
 def base_run(common):
     """Block runs of one corner and mode with the mode's own route; returns the path of their figures and
-    the CPU seconds taken, which are nearly none where build/shared already held the runs."""
+    the CPU seconds taken."""
     before = cpu_seconds()
-    _, path, _ = bench.shared_runs(common["mode"], Path(common["folder"]), Path(common["header"]),
-                                   Path(common["cells"]), common["corner"], common["vdd"])
+    _, path = bench.block_figures(common["mode"], Path(common["folder"]), Path(common["header"]),
+                                  Path(common["cells"]), common["corner"], common["vdd"])
     return str(path), cpu_seconds() - before
 
 

@@ -183,7 +183,7 @@ def main():
         cells = bench.cells_file(folder)
         vdd = bench.supply(options.corner)
         for mode in MODES:
-            figures, _, trained = bench.shared_runs(mode, folder / mode, header, cells, options.corner, vdd)
+            figures, _, trained = bench.own_runs(mode, folder / mode, header, cells, options.corner, vdd)
             rx = Receiver(Blocks.from_dict(figures))
             codes = trained["codes"]
             found = scan(rx, codes)

@@ -138,7 +138,7 @@ def main():
         header = bench.header_file(folder, options.corner)
         cells = bench.cells_file(folder)
         vdd = bench.supply(options.corner)
-        _, _, trained = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
+        _, _, trained = bench.own_runs(options.channel, folder, header, cells, options.corner, vdd)
         spans = step_spans(trained["step_cycles"], trained["cycles"])
         plot(options.plot, options.corner, options.channel, trained, spans)
     except (bench.CornerError, TraceError, RuntimeError, OSError, ValueError) as problem:

@@ -55,6 +55,9 @@ set_false_path -from [get_ports rst_n]
 # Drive, load and derate
 # ----------------------------------------------------------------------------
 
+# Each input is driven as from a small buffer of the kit, and each output
+# carries 3 fF, a few gate loads and a short wire.
+
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
 set_load 3.0 [all_outputs]
 

@@ -193,6 +193,21 @@ def shared_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
     path = Path(folder) / "blocks.json"
     path.write_text(json.dumps(figures))
 
+    check_flags(trained, place, allow_flags)
+    return figures, path, trained
+
+
+def own_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
+    """Block runs and training of one corner and channel mode in this bench's own folder, read by nothing else."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    figures, path = block_figures(channel, folder, header, cells, corner, vdd)
+    trained = train(path, channel, folder)
+    check_flags(trained, folder, allow_flags)
+    return figures, path, trained
+
+
+def check_flags(trained, place, allow_flags):
+    """A training must carry every STATUS flag, and ends with no failure flag unless allow_flags is set."""
     failures = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
     flags = trained.get("flags") if isinstance(trained, dict) else None
     if not isinstance(flags, dict) or any(name not in flags for name in ("done", "busy") + failures):
@@ -200,7 +215,6 @@ def shared_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
     raised = [name for name in failures if flags[name]]
     if raised and not allow_flags:
         raise CornerError(f"training ended with {', '.join(raised)}; codes {trained.get('codes')}")
-    return figures, path, trained
 
 
 def inputs_key(channel, header, cells, corner, vdd):

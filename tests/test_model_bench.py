@@ -147,3 +147,17 @@ def test_codes_outside_the_block_runs_give_no_margin(runs, tmp_path, capsys):
     assert figures["code_ctle"] == 48
     assert not any(name.startswith(("margin", "isi_eye")) for name in figures)
     assert "no margin is reported" in printed.out
+
+
+def test_own_runs_train_again_in_each_folder_and_refuse_flags(runs, tmp_path):
+    arguments = (runs["header"], runs["cells"], "ss", 0.665)
+    corner.own_runs("long", tmp_path / "one", *arguments)
+    corner.own_runs("long", tmp_path / "two", *arguments)
+    assert runs["trainings"] == 2
+    assert not (tmp_path / "root" / "build" / "shared").exists()
+    runs["training"] = training(ctle_fail=1)
+    with pytest.raises(corner.CornerError, match="ctle_fail"):
+        corner.own_runs("long", tmp_path / "three", *arguments)
+    runs["training"] = {"codes": dict(CODES), "flags": {"done": 1}}
+    with pytest.raises(corner.CornerError, match="STATUS"):
+        corner.own_runs("long", tmp_path / "four", *arguments)
