@@ -16,12 +16,12 @@ C {opin.sym} -1400 -240 0 0 {name=p8 lab=q}
 C {opin.sym} -1400 -200 0 0 {name=p9 lab=qb}
 C {iopin.sym} -1400 -140 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -1400 -100 0 0 {name=p11 lab=vss}
-C {pfet.sym} -720 -560 0 0 {name=N1 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} -720 -560 0 0 {name=N1 model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} -700 -590 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -700 -530 0 1 {name=l13 sig_type=std_logic lab=setb}
 C {lab_pin.sym} -740 -560 0 0 {name=l14 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -700 -560 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {nfin 3: restores setb well inside the low phase} -660 -570 0 0 0.16 0.16 {}
+T {nfin 9: restores setb under the SR latch's gate load; at 3, 1.25 mV of hysteresis} -660 -570 0 0 0.16 0.16 {}
 C {pfet.sym} -320 -560 0 0 {name=N2 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} -300 -590 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -300 -530 0 1 {name=l17 sig_type=std_logic lab=setb}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 300 -530 0 1 {name=l21 sig_type=std_logic lab=resetb}
 C {lab_pin.sym} 260 -560 0 0 {name=l22 sig_type=std_logic lab=setb}
 C {lab_pin.sym} 300 -560 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {nfin 6: matches N2} 340 -570 0 0 0.16 0.16 {}
-C {pfet.sym} 680 -560 0 0 {name=N4 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} 680 -560 0 0 {name=N4 model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 700 -590 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -530 0 1 {name=l25 sig_type=std_logic lab=resetb}
 C {lab_pin.sym} 660 -560 0 0 {name=l26 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 700 -560 0 1 {name=l27 sig_type=std_logic lab=vdd}
-T {nfin 3: matches N1} 740 -570 0 0 0.16 0.16 {}
+T {nfin 9: matches N1} 740 -570 0 0 0.16 0.16 {}
 C {nfet.sym} -320 -420 0 0 {name=N5 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} -300 -450 0 1 {name=l28 sig_type=std_logic lab=setb}
 C {lab_pin.sym} -300 -390 0 1 {name=l29 sig_type=std_logic lab=sidep}
@@ -52,18 +52,18 @@ C {lab_pin.sym} 300 -390 0 1 {name=l33 sig_type=std_logic lab=siden}
 C {lab_pin.sym} 260 -420 0 0 {name=l34 sig_type=std_logic lab=setb}
 C {lab_pin.sym} 300 -420 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {nfin 10: matches N5} 340 -430 0 0 0.16 0.16 {}
-C {pfet.sym} -720 -320 0 0 {name=N7 model=pmos_lvt l=20n nfin=3}
+C {pfet.sym} -720 -320 0 0 {name=N7 model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} -700 -350 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -700 -290 0 1 {name=l37 sig_type=std_logic lab=sidep}
 C {lab_pin.sym} -740 -320 0 0 {name=l38 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -700 -320 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {nfin 3: clears sidep, so no memory of the last decision} -660 -330 0 0 0.16 0.16 {}
-C {pfet.sym} 680 -320 0 0 {name=N8 model=pmos_lvt l=20n nfin=3}
+T {nfin 9: clears sidep within the low phase} -660 -330 0 0 0.16 0.16 {}
+C {pfet.sym} 680 -320 0 0 {name=N8 model=pmos_lvt l=20n nfin=9}
 C {lab_pin.sym} 700 -350 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 -290 0 1 {name=l41 sig_type=std_logic lab=siden}
 C {lab_pin.sym} 660 -320 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 700 -320 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {nfin 3: matches N7} 740 -330 0 0 0.16 0.16 {}
+T {nfin 9: matches N7} 740 -330 0 0 0.16 0.16 {}
 C {nfet.sym} -320 -200 0 0 {name=N9 model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} -300 -230 0 1 {name=l44 sig_type=std_logic lab=sidep}
 C {lab_pin.sym} -300 -170 0 1 {name=l45 sig_type=std_logic lab=tail}
