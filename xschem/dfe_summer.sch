@@ -463,3 +463,27 @@ C {capa.sym} 280 2860 0 0 {name=CW37 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 280 2830 0 1 {name=l285 lab=zerob}
 C {lab_pin.sym} 280 2890 0 1 {name=l286 lab=vss}
 T {wire load, one per local net} -200 2460 0 0 0.3 0.3 {}
+T {TAP PAIR DUMMY} 2300 -432.0 0 0 0.3 0.3 {}
+C {nfet.sym} 2360 -80 0 0 {name=N50 model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 2380 -110 0 1 {name=l287 lab=outn}
+C {lab_pin.sym} 2380 -50 0 1 {name=l288 lab=tailx}
+C {lab_pin.sym} 2340 -80 0 0 {name=l289 lab=tapp}
+C {lab_pin.sym} 2380 -80 0 1 {name=l290 lab=vss}
+T {nfin 24: hangs a tail like tailt on the other output} 2300 -35 0 0 0.18 0.18 {}
+C {nfet.sym} 2700 -80 0 0 {name=N51 model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 2720 -110 0 1 {name=l291 lab=outp}
+C {lab_pin.sym} 2720 -50 0 1 {name=l292 lab=tailx}
+C {lab_pin.sym} 2680 -80 0 0 {name=l293 lab=tapn}
+C {lab_pin.sym} 2720 -80 0 1 {name=l294 lab=vss}
+T {nfin 24: matches N50} 2640 -35 0 0 0.18 0.18 {}
+C {nfet.sym} 3040 -80 0 0 {name=N52 model=nmos_lvt l=20n nfin=63}
+C {lab_pin.sym} 3060 -110 0 1 {name=l295 lab=tailx}
+C {lab_pin.sym} 3060 -50 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} 3020 -80 0 0 {name=l297 lab=vss}
+C {lab_pin.sym} 3060 -80 0 1 {name=l298 lab=vss}
+T {nfin 63: off, the drains of the six tap switches} 2980 -35 0 0 0.18 0.18 {}
+T {At tap code 0 the tap pair carries no current, and its on side still ties tailt to one output. The} 2300 -520 0 0 0.2 0.2 {}
+T {crossed dummy pair ties an equal tail to the other, so the other phase's decision moves no balance.} 2300 -495 0 0 0.2 0.2 {}
+C {capa.sym} 400 2860 0 0 {name=CW38 value="\{cwire*cscale\}" m=1}
+C {lab_pin.sym} 400 2830 0 1 {name=l299 lab=tailx}
+C {lab_pin.sym} 400 2890 0 1 {name=l300 lab=vss}

@@ -5,84 +5,95 @@
 Error slicer balance follows its recent decisions
 =================================================
 
-At its trimmed code, with the summer input held at 0 mV, the error slicer of
-seed 7 at ff decided one once and zero from then on. In another run it
-decided one at every level from +4 mV down to -4 mV at the summer input,
-having started from ones. After a run of ones its balance therefore lay
-below -4 mV, and after a few zeros above 0 mV, a spread of more than 4 mV at
-the summer input (about 7 mV at the slicer input). Both were probe runs by
-hand of the offset bench's slicer copies, schematic.
+The trim search's result check failed for one or two of the 48 slicers at
+each corner, and the error slicer's balance after a run of ones lay below its
+balance after a run of zeros. The coarse staircase of the offset bench (steps
+of 1 to 4 mV at the summer input) bounded that band from 1.3 to 6.4 mV at the
+slicer input but could not place it.
 
-The offset bench's staircase (``model/offset.py --memory``) steps the summer
-input of every seed from +8 mV down to -8 mV and back in steps of 1 to 4 mV,
-two decisions a level, at the trimmed codes. Its least bounds of the
-hysteresis at the slicer input are listed in the following table, the
-largest over the 16 seeds (schematic, runs named in the offset bench
-document).
+Measurement
+-----------
+
+The band was measured again on the offset bench's slicer copies of seed 8 at
+tt with a finer staircase: 16 decisions at +8 mV, then +4 mV down to -4 mV in
+0.25 mV steps at the summer input, 16 decisions a level, then the same from
+-8 mV upwards. Each turn is the first level that reads the other way. Eight
+decisions a level gave the same turns as sixteen. The results are listed in
+the following table (runs by hand with a scratch script around the bench's
+``Slicers`` class, schematic, trim codes 34, 35 and 27).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 56
+   :widths: 52 16 16 16
 
-   * - Corner
-     - Data slicers (mV)
-     - Error slicer (mV)
-   * - tt
-     - none resolved
-     - 1.43 (seed 8, at most 5.71)
-   * - ss
-     - none resolved
-     - 1.26 (seed 2, at most 5.04), six seeds above 1 mV
-   * - ff
-     - none resolved
-     - 1.61 (seed 4, at most 6.43), six seeds above 1 mV
+   * - Copy of the DFE
+     - Even (mV)
+     - Odd (mV)
+     - Error (mV)
+   * - As committed
+     - 0.50
+     - 0.50
+     - 1.25
+   * - Threshold DAC outputs driven from 1 kohm at their code-32 levels
+     - 0.50
+     - 0.50
+     - 1.25
+   * - All four DAC outputs driven from 1 kohm
+     - 0.50
+     - 0.50
+     - 1.25
+   * - Slicer inputs behind ideal unity buffers from the summer outputs
+     - 0.50
+     - 0.50
+     - 1.25
+   * - No latch loads on the SR latch outputs
+     - 0.50
+     - 0.25
+     - 1.25
+   * - SR latch gates behind ideal buffers from setb and resetb
+     - 0.25
+     - 0.25
+     - 0.00
+   * - Precharge devices N1, N4, N7, N8 at nfin 6
+     - 0.25
+     - 0.25
+     - 0.50
+   * - N1 and N4 only at nfin 6
+     - 0.50
+     - 0.25
+     - 0.50
+   * - N7 and N8 only at nfin 6
+     - 0.50
+     - 0.50
+     - 1.00
+   * - Precharge devices N1, N4, N7, N8 at nfin 9
+     - 0.00
+     - 0.00
+     - 0.25
 
-A data slicer's hysteresis stays under the staircase's 1 mV resolution at
-the summer input, so the memory belongs to the error slicer. It also reaches
-further back than one decision. In the staircase at ff, seed 7's error
-slicer turned to zero only at -8 mV after sixteen ones, and back to one at
--2 mV after four zeros. In the first probe, started from its operating
-point, it decided zero five times in a row at 0 mV after a single one. The
-balance therefore depends on how long the slicer has decided alike. The error
-slicer differs from the data slicers only in its threshold pair, nfin 16 on
-each side against the trim pair's 4, whose gates sit on the threshold DAC's
-output. That node has about 40 kohm of source resistance and 20 fF to vss,
-a time constant near 1 ns or six clock cycles. The drain of the threshold
-pair swings differently after a one than after a zero, and its gate-drain
-capacitance leaves a charge on the DAC node that decays only over several
-cycles. The balance would then follow the recent decisions.
+Each figure is the level of the turn after zeros less the level of the turn
+after ones, at the summer input, so the band lies within 0.25 mV of it.
 
-A probe run refuted this. With 200 fF added from each threshold DAC output
-(thp and thn in the DFE) to vss, ten times the node's own capacitance, the
-bench with ``--memory`` at ff (run by hand on a copy of the project,
-schematic) gave the error slicer a largest least bound of 1.50 mV against
-1.61 mV, the same worst trimmed offset (6.03 mV, error slicer of seed 4)
-and one failed result check, now on a data slicer. The DAC node is
-therefore not the cause, and the capacitors were not kept.
+Cause
+-----
 
-A second probe ran one StrongARM alone at ff (schematic, ideal drive through
-440 ohm at the summer's 0.50 V common mode, trims and threshold through 40
-kohm, 2 fF on each output), with its threshold pair at 0.5 V as in the error
-slicer and at 0 V as in the data slicers, on ±10 mV inputs in runs of eight
-and then alternating. Just before each rising clock edge, sidep less siden
-held 0.10 mV (threshold pair on) and 0.27 mV (off) of the opposite sign to
-the last decision, and setb less resetb 0.05 mV. A latch alone therefore
-keeps far less than the millivolts seen in the DFE, so the memory comes from
-its surroundings there.
+The DAC outputs, the summer's output network and the latch loads were
+cleared: none of them moved the band. The SR latch loads setb and resetb
+with about 22 fins of gate, and the precharge devices of nfin 3 did not
+restore setb, resetb and the side nodes within the low half of the clock.
+Each decision therefore started from what the last one left. The error
+slicer shows most of it because its threshold pair shares the tail and takes
+current from the input pair, so the same residue refers to a larger input.
 
-A third probe held both summers' tap inputs static (at vdd and vss instead
-of the other phase's SR latch) in a copy of the DFE, and ran the bench with
-``--memory`` at tt on seeds 2, 8, 9 and 12 beside an unchanged copy (runs by
-hand, schematic). Seed 8's error slicer kept the same band, from 1.43 to
-5.71 mV at the slicer input, in both. The tap feedback is therefore not the
-cause either. A fourth probe of the same kind, with 200 fF from each output
-of the error slicer's trim DAC to vss, also kept that band. The staircase's
-levels are 1 to 4 mV apart at the summer input, so these probes show only
-that none of the changes brought the band under 1 mV, as the data slicers'
-bands are. What remains is the summer's own output network under the
-kickback of two slicers, which has not been probed.
+Fix
+---
 
-A hysteresis this wide makes a balance point known only to within it. The
-trim search settles inside the band from whatever history its counts leave,
-and the error slicer's threshold in operation moves with the last error
-decision, which the model leaves out.
+N1, N4, N7 and N8 are nfin 9. With the even and odd slicers held at one
+decision (trim code 63 or 0), the error slicer's own band is 0.1 mV or less
+(0.05 mV steps, seed 8 at tt), and at ss and ff the bands of seeds 8, 2 and 4
+lie within 0.25 to 0.5 mV, where the slicers dither over a few levels rather
+than hold. The dfe_loop bench at ss gave a timing margin of 30.1 ps against
+33.2 ps before, and 25.5 ps with the wire loads doubled.
+
+What remains of the interaction is coupling between slicers, described in
+*Tap pair at code 0 couples the phases*.
