@@ -93,3 +93,11 @@ picked code 54, and a lane bench run by hand at ss (schematic, 590 UI) read
 of 16.5%, inside the row. The common-mode limit of the second stage is
 still there and the model still leaves it out, so the margin to the row is
 small.
+
+The model now carries the second stage's common-mode limit as a state,
+measured by a block run of the front end at every corner (see *Model eye
+high on the long channel at ss_cold*, sections 3 and 4). A lane bench run
+at ss on the long channel (schematic, code 54, 528 bits compared) read
+184.0 mV in the transistors against 197.7 mV in the model, a height error
+of 7.4%. The model without the state replays the same run at 218.6 mV,
+18.8%.

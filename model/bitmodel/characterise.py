@@ -18,6 +18,8 @@ if __package__ in (None, ""):
 
 from model import lane, measure, spice  # noqa: E402
 from model import xcc_sweep  # noqa: E402
+from model.bitmodel import figures as blocks  # noqa: E402
+from model.bitmodel.response import RECORD, STEP, convolve, impulse  # noqa: E402
 
 ROOT = spice.ROOT
 UPPER = {name: ROOT / "spice" / f"{name}.sp" for name in ("frontend", "dfe", "demux")}
@@ -43,6 +45,20 @@ SWEEP_STEP = 0.001
 # CTLE sweep, open-circuit differential of the floating pad source, about half of it at the pads
 CTLE_SWEEP_SPAN = 1.0
 CTLE_SWEEP_STEP = 0.010
+
+# CTLE droop run: an alternating lead, then for each length a run of ones, a lone zero and a one, a run of
+# zeros, a lone one and a zero. Transitions after the lead are read at the second stage's output. The run
+# holds no latch, so it takes the lane's 4 ps step limit. Time constants under 2 UI are not searched: there
+# the state follows the last bit alone, and depth and time constant trade against each other with almost no
+# change in the fit (at tt, 0.95 at 79 ps against 0.47 at 200 ps).
+DROOP_IDLE_UI = 12
+DROOP_LEAD = (1, 0) * 4
+DROOP_RUNS = (16, 8, 4)
+DROOP_TAIL_UI = 16
+DROOP_MAX_STEP = 4e-12
+DROOP_TIMES = np.geomspace(2 * lane.UNIT, 5e-9, 41)
+DROOP_DEPTHS = np.arange(0.0, 0.951, 0.005)
+DROOP_DELAYS = np.arange(0.0, 1.3e-9, 1e-12)
 
 # DAC codes measured
 TRIM_CODES = (0, 16, 32, 48, 63)
@@ -528,6 +544,123 @@ def degeneration_code(codes):
         raise CharacteriseError(f"CTLE codes {codes[0]} to {codes[-1]} span rs settings {settings}, "
                                 "and the CTLE sweep holds for one")
     return codes[0]
+
+
+# ----------------------------------------------------------------------------
+# CTLE droop
+# ----------------------------------------------------------------------------
+
+def droop_levels():
+    levels = list(DROOP_LEAD)
+    for length in DROOP_RUNS:
+        levels += [1] * length + [0, 1] + [0] * length + [1, 0]
+    return [2.0 * level - 1.0 for level in levels]
+
+
+def droop_deck(channel, code, header, cells):
+    """Driver, channel and front end at one CTLE code, carrying the droop pattern. Both summers load the gain
+    stage with their taps at code 0, and no slicer is placed, since the run reads the CTLE's output only."""
+    gain = one_instance(UPPER["frontend"], "xcc_amp")
+    levels = droop_levels()
+    start = DROOP_IDLE_UI * lane.UNIT
+    stop = start + (len(levels) + DROOP_TAIL_UI) * lane.UNIT
+
+    # A B-source table carries its last slope on past its last point, so the last level is held to the end.
+    driven = lane.pwl(levels, start) + [(stop, levels[-1])]
+    lines = preamble(f"characterise: CTLE droop after runs at code {code}", header, cells, ("frontend",))
+    lines.append(f".include \"{ROOT / 'spice' / f'channel_{channel}.sp'}\"")
+    lines.append("* CTLE code bits, ctle5..3 = rs2..0 and ctle2..0 = cs2..0")
+    lines += code_sources("ctle", code)
+    lines += code_sources("tap", 0)
+    lines += [
+        "vc_zero zero 0 0",
+        "",
+        "* driver: 800 mVppd into 100 ohm, 20 ps edges, 200 fF pads",
+        lane.table_text("bdp", "dp0", driven, lane.SWING, DRIVER_CM),
+        lane.table_text("bdn", "dn0", driven, -lane.SWING, DRIVER_CM),
+        "rdp dp0 dp 50", "rdn dn0 dn 50", "cdp dp 0 200f", "cdn dn 0 200f",
+        f"xch dp dn cp cn channel_{channel}",
+        "ccp cp inp 100n", "ccn cn inn 100n",
+        "",
+        "* front end, the gain stage loaded by both summers",
+        f"xfe inp inn iref {code_nodes('ctle')} gp gn ibe ibo vdd 0 frontend",
+        "vtp tapp 0 {vdd}", "vtn tapn 0 0",
+        f"xsume gp gn tapp tapn {code_nodes('tap')} zero sep sen ibe vdd 0 dfe_summer",
+        f"xsumo gp gn tapp tapn {code_nodes('tap')} zero sop son ibo vdd 0 dfe_summer",
+        *[f"cw_{node} {node} 0 {{cwire*cscale}}" for node in ("sep", "sen", "sop", "son")],
+        "",
+        OPTIONS,
+        STRAIGHT_TO_GMIN,
+        f".tran 1p {stop:.6e} 0 {DROOP_MAX_STEP:.1e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        *control_end("tran_end", "time"),
+        "linearize",
+        f"wrdata droop.txt v(inp)-v(inn) v(xfe.{gain[0]})-v(xfe.{gain[1]})",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return lines, levels, start, stop
+
+
+def transition_levels(t, wave, levels, start):
+    """The centre of every bit that differs from the bit before it, after the lead, the bit's sign, and the wave
+    there times that sign. The centres are placed at the delay that gives the sent levels the largest sum of
+    signed samples."""
+    levels = np.asarray(levels, dtype=float)
+    t = np.asarray(t, dtype=float)
+    centres = start + lane.UNIT * (np.arange(levels.size) + 0.5)
+    if centres[-1] + DROOP_DELAYS[-1] > t[-1]:
+        raise CharacteriseError("the droop run ends before its last bit can reach the CTLE's output")
+    sums = [float(np.dot(np.interp(centres + delay, t, wave), levels)) for delay in DROOP_DELAYS]
+    times = centres + DROOP_DELAYS[int(np.argmax(sums))]
+    chosen = np.flatnonzero(np.diff(levels) != 0) + 1
+    chosen = chosen[chosen >= len(DROOP_LEAD)]
+    return times[chosen], levels[chosen], levels[chosen] * np.interp(times[chosen], t, wave)
+
+
+def fit_droop(step, static, limit, times, signs, measured):
+    """Depth and time constant that bring the static CTLE output's transitions to the measured ones in ratio.
+
+    static is the model's CTLE output before the droop, on a grid of step from zero. measured holds the
+    transistors' output at times, already multiplied by signs. A constant ratio between the two is left to the
+    static curve, so only the spread of log(measured / static) over the transitions is fitted.
+    """
+    static = np.asarray(static, dtype=float)
+    grid = step * np.arange(static.size)
+    ratio = np.asarray(measured, dtype=float) / (np.asarray(signs) * np.interp(times, grid, static))
+    if ratio.size < 4:
+        raise CharacteriseError(f"the droop run gives {ratio.size} transitions, too few to fit")
+    if not np.all(ratio > 0):
+        raise CharacteriseError("a transition of the droop run has the wrong sign at the CTLE's output")
+    best = None
+    for time_constant in DROOP_TIMES:
+        opposed = np.interp(times, grid, blocks.ctle_opposition(static, limit, time_constant, step))
+        residual = np.log(ratio)[None, :] - np.log(1 - DROOP_DEPTHS[:, None] * opposed[None, :])
+        spread = np.std(residual, axis=1)
+        index = int(np.argmin(spread))
+        if best is None or spread[index] < best[0]:
+            best = (float(spread[index]), float(DROOP_DEPTHS[index]), float(time_constant))
+    return best[1], best[2]
+
+
+def droop_figure(path, code, ctle, ctle_sweep, levels, start):
+    """The droop's depth and time constant from the run's pads and CTLE output, against the model's own CTLE at
+    that code: its small-signal response and static curve."""
+    t, columns = table(path, ["pads", "ctle"])
+    grid = np.arange(0.0, t[-1], STEP)
+    pads = np.interp(grid, t, columns["pads"])
+    curve = blocks.Response.from_dict(ctle, f"ctle.{code}")
+    record = RECORD * max(1, math.ceil(grid[-1] / RECORD))
+    linear = convolve(pads, impulse([curve], STEP, record))
+    transfer = (np.asarray(ctle_sweep["sweep_out_up_v"]) + np.asarray(ctle_sweep["sweep_out_down_v"])) / 2
+    static = blocks.static_curve(linear, np.asarray(ctle_sweep["sweep_in_v"]), transfer)
+    times, signs, measured = transition_levels(t, columns["ctle"], levels, start)
+    depth, time_constant = fit_droop(STEP, static, float(np.max(np.abs(transfer))), times, signs, measured)
+    return {"depth": depth, "time_constant_s": time_constant, "code": int(code)}
 
 
 # ----------------------------------------------------------------------------
@@ -1106,6 +1239,12 @@ def frontend_run(channel, codes, folder, header, cells, vdd, cpu):
     return modes, frontend_figures(folder, codes, names)
 
 
+def droop_run(channel, code, folder, header, cells, ctle, ctle_sweep, cpu):
+    lines, levels, start, stop = droop_deck(channel, code, header, cells)
+    _, cpu["ctle_droop"] = simulate(lines, "ctle_droop", folder, {"tran_end": stop})
+    return droop_figure(Path(folder) / "droop.txt", code, ctle[str(code)], ctle_sweep, levels, start)
+
+
 def sweep_run(folder, header, cells, vdd, modes, cpu):
     """The gain stage's up and down sweeps, and the even summer's output against the gain stage's output on the
     up pass, which gives the summer's own compression."""
@@ -1218,13 +1357,14 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         modes, (channel_response, ctle, gain_response, summer_response) = frontend_run(
             channel, codes, folder, header, cells, vdd, cpu)
         ctle_sweep = ctle_sweep_run(folder, header, cells, vdd, sweep_code, cpu)
+        droop = droop_run(channel, codes[len(codes) // 2], folder, header, cells, ctle, ctle_sweep, cpu)
         sweep, summer_curve = sweep_run(folder, header, cells, vdd, modes, cpu)
         balances = balance_run(folder, header, cells, vdd, modes, cpu)
         centre = balances[f"d{MID_CODE}"]
         flips = timing_run(folder, header, cells, vdd, modes, centre, cpu)
         taps = tap_run(folder, header, cells, vdd, modes, centre, cpu)
         window = aperture(flips["early"], flips["late"])
-    except (measure.MeasureError, xcc_sweep.SweepError) as error:
+    except (measure.MeasureError, xcc_sweep.SweepError, blocks.BlockError) as error:
         raise CharacteriseError(str(error)) from error
 
     grid, shape = taps["settle"]
@@ -1234,6 +1374,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         "channel_response": channel_response,
         "ctle": ctle,
         "ctle_sweep": ctle_sweep,
+        "ctle_droop": droop,
         "gain_stage": {"response": gain_response, **sweep},
         "summer": {"response": summer_response, **summer_curve, "tap_codes": sorted(TAP_ORDER),
                    "tap_v": [taps["tap_v"][code] for code in sorted(TAP_ORDER)],
@@ -1282,7 +1423,10 @@ def summary(figures, notes):
               f"ctle_sweep_dc_gain = {np.interp(0.0, pads, np.gradient((up + down) / 2, pads)):.4f}",
               "ctle_sweep_out_mv = " + pairs([f"{value * 1e3:.0f}mV" for value in (pads[0], pads[-1])],
                                              ((up[0] + down[0]) / 2, (up[-1] + down[-1]) / 2), 1e3),
-              f"ctle_sweep_hysteresis_mv = {np.max(np.abs(up - down)) * 1e3:.3f}"]
+              f"ctle_sweep_hysteresis_mv = {np.max(np.abs(up - down)) * 1e3:.3f}",
+              f"ctle_droop_code = {figures['ctle_droop']['code']}",
+              f"ctle_droop_depth = {figures['ctle_droop']['depth']:.3f}",
+              f"ctle_droop_time_ps = {figures['ctle_droop']['time_constant_s'] * 1e12:.0f}"]
     lines += [
         "gain_stage_db = " + pairs(("10M", "6G"), [gain_at(gain["response"], frequency) for frequency in (10e6, 6e9)], 1),
         f"gain_stage_compression_db = {xcc_sweep.compression_db(gain['sweep_in_v'], gain['sweep_out_up_v']):.3f}",

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import fft, signal
 
 TOP_FREQUENCY = 100e9
 LARGEST_STEP = 100e6
@@ -115,6 +116,46 @@ class Response:
 
 
 # ----------------------------------------------------------------------------
+# CTLE common-mode droop
+# ----------------------------------------------------------------------------
+# At the slow corner the second CTLE stage's tails have little headroom. The
+# first edge after a run of like bits lifts its input common mode, its tails
+# conduct more, and its output common mode falls until the low output limits.
+# The model carries this as one state m, the CTLE output low-passed over the
+# run, and cuts the output by depth * m wherever the output opposes m:
+#
+#   tau dm/dt = clip(u / limit, -1, 1) - m
+#   y         = u * (1 - depth * max(0, -sgn(u) * m))
+#
+# u is the CTLE output after its static curve, and limit the curve's largest
+# output.
+
+def ctle_opposition(static, limit, time_constant, step, periodic=False):
+    """max(0, -sgn(u) m) on the grid of static. A periodic wave is filtered as one period of a repeating one."""
+    static = np.asarray(static, dtype=float)
+    drive = np.clip(static / limit, -1.0, 1.0)
+    if periodic:
+        freq = fft.rfftfreq(static.size, step)
+        state = fft.irfft(fft.rfft(drive) / (1 + 2j * np.pi * freq * time_constant), static.size)
+    else:
+        pole = math.exp(-step / time_constant)
+        state = signal.lfilter([1 - pole], [1, -pole], drive)
+    return np.maximum(0.0, -np.sign(static) * state)
+
+
+def ctle_droop(static, limit, depth, time_constant, step, periodic=False):
+    """The CTLE output with the droop of its second stage's common mode, on the grid of static."""
+    if depth == 0:
+        return np.asarray(static, dtype=float)
+    return static * (1 - depth * ctle_opposition(static, limit, time_constant, step, periodic))
+
+
+def static_curve(linear, sweep_in, transfer):
+    """Swept output at the input that gives this linear output, clamped at the sweep's ends."""
+    return np.interp(np.asarray(linear) / _slope(sweep_in, transfer), sweep_in, transfer)
+
+
+# ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
 
@@ -131,6 +172,8 @@ class Blocks:
     ctle_sweep_in:     np.ndarray
     ctle_sweep_up:     np.ndarray
     ctle_sweep_down:   np.ndarray
+    droop_depth:       float
+    droop_time:        float
     gain_response:     Response
     sweep_in:          np.ndarray
     sweep_up:          np.ndarray
@@ -169,6 +212,14 @@ class Blocks:
         if ctle_sweep_code not in codes:
             raise BlockError(f"ctle_sweep.code = {ctle_sweep_code:g} is not one of the codes {list(codes)}")
 
+        droop = _entry(figures, "ctle_droop", "")
+        droop_depth = _number(droop, "depth", "ctle_droop")
+        if not 0 <= droop_depth < 1:
+            raise BlockError(f"ctle_droop.depth = {droop_depth!r} lies outside 0 to 1")
+        droop_time = _number(droop, "time_constant_s", "ctle_droop")
+        if droop_time <= 0:
+            raise BlockError(f"ctle_droop.time_constant_s = {droop_time!r} is not positive")
+
         gain = _entry(figures, "gain_stage", "")
         sweep_in = _vector(gain, "sweep_in_v", "gain_stage", increasing=True, least=2)
         summer = _entry(figures, "summer", "")
@@ -195,6 +246,8 @@ class Blocks:
             ctle_sweep_in=ctle_sweep_in,
             ctle_sweep_up=_vector(ctle_sweep, "sweep_out_up_v", "ctle_sweep", length=ctle_sweep_in.size),
             ctle_sweep_down=_vector(ctle_sweep, "sweep_out_down_v", "ctle_sweep", length=ctle_sweep_in.size),
+            droop_depth=droop_depth,
+            droop_time=droop_time,
             gain_response=Response.from_dict(_entry(gain, "response", "gain_stage"), "gain_stage.response"),
             sweep_in=sweep_in,
             sweep_up=_vector(gain, "sweep_out_up_v", "gain_stage", length=sweep_in.size),
@@ -272,8 +325,14 @@ class Blocks:
 
     def compress_ctle(self, linear):
         """Swept CTLE output at the pad input that gives this linear output, clamped at the sweep's ends."""
-        transfer = (self.ctle_sweep_up + self.ctle_sweep_down) / 2
-        return np.interp(np.asarray(linear) / self.ctle_sweep_gain(), self.ctle_sweep_in, transfer)
+        return static_curve(linear, self.ctle_sweep_in, (self.ctle_sweep_up + self.ctle_sweep_down) / 2)
+
+    def droop_ctle(self, static, step, periodic=False):
+        """The CTLE output after its static curve, with the droop of the second stage's common mode."""
+        return ctle_droop(static, self.ctle_limit(), self.droop_depth, self.droop_time, step, periodic)
+
+    def ctle_limit(self):
+        return float(np.max(np.abs(self.ctle_sweep_up + self.ctle_sweep_down)) / 2)
 
     def compress_summer(self, linear):
         """Swept summer output at the gain-stage output that gives this linear output, clamped at the sweep's ends."""

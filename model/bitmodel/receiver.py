@@ -96,7 +96,7 @@ class Receiver:
 
     def gain_input(self, pads, code, linear=False):
         output = convolve(pads, self._impulse(self._ctle_code(code), self._record(pads)))
-        return output if linear else self.blocks.compress_ctle(output)
+        return output if linear else self.blocks.droop_ctle(self.blocks.compress_ctle(output), STEP)
 
     def gain_output(self, gain_input, linear=False):
         output = convolve(gain_input, self._impulse("gain", self._record(gain_input)))
@@ -287,8 +287,8 @@ class Receiver:
                            period=len(levels) * self.unit)
 
     def main_period(self, levels, code):
-        """One period of the main-path summer waveform of a repeating pattern, compression included, on a grid
-        of STREAM_POINTS a UI. Bit n spans n to n + 1 UI.
+        """One period of the main-path summer waveform of a repeating pattern, compression and the CTLE's droop
+        included, on a grid of STREAM_POINTS a UI. Bit n spans n to n + 1 UI.
 
         Each linear stretch is worked in the frequency domain, so the pattern's own tails wrap as they should.
         The spectrum of a pattern of impulses a UI apart is the pattern's own spectrum repeated, and a bit is
@@ -301,7 +301,8 @@ class Receiver:
         pattern = fft.fft(levels)[np.arange(freq.size) % levels.size]
 
         ctle_out = fft.irfft(pattern * bit * channel * spectrum(self.blocks.ctle[code], freq), points)
-        gain_out = fft.irfft(fft.rfft(self.blocks.compress_ctle(ctle_out)) * gain, points)
+        ctle_out = self.blocks.droop_ctle(self.blocks.compress_ctle(ctle_out), step, periodic=True)
+        gain_out = fft.irfft(fft.rfft(ctle_out) * gain, points)
         main = self.blocks.compress_summer(fft.irfft(fft.rfft(self.blocks.compress(gain_out)) * summer, points))
         return step * np.arange(points), main
 

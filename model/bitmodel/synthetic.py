@@ -44,6 +44,7 @@ CTLE_ZERO          = 12e9
 CTLE_ZERO_RATIO    = 1.35
 CTLE_POLE          = 16e9
 CTLE_LIMIT         = 1.0
+DROOP_TIME         = 1e-9
 GAIN_STAGE         = 1.8
 GAIN_STAGE_POLES   = (12e9, 45e9)
 GAIN_STAGE_LIMIT   = 0.25
@@ -147,7 +148,7 @@ def synthetic_blocks(channel, corner="tt"):
     59 short, 53 and 54 long), and the lower codes of each mode are under-equalised. The DACs sit on their
     nominal formulae: threshold 246 mV (2c - 63)/63 with no zero code, trim 60 mV (63 - 2c)/63 (a higher
     trim code lowers the balance point, as on the data slicers), tap 1.86 mV a code. The CTLE's DC curve is a
-    tanh that limits at 1 V, so it moves no data level by more than 0.5%.
+    tanh that limits at 1 V, so it moves no data level by more than 0.5%, and the CTLE has no droop.
     """
     if channel not in ROUTES:
         raise ValueError(f"no synthetic route {channel!r}; known are {', '.join(ROUTES)}")
@@ -183,6 +184,7 @@ def synthetic_blocks(channel, corner="tt"):
         "ctle": ctle,
         "ctle_sweep": {"sweep_in_v": pads.tolist(), "sweep_out_up_v": ctle_out.tolist(),
                        "sweep_out_down_v": ctle_out.tolist(), "code": codes[0]},
+        "ctle_droop": {"depth": 0.0, "time_constant_s": DROOP_TIME, "code": codes[len(codes) // 2]},
         "gain_stage": {
             "response": stored(poles(freq, GAIN_STAGE, GAIN_STAGE_POLES, settings), freq),
             "sweep_in_v": sweep.tolist(),
@@ -233,6 +235,7 @@ def ideal_blocks(level=0.1, delay=0.3e-9, echo=0.0, unit=1 / 12e9, codes=(50,), 
         "ctle": {str(code): stored(level / (0.5 * SWING) * flat, freq) for code in codes},
         "ctle_sweep": {"sweep_in_v": sweep.tolist(), "sweep_out_up_v": (level / (0.5 * SWING) * sweep).tolist(),
                        "sweep_out_down_v": (level / (0.5 * SWING) * sweep).tolist(), "code": codes[0]},
+        "ctle_droop": {"depth": 0.0, "time_constant_s": DROOP_TIME, "code": codes[0]},
         "gain_stage": {"response": stored(flat, freq), "sweep_in_v": sweep.tolist(),
                        "sweep_out_up_v": sweep.tolist(), "sweep_out_down_v": sweep.tolist()},
         "summer": {"response": stored(flat, freq), "sweep_in_v": sweep.tolist(), "sweep_out_v": sweep.tolist(),
