@@ -599,6 +599,7 @@ def figures():
         "channel_response": curve(0.4), "ctle": {"48": curve(0.3), "49": curve(0.3)},
         "ctle_sweep": {"sweep_in_v": [-0.5, 0.0, 0.5], "sweep_out_up_v": [-0.12, 0.0, 0.12],
                        "sweep_out_down_v": [-0.12, 0.0, 0.12], "code": 48},
+        "ctle_droop": {"depth": 0.4, "time_constant_s": 2e-10},
         "gain_stage": {"response": curve(1.8), "sweep_in_v": [-0.1, 0.0, 0.1], "sweep_out_up_v": [-0.2, 0.0, 0.2],
                        "sweep_out_down_v": [-0.2, 0.0, 0.2], "hysteresis_v": 0.0},
         "summer": {"response": curve(1.4), "sweep_in_v": [-0.2, 0.0, 0.2], "sweep_out_v": [-0.28, 0.0, 0.28],
@@ -616,7 +617,8 @@ def test_check_figures_passes_a_whole_set():
 
 
 @pytest.mark.parametrize("garble", ["missing", "nan", "length", "order", "short_grid", "ctle_code", "ctle_sweep",
-                                    "ctle_sweep_length", "ctle_sweep_code"])
+                                    "ctle_sweep_length", "ctle_sweep_code", "droop_missing", "droop_depth",
+                                    "droop_time"])
 def test_check_figures_refuses_a_bad_figure(garble):
     broken = figures()
     if garble == "missing":
@@ -637,6 +639,12 @@ def test_check_figures_refuses_a_bad_figure(garble):
         broken["ctle_sweep"]["sweep_out_up_v"].pop()
     elif garble == "ctle_sweep_code":
         broken["ctle_sweep"]["code"] = 56
+    elif garble == "droop_missing":
+        del broken["ctle_droop"]
+    elif garble == "droop_depth":
+        broken["ctle_droop"]["depth"] = 1.5
+    elif garble == "droop_time":
+        broken["ctle_droop"]["time_constant_s"] = -2e-10
     with pytest.raises(CharacteriseError):
         blocks.check_figures(broken)
 

@@ -1197,6 +1197,11 @@ def check_figures(figures):
             vector(f"ctle_sweep.{name}", ctle_sweep[name], len(ctle_sweep["sweep_in_v"]))
         if ctle_sweep["code"] not in figures["codes"]:
             raise CharacteriseError(f"ctle_sweep.code {ctle_sweep['code']!r} is not a characterised code")
+        droop = figures["ctle_droop"]
+        number("ctle_droop.depth", droop["depth"])
+        number("ctle_droop.time_constant_s", droop["time_constant_s"])
+        if not 0 <= droop["depth"] < 1 or droop["time_constant_s"] <= 0:
+            raise CharacteriseError("ctle_droop needs a depth from 0 to 1 and a positive time constant")
         gain = figures["gain_stage"]
         curve("gain_stage.response", gain["response"])
         vector("gain_stage.sweep_in_v", gain["sweep_in_v"], increasing=True)
