@@ -62,4 +62,10 @@ dummy pair.
 
 The error slicer shares the even summer's output and clock edge with the
 even slicer, so the even slicer's regeneration still reaches it through
-the summer output (0.35 mV in the table). That path is not removed.
+the summer output. On the cells with the dummy pair it moved the error
+slicer's balance by 0.43 mV (seed 8 at tt, trim codes 34, 28 and 16).
+Capacitors from each input of every StrongARM to the opposite side node were
+tried against it. With 2 fF the shift turned to -1.9 mV or more, and with
+0.35 fF to -0.74 mV, so the coupling changes sign below 0.35 fF and a fixed
+capacitor cannot hold it near zero over process and mismatch. The capacitors
+were not kept, and this path is not removed.
