@@ -207,9 +207,14 @@ Every run compared its bits with no error, and the summer eye meets the
 specification's 40 mV at every crossing, lowest at ss_passives_low. Energy
 per bit is held at the typical corner only, and it reads 0.27 to
 0.46 pJ/bit here. The typical corner's 0.39 pJ/bit was not rerun, because
-the bias cell did not change. The model's eye is
+the bias cell did not change. The model's eye was
 59.3% above the transistors' at ss_cold on the long channel, where the row
-allows 20%.
+allows 20%. With the second CTLE stage's common-mode droop in the model, a
+rerun of the two ss_cold lanes read 9.3% (long, 164.4 mV on the
+transistors, codes 53, 0, 51) and 6.7% (short, 210.7 mV, codes 56, 1, 49),
+by ``model/crossings.py --only lanes --crossings ss_cold`` run by hand on
+the cells before the slicer and trim DAC changes (see the failure note
+*Model eye high on the long channel at ss_cold*).
 
 The first run's lane bench was made at three crossings before the
 ctle_stage change, with the figures in the following table (schematic). On

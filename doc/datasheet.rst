@@ -1023,9 +1023,6 @@ Beyond the rows of section 6, the items of the following table are open.
        crossings ss_cold (567 mV, 1.5 dB of compression, 3.9 mV of
        hysteresis) and ff_hot_low (453 mV), schematic, ``make crossings``
        and ``make xcc-sweep``. The lane carried PRBS with no error at both.
-   * - Model at ss_cold
-     - The model's summer eye on the long channel is 59.3% above the
-       transistors' at the crossing ss_cold (``make crossings``).
    * - Slicer memory
      - One trim search in 48 fails its result check at each corner in the
        ``offset`` bench, because the slicer's balance moves with its recent
