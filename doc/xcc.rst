@@ -53,11 +53,22 @@ The parts of the cell are listed in the following table.
      - output common mode divided by 0.554 and compared with the Vgs of the
        4-fin mirror load N9, holds the common mode at GHz rates
    * - Slow common-mode loop
-     - R11 to R13, N1, N14 to N18, C15
-     - output common mode divided by 0.576 and compared with the bias diode N1
-       on stacks of 16 devices of 64 fins, integrated on 3 pF (about 15 MHz),
-       and fed back as 6 to 9 uA into the fast loop's sense node, which
-       trims out the fast loop's offset
+     - R11 to R13, N14 to N18, N25, C15
+     - output common mode and refn weighted on senses and compared with
+       cref on stacks of 8 devices of 512 fins, integrated on 30 pF, and fed
+       back as 11 to 20 uA into the fast loop's sense node against the
+       7.5 uA that N25 draws, which trims out the fast loop's offset
+   * - Common-mode reference
+     - R14, R15, N19 to N24
+     - cref = 0.911 refp, with refp on a pmos stack at 40 uA and refn on an
+       nmos diode at 10 uA, both mirrored from N1, so that the output common
+       mode is 4.12 cref - 3.12 refn
+
+Once weighted, the two reference voltages move alike with both process and
+temperature, so their weighted difference holds the output common mode at
+both pairings of process and temperature (see the design
+failure note on the gain stage output common mode at crossed corners).
+Only resistor ratios set the weights, so rscale drops out.
 
 The tap is the level shift of the cross connection. It keeps the input
 devices' drain-source voltage (Vds1) near 190 mV at rest at tt, well away
@@ -506,5 +517,67 @@ operating point that the sweep takes its rest values from (which matched
 the transient runs within 0.1 mV), at 507.3 to 525.6 mV. Gain moved by -0.4
 to -1.9%, bandwidth by +0.3 to +0.8% and supply current by +0.9 to +4.7%
 over the 12 unseeded runs. These are runs by hand on a copy of the project,
-schematic. The crossed corners still miss the window (see the design
-failure note on the gain stage output common mode at crossed corners).
+schematic. The crossed corners still missed the window on that cell.
+
+The slow loop's reference was then rebuilt as a weighted difference of two
+stack voltages (section 1). Its 12 unseeded runs of the sweep and the xcc
+step of ``model/crossings.py`` at ss_cold and ff_hot_low (runs by hand,
+schematic, two at a time) met every limit, with the figures listed in the
+following table. Each row holds the runs of one corner or crossing (both
+input common modes, and at the locked corners both rscale values).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 14 14 12
+
+   * - Corner
+     - Output CM (mV)
+     - Compression (dB)
+     - Hysteresis (mV)
+     - Vds1 at 150 mV out (mV)
+     - Loop gain
+     - Bandwidth (GHz)
+   * - tt
+     - 519.3 to 519.6
+     - 0.21
+     - 0.60
+     - 164.5
+     - 0.032 to 0.040
+     - 19.8
+   * - ss
+     - 518.6 to 518.9
+     - 0.44
+     - 0.77
+     - 139.0
+     - 0.033 to 0.050
+     - 21.2
+   * - ff
+     - 519.8 to 520.1
+     - 0.10
+     - 0.38
+     - 171.9
+     - 0.034 to 0.039
+     - 17.4
+   * - ss_cold
+     - 511.8
+     - 0.33
+     - 1.40
+     - 153.2
+     - 0.030 to 0.035
+     - 22.0
+   * - ff_hot_low
+     - 513.4
+     - 0.37
+     - 0.43
+     - 139.7
+     - 0.036 to 0.049
+     - 24.9
+
+Compression and hysteresis are the largest of each row, Vds1 and bandwidth
+the least. Seeds 1 to 4 were read at the operating point only (515.3 to
+520.2 mV at the locked corners, 508.4 to 513.6 mV at the crossings), and
+40 seeds at tt give a sigma of 2.85 mV. The stage draws 1.055 mA at tt
+instead of 0.861 mA, and a run of the sweep takes about 2.3 times the CPU
+of the cell before. The design failure note on the gain stage output common
+mode at crossed corners gives the method, the operating points and the
+figures with the bias cell in place of the ideal 10 uA.

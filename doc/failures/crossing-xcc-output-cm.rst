@@ -145,5 +145,142 @@ weights raise this to 2.5 to 3.4 mV. Such a reference needs a circuit that
 adds and subtracts diode voltages with these weights (an amplifier or
 stacked followers), with its own offset, start-up and second-order terms
 that a first-order fit does not see, and it leaves only about 5 mV of the
-15 mV half-window for them. It was not built in this pass, so the crossings
-stay open.
+15 mV half-window for them. It was not built in the second pass.
+
+Third attempt: a weighted reference in the slow loop
+----------------------------------------------------
+
+This is the third recorded attempt, and it holds the window at all five
+points. The weights are made by resistor ratios around the slow loop's
+comparator, so no amplifier is added. The loop drives senses to cref, and
+senses is the weighted mean of the outputs (through R11 and R12) and of an
+nmos diode voltage refn (through R13). The output common mode is therefore::
+
+    CM = (1 + a) cref - a refn,  a = (R11 || R12) / R13 = 3.12
+
+with cref = 0.911 refp from the divider R14, R15. refp is the voltage of a
+pmos stack (16 devices of 896 fins at 40 uA, gates on vss) near moderate
+inversion, and refn that of an nmos diode (4 devices of 2,432 fins at
+10 uA) deep in weak inversion. Once weighted, the two move alike with both
+process and temperature (by 217 and 223 mV from ss to ss_cold, and by 64
+and 73 mV from ff to ss_cold), while their levels differ by the output
+common mode. The weights (3.75 on refp and 3.12 on refn) were first fitted by linear
+programming on operating points of single stacks at seven points (tt, ss,
+ff, ss_cold, ff_hot_low, and tt at 0 C and 105 C; scratch decks not kept
+in the project), and then set again from the operating points of the cell.
+Only ratios of resistors enter, so rscale drops out. The reference currents
+are mirrored from N1 through N19 to N22, whose pmos stacks run in strong
+inversion, so that their offsets move the currents little. The comparator
+stacks N15 to N18 grew to 8 devices of 512 fins, because the weights
+multiply the comparator's offset by 4.1 at the output, and the integrator
+C15 grew from 3 to 30 pF to keep the slow loop's crossover below the pole
+of senses (about 0.5 MOhm and the gate load of N15).
+
+The fast loop still compares the output with the Vgs of N9, which moves
+with the crossings as before. The slow loop now takes that difference up in
+the trim current, which therefore moves by about 9 uA over the five points.
+N25 draws 7.5 uA from the sense node, so that N14 keeps its range. Without
+it, seed 3 of the sweep's draws left the trim at its end at ff_hot_low
+(484.5 mV at the operating point).
+
+The cell's operating points give the output common mode in the following
+table (schematic, input common mode 0.36 V, both summers as load, no
+mismatch, runs by hand).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Point
+     - Output CM (mV)
+     - refp (mV)
+     - refn (mV)
+   * - tt
+     - 519.5
+     - 256.0
+     - 142.0
+   * - ss
+     - 518.9
+     - 220.9
+     - 100.4
+   * - ff
+     - 519.8
+     - 261.8
+     - 148.7
+   * - ss_cold
+     - 511.8
+     - 278.9
+     - 172.0
+   * - ff_hot_low
+     - 513.4
+     - 198.6
+     - 75.1
+   * - tt at 0 C
+     - 516.7
+     - 269.7
+     - 159.3
+   * - tt at 105 C
+     - 518.8
+     - 209.2
+     - 86.2
+
+The xcc step of ``model/crossings.py`` (its function ``xcc``, called for
+ss_cold and ff_hot_low alone on the cell's netlist, schematic, no mismatch)
+gives the figures in the following table, for an input common mode of
+0.34 V and 0.38 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 16 16 14 14
+
+   * - Crossing
+     - Output CM (mV)
+     - Compression (dB)
+     - Hysteresis (mV)
+     - Vds1 at 150 mV (mV)
+     - Loop gain
+   * - ss_cold
+     - 511.8 and 511.8
+     - 0.33 and 0.28
+     - 1.40 and 0.58
+     - 189.1 and 153.2
+     - 0.030 and 0.035
+   * - ff_hot_low
+     - 513.4 and 513.4
+     - 0.37 and 0.37
+     - 0.43 and 0.21
+     - 178.8 and 139.7
+     - 0.036 and 0.049
+
+Every limit of the sweep holds at both crossings. The hysteresis at
+ss_cold and 0.34 V (1.40 mV) is the largest of all runs, from the slow loop
+following the swing within the 80 ns passes, and stays under the 2 mV
+limit.
+
+The sweep's 12 runs at the locked corners with no mismatch (``measure`` of
+``model/xcc_sweep.py`` on the same netlist, two runs at a time) met every
+limit: output common mode 518.6 to 520.1 mV, compression 0.44 dB at most,
+hysteresis 0.77 mV at most, Vds1 at 150 mV of output at ss 139.0 mV at
+least, loop gain 0.032 to 0.050 and bandwidth 17.4 GHz at least.
+Mismatch was read at the operating point only, with the sweep's draws.
+Seeds 1 to 4 give 515.3 to 520.2 mV at tt, ss and ff and 508.4 to
+513.6 mV at the two crossings, and 40 seeds at tt give 514.4 to 526.4 mV
+with a sigma of 2.85 mV (2.5 mV on the cell with the single diode
+reference). The comparator stacks carry the largest share of it.
+
+With the bias cell in place of the ideal 10 uA (the front end of the CTLE
+deck at its operating point, code 0, pads at 0.45 V), the output common
+mode reads 524.5, 523.0 and 527.9 mV at tt, ss and ff and 510.8 and
+524.3 mV at ss_cold and ff_hot_low. The cell as committed before read
+529.2, 523.5, 518.0, 565.7 and 465.3 mV in the same deck. The reference
+follows ibias by about 0.8 mV per percent, and the bias cell's output
+differs from 10 uA by a few percent, so the margin at ff is only 2.1 mV
+there.
+
+The reference costs current and devices. At tt the stage draws 1.055 mA
+instead of 0.861 mA (the sweep's copy at rest), mostly the 80 uA of N19
+and N20 and the 40 uA of refp, and the cell holds 146 devices instead of
+93. A 20 ns transient of the sweep's deck (four copies of the cell and
+eight summers) took 45.4 CPU s against 20.1 CPU s before, so the sweep
+and the lane benches run longer. The seeded sweep runs in transient, the
+lane benches and ``make crossings`` as a whole were not run on this cell.
