@@ -7,10 +7,10 @@ Crossed corners
 
 The locked corners pair the slow process with 105 C, the low supply and the
 high passives, and the fast process with 0 C, the high supply and the low
-passives. Some references of the lane lean on that pairing. The gain stage
-sets its output common mode against the Vgs of one device at a fixed
-current, and the CTLE sets its current against the Vsg of another, and their
-process and temperature terms cancel where slow meets hot. The crossings
+passives. Some references of the lane lean on that pairing. The CTLE sets its
+current against the Vsg of one device, whose process and temperature terms
+cancel where slow meets hot. The gain stage did the same with the Vgs of one
+device until its reference was replaced by a weighted pair (section 3). The crossings
 below pair process, temperature, supply and passives otherwise. They are not
 sign-off corners and carry no row of their own. The specification's rows
 are read against them to show where the design leans on the pairing.
@@ -114,6 +114,14 @@ and 3.08 to 3.85 mV of hysteresis at ss_cold, and 453.5 mV at ff_hot_low.
 The slow loop follows the common-mode shift of a compressed stage within
 the sweep's 80 ns passes, hence the hysteresis.
 
+The reference of the slow loop is now 3.75 times a pmos stack's level less
+3.12 times a weakly inverted nmos diode's, weighted by resistor ratios (see
+the failure note *Gain stage output common mode at crossed corners*). The
+xcc step of ``model/crossings.py`` at the two crossings alone, on that cell
+(runs by hand, schematic, input CM 0.34 and 0.38 V), read 511.8 mV with at
+most 0.33 dB of compression and 1.40 mV of hysteresis at ss_cold, and
+513.4 mV with 0.37 dB at ff_hot_low, within every limit of the sweep.
+
 4 Block runs of the long channel
 --------------------------------
 
@@ -213,7 +221,8 @@ allows 20%. With the second CTLE stage's common-mode droop in the model, a
 rerun of the two ss_cold lanes read 9.3% (long, 164.4 mV on the
 transistors, codes 53, 0, 51) and 6.7% (short, 210.7 mV, codes 56, 1, 49),
 by ``model/crossings.py --only lanes --crossings ss_cold`` run by hand on
-the cells before the slicer and trim DAC changes (see the failure note
+the cells before the new gain-stage reference and the slicer and trim DAC
+changes (see the failure note
 *Model eye high on the long channel at ss_cold*).
 
 The first run's lane bench was made at three crossings before the
@@ -239,9 +248,9 @@ listed in the following table.
 Note                                               State
 =================================================  ==========================================
 CTLE peaking short of 12 dB with low passives      fixed in ctle_stage
-Gain stage output common mode at crossed corners   open, the reference belongs in xcc_amp
+Gain stage output common mode at crossed corners   fixed in xcc_amp
 Stage gains fall with the resistor spread          open, row met, the fix belongs in dfe_summer
-Model eye high on the long channel at ss_cold      open, the fix belongs in the model
+Model eye high on the long channel at ss_cold      fixed in the model
 =================================================  ==========================================
 
 At the crossings, the gain stage's output common mode (ss_cold and

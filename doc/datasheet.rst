@@ -1018,11 +1018,6 @@ Beyond the rows of section 6, the items of the following table are open.
 
    * - Item
      - State
-   * - Gain stage at crossed corners
-     - The output common mode leaves its 0.50 to 0.53 V window at the
-       crossings ss_cold (567 mV, 1.5 dB of compression, 3.9 mV of
-       hysteresis) and ff_hot_low (453 mV), schematic, ``make crossings``
-       and ``make xcc-sweep``. The lane carried PRBS with no error at both.
    * - Slicer memory
      - One trim search in 48 fails its result check at each corner in the
        ``offset`` bench, because the slicer's balance moves with its recent
