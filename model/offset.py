@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import corner as bench  # noqa: E402
 from model import lane, spice  # noqa: E402
 from model.bitmodel.characterise import (MID_CODE, PERIOD, STRAIGHT_TO_GMIN, CharacteriseError,  # noqa: E402
-                                         bisection, bits_of, check_end, check_stops, decided, edge_times,
+                                         bisection, bits_of, check_stops, decided, edge_times,
                                          inside, move_input, node_guesses, stepped_input, stopped)
 
 ROOT = spice.ROOT
@@ -233,23 +233,6 @@ def trim_search(count, names):
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def decisions(t, difference, times, vdd):
-    """SR latch states (1 where q is high) at the given times, refused where the latch is undecided."""
-    t = np.asarray(t, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    times = np.asarray(times, dtype=float)
-    if t.ndim != 1 or t.shape != difference.shape or t.size < 2 or not np.all(np.diff(t) > 0):
-        raise OffsetError("a latch waveform needs increasing time and one value a point")
-    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(times))):
-        raise OffsetError("a latch waveform holds values that are not numbers")
-    if times.size == 0 or times[0] < t[0] or times[-1] > t[-1]:
-        raise OffsetError("a reading time lies outside the run")
-    levels = np.interp(times, t, difference)
-    if np.any(np.abs(levels) < 0.2 * vdd):
-        raise OffsetError(f"an SR latch was undecided at a reading ({np.min(np.abs(levels)):.3g} V)")
-    return (levels > 0).astype(int)
-
 
 def balance(log, name, limits, steps, vdd):
     """The balance point of one bisection that a deck echoed, as the middle of its last interval.
@@ -560,28 +543,51 @@ def sensitivity_run(cells, header, folder, vdd):
 # is a stepped source at the seed's own gain-stage common mode. Even data and
 # error slicers fire on ck0 and the odd slicer on ck180, whose first rising
 # edge comes half a period after ck0's, so no slicer decides in the operating
-# point. Each seed has decks of its own: the summer gains with the untrimmed
-# bisection, one deck a count of the trim search, and the trimmed bisection.
+# point. Each seed is one transient: the untrimmed bisection, the trim
+# search, the trimmed bisection and the hysteresis bisections, with the trim
+# codes and zero moved by the control block at pauses.
 
 SLICERS = {"even": ("de", "deb"), "odd": ("do", "dob"), "error": ("derr", "derrb")}
 TRIM_PREFIX = {"even": "ofe", "odd": "ofo", "error": "ofr"}
+TRIM_OUTPUTS = {"even": ("tep", "ten"), "odd": ("top", "ton"), "error": ("trp", "trn")}
 SUMMERS = {"even": ("sep", "sen"), "odd": ("sop", "son")}
 SUMMER_OF = {"even": "even", "odd": "odd", "error": "even"}
+PHASES = ("ck0", "odd")
 GROUPS = {"ck0": ("even", "error"), "odd": ("odd",)}
 CLOCK_START = 20e-12
 CLOCK_EDGE = 15e-12
 READ_AFTER = 0.7 * PERIOD
 
-# Every step of the trim search counts one decision of each slicer. The logic
-# starts counting 4 words after a code change, so the first decision after
-# each run's operating point is left out of the count.
-DECISIONS = 1
-SKIPPED = 1
+# Code bits and zero move as 15 ps ramps through the flops' drive.
+CODE_EDGE = 15e-12
+
+# A trim DAC settles to 99% in about 3.2 clock periods into one slicer, so
+# SETTLE decisions are skipped after every code change and COUNTED counted.
+# Each DAC moves just after its own slicer's last counted decision is read,
+# so its first counted decision comes SETTLE + 0.3 periods later. The odd
+# DAC also drives the dummy slicer and settles slower. Codes do not move
+# before the first count, where only zero settles.
+SETTLE = 3
+COUNTED = 4
+ZERO_SETTLE = 1
 
 # bisection ranges and steps at the summer input, before and after trim
 UNTRIMMED = ((-0.064, 0.064), 6)
 TRIMMED = ((-0.008, 0.008), 5)
 GAIN_STEP = 0.005
+
+# Hysteresis is measured on the error slicers alone, in 20 periods. The odd
+# slicers would add 10 and the even slicers 20 more, about a tenth and a
+# fifth of the bench's CPU. Each trial follows RUN_LENGTH decisions of its
+# own slicer at +RUN_LEVEL (ones) or -RUN_LEVEL (zeros), and the odd
+# slicer's latest decision is at the same level. The range lies about the
+# trimmed balance, from which an error slicer's balance after a run lay up
+# to 1.9 mV away at ss.
+HYSTERESIS_SLICERS = ("error",)
+RUN_LEVEL = 0.008
+RUN_LENGTH = 1
+HYSTERESIS_SPAN = 0.004
+HYSTERESIS_STEPS = 5
 
 # staircase at the summer input for the decision memory, each level held for
 # two decisions
@@ -589,9 +595,12 @@ MEMORY_LEVELS = (0.008, 0.004, 0.002, 0.001, 0.0, -0.001, -0.002, -0.004, -0.008
                  -0.004, -0.002, -0.001, 0.0, 0.001, 0.002, 0.004, 0.008)
 MEMORY_HOLD = 2
 
-# Against 0.5 ps steps on seeds 2 and 10 at tt, 3 ps moved one final code of
-# six by one, where 4 ps moved three (one by three) and 5 ps two (one by two).
-MAX_STEP = 3e-12
+# Against 1 ps steps on seeds 2, 8, 10 and 13 at tt, 5 ps moved one final
+# code of twelve by one, as 4 ps did, where 6 ps moved four (one by three).
+# A run that stops with a time step too small is run again with the next
+# shorter limit: seed 6 at ff stopped at 5 ps and ran through at 4 ps.
+MAX_STEP = 5e-12
+SHORTER_STEPS = (4e-12, 3e-12)
 
 # end of the run that decides every latch once, after both slicer clocks have fallen
 GUESS_STOP = CLOCK_START + 1.6 * PERIOD
@@ -634,8 +643,29 @@ def latch_loads(cells, ending, shifts, tag, written):
     return lines + [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in sorted(local)], written
 
 
-def slicer_copy(cells, number, seed, shifts, cm, codes, written):
-    """One seed's DFE at the given trim codes, with its clock buffer, bias and latch loads."""
+def driven_bits(group, nets, levels, ending):
+    """Bits that the control block moves, each a ramped source through CODE_DRIVE.
+
+    Every bit's source runs from v(co) to v(cn) as a ramp centred at v(ct) picoseconds, which is shared by the
+    group. A move alters co to the present level, cn to the new one and ct to half an edge from now.
+    """
+    ramp = f"cr_{group}{ending}"
+    lines = [f"vct_{group}{ending} ct_{group}{ending} 0 dc -1000",
+             f"b{ramp} {ramp} 0 v = min(max((time*1e12 - v(ct_{group}{ending}))/{CODE_EDGE * 1e12:g} + 0.5, 0), 1)"]
+    for net, level in zip(nets, levels):
+        old, new, drive = f"co_{net}{ending}", f"cn_{net}{ending}", f"cd_{net}{ending}"
+        lines += [f"v{old} {old} 0 dc {level}", f"v{new} {new} 0 dc {level}",
+                  f"b{drive} {drive} 0 v = {{vdd}}*(v({old}) + (v({new}) - v({old}))*v({ramp}))",
+                  f"rc_{net}{ending} {net}{ending} {drive} {lane.CODE_DRIVE:g}"]
+    return lines
+
+
+def trim_nets(slicer):
+    return [f"{TRIM_PREFIX[slicer]}{bit}" for bit in range(5, -1, -1)]
+
+
+def slicer_copy(cells, number, seed, shifts, cm, written):
+    """One seed's DFE at trim codes 32 and zero released, with its clock buffer, bias and latch loads."""
     ending = tail(number)
     tag = "nominal" if seed is None else f"s{seed}"
     dfe, written = mismatched(cells, "dfe", "xdfe.", shifts, tag, written)
@@ -647,45 +677,425 @@ def slicer_copy(cells, number, seed, shifts, cm, codes, written):
     lines += stepped_input(f"c{number}", cm, GAIN_STAGE_LOAD, (0.0, 0.0, 0.0), (0.0, 0.0))
     lines += code_resistors("tap", 0, ending) + code_resistors("thr", MID_CODE, ending)
     for slicer, prefix in TRIM_PREFIX.items():
-        lines += code_resistors(prefix, codes[slicer], ending)
-    lines += [f"rzero{ending} zs zero{ending} {lane.CODE_DRIVE:g}",
-              f"xdfe{ending} ip_c{number} in_c{number} cks0{ending} cks180{ending} ibe{ending} ibo{ending} {ports} "
+        lines += driven_bits(prefix, trim_nets(slicer), bits_of(MID_CODE), ending)
+    lines += driven_bits("zero", ["zero"], [0], ending)
+    lines += [f"xdfe{ending} ip_c{number} in_c{number} cks0{ending} cks180{ending} ibe{ending} ibo{ending} {ports} "
               f"zero{ending} {outputs} vdd 0 {dfe}"]
     loads, written = latch_loads(cells, ending, shifts, tag, written)
     return lines + loads, written
+
+
+# ----------------------------------------------------------------------------
+# Plan of a run
+# ----------------------------------------------------------------------------
+# Row r holds ck0's rising edge r and ck180's half a period later. Each phase
+# is read 0.7 of a period after its edge, and that pause sets the input for
+# the same phase's edge of the next row. A role says what an edge is for:
+#   ("trial", kind, *slicers) a bisection step at the first slicer's middle
+#   ("count", count, index)  a counted decision of the trim search
+#   ("level", volts)         a decision that is not used
+#   ("run", volts)           a decision before a hysteresis trial, checked
+#   ("stair", volts)         a decision of the staircase
+#   ("hold",)                a decision that is not used, input left as it is
+# Events at a pause: ("zero", state), ("step", count) for the slicers read
+# there, ("centre",) to set the hysteresis ranges.
+
+def rows_of(ck0, odd, count=1):
+    return [{"ck0": ck0, "odd": odd} for _ in range(count)]
+
+
+def memory_rows(ck0_trials, odd_trials, length, level, kind):
+    """Rows for the trials of one kind, in which each trial follows length decisions of its own slicer at level
+    and the other phase's latest decision before it was also at level.
+
+    ck0_trials lists the ck0 slicers in the order of their trials, and the odd slicer takes odd_trials trials
+    beside them.
+    """
+    pending, odd_pending = list(ck0_trials), odd_trials
+    ck0_run = odd_run = 0
+    odd_before = False
+    rows = []
+    while pending or odd_pending:
+        if pending and ck0_run >= length and odd_before:
+            ck0, ck0_run = ("trial", kind, pending.pop(0)), 0
+        else:
+            ck0, ck0_run = ("run", level), ck0_run + 1
+        if odd_pending and odd_run >= length and ck0[0] == "run":
+            role, odd_pending, odd_run, odd_before = ("trial", kind, "odd"), odd_pending - 1, 0, False
+        else:
+            role, odd_run, odd_before = ("run", level), odd_run + 1, True
+        rows += rows_of(ck0, role)
+    return rows
+
+
+def plan(measured=HYSTERESIS_SLICERS, staircase=False):
+    """Rows and events of one run: untrimmed bisection, trim search, trimmed bisection, hysteresis and, with
+    staircase, the staircase of MEMORY_LEVELS."""
+    rows, events = [], {}
+
+    def event(row, phase, item):
+        events.setdefault((row, phase), []).append(item)
+
+    # untrimmed bisection: even, then error on ck0 beside odd, both ck0
+    # slicers taking the first step together at the middle of their range
+    steps = UNTRIMMED[1]
+    rows += rows_of(("trial", "untrimmed", "even", "error"), ("trial", "untrimmed", "odd"))
+    rows += rows_of(("trial", "untrimmed", "even"), ("trial", "untrimmed", "odd"), steps - 1)
+    rows += rows_of(("trial", "untrimmed", "error"), ("hold",), steps - 1)
+    event(len(rows) - 1, 0, ("zero", 1))
+    rows += rows_of(("level", 0.0), ("level", 0.0), ZERO_SETTLE)
+
+    # trim search and result check
+    for count in range(TRIM_STEPS + 1):
+        rows += [{"ck0": ("count", count, index), "odd": ("count", count, index)} for index in range(COUNTED)]
+        for phase in (0, 1):
+            event(len(rows) - 1, phase, ("step", count))
+        if count < TRIM_STEPS:
+            rows += rows_of(("level", 0.0), ("level", 0.0), SETTLE)
+    event(len(rows) - 1, 1, ("zero", 0))
+    rows += rows_of(("level", 0.0), ("level", 0.0), SETTLE)
+
+    # trimmed bisection, in the same order
+    steps = TRIMMED[1]
+    rows += rows_of(("trial", "trimmed", "even", "error"), ("trial", "trimmed", "odd"))
+    rows += rows_of(("trial", "trimmed", "even"), ("trial", "trimmed", "odd"), steps - 1)
+    rows += rows_of(("trial", "trimmed", "error"), ("hold",), steps - 1)
+    event(len(rows) - 1, 1, ("centre",))
+
+    # hysteresis, every step after ones and then every step after zeros
+    for sign, kind in ((1, "ones"), (-1, "zeros")):
+        ck0 = [slicer for slicer in measured if slicer in GROUPS["ck0"]]
+        odd = HYSTERESIS_STEPS if "odd" in measured else 0
+        rows += memory_rows(ck0 * HYSTERESIS_STEPS, odd, RUN_LENGTH, sign * RUN_LEVEL, kind)
+
+    if staircase:
+        for level in MEMORY_LEVELS:
+            rows += rows_of(("stair", level), ("stair", level), MEMORY_HOLD)
+    return rows, events
+
+
+def read_time(row, phase):
+    return float(edge_times(CLOCK_START, row + 1)[row] + phase * PERIOD / 2 + READ_AFTER)
+
+
+def next_level(role, label):
+    """The input that a role asks for at its edge, or None to leave it."""
+    if role[0] == "trial":
+        return f"$&mid_{label}"
+    if role[0] in ("level", "run", "stair"):
+        return f"{role[1]:.6f}"
+    return None
+
+
+def bisection_lines(label, plus, minus, ending):
+    last = "[length(time) - 1]"
+    return [f"let d_{label} = v({plus}{ending}){last} - v({minus}{ending}){last}",
+            f"echo \"bisect {label} $&steps_{label} $&mid_{label} $&d_{label}\"",
+            f"if d_{label} > 0", f"let hi_{label} = mid_{label}", "else", f"let lo_{label} = mid_{label}", "end",
+            f"let mid_{label} = (lo_{label} + hi_{label}) / 2", f"let steps_{label} = steps_{label} + 1"]
+
+
+def code_lines(slicer, ending):
+    """Control lines that move one trim DAC's bits to code_<slicer><ending>."""
+    prefix, label = TRIM_PREFIX[slicer], f"{slicer}{ending}"
+    lines = [f"let tc_{prefix}{ending} = time[length(time) - 1] * 1e12 + {CODE_EDGE * 0.5e12:g}"]
+    for bit, net in zip(range(5, -1, -1), trim_nets(slicer)):
+        name = f"{net}{ending}"
+        lines += [f"let nb_{name} = floor(code_{label} / {2 ** bit}) - 2 * floor(code_{label} / {2 ** (bit + 1)})",
+                  f"alter vco_{name} dc = $&ob_{name}", f"alter vcn_{name} dc = $&nb_{name}",
+                  f"let ob_{name} = nb_{name}"]
+    return lines + [f"alter vct_{prefix}{ending} dc = $&tc_{prefix}{ending}"]
+
+
+def step_lines(slicer, count, ending):
+    """The search's decision after a count: the code kept, the next code to count, and after the check the final
+    code, which the slicer keeps from then on."""
+    label = f"{slicer}{ending}"
+    if count == TRIM_STEPS:
+        return [f"let code_{label} = final_{label}", f"echo \"final {label} $&final_{label}\"",
+                *code_lines(slicer, ending)]
+    bit = TRIM_STEPS - 1 - count
+    lines = [f"let above_{label} = 0", f"if 2 * ones_{label} > {COUNTED}", f"let above_{label} = 1",
+             f"let code_{label} = code_{label} - {2 ** bit}", "end"]
+    if bit > 0:
+        lines.append(f"let code_{label} = code_{label} + {2 ** (bit - 1)}")
+    else:
+        lines += [f"let final_{label} = code_{label}", f"if above_{label} < 1", f"if code_{label} < {TOP_CODE}",
+                  f"let code_{label} = code_{label} + 1", "end", "end"]
+    return lines + [f"let ones_{label} = 0", *code_lines(slicer, ending)]
+
+
+def zero_lines(state, ending):
+    return [f"let tc_zero{ending} = time[length(time) - 1] * 1e12 + {CODE_EDGE * 0.5e12:g}",
+            f"alter vco_zero{ending} dc = {1 - state}", f"alter vcn_zero{ending} dc = {state}",
+            f"alter vct_zero{ending} dc = $&tc_zero{ending}"]
+
+
+def read_lines(role, phase, ending):
+    """Control lines that read the slicers of a phase for a role."""
+    last = "[length(time) - 1]"
+    lines = []
+    for slicer in GROUPS[phase]:
+        plus, minus = SLICERS[slicer]
+        label = f"{slicer}{ending}"
+        decision = f"let d_{label} = v({plus}{ending}){last} - v({minus}{ending}){last}"
+        if role[0] == "trial" and slicer in role[2:]:
+            lines += bisection_lines(f"{role[1]}_{label}", plus, minus, ending)
+        elif role[0] == "count":
+            count, index = role[1], role[2]
+            lines += [decision, f"echo \"count {label} {count} {index} $&code_{label} $&d_{label}\"",
+                      f"if d_{label} > 0", f"let ones_{label} = ones_{label} + 1", "end"]
+            if index in (0, COUNTED - 1):
+                high, low = TRIM_OUTPUTS[slicer]
+                lines += [f"let dac_{label} = v(xdfe{ending}.{high}){last} - v(xdfe{ending}.{low}){last}",
+                          f"echo \"dac {label} {count} {index} $&dac_{label}\""]
+        elif role[0] in ("run", "stair"):
+            lines += [decision, f"echo \"{role[0]} {label} {role[1]:.6f} $&d_{label}\""]
+    return lines
+
+
+def program(rows, events, copies, before=()):
+    """Control lines of one run and the times of its pauses."""
+    for role in rows[0].values():
+        if role not in (("level", 0.0), ("hold",)) and role[:2] != ("trial", "untrimmed"):
+            raise OffsetError(f"a run starts at zero input, so its first row cannot be {role}")
+    endings = [tail(number) for number in range(copies)]
+    control = list(before)
+    for ending in endings:
+        for kind, (limits, _) in (("untrimmed", UNTRIMMED), ("trimmed", TRIMMED)):
+            for slicer in SLICERS:
+                label = f"{kind}_{slicer}{ending}"
+                control += [f"let lo_{label} = {limits[0]}", f"let hi_{label} = {limits[1]}",
+                            f"let mid_{label} = {(limits[0] + limits[1]) / 2}", f"let steps_{label} = 0"]
+        for slicer in SLICERS:
+            control += [f"let code_{slicer}{ending} = {MID_CODE}", f"let ones_{slicer}{ending} = 0",
+                        f"let final_{slicer}{ending} = {MID_CODE}"]
+            control += [f"let ob_{net}{ending} = {level}" for net, level in zip(trim_nets(slicer), bits_of(MID_CODE))]
+
+    blocks = []
+    present = {ending: f"{0:.6f}" for ending in endings}
+    for row in range(len(rows)):
+        for phase, name in enumerate(PHASES):
+            lines = []
+            for number, ending in enumerate(endings):
+                lines += read_lines(rows[row][name], name, ending)
+                for item in events.get((row, phase), []):
+                    if item[0] == "step":
+                        for slicer in GROUPS[name]:
+                            lines += step_lines(slicer, item[1], ending)
+                    elif item[0] == "zero":
+                        lines += zero_lines(item[1], ending)
+                    elif item[0] == "centre":
+                        for slicer in SLICERS:
+                            for kind in ("ones", "zeros"):
+                                label, centre = f"{kind}_{slicer}{ending}", f"mid_trimmed_{slicer}{ending}"
+                                lines += [f"let lo_{label} = {centre} - {HYSTERESIS_SPAN}",
+                                          f"let hi_{label} = {centre} + {HYSTERESIS_SPAN}",
+                                          f"let mid_{label} = {centre}", f"let steps_{label} = 0"]
+                    else:
+                        raise OffsetError(f"unknown event {item}")
+                if row + 1 < len(rows):
+                    role = rows[row + 1][name]
+                    slicer = role[2] if role[0] == "trial" else None
+                    level = next_level(role, f"{role[1]}_{slicer}{ending}" if slicer else "")
+                    if level is not None and level != present[ending]:
+                        lines += move_input(f"c{number}", (level, level))
+                        present[ending] = None if level.startswith("$&") else level
+            if lines:
+                blocks.append((read_time(row, phase), lines))
+
+    for order, (time, lines) in enumerate(blocks):
+        if order == 0:
+            control += [f"stop when time > {time:.6e}", "run"]
+        control += [*stopped(order), *lines, "delete all"]
+        if order + 1 < len(blocks):
+            control += [f"stop when time > {blocks[order + 1][0]:.6e}", "resume"]
+    return control + end_print("tran_end") + ["rusage traniter tranpoints"], [time for time, _ in blocks]
+
+
+# ----------------------------------------------------------------------------
+# Echoed readings
+# ----------------------------------------------------------------------------
+
+def echoed(log, word, label, count):
+    """The fields after 'word label' of every line that a run echoed for one label, as numbers."""
+    found = re.findall(rf"(?m)^{word} {re.escape(label)} (.*\S)\s*$", log)
+    values = []
+    for line in found:
+        try:
+            numbers = [float(field) for field in line.split()]
+        except ValueError as error:
+            raise OffsetError(f"{label}: unreadable {word} line {line!r}") from error
+        if len(numbers) != count or not all(math.isfinite(number) for number in numbers):
+            raise OffsetError(f"{label}: {word} line {line!r} does not hold {count} numbers")
+        values.append(numbers)
+    return values
+
+
+def latch_state(label, value, vdd):
+    """1 where the SR latch's q is high, refused where it is undecided."""
+    if abs(value) < 0.2 * vdd:
+        raise OffsetError(f"{label}: an SR latch was undecided at a reading ({value:.3g} V)")
+    return int(value > 0)
+
+
+def whole(label, value):
+    if value != int(value):
+        raise OffsetError(f"{label}: {value} is not a whole number")
+    return int(value)
+
+
+def counted(log, label, vdd, counts=TRIM_STEPS + 1, decisions=COUNTED):
+    """(code, ones, decisions) of every count of the trim search that a run echoed for one slicer."""
+    found = echoed(log, "count", label, 4)
+    if len(found) != counts * decisions:
+        raise OffsetError(f"{label}: the run echoed {len(found)} counted decisions, not {counts * decisions}")
+    result = []
+    for count in range(counts):
+        group = found[count * decisions:(count + 1) * decisions]
+        codes = {whole(label, code) for _, _, code, _ in group}
+        order = [(whole(label, number), whole(label, index)) for number, index, _, _ in group]
+        if order != [(count, index) for index in range(decisions)] or len(codes) != 1:
+            raise OffsetError(f"{label}: count {count} was echoed out of order or at more than one code")
+        ones = sum(latch_state(label, value, vdd) for _, _, _, value in group)
+        result.append((codes.pop(), ones, decisions))
+    return result
+
+
+def replayed(counts):
+    """A count function for trim_search that hands out the counts that a run echoed, by name, and refuses a code
+    that the run did not count."""
+    pending = {name: list(values) for name, values in counts.items()}
+
+    def count(codes):
+        found = {}
+        for name, code in codes.items():
+            if not pending.get(name):
+                raise OffsetError(f"{name}: the run counted fewer steps than the search takes")
+            echoed_code, ones, decisions = pending[name].pop(0)
+            if echoed_code != code:
+                raise OffsetError(f"{name}: the run counted code {echoed_code} where the search counts {code}")
+            found[name] = (ones, decisions)
+        return found
+    return count
+
+
+def searched(counts, finals):
+    """The trim search replayed on the echoed counts, by name, with the final code that the run kept checked."""
+    result = trim_search(replayed(counts), list(counts))
+    for name, found in result.items():
+        if len(found["steps"]) != len(counts[name]):
+            raise OffsetError(f"{name}: the run counted more steps than the search takes")
+        if finals[name] != found["final"]:
+            raise OffsetError(f"{name}: the run kept code {finals[name]} where the search ends at {found['final']}")
+    return result
+
+
+def final_code(log, label):
+    found = echoed(log, "final", label, 1)
+    if len(found) != 1:
+        raise OffsetError(f"{label}: the run echoed {len(found)} final codes, not one")
+    return whole(label, found[0][0])
+
+
+def checked_runs(log, label, expected, vdd):
+    """Every decision before a hysteresis trial must follow its level."""
+    found = echoed(log, "run", label, 2)
+    if len(found) != expected:
+        raise OffsetError(f"{label}: the run echoed {len(found)} decisions before trials, not {expected}")
+    for level, value in found:
+        if latch_state(label, value, vdd) != int(level > 0):
+            raise OffsetError(f"{label}: a decision at {1e3 * level:+.1f} mV went the other way")
+    return len(found)
+
+
+def hysteresis(after_ones, after_zeros):
+    """How far the balance after a run of zeros lies above the balance after a run of ones.
+
+    A slicer that tends to repeat its last decision needs less input to read a one after ones, so its hysteresis
+    is positive.
+    """
+    if not (math.isfinite(after_ones) and math.isfinite(after_zeros)):
+        raise OffsetError("a balance after a run is not a number")
+    return after_zeros - after_ones
+
+
+def run_shift(trimmed, after_ones, after_zeros):
+    """How far the middle of the two balances after runs lies above the trimmed balance, whose bisection takes
+    each trial after the trial before it."""
+    if not all(math.isfinite(value) for value in (trimmed, after_ones, after_zeros)):
+        raise OffsetError("a balance is not a number")
+    return (after_ones + after_zeros) / 2 - trimmed
+
+
+def unsettled(codes, first, last, least_move=4):
+    """The largest share of a code move left at the first counted decision, over moves of least_move codes or more.
+
+    codes, first and last hold one entry a count: the code counted and the DAC's output at the first and the last
+    counted decision. The move of a count is judged against the last output of the count before it.
+    """
+    if not len(codes) == len(first) == len(last) >= 2:
+        raise OffsetError("settling needs a code and two outputs for two counts or more")
+    if not all(math.isfinite(value) for value in (*first, *last)):
+        raise OffsetError("a DAC output is not a number")
+    worst = None
+    for index in range(1, len(codes)):
+        if abs(codes[index] - codes[index - 1]) < least_move:
+            continue
+        move = last[index] - last[index - 1]
+        if move == 0:
+            raise OffsetError(f"the DAC did not move from code {codes[index - 1]} to {codes[index]}")
+        share = (last[index] - first[index]) / move
+        worst = share if worst is None or abs(share) > abs(worst) else worst
+    if worst is None:
+        raise OffsetError(f"no code moved by {least_move} or more")
+    return worst
+
+
+def settling(log, label, codes):
+    """unsettled() of one slicer's DAC from the outputs that a run echoed."""
+    found = echoed(log, "dac", label, 3)
+    if len(found) != 2 * len(codes):
+        raise OffsetError(f"{label}: the run echoed {len(found)} DAC outputs, not {2 * len(codes)}")
+    first = [value for count, index, value in found if index == 0]
+    last = [value for count, index, value in found if index == COUNTED - 1]
+    order = [(whole(label, count), whole(label, index)) for count, index, _ in found]
+    if order != [(count, index) for count in range(len(codes)) for index in (0, COUNTED - 1)]:
+        raise OffsetError(f"{label}: DAC outputs echoed out of order")
+    return unsettled(codes, first, last)
+
+
+def stair_decisions(log, label, vdd):
+    return [latch_state(label, value, vdd) for _, value in echoed(log, "stair", label, 2)]
 
 
 class Slicers:
     """The slicer copies of some seeds, run in one folder."""
 
     def __init__(self, cells, seeds, shifts, modes, header, folder, vdd, shared=None):
-        """shared holds the node guesses and the DAC table of an earlier instance with as many seeds; without it,
-        they are made here from a nominal copy at the mean common mode of all seeds in modes."""
+        """shared holds the node guesses of an earlier instance with as many seeds; without it, they are made here
+        from a nominal copy at the mean common mode of all seeds in modes."""
         self.cells, self.seeds, self.shifts, self.modes = cells, list(seeds), shifts, modes
         self.header, self.folder, self.vdd = header, Path(folder), vdd
         self.folder.mkdir(parents=True, exist_ok=True)
         self.names = [(slicer, seed) for seed in self.seeds for slicer in SLICERS]
-        self.searched = 0
         if shared is None:
             zeros = {path: 0.0 for path in shifts[self.seeds[0]]}
-            middle = {slicer: MID_CODE for slicer in SLICERS}
-            copy, written = slicer_copy(cells, 0, None, zeros, float(np.mean(list(modes.values()))), middle, {})
+            copy, written = slicer_copy(cells, 0, None, zeros, float(np.mean(list(modes.values()))), {})
             path = self.folder / "slicer_nominal.spice"
             path.write_text("\n\n".join(written.values()) + "\n")
-            shared = ({zero: self.settled_guesses(path, copy, zero) for zero in (True, False)}, self.dac_table())
-        self.settled, self.dacs = shared
+            shared = self.settled_guesses(path, copy)
         self.shared = shared
 
-    def settled_guesses(self, path, copy, zero):
+    def settled_guesses(self, path, copy):
         """Node guesses with every SR latch decided, from the end of a one-copy run whose clocks give one pulse.
 
         The operating point with the clocks low leaves each SR latch balanced, and an operating point of the
         mismatched copies started from there fails its direct Newton attempt and falls back to gmin stepping, at
-        about a hundred times the cost. Started from decided latches at the same zero level it converges in a
-        few iterations.
+        about a hundred times the cost. Started from decided latches it converges in a few iterations.
         """
-        name = f"slicer_guess_{'zero' if zero else 'open'}"
-        lines = self.deck("offset: slicers, nominal guesses", path, copy, zero=zero, stop=GUESS_STOP, once=True,
+        name = "slicer_guess"
+        lines = self.deck("offset: slicers, nominal guesses", path, copy, stop=GUESS_STOP, once=True,
                           control=["run", f"wrdata {name}.txt all"])
         control = lines.index(".control")
         run_deck(lines[:control] + [STRAIGHT_TO_GMIN] + lines[control:], name, self.folder)
@@ -703,101 +1113,45 @@ class Slicers:
         last = "\n".join(f"{node} = {value:.9e}" for node, value in zip(names[1:], data[-1, 1:]) if node != "time")
         return replicated(last, len(self.seeds), table.name)
 
-    def dac_table(self):
-        """Every node of a trim DAC at each code, by code and the DAC's own node or port name.
-
-        An operating point started from guesses at mid-scale fell back to gmin stepping once the search had
-        moved the trim codes, so each run's guesses take the DAC nodes of its own codes from this table.
-        """
-        zeros = {path: 0.0 for path in self.shifts[self.seeds[0]]}
-        cell, written = mismatched(self.cells, "trim_dac", "xdfe.xdace.", zeros, "nominal", {})
-        path = self.folder / "dac_nominal.spice"
-        path.write_text("\n\n".join(written.values()) + "\n")
-        ports = self.cells["trim_dac"]["ports"]
-        lines = [f"* offset: trim DAC at every code", f".include \"{self.header}\"", f".include \"{path}\"",
-                 "vdd vdd 0 {vdd}"]
-        for code in range(TOP_CODE + 1):
-            lines += code_resistors("code", code, f"_k{code}")
-            nets = [f"{port}_k{code}" if port not in ("vdd", "vss") else ("vdd" if port == "vdd" else "0")
-                    for port in ports]
-            lines.append(f"xk{code} {' '.join(nets)} {cell}")
-        # inverter guesses: without them the operating point of the 64 copies took 189 iterations, with them 5
-        body = " ".join(self.cells["trim_dac"]["body"])
-        for bit in range(6):
-            if not re.search(rf"\bcodet{bit}\b", body) or not re.search(rf"\bcodeb{bit}\b", body):
-                raise OffsetError(f"trim_dac has no nodes codet{bit} and codeb{bit} to guess")
-        for code in range(TOP_CODE + 1):
-            lines += [f".nodeset v(xk{code}.codet{bit})={level * self.vdd:.4f} v(xk{code}.codeb{bit})="
-                      f"{(1 - level) * self.vdd:.4f}" for bit, level in zip(range(5, -1, -1), bits_of(code))]
-        lines += [lane.OPTIONS, ".control", "op", "print all > dac_table.txt", "quit", ".endc", ".end"]
-        run_deck(lines, "dac_table", self.folder)
-        table = self.folder / "dac_table.txt"
-        if not table.exists():
-            raise OffsetError("ngspice wrote no dac_table.txt")
-        found = {code: {} for code in range(TOP_CODE + 1)}
-        for name, value in voltages(table.read_text(), table.name).items():
-            inner = re.fullmatch(r"xk(\d+)\.(\S+)", name)
-            port = re.fullmatch(r"(\S+)_k(\d+)", name)
-            if inner:
-                found[int(inner.group(1))][inner.group(2)] = value
-            elif port and port.group(1) in ports:
-                found[int(port.group(2))][f"port:{port.group(1)}"] = value
-        if any(len(nodes) < 10 for nodes in found.values()):
-            raise OffsetError("dac_table.txt misses the nodes of some codes")
-        return found
-
-    def guesses(self, codes, zero):
-        """.nodeset lines for a run: the settled copies, with each trim DAC's nodes at its own code."""
-        found = dict(self.settled[zero])
-        dfe = self.cells["dfe"]
-        ports = self.cells["trim_dac"]["ports"]
-        for line in dfe["body"]:
-            words = line.split()
-            if words[0][0].lower() != "x" or instance_cell(words) != "trim_dac":
-                continue
-            slicer = next((name for name, prefix in TRIM_PREFIX.items() if words[1].startswith(prefix)), None)
-            if slicer is None:
-                continue
-            connected = dict(zip(ports, words[1:-1]))
-            for number, seed in enumerate(self.seeds):
-                ending = tail(number)
-                for node, value in self.dacs[codes[(slicer, seed)]].items():
-                    if node.startswith("port:"):
-                        net = connected[node[5:]]
-                        if net in ("vdd", "vss"):
-                            continue
-                        name = f"{net}{ending}" if net in dfe["ports"] else f"xdfe{ending}.{net}"
-                    else:
-                        name = f"xdfe{ending}.{words[0]}.{node}"
-                    found[name] = value
-        return guess_lines(found, "slicer guesses")
-
-    def netlist(self, codes, name):
+    def netlist(self, name):
         written, lines = {}, []
         for number, seed in enumerate(self.seeds):
-            own = {slicer: codes[(slicer, seed)] for slicer in SLICERS}
-            copy, written = slicer_copy(self.cells, number, seed, self.shifts[seed], self.modes[seed], own, written)
+            copy, written = slicer_copy(self.cells, number, seed, self.shifts[seed], self.modes[seed], written)
             lines += copy
         path = self.folder / f"{name}_cells.spice"
         path.write_text("\n\n".join(written.values()) + "\n")
         return path, lines
 
-    def deck(self, title, subcircuits, copies, zero, stop, control=(), once=False):
+    def deck(self, title, subcircuits, copies, stop, control=(), once=False, saved=None, step=MAX_STEP):
         lines = [f"* {title}", f".include \"{self.header}\"", f".include \"{subcircuits}\"", "", "vdd vdd 0 {vdd}",
-                 *clock_sources(once=once), f"vzs zs 0 {self.vdd if zero else 0:.4f}", "", *copies, "",
-                 lane.OPTIONS]
-        if stop is not None:
-            lines.append(f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}")
+                 *clock_sources(once=once), "", *copies, "", lane.OPTIONS,
+                 f".tran 1p {stop:.6e} 0 {step:.1e}"]
+        if saved is not None:
+            lines += [".save " + " ".join(f"v({node})" for node in saved[start:start + 8])
+                      for start in range(0, len(saved), 8)]
         return lines + [".control", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
 
-    def run(self, name, title, codes, zero, stop=None, control=(), reach_stop=True):
-        path, copies = self.netlist(codes, name)
-        lines = self.deck(title, path, copies, zero, stop, control)
-        split = lines.index(".control")
-        log = run_deck(lines[:split] + self.guesses(codes, zero) + lines[split:], name, self.folder)
-        if stop is not None and reach_stop:
-            check_end(log, "tran_end", stop)
-        return log
+    def saved(self):
+        """Nodes that the control block reads; saving no others takes a tenth off the run's CPU."""
+        nodes = []
+        for number in range(len(self.seeds)):
+            ending = tail(number)
+            nodes += [f"{net}{ending}" for net in LATCH_NETS] + [f"a2_c{number}"]
+            nodes += [f"xdfe{ending}.{node}" for pair in (*TRIM_OUTPUTS.values(), *SUMMERS.values()) for node in pair]
+        return nodes
+
+    def run(self, name, title, stop, control):
+        """The run's log and the step limit that it ran with."""
+        path, copies = self.netlist(name)
+        for step in (MAX_STEP, *SHORTER_STEPS):
+            lines = self.deck(title, path, copies, stop, control, saved=self.saved(), step=step)
+            split = lines.index(".control")
+            try:
+                return run_deck(lines[:split] + guess_lines(self.shared, "slicer guesses") + lines[split:], name,
+                                self.folder), step
+            except OffsetError as error:
+                if "timestep too small" not in str(error).lower() or step == SHORTER_STEPS[-1]:
+                    raise
 
     # ------------------------------------------------------------------------
     # Summer gain
@@ -829,168 +1183,55 @@ class Slicers:
         return found
 
     # ------------------------------------------------------------------------
-    # Trim search
+    # The run
     # ------------------------------------------------------------------------
-
-    def count(self, codes):
-        """Ones among DECISIONS decisions of every slicer, zero asserted, from the run's own operating point.
-
-        Every count is a run of its own because the trim DAC's output settles with a time constant of about
-        0.47 ns, near three clock periods, so codes moved within one transient would take many cycles to settle.
-        """
-        name = f"search_{self.searched}"
-        self.searched += 1
-        edges = edge_times(CLOCK_START, SKIPPED + DECISIONS)[SKIPPED:]
-        reads = {"even": edges + READ_AFTER, "error": edges + READ_AFTER, "odd": edges + PERIOD / 2 + READ_AFTER}
-        stop = float(reads["odd"][-1]) + 5e-12
-        order = [(number, slicer) for number in range(len(self.seeds)) for slicer in SLICERS]
-        vectors = [f"v({SLICERS[slicer][0]}{tail(number)})-v({SLICERS[slicer][1]}{tail(number)})"
-                   for number, slicer in order]
-        self.run(name, f"offset: trim search, count {self.searched}", codes, zero=True, stop=stop,
-                 control=["run", *end_print("tran_end"), f"wrdata {name}.txt {' '.join(vectors)}"])
-        t, columns = read_table(self.folder / f"{name}.txt", len(vectors))
-        found = {}
-        for (number, slicer), column in zip(order, columns):
-            ones = decisions(t, column, reads[slicer], self.vdd)
-            found[(slicer, self.seeds[number])] = (int(ones.sum()), int(ones.size))
-        return found
-
-    # ------------------------------------------------------------------------
-    # Balance points
-    # ------------------------------------------------------------------------
-
-    def balances(self, codes, limits, steps, name, before=()):
-        """Balance points at the summer input by bisection, zero released, by slicer and seed.
-
-        The input alternates each half period between the level for ck0's slicers and the level for the odd
-        slicer. Each level is set 0.7 of a period after the decision before it, once that decision is read, and
-        holds half a period before its own. The odd slicer is bisected on its own edges. The even data and error
-        slicers share ck0's edges and their input, so ck0's level is the even slicer's next level until it is
-        done and the error slicer's after that, and every decision taken at a slicer's own next level counts for
-        it. The run stops at the first pause after every slicer is done.
-        """
-        edges = edge_times(CLOCK_START, 2 * steps)
-        stops = sorted([(float(edge + READ_AFTER), "ck0", index) for index, edge in enumerate(edges)]
-                       + [(float(edge + PERIOD / 2 + READ_AFTER), "odd", index)
-                          for index, edge in enumerate(edges[:steps])])
-        stop = stops[-1][0] + 5e-12
-        middle = sum(limits) / 2
-        numbers = range(len(self.seeds))
-        labels = [f"{slicer}_c{number}" for number in numbers for slicer in SLICERS]
-        last = "[length(time) - 1]"
-        control = list(before) + [f"let lo_{label} = {limits[0]}" for label in labels]
-        control += [f"let hi_{label} = {limits[1]}" for label in labels]
-        control += [f"let mid_{label} = {middle}" for label in labels]
-        control += [f"let steps_{label} = 0" for label in labels]
-        control += [f"let ck0_level_c{number} = {middle}" for number in numbers]
-        control += ["let going = 1", f"stop when time > {stops[0][0]:.6e}", "run"]
-        for order, (_, phase, index) in enumerate(stops):
-            control += ["if going > 0", *stopped(order)]
-            for number in numbers:
-                for slicer in GROUPS[phase]:
-                    plus, minus = SLICERS[slicer]
-                    label = f"{slicer}_c{number}"
-                    taken = f"abs(mid_{label} - ck0_level_c{number}) < 1e-9" if phase == "ck0" else "1 > 0"
-                    control += [f"let d_{label} = v({plus}_c{number}){last} - v({minus}_c{number}){last}",
-                                f"if steps_{label} < {steps}", f"if {taken}",
-                                f"echo \"bisect {label} $&steps_{label} $&mid_{label} $&d_{label}\"",
-                                f"if d_{label} > 0", f"let hi_{label} = mid_{label}", "else",
-                                f"let lo_{label} = mid_{label}", "end",
-                                f"let mid_{label} = (lo_{label} + hi_{label}) / 2",
-                                f"let steps_{label} = steps_{label} + 1", "end", "end"]
-                if phase == "ck0":
-                    even, error = f"even_c{number}", f"error_c{number}"
-                    level = f"$&ck0_level_c{number}"
-                    control += [f"let ck0_level_c{number} = mid_{error}", f"if steps_{even} < {steps}",
-                                f"let ck0_level_c{number} = mid_{even}", "end",
-                                f"if steps_{error} < {steps}", *move_input(f"c{number}", (level, level)), "end"]
-                elif index + 1 < steps:
-                    control += move_input(f"c{number}", (f"$&mid_odd_c{number}",) * 2)
-            waiting = [f"steps_{label} < {steps}" for label in labels]
-            control += ["let going = 0"] + [line for test in waiting for line in (f"if {test}", "let going = 1", "end")]
-            control.append("delete all")
-            if order + 1 < len(stops):
-                control += ["if going > 0", f"stop when time > {stops[order + 1][0]:.6e}", "resume", "end"]
-            control.append("end")
-        control += end_print("tran_end")
-        log = self.run(name, f"offset: balance points by bisection, {name}", codes, zero=False, stop=stop,
-                       control=control, reach_stop=False)
-        paused = len(re.findall(r"(?m)^stopped ", log))
-        check_stops(log, [time for time, _, _ in stops[:paused]])
-        return {(slicer, seed): balance(log, f"{slicer}_c{number}", limits, steps, self.vdd)
-                for number, seed in enumerate(self.seeds) for slicer in SLICERS}, log
-
-    # ------------------------------------------------------------------------
-    # All of it
-    # ------------------------------------------------------------------------
-
-    # ------------------------------------------------------------------------
-    # Decision memory
-    # ------------------------------------------------------------------------
-
-    def staircase(self, codes):
-        """Decisions of every slicer while the summer input steps down through MEMORY_LEVELS and back up, each
-        level held for MEMORY_HOLD clock cycles, by slicer and seed. Zero is released.
-        """
-        edges = edge_times(CLOCK_START, len(MEMORY_LEVELS) * MEMORY_HOLD)
-        changes = [float(edges[index * MEMORY_HOLD - 1] + READ_AFTER) for index in range(1, len(MEMORY_LEVELS))]
-        stop = float(edges[-1] + PERIOD / 2 + READ_AFTER) + 5e-12
-        control = [f"alter va{index}_c{number} dc = {MEMORY_LEVELS[0]}" for number in range(len(self.seeds))
-                   for index in range(3)]
-        control += [f"stop when time > {changes[0]:.6e}", "run"]
-        for order, level in enumerate(MEMORY_LEVELS[1:]):
-            for number in range(len(self.seeds)):
-                control += move_input(f"c{number}", (level, level))
-            control.append("delete all")
-            if order + 1 < len(changes):
-                control.append(f"stop when time > {changes[order + 1]:.6e}")
-            control.append("resume")
-        order = [(number, slicer) for number in range(len(self.seeds)) for slicer in SLICERS]
-        vectors = [f"v({SLICERS[slicer][0]}{tail(number)})-v({SLICERS[slicer][1]}{tail(number)})"
-                   for number, slicer in order]
-        control += [*end_print("tran_end"), f"wrdata staircase.txt {' '.join(vectors)}"]
-        self.run("staircase", "offset: decision memory, input stepped down and up", codes, zero=False, stop=stop,
-                 control=control)
-        t, columns = read_table(self.folder / "staircase.txt", len(vectors))
-        found = {}
-        for (number, slicer), column in zip(order, columns):
-            reads = edges + READ_AFTER + (PERIOD / 2 if slicer == "odd" else 0)
-            found[(slicer, self.seeds[number])] = decisions(t, column, reads, self.vdd)
-        return found
 
     def measure(self, memory=False):
-        """Summer gains, balance points at mid-scale, the trim search and balance points at the final codes; with
-        memory, the staircase at the final codes as well."""
-        untrimmed, log = self.balances({name: MID_CODE for name in self.names}, *UNTRIMMED, "untrimmed",
-                                       self.gain_control())
+        """Summer gains, balance points at mid-scale, the trim search, balance points at the final codes and the
+        hysteresis there; with memory, the staircase at the final codes as well."""
+        rows, events = plan(staircase=memory)
+        control, stops = program(rows, events, len(self.seeds), self.gain_control())
+        log, step = self.run("run", "offset: trim search and balance points in one transient", stops[-1] + 5e-12,
+                             control)
+        try:
+            check_stops(log, stops)
+        except CharacteriseError as error:
+            raise OffsetError(str(error)) from error
         gains = self.gains(log)
-        search = trim_search(self.count, self.names)
-        finals = {name: search[name]["final"] for name in self.names}
-        trimmed, _ = self.balances(finals, *TRIMMED, "trimmed")
-        found = {"gains": gains, "untrimmed": untrimmed, "search": search, "trimmed": trimmed}
+
+        untrimmed, trimmed, counts, finals, memories, settle, bands = {}, {}, {}, {}, {}, {}, {}
+        trials = sum(1 for row in rows for role in row.values() if role[0] == "run")
+        for number, seed in enumerate(self.seeds):
+            ending = tail(number)
+            for slicer in SLICERS:
+                name, label = (slicer, seed), f"{slicer}{ending}"
+                untrimmed[name] = balance(log, f"untrimmed_{label}", *UNTRIMMED, self.vdd)
+                trimmed[name] = balance(log, f"trimmed_{label}", *TRIMMED, self.vdd)
+                counts[name] = counted(log, label, self.vdd)
+                finals[name] = final_code(log, label)
+                settle[name] = settling(log, label, [code for code, _, _ in counts[name]])
+                centre = trimmed[name]
+                limits = (centre - HYSTERESIS_SPAN, centre + HYSTERESIS_SPAN)
+                if slicer in HYSTERESIS_SLICERS:
+                    memories[name] = (balance(log, f"ones_{label}", limits, HYSTERESIS_STEPS, self.vdd),
+                                      balance(log, f"zeros_{label}", limits, HYSTERESIS_STEPS, self.vdd))
+                if memory:
+                    bands[name] = band(MEMORY_LEVELS, stair_decisions(log, label, self.vdd), MEMORY_HOLD)
+            for phase in PHASES:
+                expected = sum(1 for row in rows if row[phase][0] == "run")
+                for slicer in GROUPS[phase]:
+                    checked_runs(log, f"{slicer}{ending}", expected, self.vdd)
+        if trials == 0:
+            raise OffsetError("the plan holds no hysteresis trial")
+        found = {"gains": gains, "untrimmed": untrimmed, "search": searched(counts, finals), "trimmed": trimmed,
+                 "memory": memories, "settle": settle, "step": {seed: step for seed in self.seeds}}
         if memory:
-            found["staircase"] = {name: band(MEMORY_LEVELS, decided, MEMORY_HOLD)
-                                  for name, decided in self.staircase(finals).items()}
+            found["staircase"] = bands
         return found
 
 
 def end_print(label):
     return [f"let {label} = time[length(time) - 1]", f"print {label}"]
-
-
-def read_table(path, count):
-    """A wrdata table of one scale and count vectors, with its header line."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise OffsetError(f"ngspice wrote no {path.name}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise OffsetError(f"unreadable {path.name}: {error}") from error
-    if data.shape[1] != count + 1 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise OffsetError(f"{path.name} holds {data.shape[1]} columns and {data.shape[0]} rows, "
-                          f"not {count + 1} columns of numbers")
-    return data[:, 0], [data[:, index + 1] for index in range(count)]
 
 
 # ----------------------------------------------------------------------------
@@ -1037,8 +1278,17 @@ def report(front, sensitivity, slicers):
     for (slicer, seed), result in failed:
         steps = " ".join(f"{code}:{ones}/{count}" for code, ones, count in result["steps"])
         lines.append(f"# trim check failed: {slicer} slicer, seed {seed}, final code {result['final']}, steps {steps}")
+    (slicer, seed), share = worst_of(slicers["settle"])
+    lines += [f"trim_unsettled_pct = {100 * abs(share):.2f}",
+              f"# least settled: {slicer} slicer, seed {seed}, {100 * share:+.2f}% of a code move left at the first "
+              f"counted decision"]
+    shorter = sorted(seed for seed, step in slicers["step"].items() if step < MAX_STEP)
+    lines.append(f"seeds_at_shorter_step = {len(shorter)}")
+    lines += [f"# seed {seed} ran with steps of at most {1e12 * slicers['step'][seed]:g} ps after a time step too "
+              f"small at {1e12 * MAX_STEP:g} ps" for seed in shorter]
     gains = list(slicers["gains"].values())
     lines += [f"summer_gain_min = {min(gains):.4f}", f"summer_gain_max = {max(gains):.4f}"]
+    lines += hysteresis_report(slicers["memory"], slicers["trimmed"], slicers["gains"])
 
     every = {}
     for mode, values in front.items():
@@ -1055,11 +1305,34 @@ def report(front, sensitivity, slicers):
     for path, value in ranked[:SHOWN]:
         lines.append(f"# front end, long code, {path} at +1 sigma: {1e3 * value:+.3f} mV")
     if "staircase" in slicers:
-        lines += memory_report(slicers["staircase"], slicers["gains"])
+        lines += staircase_report(slicers["staircase"], slicers["gains"])
     return lines
 
 
-def memory_report(bands, gains):
+def hysteresis_report(memories, trimmed, gains):
+    """The worst hysteresis of each slicer kind at the slicer input and the seed that it belongs to, and the worst
+    shift of the balances after runs from the trimmed balance."""
+    lines = []
+    gain = {name: gains[(SUMMER_OF[name[0]], name[1])] for name in memories}
+    values = {name: 1e3 * referred(hysteresis(*pair), gain[name]) for name, pair in memories.items()}
+    shifts = {name: 1e3 * referred(run_shift(trimmed[name], *pair), gain[name]) for name, pair in memories.items()}
+    for kind in SLICERS:
+        own = {name: value for name, value in values.items() if name[0] == kind}
+        if not own:
+            lines.append(f"# memory: the {kind} slicers were not measured")
+            continue
+        (slicer, seed), value = worst_of(own)
+        ones, zeros = memories[(slicer, seed)]
+        lines += [f"memory_{kind}_mv = {abs(value):.3f}",
+                  f"# worst memory: {kind} slicer, seed {seed}, {value:+.3f} mV (balance {1e3 * ones:+.3f} mV after "
+                  f"ones and {1e3 * zeros:+.3f} mV after zeros at the summer input)"]
+        (slicer, seed), value = worst_of({name: value for name, value in shifts.items() if name[0] == kind})
+        lines += [f"run_shift_{kind}_mv = {abs(value):.3f}",
+                  f"# worst shift after runs: {kind} slicer, seed {seed}, {value:+.3f} mV from its trimmed balance"]
+    return lines
+
+
+def staircase_report(bands, gains):
     """Hysteresis bounds at the slicer input, the largest least bound of each slicer, and the open cases."""
     lines, unseen = [], []
     for name in SLICERS:
@@ -1074,11 +1347,11 @@ def memory_report(bands, gains):
             least = max(least, 1e3 * low * gain)
             if low > 0 or high is None:
                 most = "open" if high is None else f"{1e3 * high * gain:.2f} mV"
-                lines.append(f"# memory: {slicer} slicer, seed {seed}, hysteresis from {1e3 * low * gain:.2f} mV "
+                lines.append(f"# staircase: {slicer} slicer, seed {seed}, hysteresis from {1e3 * low * gain:.2f} mV "
                              f"to {most} at the slicer input")
-        lines.append(f"memory_{name}_mv = {least:.3f}")
-    lines.append(f"memory_unresolved = {len(unseen)}")
-    lines += [f"# memory: {case} did not turn within the staircase" for case in unseen]
+        lines.append(f"staircase_{name}_mv = {least:.3f}")
+    lines.append(f"staircase_unresolved = {len(unseen)}")
+    lines += [f"# staircase: {case} did not turn within the staircase" for case in unseen]
     return lines
 
 
@@ -1116,8 +1389,8 @@ def main():
 
     print("\n".join(lines))
     print(f"seeds = {len(SEEDS)}")
-    print(f"decisions_per_step = {DECISIONS}")
-    print(f"decisions_skipped_per_step = {SKIPPED}")
+    print(f"decisions_per_step = {COUNTED}")
+    print(f"decisions_skipped_per_step = {SETTLE}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -169,26 +169,6 @@ def test_trim_check_allows_a_sixteenth_of_the_count():
 # Readings
 # ----------------------------------------------------------------------------
 
-def test_decisions_read_the_latch_at_the_given_times():
-    t = np.linspace(0, 2e-9, 201)
-    difference = np.where(t < 1e-9, 0.7, -0.7)
-    assert list(offset.decisions(t, difference, [0.5e-9, 1.5e-9, 0.2e-9], VDD)) == [1, 0, 1]
-
-
-def test_decisions_refuse_an_undecided_latch_a_late_read_and_bad_waves():
-    t = np.linspace(0, 2e-9, 201)
-    with pytest.raises(OffsetError):
-        offset.decisions(t, np.full(t.size, 0.05), [0.5e-9], VDD)
-    with pytest.raises(OffsetError):
-        offset.decisions(t, np.full(t.size, 0.7), [2.5e-9], VDD)
-    with pytest.raises(OffsetError):
-        offset.decisions(t, np.full(t.size - 1, 0.7), [0.5e-9], VDD)
-    wave = np.full(t.size, 0.7)
-    wave[3] = np.nan
-    with pytest.raises(OffsetError):
-        offset.decisions(t, wave, [0.5e-9], VDD)
-
-
 def bisection_log(name, balance, limits, steps, sign=1):
     """The lines a deck echoes while it bisects a slicer that balances at balance."""
     low, high = limits
@@ -227,46 +207,6 @@ def test_balance_refuses_a_swapped_sign_a_short_log_an_end_and_an_undecided_latc
         offset.balance(undecided, "x", limits, steps, VDD)
     with pytest.raises(OffsetError):
         offset.balance(bisection_log("x", 0.004, limits, steps).replace("0.7000", "nan"), "x", limits, steps, VDD)
-
-
-def shared_log(number, even, error, limits, steps):
-    """The lines a deck echoes while ck0's even and error slicers share their input: the level is the even
-    slicer's next one until it is done and the error slicer's after that, and a decision counts for every slicer
-    whose own next level it was."""
-    state = {"even": [*limits, 0, even], "error": [*limits, 0, error]}
-    lines = []
-    while any(found[2] < steps for found in state.values()):
-        slicer = "even" if state["even"][2] < steps else "error"
-        level = sum(state[slicer][:2]) / 2
-        for name, found in state.items():
-            low, high, taken, balance = found
-            if taken < steps and (low + high) / 2 == level:
-                one = level > balance
-                lines.append(f"bisect {name}_c{number} {taken} {level:.6f} {0.7 if one else -0.7:.4f}")
-                found[:3] = [low, level, taken + 1] if one else [level, high, taken + 1]
-    return lines
-
-
-@pytest.mark.parametrize("even, error", [(0.0021, 0.0034), (0.0034, 0.0021), (-0.0052, 0.0061), (0.0061, -0.0052)])
-def test_balance_reads_slicers_that_shared_their_levels(even, error):
-    limits, steps = offset.TRIMMED
-    resolution = (limits[1] - limits[0]) / 2 ** steps
-    lines = shared_log(0, even, error, limits, steps)
-    assert len(lines) == 2 * steps
-    log = "\n".join(lines) + "\n"
-    assert offset.balance(log, "even_c0", limits, steps, VDD) == pytest.approx(even, abs=resolution / 2)
-    assert offset.balance(log, "error_c0", limits, steps, VDD) == pytest.approx(error, abs=resolution / 2)
-
-
-def test_shared_levels_save_decisions_and_a_misplaced_level_fails():
-    limits, steps = offset.TRIMMED
-    lines = shared_log(0, 0.0021, 0.0034, limits, steps)
-    # the two balances part only at the last level but one, so ck0 takes steps + 1 decisions
-    assert len({line.split()[3] for line in lines}) == steps + 1
-    moved = [line.replace(" 0.002000 ", " 0.003000 ") if line.startswith("bisect error_c0") else line
-             for line in lines]
-    with pytest.raises(OffsetError):
-        offset.balance("\n".join(moved) + "\n", "error_c0", limits, steps, VDD)
 
 
 def test_clock_corners_coincide_exactly():
@@ -317,15 +257,319 @@ def test_rms_is_taken_about_zero():
         offset.rms(["a", "b"])
 
 
-def test_read_table_refuses_missing_and_narrow_files(tmp_path):
+# ----------------------------------------------------------------------------
+# Plan of a run
+# ----------------------------------------------------------------------------
+
+def edge(row, phase):
+    return offset.edge_times(offset.CLOCK_START, row + 1)[row] + phase * offset.PERIOD / 2
+
+
+def count_rows(rows, phase):
+    found = {}
+    for row, roles in enumerate(rows):
+        if roles[phase][0] == "count":
+            found.setdefault(roles[phase][1], []).append((row, roles[phase][2]))
+    return found
+
+
+def test_plan_counts_every_step_once_the_dac_has_settled():
+    rows, events = offset.plan()
+    for phase, name in enumerate(offset.PHASES):
+        counts = count_rows(rows, name)
+        assert sorted(counts) == list(range(offset.TRIM_STEPS + 1))
+        moves = []
+        for count, found in sorted(counts.items()):
+            first = found[0][0]
+            assert found == [(first + index, index) for index in range(offset.COUNTED)]
+            last = found[-1][0]
+            assert ("step", count) in events[(last, phase)]
+            if moves:
+                # the first counted edge comes SETTLE + 0.3 periods after the DAC moved
+                wait = (edge(first, phase) - moves[-1]) / offset.PERIOD
+                assert wait == pytest.approx(offset.SETTLE + 0.3, abs=1e-6)
+            moves.append(offset.read_time(last, phase))
+
+
+def test_plan_asserts_zero_for_the_search_alone():
+    rows, events = offset.plan()
+    zero = sorted((row, phase, item[1]) for (row, phase), items in events.items() for item in items
+                  if item[0] == "zero")
+    counted = [row for row, roles in enumerate(rows) if roles["ck0"][0] == "count"]
+    assert [state for _, _, state in zero] == [1, 0]
+    assert zero[0][0] < counted[0] - offset.ZERO_SETTLE + 1 and zero[1][0] == counted[-1]
+    trials = [row for row, roles in enumerate(rows) for role in roles.values() if role[0] == "trial"]
+    assert not [row for row in trials if zero[0][0] < row <= zero[1][0]]
+
+
+def check_runs(rows, length, level):
+    """Every trial follows length decisions of its own phase at level, and the other phase's latest decision
+    before it was at level too."""
+    for row, roles in enumerate(rows):
+        for phase, other in (("ck0", "odd"), ("odd", "ck0")):
+            if roles[phase][0] != "trial":
+                continue
+            assert row >= length
+            assert all(rows[before][phase] == ("run", level) for before in range(row - length, row))
+            latest = rows[row - 1][other] if phase == "ck0" else roles[other]
+            assert latest == ("run", level)
+
+
+@pytest.mark.parametrize("targets", [("even", "error"), ("error", "even"), ("error",)])
+@pytest.mark.parametrize("length", [1, 2, 3])
+def test_memory_rows_put_each_trial_after_a_run(targets, length):
+    rows = offset.memory_rows(list(targets) * 3, 2, length, -0.008, "zeros")
+    check_runs(rows, length, -0.008)
+    trials = [role[2] for roles in rows for role in roles.values() if role[0] == "trial"]
+    assert sorted(trials) == sorted(list(targets) * 3 + ["odd"] * 2)
+    assert [slicer for slicer in trials if slicer != "odd"] == list(targets) * 3
+    assert all(role[1] == "zeros" for roles in rows for role in roles.values() if role[0] == "trial")
+
+
+def test_memory_rows_fit_the_odd_trials_between_the_error_trials():
+    rows = offset.memory_rows(["error"] * 4, 4, 2, 0.008, "ones")
+    assert len(rows) == 13
+    assert [row for row, roles in enumerate(rows) if roles["ck0"][0] == "trial"] == [2, 5, 8, 11]
+    assert [row for row, roles in enumerate(rows) if roles["odd"][0] == "trial"] == [3, 6, 9, 12]
+
+
+def test_plan_bisects_every_slicer_after_ones_and_after_zeros():
+    rows, events = offset.plan()
+    trials = {}
+    for roles in rows:
+        for role in roles.values():
+            for slicer in role[2:] if role[0] == "trial" else ():
+                trials[(role[1], slicer)] = trials.get((role[1], slicer), 0) + 1
+    for slicer in offset.SLICERS:
+        assert trials[("untrimmed", slicer)] == offset.UNTRIMMED[1]
+        assert trials[("trimmed", slicer)] == offset.TRIMMED[1]
+        for kind in ("ones", "zeros"):
+            measured = slicer in offset.HYSTERESIS_SLICERS
+            assert trials.get((kind, slicer), 0) == (offset.HYSTERESIS_STEPS if measured else 0)
+    centre = [row for (row, _), items in events.items() if ("centre",) in items]
+    first = min(row for row, roles in enumerate(rows) for role in roles.values() if role[:2] == ("trial", "ones"))
+    last = max(row for row, roles in enumerate(rows) for role in roles.values() if role[:2] == ("trial", "trimmed"))
+    assert len(centre) == 1 and last <= centre[0] < first
+    # a trial that two slicers share comes first in both bisections, where their middles agree
+    shared = [row for row, roles in enumerate(rows) if len(roles["ck0"]) > 3]
+    assert [rows[row]["ck0"][1] for row in shared] == ["untrimmed", "trimmed"]
+    for row in shared:
+        kind = rows[row]["ck0"][1]
+        assert not [earlier for earlier in range(row) if rows[earlier]["ck0"][:2] == ("trial", kind)]
+
+
+def test_program_pauses_in_order_and_moves_every_trim_bit_at_each_step():
+    rows, events = offset.plan()
+    control, stops = offset.program(rows, events, 1)
+    assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
+    assert sum(line.startswith("echo \"stopped ") for line in control) == len(stops)
+    for slicer, prefix in offset.TRIM_PREFIX.items():
+        for bit in range(6):
+            assert sum(line.startswith(f"alter vcn_{prefix}{bit}_c0 ") for line in control) == offset.TRIM_STEPS + 1
+    assert sum(line.startswith("alter vcn_zero_c0 ") for line in control) == 2
+
+
+def test_program_refuses_a_run_that_does_not_start_at_zero():
+    rows, events = offset.plan()
     with pytest.raises(OffsetError):
-        offset.read_table(tmp_path / "absent.txt", 2)
-    path = tmp_path / "narrow.txt"
-    path.write_text(" time v(a)\n0 0.1\n1e-12 0.2\n")
+        offset.program([{"ck0": ("run", 0.008), "odd": ("hold",)}] + rows, {}, 1)
     with pytest.raises(OffsetError):
-        offset.read_table(path, 2)
-    t, columns = offset.read_table(path, 1)
-    assert list(t) == [0, 1e-12] and list(columns[0]) == [0.1, 0.2]
+        offset.program([{"ck0": ("trial", "trimmed", "even"), "odd": ("hold",)}] + rows, {}, 1)
+
+
+# ----------------------------------------------------------------------------
+# Echoed readings
+# ----------------------------------------------------------------------------
+
+def count_log(label, counts, vdd=VDD):
+    """The lines a run echoes for one slicer's counts, each a code and a list of decisions (1 or 0)."""
+    lines = []
+    for number, (code, found) in enumerate(counts):
+        for index, decision in enumerate(found):
+            lines.append(f"count {label} {number} {index} {code} {vdd if decision else -vdd:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def noiseless_counts(balance, decisions=offset.COUNTED):
+    """The counts of a slicer that reads ones at every code above balance, as the search visits them."""
+    visited = []
+
+    def count(codes):
+        found = {}
+        for name, code in codes.items():
+            ones = [1 if code > balance else 0] * decisions
+            visited.append((code, ones))
+            found[name] = (sum(ones), decisions)
+        return found
+    result = offset.trim_search(count, ["x"])["x"]
+    return visited, result
+
+
+def test_counted_reads_codes_and_ones_of_every_count():
+    counts = [(32, [1, 1, 0, 1]), (16, [0, 0, 0, 0]), (24, [1, 0, 1, 0]), (20, [1, 1, 1, 1]),
+              (18, [0, 1, 0, 0]), (19, [1, 1, 1, 0]), (18, [0, 0, 0, 0])]
+    found = offset.counted(count_log("odd_c0", counts) + count_log("even_c0", counts[::-1]), "odd_c0", VDD)
+    assert found == [(32, 3, 4), (16, 0, 4), (24, 2, 4), (20, 4, 4), (18, 1, 4), (19, 3, 4), (18, 0, 4)]
+
+
+def test_counted_refuses_a_short_log_a_mixed_count_an_undecided_latch_and_garble():
+    counts = [(32, [1, 1, 0, 1])] * 7
+    log = count_log("x_c0", counts)
+    with pytest.raises(OffsetError):
+        offset.counted("\n".join(log.splitlines()[:-1]), "x_c0", VDD)
+    with pytest.raises(OffsetError):
+        offset.counted(log.replace("count x_c0 2 1 32", "count x_c0 2 1 33"), "x_c0", VDD)
+    with pytest.raises(OffsetError):
+        offset.counted(log.replace("count x_c0 2 1 32", "count x_c0 1 1 32"), "x_c0", VDD)
+    with pytest.raises(OffsetError):
+        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32 0.05"), "x_c0", VDD)
+    with pytest.raises(OffsetError):
+        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32 nan"), "x_c0", VDD)
+    with pytest.raises(OffsetError):
+        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32.5 0.7"), "x_c0", VDD)
+
+
+@pytest.mark.parametrize("balance", [40.3, 10.5, 0.5, 62.2])
+def test_searched_replays_the_search_on_what_the_run_counted(balance):
+    visited, expected = noiseless_counts(balance)
+    found = offset.counted(count_log("x_c0", visited), "x_c0", VDD)
+    result = offset.searched({"x": found}, {"x": expected["final"]})["x"]
+    assert result == expected
+    assert result["final"] == max(0, min(63, math.floor(balance)))
+
+
+def test_searched_refuses_a_code_that_the_search_would_not_count_and_a_wrong_final():
+    visited, expected = noiseless_counts(40.3)
+    found = offset.counted(count_log("x_c0", visited), "x_c0", VDD)
+    with pytest.raises(OffsetError):
+        offset.searched({"x": found}, {"x": expected["final"] + 1})
+    moved = list(found)
+    moved[3] = (moved[3][0] + 2, *moved[3][1:])
+    with pytest.raises(OffsetError):
+        offset.searched({"x": moved}, {"x": expected["final"]})
+    with pytest.raises(OffsetError):
+        offset.searched({"x": found[:-1]}, {"x": expected["final"]})
+    with pytest.raises(OffsetError):
+        offset.searched({"x": found + found[-1:]}, {"x": expected["final"]})
+
+
+def test_final_code_is_read_once():
+    assert offset.final_code("final odd_c0 27\n", "odd_c0") == 27
+    for log in ("", "final odd_c0 27\nfinal odd_c0 27\n", "final odd_c0 27.5\n", "final odd_c0 x\n"):
+        with pytest.raises(OffsetError):
+            offset.final_code(log, "odd_c0")
+
+
+def test_checked_runs_refuse_a_decision_against_its_level():
+    log = "run even_c0 0.008000 0.69\nrun even_c0 -0.008000 -0.7\nrun error_c0 0.008000 0.7\n"
+    assert offset.checked_runs(log, "even_c0", 2, VDD) == 2
+    with pytest.raises(OffsetError):
+        offset.checked_runs(log, "even_c0", 3, VDD)
+    with pytest.raises(OffsetError):
+        offset.checked_runs(log.replace("-0.7", "0.7"), "even_c0", 2, VDD)
+    with pytest.raises(OffsetError):
+        offset.checked_runs(log.replace("-0.7", "-0.01"), "even_c0", 2, VDD)
+
+
+def test_hysteresis_reads_the_two_bisections_with_its_sign():
+    centre, span, steps = 0.0005, offset.HYSTERESIS_SPAN, offset.HYSTERESIS_STEPS
+    limits = (centre - span, centre + span)
+    log = bisection_log("ones_error_c0", -0.0001, limits, steps) + bisection_log("zeros_error_c0", 0.0011, limits, steps)
+    ones = offset.balance(log, "ones_error_c0", limits, steps, VDD)
+    zeros = offset.balance(log, "zeros_error_c0", limits, steps, VDD)
+    resolution = 2 * span / 2 ** steps
+    assert resolution <= 0.00025
+    assert offset.hysteresis(ones, zeros) == pytest.approx(0.0012, abs=resolution)
+    assert offset.hysteresis(zeros, ones) == pytest.approx(-0.0012, abs=resolution)
+    with pytest.raises(OffsetError):
+        offset.hysteresis(float("nan"), zeros)
+    with pytest.raises(OffsetError):
+        offset.balance(log, "ones_error_c0", (centre - span / 4, centre + span / 4), steps, VDD)
+
+
+def test_run_shift_is_the_middle_of_the_runs_against_the_trimmed_balance():
+    assert offset.run_shift(0.002, 0.0004, 0.0008) == pytest.approx(-0.0014)
+    assert offset.run_shift(-0.001, 0.0004, 0.0008) == pytest.approx(0.0016)
+    with pytest.raises(OffsetError):
+        offset.run_shift(float("nan"), 0.0004, 0.0008)
+
+
+def test_unsettled_takes_the_share_left_of_large_moves_in_either_order():
+    codes = [32, 48, 40, 44, 42]
+    last = [0.0, 0.016, 0.008, 0.012, 0.010]
+    first = [0.0, 0.0158, 0.0081, 0.01195, 0.0110]
+    # an eightieth of each move left; the 2-code move is not judged
+    assert offset.unsettled(codes, first, last) == pytest.approx(0.0125)
+    first[2] = 0.0078
+    assert offset.unsettled(codes, first, last) == pytest.approx(-0.025)
+    first[2], first[1] = 0.0081, 0.0156
+    assert offset.unsettled(codes, first, last) == pytest.approx(0.025)
+    with pytest.raises(OffsetError):
+        offset.unsettled([32, 33], [0.0, 0.001], [0.0, 0.001])
+    with pytest.raises(OffsetError):
+        offset.unsettled(codes, first[:-1], last)
+    with pytest.raises(OffsetError):
+        offset.unsettled([32, 48], [0.0, 0.01], [0.0, 0.0])
+    with pytest.raises(OffsetError):
+        offset.unsettled([32, 48], [0.0, float("nan")], [0.0, 0.016])
+
+
+def test_settling_reads_the_echoed_outputs_in_order():
+    codes = [32, 48, 40]
+    lines = ["dac x_c0 0 0 0.0", "dac x_c0 0 3 0.0", "dac x_c0 1 0 0.0158", "dac x_c0 1 3 0.016",
+             "dac x_c0 2 0 0.0079", "dac x_c0 2 3 0.008"]
+    assert offset.settling("\n".join(lines), "x_c0", codes) == pytest.approx(0.0125)
+    with pytest.raises(OffsetError):
+        offset.settling("\n".join(lines[:-1]), "x_c0", codes)
+    with pytest.raises(OffsetError):
+        offset.settling("\n".join(lines[1:] + lines[:1]), "x_c0", codes)
+
+
+def test_stair_decisions_read_in_order_and_refuse_an_undecided_latch():
+    log = "stair odd_c0 0.008000 0.7\nstair odd_c0 0.004000 -0.7\nstair even_c0 0.008000 -0.7\n"
+    assert offset.stair_decisions(log, "odd_c0", VDD) == [1, 0]
+    with pytest.raises(OffsetError):
+        offset.stair_decisions(log.replace("-0.7", "0.1"), "odd_c0", VDD)
+
+
+class FakeSlicers(offset.Slicers):
+    """A Slicers without netlists whose ngspice runs stop with a time step too small above a given limit."""
+
+    def __init__(self, shortest, message="Timestep too small; time = 7.2e-10"):
+        self.shared, self.folder, self.shortest, self.message, self.tried = {}, None, shortest, message, []
+
+    def netlist(self, name):
+        return None, []
+
+    def saved(self):
+        return []
+
+    def deck(self, title, subcircuits, copies, stop, control=(), once=False, saved=None, step=offset.MAX_STEP):
+        return [f"* {step}", ".control", ".endc"]
+
+
+def test_a_run_that_stops_with_a_step_too_small_runs_again_shorter(monkeypatch):
+    def fake_run(lines, name, folder):
+        step = float(lines[0][2:])
+        slicers.tried.append(step)
+        if step > slicers.shortest:
+            raise OffsetError(f"ngspice failed: ['{slicers.message}']")
+        return "log"
+    monkeypatch.setattr(offset, "run_deck", fake_run)
+    monkeypatch.setattr(offset, "guess_lines", lambda found, source: [])
+    slicers = FakeSlicers(offset.SHORTER_STEPS[0])
+    assert slicers.run("run", "title", 1e-9, []) == ("log", offset.SHORTER_STEPS[0])
+    assert slicers.tried == [offset.MAX_STEP, offset.SHORTER_STEPS[0]]
+    slicers = FakeSlicers(offset.MAX_STEP)
+    assert slicers.run("run", "title", 1e-9, []) == ("log", offset.MAX_STEP)
+    slicers = FakeSlicers(1e-12)
+    with pytest.raises(OffsetError):
+        slicers.run("run", "title", 1e-9, [])
+    assert slicers.tried == [offset.MAX_STEP, *offset.SHORTER_STEPS]
+    slicers = FakeSlicers(1e-12, message="Error: no such vector")
+    with pytest.raises(OffsetError):
+        slicers.run("run", "title", 1e-9, [])
+    assert slicers.tried == [offset.MAX_STEP]
 
 
 # ----------------------------------------------------------------------------
@@ -378,8 +622,12 @@ def test_report_refers_balances_through_their_own_summer_and_names_the_worst():
               for index, name in enumerate(untrimmed)}
     front = {"long": {1: 0.003, 2: -0.004}, "short": {1: 0.001, 2: 0.002}}
     sensitivity = {"long": {"xfe.a": 0.003, "xfe.b": -0.004}, "short": {"xfe.a": 0.001, "xfe.b": 0.0}}
+    settle = {name: 0.001 for name in untrimmed} | {("odd", 1): -0.004}
+    memory = {("even", 1): (0.0002, 0.0006), ("odd", 1): (0.0001, 0.0003), ("error", 1): (0.0002, 0.0004),
+              ("even", 2): (0.0, 0.0), ("odd", 2): (0.0004, 0.0001), ("error", 2): (0.0003, -0.0001)}
+    step = {1: offset.MAX_STEP, 2: offset.SHORTER_STEPS[0]}
     lines = offset.report(front, sensitivity, {"gains": gains, "untrimmed": untrimmed, "search": search,
-                                               "trimmed": trimmed})
+                                               "trimmed": trimmed, "settle": settle, "memory": memory, "step": step})
     figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
     # even 1 is 10 mV at the summer input, 15 mV at the slicer; error 2 is 12 mV through a gain of 1
     assert float(figures["untrimmed_mv"]) == pytest.approx(15.0)
@@ -392,6 +640,24 @@ def test_report_refers_balances_through_their_own_summer_and_names_the_worst():
     assert float(figures["frontend_offset_sigma_long_mv"]) == pytest.approx(math.sqrt(12.5), abs=1e-3)
     assert float(figures["frontend_offset_worst_mv"]) == pytest.approx(4.0)
     assert float(figures["frontend_linear_sigma_long_mv"]) == pytest.approx(5.0)
+    assert figures["seeds_at_shorter_step"] == "1"
+    assert "# seed 2 ran with steps of at most 4 ps after a time step too small at 5 ps" in lines
+    assert float(figures["trim_unsettled_pct"]) == pytest.approx(0.4)
+    assert "# least settled: odd slicer, seed 1, -0.40% of a code move left at the first counted decision" in lines
+    # even 1: 0.4 mV through 1.5; odd 1: 0.2 mV through 2.0 beats odd 2: -0.3 mV through 1.0; error 2: -0.4 mV
+    assert float(figures["memory_even_mv"]) == pytest.approx(0.6)
+    assert float(figures["memory_odd_mv"]) == pytest.approx(0.4)
+    assert float(figures["memory_error_mv"]) == pytest.approx(0.4)
+    assert any(line.startswith("# worst memory: error slicer, seed 2, -0.400 mV") for line in lines)
+    assert any(line.startswith("# worst memory: odd slicer, seed 1, +0.400 mV") for line in lines)
+    # error 2 lies 0.2 mV above its trimmed balance of -1.2 mV; odd 1, 0.6 mV above -0.4 mV through 2.0
+    assert float(figures["run_shift_error_mv"]) == pytest.approx(1.3)
+    assert "# worst shift after runs: error slicer, seed 2, +1.300 mV from its trimmed balance" in lines
+    assert float(figures["run_shift_odd_mv"]) == pytest.approx(1.2)
+    swapped = memory | {("error", 1): (0.0002, 0.0007)}
+    lines = offset.report(front, sensitivity, {"gains": gains, "untrimmed": untrimmed, "search": search,
+                                               "trimmed": trimmed, "settle": settle, "memory": swapped, "step": step})
+    assert any(line.startswith("# worst memory: error slicer, seed 1, +0.750 mV") for line in lines)
 
 
 # ----------------------------------------------------------------------------
@@ -435,14 +701,14 @@ def test_band_refuses_a_garbled_staircase():
         offset.band(levels, [2] * (2 * len(levels)), 2)
 
 
-def test_memory_report_refers_bands_to_the_slicer_input():
+def test_staircase_report_refers_bands_to_the_slicer_input():
     gains = {("even", 1): 1.5, ("odd", 1): 2.0, ("even", 2): 1.0, ("odd", 2): 1.0}
     bands = {("even", 1): (0.0, 0.001), ("odd", 1): (0.001, 0.003), ("error", 1): (0.002, None),
              ("even", 2): (None, None), ("odd", 2): (0.0, 0.002), ("error", 2): (0.001, 0.004)}
-    lines = offset.memory_report(bands, gains)
+    lines = offset.staircase_report(bands, gains)
     figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-    assert float(figures["memory_odd_mv"]) == pytest.approx(2.0)
-    assert float(figures["memory_error_mv"]) == pytest.approx(3.0)
-    assert float(figures["memory_even_mv"]) == 0.0
-    assert figures["memory_unresolved"] == "1"
-    assert "# memory: error slicer, seed 1, hysteresis from 3.00 mV to open at the slicer input" in lines
+    assert float(figures["staircase_odd_mv"]) == pytest.approx(2.0)
+    assert float(figures["staircase_error_mv"]) == pytest.approx(3.0)
+    assert float(figures["staircase_even_mv"]) == 0.0
+    assert figures["staircase_unresolved"] == "1"
+    assert "# staircase: error slicer, seed 1, hysteresis from 3.00 mV to open at the slicer input" in lines
