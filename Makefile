@@ -92,8 +92,9 @@ xcc-technique: netlists
 crossings: netlists
 	$(PYTHON) model/crossings.py -j $(JOBS)
 
-# Slicer offsets over 16 fixed mismatch seeds at each locked corner, about
-# 600 CPU s and 5 minutes a corner with two ngspice runs side by side.
+# Slicer offsets over 16 fixed mismatch seeds at each locked corner, one
+# transient a seed, about 450 to 500 CPU s and 4 minutes a corner with two
+# ngspice runs side by side.
 
 offset: netlists
 	@for corner in tt ss ff; do \

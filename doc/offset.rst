@@ -9,10 +9,11 @@ Each StrongARM slicer has an offset-trim pair fed by its own 6-bit trim DAC.
 With the summers' inputs zeroed and the error threshold at mid-scale, the
 training logic finds each slicer's trim code by a binary search on the ones
 density. The offset bench (``model/offset.py``) runs that search on the
-transistors of the DFE over 16 fixed mismatch seeds at one corner, measures
-each slicer's input-referred offset at mid-scale and at the code the search
-found, and measures the offset that the front end adds at the summer input,
-which the trim cannot see.
+transistors of the DFE over 16 fixed mismatch seeds at one corner, in one
+transient a seed. It measures each slicer's input-referred offset at
+mid-scale and at the code the search found, the error slicer's hysteresis at
+that code, and the offset that the front end adds at the summer input, which
+the trim cannot see.
 
 Every figure in this document comes from ngspice runs of the schematic
 netlists (``build/xschem``) with estimated wire loads. No layout is drawn.
@@ -24,13 +25,15 @@ Every transistor gets its own threshold shift through the instance
 parameter ``delvtrand`` of the kit's BSIM-CMG model, drawn as
 z x 20 mV / sqrt(nfin) with z from ``numpy.random.default_rng(seed)``. The
 draws follow the order in which the lane subcircuit (``spice/lane.sp`` and
-everything under it, 790 devices) lists its devices, and each device's value
-is written into its own copy of its cell, or for the front end altered into
-one nominal copy (section 3). A seed therefore gives the same
-draw at every corner, and the front-end and slicer runs of a seed share it.
-The seeds are 1 to 16. In this model a positive ``delvtrand`` lowers the
-threshold's magnitude by its value (50 mV took an nfin 4 nmos_lvt from 0.287
-to 0.237 V in a probe run at tt).
+everything under it, 849 devices for the runs of section 4) lists its
+devices, and each device's value is written into its own copy of its cell,
+or for the front end altered into one nominal copy (section 3). A seed
+therefore gives the same draw at every corner, and the front-end and slicer
+runs of a seed share it. The seeds are 1 to 16. A change of the device count
+ahead of the DFE in the lane moves every later draw, so the same seeds give
+other slicer offsets on other netlists. In this model a positive
+``delvtrand`` lowers the threshold's magnitude by its value (50 mV took an
+nfin 4 nmos_lvt from 0.287 to 0.237 V in a probe run at tt).
 
 ``tests/test_offset.py`` checks that a seed repeats, that two identical
 devices draw different values, and that the sigma scales as 1/sqrt(nfin).
@@ -44,8 +47,7 @@ different drain currents that repeat for the same seed.
 ~~~~~~~~~~~~~
 
 Each seed gets one copy of the DFE of ``spice/dfe.sp`` with the parts in the
-following table. Every deck holds one seed's copy, and two decks run side by
-side.
+following table. Each seed is one ngspice run, and two runs go side by side.
 
 .. list-table::
    :header-rows: 1
@@ -67,19 +69,62 @@ side.
      - The retiming flops and complement loads of ``spice/demux.sp`` that
        take de, do, derr and their complements, clocked from the buffer's
        ckd outputs
-   * - Codes and zero
+   * - Tap and threshold codes
      - Each bit through 2.2 kohm to a rail, as the logic's flops drive them
+   * - Trim codes and zero
+     - Each bit through 2.2 kohm from a source that the control block
+       moves at a pause, as a 15 ps ramp from its present level
    * - Summer input
      - A differential source at the seed's own gain-stage output common
        mode (from the front-end run), through 440 ohm a side (the gain
-       stage's load)
+       stage's load), moved at pauses as a 5 ps ramp
 
-Each seed runs as nine decks: the summer gains with the untrimmed
-bisection, one deck for each of the search's seven counts, and the trimmed
-bisection. Every deck starts from its own operating point, from node
-guesses with every SR latch decided (section 6) and each trim DAC's nodes
-at that deck's codes. The guesses come from two runs of a nominal copy and
-one operating point of the DAC at all 64 codes, made once a corner.
+The run starts from one operating point with the clocks low, zero released
+and every trim code at 32. Its node guesses hold every SR latch decided,
+because an operating point of the mismatched copy started with balanced
+latches falls back to gmin stepping at about a hundred times the cost. They
+come from a short run of a nominal copy, made once a corner. Two operating
+points with the input at +5 and -5 mV then give each summer's DC gain. The
+transient holds the phases of the following table, 90 clock periods
+(15 ns) in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Phase
+     - Periods
+     - Zero and trim codes
+   * - Untrimmed bisection
+     - 11
+     - Released, 32
+   * - Zero settles
+     - 1
+     - Asserted, 32
+   * - Trim search and result check
+     - 46
+     - Asserted, moved by the search
+   * - Codes settle
+     - 3
+     - Released, final codes
+   * - Trimmed bisection
+     - 9
+     - Released, final codes
+   * - Hysteresis of the error slicer
+     - 20
+     - Released, final codes
+
+Each clock period is a row, which holds one rising edge of ck0 (even and
+error slicers) and the following one of ck180 (odd slicer). The SR latches
+of each phase are read 0.7 of a period after its edge, where the run pauses
+(``stop when``, ``resume``). At that pause the control block takes the step
+of the search or bisection, echoes the reading, and sets the input for the
+same phase's next edge. Each input level is therefore set 0.3 of a period
+ahead of its edge, by which the summer output has settled to about 1% of a
+step (probe run at tt with the clocks held low). After the run, the bench
+replays every echoed line and refuses an SR latch nearer balance than a
+fifth of vdd at a reading, a reading out of order or missing, a pause that
+came late, a balance at an end of its range and any ngspice error.
 
 2.2 Trim search
 ~~~~~~~~~~~~~~~
@@ -93,23 +138,38 @@ the code of the pair (final, final + 1) that was not measured, and a slicer
 passes when the two lie on opposite sides of one half, the neighbour judged
 within 1/16 of the count, and the final code is at neither end.
 
-Each count is a deck of its own, so each DAC starts settled. The trim DAC's
-output settles with a time constant of 0.47 ns, about three clock periods
-(DAC alone with its own 10 fF, code 32 to 48 through the 2.2 kohm drive, a
-probe run by hand in ``runs/offset3/dac_step``, schematic). A code moved
-within a running transient would therefore need a dozen cycles or more. A
-trial that moved the codes within one continuous run, as soon as each
-decision was read and 0.3 of a period before the next edge, ended seed 1's
-odd slicer at code 60 and its error slicer at 48, where decks of their own
-give 36 and 33 (tt, ``runs/offset3/try1``).
+The control block keeps each slicer's code and count, decides each step and
+moves the DAC's bits in the running transient. A step counts N = 4
+decisions of every slicer after S = 3 skipped ones. Each DAC moves at the
+pause that reads its own slicer's last counted decision, so the ck0 DACs
+move half a period ahead of the odd DAC, and each slicer's first counted
+decision comes 3.3 periods after its DAC moved. The first count, at code 32,
+skips one decision after zero is asserted, as no code moves there. The
+logic itself waits 4 words, 32 clock periods.
 
-A count is one decision of each slicer, the SR latch read 0.7 of a period
-after its clock's rising edge. The first decision after the operating point
-is not counted, as the logic starts counting 4 words after a code change.
-The devices are silent. In the counts of the earlier version of the bench,
-which took three decisions a count (1,008 counts of a slicer over the three
-corners, ``runs/offset/<corner>``), the first decision differed from the
-second in 51 and the second from the third in 3.
+S follows from the DAC's settling. A code step from 0 to 32 into 35 fF
+settles to 90% in about 0.29 ns and to 99% in about 0.54 ns, 3.2 clock
+periods. The bench reads each trim DAC's differential output at the first
+and last counted decision of every count and prints the largest share of a
+move of 4 codes or more still left at the first counted decision
+(``trim_unsettled_pct``). That share was at most 0.88% at tt, 2.69% at ss
+and 0.21% at ff, each time at an odd slicer, whose DAC drives the dummy
+slicer as well. At ss it is 0.4 of a code on a 16-code move, in the first
+of four decisions, which cannot turn a count alone.
+
+N follows from the result check. The logic's above_half and the check's
+1/16 slack are unchanged, so a count of four reads above at three or four
+ones, and two ones pass the check on either side. A slicer's balance moves
+0.35 to 0.5 mV with the other slicers' decisions (probe runs at tt), against
+1.5 mV a trim step at the summer input. A slicer whose balance lies that
+close to a code edge reads two of four where its decisions follow the
+others', and passes. One decision a count passed or failed such a slicer by
+the pattern of that one edge.
+
+After the run, the bench replays the search on the echoed counts through the
+same functions that its tests check, and refuses a count at any code other
+than the one that the search asks for, or a final code other than the one
+that the run kept.
 
 2.3 Balance points
 ~~~~~~~~~~~~~~~~~~
@@ -117,22 +177,14 @@ second in 51 and the second from the third in 3.
 A slicer's offset is the differential input at which it balances. It is
 applied at the summer input, with zero released, and referred to the
 slicer input by the seed's own DC gain of the summer that feeds that slicer.
-That gain is measured with the clocks low, from the summer output at +5 and
--5 mV of input, in two operating points at the start of the untrimmed deck.
 Referred this way, the offset covers the summer and the slicer together,
 which is what the trim cancels.
 
-The balance is found by bisection, one step a decision. The input alternates
-each half period between the level for ck0's slicers and the level for the
-odd slicer, and each level is set 0.7 of a period after the decision before
-it, once that decision is read. The odd slicer is bisected on its own
+The balance is found by bisection, one step a decision, with the middle of
+the last interval as the figure. The odd slicer is bisected on its own
 edges. The even data and error slicers share ck0's edges and their input,
-so ck0's level is the even slicer's next level until its bisection is done
-and the error slicer's after that. A decision counts for each of the two
-slicers whose own next level it was, and the run stops at the first pause
-after every slicer is done. Near their balances the two often share their
-first steps, so the trimmed bisection took five to nine ck0 decisions at tt
-against ten. The figure is the middle of the last interval. The ranges and
+so they take the first step together at the middle of their range, and then
+the even slicer's steps come before the error slicer's. The ranges and
 resolutions are listed in the following table.
 
 .. list-table::
@@ -152,69 +204,51 @@ resolutions are listed in the following table.
      - 5
      - 0.5 mV
 
-The trimmed intervals are those of the earlier range of -16 to +16 mV in six
-steps, for any balance inside the smaller range. A balance in the outer 1.5
-intervals of its range is refused, so a trimmed offset beyond 7.25 mV at the
-summer input (about 9 mV at the slicer) stops the bench rather than reading
-as a pass. The largest in the runs of section 4 was 1.75 mV, and in the
-earlier bench 3.75 mV (error slicer of seed 4 at ff).
+A balance in the outer 1.5 intervals of its range is refused, so a trimmed
+offset beyond 7.25 mV at the summer input (about 9 mV at the slicer) stops
+the bench rather than reading as a pass.
 
 2.4 Time step
 ~~~~~~~~~~~~~
 
-Transient steps are limited to 3 ps. The bench clocks are two pulse sources
+Transient steps are limited to 5 ps. The bench clocks are two pulse sources
 written to full precision, so that each corner of ck180 falls exactly on the
-opposite corner of ck0. Written to seven digits, the corners of each pair
-lay some 1e-17 s apart, ngspice cut its step to about 1e-18 s after every
-pair, and a search count took 899 Newton iterations and 336 time points
-instead of 566 and 173 (seed 3 at tt, ``runs/offset3/tt1``).
+opposite corner of ck0. ngspice restarts with a short step after each
+corner, which resolves the first picoseconds of every clock edge, where the
+slicers decide.
 
-Final codes from whole seeds at 3 ps are compared with 0.5 ps steps in the
-following table (runs ``runs/offset3/r05``, ``r05b`` and ``f05`` at 0.5 ps,
-``runs/offset3/tt`` and ``ff`` at 3 ps). Every code that differs does so by
+Final codes at 4, 5 and 6 ps are compared with 1 ps in the following table,
+on one fixed copy of the netlists (runs by hand of the bench's ``Slicers``
+class, schematic, 96 periods a seed). Every code that differs does so by
 one, except where noted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Slicers compared
-     - Earlier bench
-     - This bench
-   * - tt, seeds 2, 4, 7 and 10 (12)
-     - 5 differ
-     - 5 differ
-   * - ff, seeds 4 and 7 (6)
-     - 4 differ
-     - 4 differ, two error slicers by 2 and 3
+     - 4 ps
+     - 5 ps
+     - 6 ps
+   * - tt, seeds 2, 8, 10 and 13 (12)
+     - 1 differs
+     - 1 differs
+     - 7 differ, one by 2 and one by 3
+   * - ff, seeds 2, 4, 7 and 8 (12)
+     -
+     - 2 differ
+     -
 
-For seeds 2 and 10 at tt, 4 ps moved three final codes (one by three) and
-5 ps two (one by two), against one at 3 ps, and each moved more untrimmed
-balances by one interval (runs ``b3``, ``b4`` and ``b5``). Steps of 6 ps
-with trtol 1 moved five codes, and 7 ps stopped with a time step too small.
-A search count of seed 2 costs 580 Newton iterations at 3 ps, 487 at 4 ps
-and 435 at 5 ps.
+At 5 ps two untrimmed balances at tt and four at ff moved by one 2 mV
+interval, and five trimmed balances at tt by one 0.5 mV interval. A seed
+took 52,000 Newton iterations at 1 ps, 19,900 at 4 ps, 18,800 at 5 ps and
+16,600 at 6 ps.
 
-The short steps after each breakpoint pair in the earlier bench also
-resolved the first picoseconds of every clock edge, and some decisions
-depend on them. In three search counts at ff in which an error slicer lies
-at the edge of a code (seeds 4, 7 and 13), 3 ps steps took the opposite
-decision from 0.5 ps steps, while 1 ps and the earlier clocks agreed with
-0.5 ps in all three. A source on its own resistor with corners 1 ps after
-each clock reaches its top, which restarts ngspice with short steps there,
-also brought all three into agreement, and the two error slicers of the
-table to within one code. It was not kept. At tt it did not bring more
-codes into agreement (6 of the 12 differed), it moved many trimmed balances
-by one interval, and its runs took 702, 657 and 621 CPU s at tt, ss and ff
-(``runs/offset3/settle``, trimmed offsets 2.56, 0.98 and 2.79 mV).
-
-A final code that differs by one moves that slicer's trimmed offset by about
-one trim step (2 to 3 mV at the slicer). Such slicers lie at the edge of a
-code within their own decision memory (section 6), and the code they settle
-on changes with the time step, the node guesses and the history of the run.
-Over the 12 slicers at tt the worst trimmed offset was 1.86 mV at 0.5 ps and
-2.60 mV at 3 ps. At ff the error slicers of seeds 4 and 7 read 0.40 and
-1.09 mV at 0.5 ps, and 0.40 and 0.36 mV at 3 ps.
+A run that stops with a time step too small is run again with steps of at
+most 4 ps, and then 3 ps. Seed 6 at ff stopped at 5 ps, 25 ps after a ck0
+edge in its untrimmed bisection, with ngspice's trouble at the clock input
+node, and ran through at 4 ps. The bench prints the number of such seeds
+(``seeds_at_shorter_step``) and names each one.
 
 3 Front-end offset
 ------------------
@@ -231,26 +265,22 @@ One nominal copy a mode is used for every seed. The control block alters
 each device's ``delvtrand`` to the seed's draw and takes an operating point,
 from node guesses of the nominal copy, converged to a reltol of 1e-6. The
 same deck without the summers, with one device at a time at +1 sigma, gives
-each of the 62 devices' share of the offset. The summers are left out there,
-since their inputs draw no DC current. At the bench's reltol of 2e-3 the
-shares fell 0.4% short of those of the earlier bench, which held one copy a
-case in one deck. Converged further they agree within 0.01 mV, and the
-seeds' offsets and common modes within 1 uV (tt, ``runs/offset3/fe3``
-against the earlier decks rerun in ``runs/offset3/fe1``).
+each front-end device's share of the offset. The summers are left out
+there, since their inputs draw no DC current. At the bench's reltol of 2e-3
+the shares fell 0.4% short of those of a bench that held one copy a case in
+one deck. Converged further they agree within 0.01 mV, and the seeds'
+offsets and common modes within 1 uV.
 
 4 Results
 ---------
 
 The results at each locked corner are listed in the following table. Each
-column comes from a run by hand on 21 December 2026 of the command that
-``make offset`` gives that corner, ``SIGNOFF_CORNER=<corner> python3
-model/offset.py --folder runs/offset3/<corner>``, on the netlists of that
-day (schematic), when the lane held 710 devices. The gain stage has since
-gained 80 devices in its second common-mode loop, which moves every later
-device's draw, so the same seeds now give other slicer offsets. The CI
-figures on the present netlists are in the README. Offsets are the worst magnitude over the three slicers and the
-16 seeds, at the slicer input. The front-end figures are at the summer input,
-at the worse of the two codes.
+column comes from a run by hand of the command that ``make offset`` gives
+that corner, ``SIGNOFF_CORNER=<corner> python3 model/offset.py --folder
+<folder>``, on the netlists of commit b6298a0 (schematic). Offsets are the
+worst magnitude over the 16 seeds at the slicer input, with the slicer and
+seed that it belongs to. The front-end figures are at the summer input, at
+the worse of the two codes.
 
 .. list-table::
    :header-rows: 1
@@ -261,232 +291,250 @@ at the worse of the two codes.
      - ss
      - ff
    * - Untrimmed offset, worst (mV)
-     - 33.3 (odd, seed 8)
-     - 30.5 (odd, seed 8)
-     - 29.9 (odd, seed 8)
+     - 40.6 (error, seed 4)
+     - 40.6 (error, seed 4)
+     - 40.8 (error, seed 4)
    * - Untrimmed offset, rms (mV)
-     - 12.2
-     - 12.2
-     - 12.9
+     - 15.9
+     - 16.0
+     - 16.3
    * - Trimmed offset, worst (mV)
-     - 2.61 (error, seed 10)
-     - 2.16 (error, seed 5)
-     - 2.76 (even, seed 15)
+     - 2.03 (odd, seed 3)
+     - 2.90 (error, seed 2)
+     - 2.78 (error, seed 1)
    * - Trimmed offset, rms (mV)
-     - 1.07
-     - 0.79
-     - 1.00
+     - 1.27
+     - 1.16
+     - 1.28
    * - Trim codes, lowest to highest
-     - 13 to 46
-     - 12 to 46
-     - 15 to 46
+     - 13 to 57
+     - 12 to 59
+     - 14 to 56
    * - Slicers failing the result check
-     - 2 of 48
-     - 2 of 48
-     - 1 of 48
+     - 0 of 48
+     - 0 of 48
+     - 1 of 48 (odd, seed 10)
+   * - Share of a code move left at the first counted decision (%)
+     - 0.88
+     - 2.69
+     - 0.21
+   * - Error slicer's hysteresis, worst (mV)
+     - 0.39 (seed 3)
+     - 0.30 (seed 5)
+     - 0.41 (seed 4)
+   * - Error slicer's balance after runs from its trimmed balance, worst (mV)
+     - 0.92 (seed 10)
+     - 1.86 (seed 11)
+     - 0.60 (seed 8)
+   * - Seeds run again with shorter steps
+     - 0
+     - 0
+     - 3 (seeds 6, 10, 12)
    * - Summer gain, lowest to highest
-     - 1.17 to 1.58
-     - 1.02 to 1.30
-     - 1.26 to 1.70
+     - 1.25 to 1.62
+     - 1.09 to 1.35
+     - 1.34 to 1.73
    * - Front-end offset, rms (mV)
-     - 5.34
-     - 4.01
-     - 6.95
+     - 5.57
+     - 4.18
+     - 6.46
    * - Front-end offset, worst (mV)
-     - 9.67 (seed 15)
-     - 7.37 (seed 15)
-     - 11.65 (seed 15)
+     - 10.24 (seed 15)
+     - 7.68 (seed 15)
+     - 11.85 (seed 15)
    * - CPU of the bench (s)
-     - 562
-     - 618
-     - 620
+     - 474
+     - 460
+     - 492
 
 The trimmed offset meets the specification's 12 mV at every corner. Most
-residuals lie within one nominal trim step (2 mV). The worst belong to
-slicers that balance near the edge of a code or within their decision
-memory, and by section 2.4 each may move by about one trim step with the
-time step.
+residuals lie within one nominal trim step (2 mV at the slicer). The
+untrimmed offsets are largest at the error slicers, whose conducting 16-fin
+threshold pair adds its own mismatch.
 
 5 Front-end offset against its budget
 -------------------------------------
 
-The front end misses its 3 mV sigma at every corner. Two thirds of the
-variance comes from current sources, the split tails of the second CTLE
-stage alone from half of it. Training therefore measures the front end's
-offset on live data after the final LMS, from the mean of the ones' and the
-zeros' levels at the error slicer, and subtracts it from the three trim codes
-(see the logic's description of its training steps). The cause, the devices
-and the fix are in the design failure note on the front-end offset budget.
-The offset bench runs the trim search alone and prints the front end's offset
-before that step.
+The front end misses its 3 mV sigma at every corner. The largest shares come
+from the split tails of the second CTLE stage (4.2 mV at the summer input for
+each of its two devices at +1 sigma at tt, 5.1 mV at ff). Training therefore
+measures the front end's offset on live data after the final LMS, from the
+mean of the ones' and the zeros' levels at the error slicer, and subtracts
+it from the three trim codes (see the logic's description of its training
+steps). The cause, the devices and the fix are in the design failure note on
+the front-end offset budget. The offset bench runs the trim search alone and
+prints the front end's offset before that step.
 
-The seeds' rms lies below the sum of the single-device shares (8.17 mV at tt,
-5.59 mV at ss, 10.36 mV at ff). Each seed also moves the bias currents and
-the gain stage's output common mode (0.45 to 0.58 V over the seeds at tt),
-which changes the gain that each device's share passes through, so the
-shares do not add exactly.
+The seeds' rms lies below the sum of the single-device shares (8.20 mV at
+tt, 5.47 mV at ss, 9.95 mV at ff, long code). Each seed also moves the bias
+currents and the gain stage's output common mode, which changes the gain
+that each device's share passes through, so the shares do not add exactly.
 
 6 Decision memory
 -----------------
 
-A slicer's balance depends on its own earlier decisions, the error slicer's
-most of all. With ``--memory`` the bench steps the summer input of every seed
-at its trimmed codes from +8 mV down to -8 mV and back (8, 4, 2, 1 and 0 mV
-of either sign), two decisions a level, in a deck of its own. Where a slicer
+6.1 Hysteresis
+~~~~~~~~~~~~~~
+
+With the precharge devices of the StrongARM at nfin 3, the error slicer's
+balance followed its recent decisions by 1.3 to 6.4 mV at the slicer input
+(design failure note on the error slicer's memory). With them at nfin 9 the
+bench measures the error slicer's hysteresis in every run: its balance after
+a run of ones and its balance after a run of zeros, each found by a
+bisection of its own. Every trial of the first follows one decision of the
+error slicer at +8 mV at the summer input, and every trial of the second one
+at -8 mV. The odd slicer's latest decision before each trial is at the same
+level, and its latch drives the even summer's tap pair. The bench checks
+that every decision before a trial went the way of its level. Each
+bisection covers 4 mV either side of the error slicer's trimmed balance in
+five steps, 0.25 mV at the summer input. The hysteresis is the balance after
+zeros less the balance after ones, referred to the slicer input, so a slicer
+that tends to repeat its last decision shows a positive hysteresis. The
+worst of the 16 seeds is printed as ``memory_error_mv``.
+
+The even and odd slicers are not measured. The odd slicer would take 10 more
+periods a seed, because each of its trials needs a period of its own after a
+run on ck0, and the even slicer 20 more, about a tenth and a fifth of the
+bench's CPU (section 9). The staircase of section 6.2 bounds all three when
+it is run.
+
+The worst hysteresis at each corner, 0.30 to 0.41 mV at the slicer input, is
+one interval of the bisections (0.25 mV at the summer input). At the summer
+input 13 of the 16 error slicers at tt, 15 at ss and 7 at ff show none, and
+the others one interval of either sign, +0.25 mV for eight seeds at ff. The
+hysteresis is therefore below 0.25 mV at the summer input, with a hint of a
+positive one at ff.
+
+The two balances after runs agree within that interval, but their middle
+lay up to 0.92 mV (tt), 1.86 mV (ss) and 0.60 mV (ff) from the trimmed
+balance at the slicer input (``run_shift_error_mv``). The trimmed bisection
+takes each trial after the trial before it, at levels close to both ck0
+slicers' balances. Seed 11's error slicer at ss read a zero at +2 mV at the
+summer input in its trimmed bisection and ones down to +0.75 mV after runs
+of either sign. A further 12 periods of settling ahead of the trimmed
+bisection left both balances unchanged (probe run by hand, schematic). The
+cause is not located. An error slicer's offset is known only to within this
+shift, which stays well inside the specification's 12 mV.
+
+6.2 Staircase
+~~~~~~~~~~~~~
+
+With ``--memory`` the run goes on at the final codes with a staircase of
+the summer input from +8 mV down to -8 mV and back (8, 4, 2, 1 and 0 mV of
+either sign), two decisions a level, for all three slicers. Where a slicer
 turns to zero on the way down at a lower level than it turns back to one on
 the way up, the gap between those levels is a least bound of its
-hysteresis. A band narrower than the 1 mV steps near zero is not resolved.
-The largest least bounds over the 16 seeds, referred to the slicer input,
-are listed in the following table. They come from runs by hand of the
-earlier bench with ``--memory`` (folders ``runs/offset/<corner>_memory``,
-schematic), made while the first decision of each count was still counted.
-The staircase of this bench gave seed 8's error slicer at tt the same 1.43
-to 5.71 mV (``runs/offset3/mem1``, one seed, schematic).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 28 56
-
-   * - Corner
-     - Data slicers (mV)
-     - Error slicer (mV)
-   * - tt
-     - none resolved
-     - 1.43 (seed 8, at most 5.71)
-   * - ss
-     - none resolved
-     - 1.26 (seed 2, at most 5.04), six seeds above 1 mV
-   * - ff
-     - none resolved
-     - 1.61 (seed 4, at most 6.43), six seeds above 1 mV
-
-The memory reaches back further than one decision, so these bounds hold for
-the staircase's own history. After a run of sixteen ones, seed 7's error
-slicer at ff turned to zero only between -4 and -8 mV at the summer input.
-
-The trim search and the bisection both see this memory. The search settles
-where the density crosses one half from whatever history its counts leave,
-and the bisection, whose decisions alternate, lands inside the band. A
-balance point is therefore known only to within the band of its slicer. The
-likely cause and the probe that would confirm it are in the design failure
-note on the error slicer's memory.
-
-The first decision after an operating point is affected as well. The bench
-starts every deck from node guesses with each SR latch decided, because a
-balanced latch in the operating point also changed the first decision. A
-first run at tt without those guesses ended five slicers one code away.
+hysteresis, printed as ``staircase_<slicer>_mv``. A band narrower than the
+1 mV steps near zero is not resolved. The option is not part of ``make
+offset`` and adds 34 periods a seed. In a probe run of seed 8 at tt
+(schematic) it resolved no band for any of the three slicers.
 
 7 Result check
 --------------
 
-One or two slicers failed the logic's result check at each corner: at tt
-the odd slicer of seed 14 and the error slicer of seed 15, at ss the even
-and error slicers of seed 8, at ff the error slicer of seed 3. In each, one
-code read ones in one count and zeros in another, so the final code and its
-neighbour fell on the same side. The decisions near a balance depend on the
-slicer's own recent decisions (section 6) and on the other phase's SR latch,
-which drives this summer's tap pair. Seed 14's odd slicer at tt read code 36
-as ones with the even latch at one and as zeros with it at zero. With one
-noiseless decision a count, such a slicer fails the check as a balance on a
-code does with noise. These are not slicers beyond the trim's range, and
-their trimmed offsets are within 2.2 mV. The earlier bench, with two
-decisions a count, failed the odd slicer of seed 14 at tt, the same two
-slicers at ss and the even slicer of seed 8 at ff.
+One slicer of the 144 failed the logic's result check: the odd slicer of
+seed 10 at ff. It read its final code 20 as two ones of four in its fourth
+step and as four of four in the result check, where it expected at most
+half. Between the two counts the other slicers moved to their final codes,
+and the odd slicer's balance moves with their decisions (section 2.2). Such
+a die would end training with offset_fail, although its trimmed offset is
+0.38 mV.
 
-8 Agreement with the earlier bench
-----------------------------------
+Counts of one to three ones in four came from 5 slicers at tt, 17 at ss and
+4 at ff, and all of them but seed 10's odd slicer at ff passed. Seed 14's
+odd slicer at tt read code 34 as two of four both in its fifth step and in
+the result check.
 
-The earlier bench ran eight seeds to a deck, a deck for every search count
-and bisection of all eight, two counted decisions a count, and each
-bisection of ck0's slicers one after the other over -64 to +64 mV in seven
-steps and -16 to +16 mV in six. Its tt run (``runs/offset/tt``) is compared
-slicer by slicer with this bench's (``runs/offset3/tt``) in the following
-table, at the slicer input, with the worst figures at ss and ff.
+The nine-deck bench of section 8, which counted one decision a step from
+each step's own operating point, failed two slicers at tt on the same
+netlists. Seed 6's even slicer read its neighbour code 14 as one in its step
+and as zero in the result check, and seed 16's odd slicer its final code 36
+the other way round. Counted four times in the running transient, both read
+unanimously and pass.
+
+8 Agreement with the nine-deck bench
+------------------------------------
+
+The bench before this one ran each seed as nine decks, each from its own
+operating point: the summer gains with the untrimmed bisection, one deck for
+each of the search's seven counts with one decision skipped and one counted,
+and the trimmed bisection, at 3 ps steps. It was run by hand at tt on the
+same netlists (schematic) and is compared slicer by slicer with the tt run
+of section 4 in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 24 24
 
-   * - Figure
-     - Earlier bench
-     - This bench
-   * - Trimmed offset, worst at tt (mV)
-     - 2.61 (error, seed 10)
-     - 2.61 (error, seed 10)
-   * - Trimmed offset, worst at ss (mV)
-     - 2.23 (error, seed 12)
-     - 2.16 (error, seed 5)
-   * - Trimmed offset, worst at ff (mV)
-     - 6.03 (error, seed 4)
-     - 2.76 (even, seed 15)
-   * - Untrimmed offset, worst at tt (mV)
-     - 32.6 (odd, seed 8)
-     - 33.3 (odd, seed 8)
+   * - Figure at tt
+     - Nine decks
+     - One transient
+   * - Untrimmed offset, worst (mV)
+     - 40.6 (error, seed 4)
+     - 40.6 (error, seed 4)
+   * - Trimmed offset, worst (mV)
+     - 2.03 (odd, seed 3)
+     - 2.03 (odd, seed 3)
+   * - Trimmed offset, rms (mV)
+     - 1.26
+     - 1.27
+   * - Slicers failing the result check
+     - 2 of 48
+     - 0 of 48
+   * - CPU of the bench (s)
+     - 244
+     - 474
 
-At tt, 34 of the 48 trimmed offsets are identical and 9 final codes differ,
-each by one. The largest difference of a trimmed offset is 2.98 mV (even
-slicer of seed 4, one code apart). The untrimmed offsets of the data slicers
-differ by at most 0.79 mV and those of the error slicers by at most 3.66 mV.
-
-The worst trimmed offset agrees within 0.07 mV at tt and ss. Every trimmed
-offset that differs at tt belongs to a slicer whose final code moved by one
-or whose balance moved by one 0.5 mV interval. The untrimmed data slicers
-differ by no more than their 2 mV interval allows. The error slicers differ
-by more because each of them decides at every ck0 edge, also at the even
-slicer's levels, and its balance follows that history (section 6).
-
-At ff the two benches part. The error slicers of seeds 4, 7 and 13 ended two
-to four codes apart, and where the earlier bench read 6.03, 5.47 and 5.98 mV
-for them, this bench reads 0.40, 0.36 and 0.40 mV. For seed 4 both benches
-agree on code 26 once the settling points of section 2.4 are in, and the
-error slicer still reads 0.40 mV there, also when it is bisected after the
-even slicer as in the earlier bench (``runs/offset3/fs3`` and ``fs3seq``).
-The earlier bench's bisection read ones at +8 and +4 mV and then zeros at
-+2, +3 and +3.5 mV, where this bench's read a one at +4 mV and then ones at
-+2, +1 and +0.5 mV. At 0.5 ps steps this bench reads 0.40 and 1.09 mV for
-the error slicers of seeds 4 and 7. The difference is the error slicer's
-memory band (at most 6.43 mV for seed 4 at ff, section 6) seen from two
-histories, and the ff figure is known only to within it.
+43 of the 48 final codes are the same, and the other five differ by one.
+41 untrimmed offsets are identical and 7 differ by one 2 mV interval at the
+summer input (at most 3.1 mV at the slicer). 25 trimmed offsets are
+identical, and the largest difference is 2.26 mV at the slicer (seed 1's
+even slicer, one code apart).
 
 9 CPU time
 ----------
 
-The bench took 562 CPU s at tt, 618 s at ss and 620 s at ff, and 4.8 to 5.3
-minutes of wall time on two cores with a load average of 2 to 4 from other
-work on the machine. The earlier bench took 1,681 to 1,890 CPU s. The 200
-CPU s a corner that would let the bench run in CI at tt, ss and ff are not
-reached. The savings came from the following changes.
+The bench took 474 CPU s at tt, 460 s at ss and 492 s at ff, and about four
+minutes of wall time a corner on two cores, while other work raised the
+machine's load to between 2 and 13. Two earlier runs of the same command at
+tt gave the same figures in 491 s and 453 s, so a run's CPU time varies by
+about a tenth with the machine. The nine-deck bench took 244 CPU s at tt on
+the same netlists, and 470 to 500 s a corner before the cells changed. The
+200 CPU s a corner that would let the bench run in CI are not reached.
+
+Nearly all of it is device evaluation. A period of one seed's DFE (371
+devices of the kit's OSDI model) costs about 190 Newton iterations at 5 ps
+steps, whatever the phase, and an iteration 1.5 to 2 ms. The 90 periods of a
+seed take 17,100 iterations, about 29 CPU s, and the front-end runs and the
+node guesses about 28 s a corner. The search alone holds 46 periods, seven
+counts of four decisions and six settlings of three, against 2.4 periods a
+count in the nine-deck bench. 200 CPU s a corner would leave about 33
+periods a seed, which the search cannot fit with more than one counted
+decision a step and its DAC settled. At ff three seeds stopped with a time
+step too small and ran again, which costs the part of each run up to that
+point once more.
+
+The measures that keep the run's CPU down are listed in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 56 44
 
-   * - Change
+   * - Measure
      - Effect
-   * - Clock corners written to full precision (section 2.4)
-     - 566 against 899 Newton iterations a search count
-   * - One seed a deck
-     - Eight seeds in one deck took 6% more Newton iterations a copy
-       (``runs/offset3/eight``)
-   * - One counted decision a search count
-     - A count lasts 2.4 clock periods against 3.4
-   * - Summer gains in the untrimmed deck
-     - One deck a seed fewer
-   * - Shared levels and smaller ranges in the bisections
-     - 6 to 11 and 5 to 9 ck0 decisions at tt against 14 and 12
-   * - Front end by altered ``delvtrand`` in one copy
-     - About 4 s against 29 s (``runs/offset3/fe3`` and ``fe1``)
-   * - Node guesses for the DAC table
-     - 5 against 189 iterations of its operating point
-
-A clock cycle of one seed's DFE costs about 0.8 to 1.5 CPU s at 3 ps steps,
-depending on the load of the machine (371 devices of the kit's OSDI model).
-A seed now needs about 33 cycles: 16.5 for the seven search counts, about
-11 for the untrimmed bisection and about 6 for the trimmed one. A count
-cannot be shorter than one skipped and one counted decision of both clock
-phases read 0.7 of a period after the edge, and each count needs its own
-operating point, because the trim DAC settles over many periods (section
-2.2). 200 CPU s a corner would leave about 12 cycles a seed. The ways left
-are fewer seeds, 5 ps steps (a quarter fewer iterations, at the cost in
-final codes of section 2.4) or a search that reads both phases sooner after
-their edges.
+   * - One transient a seed
+     - One operating point a seed against nine, and no DAC table for the
+       node guesses, as every run starts at code 32
+   * - Steps of at most 5 ps (section 2.4)
+     - 17,400 Newton iterations a seed against 22,400 at 3 ps (seed 8
+       at tt)
+   * - Only the latch, DAC, summer and input nodes saved
+     - About a tenth less CPU at the same iterations
+   * - Even and error slicers sharing the first step of each bisection
+     - 2 periods a seed
+   * - Hysteresis of the error slicer alone, one decision before each
+       trial
+     - 20 periods a seed against 50 for all three slicers
+   * - A run that stops with a time step too small quits at its next pause
+     - An aborted transient would otherwise run on to its end before the
+       seed is run again

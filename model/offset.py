@@ -596,7 +596,7 @@ MEMORY_LEVELS = (0.008, 0.004, 0.002, 0.001, 0.0, -0.001, -0.002, -0.004, -0.008
 MEMORY_HOLD = 2
 
 # Against 1 ps steps on seeds 2, 8, 10 and 13 at tt, 5 ps moved one final
-# code of twelve by one, as 4 ps did, where 6 ps moved four (one by three).
+# code of twelve by one, as 4 ps did, where 6 ps moved seven (one by three).
 # A run that stops with a time step too small is run again with the next
 # shorter limit: seed 6 at ff stopped at 5 ps and ran through at 4 ps.
 MAX_STEP = 5e-12
@@ -904,10 +904,13 @@ def program(rows, events, copies, before=()):
             if lines:
                 blocks.append((read_time(row, phase), lines))
 
+    # An aborted transient returns to the control block as if paused, and a
+    # resume would run it on from there, so a pause short of its time ends
+    # the run.
     for order, (time, lines) in enumerate(blocks):
         if order == 0:
             control += [f"stop when time > {time:.6e}", "run"]
-        control += [*stopped(order), *lines, "delete all"]
+        control += [*stopped(order), f"if now < {time:.6e}", "quit", "end", *lines, "delete all"]
         if order + 1 < len(blocks):
             control += [f"stop when time > {blocks[order + 1][0]:.6e}", "resume"]
     return control + end_print("tran_end") + ["rusage traniter tranpoints"], [time for time, _ in blocks]

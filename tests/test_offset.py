@@ -350,6 +350,12 @@ def test_plan_bisects_every_slicer_after_ones_and_after_zeros():
     first = min(row for row, roles in enumerate(rows) for role in roles.values() if role[:2] == ("trial", "ones"))
     last = max(row for row, roles in enumerate(rows) for role in roles.values() if role[:2] == ("trial", "trimmed"))
     assert len(centre) == 1 and last <= centre[0] < first
+    ones = [roles for roles in rows[centre[0] + 1:] if ("run", offset.RUN_LEVEL) in roles.values()
+            or ("trial", "ones", "error") in roles.values()]
+    zeros = [roles for roles in rows[centre[0] + 1:] if ("run", -offset.RUN_LEVEL) in roles.values()]
+    assert len(ones) + len(zeros) == len(rows) - centre[0] - 1
+    check_runs(ones, offset.RUN_LENGTH, offset.RUN_LEVEL)
+    check_runs(zeros, offset.RUN_LENGTH, -offset.RUN_LEVEL)
     # a trial that two slicers share comes first in both bisections, where their middles agree
     shared = [row for row, roles in enumerate(rows) if len(roles["ck0"]) > 3]
     assert [rows[row]["ck0"][1] for row in shared] == ["untrimmed", "trimmed"]
@@ -363,6 +369,10 @@ def test_program_pauses_in_order_and_moves_every_trim_bit_at_each_step():
     control, stops = offset.program(rows, events, 1)
     assert all(later > earlier for earlier, later in zip(stops, stops[1:]))
     assert sum(line.startswith("echo \"stopped ") for line in control) == len(stops)
+    # a pause short of its time, which an aborted transient gives, ends the run
+    guards = [index for index, line in enumerate(control) if line.startswith("if now < ")]
+    assert [control[index] for index in guards] == [f"if now < {time:.6e}" for time in stops]
+    assert all(control[index + 1] == "quit" and control[index - 1].startswith("echo \"stopped ") for index in guards)
     for slicer, prefix in offset.TRIM_PREFIX.items():
         for bit in range(6):
             assert sum(line.startswith(f"alter vcn_{prefix}{bit}_c0 ") for line in control) == offset.TRIM_STEPS + 1
