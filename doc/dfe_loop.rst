@@ -62,6 +62,12 @@ from a zero. The latch outputs are held by sources in this run only, because
 a latch left to the operating point settles at its balance point. The
 transient then drives each bit at the level of its value, with 20 ps edges
 centred between bench clock edges, and starts from the first bit's state.
+At the sampling edges the summer falls short of the DC run's 20 mV, by up
+to 4.2 mV at tt and ff on the cells with nfin 9 precharge in the StrongARM.
+A first transient therefore reads the mean sample of the decided ones and of
+the decided zeros, each level is moved by its shortfall over the transfer's
+slope there, and the figures come from a second transient at the moved
+levels.
 
 A tap step is measured where the pattern holds the bits b, not b, b, b, b, b,
 b. The third b is decided on a 20 mV input, against the opposite decision two

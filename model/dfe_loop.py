@@ -188,7 +188,7 @@ def transfer_deck(header, cells, cm, tap):
     return lines
 
 
-def loop_deck(header, cells, vdd, cm, levels, tap):
+def loop_deck(header, cells, vdd, cm, levels, tap, deck="loop"):
     """Two copies, each with its own pattern and with ck180 moved by its skew. The SR latches start on each
     pattern's first bit, held by .ic through the operating point."""
     lines = blocks.preamble("dfe_loop: both first-tap loops, ck180 early and late", header, cells, ("dfe",),
@@ -230,7 +230,7 @@ def loop_deck(header, cells, vdd, cm, levels, tap):
         "set wr_vecnames",
         "run",
         *blocks.control_end("tran_end", "time"),
-        "wrdata loop.txt " + " ".join(probes),
+        f"wrdata {deck}.txt " + " ".join(probes),
         "quit",
         ".endc",
         ".end",
@@ -266,6 +266,39 @@ def drive_levels(source, partner_one, partner_zero, target=TARGET):
     if not levels[1] > 0 > levels[0]:
         raise LoopError(f"the tap adds to the previous decision (levels {levels[1]:.4g} and {levels[0]:.4g} V)")
     return levels
+
+
+def corrected_levels(levels, source, partner_one, partner_zero, seen, target=TARGET):
+    """Drive levels moved so that the summer reads +target and -target at its sampling edges.
+
+    The transfer is taken with the clocks at rest, and at the edges the summer falls a few millivolts short of it
+    after the swing that precedes each decided bit. seen holds the mean sample of the decided ones and zeros of
+    a first run, and each level moves by its shortfall over the transfer's slope at that level.
+    """
+    source = np.asarray(source, dtype=float)
+    moved = {}
+    for bit, curve, goal in ((1, partner_one, target), (0, partner_zero, -target)):
+        curve = np.asarray(curve, dtype=float)
+        if bit not in seen or not math.isfinite(seen[bit]) or np.sign(seen[bit]) != np.sign(goal):
+            raise LoopError(f"no decided {'one' if bit else 'zero'} of its own sign to correct the drive from")
+        slope = float(np.interp(levels[bit], source, np.gradient(curve, source)))
+        if not slope > 0:
+            raise LoopError("the summer's transfer does not rise at the drive level")
+        moved[bit] = float(levels[bit] + (goal - seen[bit]) / slope)
+    if not moved[1] > 0 > moved[0]:
+        raise LoopError(f"the corrected levels {moved[1]:.4g} and {moved[0]:.4g} V do not straddle zero")
+    return moved
+
+
+def decided_samples(t, waves, vdd, name, bits):
+    """Summer samples at the sampling edges of the decided bits of one copy, by polarity."""
+    edges = bit_edges(measure.crossings(t, waves[f"cks0_{name}"], vdd / 2, rising=True),
+                      measure.crossings(t, waves[f"cks180_{name}"], vdd / 2, rising=True), len(bits))
+    summers = (waves[f"even_{name}"], waves[f"odd_{name}"])
+    found = {0: [], 1: []}
+    for k in events(bits):
+        found[int(bits[k])].append(float(measure.sample(t, summers[k % 2], [edges[k]])[0]))
+    return found
 
 
 def bit_edges(even, odd, count):
@@ -429,6 +462,17 @@ def run(folder, header, cells, vdd, tap=TAP_CODE):
     blocks.simulate(transfer_deck(header, cells, cm, tap), "transfer", folder, {"dc_end": SWEEP_SPAN})
     source, columns = blocks.table(folder / "transfer.txt", ["even", "odd"])
     levels = drive_levels(source, columns["odd"], columns["even"])
+
+    # first run at the transfer's levels, then once more at levels that meet the target at the edges
+    lines, stop = loop_deck(header, cells, vdd, cm, levels, tap, "loop_first")
+    blocks.simulate(lines, "loop_first", folder, {"tran_end": stop})
+    t, waves = blocks.table(folder / "loop_first.txt", probe_names())
+    seen = {0: [], 1: []}
+    for name, (_, pattern) in COPIES.items():
+        for bit, values in decided_samples(t, waves, vdd, name, bits_of(pattern)).items():
+            seen[bit] += values
+    means = {bit: float(np.mean(values)) if values else float("nan") for bit, values in seen.items()}
+    levels = corrected_levels(levels, source, columns["odd"], columns["even"], means)
 
     lines, stop = loop_deck(header, cells, vdd, cm, levels, tap)
     blocks.simulate(lines, "loop", folder, {"tran_end": stop})

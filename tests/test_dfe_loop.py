@@ -299,3 +299,29 @@ def test_figures_take_the_worst_loop_whichever_comes_first():
         assert found["loop_time_ps"] == pytest.approx(43)
         assert found["timing_margin_odd_even_ps"] == pytest.approx(48)
         assert found["eye_mv"] == pytest.approx(29)
+
+
+# ----------------------------------------------------------------------------
+# Drive correction
+# ----------------------------------------------------------------------------
+
+def test_corrected_levels_close_a_known_shortfall():
+    source = np.linspace(-0.3, 0.3, 61)
+    gain, tap = 1.2, 0.12
+    one, zero = gain * source - tap, gain * source + tap
+    levels = dfe_loop.drive_levels(source, one, zero)
+    moved = dfe_loop.corrected_levels(levels, source, one, zero, {1: 0.016, 0: -0.015})
+    assert moved[1] == pytest.approx(levels[1] + 0.004 / gain, abs=1e-9)
+    assert moved[0] == pytest.approx(levels[0] - 0.005 / gain, abs=1e-9)
+
+
+def test_corrected_levels_refuse_a_wrong_sign_or_a_missing_polarity():
+    source = np.linspace(-0.3, 0.3, 61)
+    one, zero = 1.2 * source - 0.12, 1.2 * source + 0.12
+    levels = dfe_loop.drive_levels(source, one, zero)
+    with pytest.raises(LoopError):
+        dfe_loop.corrected_levels(levels, source, one, zero, {1: -0.016, 0: -0.015})
+    with pytest.raises(LoopError):
+        dfe_loop.corrected_levels(levels, source, one, zero, {1: 0.016})
+    with pytest.raises(LoopError):
+        dfe_loop.corrected_levels(levels, source, one, zero, {1: 0.016, 0: float("nan")})
