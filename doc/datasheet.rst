@@ -313,7 +313,7 @@ transistors.
 
 Every row of the specification is listed in the following table with its
 figure at each corner where it is held, its source and its limit. The
-figures come from the clean-clone CI run of commit 3af29a2 (``signoff run
+figures come from the clean-clone CI run of commit 2773701 (``signoff run
 signoff/lane.toml``), which met every row. A row held at fewer corners
 leaves the others blank (·). The rows of the logic and its layout are held
 once, in the tt column, because they simulate no process corner, and the
@@ -342,51 +342,51 @@ before residual offset.
      - ≥ 8
    * - CTLE peaking, gain at 6 GHz over gain at DC, lowest code (dB)
      - schematic
-     - 0.523
-     - 0.711
-     - 0.323
+     - 0.526
+     - 0.713
+     - 0.322
      - ≤ 2
    * - CTLE peaking, gain at 6 GHz over gain at DC, highest code (dB)
      - schematic
-     - 17.83
-     - 16.85
+     - 17.84
+     - 16.86
      - 16.26
      - ≥ 12
    * - Slicer input-referred offset after trim, worst slicer and seed (mV)
      - schematic
-     - 2.80
-     - 2.32
-     - 2.94
+     - 2.03
+     - 2.90
+     - 2.78
      - ≤ 12
    * - Slicer input-referred offset before trim, worst slicer and seed (mV)
      - schematic
-     - 52.85
-     - 52.18
-     - 58.12
+     - 40.60
+     - 40.58
+     - 40.77
      - printed, stretch
    * - First-tap feedback settled ahead of the next sampling edge, worst of both loops at 20 mV input with ck180 moved 4 ps either way (ps)
      - schematic
-     - 46.70
-     - 33.25
-     - 54.12
+     - 45.32
+     - 30.69
+     - 53.26
      - ≥ 0
    * - First-tap feedback timing margin, as dfe_timing_margin with every wire load doubled (ps)
      - schematic
-     - 44.09
-     - 28.64
-     - 52.77
+     - 42.44
+     - 26.09
+     - 51.65
      - ≥ 0, stretch
    * - Summer output eye in the feedback-path bench (mV)
      - schematic
-     - 31.59
-     - 39.53
-     - 30.89
+     - 34.14
+     - 38.59
+     - 33.88
      - printed, stretch
    * - Summer output eye in the feedback-path bench, wire loads doubled (mV)
      - schematic
-     - 31.36
-     - 39.74
-     - 30.18
+     - 33.60
+     - 38.78
+     - 33.42
      - printed, stretch
    * - Bit errors, short channel, PRBS on the transistor lane
      - schematic
@@ -396,7 +396,7 @@ before residual offset.
      - ≤ 0
    * - Bits compared, short channel, transistor lane
      - schematic
-     - 536
+     - 536.0
      - ·
      - ·
      - ≥ 500
@@ -408,7 +408,7 @@ before residual offset.
      - ≤ 0
    * - Bits compared, long channel, transistor lane
      - schematic
-     - 528
+     - 528.0
      - ·
      - ·
      - ≥ 500
@@ -420,9 +420,9 @@ before residual offset.
      - ≤ 0
    * - Bits compared, short channel, transistor lane
      - schematic
-     - 536
-     - 536
-     - 536
+     - 536.0
+     - 536.0
+     - 536.0
      - ≥ 500
    * - Bit errors, long channel, PRBS on the transistor lane
      - schematic
@@ -432,75 +432,75 @@ before residual offset.
      - ≤ 0
    * - Bits compared, long channel, transistor lane
      - schematic
-     - 528
-     - 528
-     - 528
+     - 528.0
+     - 528.0
+     - 528.0
      - ≥ 500
    * - Differential eye at the summer output, long channel (mV)
      - schematic
      - ·
-     - 197.9
+     - 197.4
      - ·
      - ≥ 40
    * - Energy per bit, pad to eight lanes, clock buffers and dividers included, short channel (pJ)
      - schematic
-     - 0.394
+     - 0.437
      - ·
      - ·
      - ≤ 1.2
    * - Energy per bit, pad to eight lanes, clock buffers and dividers included, long channel (pJ)
      - schematic
-     - 0.394
+     - 0.437
      - ·
      - ·
      - ≤ 1.2
    * - First bit of a word at the pad to the word-clock edge that registers it, short channel (UI)
      - schematic and counted logic cycles
-     - 24.62
-     - 25.13
-     - 24.31
+     - 24.56
+     - 25.06
+     - 24.29
      - ≤ 48
    * - First bit of a word at the pad to the word-clock edge that registers it, long channel (UI)
      - schematic and counted logic cycles
-     - 24.47
-     - 25.04
-     - 24.15
+     - 24.42
+     - 24.97
+     - 24.09
      - ≤ 48
    * - Latency, short channel, stretch bound (UI)
      - schematic and counted logic cycles
-     - 24.62
-     - 25.13
-     - 24.31
+     - 24.56
+     - 25.06
+     - 24.29
      - ≤ 40, stretch
    * - Latency, long channel, stretch bound (UI)
      - schematic and counted logic cycles
-     - 24.47
-     - 25.04
-     - 24.15
+     - 24.42
+     - 24.97
+     - 24.09
      - ≤ 40, stretch
    * - Summer-output eye height, model against transistors, short channel (%)
      - model and schematic
-     - 4.20
-     - 4.87
-     - 3.40
+     - 5.36
+     - 7.04
+     - 3.88
      - ≤ 20
    * - Summer-output eye width, model against transistors, short channel (%)
      - model and schematic
-     - 1.26
+     - 1.90
      - 3.18
-     - 1.26
+     - 1.27
      - ≤ 20
    * - Summer-output eye height, model against transistors, long channel (%)
      - model and schematic
-     - 1.31
-     - 12.64
-     - 0.499
+     - 2.37
+     - 6.51
+     - 2.05
      - ≤ 20
    * - Summer-output eye width, model against transistors, long channel (%)
      - model and schematic
      - 0
-     - 0.709
-     - 2.14
+     - 0
+     - 2.16
      - ≤ 20
    * - Training from reset, short channel, logic against the model (µs)
      - model
@@ -517,49 +517,49 @@ before residual offset.
    * - Vertical eye opening at BER 1e-12, short channel, 12 GBd (mV)
      - model
      - ·
-     - 195.0
+     - 197.6
      - ·
      - ≥ 15
    * - Horizontal eye opening at BER 1e-12, short channel, 12 GBd (UI)
      - model
      - ·
-     - 0.932
+     - 0.931
      - ·
      - ≥ 0.2
    * - Vertical eye opening at BER 1e-12, long channel, 12 GBd (mV)
      - model
      - ·
-     - 212.6
+     - 207.1
      - ·
      - ≥ 15
    * - Horizontal eye opening at BER 1e-12, long channel, 12 GBd (UI)
      - model
      - ·
-     - 0.834
+     - 0.826
      - ·
      - ≥ 0.2
    * - Vertical eye opening at BER 1e-12, short channel, 14 GBd (mV)
      - model
      - ·
-     - 194.5
+     - 196.6
      - ·
      - ≥ 15, stretch
    * - Horizontal eye opening at BER 1e-12, short channel, 14 GBd (UI)
      - model
      - ·
-     - 0.91
+     - 0.909
      - ·
      - ≥ 0.2, stretch
    * - Vertical eye opening at BER 1e-12, long channel, 14 GBd (mV)
      - model
      - ·
-     - 196.9
+     - 190.8
      - ·
      - ≥ 15, stretch
    * - Horizontal eye opening at BER 1e-12, long channel, 14 GBd (UI)
      - model
      - ·
-     - 0.798
+     - 0.792
      - ·
      - ≥ 0.2, stretch
    * - Failed checks of the self-checking logic bench
@@ -570,7 +570,7 @@ before residual offset.
      - ≤ 0
    * - Cases run by the logic bench, one of them a calibration that cannot succeed
      - RTL
-     - 13
+     - 13.00
      - ·
      - ·
      - ≥ 4
@@ -1018,10 +1018,11 @@ Beyond the rows of section 6, the items of the following table are open.
 
    * - Item
      - State
-   * - Slicer memory
-     - One trim search in 48 fails its result check at each corner in the
-       ``offset`` bench, because the slicer's balance moves with its recent
-       decisions by 1 to 5 mV. Such a die would end training with
+   * - Slicer trim
+     - One trim search in 48 fails its result check at ff in the
+       ``offset`` bench (none at tt and ss), because a slicer's balance
+       still moves by up to about 0.4 mV with the decisions of the slicer
+       that shares its summer output. Such a die would end training with
        offset_fail.
    * - Lossy channels
      - Training does not end on channels of 32 dB and more (section 8).
@@ -1035,13 +1036,18 @@ Beyond the rows of section 6, the items of the following table are open.
 
 ``signoff run signoff/lane.toml`` is the sign-off of the lane, and only its
 last line SIGNOFF PASS signs it off. The clean-clone CI run of commit
-3af29a2 ended SIGNOFF PASS, with 37 of 37 rows met and the four planted
+2773701 ended SIGNOFF PASS, with 37 of 37 rows met and the four planted
 faults caught (a CTLE switch polarity, a training start that keeps the tap,
 the error slicer's threshold pair crossed twice, and the flow's hold margin
-left at -200 ps). It took 31 min 54 s and 7,883 CPU s on 8 cores.
+left at -200 ps). It took 25 min 58 s and 6,375 CPU s on 8 cores. That run
+is the first on the StrongARM with nfin 9 precharge, the trim DAC at
+2.5 kohm, the summer's dummy tap pair, the gain stage's weighted reference
+and the model's CTLE droop. Section 6 gives its figures, and the other
+sections name the runs of their own figures, most of them on the earlier
+cells of 3af29a2.
 
 The release check, ``signoff run signoff/lane.toml --release``, was run once
-in the same clean clone of 3af29a2 after CI. It ended SIGNOFF PASS, with 37
-of 37 rows met and the four faults caught, in 32 min 7 s and 7,192 CPU s. No
-row is unmet, so none carries an out-of-reach record. The items of section
+in the clean clone of 3af29a2 after its CI. It ended SIGNOFF PASS, with 37
+of 37 rows met and the four faults caught, in 32 min 7 s and 7,192 CPU s. It
+was not run again on the cells of 2773701. The items of section
 15 are the project's own and hold no row of the specification.

@@ -244,3 +244,47 @@ findings are listed in the following table.
      - ``make start-polarity`` at tt (run by hand, results in the README).
        The lane benches print their CPU (``cpu_s``, ``cpu_lane_s``).
 
+
+4 Review of the landed lane
+---------------------------
+
+A review of the landed lane, from a clean-clone CI run and lane runs at cases
+outside the project, found faults in the circuits, the benches and the
+model. The findings that this revision closes are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V4
+     - CI took 8,343 CPU s on a shared machine, over its 8,000, with the
+       offset bench at 731 to 751 CPU s a corner against 200.
+     - Breaks the CI budget.
+     - The offset bench runs each seed as one transient, with the codes
+       stepped as the logic steps them and four decisions counted a step,
+       in place of nine runs from their own operating points. It stays over
+       200 CPU s a corner, because the search needs 46 clock periods a seed
+       with its DAC settled and more than one decision counted.
+     - The offset bench in CI prints ``cpu_s`` at each corner, and the
+       README gives the CPU of CI as a whole (clean clone, empty HOME).
+   * - V6
+     - One trim search in 48 failed its result check at each corner, and
+       the error slicer's balance moved with its recent decisions.
+     - About one die in sixteen would end training with offset_fail.
+     - The precharge devices of the StrongARM are nfin 9 (the SR latch's
+       gate load had left setb, resetb and the side nodes short of vdd
+       after the low phase), and a crossed dummy tap pair in each summer
+       stops the other phase's decision from moving a balance at tap code
+       0 (see the failure notes *Error slicer balance follows its recent
+       decisions* and *Tap pair at code 0 couples the phases*). The trim
+       DAC's outputs sit at about 2.5 kohm.
+     - The offset bench in CI prints the failed result checks (0, 0 and 1
+       of 48 at tt, ss and ff) and the error slicers' hysteresis (0.41 mV
+       or less at the slicer input, one step of its bisection). The fine
+       staircase runs are in the failure notes.

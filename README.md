@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 3af29a2 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. The model and lane benches of one corner and channel mode share one set of block runs and one training of the RTL in Icarus against the model (made once under `build/shared`, keyed by a hash of everything they read). Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 2773701 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. The model and lane benches of one corner and channel mode share one set of block runs and one training of the RTL in Icarus against the model (made once under `build/shared`, keyed by a hash of everything they read). Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel. A bench's CPU includes the shared block runs and training (about 120 s) where that bench made them; in this run the lane benches made all six.
 
@@ -27,32 +27,32 @@ The lane figures at each corner are listed in the following table, as short chan
 |---|---|---|---|---|
 | Bit errors (schematic) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | Bits compared (schematic) | 536 / 528 | 536 / 528 | 536 / 528 | at least 500 |
-| Summer eye height (mV, schematic) | 271.3 / 298.8 | 196.6 / 197.9 | 315.2 / 267.2 | at least 40, long at ss |
-| Summer eye width (ps, schematic) | 79.5 / 73.5 | 78.5 / 70.5 | 79.5 / 70.0 |  |
-| Eye height, model against schematic (%) | 4.2 / 1.3 | 4.9 / 12.6 | 3.4 / 0.5 | at most 20 |
-| Eye width, model against schematic (%) | 1.3 / 0.0 | 3.2 / 0.7 | 1.3 / 2.1 | at most 20 |
-| err lanes agreeing with the model's error samples (%) | 74.8 / 97.7 | 100.0 / 80.2 | 98.5 / 93.0 |  |
-| Energy per bit (pJ, schematic) | 0.394 / 0.394 | 0.295 / 0.296 | 0.560 / 0.560 | at most 1.2 at tt |
-| Latency, pad to word register clock edge (UI) | 24.6 / 24.5 | 25.1 / 25.0 | 24.3 / 24.1 | at most 48 (40 stretch) |
-| Trained CTLE, tap and threshold codes | 57, 0, 54 / 55, 0, 56 | 57, 0, 49 / 55, 0, 51 | 58, 0, 54 / 54, 0, 54 |  |
-| Energy of the front end / DFE (pJ, short channel, schematic) | 0.203 / 0.180 | 0.149 / 0.136 | 0.299 / 0.248 |  |
-| CPU of the bench (s) | 583 / 561 | 546 / 521 | 571 / 555 | 1,000 (budget) |
+| Summer eye height (mV, schematic) | 274.1 / 302.1 | 195.1 / 197.4 | 306.6 / 260.4 | at least 40, long at ss |
+| Summer eye width (ps, schematic) | 79.0 / 73.5 | 78.5 / 71.0 | 79.0 / 69.5 |  |
+| Eye height, model against schematic (%) | 5.4 / 2.4 | 7.0 / 6.5 | 3.9 / 2.1 | at most 20 |
+| Eye width, model against schematic (%) | 1.9 / 0.0 | 3.2 / 0.0 | 1.3 / 2.2 | at most 20 |
+| err lanes agreeing with the model's error samples (%) | 95.8 / 98.4 | 100.0 / 81.7 | 86.7 / 93.0 |  |
+| Energy per bit (pJ, schematic) | 0.437 / 0.437 | 0.328 / 0.329 | 0.613 / 0.614 | at most 1.2 at tt |
+| Latency, pad to word register clock edge (UI) | 24.6 / 24.4 | 25.1 / 25.0 | 24.3 / 24.1 | at most 48 (40 stretch) |
+| Trained CTLE, tap and threshold codes | 57, 0, 54 / 55, 0, 56 | 57, 0, 49 / 55, 0, 51 | 57, 0, 54 / 54, 0, 54 |  |
+| Energy of the front end / DFE (pJ, short channel, schematic) | 0.214 / 0.211 | 0.158 / 0.160 | 0.308 / 0.291 |  |
+| CPU of the bench (s) | 368 / 367 | 358 / 354 | 375 / 380 | 1,000 (budget) |
 
 The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Their figures are listed in the following table, as short channel / long channel. In this run they read the shared block runs and training that the lane benches had made, so their own CPU is small.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Training time from reset (µs) | 25.67 / 25.67 | 25.67 / 25.67 | 25.67 / 25.67 | at most 50 |
-| Vertical margin at 12 GBd (mV) | 274 / 297 | 195 / 213 | 315 / 257 | at least 15 at ss |
-| Vertical margin at 12 GBd with 12 mV of residual offset (mV) | 250 / 273 | 171 / 189 | 291 / 233 |  |
-| Horizontal margin at 12 GBd (UI) | 0.93 / 0.86 | 0.93 / 0.83 | 0.93 / 0.83 | at least 0.2 at ss |
-| ISI-only eye at 12 GBd (mV) | 289 / 307 | 212 / 225 | 328 / 264 |  |
-| Vertical margin at 14 GBd (mV) | 272 / 287 | 195 / 197 | 312 / 246 | stretch, 15 at ss |
-| Vertical margin at 14 GBd with 12 mV of residual offset (mV) | 248 / 263 | 171 / 173 | 288 / 222 |  |
-| Horizontal margin at 14 GBd (UI) | 0.92 / 0.83 | 0.91 / 0.80 | 0.91 / 0.80 | stretch, 0.2 at ss |
-| Data level with 8 mV of offset, share of the threshold's top (%) | 69.4 / 78.5 | 56.4 / 63.3 | 73.8 / 74.7 | at most 80 (review T4) |
-| Trained CTLE code | 57 / 55 | 57 / 55 | 58 / 54 |  |
-| CPU of the bench (s) | 4 / 5 | 5 / 5 | 5 / 5 | at most 200 (budget) |
+| Vertical margin at 12 GBd (mV) | 279 / 290 | 198 / 207 | 304 / 237 | at least 15 at ss |
+| Vertical margin at 12 GBd with 12 mV of residual offset (mV) | 255 / 266 | 174 / 183 | 280 / 213 |  |
+| Horizontal margin at 12 GBd (UI) | 0.93 / 0.85 | 0.93 / 0.83 | 0.93 / 0.81 | at least 0.2 at ss |
+| ISI-only eye at 12 GBd (mV) | 293 / 298 | 215 / 218 | 317 / 243 |  |
+| Vertical margin at 14 GBd (mV) | 276 / 279 | 197 / 191 | 300 / 223 | stretch, 15 at ss |
+| Vertical margin at 14 GBd with 12 mV of residual offset (mV) | 252 / 255 | 173 / 167 | 276 / 199 |  |
+| Horizontal margin at 14 GBd (UI) | 0.92 / 0.82 | 0.91 / 0.79 | 0.91 / 0.79 | stretch, 0.2 at ss |
+| Data level with 8 mV of offset, share of the threshold's top (%) | 71.5 / 79.7 | 56.6 / 62.1 | 70.2 / 74.0 | at most 80 (review T4) |
+| Trained CTLE code | 57 / 55 | 57 / 55 | 57 / 54 |  |
+| CPU of the bench (s) | 3 / 3 | 3 / 3 | 3 / 3 | at most 200 (budget) |
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 13 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 25.67 µs in every model bench, counted from reset release with the host's write: 483 cycles of offset trim, 14,267 of CTLE search, 2,000 of final LMS and 2,500 of the front-end offset step. That last step runs the threshold on the zeros' level as well as the ones', takes the mean of the two as the front end's offset, which the trim cannot see, and subtracts it from the three trim codes. In the logic bench it left a planted front-end offset of +8 mV (short channel) and -12 mV (long channel) at 1.0 mV or less at the data slicers. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
 
@@ -66,29 +66,29 @@ The front-end decks give the figures in the following table.
 | CTLE peaking, code 0 (dB) | 0.52 | 0.71 | 0.33 | at most 2 |
 | CTLE peaking, code 63 (dB) | 17.84 | 16.86 | 16.26 | at least 12 |
 
-The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures (56 to 68 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled. `doc/dfe_loop.rst` gives the bench and how each figure moves.
+The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. Its source levels come from a DC transfer and are then corrected by a first transient, so that the deciding slicer sees 18.7 to 19.5 mV at its edge (`doc/failures/dfe-loop-drive-shortfall.rst`). The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures (71 to 104 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled. `doc/dfe_loop.rst` gives the bench and how each figure moves.
 
 | Figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| First-tap timing margin, worst (ps) | 46.7 / 44.1 | 33.2 / 28.6 | 54.1 / 52.8 | at least 0 |
-| Loop time, clock edge to tap settled to 95% (ps) | 32.6 / 35.3 | 46.3 / 50.8 | 25.3 / 26.6 |  |
-| Slicer clock to SR latch output at 20 mV (ps) | 24.7 / 26.9 | 33.3 / 36.7 | 19.2 / 20.5 |  |
-| Tap step, 10% to 95% (ps) | 10.5 / 11.0 | 16.7 / 18.1 | 8.2 / 8.3 |  |
-| Summer eye in the bench (mV) | 31.6 / 31.4 | 39.5 / 39.7 | 30.9 / 30.2 | stretch, printed |
+| First-tap timing margin, worst (ps) | 45.3 / 42.4 | 30.7 / 26.1 | 53.3 / 51.7 | at least 0 |
+| Loop time, clock edge to tap settled to 95% (ps) | 34.1 / 37.0 | 49.4 / 53.8 | 26.1 / 27.8 |  |
+| Slicer clock to SR latch output at 20 mV (ps) | 27.1 / 29.2 | 37.1 / 40.5 | 20.7 / 22.2 |  |
+| Tap step, 10% to 95% (ps) | 10.2 / 11.0 | 16.5 / 17.9 | 8.1 / 8.5 |  |
+| Summer eye in the bench (mV) | 34.1 / 33.6 | 38.6 / 38.8 | 33.9 / 33.4 | stretch, printed |
 
-The `offset` bench gives every device of the lane a threshold offset of sigma 20 mV/√nfin over 16 fixed seeds, runs the trim search that the logic performs on the transistors of the three slicers with their summers (one ngspice run for each seed and step, from its own operating point, one decision skipped and one counted), and reads each slicer's balance at mid-scale and at its trimmed code by bisection. From the same draws it reads the front end's offset at the summer input. Its figures are listed in the following table (`doc/offset.rst` gives the method and its accuracy).
+The `offset` bench gives every device of the lane a threshold offset of sigma 20 mV/√nfin over 16 fixed seeds. For each seed it runs one ngspice transient of the three slicers with their summers, DACs, clock buffer and latch loads: the balance of each slicer at mid-scale by bisection, the trim search that the logic performs with the code bits stepped inside the run (three decisions skipped after each code move and four counted a step, judged by the logic's rules), the balance at the trimmed code, and the error slicer's balance after a one and after a zero at that code. From the same draws it reads the front end's offset at the summer input. Its figures are listed in the following table (`doc/offset.rst` gives the method and its accuracy).
 
 | Figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Slicer offset after trim, worst (mV) | 2.80 | 2.32 | 2.94 | at most 12 |
-| Slicer offset after trim, rms (mV) | 1.22 | 0.86 | 1.10 |  |
-| Slicer offset before trim, worst (mV) | 52.9 | 52.2 | 58.1 | stretch, printed |
-| Slicer searches failing the result check (of 48) | 1 | 1 | 1 |  |
-| Trim codes, lowest to highest | 10 to 56 | 7 to 58 | 5 to 59 | 0 to 63 |
-| Front end's offset at the summer input, rms / worst (mV) | 5.58 / 10.18 | 4.24 / 7.73 | 6.71 / 12.06 | 3 mV rms planned |
-| CPU of the bench (s) | 479 | 469 | 493 | 200 (budget, missed) |
+| Slicer offset after trim, worst (mV) | 2.03 | 2.90 | 2.78 | at most 12 |
+| Slicer offset after trim, rms (mV) | 1.27 | 1.16 | 1.28 |  |
+| Slicer offset before trim, worst (mV) | 40.6 | 40.6 | 40.8 | stretch, printed |
+| Slicer searches failing the result check (of 48) | 0 | 0 | 1 |  |
+| Error slicer hysteresis at the trimmed code, worst (mV) | 0.39 | 0.30 | 0.41 | one bisection step |
+| Front end's offset at the summer input, rms / worst (mV) | 5.57 / 10.24 | 4.18 / 7.68 | 6.46 / 11.85 | 3 mV rms planned |
+| CPU of the bench (s) | 511 | 493 | 547 | 200 (budget, missed) |
 
-The largest offsets before trim belong to the error slicers (52 to 58 mV against 20 to 29 mV for the data slicers), whose conducting 16-fin threshold pair adds its own mismatch. The trim codes then reach 5 and 59 of the DAC's 0 to 63. The bench's CPU stays over its 200 s budget: the seven search counts alone take about 16 clock periods a seed, and a period of one seed's DFE costs 0.8 to 1.5 CPU s, so 200 s would allow about 4 seeds. The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`). One slicer search a corner fails its result check, because the slicer's balance moves with its recent decisions by 1 to 5 mV (`doc/failures/offset-slicer-memory.rst`), and such a die would end training with offset_fail. This stands in `signoff/pending`.
+The hysteresis reads one step of its bisection (0.25 mV at the summer input) or less at every corner, so none is resolved. Before the StrongARM's precharge devices went from nfin 3 to nfin 9 the error slicer held 1.25 mV at the summer input (`doc/failures/offset-slicer-memory.rst`). At ff one search fails its result check, the odd slicer of seed 10, which read its final code as 2 of 4 ones in the search and 4 of 4 in the check after the other slicers had moved: a slicer's balance still moves by up to about 0.4 mV with the decisions of the slicer that shares its summer output (`doc/failures/summer-tap-pair-coupling.rst`). This stands in `signoff/pending` with its three recorded attempts. The bench stays over its 200 CPU s. One seed's transient runs 90 clock periods at about 0.3 CPU s a period, and the search with its check alone takes 46 of them with the trim DAC settled and more than one decision counted. The earlier form, nine runs a seed from their own operating points with one decision counted, took 244 CPU s at tt on the same cells and failed two checks. At ff, three seeds stopped on a time step too small at the bench's 5 ps step limit and ran again at 4 ps. The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
 
 The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in an OpenROAD process of its own, with the parasitics that the flow extracted. Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
 
@@ -105,11 +105,11 @@ The detailed router takes about 70% of the flow's CPU in two passes over every n
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV against 212.6 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run; `signoff sim` of model_long at ss on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
 
-The clean-clone CI run of commit 3af29a2 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 31 min 54 s of wall time and 7,883 CPU s (7,630 s user and 252 s system), within the 8,000 CPU s that CI allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 3,337 s with the shared block runs and training, the offset bench 1,441 s, the flow bench 1,160 s and the dfe_loop bench 378 s, and the tests about 450 s (455 s in a run of `make check` by hand). The faults took 648 s of wall time at the end, most of it the flow's own fault. The figures of every circuit bench equal those of the earlier runs of 335718a and f36631f, which took 5,913 and 6,116 CPU s without the flow and its fault. Earlier runs took up to 11,108 CPU s. The lane benches then took 1,270 to 1,470 CPU s each in their transient alone, from the breakpoints of the pulse and pwl sources and from whole kit flip-flops as the gearbox's load (`doc/failures/lane-bench-cpu.rst`).
+The clean-clone CI run of commit 2773701 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 25 min 58 s of wall time and 6,375 CPU s (6,178 s user and 197 s system), within the 8,000 CPU s that CI allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,202 s with the shared block runs and training, the offset bench 1,551 s, the flow bench 857 s and the dfe_loop bench 506 s. The faults took 509 s of wall time at the end. The run of 3af29a2 before it took 7,883 CPU s, with lane benches of 521 to 583 CPU s each; the lane transient now takes 271 to 290 CPU s on the cells of this revision. An earlier run of this revision, at 82090e9, stopped the dfe_loop bench at tt and ff (`doc/failures/dfe-loop-drive-shortfall.rst`) and took 6,172 CPU s.
 
-The release check, `signoff run signoff/lane.toml --release`, was run once in the same clean clone of 3af29a2 after CI (its first five minutes beside a `make check` of a later clone). It ended SIGNOFF PASS, with 37 of 37 rows met and all four faults caught, in 32 min 7 s and 7,192 CPU s. No row of the specification is unmet, so none carries an out-of-reach record. The items that `signoff/pending` still lists are the project's own (bounds of the design review at crossed corners and under mismatch, training on channels beyond the modes, and the gearbox's load in the lane bench), and none is a row of the specification.
+The release check, `signoff run signoff/lane.toml --release`, was run once in the same clean clone of 3af29a2 after CI (its first five minutes beside a `make check` of a later clone). It ended SIGNOFF PASS, with 37 of 37 rows met and all four faults caught, in 32 min 7 s and 7,192 CPU s. No row of the specification was unmet. The release check was not run again on the cells of this revision.
 
-At ss on the long channel the model's eye is 12.6% above the transistors': the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model leaves out (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner. They agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
+At ss on the long channel the model's eye is 6.5% above the transistors' (12.6% in the CI run of 3af29a2): the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model now carries as a state fitted from a droop run of the front end (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner. They agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
 
 The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
