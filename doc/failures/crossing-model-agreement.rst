@@ -67,7 +67,7 @@ repeating pattern.
 D and tau come from a block run made with the others at every corner and
 channel mode: the bench driver, the mode's channel and the front end at
 the mode's middle CTLE code (52 long, 60 short), with both summers as the
-gain stage's load and no slicers. The pattern is an alternating lead of
+gain stage's load and no slicers. The pattern is an alternating preamble of
 8 bits and then, for runs of 16, 8 and 4, a run of ones, a lone zero and a
 one, a run of zeros, a lone one and a zero (104 UI with the idle and the
 tail). At the centre of every bit that changes sign, the second stage's

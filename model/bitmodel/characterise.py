@@ -46,8 +46,8 @@ SWEEP_STEP = 0.001
 CTLE_SWEEP_SPAN = 1.0
 CTLE_SWEEP_STEP = 0.010
 
-# CTLE droop run: an alternating lead, then for each length a run of ones, a lone zero and a one, a run of
-# zeros, a lone one and a zero. Transitions after the lead are read at the second stage's output. The run
+# CTLE droop run: an alternating preamble, then for each length a run of ones, a lone zero and a one, a run of
+# zeros, a lone one and a zero. Transitions after the preamble are read at the second stage's output. The run
 # holds no latch, so it takes the lane's 4 ps step limit. Time constants under 2 UI are not searched: there
 # the state follows the last bit alone, and depth and time constant trade against each other with almost no
 # change in the fit (at tt, 0.95 at 79 ps against 0.47 at 200 ps).
@@ -607,7 +607,7 @@ def droop_deck(channel, code, header, cells):
 
 
 def transition_levels(t, wave, levels, start):
-    """The centre of every bit that differs from the bit before it, after the lead, the bit's sign, and the wave
+    """The centre of every bit that differs from the bit before it, after the preamble, the bit's sign, and the wave
     there times that sign. The centres are placed at the delay that gives the sent levels the largest sum of
     signed samples."""
     levels = np.asarray(levels, dtype=float)
