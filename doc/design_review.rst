@@ -262,6 +262,25 @@ table.
      - Severity
      - Fix or reason for none
      - Test or run
+   * - V1
+     - The model and lane benches of a corner and channel mode read one set
+       of block runs and one training from a cache under build/shared.
+     - A planted fault or changed cell may not reach every row through its
+       own runs.
+     - Not built; pending ``bench-shared-runs``.
+     - None yet.
+   * - V2
+     - On a channel beyond the long mode the model's sampling-phase rule
+       stops training with no defined end.
+     - The datasheet cannot state where a mode's supported loss ends.
+     - Not built; pending ``training-end-lossy``.
+     - None yet.
+   * - V3
+     - The err lanes are compared with the model where the threshold sits
+       on the ones' level, so the check cannot fail.
+     - A swapped owner or phase slip of the error slicer passes unseen.
+     - Not built; pending ``err-lane-decisive``.
+     - None yet.
    * - V4
      - CI took 8,343 CPU s on a shared machine, over its 8,000, with the
        offset bench at 731 to 751 CPU s a corner against 200.
@@ -288,3 +307,9 @@ table.
        of 48 at tt, ss and ff) and the error slicers' hysteresis (0.41 mV
        or less at the slicer input, one step of its bisection). The fine
        staircase runs are in the failure notes.
+   * - V5
+     - model/ holds the bench scripts, and the bit model imports the lane
+       bench's helpers.
+     - A change to a bench can change the model.
+     - Not built; pending ``model-bench-split``.
+     - None yet.
