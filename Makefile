@@ -39,12 +39,12 @@ check: netlists
 lane: lane-short lane-long
 
 lane-short lane-long: lane-%: netlists
-	$(PYTHON) model/lane.py --channel $* --plot doc/eye_$*.png
+	$(PYTHON) benches/lane.py --channel $* --plot doc/eye_$*.png
 
 model: model-short model-long
 
 model-short model-long: model-%: netlists
-	$(PYTHON) model/model_bench.py --channel $*
+	$(PYTHON) benches/model_bench.py --channel $*
 
 logic:
 	$(PYTHON) tb/logic_bench.py
@@ -64,7 +64,7 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice
 	@for corner in tt ss ff; do \
 	  folder=$(abspath $(BUILD)/startup/$$corner); \
 	  mkdir -p $$folder && cp $(BUILD)/xschem/rx_term.spice $$folder/cells.spice && \
-	  $(PYTHON) -c "import sys; from model import spice; spice.write_spiceinit(sys.argv[1]); \
+	  $(PYTHON) -c "import sys; from benches import spice; spice.write_spiceinit(sys.argv[1]); \
 	    open(sys.argv[1] + '/header.spice', 'w').write(spice.header(sys.argv[2]))" $$folder $$corner || exit 1; \
 	  (cd $$folder && SPICE_USERINIT_DIR=$$folder ngspice -b $(abspath benches/startup_vcm.sp) > run.log 2>&1) || \
 	    { echo "startup-vcm: ngspice failed at $$corner, see $$folder/run.log"; exit 1; }; \
@@ -81,16 +81,16 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice
 	done
 
 xcc-sweep: netlists
-	$(PYTHON) model/xcc_sweep.py
+	$(PYTHON) benches/xcc_sweep.py
 
 xcc-technique: netlists
-	$(PYTHON) model/xcc_technique.py
+	$(PYTHON) benches/xcc_technique.py
 
 # Short benches and lanes at the crossed corners that the ranges allow;
 # results go to build/crossings/results.rst.
 
 crossings: netlists
-	$(PYTHON) model/crossings.py -j $(JOBS)
+	$(PYTHON) benches/crossings.py -j $(JOBS)
 
 # Slicer offsets over 16 fixed mismatch seeds at each locked corner, one
 # transient a seed, about 450 to 500 CPU s and 4 minutes a corner with two
@@ -98,15 +98,15 @@ crossings: netlists
 
 offset: netlists
 	@for corner in tt ss ff; do \
-	  SIGNOFF_CORNER=$$corner $(PYTHON) model/offset.py --folder $(abspath $(BUILD)/offset/$$corner) || exit 1; \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/offset.py --folder $(abspath $(BUILD)/offset/$$corner) || exit 1; \
 	done
 
 # Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
 # each; both must give the same error count with the pads centred.
 
 start-polarity: netlists
-	$(PYTHON) model/start_polarity.py --channel long --corner tt
-	$(PYTHON) model/start_polarity.py --channel short --corner tt
+	$(PYTHON) benches/start_polarity.py --channel long --corner tt
+	$(PYTHON) benches/start_polarity.py --channel short --corner tt
 
 # Model margin and bathtub against sampling phase at ss, both modes, on
 # trained codes (doc/margin_scan.png).

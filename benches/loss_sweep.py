@@ -19,10 +19,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from channel import check, ladder  # noqa: E402
-from model import corner as bench  # noqa: E402
-from model import spice  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import spice  # noqa: E402
 from model.bitmodel import BlockError, Blocks, ModelError, Receiver, stat_eye  # noqa: E402
-from model.bitmodel import characterise  # noqa: E402
+from benches import characterise  # noqa: E402
 
 MODES       = ("short", "long")
 LOSSES      = (2, 5, 8, 11, 14, 16, 18, 20, 24, 28, 32, 36)
@@ -330,9 +330,9 @@ def main():
     try:
         for corner in options.corner:
             base = folder / corner
-            header, cells = bench.header_file(base, corner), bench.cells_file(base)
+            header, cells = spice.header_file(base, corner), spice.cells_file(base)
             bases += [{"corner": corner, "mode": mode, "header": str(header), "cells": str(cells),
-                       "vdd": bench.supply(corner), "folder": str(base / mode)} for mode in MODES]
+                       "vdd": spice.supply(corner), "folder": str(base / mode)} for mode in MODES]
         with ProcessPoolExecutor(max_workers=options.jobs) as pool:
             for common, (blocks, cpu) in zip(bases, pool.map(base_run, bases)):
                 common["figures"] = blocks

@@ -17,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 from scipy import special  # noqa: E402
 
-from model import corner as bench  # noqa: E402
-from model import spice  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import spice  # noqa: E402
 from model.bitmodel import BlockError, Blocks, ModelError, Receiver, stat_eye  # noqa: E402
 from model.bitmodel.stateye import BIN, JITTER_SPAN, JITTER_STEPS, Eye, mixture, opening, with_noise  # noqa: E402
 
@@ -179,9 +179,9 @@ def main():
     folder = Path(options.folder or bench.ROOT / "build" / "margin_scan" / options.corner).resolve()
     results = {}
     try:
-        header = bench.header_file(folder, options.corner)
-        cells = bench.cells_file(folder)
-        vdd = bench.supply(options.corner)
+        header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
+        vdd = spice.supply(options.corner)
         for mode in MODES:
             figures, _, trained = bench.own_runs(mode, folder / mode, header, cells, options.corner, vdd)
             rx = Receiver(Blocks.from_dict(figures))

@@ -13,8 +13,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
-from model import spice  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import spice  # noqa: E402
 from tb.train import WORD_CLOCK_HZ  # noqa: E402
 
 STEPS      = ("trim", "ctle", "final", "frontend")
@@ -135,9 +135,9 @@ def main():
     folder = Path(options.folder or bench.ROOT / "build" / "training_trace" /
                   f"{options.corner}-{options.channel}").resolve()
     try:
-        header = bench.header_file(folder, options.corner)
-        cells = bench.cells_file(folder)
-        vdd = bench.supply(options.corner)
+        header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
+        vdd = spice.supply(options.corner)
         _, _, trained = bench.own_runs(options.channel, folder, header, cells, options.corner, vdd)
         spans = step_spans(trained["step_cycles"], trained["cycles"])
         plot(options.plot, options.corner, options.channel, trained, spans)

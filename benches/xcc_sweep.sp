@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * corner.inc holds the corner header and the input common mode (vcm).
 * cells.inc holds xcc_amp_probe and xcc_amp_open, both made from the
-* netlisted xcc_amp by model/xcc_sweep.py, which writes the two files, and
+* netlisted xcc_amp by benches/xcc_sweep.py, which writes the two files, and
 * the netlisted dfe_summer.
 * ----------------------------------------------------------------------------
 

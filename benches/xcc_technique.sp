@@ -3,7 +3,7 @@
 * corner.inc holds the corner header, the input common mode (vcm) and the
 * load scale of the equal-gain copy (kload). cells.inc holds xcc_amp_probe,
 * xcc_amp_open and xcc_amp_equal, made from the netlisted xcc_amp by
-* model/xcc_technique.py, xcc_input (the input device alone) and the
+* benches/xcc_technique.py, xcc_input (the input device alone) and the
 * netlisted dfe_summer.
 * ----------------------------------------------------------------------------
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from channel import ladder  # noqa: E402
-from model import spice  # noqa: E402
+from benches import spice  # noqa: E402
 
 BUILD     = ROOT / "build" / "channel"
 UI        = 1 / 12e9

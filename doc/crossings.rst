@@ -49,7 +49,7 @@ crossing's process as their corner name, because the block figures take a
 temperature label from a locked corner. Every simulation uses the
 crossing's own header.
 
-Two runs of ``model/crossings.py``, the script behind ``make crossings``,
+Two runs of ``benches/crossings.py``, the script behind ``make crossings``,
 are reported. The first ran on the cells as they stood before the crossings
 were run, with the lane at three crossings only. The second ran on the cells of the
 final lane runs, in which ctle_stage has a larger capacitor bank (bits 1 and
@@ -117,7 +117,7 @@ the sweep's 80 ns passes, hence the hysteresis.
 The reference of the slow loop is now 3.75 times a pmos stack's level less
 3.12 times a weakly inverted nmos diode's, weighted by resistor ratios (see
 the failure note *Gain stage output common mode at crossed corners*). The
-xcc step of ``model/crossings.py`` at the two crossings alone, on that cell
+xcc step of ``benches/crossings.py`` at the two crossings alone, on that cell
 (runs by hand, schematic, input CM 0.34 and 0.38 V), read 511.8 mV with at
 most 0.33 dB of compression and 1.40 mV of hysteresis at ss_cold, and
 513.4 mV with 0.37 dB at ff_hot_low, within every limit of the sweep.
@@ -189,7 +189,7 @@ meets its row at every crossing without a change to it (section 6).
 6 Lane at the crossings
 -----------------------
 
-The lane bench (``model/lane.py``, as in sign-off) ran at each crossing in
+The lane bench (``benches/lane.py``, as in sign-off) ran at each crossing in
 the second run: block runs, training of the RTL
 against the model, then 590 UI of PRBS15 through the pads, the channel and
 the transistor lane on the trained codes, and the model's replay of the
@@ -220,7 +220,7 @@ the bias cell did not change. The model's eye was
 allows 20%. With the second CTLE stage's common-mode droop in the model, a
 rerun of the two ss_cold lanes read 9.3% (long, 164.4 mV on the
 transistors, codes 53, 0, 51) and 6.7% (short, 210.7 mV, codes 56, 1, 49),
-by ``model/crossings.py --only lanes --crossings ss_cold`` run by hand on
+by ``benches/crossings.py --only lanes --crossings ss_cold`` run by hand on
 the cells before the new gain-stage reference and the slicer and trim DAC
 changes (see the failure note
 *Model eye high on the long channel at ss_cold*).

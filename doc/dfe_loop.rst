@@ -21,7 +21,7 @@ runs are named with each table.
 1 Testbench
 -----------
 
-The ``dfe_loop`` bench (``model/dfe_loop.py``, a command bench of
+The ``dfe_loop`` bench (``benches/dfe_loop.py``, a command bench of
 ``signoff/lane.toml``) holds two copies of the feedback path. Each copy
 contains the parts listed in the following table.
 
@@ -346,7 +346,7 @@ In the lane benches' CI run the trained tap is code 0 at every corner, so
 full scale is more than the loop carries today. The same bench at tap code 32
 gives the figures in the following table, as nominal / doubled wire load
 (schematic,
-``python3 model/dfe_loop.py --corner tt --tap 32``, the same with
+``python3 benches/dfe_loop.py --corner tt --tap 32``, the same with
 ``--corner ss``, and each again with ``--cwire 0.30e-15``).
 
 .. list-table::

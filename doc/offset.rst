@@ -8,7 +8,7 @@ Offset bench
 Each StrongARM slicer has an offset-trim pair fed by its own 6-bit trim DAC.
 With the summers' inputs zeroed and the error threshold at mid-scale, the
 training logic finds each slicer's trim code by a binary search on the ones
-density. The offset bench (``model/offset.py``) runs that search on the
+density. The offset bench (``benches/offset.py``) runs that search on the
 transistors of the DFE over 16 fixed mismatch seeds at one corner, in one
 transient a seed. It measures each slicer's input-referred offset at
 mid-scale and at the code the search found, the error slicer's hysteresis at
@@ -276,7 +276,7 @@ offsets and common modes within 1 uV.
 
 The results at each locked corner are listed in the following table. Each
 column comes from a run by hand of the command that ``make offset`` gives
-that corner, ``SIGNOFF_CORNER=<corner> python3 model/offset.py --folder
+that corner, ``SIGNOFF_CORNER=<corner> python3 benches/offset.py --folder
 <folder>``, on the netlists of commit b6298a0 (schematic). Offsets are the
 worst magnitude over the 16 seeds at the slicer input, with the slicer and
 seed that it belongs to. The front-end figures are at the summer input, at

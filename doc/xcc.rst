@@ -88,7 +88,7 @@ The fourth is opened at the cascode gates for the loop gain. The inputs are
 driven at the pins at a common mode of 0.36 V, and each corner uses its own
 rscale and cscale.
 
-The results are given in the following table (``model/xcc_technique.py``
+The results are given in the following table (``benches/xcc_technique.py``
 after ``make netlists``, schematic).
 
 .. list-table::
@@ -151,7 +151,7 @@ gds/gm is that of the input device at its operating point. The stage gain
 is G = G0/(1 - L). The bench prints both sides of this relation, and the
 input device's gds/gm at 120 mV from a separate sweep of one device at the
 same current. The results are given in the following table
-(``model/xcc_technique.py``, schematic).
+(``benches/xcc_technique.py``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +211,8 @@ be approached while Vds1 stays at 120 mV or more.
 
 Variants of the cell were run to see how much of the bound can be taken.
 Each was a copy of the netlist with the listed values changed, run with
-``model/xcc_technique.py --corners tt --netlist COPY`` and with ``run`` of
-``model/xcc_sweep.py`` at ss, rscale 0.8 and an input common mode of 0.38 V, where Vds1 is
+``benches/xcc_technique.py --corners tt --netlist COPY`` and with ``run`` of
+``benches/xcc_sweep.py`` at ss, rscale 0.8 and an input common mode of 0.38 V, where Vds1 is
 least. The other points of the R1 grid were not run for the variants, so
 "holds" means only that these two runs met every R1 limit. The results are
 given in the following table (schematic).
@@ -521,7 +521,7 @@ schematic. The crossed corners still missed the window on that cell.
 
 The slow loop's reference was then rebuilt as a weighted difference of two
 stack voltages (section 1). Its 12 unseeded runs of the sweep and the xcc
-step of ``model/crossings.py`` at ss_cold and ff_hot_low (runs by hand,
+step of ``benches/crossings.py`` at ss_cold and ff_hot_low (runs by hand,
 schematic, two at a time) met every limit, with the figures listed in the
 following table. Each row holds the runs of one corner or crossing (both
 input common modes, and at the locked corners both rscale values).

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 from model.bitmodel import ERR_BIT, LANE_BIT, BlockError, Blocks, Receiver, synthetic_blocks
 from model.bitmodel.response import window_mean
 from model.bitmodel.synthetic import ideal_blocks

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from model.bitmodel import BlockError, Blocks, Receiver
-from model.bitmodel import characterise as blocks
-from model.bitmodel.characterise import CharacteriseError
+from benches import characterise as blocks
+from benches.characterise import CharacteriseError
 from model.bitmodel.figures import ctle_droop, ctle_opposition
 from model.bitmodel.receiver import driver
 from model.bitmodel.response import STEP

@@ -9,9 +9,9 @@ import shutil
 import numpy as np
 import pytest
 
-from model import lane, spice
-from model.bitmodel import characterise as blocks
-from model.bitmodel.characterise import CharacteriseError
+from benches import lane, spice
+from benches import characterise as blocks
+from benches.characterise import CharacteriseError
 
 PERIOD = blocks.PERIOD
 VDD = 0.7
@@ -661,8 +661,8 @@ def test_characterise_short_channel_at_tt(tmp_path):
     """
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on the PATH")
-    header = lane.header_file(tmp_path, "tt")
-    cells = lane.cells_file(tmp_path)
+    header = spice.header_file(tmp_path, "tt")
+    cells = spice.cells_file(tmp_path)
     vdd = spice.corners()["tt"]["vdd"]
     found = blocks.characterise(channel="short", codes=range(56, 58), folder=tmp_path / "runs", header=header,
                                 cells=cells, corner="tt", vdd=vdd)
@@ -685,7 +685,7 @@ def test_characterise_short_channel_at_tt(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_summer_sweep_takes_the_up_pass():
-    from model.bitmodel.characterise import summer_sweep
+    from benches.characterise import summer_sweep
     up = np.linspace(-0.3, 0.3, 7)
     gain_out = np.concatenate((up, up[-2::-1]))
     summer_out = np.concatenate((1.4 * np.tanh(up), 9.0 * up[-2::-1]))
@@ -695,7 +695,7 @@ def test_summer_sweep_takes_the_up_pass():
 
 
 def test_summer_sweep_refuses_a_falling_or_short_input():
-    from model.bitmodel.characterise import CharacteriseError, summer_sweep
+    from benches.characterise import CharacteriseError, summer_sweep
     up = np.linspace(-0.3, 0.3, 7)
     with pytest.raises(CharacteriseError):
         summer_sweep(np.concatenate((up[::-1], up[1:])), np.zeros(13))

@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import corner
+from benches import corner
 
 
 def test_flop_cells_rename_every_device_and_drop_widths(tmp_path):
@@ -51,7 +51,7 @@ def test_mode_codes_are_eight_each_and_apart():
 
 
 # ----------------------------------------------------------------------------
-# Shared block runs
+# Block runs and training of each bench
 # ----------------------------------------------------------------------------
 
 def fake_runs(monkeypatch, tmp_path, calls):
@@ -76,32 +76,20 @@ def fake_runs(monkeypatch, tmp_path, calls):
     return header, cells
 
 
-def test_shared_runs_are_made_once_for_equal_inputs(monkeypatch, tmp_path):
+def test_each_bench_makes_its_own_block_runs_and_training(monkeypatch, tmp_path):
     calls = []
     header, cells = fake_runs(monkeypatch, tmp_path, calls)
-    cells.write_text("* The cells of bench model_long\n.subckt a x\n.ends\n")
-    first = corner.shared_runs("long", tmp_path / "model", header, cells, "tt", 0.7)
-    cells.write_text("* The cells of bench lane_long\n.subckt a x\n.ends\n")
-    second = corner.shared_runs("long", tmp_path / "lane", header, cells, "tt", 0.7)
-    assert calls == [("blocks", "long", "tt"), ("train", "long")]
-    assert first[0] == second[0] and first[2] == second[2]
-    assert (tmp_path / "lane" / "blocks.json").exists()
+    first = corner.own_runs("long", tmp_path / "model", header, cells, "tt", 0.7)
+    second = corner.own_runs("long", tmp_path / "lane", header, cells, "tt", 0.7)
+    assert calls == [("blocks", "long", "tt"), ("train", "long")] * 2
+    assert first[1] == tmp_path / "model" / "blocks.json" and second[1] == tmp_path / "lane" / "blocks.json"
+    assert first[1].exists() and second[1].exists()
 
 
-def test_shared_runs_are_made_again_for_other_inputs(monkeypatch, tmp_path):
+def test_own_runs_refuse_a_training_with_a_flag(monkeypatch, tmp_path):
     calls = []
     header, cells = fake_runs(monkeypatch, tmp_path, calls)
-    corner.shared_runs("long", tmp_path / "one", header, cells, "tt", 0.7)
-    corner.shared_runs("short", tmp_path / "two", header, cells, "tt", 0.7)
-    cells.write_text(".subckt a x y\n.ends\n")
-    corner.shared_runs("long", tmp_path / "three", header, cells, "tt", 0.7)
-    header.write_text(".temp 105\n")
-    corner.shared_runs("long", tmp_path / "four", header, cells, "tt", 0.7)
-    assert [call for call in calls if call[0] == "blocks"] == [("blocks", "long", "tt"), ("blocks", "short", "tt"),
-                                                              ("blocks", "long", "tt"), ("blocks", "long", "tt")]
-
-
-def test_shared_runs_refuse_a_missing_header(monkeypatch, tmp_path):
-    _, cells = fake_runs(monkeypatch, tmp_path, [])
-    with pytest.raises(OSError):
-        corner.shared_runs("long", tmp_path / "one", tmp_path / "nothing.spice", cells, "tt", 0.7)
+    flags = {"busy": 0, "done": 1, "offset_fail": 0, "ctle_fail": 0, "lms_fail": 1, "timeout": 0}
+    monkeypatch.setattr(corner, "train", lambda path, channel, folder: {"codes": {}, "flags": flags})
+    with pytest.raises(corner.CornerError, match="lms_fail"):
+        corner.own_runs("long", tmp_path / "one", header, cells, "tt", 0.7)

@@ -4,8 +4,8 @@
 
 import pytest
 
-from model import crossings, spice
-from model.crossings import CROSSINGS, Crossing, CrossingError
+from benches import crossings, spice
+from benches.crossings import CROSSINGS, Crossing, CrossingError
 
 def sweep(**changes):
     run = {"gain": 1.8, "output_cm_mv": 515.0, "compression_db": 0.5, "hysteresis_mv": 0.1, "vds_swing_mv": 200.0,

@@ -8,7 +8,7 @@ from scipy import special
 
 from benches import loss_sweep, margin_scan, training_trace
 from channel import ladder
-from model import spice
+from benches import spice
 from model.bitmodel import Blocks, Receiver, stat_eye
 from model.bitmodel.stateye import Eye, point, with_noise
 from model.bitmodel.synthetic import ideal_blocks

@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from model import dfe_loop
-from model.dfe_loop import LoopError
+from benches import dfe_loop
+from benches.dfe_loop import LoopError
 
 UNIT = dfe_loop.UNIT
 VDD = 0.7

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import lane, measure
+from benches import lane, measure
 
 
 def test_pattern_holds_a_run_of_fifteen_and_a_centred_start():

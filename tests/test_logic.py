@@ -17,7 +17,7 @@ import logic_bench  # noqa: E402
 import simulate  # noqa: E402
 import train  # noqa: E402
 import word_driver  # noqa: E402
-from model import measure  # noqa: E402
+from benches import measure  # noqa: E402
 
 def needs_icarus(test):
     """The logic tests need Icarus; where it is missing they fail rather than skip."""

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 UNIT = 1 / 12e9
 

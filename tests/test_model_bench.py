@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from model import corner, model_bench
+from benches import corner, model_bench
 from model.bitmodel.synthetic import ideal_blocks
 
 LEVEL = 0.1
@@ -30,7 +30,7 @@ def training(**flags):
 
 @pytest.fixture
 def runs(monkeypatch, tmp_path):
-    """Real shared runs in a root of their own, on ideal block figures and a stand-in for the Icarus training."""
+    """Own block runs and training in a root of their own, on ideal block figures and a stand-in for the Icarus training."""
     state = {"figures": ideal_blocks(level=LEVEL, codes=(50,)), "training": training(), "trainings": 0}
 
     def block_figures(channel, folder, header, cells, corner_name, vdd):
@@ -112,16 +112,14 @@ def test_a_training_without_its_flags_fails_the_bench(runs, tmp_path, capsys):
 # The lane bench stays strict
 # ----------------------------------------------------------------------------
 
-def test_shared_runs_refuse_flags_unless_allowed_and_keep_the_training(runs, tmp_path):
+def test_own_runs_refuse_flags_unless_allowed(runs, tmp_path):
     runs["training"] = training(lms_fail=1)
     arguments = ("long", tmp_path / "lane", runs["header"], runs["cells"], "ss", 0.665)
     with pytest.raises(corner.CornerError, match="lms_fail"):
-        corner.shared_runs(*arguments)
-    _, _, trained = corner.shared_runs(*arguments, allow_flags=True)
+        corner.own_runs(*arguments)
+    _, _, trained = corner.own_runs(*arguments, allow_flags=True)
     assert trained["flags"]["lms_fail"] == 1
-    with pytest.raises(corner.CornerError, match="lms_fail"):
-        corner.shared_runs(*arguments)
-    assert runs["trainings"] == 1
+    assert runs["trainings"] == 2
 
 
 # ----------------------------------------------------------------------------
@@ -154,7 +152,6 @@ def test_own_runs_train_again_in_each_folder_and_refuse_flags(runs, tmp_path):
     corner.own_runs("long", tmp_path / "one", *arguments)
     corner.own_runs("long", tmp_path / "two", *arguments)
     assert runs["trainings"] == 2
-    assert not (tmp_path / "root" / "build" / "shared").exists()
     runs["training"] = training(ctle_fail=1)
     with pytest.raises(corner.CornerError, match="ctle_fail"):
         corner.own_runs("long", tmp_path / "three", *arguments)

@@ -8,8 +8,8 @@ import shutil
 import numpy as np
 import pytest
 
-from model import offset, spice
-from model.offset import OffsetError
+from benches import offset, spice
+from benches.offset import OffsetError
 
 VDD = 0.7
 

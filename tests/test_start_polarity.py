@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import start_polarity as polarity
+from benches import start_polarity as polarity
 
 
 def run(errors, mean):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model import xcc_sweep, xcc_technique
+from benches import xcc_sweep, xcc_technique
 
 UP = np.linspace(-0.2, 0.2, 801)
 DOWN = UP[::-1]

@@ -108,7 +108,7 @@ the droop run adds about 65 CPU s to CI on a quiet machine.
 
 The lane runs on the final model are listed in the following table
 (schematic against model, long-channel lane bench by ``signoff sim`` at ss
-and tt, crossings by ``model/crossings.py --only lanes --crossings
+and tt, crossings by ``benches/crossings.py --only lanes --crossings
 ss_cold``, 528 to 536 bits compared with no error). The column without
 droop is the replay of the same transistor run with D set to zero, which
 is the model as it stood before.

@@ -35,7 +35,7 @@ mode under mismatch*) keeps the same tracking. Its operating points give
 and seeds 1 to 4 (schematic, both input common modes).
 
 The gain stage sweep at the two crossings was run by calling the xcc step
-of ``model/crossings.py`` for ss_cold and ff_hot_low alone (schematic, no
+of ``benches/crossings.py`` for ss_cold and ff_hot_low alone (schematic, no
 mismatch), after the mismatch fix, and at ss_cold also on the cell as
 committed before it. Its figures are listed in the following table, for an
 input common mode of 0.34 V and 0.38 V.
@@ -224,7 +224,7 @@ mismatch, runs by hand).
      - 209.2
      - 86.2
 
-The xcc step of ``model/crossings.py`` (its function ``xcc``, called for
+The xcc step of ``benches/crossings.py`` (its function ``xcc``, called for
 ss_cold and ff_hot_low alone on the cell's netlist, schematic, no mismatch)
 gives the figures in the following table, for an input common mode of
 0.34 V and 0.38 V.
@@ -258,7 +258,7 @@ following the swing within the 80 ns passes, and stays under the 2 mV
 limit.
 
 The sweep's 12 runs at the locked corners with no mismatch (``measure`` of
-``model/xcc_sweep.py`` on the same netlist, two runs at a time) met every
+``benches/xcc_sweep.py`` on the same netlist, two runs at a time) met every
 limit: output common mode 518.6 to 520.1 mV, compression 0.44 dB at most,
 hysteresis 0.77 mV at most, Vds1 at 150 mV of output at ss 139.0 mV at
 least, loop gain 0.032 to 0.050 and bandwidth 17.4 GHz at least.

@@ -27,7 +27,7 @@ crossing within 60 ps before or 80 ps after an edge counts as an error.
 These are the largest setup and hold times in the kit's sequential Liberty
 (RVT, SS) over every data and clock slew.
 
-On the trained codes at tt (runs by hand of model/lane.py, schematic) the
+On the trained codes at tt (runs by hand of benches/lane.py, schematic) the
 long lane's transient took 556 CPU s and the short one's 567 s, on a machine
 otherwise running five ngspice processes. Both decided every bit right (528
 and 536 bits compared), with capture margins of 344 ps setup and 309 ps hold.

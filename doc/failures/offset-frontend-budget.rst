@@ -9,7 +9,7 @@ The front end (termination to gain stage) must keep its own offset under
 3 mV sigma at the summer input, because the input-zeroing switch lies at the
 summers and the slicer trim cannot see it. The offset bench measured 5.34 mV
 rms at tt, 4.01 mV at ss and 6.95 mV at ff over its 16 fixed seeds, with
-a worst seed of 9.67 mV at tt (schematic, ``model/offset.py`` runs by hand,
+a worst seed of 9.67 mV at tt (schematic, ``benches/offset.py`` runs by hand,
 see the offset bench document). The budget is missed at every corner.
 
 Two thirds of the variance comes from current sources, not from input pairs.

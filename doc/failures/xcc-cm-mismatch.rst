@@ -62,7 +62,7 @@ summers as load. Sigma is that of the output common mode over seeds 1 to 40
 at tt, rscale 1.0 and an input common mode of 0.36 V (operating points of
 scratch decks built from the sweep's own cells, not kept in the project).
 Runs in window counts the 48 seeded runs of the sweep by their operating
-point. Hysteresis is that of ``model/xcc_sweep.py`` at the named run.
+point. Hysteresis is that of ``benches/xcc_sweep.py`` at the named run.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ Results
 -------
 
 The sweep was run with the measurements and limits of
-``model/xcc_sweep.py`` on the schematic, two runs at a time from a scratch
+``benches/xcc_sweep.py`` on the schematic, two runs at a time from a scratch
 driver rather than by ``make xcc-sweep``, because the stacks make each run
 take about 3.5 minutes. With no mismatch and with seeds 1 and 2, all 36 runs
 met every limit. The output common mode read 505.8 to 526.1 mV, hysteresis

@@ -14,9 +14,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
-from model import lane, measure, spice  # noqa: E402
-from model.bitmodel import characterise as blocks  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import lane, measure, spice  # noqa: E402
+from benches import characterise as blocks  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = blocks.PERIOD
@@ -514,9 +514,9 @@ def main():
             header = folder / "header.spice"
             header.write_text(spice.header(options.corner, {"cwire": options.cwire}))
         else:
-            header = bench.header_file(folder, options.corner)
-        cells = bench.cells_file(folder)
-        result = run(folder, header, cells, bench.supply(options.corner), options.tap)
+            header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
+        result = run(folder, header, cells, spice.supply(options.corner), options.tap)
     except (LoopError, blocks.CharacteriseError, bench.CornerError, measure.MeasureError) as problem:
         print(f"dfe_loop failed: {problem}", file=sys.stderr)
         return 1

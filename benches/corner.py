@@ -2,19 +2,15 @@
 # corner.py    block runs and training at one corner, for the benches
 # ----------------------------------------------------------------------------
 
-import fcntl
-import hashlib
 import json
 import os
 import re
 from pathlib import Path
 
-from model import spice
+from benches import spice
+from benches.characterise import MODE_CODES, characterise  # noqa: F401
 
 ROOT = spice.ROOT
-
-# CTLE codes that training searches in each channel mode (ctle5..3 = rs, ctle2..0 = cs)
-MODE_CODES = {"short": range(56, 64), "long": range(48, 56)}
 
 # Gearbox flip-flops the logic maps to, from the kit's standard cells
 FLOPS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R")
@@ -26,52 +22,8 @@ class CornerError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------
-# Header and cells
+# Gearbox flops
 # ----------------------------------------------------------------------------
-
-def cells_file(folder):
-    """$SIGNOFF_NETLIST, or the leaf cells of build/xschem gathered into one includable file."""
-    given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return Path(given)
-    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    if not netlists:
-        raise CornerError("no cell netlists in build/xschem: run make netlists")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cells.spice"
-    path.write_text("\n".join(plain_subcircuit(netlist.read_text()) for netlist in netlists))
-    return path
-
-
-def plain_subcircuit(text):
-    """A cell netlist as an includable subcircuit: xschem may comment out its top .subckt and ends with .end."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("**.subckt") or line.startswith("**.ends"):
-            line = line[2:]
-        elif line.startswith("*+") and lines and lines[-1].startswith((".subckt", "+")):
-            line = "+" + line[2:]
-        if line.strip().lower() != ".end":
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def header_file(folder, corner):
-    """$SIGNOFF_HEADER, or the same models, temperature and parameters written for a locked corner."""
-    given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return Path(given)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(spice.header(corner))
-    return path
-
-
-def supply(corner):
-    return float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
-
 
 def flop_cells(folder, names=FLOPS, library=None):
     """The gearbox's flip-flops as subcircuits from the kit's transistor netlist.
@@ -157,44 +109,12 @@ def junctions(fins):
 
 def block_figures(channel, folder, header, cells, corner, vdd):
     """Block runs of this corner, written beside the bench's other files and read back by nothing else."""
-    from model.bitmodel.characterise import characterise
     folder = Path(folder)
     figures = characterise(channel=channel, codes=MODE_CODES[channel], folder=folder / "blocks", header=header,
                            cells=cells, corner=corner, vdd=vdd)
     path = folder / "blocks.json"
     path.write_text(json.dumps(figures))
     return figures, path
-
-
-def shared_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
-    """Block runs and training of one corner and channel mode, made once for every bench that asks with equal inputs.
-
-    The model and lane benches of one corner and mode start together. The first takes a lock on a folder under
-    build/shared named by a hash of everything the runs read, makes the runs there and leaves a mark, and the others
-    wait on the lock and read the same files. A copy of the project with any source changed hashes differently
-    and makes its own. Returns the figures, the path of blocks.json in the bench's folder, and the training.
-
-    A training that ends done with a failure flag is kept as it ended, and raises CornerError here unless
-    allow_flags is set. The model bench sets it to report the flags and the codes left.
-    """
-    place = ROOT / "build" / "shared" / f"{corner}-{channel}-{inputs_key(channel, header, cells, corner, vdd)}"
-    place.mkdir(parents=True, exist_ok=True)
-    with open(place / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = place / "trained.json"
-        if done.exists():
-            figures = json.loads((place / "blocks.json").read_text())
-            trained = json.loads(done.read_text())
-        else:
-            figures, _ = block_figures(channel, place, header, cells, corner, vdd)
-            trained = train(place / "blocks.json", channel, place)
-            done.write_text(json.dumps(trained))
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    path = Path(folder) / "blocks.json"
-    path.write_text(json.dumps(figures))
-
-    check_flags(trained, place, allow_flags)
-    return figures, path, trained
 
 
 def own_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
@@ -215,19 +135,6 @@ def check_flags(trained, place, allow_flags):
     raised = [name for name in failures if flags[name]]
     if raised and not allow_flags:
         raise CornerError(f"training ended with {', '.join(raised)}; codes {trained.get('codes')}")
-
-
-def inputs_key(channel, header, cells, corner, vdd):
-    """A hash of the header, the cells without comments, the corner and mode, and the sources that the runs read."""
-    digest = hashlib.sha256(f"{channel} {corner} {float(vdd):.6f}\n".encode())
-    digest.update(Path(header).read_bytes())
-    cells_text = Path(cells).read_text()
-    digest.update("\n".join(line for line in cells_text.splitlines() if not line.startswith("*")).encode())
-    for pattern in ("model/**/*.py", "tb/*.py", "tb/*.sv", "rtl/*.sv", "spice/*.sp"):
-        for source in sorted(ROOT.glob(pattern)):
-            digest.update(str(source.relative_to(ROOT)).encode())
-            digest.update(source.read_bytes())
-    return digest.hexdigest()[:16]
 
 
 def train(figures_path, channel, folder):

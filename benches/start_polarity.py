@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
-from model import lane, measure  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import lane, measure, spice  # noqa: E402
 
 ROOT = lane.ROOT
 
@@ -63,13 +63,13 @@ def main():
 
     folder = Path(options.folder or ROOT / "build" / "polarity" / f"{options.channel}-{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = bench.supply(options.corner)
+    vdd = spice.supply(options.corner)
     runs = {}
     try:
-        header = bench.header_file(folder, options.corner)
-        cells = bench.cells_file(folder)
+        header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
         flops = bench.flop_inputs(folder)
-        figures, _, trained = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
+        figures, _, trained = bench.own_runs(options.channel, folder, header, cells, options.corner, vdd)
         rx = Receiver(Blocks.from_dict(figures), rate=lane.RATE)
         codes = trained["codes"]
         delay = rx.sampling_phase(codes["ctle"])

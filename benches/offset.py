@@ -15,9 +15,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
-from model import lane, spice  # noqa: E402
-from model.bitmodel.characterise import (MID_CODE, PERIOD, STRAIGHT_TO_GMIN, CharacteriseError,  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import lane, spice  # noqa: E402
+from benches.characterise import (MID_CODE, PERIOD, STRAIGHT_TO_GMIN, CharacteriseError,  # noqa: E402
                                          bisection, bits_of, check_stops, decided, edge_times,
                                          inside, move_input, node_guesses, stepped_input, stopped)
 
@@ -55,7 +55,7 @@ def library(texts):
     """Subcircuits of SPICE texts by name: ports and body lines, continuations joined, comments dropped."""
     found = {}
     for text in texts:
-        text = re.sub(r"\n\+", " ", bench.plain_subcircuit(text))
+        text = re.sub(r"\n\+", " ", spice.plain_subcircuit(text))
         name = None
         for line in text.splitlines():
             words = line.split()
@@ -1368,10 +1368,10 @@ def main():
 
     folder = Path(options.folder or ROOT / "build" / "offset" / options.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = bench.supply(options.corner)
+    vdd = spice.supply(options.corner)
     try:
-        header = bench.header_file(folder, options.corner)
-        cells = library([bench.cells_file(folder).read_text()] + [path.read_text() for path in UPPER])
+        header = spice.header_file(folder, options.corner)
+        cells = library([spice.cells_file(folder).read_text()] + [path.read_text() for path in UPPER])
         shifts = {seed: draws(cells, seed) for seed in SEEDS}
 
         # two ngspice runs at a time: front end beside its sensitivity, then one seed each

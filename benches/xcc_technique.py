@@ -12,7 +12,7 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice, xcc_sweep
+from benches import spice, xcc_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "xcc_technique.sp"

@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import lane, measure, spice  # noqa: E402
-from model import xcc_sweep  # noqa: E402
+from benches import measure, spice, stimulus  # noqa: E402
+from benches import xcc_sweep  # noqa: E402
 from model.bitmodel import figures as blocks  # noqa: E402
 from model.bitmodel.response import RECORD, STEP, convolve, impulse  # noqa: E402
 
@@ -28,7 +28,7 @@ PERIOD = 1 / 6e9
 CLOCK_START = 50e-12
 CLOCK_EDGE = 15e-12
 DATA_EDGE = 20e-12
-DRIVER_CM = lane.DRIVER_CM
+DRIVER_CM = stimulus.DRIVER_CM
 
 # operating-point common modes that the later decks drive their blocks at
 COMMON_MODES = ("gain_in", "summer_out")
@@ -56,7 +56,7 @@ DROOP_LEAD = (1, 0) * 4
 DROOP_RUNS = (16, 8, 4)
 DROOP_TAIL_UI = 16
 DROOP_MAX_STEP = 4e-12
-DROOP_TIMES = np.geomspace(2 * lane.UNIT, 5e-9, 41)
+DROOP_TIMES = np.geomspace(2 * stimulus.UNIT, 5e-9, 41)
 DROOP_DEPTHS = np.arange(0.0, 0.951, 0.005)
 DROOP_DELAYS = np.arange(0.0, 1.3e-9, 1e-12)
 
@@ -64,6 +64,8 @@ DROOP_DELAYS = np.arange(0.0, 1.3e-9, 1e-12)
 TRIM_CODES = (0, 16, 32, 48, 63)
 THRESHOLD_CODES = (0, 16, 32, 48, 63)
 MID_CODE = 32
+# CTLE codes that training searches in each channel mode (ctle5..3 = rs, ctle2..0 = cs)
+MODE_CODES = {"short": range(56, 64), "long": range(48, 56)}
 
 # balance search, differential at the slicer input
 BALANCE_RANGE = (-0.3, 0.3)
@@ -95,7 +97,7 @@ CLOCK_TO_Q_OVERDRIVES = (0.005, 0.010, 0.020, 0.050, 0.100)
 # with trapezoidal and with Gear integration alike. Every deck's first operating point without a full set of
 # node guesses fails its direct Newton attempt after 100 iterations and then converges by gmin stepping, so
 # those decks go straight to gmin stepping.
-OPTIONS = lane.OPTIONS
+OPTIONS = stimulus.OPTIONS
 MAX_STEP = 2e-12
 STRAIGHT_TO_GMIN = ".options noopiter"
 
@@ -562,11 +564,11 @@ def droop_deck(channel, code, header, cells):
     stage with their taps at code 0, and no slicer is placed, since the run reads the CTLE's output only."""
     gain = one_instance(UPPER["frontend"], "xcc_amp")
     levels = droop_levels()
-    start = DROOP_IDLE_UI * lane.UNIT
-    stop = start + (len(levels) + DROOP_TAIL_UI) * lane.UNIT
+    start = DROOP_IDLE_UI * stimulus.UNIT
+    stop = start + (len(levels) + DROOP_TAIL_UI) * stimulus.UNIT
 
     # A B-source table carries its last slope on past its last point, so the last level is held to the end.
-    driven = lane.pwl(levels, start) + [(stop, levels[-1])]
+    driven = stimulus.pwl(levels, start) + [(stop, levels[-1])]
     lines = preamble(f"characterise: CTLE droop after runs at code {code}", header, cells, ("frontend",))
     lines.append(f".include \"{ROOT / 'spice' / f'channel_{channel}.sp'}\"")
     lines.append("* CTLE code bits, ctle5..3 = rs2..0 and ctle2..0 = cs2..0")
@@ -576,8 +578,8 @@ def droop_deck(channel, code, header, cells):
         "vc_zero zero 0 0",
         "",
         "* driver: 800 mVppd into 100 ohm, 20 ps edges, 200 fF pads",
-        lane.table_text("bdp", "dp0", driven, lane.SWING, DRIVER_CM),
-        lane.table_text("bdn", "dn0", driven, -lane.SWING, DRIVER_CM),
+        stimulus.table_text("bdp", "dp0", driven, stimulus.SWING, DRIVER_CM),
+        stimulus.table_text("bdn", "dn0", driven, -stimulus.SWING, DRIVER_CM),
         "rdp dp0 dp 50", "rdn dn0 dn 50", "cdp dp 0 200f", "cdn dn 0 200f",
         f"xch dp dn cp cn channel_{channel}",
         "ccp cp inp 100n", "ccn cn inn 100n",
@@ -612,7 +614,7 @@ def transition_levels(t, wave, levels, start):
     signed samples."""
     levels = np.asarray(levels, dtype=float)
     t = np.asarray(t, dtype=float)
-    centres = start + lane.UNIT * (np.arange(levels.size) + 0.5)
+    centres = start + stimulus.UNIT * (np.arange(levels.size) + 0.5)
     if centres[-1] + DROOP_DELAYS[-1] > t[-1]:
         raise CharacteriseError("the droop run ends before its last bit can reach the CTLE's output")
     sums = [float(np.dot(np.interp(centres + delay, t, wave), levels)) for delay in DROOP_DELAYS]
@@ -1468,14 +1470,13 @@ def main():
         first, last = (int(value) for value in options.codes.split(":"))
         codes = list(range(first, last + 1))
     else:
-        from model.corner import MODE_CODES
         codes = list(MODE_CODES[options.channel])
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[options.corner]["vdd"])
     try:
-        header = lane.header_file(folder, options.corner)
-        cells = lane.cells_file(folder)
+        header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
         figures = characterise(options.channel, codes, folder, header, cells, options.corner, vdd)
-    except (CharacteriseError, lane.LaneError, measure.MeasureError, xcc_sweep.SweepError) as problem:
+    except (CharacteriseError, spice.SpiceError, measure.MeasureError, xcc_sweep.SweepError) as problem:
         print(f"block runs failed: {problem}", file=sys.stderr)
         return 1
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)

@@ -13,18 +13,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
-from model import measure, spice  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import measure, spice  # noqa: E402
+from benches.stimulus import DRIVER_CM, EDGE, OPTIONS, RATE, SWING, UNIT, pwl, pwl_text, table_text  # noqa: E402,F401
 
 ROOT = spice.ROOT
-RATE = 12e9
-UNIT = 1 / RATE
 IDLE_UI = 20
 TOTAL_UI = 590
-EDGE = 20e-12
 CLOCK_EDGE = 15e-12
-SWING = 0.4
-DRIVER_CM = 0.35
 SETTLE_UI = 30
 
 # capture window of the gearbox's flops, the largest setup (55.7 ps) and
@@ -57,11 +53,6 @@ CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 # constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a trapezoidal
 # step of twice that leaves the latch's Newton matrix singular, so a 5 ps
 # limit stopped the ff run on slicer clock edges.
-# The retiming latches hold their state as charge on inverter gates, so the
-# operating point has nodes that only off devices reach. A 100 Mohm shunt on
-# every node (7 nA at most, a 100 ns time constant on 1 fF against 0.67 ns of
-# holding) lets gmin stepping converge at every corner; 1 Gohm failed at ss.
-OPTIONS = ".options reltol=2e-3 vntol=1e-5 rshunt=1e8"
 MAX_STEP = 4e-12
 
 # Codes, zero and reset come from the logic's flip-flops, so each drives its
@@ -76,10 +67,6 @@ class LaneError(RuntimeError):
     pass
 
 
-cells_file = bench.cells_file
-header_file = bench.header_file
-
-
 # ----------------------------------------------------------------------------
 # Pattern
 # ----------------------------------------------------------------------------
@@ -90,36 +77,6 @@ def pattern(count=TOTAL_UI - IDLE_UI, start=PATTERN_START):
     if measure.longest_run(bits[100:count - 100]) < 15:
         raise LaneError("the PRBS15 window holds no run of 15 away from its ends")
     return start, bits
-
-
-def pwl(levels, start, unit=UNIT, edge=EDGE):
-    """Points of an NRZ of levels from start on, each edge centred on its bit boundary."""
-    points = [(0.0, 0.0), (start - edge / 2, 0.0)]
-    previous = 0.0
-    for index, level in enumerate(levels):
-        if level != previous:
-            boundary = start + index * unit
-            if boundary - edge / 2 > points[-1][0]:
-                points.append((boundary - edge / 2, previous))
-            points.append((boundary + edge / 2, level))
-            previous = level
-    return points
-
-
-def pwl_text(name, node, points, scale, offset):
-    words = " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points)
-    return f"{name} {node} 0 pwl({words})"
-
-
-# Every corner of a pulse or pwl source is a breakpoint, after which ngspice
-# restarts at a tenth of its last step. The lane's 2,300 corners cost a third
-# of its time points, so data and clocks come from B-source tables, which set
-# none. The edges are the same.
-
-def table_text(name, node, points, scale=1.0, offset=0.0, factor=""):
-    """A B-source of the table offset + scale * value, times factor (an expression such as {vdd}) if given."""
-    words = ", ".join(f"{time:.6e}, {offset + scale * value:.6f}" for time, value in points)
-    return f"{name} {node} 0 v = {factor + ' * ' if factor else ''}pwl(time, {words})"
 
 
 def clock_points(delay, period, edge, stop, inverted=False):
@@ -449,14 +406,14 @@ def main():
 
     folder = Path(options.folder or ROOT / "build" / "lane" / f"{options.channel}-{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = bench.supply(options.corner)
+    vdd = spice.supply(options.corner)
     try:
-        header = bench.header_file(folder, options.corner)
-        cells = bench.cells_file(folder)
+        header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
         flops = bench.flop_inputs(folder)
 
         # block runs, model and training at this corner
-        figures, _, trained = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd)
+        figures, _, trained = bench.own_runs(options.channel, folder, header, cells, options.corner, vdd)
         rx = Receiver(Blocks.from_dict(figures), rate=RATE)
         codes = trained["codes"]
         delay = rx.sampling_phase(codes["ctle"])

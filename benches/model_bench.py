@@ -12,7 +12,8 @@ from scipy import special
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import spice  # noqa: E402
 from model.bitmodel import BlockError, Blocks, ModelError, Receiver, stat_eye  # noqa: E402
 from model.bitmodel.stateye import Eye  # noqa: E402
 
@@ -81,11 +82,11 @@ def main(arguments=None):
 
     folder = Path(options.folder or bench.ROOT / "build" / "model" / f"{options.channel}-{options.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = bench.supply(options.corner)
+    vdd = spice.supply(options.corner)
     try:
-        header = bench.header_file(folder, options.corner)
-        cells = bench.cells_file(folder)
-        figures, _, result = bench.shared_runs(options.channel, folder, header, cells, options.corner, vdd,
+        header = spice.header_file(folder, options.corner)
+        cells = spice.cells_file(folder)
+        figures, _, result = bench.own_runs(options.channel, folder, header, cells, options.corner, vdd,
                                                allow_flags=True)
         blocks = Blocks.from_dict(figures)
         codes = result["codes"]

@@ -84,3 +84,51 @@ def read_wrdata(path, names):
     if data.shape[1] != 2 * len(names):
         raise SpiceError(f"{path} holds {data.shape[1]} columns, not {2 * len(names)}")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Header and cells of a bench
+# ----------------------------------------------------------------------------
+
+def cells_file(folder):
+    """$SIGNOFF_NETLIST, or the leaf cells of build/xschem gathered into one includable file."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not netlists:
+        raise SpiceError("no cell netlists in build/xschem: run make netlists")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    path.write_text("\n".join(plain_subcircuit(netlist.read_text()) for netlist in netlists))
+    return path
+
+
+def plain_subcircuit(text):
+    """A cell netlist as an includable subcircuit: xschem may comment out its top .subckt and ends with .end."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("**.subckt") or line.startswith("**.ends"):
+            line = line[2:]
+        elif line.startswith("*+") and lines and lines[-1].startswith((".subckt", "+")):
+            line = "+" + line[2:]
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def header_file(folder, corner):
+    """$SIGNOFF_HEADER, or the same models, temperature and parameters written for a locked corner."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(header(corner))
+    return path
+
+
+def supply(corner):
+    return float(os.environ.get("SIGNOFF_VDD") or corners()[corner]["vdd"])

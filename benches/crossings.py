@@ -17,8 +17,8 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import corner as bench  # noqa: E402
-from model import spice, xcc_sweep  # noqa: E402
+from benches import corner as bench  # noqa: E402
+from benches import spice, xcc_sweep  # noqa: E402
 
 ROOT = spice.ROOT
 RUNS = ROOT / "build" / "crossings"
@@ -89,7 +89,7 @@ def cells(netlists, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells.spice"
-    path.write_text("\n".join(bench.plain_subcircuit(netlist.read_text()) for netlist in found))
+    path.write_text("\n".join(spice.plain_subcircuit(netlist.read_text()) for netlist in found))
     return path
 
 
@@ -226,7 +226,7 @@ def command(arguments, crossing, folder, header_path, cells_path, timeout):
 def blocks(crossing, channel, folder, header_path, cells_path):
     """The model's block runs at the crossing, with the summary that characterise prints."""
     folder = Path(folder) / f"blocks_{channel}"
-    text = command(["model/bitmodel/characterise.py", "--channel", channel, "--corner", crossing.process,
+    text = command(["benches/characterise.py", "--channel", channel, "--corner", crossing.process,
                     "--folder", str(folder), "--out", str(folder / "blocks.json")],
                    crossing, folder, header_path, cells_path, 3600)
     summary = {}
@@ -241,7 +241,7 @@ def blocks(crossing, channel, folder, header_path, cells_path):
 
 def lane(crossing, channel, folder, header_path, cells_path):
     folder = Path(folder) / f"lane_{channel}"
-    text = command(["model/lane.py", "--channel", channel], crossing, folder, header_path, cells_path, 5400)
+    text = command(["benches/lane.py", "--channel", channel], crossing, folder, header_path, cells_path, 5400)
     return figures(text, ("errors", "bits", "summer_eye_mv", "energy_pj", "code_ctle", "code_tap", "code_thr",
                           "height_error_pct", "width_error_pct", "cpu_s"))
 

@@ -127,7 +127,7 @@ Longer sweeps are make targets, run by hand, whose results are recorded here and
 | ss_review | ss, 105 C, 0.665 V, 0.8, 1.1 | long | 0 in 520 | 77.7 | 19.9 |
 | ff_passives_high | ff, 0 C, 0.735 V, 1.2, 1.1 | long / short | 0 in 520 / 0 in 528 | 426.4 / 388.0 | 3.0 / 8.7 |
 
-Three things failed at the crossings. The CTLE's peaking at code 63 fell to 11.42 dB at ss_passives_low, and the capacitor bank was enlarged (12.49 dB there now, 16.26 dB or more at the locked corners). The gain stage's output common mode leaves its 0.50 to 0.53 V window at ss_cold (570 mV, with 1.46 dB of compression) and at ff_hot_low (446 mV), because its common-mode reference follows the thresholds, whose process and temperature terms cancel only at the locked corners. With the second common-mode loop it read 567 mV with 1.51 dB and 3.9 mV of hysteresis at ss_cold and 453 mV at ff_hot_low. That loop's reference is now a weighted difference of a pmos stack and a weakly inverted nmos diode, set by resistor ratios, and the gain stage's sweep alone at those crossings read 511.8 mV (at most 0.33 dB, 1.40 mV of hysteresis) and 513.4 mV (0.37 dB), and 518.6 to 520.1 mV at tt, ss and ff (run by hand, schematic, `doc/xcc.rst`). At ss_cold the model's eye on the long channel was 59.3% above the transistors', from the second CTLE stage's common-mode limit after long runs. The model now carries that limit as a state, with its depth and time constant fitted from a droop run of the front end at every corner and channel mode, and a rerun of both ss_cold lanes read 9.3% on the long channel (164.4 mV on the transistors) and 6.7% on the short (210.7 mV), where the model without the state read 54.3% on the same long run (`model/crossings.py --only lanes --crossings ss_cold`, run by hand on the cells before the new gain-stage reference and the slicer, summer and trim DAC changes, schematic). The stage gains fall with low resistors (60% of the long channel's eye is lost from ss to ss_review), but the eye stays at 73 mV or more, over the 40 mV of the specification's slow-corner row.
+Three things failed at the crossings. The CTLE's peaking at code 63 fell to 11.42 dB at ss_passives_low, and the capacitor bank was enlarged (12.49 dB there now, 16.26 dB or more at the locked corners). The gain stage's output common mode leaves its 0.50 to 0.53 V window at ss_cold (570 mV, with 1.46 dB of compression) and at ff_hot_low (446 mV), because its common-mode reference follows the thresholds, whose process and temperature terms cancel only at the locked corners. With the second common-mode loop it read 567 mV with 1.51 dB and 3.9 mV of hysteresis at ss_cold and 453 mV at ff_hot_low. That loop's reference is now a weighted difference of a pmos stack and a weakly inverted nmos diode, set by resistor ratios, and the gain stage's sweep alone at those crossings read 511.8 mV (at most 0.33 dB, 1.40 mV of hysteresis) and 513.4 mV (0.37 dB), and 518.6 to 520.1 mV at tt, ss and ff (run by hand, schematic, `doc/xcc.rst`). At ss_cold the model's eye on the long channel was 59.3% above the transistors', from the second CTLE stage's common-mode limit after long runs. The model now carries that limit as a state, with its depth and time constant fitted from a droop run of the front end at every corner and channel mode, and a rerun of both ss_cold lanes read 9.3% on the long channel (164.4 mV on the transistors) and 6.7% on the short (210.7 mV), where the model without the state read 54.3% on the same long run (`benches/crossings.py --only lanes --crossings ss_cold`, run by hand on the cells before the new gain-stage reference and the slicer, summer and trim DAC changes, schematic). The stage gains fall with low resistors (60% of the long channel's eye is lost from ss to ss_review), but the eye stays at 73 mV or more, over the 40 mV of the specification's slow-corner row.
 
 `make loss-sweep` trains the RTL against the model over channels from 2 to 36 dB at 6 GHz in both modes at tt and ss, on ladders fitted with the long route's loss terms scaled and its delay kept (model, run by hand, `doc/loss_sweep.png`). Every point up to 28 dB trained with no failure flag. The margins meet 15 mV and 0.2 UI up to 32 dB in the short mode and up to 24 dB in the long mode at ss (28 dB at tt). At 32 dB in the long mode and 36 dB in both, training does not end: the model's sampling-phase rule stops the run at the lowest code of the mode (pending training-end-lossy, `doc/failures/loss-sweep-sampling-phase.rst`). `make margin-scan` gives the margin and bathtub against sampling phase at ss (`doc/margin_scan.png`, 0.91 and 0.81 UI wide at 15 mV on the short and long channels), and `make training-trace` the codes of one training at tt (`doc/training_trace.png`). The datasheet, sections 7, 8 and 14, gives their tables.
 
