@@ -12,9 +12,20 @@ NETLIST    := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists check lane lane-short lane-long model model-short model-long logic flow startup-vcm xcc-sweep xcc-technique start-polarity crossings offset margin-scan training-trace loss-sweep signoff clean
+.PHONY: all requirements netlists check lane lane-short lane-long model model-short model-long logic flow startup-vcm xcc-sweep xcc-technique start-polarity crossings offset margin-scan training-trace loss-sweep signoff clean
 
 all: netlists
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# Installs requirements.txt into the Python that runs the benches when one of
+# its packages is missing, so make lane and make check set up a new machine.
+
+requirements:
+	@$(PYTHON) -c "import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))" \
+	  $$(sed -e 's/[ <>=!~;[].*//' -e '/^#/d' -e '/^$$/d' requirements.txt) || \
+	  $(PYTHON) -m pip install -q -r requirements.txt
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -33,26 +44,26 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # Tests and benches
 # ----------------------------------------------------------------------------
 
-check: netlists
+check: netlists requirements
 	$(PYTHON) -m pytest -q
 
 lane: lane-short lane-long
 
-lane-short lane-long: lane-%: netlists
+lane-short lane-long: lane-%: netlists requirements
 	$(PYTHON) benches/lane.py --channel $* --plot doc/eye_$*.png
 
 model: model-short model-long
 
-model-short model-long: model-%: netlists
+model-short model-long: model-%: netlists requirements
 	$(PYTHON) benches/model_bench.py --channel $*
 
-logic:
+logic: requirements
 	$(PYTHON) tb/logic_bench.py
 
 # The logic through the stock OpenROAD flow in build/flow, and a picture of
 # the routed layout (klayout's Python module).
 
-flow:
+flow: requirements
 	$(PYTHON) flow/run.py
 	$(PYTHON_EXE) flow/plot.py
 
@@ -60,7 +71,7 @@ flow:
 # The run fails unless ngspice printed a settling time with no error and the
 # end of the run lies inside the 10 mV window.
 
-startup-vcm: $(BUILD)/xschem/rx_term.spice
+startup-vcm: $(BUILD)/xschem/rx_term.spice requirements
 	@for corner in tt ss ff; do \
 	  folder=$(abspath $(BUILD)/startup/$$corner); \
 	  mkdir -p $$folder && cp $(BUILD)/xschem/rx_term.spice $$folder/cells.spice && \
@@ -80,23 +91,23 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice
 	  echo "$$corner: vcm_ref $$final V, within 10 mV from $$settle us on"; \
 	done
 
-xcc-sweep: netlists
+xcc-sweep: netlists requirements
 	$(PYTHON) benches/xcc_sweep.py
 
-xcc-technique: netlists
+xcc-technique: netlists requirements
 	$(PYTHON) benches/xcc_technique.py
 
 # Short benches and lanes at the crossed corners that the ranges allow;
 # results go to build/crossings/results.rst.
 
-crossings: netlists
+crossings: netlists requirements
 	$(PYTHON) benches/crossings.py -j $(JOBS)
 
 # Slicer offsets over 16 fixed mismatch seeds at each locked corner, one
 # transient a seed, about 450 to 500 CPU s and 4 minutes a corner with two
 # ngspice runs side by side.
 
-offset: netlists
+offset: netlists requirements
 	@for corner in tt ss ff; do \
 	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/offset.py --folder $(abspath $(BUILD)/offset/$$corner) || exit 1; \
 	done
@@ -104,30 +115,30 @@ offset: netlists
 # Review R6: the lane trained at tt starting on a one and on a zero, 150 UI
 # each; both must give the same error count with the pads centred.
 
-start-polarity: netlists
+start-polarity: netlists requirements
 	$(PYTHON) benches/start_polarity.py --channel long --corner tt
 	$(PYTHON) benches/start_polarity.py --channel short --corner tt
 
 # Model margin and bathtub against sampling phase at ss, both modes, on
 # trained codes (doc/margin_scan.png).
 
-margin-scan: netlists
+margin-scan: netlists requirements
 	$(PYTHON) benches/margin_scan.py --corner ss
 
 # Codes of one RTL training against the model at tt on the long channel
 # (doc/training_trace.png).
 
-training-trace: netlists
+training-trace: netlists requirements
 	$(PYTHON) benches/training_trace.py --corner tt --channel long
 
 # Training and model margins from 2 to 36 dB at 6 GHz in both modes at tt
 # and ss (doc/loss_sweep.png), about 11 CPU minutes a corner with JOBS
 # points at once.
 
-loss-sweep: netlists
+loss-sweep: netlists requirements
 	$(PYTHON) benches/loss_sweep.py --corner tt ss --jobs $(JOBS)
 
-signoff: netlists
+signoff: netlists requirements
 	signoff run signoff/lane.toml
 
 clean:

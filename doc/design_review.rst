@@ -264,11 +264,16 @@ table.
      - Test or run
    * - V1
      - The model and lane benches of a corner and channel mode read one set
-       of block runs and one training from a cache under build/shared.
+       of block runs and one training from a cache keyed by a hash of their
+       inputs.
      - A planted fault or changed cell may not reach every row through its
        own runs.
-     - Not built; pending ``bench-shared-runs``.
-     - None yet.
+     - Every model and lane bench makes its block runs and its training in
+       its own run folder, from the header and cells that it is given. The
+       cache, its keys and its lock are removed.
+     - ``tests/test_corner.py`` (two benches give two block runs and two
+       trainings). In the CI run named in the README each model and lane
+       bench's folder holds its own ``blocks/`` runs and ``train/`` log.
    * - V2
      - On a channel beyond the long mode the model's sampling-phase rule
        stops training with no defined end.
@@ -311,5 +316,10 @@ table.
      - model/ holds the bench scripts, and the bit model imports the lane
        bench's helpers.
      - A change to a bench can change the model.
-     - Not built; pending ``model-bench-split``.
-     - None yet.
+     - The bench scripts and the block runs (``characterise.py``) are in
+       benches/, the model is ``model/bitmodel`` alone. Imports run from
+       benches to tb to model, with no circle.
+     - ``tests/test_imports.py`` reads every import of model/ and tb/ and
+       fails on one from model/ to benches/ or tb/, or from tb/ to
+       benches/, and on a script in model/. Every bench script was started
+       with ``--help`` after the move.

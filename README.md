@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2773701 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. The model and lane benches of one corner and channel mode share one set of block runs and one training of the RTL in Icarus against the model (made once under `build/shared`, keyed by a hash of everything they read). Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 2773701 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel. A bench's CPU includes the shared block runs and training (about 120 s) where that bench made them; in this run the lane benches made all six.
 
@@ -141,9 +141,15 @@ The termination divider charges the host's two 100 nF coupling capacitors with a
 
 ## Set-up
 
-The lane needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11 with the packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), the stock OpenROAD-flow-scripts flow with its asap7 platform at `$FLOW_HOME` (OpenROAD, Yosys with read_slang, KLayout), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+On a new machine two commands do the whole set-up and the main work:
 
     make lane          # block runs, training and the transistor lane at tt on both channels, eye PNGs
+    make check         # tests of the measurements, the model, the block runs and the logic
+
+Each first installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb) into the Python that runs it when one is missing, and netlists the leaf cells with xschem. The lane also needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11, the stock OpenROAD-flow-scripts flow with its asap7 platform at `$FLOW_HOME` (OpenROAD, Yosys with read_slang, KLayout), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The bit-by-bit model is the package `model/bitmodel`, and it imports nothing from the benches. The bench scripts, the block runs that give the model its figures (`benches/characterise.py`) and the SPICE decks are in `benches/`, the RTL's cocotb harness and training in `tb/`. Every model and lane bench makes its own block runs and its own training of the RTL against the model in its run folder, from the header and cells that it is given. The other targets are:
+
     make model         # block runs, training and model margins at tt on both channels
     make logic         # cocotb cases of the logic against the model, and the Icarus reset test
     make flow          # the logic through the stock OpenROAD flow for asap7, slack and violations, routed plot
@@ -155,7 +161,6 @@ The lane needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Ver
     make xcc-technique # gain stage against the same stage with fixed cascode gates
     make margin-scan   # model margin and bathtub against sampling phase at ss, both modes
     make training-trace  # codes of one RTL training against the model at tt, long channel
-    make loss-sweep    # training and model margins from 2 to 36 dB of channel loss at tt and ss
-    make check         # tests of the measurements, the model, the block runs and the logic
+    make loss-sweep    # training and model margins against channel loss at tt and ss
 
 `make signoff` runs `signoff run signoff/lane.toml`, and `.ci/run` runs the whole of CI.
