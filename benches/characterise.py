@@ -48,10 +48,11 @@ CTLE_SWEEP_STEP = 0.010
 
 # CTLE droop run: an alternating preamble, then for each length a run of ones, a lone zero and a one, a run of
 # zeros, a lone one and a zero. Transitions after the preamble are read at the second stage's output. The run
+# starts from its operating point at zero differential, so two idle bits suffice ahead of the pattern. It
 # holds no latch, so it takes the lane's 4 ps step limit. Time constants under 2 UI are not searched: there
 # the state follows the last bit alone, and depth and time constant trade against each other with almost no
 # change in the fit (at tt, 0.95 at 79 ps against 0.47 at 200 ps).
-DROOP_IDLE_UI = 12
+DROOP_IDLE_UI = 2
 DROOP_LEAD = (1, 0) * 4
 DROOP_RUNS = (16, 8, 4)
 DROOP_TAIL_UI = 16
@@ -67,7 +68,9 @@ MID_CODE = 32
 # CTLE codes that training searches in each channel mode (ctle5..3 = rs, ctle2..0 = cs)
 MODE_CODES = {"short": range(56, 64), "long": range(48, 56)}
 
-# balance search, differential at the slicer input
+# Balance search, differential at the slicer input. Every copy starts at the middle of the whole range. Searches
+# started near each copy's own balance, on the same grid of intervals, ended up to 1 mV away, because a slicer's
+# balance depends on the levels of its earlier decisions.
 BALANCE_RANGE = (-0.3, 0.3)
 BALANCE_STEPS = 12
 
@@ -95,11 +98,13 @@ CLOCK_TO_Q_OVERDRIVES = (0.005, 0.010, 0.020, 0.050, 0.100)
 # moved balance points by up to 1.5 mV and clock-to-Q by 2 ps, while 2 ps left every bisection step
 # unchanged. At ff, tap runs with 5 ps steps also stopped with a time step too small on the reference line,
 # with trapezoidal and with Gear integration alike. Every deck's first operating point without a full set of
-# node guesses fails its direct Newton attempt after 100 iterations and then converges by gmin stepping, so
-# those decks go straight to gmin stepping.
+# node guesses fails its direct Newton attempt after 100 iterations, so those decks skip it. Source stepping
+# then took 65 to 81 iterations where gmin stepping took 170 to 190 (balance and timing runs), and 570 where
+# it took 1,280 (front end), to the same operating point within 30 uV. Other benches keep STRAIGHT_TO_GMIN.
 OPTIONS = stimulus.OPTIONS
 MAX_STEP = 2e-12
 STRAIGHT_TO_GMIN = ".options noopiter"
+STRAIGHT_TO_SOURCES = ".options noopiter gminsteps=0"
 
 
 class CharacteriseError(RuntimeError):
@@ -166,24 +171,25 @@ def simulate(lines, name, folder, ends):
 
 
 def operating_point(lines, name, folder):
-    """Node voltages at a deck's operating point, as .nodeset lines for its real runs.
+    """Node voltages at a deck's operating point, by name, for the node guesses of its real runs.
 
     With every node guessed, each later operating point of the deck converges in a few Newton iterations instead
     of a few hundred.
     """
-    netlist = [line for line in lines[:lines.index(".control")] if not line.startswith(".tran")]
+    netlist = [line for line in lines[:lines.index(".control")] if not line.startswith((".tran", ".save"))]
     dump = f"{name}_op.txt"
-    _, cpu = simulate(netlist + [STRAIGHT_TO_GMIN, ".control", "op", f"print all > {dump}", "quit", ".endc", ".end"],
+    _, cpu = simulate(netlist + [STRAIGHT_TO_SOURCES, ".control", "op", f"print all > {dump}", "quit", ".endc",
+                                 ".end"],
                       f"{name}_op", folder, {})
     path = Path(folder) / dump
     if not path.exists():
         raise CharacteriseError(f"ngspice wrote no {dump}")
-    return node_guesses(path.read_text(), dump), cpu
+    return node_voltages(path.read_text(), dump), cpu
 
 
-def node_guesses(text, source):
-    """.nodeset lines from ngspice's print all of an operating point. Branch currents are left out."""
-    voltages = []
+def node_voltages(text, source):
+    """Node voltages by name from ngspice's print all of an operating point. Branch currents are left out."""
+    voltages = {}
     for line in text.splitlines():
         found = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
         if not found or "#" in found.group(1):
@@ -194,17 +200,76 @@ def node_guesses(text, source):
             raise CharacteriseError(f"{source}: unreadable voltage {line!r}") from error
         if not math.isfinite(value):
             raise CharacteriseError(f"{source}: {found.group(1)} is not a number")
-        voltages.append((found.group(1), value))
+        voltages[found.group(1)] = value
     if len(voltages) < 10:
         raise CharacteriseError(f"{source} holds {len(voltages)} node voltages")
-    return [".nodeset " + " ".join(f"v({node})={value:.9e}" for node, value in voltages[start:start + 10])
-            for start in range(0, len(voltages), 10)]
+    return voltages
+
+
+def nodeset_lines(voltages):
+    pairs = list(voltages.items())
+    return [".nodeset " + " ".join(f"v({node})={value:.9e}" for node, value in pairs[start:start + 10])
+            for start in range(0, len(pairs), 10)]
+
+
+def node_guesses(text, source):
+    """.nodeset lines from ngspice's print all of an operating point. Branch currents are left out."""
+    return nodeset_lines(node_voltages(text, source))
 
 
 def with_guesses(lines, guesses):
     """A deck whose own .nodeset lines give way to guesses."""
     control = lines.index(".control")
     return [line for line in lines[:control] if not line.startswith(".nodeset")] + guesses + lines[control:]
+
+
+# The sweeps, the droop run and the tap run hold parts of the front-end deck under other instance names. Their
+# first operating points start from that deck's voltages, renamed, and converge in a few Newton iterations where
+# gmin stepping from nothing took 1,200 to 1,500. Each rule maps a name, or a prefix that ends in a dot, to its
+# name in the other deck, or to None to leave it out. The first rule that matches counts, and a name that no rule
+# matches is left out.
+COMMON_NETS = ("gp", "gn", "ibe", "ibo", "iref")
+DFE_NETS = ("ck0", "ck180", "cks0", "cks180", "ckr0", "ckr180", "de", "deb", "do", "dob", "derr", "derrb")
+GAIN_STAGE_RULES = (("xfe.xgain.", "xgain."), ("xfe.xbias.", "xbias."), ("xfe.ibx", "ibx"), ("xfe.c2p", "gip"),
+                    ("xfe.c2n", "gin"))
+GUESS_RULES = {
+    "ctle_sweep": (("xfe.", "xfe."), ("xdfe.", "xdfe."), ("xbuf.", "xbuf."), ("inp", "inp"), ("inn", "inn"),
+                   *((net, net) for net in COMMON_NETS + DFE_NETS)),
+    "gain_sweep": (*GAIN_STAGE_RULES, ("xdfe.", "xdfe."), ("xbuf.", "xbuf."),
+                   *((net, net) for net in COMMON_NETS + DFE_NETS)),
+    "ctle_droop": (("xfe.", "xfe."), ("xch.", "xch."), ("xdfe.xsume.", "xsume."), ("xdfe.xsumo.", "xsumo."),
+                   *((f"xdfe.{net}", net) for net in ("sep", "sen", "sop", "son")),
+                   *((net, net) for net in ("dp0", "dn0", "dp", "dn", "cp", "cn", "inp", "inn") + COMMON_NETS)),
+    "tap": (*GAIN_STAGE_RULES, ("xdfe.xsumo.", None), ("xdfe.", ""), ("xbuf.", "xbuf."),
+            *((net, net) for net in ("gp", "gn", "ibe", "iref") + DFE_NETS)),
+}
+
+# The bias cell's outputs that a deck leaves unloaded rest at vdd. A guess near the front end's value there
+# failed Newton's method.
+UNLOADED = {"ctle_sweep": (), "gain_sweep": ("ibc1", "ibc2"), "ctle_droop": (), "tap": ("ibc1", "ibc2", "ibo")}
+
+
+def carried(voltages, rules, unloaded, vdd):
+    """Node voltages renamed for another deck by rules, with the unloaded nodes at vdd."""
+    found = {}
+    for name, value in voltages.items():
+        for old, new in rules:
+            if name == old or (old.endswith(".") and name.startswith(old)):
+                if new is not None:
+                    found[new + name[len(old):] if old.endswith(".") else new] = value
+                break
+    if not found:
+        raise CharacteriseError("no node of the front end's operating point carries to the deck")
+    return found | {node: float(vdd) for node in unloaded}
+
+
+def guessed(lines, voltages):
+    """A deck that starts its operating point from guesses by Newton's method, its own .nodeset lines left out.
+
+    Those set decided SR latches, which gmin stepping leaves balanced all the same, as it did in the front end's
+    operating point. Guesses of decided latches beside the front end's balanced slicers failed Newton's method.
+    """
+    return with_guesses([line for line in lines if line != STRAIGHT_TO_GMIN], nodeset_lines(voltages))
 
 
 def check_end(log, label, stop):
@@ -300,6 +365,36 @@ def bench_clocks(start, suffix="", odd=True):
             f"rk0{suffix} k0{suffix} ck0{suffix} 50", f"rk1{suffix} k1{suffix} ck180{suffix} 50"]
 
 
+def table_clocks(start, stop, suffix="", odd=True):
+    """Bench clocks through 50 ohm as B-source tables up to stop, with the edges of bench_clocks(). ck0 first rises
+    at start and ck180 half a period later. Both rest low before, so no slicer decides in the operating point.
+
+    Without odd, ck180 rests low. A pulse source sets a breakpoint at each of its corners, after which ngspice
+    restarts at a tenth of its last step, and those restarts held about a tenth of the time points of the balance
+    and tap runs.
+    """
+    def train(first):
+        points = [(0.0, 0.0)]
+        rise = first
+        while rise < stop:
+            points += [(rise, 0.0), (rise + CLOCK_EDGE, 1.0), (rise + PERIOD / 2, 1.0),
+                       (rise + PERIOD / 2 + CLOCK_EDGE, 0.0)]
+            rise += PERIOD
+        return points + [(rise, 0.0)]
+
+    odd_source = (stimulus.table_text(f"bk1{suffix}", f"k1{suffix}", train(start + PERIOD / 2), factor="{vdd}")
+                  if odd else f"vk1{suffix} k1{suffix} 0 0")
+    return [stimulus.table_text(f"bk0{suffix}", f"k0{suffix}", train(start), factor="{vdd}"), odd_source,
+            f"rk0{suffix} k0{suffix} ck0{suffix} 50", f"rk1{suffix} k1{suffix} ck180{suffix} 50"]
+
+
+def saves(nodes):
+    """.save lines for the nodes that a deck reads. Saving no others took 6 to 17% off the CPU of the droop,
+    balance and small-signal runs, and less than 5% off the tap and timing runs, which save every node."""
+    nodes = list(nodes)
+    return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+
+
 def quiet_clocks():
     """Both bench clocks held low through 50 ohm, so every slicer rests in reset."""
     return ["vk0 k0 0 0", "vk1 k1 0 0", "rk0 k0 ck0 50", "rk1 k1 ck180 50"]
@@ -379,6 +474,7 @@ def frontend_deck(channel, codes, header, cells, vdd):
         "xbuf ck0 ck180 cks0 cks180 ckr0 ckr180 vdd 0 clk_buf",
         dfe_ports("gp", "gn", ("cks0", "cks180"), ("de", "deb", "do", "dob", "derr", "derrb")),
         *nodesets(vdd, (("de", "deb"), ("do", "dob"), ("derr", "derrb"))),
+        *saves(node for pair in probes.values() for node in pair),
         "",
         ".control",
         "set wr_singlescale",
@@ -593,6 +689,7 @@ def droop_deck(channel, code, header, cells):
         "",
         OPTIONS,
         STRAIGHT_TO_GMIN,
+        *saves(("inp", "inn", f"xfe.{gain[0]}", f"xfe.{gain[1]}")),
         f".tran 1p {stop:.6e} 0 {DROOP_MAX_STEP:.1e}",
         ".control",
         "set wr_singlescale",
@@ -716,11 +813,15 @@ def balance_deck(header, cells, vdd, cm, resistance, start):
     middle of its interval, and the SR latch's state read in the reset phase halves it.
     """
     copies = [("d", code) for code in TRIM_CODES] + [("e", code) for code in THRESHOLD_CODES]
+    names = [f"{kind}{code}" for kind, code in copies]
     middle = sum(BALANCE_RANGE) / 2
+    edges = edge_times(start, BALANCE_STEPS)
+    reads = edges + 0.7 * PERIOD
+    stop = reads[-1] + 0.05 * PERIOD
     lines = preamble("characterise: slicer balance points by bisection", header, cells, reference=False)
     pairs = []
     for index in range(len(TRIM_CODES)):
-        lines += bench_clocks(start, f"_{index}", odd=False)
+        lines += table_clocks(start, stop, f"_{index}", odd=False)
         lines.append(f"xbuf{index} ck0_{index} ck180_{index} cks0_{index} cks180_{index} ckr0_{index} ckr180_{index} "
                      "vdd 0 clk_buf")
     for number, (kind, code) in enumerate(copies):
@@ -740,11 +841,8 @@ def balance_deck(header, cells, vdd, cm, resistance, start):
         pairs.append((f"q_{name}", f"qb_{name}"))
     lines += nodesets(vdd, pairs)
 
-    edges = edge_times(start, BALANCE_STEPS)
-    reads = edges + 0.7 * PERIOD
-    stop = reads[-1] + 0.05 * PERIOD
-    names = [f"{kind}{code}" for kind, code in copies]
-    lines += ["", OPTIONS, STRAIGHT_TO_GMIN, f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", ".control",
+    read = [node for pair in pairs for node in pair] + [f"a2_{name}" for name in names]
+    lines += ["", OPTIONS, STRAIGHT_TO_SOURCES, *saves(read), f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", ".control",
               "set wr_singlescale", "set wr_vecnames", f"stop when time > {reads[0]:.6e}", "run"]
     for step in range(BALANCE_STEPS):
         lines += stopped(step)
@@ -867,7 +965,7 @@ def timing_deck(header, cells, vdd, cm, resistance, balance, start):
         pairs.append((f"q_{name}", f"qb_{name}"))
     lines += nodesets(vdd, pairs)
 
-    lines += ["", OPTIONS, STRAIGHT_TO_GMIN, f".tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e}", ".control",
+    lines += ["", OPTIONS, STRAIGHT_TO_SOURCES, f".tran 0.5p {stop:.6e} 0 {MAX_STEP:.1e}", ".control",
               "set wr_singlescale", "set wr_vecnames",
               f"stop when time > {reads[0]:.6e}", "run"]
     for step in range(STEP_STEPS):
@@ -1043,7 +1141,7 @@ def tap_deck(header, cells, vdd, modes, ctle_resistance, resistance, balance, st
         data_slicer("xsld", "sop", "son", "cks180", ("top", "ton"), "dd", "ddb"),
         "",
         "* slicer clock buffers, and the retiming loads of the odd SR latch",
-        *bench_clocks(start),
+        *table_clocks(start, stop),
         "xbuf ck0 ck180 cks0 cks180 ckr0 ckr180 vdd 0 clk_buf",
         *latch_loads(UPPER["demux"], ("do", "dob")),
         *nodesets(vdd, (("de", "deb"), ("dob", "do"), ("derr", "derrb"), ("dd", "ddb"))),
@@ -1238,24 +1336,31 @@ def check_figures(figures):
 # ----------------------------------------------------------------------------
 
 def frontend_run(channel, codes, folder, header, cells, vdd, cpu):
+    """Common modes, responses and the node voltages of the operating point, which later decks start from."""
     lines, names = frontend_deck(channel, codes, header, cells, vdd)
-    guesses, cpu["frontend_op"] = operating_point(lines, "frontend", folder)
-    lines = with_guesses(lines, guesses)
+    voltages, cpu["frontend_op"] = operating_point(lines, "frontend", folder)
+    lines = with_guesses(lines, nodeset_lines(voltages))
     log, cpu["frontend_ac"] = simulate(lines, "frontend_ac", folder, {f"ac_end_{code}": AC_STOP for code in codes})
     modes = {name: printed(log, f"op_{name}") for name in COMMON_MODES}
-    return modes, frontend_figures(folder, codes, names)
+    return modes, frontend_figures(folder, codes, names), voltages
 
 
-def droop_run(channel, code, folder, header, cells, ctle, ctle_sweep, cpu):
+def starting(lines, deck, voltages, vdd):
+    return guessed(lines, carried(voltages, GUESS_RULES[deck], UNLOADED[deck], vdd))
+
+
+def droop_run(channel, code, folder, header, cells, vdd, voltages, ctle, ctle_sweep, cpu):
     lines, levels, start, stop = droop_deck(channel, code, header, cells)
+    lines = starting(lines, "ctle_droop", voltages, vdd)
     _, cpu["ctle_droop"] = simulate(lines, "ctle_droop", folder, {"tran_end": stop})
     return droop_figure(Path(folder) / "droop.txt", code, ctle[str(code)], ctle_sweep, levels, start)
 
 
-def sweep_run(folder, header, cells, vdd, modes, cpu):
+def sweep_run(folder, header, cells, vdd, modes, voltages, cpu):
     """The gain stage's up and down sweeps, and the even summer's output against the gain stage's output on the
     up pass, which gives the summer's own compression."""
     lines = sweep_deck(header, cells, vdd, modes["gain_in"], load_resistor(cells, "ctle_stage"))
+    lines = starting(lines, "gain_sweep", voltages, vdd)
     _, cpu["gain_sweep"] = simulate(lines, "gain_sweep", folder, {"dc_end": 2.0})
     _, columns = table(Path(folder) / "sweep.txt", ["input", "output", "summer"])
     sweep_in, sweep_up, sweep_down = split_sweep(columns["input"], columns["output"])
@@ -1279,8 +1384,9 @@ def summer_sweep(gain_out, summer_out):
     return rising, output
 
 
-def ctle_sweep_run(folder, header, cells, vdd, code, cpu):
-    _, cpu["ctle_sweep"] = simulate(ctle_sweep_deck(header, cells, vdd, code), "ctle_sweep", folder, {"dc_end": 2.0})
+def ctle_sweep_run(folder, header, cells, vdd, code, voltages, cpu):
+    lines = starting(ctle_sweep_deck(header, cells, vdd, code), "ctle_sweep", voltages, vdd)
+    _, cpu["ctle_sweep"] = simulate(lines, "ctle_sweep", folder, {"dc_end": 2.0})
     return ctle_sweep_figure(Path(folder) / "ctle_sweep.txt", code)
 
 
@@ -1320,10 +1426,36 @@ def timing_run(folder, header, cells, vdd, modes, centre, cpu):
     return flips
 
 
-def tap_run(folder, header, cells, vdd, modes, centre, cpu):
+def latch_load_voltages(folder, header, cells, voltages, cpu):
+    """Node voltages of the odd SR latch's retiming loads, held at the front end's latch and clock voltages.
+
+    The front-end deck has no such loads, and the tap run's operating point failed Newton's method with their
+    nodes unguessed, as they hold charge that only off devices reach.
+    """
+    held = ("do", "dob", "ckr0", "ckr180")
+    missing = [node for node in held if node not in voltages]
+    if missing:
+        raise CharacteriseError(f"the front end's operating point holds no {', '.join(missing)}")
+    lines = preamble("characterise: retiming loads of the odd SR latch, operating point", header, cells,
+                     reference=False)
+    lines += [f"vh_{node} {node} 0 {voltages[node]:.9e}" for node in held]
+    lines += latch_loads(UPPER["demux"], ("do", "dob"))
+    lines += [OPTIONS, STRAIGHT_TO_SOURCES, ".control", "op", "print all > latch_loads_op.txt", "quit", ".endc",
+              ".end"]
+    _, cpu["latch_loads_op"] = simulate(lines, "latch_loads_op", folder, {})
+    path = Path(folder) / "latch_loads_op.txt"
+    if not path.exists():
+        raise CharacteriseError("ngspice wrote no latch_loads_op.txt")
+    found = node_voltages(path.read_text(), path.name)
+    return {node: value for node, value in found.items() if node not in held and node != "vdd"}
+
+
+def tap_run(folder, header, cells, vdd, modes, voltages, centre, cpu):
     """Tap swing per code; settling shape from the last code, clock-to-Q after it; clock buffer delay."""
     lines, levels, stop = tap_deck(header, cells, vdd, modes, load_resistor(cells, "ctle_stage"),
                                    load_resistor(cells, "dfe_summer"), centre, CLOCK_START)
+    loads = latch_load_voltages(folder, header, cells, voltages, cpu)
+    lines = guessed(lines, carried(voltages, GUESS_RULES["tap"], UNLOADED["tap"], vdd) | loads)
     _, cpu["tap"] = simulate(lines, "tap", folder, {"tran_end": stop})
     t, waves = table(Path(folder) / "tap.txt", TAP_NAMES)
     odd_edges = measure.crossings(t, waves["cks180"], vdd / 2, rising=True)
@@ -1361,15 +1493,16 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
     header, cells = Path(header).resolve(), Path(cells).resolve()
     cpu = {}
     try:
-        modes, (channel_response, ctle, gain_response, summer_response) = frontend_run(
+        modes, (channel_response, ctle, gain_response, summer_response), voltages = frontend_run(
             channel, codes, folder, header, cells, vdd, cpu)
-        ctle_sweep = ctle_sweep_run(folder, header, cells, vdd, sweep_code, cpu)
-        droop = droop_run(channel, codes[len(codes) // 2], folder, header, cells, ctle, ctle_sweep, cpu)
-        sweep, summer_curve = sweep_run(folder, header, cells, vdd, modes, cpu)
+        ctle_sweep = ctle_sweep_run(folder, header, cells, vdd, sweep_code, voltages, cpu)
+        droop = droop_run(channel, codes[len(codes) // 2], folder, header, cells, vdd, voltages, ctle, ctle_sweep,
+                          cpu)
+        sweep, summer_curve = sweep_run(folder, header, cells, vdd, modes, voltages, cpu)
         balances = balance_run(folder, header, cells, vdd, modes, cpu)
         centre = balances[f"d{MID_CODE}"]
         flips = timing_run(folder, header, cells, vdd, modes, centre, cpu)
-        taps = tap_run(folder, header, cells, vdd, modes, centre, cpu)
+        taps = tap_run(folder, header, cells, vdd, modes, voltages, centre, cpu)
         window = aperture(flips["early"], flips["late"])
     except (measure.MeasureError, xcc_sweep.SweepError, blocks.BlockError) as error:
         raise CharacteriseError(str(error)) from error

@@ -12,13 +12,34 @@ from benches.characterise import MODE_CODES, characterise  # noqa: F401
 
 ROOT = spice.ROOT
 
-# Gearbox flip-flops the logic maps to, from the kit's standard cells
-FLOPS = ("DFFHQNx1_ASAP7_75t_R", "DFFLQNx1_ASAP7_75t_R")
-CELL_LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
+# Gearbox flip-flops and the input buffer in front of each, as the routed
+# logic maps them, from the kit's LVT standard cells
+FLOPS        = ("DFFHQx4_ASAP7_75t_L", "DFFLQx4_ASAP7_75t_L")
+PORT_BUFFER  = "BUFx2_ASAP7_75t_L"
+CELL_LIBRARY = "asap7/netlist/asap7sc7p5t_28_L.cdl"
+
+# STATUS flags of a training that ended on a failed check or a stall
+FAILURES = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
 
 
 class CornerError(RuntimeError):
     pass
+
+
+class TrainingFlagged(CornerError):
+    """A training that ended done with a failure flag, in a bench that needs a clean one."""
+
+    def __init__(self, flags, codes):
+        self.flags = {name: int(bool(flags[name])) for name in ("done",) + FAILURES}
+        self.codes = dict(codes) if isinstance(codes, dict) else {}
+        raised = ", ".join(name for name in FAILURES if self.flags[name])
+        found = ", ".join(f"{name} {value}" for name, value in self.codes.items()) or "none"
+        super().__init__(f"training ended with {raised} (codes {found})")
+
+    def figures(self):
+        """The STATUS flags and the codes the training left, one figure a line."""
+        return ([f"flag_{name} = {value}" for name, value in self.flags.items()]
+                + [f"code_{name} = {value}" for name, value in self.codes.items()])
 
 
 # ----------------------------------------------------------------------------
@@ -69,26 +90,33 @@ def flop_cells(folder, names=FLOPS, library=None):
 
 
 def flop_inputs(folder, names=FLOPS, library=None):
-    """The input stages of the gearbox's flip-flops, as loads with the flop's own pins (CLK D VDD VSS).
+    """The load of a lane output on the logic: the port's input buffer, whole, driving the input stage of a
+    gearbox flip-flop. Each subcircuit has the pins CLK D VDD VSS, with D the lane output.
 
-    Each keeps, from flop_cells, the devices whose gate is D or CLK and the inverter that the clock's first inverter
-    drives, with their nets' wire loads. A whole flop costs the lane as much as its analog part does, and its pins
-    see only these gates.
+    The input stage keeps, from flop_cells, the devices whose gate is D or CLK and the inverter that the clock's
+    first inverter drives, with their nets' wire loads. A whole flop costs the lane as much as its analog part
+    does, and the buffer's output sees only these gates.
     """
-    whole = flop_cells(folder, names, library).read_text()
-    found = []
+    whole = flop_cells(folder, tuple(names) + (PORT_BUFFER,), library).read_text()
+    buffer = re.search(rf"(?msi)^\.subckt\s+{PORT_BUFFER}\s+(.*?)$.*?^\.ends", whole)
+    if not buffer or buffer.group(1).split() != ["A", "VDD", "VSS", "Y"]:
+        raise CornerError(f"{PORT_BUFFER} does not have the pins A VDD VSS Y")
+    found = [buffer.group(0)]
     for name in names:
         match = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", whole)
-        if not match or match.group(1).split() != ["CLK", "D", "QN", "VDD", "VSS"]:
-            raise CornerError(f"{name} does not have the pins CLK D QN VDD VSS")
+        if not match or match.group(1).split() not in (["CLK", "D", "Q", "VDD", "VSS"], ["CLK", "D", "QN", "VDD", "VSS"]):
+            raise CornerError(f"{name} does not have the pins CLK D Q VDD VSS")
         devices = [line.split() for line in match.group(2).splitlines() if line.startswith("N")]
         inverted = {words[1] for words in devices if words[2] == "CLK"}
         kept = [words for words in devices
                 if words[2] in ("D", "CLK") or words[2] in inverted and words[3] in ("VDD", "VSS")]
         if not any(words[2] == "D" for words in kept) or not any(words[2] == "CLK" for words in kept):
             raise CornerError(f"{name} has no device on D or on CLK")
+        kept = [[word if position != 2 or word != "D" else "DB" for position, word in enumerate(words)]
+                for words in kept]
         nets = dict.fromkeys(net for words in kept for net in words[1:4] if net not in ("VDD", "VSS"))
-        lines = [f".subckt {name}_input CLK D VDD VSS", *(" ".join(words) for words in kept)]
+        lines = [f".subckt {name}_input CLK D VDD VSS", f"xbuffer D VDD VSS DB {PORT_BUFFER}",
+                 *(" ".join(words) for words in kept)]
         lines += [f"Cw{index} {net} VSS {{cwire*cscale}}" for index, net in enumerate(nets)]
         found.append("\n".join(lines + [".ends"]))
     path = Path(folder) / "flop_inputs.spice"
@@ -128,23 +156,27 @@ def own_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
 
 def check_flags(trained, place, allow_flags):
     """A training must carry every STATUS flag, and ends with no failure flag unless allow_flags is set."""
-    failures = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
     flags = trained.get("flags") if isinstance(trained, dict) else None
-    if not isinstance(flags, dict) or any(name not in flags for name in ("done", "busy") + failures):
+    if not isinstance(flags, dict) or any(name not in flags for name in ("done", "busy") + FAILURES):
         raise CornerError(f"the training in {place} holds no full set of STATUS flags")
-    raised = [name for name in failures if flags[name]]
-    if raised and not allow_flags:
-        raise CornerError(f"training ended with {', '.join(raised)}; codes {trained.get('codes')}")
+    if any(flags[name] for name in FAILURES) and not allow_flags:
+        raise TrainingFlagged(flags, trained.get("codes"))
 
 
 def train(figures_path, channel, folder):
     """One training from reset of the RTL in Icarus against the model of these block figures.
 
-    A run that ends done, failure flags or not, is returned as it ended. One that never reached done, or ended
-    still busy, raises CornerError.
+    A run that ends done, failure flags or not, is returned as it ended. One that could not run, never reached
+    done, or ended still busy raises CornerError.
     """
-    from tb.train import train as run_training
-    result = run_training(figures_path, channel, Path(folder) / "train")
+    from tb import train as training
+
+    # tb/train.py imports the harness's simulate module by its own name, so
+    # its errors are caught through it
+    try:
+        result = training.train(figures_path, channel, Path(folder) / "train")
+    except (training.TrainingError, training.simulate.SimulationError, OSError, ValueError) as error:
+        raise CornerError(f"training could not run: {error}") from error
     flags = result.get("flags")
     if not isinstance(flags, dict):
         raise CornerError("the training returned no STATUS flags")

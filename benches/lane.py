@@ -23,6 +23,20 @@ TOTAL_UI = 590
 CLOCK_EDGE = 15e-12
 SETTLE_UI = 30
 
+# From DECISIVE_START_UI into the pattern and for DECISIVE_UI, the threshold
+# DAC sits DECISIVE_DROP codes under its trained code (123 mV lower at the
+# error slicer at tt), so that every err sample there is decided well clear
+# of the ones' level and a misplaced err lane shows. The threshold feeds the
+# error slicer alone. The section lies mid-run because the window's last 120
+# bits hold the PRBS's runs of 15 down to 8, over which err samples moved by
+# 2 or 4 bits still agree 65 to 85% of the time. Samples within DAC_SETTLE
+# of either step (0.2 mV left of a 76 mV step at tt) count in neither check.
+DECISIVE_START_UI = 210
+DECISIVE_UI = 120
+DECISIVE_DROP = 16
+DAC_SETTLE = 0.5e-9
+MIDSCALE = 32
+
 # capture window of the gearbox's flops, the largest setup (55.7 ps) and
 # hold time (76.1 ps) in the kit's sequential Liberty (RVT, SS) over every
 # data and clock slew, rounded up
@@ -48,12 +62,15 @@ BLOCK_SUPPLIES = {"frontend": "v.xl.vsupply_fe", "dfe": "v.xl.vsupply_dfe",
 CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
-# ngspice's truncation-error control takes finer steps on every edge, and no
-# step exceeds 4 ps. A StrongARM's cross-coupled pair regenerates with a time
-# constant of 2.4 ps at ff (3.0 ps at tt, 4.1 ps at ss), and a trapezoidal
-# step of twice that leaves the latch's Newton matrix singular, so a 5 ps
-# limit stopped the ff run on slicer clock edges.
-MAX_STEP = 4e-12
+# The truncation-error control would take longer steps almost everywhere, so
+# the run steps at its limit and the limit sets its cost. A StrongARM's
+# cross-coupled pair regenerates with a time constant of 2.4 ps at ff (3.0 ps
+# at tt, 4.1 ps at ss), and a trapezoidal step of twice that leaves the
+# latch's Newton matrix singular, so a 5 ps limit stopped the ff run on
+# slicer clock edges. Each process keeps its limit at or under 0.83 of twice
+# its time constant, the ratio that ff runs at, and a corner of any other
+# name takes the ff limit.
+MAX_STEP = {"ff": 4e-12, "tt": 5e-12, "ss": 5e-12}
 
 # Codes, zero and reset come from the logic's flip-flops, so each drives its
 # gates through about the on-resistance of the kit flop's output devices
@@ -95,18 +112,51 @@ def clock_points(delay, period, edge, stop, inverted=False):
 # Deck
 # ----------------------------------------------------------------------------
 
-def code_sources(codes):
+def six_bits(name, value):
+    try:
+        whole = int(value) == value and not isinstance(value, bool)
+    except (TypeError, ValueError):
+        whole = False
+    if not whole or not 0 <= value < 64:
+        raise LaneError(f"code {name} = {value!r} is not six bits")
+    return int(value)
+
+
+def code_sources(codes, threshold_steps=()):
+    """Each code bit through CODE_DRIVE to its rail. Each of threshold_steps, (time, code) in time order, moves
+    the threshold code at that time, every changing bit switching with the driver's edge."""
+    times = [time for time, _ in threshold_steps]
+    if times != sorted(times) or len(set(times)) != len(times):
+        raise LaneError("the threshold steps are not in time order")
+    steps = [(time, six_bits("thr of a step", code)) for time, code in threshold_steps]
     lines = []
     for prefix, key in (("ctle", "ctle"), ("tap", "tap"), ("thr", "thr"), ("ofe", "ofs_even"), ("ofo", "ofs_odd"),
                         ("ofr", "ofs_err")):
-        value = int(codes[key])
-        if not 0 <= value < 64:
-            raise LaneError(f"code {key} = {value} is not six bits")
+        value = six_bits(key, codes[key])
         for bit in range(6):
-            rail = "vdd" if value >> bit & 1 else "0"
+            level = value >> bit & 1
+            rail = "vdd" if level else "0"
+            if key == "thr" and any(code >> bit & 1 != level for _, code in steps):
+                points, previous = [(0.0, level)], level
+                for time, code in steps:
+                    points += [(time, previous), (time + EDGE, code >> bit & 1)]
+                    previous = code >> bit & 1
+                rail = f"{prefix}{bit}_drive"
+                lines.append(table_text(f"bc_{prefix}{bit}", rail, points, factor="{vdd}"))
             lines.append(f"rc_{prefix}{bit} {prefix}{bit} {rail} {CODE_DRIVE:g}")
     lines.append(f"rc_zero zero 0 {CODE_DRIVE:g}")
     return lines
+
+
+def decisive_steps(trained):
+    """Times and codes of the threshold's step down into the decisive section and back."""
+    start = (IDLE_UI + DECISIVE_START_UI) * UNIT
+    return [(start, decisive_code(trained)), (start + DECISIVE_UI * UNIT, six_bits("thr", trained))]
+
+
+def decisive_code(trained):
+    """The threshold code of the decisive section, never under mid-scale, where it would cut into the zeros."""
+    return max(six_bits("thr", trained) - DECISIVE_DROP, MIDSCALE)
 
 
 def flop_loads():
@@ -118,7 +168,12 @@ def flop_loads():
     return lines
 
 
-def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops):
+def step_limit(corner):
+    return MAX_STEP.get(corner, min(MAX_STEP.values()))
+
+
+def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops, threshold_steps=(),
+         max_step=step_limit(None)):
     half = 1 / 6e9 / 2
     lines = [f"* lane_{channel} bench", f".include \"{header}\"", f".include \"{cells}\"", f".include \"{flops}\""]
     lines += [f".include \"{ROOT / path}\"" for path in UPPER + [f"spice/channel_{channel}.sp"]]
@@ -132,7 +187,7 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         "ciref iref 0 1p",
         "vrst rst0 0 pwl(0 0 200p 0 215p {vdd})",
         f"rrst rst0 rstb {CODE_DRIVE:g}",
-        *code_sources(codes),
+        *code_sources(codes, threshold_steps),
         "",
         "* driver: 800 mVppd into 100 ohm, 20 ps edges, 200 fF pads",
         table_text("bdp", "dp0", pwl(levels, IDLE_UI * UNIT), SWING, DRIVER_CM),
@@ -160,7 +215,7 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
     lines += [
         "",
         OPTIONS,
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
+        f".tran 1p {stop:.6e} 0 {max_step:.0e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -179,8 +234,10 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
     return path, list(LANE_PROBES)
 
 
-def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells, flops):
-    path, names = deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops)
+def simulate(channel, codes, levels, clock_delay, stop, folder, header, cells, flops, threshold_steps=(),
+             max_step=step_limit(None)):
+    path, names = deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops, threshold_steps,
+                       max_step)
     try:
         log = spice.run(path, folder, timeout=3000)
     except spice.SpiceError as error:
@@ -345,23 +402,46 @@ def summer_eyes(t, plus_minus, edges, decisions, bits, origin, first, stop):
     return measure.worst_eye(eyes)
 
 
-def error_agreement(levels, offsets, model_errors, shifts=(-4, -2, 0, 2, 4)):
+def err_positions(levels, offsets):
+    """Bit carried by each err lane sample at its stated position: err j holds half-word bit 2j, so at half-word k
+    it holds bit offsets['lane0'] + 8k + 2j."""
+    from model.bitmodel import ERR_BIT
+    if "lane0" not in offsets:
+        raise LaneError("no bit offset of lane0 to place the err lanes by")
+    positions = {}
+    for index, name in enumerate(ERRS[::-1]):
+        if name not in levels:
+            raise LaneError(f"no samples of {name}")
+        samples = np.asarray(levels[name])
+        if samples.ndim != 1 or not np.all(np.isin(samples, (0, 1, 2))):
+            raise LaneError(f"the samples of {name} are not levels 0, 1 or 2")
+        positions[name] = int(offsets["lane0"]) + ERR_BIT[index] + 8 * np.arange(samples.size)
+    return positions
+
+
+def error_agreement(levels, offsets, model_errors, shifts=(-4, -2, 0, 2, 4), windows=((-np.inf, np.inf),)):
     """Transistor err lanes against the model's error samples on the same bits, at the stated bit positions.
 
-    err j carries the error sample of half-word bit 2j, so at half-word k it holds bit offsets['lane0'] + 8k + 2j.
-    The same comparison with the bits moved by whole even bits shows whether another position fits better.
+    Only samples whose stated bit lies in one of windows, each (first, end), count. The same comparison with the
+    model's bits moved by whole even bits shows whether another position fits better. Returns percent agreeing and
+    samples compared by shift.
     """
-    from model.bitmodel import ERR_BIT
+    if any(value not in (0, 1) for value in model_errors.values()):
+        raise LaneError("the model's error samples are not all 0 or 1")
+    positions = err_positions(levels, offsets)
     scores = {}
     for shift in shifts:
         same = total = 0
-        for index, name in enumerate(ERRS[::-1]):
-            bit = offsets["lane0"] + ERR_BIT[index] + shift + 8 * np.arange(levels[name].size)
-            known = np.array([position in model_errors for position in bit])
+        for name, stated in positions.items():
+            inside = np.zeros(stated.size, dtype=bool)
+            for first, end in windows:
+                inside |= (stated >= first) & (stated < end)
+            bit = stated + shift
+            known = inside & np.array([position in model_errors for position in bit], dtype=bool)
             if not np.any(known):
                 continue
             expected = np.array([model_errors[position] for position in bit[known]])
-            same += int(np.count_nonzero(levels[name][known] == expected))
+            same += int(np.count_nonzero(np.asarray(levels[name])[known] == expected))
             total += int(np.count_nonzero(known))
         if total == 0:
             raise LaneError("no err sample lies on a bit that the model decided")
@@ -370,14 +450,63 @@ def error_agreement(levels, offsets, model_errors, shifts=(-4, -2, 0, 2, 4)):
 
 
 def replay_error_samples(replay, bits, origin, first, stop):
-    """The model's error samples by bit index, placed by aligning its even decisions with the bits sent."""
+    """The model's error samples by bit index, placed by aligning its even decisions with the bits sent, and the
+    time of each one's slicer clock edge."""
     edges = np.asarray(replay["edges_even"])
     keep = (edges > first) & (edges < stop - 2 * UNIT)
     decided = np.asarray(replay["decisions_even"])[keep]
     errors = np.asarray(replay["decisions_err"])[keep]
     guess = int(round((edges[keep][0] - origin) / UNIT))
     offset, _, _ = measure.align(decided, bits, 2, range(guess - 40, guess + 8))
-    return {int(offset + 2 * index): int(value) for index, value in enumerate(errors)}
+    positions = offset + 2 * np.arange(errors.size)
+    return ({int(bit): int(value) for bit, value in zip(positions, errors)},
+            {int(bit): float(time) for bit, time in zip(positions, edges[keep])})
+
+
+def error_margins(replay, blocks, balance, times):
+    """The model's summer sample at each error decision less the error slicer's threshold (V), by bit: its sign
+    is the decision, its size how clearly it was made."""
+    from model.bitmodel.response import window_mean
+    positions = sorted(times)
+    edges = np.array([times[bit] for bit in positions])
+    samples = window_mean(replay["t"], replay["even"], edges + blocks.sampling_delay, blocks.aperture)
+    return {bit: float(value) for bit, value in zip(positions, samples - balance)}
+
+
+def section_bits(times, after):
+    """The first bit whose error slicer edge comes at or after this time."""
+    later = [bit for bit, time in times.items() if time >= after]
+    if not later:
+        raise LaneError(f"no error slicer edge of the run comes after {after:.4g} s")
+    return min(later)
+
+
+def err_checks(rx, replay, sent, start, codes, delay, stop, bits, origin, first, err_levels, offsets, steps):
+    """The err lanes against the model: on the trained threshold outside the decisive section, and inside it on
+    the decisive threshold, which the model applies to the same bits. steps are the threshold's step down and
+    back, as decisive_steps gives them. Returns both sets of scores, the decisive code and the least margin (V) of
+    the model's decisive error samples."""
+    (down, code), (up, _) = steps
+    errors, times = replay_error_samples(replay, bits, origin, first, stop)
+    scores = error_agreement(err_levels, offsets, errors,
+                             windows=((-np.inf, section_bits(times, down)),
+                                      (section_bits(times, up + DAC_SETTLE), np.inf)))
+
+    stepped = dict(codes, thr=code)
+    decisive_replay = rx.replay(sent, start, stepped, delay, stop)
+    if not np.array_equal(decisive_replay["decisions_even"], replay["decisions_even"]):
+        raise LaneError("the threshold code moved the model's data decisions")
+    decisive_errors, decisive_times = replay_error_samples(decisive_replay, bits, origin, first, stop)
+    after, before = section_bits(decisive_times, down + DAC_SETTLE), section_bits(decisive_times, up)
+    decisive = error_agreement(err_levels, offsets, decisive_errors, windows=((after, before),))
+
+    balance = rx.blocks.error_balance(stepped["thr"], stepped["ofs_err"])
+    margins = error_margins(decisive_replay, rx.blocks, balance, decisive_times)
+    stated = [int(bit) for positions in err_positions(err_levels, offsets).values() for bit in positions
+              if after <= bit < before and bit in margins]
+    if any((margins[bit] > 0) != bool(decisive_errors[bit]) for bit in stated):
+        raise LaneError("the model's decisive error samples disagree with its own summer samples")
+    return scores, decisive, stepped["thr"], min(abs(margins[bit]) for bit in stated)
 
 
 def agreement(model, transistor):
@@ -424,7 +553,9 @@ def main():
         levels = 2.0 * bits - 1.0
         start = IDLE_UI * UNIT
         stop = TOTAL_UI * UNIT
-        t, waves = simulate(options.channel, codes, levels, delay, stop, folder, header, cells, flops)
+        steps = decisive_steps(codes["thr"])
+        t, waves = simulate(options.channel, codes, levels, delay, stop, folder, header, cells, flops, steps,
+                            step_limit(options.corner))
         result, _ = figures_of(t, waves, bits, vdd, start)
         origin = start + result["pad_delay_ps"] * 1e-12
         first = origin + SETTLE_UI * UNIT
@@ -438,9 +569,13 @@ def main():
         model = summer_eyes(replay["t"], (replay["even"], replay["odd"]),
                             (replay["edges_even"], replay["edges_odd"]),
                             (replay["decisions_even"], replay["decisions_odd"]), bits, origin, first, stop)
-        errors_model = replay_error_samples(replay, bits, origin, first, stop)
-        scores = error_agreement(result.pop("levels"), result["offsets"], errors_model)
+        scores, decisive, decisive_thr, decisive_margin = err_checks(
+            rx, replay, levels, start, codes, delay, stop, bits, origin, first,
+            {name: result["levels"][name] for name in ERRS}, result["offsets"], steps)
+        result.pop("levels")
     except (LaneError, measure.MeasureError, bench.CornerError, BlockError, ModelError) as problem:
+        if isinstance(problem, bench.TrainingFlagged):
+            print("\n".join(problem.figures()))
         print(f"lane bench failed: {problem}", file=sys.stderr)
         return 1
 
@@ -471,8 +606,15 @@ def main():
     print(f"err_agreement_pct = {scores[0][0]:.3f}")
     print(f"err_compared = {scores[0][1]}")
     print(f"err_best_shift_bits = {max(scores, key=lambda shift: (scores[shift][0], shift == 0))}")
+    print(f"err_decisive_code = {decisive_thr}")
+    print(f"err_decisive_agreement_pct = {decisive[0][0]:.3f}")
+    print(f"err_decisive_compared = {decisive[0][1]}")
+    for shift in (-4, -2, 2, 4):
+        print(f"err_decisive_shift_{'m' if shift < 0 else 'p'}{abs(shift)}_pct = {decisive[shift][0]:.3f}")
+    print(f"err_decisive_margin_mv = {decisive_margin * 1e3:.2f}")
 
     print(f"simulated_ui = {TOTAL_UI}")
+    print(f"step_limit_ps = {step_limit(options.corner) * 1e12:g}")
     print(f"prbs15_start = {start_pattern}")
     print(f"cpu_lane_s = {cpu_lane:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -6,7 +6,6 @@
 import argparse
 import json
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -18,28 +17,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from channel import check, ladder  # noqa: E402
+from channel import cascade, check, ladder  # noqa: E402
 from benches import corner as bench  # noqa: E402
-from benches import spice  # noqa: E402
-from model.bitmodel import BlockError, Blocks, ModelError, Receiver, stat_eye  # noqa: E402
+from benches import model_bench, spice  # noqa: E402
+from model.bitmodel import BlockError, Blocks, ModelError  # noqa: E402
 from benches import characterise  # noqa: E402
 
 MODES       = ("short", "long")
-LOSSES      = (2, 5, 8, 11, 14, 16, 18, 20, 24, 28, 32, 36)
+LOSSES      = (2, 5, 8, 11, 14, 16, 18, 20, 24, 26, 28, 30, 32, 34, 36, 40)
 NYQUIST     = 6e9
 AC_STEP     = 125e6
 AC_TOP      = 20e9
 MARGIN      = 15.0
 MARGIN_UI   = 0.2
 FLAGS       = ("offset_fail", "ctle_fail", "lms_fail", "timeout")
-NO_EYE      = "never rose above half its height"
+
+# The long route twice in series, well beyond the long mode, as a named point
+CASCADES    = {"long_x2": ("long", 2)}
 
 # Every swept channel is the long route's line with each of its loss terms,
 # skin effect and loss tangent, scaled to give the swept loss at 6 GHz.
-# Length, delay and ladder sections stay those of the long route, and at
-# 16 dB the ladder is the long route's own. The delay is held because the
-# model looks for the isolated one within 20 UI of its launch, and a line
-# cut to length for its loss passes that from about 24 dB (1.5 ns).
+# Length, delay and ladder sections stay those of the long route, so that
+# only the loss moves, and at 16 dB the ladder is the long route's own.
 TEMPLATE = ladder.ROUTES["long"]
 
 
@@ -109,6 +108,16 @@ def swept_deck(loss_db, folder):
     return path, route.name
 
 
+def point_deck(point, folder):
+    """The channel deck of a point and its subcircuit: a swept ladder, a route's own, or a route in cascade."""
+    if not point["route"]:
+        return swept_deck(point["loss_db"], folder)
+    deck = bench.ROOT / "spice" / f"channel_{point['route']}.sp"
+    if point.get("copies", 1) > 1:
+        return cascade.cascade_deck(deck, point["copies"], folder)
+    return deck, f"channel_{point['route']}"
+
+
 def deck_loss(deck, name, folder):
     """The deck's differential S21 at 6 GHz between 50 ohm terminations, from ngspice .ac."""
     frequency, response = check.run_ac(name, folder, step=AC_STEP, top=AC_TOP, channel=deck)
@@ -127,8 +136,8 @@ def channel_response(mode, deck, name, folder, header, cells, vdd):
         raise SweepError("the front-end deck no longer includes its channel as expected")
     lines = [f".include \"{deck}\"" if line == include else
              f"xch dp dn cp cn {name}" if line == instance else line for line in lines]
-    guesses, _ = characterise.operating_point(lines, "frontend", folder)
-    lines = characterise.with_guesses(lines, guesses)
+    voltages, _ = characterise.operating_point(lines, "frontend", folder)
+    lines = characterise.with_guesses(lines, characterise.nodeset_lines(voltages))
     characterise.simulate(lines, "frontend_ac", folder, {f"ac_end_{middle}": characterise.AC_STOP})
     return characterise.frontend_figures(folder, [middle], names)[0]
 
@@ -147,21 +156,17 @@ def base_run(common):
 
 
 def run_point(point):
-    """Channel, training and model margins of one corner, mode and loss. Returns a row for the table."""
+    """Channel, training and model margins of one corner, mode and channel. Returns a row for the table."""
     from tb import train as training
-    from tb import simulate
 
     before = cpu_seconds()
     folder = Path(point["folder"])
     folder.mkdir(parents=True, exist_ok=True)
     row = {key: point[key] for key in ("corner", "mode", "label", "loss_db", "route")}
-    row.update(status="not run", flags=[], codes=None, margin_mv=None, margin_ui=None, isi_eye_mv=None,
-               train_us=None, failed=False)
+    row.update(copies=point.get("copies", 1), status="not run", flags=[], codes=None, margin_mv=None,
+               margin_ui=None, isi_eye_mv=None, train_us=None, failed=False)
     try:
-        if point["route"]:
-            deck, name = bench.ROOT / "spice" / f"channel_{point['route']}.sp", f"channel_{point['route']}"
-        else:
-            deck, name = swept_deck(point["loss_db"], folder)
+        deck, name = point_deck(point, folder)
         row["deck_db"] = deck_loss(deck, name, folder)
         figures = json.loads(Path(point["figures"]).read_text())
         figures["channel_response"] = channel_response(point["mode"], deck, name, folder / "frontend",
@@ -169,16 +174,16 @@ def run_point(point):
         row["pads_db"] = response_loss_db(figures["channel_response"])
         path = folder / "blocks.json"
         path.write_text(json.dumps(figures))
-    except (SweepError, characterise.CharacteriseError, spice.SpiceError, ValueError, OSError) as error:
+    except (SweepError, cascade.CascadeError, characterise.CharacteriseError, spice.SpiceError, ValueError,
+            OSError) as error:
         row.update(status=f"run failed: {error}", failed=True, cpu_s=cpu_seconds() - before)
         return row
 
-    # training; a stop inside the model is a result when it is the model's no-eye rule
+    # training, which ends done on any channel; a flag is a result
     try:
         result = training.train(path, point["mode"], folder / "train")
-    except (training.TrainingError, simulate.SimulationError) as error:
-        row.update(status=no_eye_status(error, " in training") or f"training stopped: {error}",
-                   failed=NO_EYE not in str(error), cpu_s=cpu_seconds() - before)
+    except (training.TrainingError, training.simulate.SimulationError) as error:
+        row.update(status=f"training stopped: {error}", failed=True, cpu_s=cpu_seconds() - before)
         return row
     row["codes"] = result["codes"]
     row["flags"] = [name for name in FLAGS if result["flags"].get(name)]
@@ -187,30 +192,27 @@ def run_point(point):
         return row
     row["train_us"] = result["train_us"]
 
-    # margins at 1e-12, 1.5 mV rms noise and 300 fs rms jitter, as the model bench takes them
+    # margins at 1e-12, with the model bench's noise and jitter
     try:
-        rx = Receiver(Blocks.from_dict(figures))
-        codes = result["codes"]
-        eye = stat_eye(rx, codes["ctle"], codes["tap"], clock_delay=rx.sampling_phase(codes["ctle"]))
+        eye = model_bench.margins(Blocks.from_dict(figures), result["codes"], 12e9)
     except ModelError as error:
-        row.update(status=no_eye_status(error, "") or f"eye: {error}", cpu_s=cpu_seconds() - before)
+        row.update(status=f"trained, no margin: {error}", cpu_s=cpu_seconds() - before)
         return row
     except BlockError as error:
         row.update(status=f"run failed: {error}", failed=True, cpu_s=cpu_seconds() - before)
         return row
     row.update(margin_mv=eye["margin_mv"], margin_ui=eye["margin_ui"], isi_eye_mv=eye["isi_eye_mv"],
-               status="closed at the sampling phase" if eye["closed"] else "trained", cpu_s=cpu_seconds() - before)
+               status=verdict(eye), cpu_s=cpu_seconds() - before)
     return row
 
 
-def no_eye_status(error, where):
-    """The model's sampling-phase rule found no isolated one at some CTLE code. In training this stops the
-    whole run, because the search visits every code of the mode, so the code is named."""
-    text = str(error)
-    if NO_EYE not in text:
-        return None
-    code = re.search(r"at CTLE code (\d+)", text)
-    return "no eye at the sampling phase" + (f", CTLE code {code.group(1)}" if code else "") + where
+def verdict(eye):
+    """Result of a point that trained with no flag, against the margins of the specification."""
+    if eye["closed"]:
+        return f"trained, eye {eye.get('note', 'closed at the sampling phase')}"
+    if eye["margin_mv"] < MARGIN or eye["margin_ui"] < MARGIN_UI:
+        return "trained, margins under 15 mV or 0.2 UI"
+    return "trained"
 
 
 # ----------------------------------------------------------------------------
@@ -256,16 +258,19 @@ def plot(path, rows):
     nudge = {"short": -0.3, "long": 0.3}
     styles = ["-", "--", ":"]
     corners = list(dict.fromkeys(row["corner"] for row in rows))
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 6.0), dpi=100, sharex=True)
     for corner, style in zip(corners, styles):
         for mode in MODES:
             mine = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
             good = [row for row in mine if not row["route"] and row["margin_mv"] is not None]
-            routes = [row for row in mine if row["route"] and row["margin_mv"] is not None]
+            routes = [row for row in mine if row["route"] and row["copies"] == 1 and row["margin_mv"] is not None]
+            cascades = [row for row in mine if row["copies"] > 1 and row["margin_mv"] is not None]
             for axes, name in ((upper, "margin_mv"), (lower, "margin_ui")):
                 axes.plot([row["deck_db"] for row in good], [row[name] for row in good], style, marker="o",
                           markersize=4, color=colours[mode], label=f"{mode} mode, {corner}")
                 axes.plot([row["deck_db"] for row in routes], [row[name] for row in routes], "s", markersize=7,
+                          color=colours[mode], fillstyle="none")
+                axes.plot([row["deck_db"] for row in cascades], [row[name] for row in cascades], "D", markersize=7,
                           color=colours[mode], fillstyle="none")
 
     # points with no margin, one mark and one reason for each loss and mode
@@ -278,6 +283,10 @@ def plot(path, rows):
             axes.plot(loss + nudge[mode], 0, "x", color=colours[mode], markersize=7)
         upper.text(loss + nudge[mode], 8, reason, color=colours[mode], fontsize=6, rotation=90, ha="center",
                    va="bottom")
+    for row in rows:
+        if row["margin_mv"] is None and row["copies"] > 1 and row.get("deck_db") is not None:
+            for axes in (upper, lower):
+                axes.plot(row["deck_db"], 0, "D", color=colours[row["mode"]], markersize=5)
 
     for axes, level, text in ((upper, MARGIN, "15 mV"), (lower, MARGIN_UI, "0.2 UI")):
         axes.axhline(level, color="gray", linestyle="--", linewidth=1)
@@ -285,7 +294,8 @@ def plot(path, rows):
         for loss in (ladder.ROUTES["short"].loss_db, ladder.ROUTES["long"].loss_db):
             axes.axvline(loss, color="0.6", linewidth=0.8)
         axes.grid(True, linewidth=0.4)
-        axes.set_ylim(bottom=-0.05 * axes.get_ylim()[1])
+        bottom, top = axes.get_ylim()
+        axes.set_ylim(bottom=min(bottom, -0.05 * top))
     for key in MODES:
         lower.text(ladder.ROUTES[key].loss_db + 0.3, 0.06, f"{key} route", fontsize=7, color="0.4")
     upper.set_ylabel("vertical margin at 1e-12 (mV)")
@@ -294,7 +304,9 @@ def plot(path, rows):
     lower.set_xlim(0, max(row["loss_db"] for row in rows) + 1.5)
     upper.legend(fontsize=7, loc="lower left")
     upper.set_title("Model margins at 12 GBd on the codes of RTL training at each loss\n"
-                    "squares: the short route's own ladder (16 dB is the long route's), crosses: no trained eye", fontsize=8)
+                    "squares: the short route's own ladder (16 dB is the long route's)\n"
+                    "diamonds: the long route twice in series (filled: training failed)\n"
+                    "crosses: training failed, with its flag", fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -302,8 +314,6 @@ def plot(path, rows):
 
 
 def short_status(status):
-    if status.startswith("no eye"):
-        return "no eye"
     if status.startswith("training failed: "):
         return status[len("training failed: "):]
     return status.split(":")[0]
@@ -353,6 +363,9 @@ def main():
                 continue
             points.append(dict(common, label=f"{route}_route", loss_db=ladder.ROUTES[route].loss_db, route=route,
                                folder=str(Path(common["folder"]) / f"{route}_route")))
+        for label, (route, copies) in CASCADES.items():
+            points.append(dict(common, label=label, loss_db=copies * ladder.ROUTES[route].loss_db, route=route,
+                               copies=copies, folder=str(Path(common["folder"]) / label)))
     with ProcessPoolExecutor(max_workers=options.jobs) as pool:
         rows = list(pool.map(run_point, points))
     (folder / "results.json").write_text(json.dumps(rows, indent=1) + "\n")

@@ -89,6 +89,8 @@ def main():
             print(f"starts_{first}_pad_mean_mv = {result['pad_mean_mv']:.3f}")
         faults = compare(runs)
     except (lane.LaneError, measure.MeasureError, bench.CornerError, BlockError, ModelError, PolarityError) as problem:
+        if isinstance(problem, bench.TrainingFlagged):
+            print("\n".join(problem.figures()))
         print(f"start polarity failed: {problem}", file=sys.stderr)
         return 1
 

@@ -40,6 +40,11 @@ def pwl_text(name, node, points, scale, offset):
 # none. The edges are the same.
 
 def table_text(name, node, points, scale=1.0, offset=0.0, factor=""):
-    """A B-source of the table offset + scale * value, times factor (an expression such as {vdd}) if given."""
-    words = ", ".join(f"{time:.6e}, {offset + scale * value:.6f}" for time, value in points)
+    """A B-source of the table offset + scale * value, times factor (an expression such as {vdd}) if given.
+
+    ngspice carries a B-source's pwl on past its last point along the last segment, so a table that ends on an
+    edge would keep ramping. The last value is therefore held for a second more.
+    """
+    held = [*points, (points[-1][0] + 1.0, points[-1][1])]
+    words = ", ".join(f"{time:.6e}, {offset + scale * value:.6f}" for time, value in held)
     return f"{name} {node} 0 v = {factor + ' * ' if factor else ''}pwl(time, {words})"

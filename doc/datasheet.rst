@@ -682,17 +682,25 @@ in the front-end step it follows the zeros' level before it returns.
 ------------------------
 
 The loss that each mode supports was found by training the RTL against the
-model over channels from 2 to 36 dB at 6 GHz (``make loss-sweep``, model, run
-by hand at tt and ss). Each channel is an RLGC ladder fitted by
-``channel/ladder.py`` with the long route's skin-effect and dielectric terms
-scaled by its loss over 16 dB, with the long route's 18 sections and 1 ns
-of delay, so that the 16 dB point is the long route itself. The loss is the
-ladder's S21 at 6 GHz in ngspice. The block runs are those of the corner,
-with the channel's response taken through the same driver, pads and
-termination. A point is supported when training ends done with no failure
-flag and the margins at 1e-12 meet the specification's 15 mV and 0.2 UI.
-The margins are listed in the following table (mV / UI at 12 GBd, 1.5 mV
-rms noise, 300 fs rms jitter, before residual offset).
+model over channels from 2 to 40 dB at 6 GHz (``make loss-sweep`` on this
+revision, model on schematic block runs, run by hand at tt and ss). Each
+channel is an RLGC ladder fitted by ``channel/ladder.py`` with the long
+route's skin-effect and dielectric terms scaled by its loss over 16 dB,
+with the long route's 18 sections and 1 ns of delay, so that the 16 dB
+point is the long route itself. The loss is the ladder's S21 at 6 GHz in
+ngspice. The block runs are those of the corner, with the channel's
+response taken through the same driver, pads and termination. One more
+point puts two copies of the long route in series (31.95 dB at 6 GHz and
+2 ns of delay), so that loss and delay both lie beyond the long mode.
+
+A point is supported when training ends done with no failure flag and the
+margins at 1e-12 meet the specification's 15 mV and 0.2 UI. The margins
+are listed in the following table (mV / UI at 12 GBd, 1.5 mV rms noise,
+300 fs rms jitter, before residual offset). A point marked missed trained
+with margins under the specification's, one marked closed trained to an eye
+that is closed at 1e-12 (its vertical figure is then the opening at the
+sampling phase, below zero), and one marked ctle_fail ended training with
+that flag.
 
 .. list-table::
    :header-rows: 1
@@ -704,79 +712,111 @@ rms noise, 300 fs rms jitter, before residual offset).
      - long mode, tt
      - long mode, ss
    * - 2
-     - 282.1 / 0.93
-     - 202.0 / 0.94
-     - 353.7 / 0.94
-     - 251.3 / 0.94
+     - 283.3 / 0.92
+     - 191.5 / 0.94
+     - 338.3 / 0.92
+     - 230.7 / 0.91
    * - 5
-     - 271.1 / 0.92
-     - 194.6 / 0.93
-     - 335.5 / 0.93
-     - 240.4 / 0.93
+     - 275.4 / 0.92
+     - 197.0 / 0.93
+     - 332.0 / 0.92
+     - 237.8 / 0.89
    * - 8
-     - 265.9 / 0.90
-     - 182.7 / 0.91
-     - 337.7 / 0.92
-     - 239.0 / 0.90
+     - 255.1 / 0.92
+     - 194.8 / 0.88
+     - 323.9 / 0.91
+     - 218.2 / 0.90
    * - 11
-     - 267.4 / 0.87
-     - 190.7 / 0.86
-     - 321.1 / 0.90
-     - 232.4 / 0.88
+     - 262.2 / 0.88
+     - 192.5 / 0.86
+     - 317.6 / 0.89
+     - 223.0 / 0.87
    * - 14
-     - 241.8 / 0.87
-     - 189.5 / 0.82
-     - 306.9 / 0.88
-     - 227.4 / 0.85
+     - 262.9 / 0.86
+     - 172.7 / 0.85
+     - 311.7 / 0.87
+     - 202.4 / 0.85
    * - 16
-     - 223.3 / 0.85
-     - 167.3 / 0.82
-     - 297.0 / 0.86
-     - 212.6 / 0.83
+     - 227.1 / 0.85
+     - 167.7 / 0.82
+     - 290.2 / 0.85
+     - 207.1 / 0.83
    * - 18
-     - 231.0 / 0.83
-     - 150.5 / 0.80
-     - 269.0 / 0.84
-     - 192.6 / 0.81
+     - 203.5 / 0.82
+     - 150.7 / 0.80
+     - 259.1 / 0.82
+     - 185.7 / 0.80
    * - 20
-     - 190.5 / 0.80
-     - 129.6 / 0.77
-     - 234.9 / 0.80
-     - 166.5 / 0.78
+     - 174.1 / 0.78
+     - 146.0 / 0.76
+     - 219.2 / 0.78
+     - 151.7 / 0.77
    * - 24
-     - 147.2 / 0.73
-     - 102.0 / 0.70
-     - 131.6 / 0.67
-     - 97.4 / 0.70
+     - 152.3 / 0.73
+     - 100.6 / 0.70
+     - 109.5 / 0.63
+     - 81.1 / 0.67
+   * - 26
+     - 118.0 / 0.68
+     - 51.4 / 0.61
+     - 55.0 / 0.49
+     - 47.3 / 0.56
    * - 28
-     - 58.8 / 0.55
-     - 52.9 / 0.63
-     - 30.6 / 0.36
-     - 9.9 / 0.32 (missed)
+     - 60.9 / 0.55
+     - 45.8 / 0.60
+     - 14.6 / 0.29 (missed)
+     - -2.3 / 0.00 (closed)
+   * - 30
+     - 21.9 / 0.37
+     - 34.9 / 0.58
+     - -27.3 / 0.00 (closed)
+     - -29.2 / 0.00 (closed)
    * - 32
-     - 15.9 / 0.35
-     - 17.3 / 0.47
-     - no end
-     - no end
+     - -11.3 / 0.00 (closed)
+     - -2.0 / 0.00 (closed)
+     - ctle_fail
+     - ctle_fail
+   * - 34
+     - -38.1 / 0.00 (closed)
+     - -25.4 / 0.00 (closed)
+     - ctle_fail
+     - ctle_fail
    * - 36
-     - no end
-     - no end
-     - no end
-     - no end
+     - ctle_fail
+     - ctle_fail
+     - ctle_fail
+     - ctle_fail
+   * - 40
+     - ctle_fail
+     - ctle_fail
+     - ctle_fail
+     - ctle_fail
+   * - long route twice
+     - -0.1 / 0.00 (closed)
+     - -10.7 / 0.00 (closed)
+     - ctle_fail
+     - ctle_fail
 
-Every trained point ended done with no failure flag, in 25.67 to 25.79 µs.
-The short mode is supported from 2 to 32 dB and the long mode from 2 to
-24 dB at ss (28 dB at tt). The two modes overlap over most of the range,
-and the long mode's codes give the larger margin up to 20 dB. From 24 dB
-the short mode's codes, which peak more, give the larger margin, and at
-28 dB the long mode misses 15 mV at ss (9.9 mV).
+Every point ended training done. Those with no failure flag took 25.67 to
+25.83 µs. The short mode is supported from 2 to 30 dB and the long mode from
+2 to 26 dB, at tt and at ss alike. Up to 20 dB the long mode's codes give
+the larger margin, and from 24 dB the short mode's, which peak more.
 
-At the points marked no end, training did not end. During the CTLE search
-the model's sampling-phase rule found no isolated one above half its height
-at the lowest code of the mode (48 or 56) and stopped the run, so no flag
-was set and no codes were left. This is a fault of the model, not a defined
-end of the logic, and it is open. The plot ``doc/loss_sweep.png`` shows the
-table.
+Beyond its supported loss each mode first trains with no flag and misses the
+margins. The short mode's eye is closed at 32 and 34 dB at both corners. The
+long mode reads 14.6 mV and 0.29 UI at 28 dB at tt, and its eye is closed at
+28 dB at ss and at 30 dB at both corners. From 36 dB in the short mode and
+from 32 dB in the long mode training ends with ctle_fail, because no code's
+eye metric reaches the 10 mV floor. Note that a training with no flag does
+not show margin on such a channel. The CTLE check counts fewer than 1 in
+1,000 ones below the threshold, far from 1e-12, and the swept channels up to
+4 dB beyond a mode's supported loss trained with no flag.
+
+With the long route twice in series, training ends with ctle_fail in the
+long mode at tt and ss. The short mode trains with no flag to codes 63
+and 62 with the tap at 6 and 5, and its eye is closed (-0.1 mV at tt,
+-10.7 mV at ss). The sweep took 746 CPU s at tt (152 s of block runs) and
+639 CPU s at ss (113 s). The plot ``doc/loss_sweep.png`` shows the table.
 
 .. image:: loss_sweep.png
 

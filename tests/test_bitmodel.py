@@ -10,8 +10,9 @@ import pytest
 
 from benches import measure
 from model.bitmodel import ERR_BIT, LANE_BIT, BlockError, Blocks, Receiver, synthetic_blocks
+from model.bitmodel.receiver import CLOCK_EDGE, LAUNCH, half_height
 from model.bitmodel.response import window_mean
-from model.bitmodel.synthetic import ideal_blocks
+from model.bitmodel.synthetic import ideal_blocks, stored
 
 UNIT = 1 / 12e9
 LEVEL = 0.1
@@ -224,6 +225,65 @@ def test_sampling_phase_puts_the_slicer_edge_mid_bit(ideal):
     # a bit launched at 0 is centred at DELAY + UI/2, the slicer clock edge is 7.5 ps and the buffer after the delay
     expected = (DELAY + UNIT / 2 - 20e-12 - 7.5e-12) % UNIT + UNIT
     assert ideal.sampling_phase(50) == pytest.approx(expected, abs=0.5e-12)
+
+
+def phase_of(rx, centre):
+    """ck0 delay that puts the slicer edge on a summer instant this long after a bit's launch."""
+    return (centre - rx.blocks.buffer_delay - CLOCK_EDGE / 2) % UNIT + UNIT
+
+
+def with_channel(figures, delay, direct=1.0, corner=300e6, sign=1.0):
+    """A channel of pure delay whose response is direct part flat and the rest through a single pole."""
+    freq = np.asarray(figures["channel_response"]["freq_hz"])
+    shape = direct + (1 - direct) / (1 + 1j * freq / corner)
+    figures["channel_response"] = stored(sign * 0.5 * np.exp(-2j * np.pi * freq * delay) * shape, freq)
+    return figures
+
+
+def test_sampling_phase_finds_a_one_that_arrives_after_the_lead_in():
+    # 2.2 ns is more than the 16 UI of lead-in, so the lead-in's own edge
+    # reaches the summer inside the window, ahead of the one
+    delay = 2.2e-9
+    rx = Receiver(Blocks.from_dict(with_channel(ideal_blocks(level=LEVEL, delay=DELAY), delay)))
+    assert rx.sampling_phase(50) == pytest.approx(phase_of(rx, delay + UNIT / 2), abs=0.5e-12)
+
+
+def test_sampling_phase_of_a_summer_still_settling_is_the_isolated_ones_centre():
+    # a tenth of the channel direct and the rest through 300 MHz: at the
+    # lowest point of the window the summer lies above the one's peak
+    rx = Receiver(Blocks.from_dict(with_channel(ideal_blocks(level=LEVEL, delay=DELAY), DELAY, direct=0.1)))
+    t, pulse = rx.pulse(50)
+    top = int(np.argmax(pulse))
+    half = pulse[top] / 2
+    rise = np.interp(half, pulse[:top + 1], t[:top + 1])
+    fall = np.interp(-half, -pulse[top:], t[top:])
+    centre = (rise + fall) / 2 - LAUNCH
+    assert fall - rise > 1.5 * UNIT
+    assert rx.sampling_phase(50) == pytest.approx(phase_of(rx, centre), abs=0.5e-12)
+
+
+def test_sampling_phase_without_any_rising_one_is_still_a_phase():
+    rx = Receiver(Blocks.from_dict(with_channel(ideal_blocks(level=LEVEL, delay=DELAY), DELAY, sign=-1.0)))
+    assert UNIT <= rx.sampling_phase(50) < 2 * UNIT
+
+
+@pytest.mark.parametrize("rise, fall", [(3, 9), (9, 3)])
+def test_half_height_centre_lies_between_both_unequal_edges(rise, fall):
+    t = np.arange(40.0)
+    wave = np.interp(t, [10, 10 + rise, 10 + rise + fall], [0, 2, 0])
+    centre, top, span = half_height(t, wave, t > 5, 0.0)
+    assert top == 10 + rise
+    assert span == (10 + rise / 2 - 0.5, 10 + rise + fall / 2 + 0.5)
+    assert centre == pytest.approx(10 + (3 * rise + fall) / 4)
+    assert half_height(t, wave - 1.0, t > 5, -1.0)[0] == pytest.approx(centre)
+
+
+def test_half_height_gives_no_centre_to_a_wave_that_never_falls_back_or_rises():
+    t = np.arange(40.0)
+    step = np.interp(t, [10, 14], [0, 2])
+    centre, top, span = half_height(t, step, t > 5, 0.0)
+    assert centre is None and span is None and step[top] == 2
+    assert half_height(t, -np.interp(t, [10, 12, 14], [0, 2, 0]), t > 5, 0.0)[0] is None
 
 
 def test_replay_of_a_delay_only_channel_decides_the_bits_sent(ideal):

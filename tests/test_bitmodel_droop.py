@@ -199,4 +199,6 @@ def test_droop_deck_reads_the_second_stage_through_the_channel():
     assert "strongarm" not in text
     assert stop == pytest.approx(start + (len(levels) + blocks.DROOP_TAIL_UI) * UNIT)
     driver = next(line for line in lines if line.startswith("bdp "))
-    assert driver.endswith(f"{stop:.6e}, {0.35 + 0.4 * levels[-1]:.6f})")
+    last = f"{0.35 + 0.4 * levels[-1]:.6f}"
+    assert f"{stop:.6e}, {last}" in driver and driver.endswith(f", {last})")
+    assert start == pytest.approx(blocks.DROOP_IDLE_UI * UNIT) and f"{start - 10e-12:.6e}, 0.350000" in driver

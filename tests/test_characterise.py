@@ -162,6 +162,85 @@ def test_node_guesses_leave_out_branches_and_refuse_garbled_dumps():
         blocks.node_guesses("a = 1.0\n", "op.txt")
 
 
+def test_node_voltages_read_a_dump_and_nodeset_lines_write_them_back():
+    text = "\n".join(f"xfe.n{index} = {0.05 * index:.4e}" for index in range(11)) + "\nvdd#branch = -1.0e-3\n"
+    voltages = blocks.node_voltages(text, "op.txt")
+    assert len(voltages) == 11 and voltages["xfe.n10"] == pytest.approx(0.5)
+    lines = blocks.nodeset_lines(voltages)
+    assert len(lines) == 2 and lines[1] == ".nodeset v(xfe.n10)=5.000000000e-01"
+    for garble in ("xfe.n3 = half\n", "xfe.n3 = nan\n"):
+        with pytest.raises(CharacteriseError):
+            blocks.node_voltages(text + garble, "op.txt")
+
+
+FRONT_END = {"xfe.xgain.tailp": 0.11, "xfe.xgain.xp": 0.42, "xfe.xbias.pctle": 0.31, "xfe.ibx": 0.45,
+             "xfe.c2p": 0.36, "xfe.c2n": 0.37, "xfe.xctle2.tail": 0.12, "xdfe.xsume.tailm": 0.08,
+             "xdfe.xsumo.tailm": 0.09, "xdfe.sep": 0.50, "xdfe.xsle.tail": 0.02, "gp": 0.52, "ibc1": 0.27,
+             "inp": 0.47, "xch.n1": 0.35}
+
+
+def test_carried_renames_by_the_first_matching_rule_and_leaves_the_rest_out():
+    found = blocks.carried(FRONT_END, blocks.GUESS_RULES["tap"], blocks.UNLOADED["tap"], VDD)
+    assert found["xgain.tailp"] == 0.11 and found["xbias.pctle"] == 0.31 and found["ibx"] == 0.45
+    assert found["gip"] == 0.36 and found["gin"] == 0.37
+    assert found["xsume.tailm"] == 0.08 and found["sep"] == 0.50 and found["xsle.tail"] == 0.02
+    assert "xsumo.tailm" not in found and not any(name.startswith("xdfe.") for name in found)
+    assert "xctle2.tail" not in found and "xfe.xctle2.tail" not in found and "inp" not in found
+    assert found["ibc1"] == found["ibc2"] == found["ibo"] == VDD
+    droop = blocks.carried(FRONT_END, blocks.GUESS_RULES["ctle_droop"], blocks.UNLOADED["ctle_droop"], VDD)
+    assert droop["xsume.tailm"] == 0.08 and droop["xsumo.tailm"] == 0.09 and droop["sep"] == 0.50
+    assert droop["xfe.xctle2.tail"] == 0.12 and droop["xch.n1"] == 0.35 and droop["inp"] == 0.47
+    assert "xsle.tail" not in droop and "ibc1" not in droop
+
+
+def test_carried_refuses_a_front_end_that_gives_the_deck_nothing():
+    with pytest.raises(CharacteriseError):
+        blocks.carried({"other.node": 0.3}, blocks.GUESS_RULES["gain_sweep"], (), VDD)
+
+
+def test_guessed_deck_drops_its_own_nodesets_and_the_gmin_start():
+    lines = ["* deck", "r1 a 0 1k", ".nodeset v(de)=0.7 v(deb)=0", blocks.STRAIGHT_TO_GMIN, ".tran 1p 1n",
+             ".control", "run", ".endc", ".end"]
+    found = blocks.guessed(lines, {"de": 0.32, "xgain.xp": 0.42})
+    assert blocks.STRAIGHT_TO_GMIN not in found and ".nodeset v(de)=0.7 v(deb)=0" not in found
+    assert ".nodeset v(de)=3.200000000e-01 v(xgain.xp)=4.200000000e-01" in found
+    assert found.index(".nodeset v(de)=3.200000000e-01 v(xgain.xp)=4.200000000e-01") < found.index(".control")
+
+
+def test_latch_load_guesses_refuse_a_front_end_without_the_latch(tmp_path):
+    with pytest.raises(CharacteriseError, match="dob"):
+        blocks.latch_load_voltages(tmp_path, "header.spice", "cells.spice", {"do": 0.3, "ckr0": 0.0,
+                                                                             "ckr180": 0.0}, {})
+
+
+def table_points(line):
+    words = [float(word) for word in line[line.index("pwl(time,") + 9:line.rindex(")")].split(",")]
+    return np.array(words[0::2]), np.array(words[1::2])
+
+
+def test_table_clocks_keep_the_pulse_edges_and_rest_low_before_start():
+    start, stop = 50e-12, 1.2e-9
+    lines = blocks.table_clocks(start, stop, "_1")
+    assert lines[0].startswith("bk0_1 k0_1 0 v = {vdd} * pwl(time,") and lines[1].startswith("bk1_1 k1_1 0 v =")
+    assert lines[2:] == ["rk0_1 k0_1 ck0_1 50", "rk1_1 k1_1 ck180_1 50"]
+    (t0, v0), (t1, v1) = table_points(lines[0]), table_points(lines[1])
+    assert np.all(np.diff(t0) >= 0) and t0[-1] >= stop and t1[-1] >= stop
+    assert np.interp(start - 1e-12, t0, v0) == 0 and np.interp(start - 1e-12, t1, v1) == 0
+    assert np.interp(start + blocks.CLOCK_EDGE / 2, t0, v0) == pytest.approx(0.5, abs=1e-4)
+    edge = start + 3 * PERIOD + blocks.CLOCK_EDGE / 2
+    assert np.interp(edge, t0, v0) == pytest.approx(0.5, abs=1e-4) and np.interp(edge + 10e-12, t0, v0) == 1.0
+    assert np.interp(edge + PERIOD / 2, t1, v1) == pytest.approx(0.5, abs=1e-4)
+    assert np.interp(edge + PERIOD / 2 + 10e-12, t0, v0) == 0.0 and np.interp(edge + PERIOD / 2 + 10e-12, t1, v1) == 1.0
+    pulse = blocks.bench_clocks(start)[0].split("pulse(")[1].rstrip(")").split()
+    assert float(pulse[2]) == start and float(pulse[5]) == pytest.approx(PERIOD / 2 - blocks.CLOCK_EDGE, abs=1e-17)
+    assert blocks.table_clocks(start, stop, odd=False)[1] == "vk1 k1 0 0"
+
+
+def test_saves_name_every_node_eight_a_line():
+    lines = blocks.saves([f"n{index}" for index in range(10)])
+    assert lines == [".save " + " ".join(f"v(n{index})" for index in range(8)), ".save v(n8) v(n9)"]
+
+
 def test_code_bits_and_sources():
     assert blocks.bits_of(50) == [1, 1, 0, 0, 1, 0]
     lines = blocks.code_sources("ctle", 50)

@@ -13,7 +13,7 @@ def test_flop_cells_rename_every_device_and_drop_widths(tmp_path):
     for name in corner.FLOPS:
         assert f".SUBCKT {name}" in text
     devices = [line for line in text.splitlines() if line.startswith("N")]
-    assert len(devices) == 48
+    assert len(devices) == 52
     assert not any(" w=" in line.lower() for line in devices)
     assert not any(line.lower().startswith("m") for line in text.splitlines())
 
@@ -32,9 +32,19 @@ def test_flop_inputs_keep_the_gates_of_d_and_clk(tmp_path):
         block = block[:block.index(".ends")]
         devices = [line.split() for line in block.splitlines() if line.startswith("N")]
         gates = sorted(words[2] for words in devices)
-        assert gates == ["CLK", "CLK", "D", "D", "clkn", "clkn"]
+        assert gates == ["CLK", "CLK", "DB", "DB", "clkn", "clkn"]
+        assert f"xbuffer D VDD VSS DB {corner.PORT_BUFFER}" in block.splitlines()
         assert not any("QN" in words[1:5] for words in devices)
         assert all(words[3] in ("VDD", "VSS") for words in devices)
+
+
+def test_flop_inputs_carry_the_whole_port_buffer(tmp_path):
+    text = corner.flop_inputs(tmp_path).read_text()
+    block = text[text.index(f".SUBCKT {corner.PORT_BUFFER} A VDD VSS Y"):]
+    block = block[:block.index(".ENDS")]
+    devices = [line.split() for line in block.splitlines() if line.startswith("N")]
+    assert sorted((words[1], words[2]) for words in devices) == [("AN", "A"), ("AN", "A"), ("Y", "AN"), ("Y", "AN")]
+    assert all("lvt" in words[5] for words in devices)
 
 
 def test_flop_inputs_refuse_a_cell_without_the_flop_pins(tmp_path):
@@ -93,3 +103,32 @@ def test_own_runs_refuse_a_training_with_a_flag(monkeypatch, tmp_path):
     monkeypatch.setattr(corner, "train", lambda path, channel, folder: {"codes": {}, "flags": flags})
     with pytest.raises(corner.CornerError, match="lms_fail"):
         corner.own_runs("long", tmp_path / "one", header, cells, "tt", 0.7)
+
+
+def test_a_flagged_training_carries_its_flags_and_codes(monkeypatch, tmp_path):
+    calls = []
+    header, cells = fake_runs(monkeypatch, tmp_path, calls)
+    flags = {"busy": 0, "done": 1, "offset_fail": 0, "ctle_fail": 1, "lms_fail": 0, "timeout": 1}
+    codes = {"ctle": 48, "tap": 23, "thr": 37}
+    monkeypatch.setattr(corner, "train", lambda path, channel, folder: {"codes": codes, "flags": flags})
+    with pytest.raises(corner.TrainingFlagged) as raised:
+        corner.own_runs("long", tmp_path / "one", header, cells, "tt", 0.7)
+    assert str(raised.value) == "training ended with ctle_fail, timeout (codes ctle 48, tap 23, thr 37)"
+    assert raised.value.figures() == ["flag_done = 1", "flag_offset_fail = 0", "flag_ctle_fail = 1",
+                                      "flag_lms_fail = 0", "flag_timeout = 1", "code_ctle = 48", "code_tap = 23",
+                                      "code_thr = 37"]
+
+
+@pytest.mark.parametrize("error", ["training", "simulation", "missing", "garbled"])
+def test_a_training_that_could_not_run_is_a_corner_error(monkeypatch, tmp_path, error):
+    from tb import train
+
+    def stopped(path, channel, folder):
+        raise {"training": train.TrainingError("the training run stopped: no record"),
+               "simulation": train.simulate.SimulationError("iverilog is not on the PATH"),
+               "missing": FileNotFoundError("no block figures at nokit.json"),
+               "garbled": ValueError("mode 'medium' is neither short nor long")}[error]
+
+    monkeypatch.setattr(train, "train", stopped)
+    with pytest.raises(corner.CornerError, match="training could not run"):
+        corner.train(tmp_path / "nokit.json", "long", tmp_path)

@@ -239,9 +239,3 @@ def test_channel_response_refuses_a_deck_without_its_channel(monkeypatch, tmp_pa
     with pytest.raises(loss_sweep.SweepError):
         loss_sweep.channel_response("long", tmp_path / "nokit.sp", "nokit", tmp_path, tmp_path / "h", tmp_path / "c",
                                     0.7)
-
-
-def test_no_eye_status_names_the_code_and_leaves_other_errors():
-    error = RuntimeError("ModelError: at CTLE code 48 the isolated one never rose above half its height")
-    assert loss_sweep.no_eye_status(error, " in training") == "no eye at the sampling phase, CTLE code 48 in training"
-    assert loss_sweep.no_eye_status(RuntimeError("nokit: no such file"), "") is None

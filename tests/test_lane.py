@@ -209,6 +209,213 @@ def test_error_agreement_refuses_bits_the_model_never_decided():
 def test_table_text_scales_and_multiplies():
     points = [(0.0, -1.0), (20e-12, 1.0)]
     data = lane.table_text("bdp", "dp0", points, 0.4, 0.35)
-    assert data == "bdp dp0 0 v = pwl(time, 0.000000e+00, -0.050000, 2.000000e-11, 0.750000)"
+    assert data == ("bdp dp0 0 v = pwl(time, 0.000000e+00, -0.050000, 2.000000e-11, 0.750000, "
+                    "1.000000e+00, 0.750000)")
     clock = lane.table_text("bk0", "k0", points, factor="{vdd}")
     assert clock.startswith("bk0 k0 0 v = {vdd} * pwl(time, 0.000000e+00, -1.000000")
+
+
+# ----------------------------------------------------------------------------
+# Decisive err section
+# ----------------------------------------------------------------------------
+
+def test_code_sources_step_the_threshold_bits_that_change():
+    codes = {"ctle": 5, "tap": 0, "thr": 56, "ofs_even": 32, "ofs_odd": 1, "ofs_err": 2}
+    lines = lane.code_sources(codes, [(1e-9, 40), (2e-9, 56)])
+    # 56 is 111000 and 40 is 101000: bit 4 alone falls, one driver edge after the first step, and rises again
+    assert "rc_thr4 thr4 thr4_drive 2200" in lines
+    assert ("bc_thr4 thr4_drive 0 v = {vdd} * pwl(time, 0.000000e+00, 1.000000, 1.000000e-09, 1.000000, "
+            "1.020000e-09, 0.000000, 2.000000e-09, 0.000000, 2.020000e-09, 1.000000, 1.000000e+00, 1.000000)"
+            ) in lines
+    assert "rc_thr5 thr5 vdd 2200" in lines
+    assert "rc_thr3 thr3 vdd 2200" in lines
+    assert "rc_thr0 thr0 0 2200" in lines
+    assert sum(line.startswith("bc_") for line in lines) == 1
+    assert len(lines) == len(lane.code_sources(codes)) + 1
+    rising = lane.code_sources(dict(codes, thr=40), [(1e-9, 56)])
+    assert ("bc_thr4 thr4_drive 0 v = {vdd} * pwl(time, 0.000000e+00, 0.000000, 1.000000e-09, 0.000000, "
+            "1.020000e-09, 1.000000, 1.000000e+00, 1.000000)") in rising
+
+
+def test_decisive_steps_go_down_and_back_inside_the_run():
+    (down, low), (up, back) = lane.decisive_steps(56)
+    assert (low, back) == (56 - lane.DECISIVE_DROP, 56)
+    assert up - down == pytest.approx(lane.DECISIVE_UI * lane.UNIT)
+    assert lane.SETTLE_UI * lane.UNIT < down and up < lane.TOTAL_UI * lane.UNIT
+
+
+def test_code_sources_refuse_a_threshold_step_out_of_range():
+    codes = {"ctle": 5, "tap": 0, "thr": 56, "ofs_even": 32, "ofs_odd": 1, "ofs_err": 2}
+    with pytest.raises(lane.LaneError):
+        lane.code_sources(codes, [(1e-9, 64)])
+    with pytest.raises(lane.LaneError):
+        lane.code_sources(codes, [(1e-9, "forty")])
+    with pytest.raises(lane.LaneError):
+        lane.code_sources(codes, [(2e-9, 40), (1e-9, 56)])
+
+
+def test_decisive_code_drops_below_the_ones_level_and_stops_at_midscale():
+    assert lane.decisive_code(56) == 56 - lane.DECISIVE_DROP
+    assert lane.decisive_code(lane.MIDSCALE + 3) == lane.MIDSCALE
+    with pytest.raises(lane.LaneError):
+        lane.decisive_code(70)
+
+
+def prbs_errors(count=400):
+    """Model error samples on every even bit, from a PRBS, so that moved positions agree about half the time."""
+    values = measure.prbs15(count // 2 + 100)[100:]
+    return {2 * index: int(value) for index, value in enumerate(values[:count // 2])}
+
+
+def err_lanes(model_errors, lane0, count):
+    """Err lane samples that carry the model's error samples as if lane0 held bit lane0."""
+    from model.bitmodel import ERR_BIT
+    return {name: np.array([model_errors[lane0 + ERR_BIT[index] + 8 * k] for k in range(count)], dtype=np.int8)
+            for index, name in enumerate(lane.ERRS[::-1])}
+
+
+def test_error_agreement_of_identical_lanes_is_whole_and_halves_when_moved():
+    model_errors = prbs_errors()
+    scores = lane.error_agreement(err_lanes(model_errors, 16, 40), {"lane0": 16}, model_errors)
+    assert scores[0] == (100.0, 160)
+    for shift in (-4, -2, 2, 4):
+        assert 30.0 < scores[shift][0] < 70.0
+
+
+def test_error_agreement_moves_its_own_score_with_the_samples():
+    model_errors = prbs_errors()
+    levels = err_lanes(model_errors, 16, 40)
+    for name, index in (("err0", 3), ("err2", 11), ("err3", 30)):
+        levels[name][index] = 1 - levels[name][index]
+    own = lane.error_agreement(levels, {"lane0": 16}, model_errors)[0]
+    assert own == (pytest.approx(100.0 * 157 / 160), 160)
+
+    # the same samples two bits late score their own agreement at +2 and not at -2
+    late = err_lanes(model_errors, 18, 40)
+    early = err_lanes(model_errors, 14, 40)
+    for name, index in (("err0", 3), ("err2", 11), ("err3", 30)):
+        late[name][index] = 1 - late[name][index]
+        early[name][index] = 1 - early[name][index]
+    scores = lane.error_agreement(late, {"lane0": 16}, model_errors)
+    assert scores[2][0] == pytest.approx(own[0])
+    assert scores[-2][0] < 70.0
+    scores = lane.error_agreement(early, {"lane0": 16}, model_errors)
+    assert scores[-2][0] == pytest.approx(own[0])
+    assert scores[2][0] < 70.0
+
+
+def test_error_agreement_counts_only_its_window():
+    model_errors = prbs_errors()
+    levels = err_lanes(model_errors, 16, 40)
+    # every sample stated at bit 200 or later is wrong, and none of them may count
+    for index, name in enumerate(lane.ERRS[::-1]):
+        stated = 16 + 2 * index + 8 * np.arange(40)
+        levels[name][stated >= 200] = 1 - levels[name][stated >= 200]
+    before = lane.error_agreement(levels, {"lane0": 16}, model_errors, windows=((-np.inf, 200),))
+    assert before[0] == (100.0, 92)
+    after = lane.error_agreement(levels, {"lane0": 16}, model_errors, windows=((200, np.inf),))
+    assert after[0] == (0.0, 68)
+    both = lane.error_agreement(levels, {"lane0": 16}, model_errors, windows=((-np.inf, 100), (250, 300)))
+    assert both[0] == (pytest.approx(100.0 * 42 / 67), 67)
+    with pytest.raises(lane.LaneError):
+        lane.error_agreement(levels, {"lane0": 16}, model_errors, windows=((1000, np.inf),))
+
+
+def test_error_agreement_refuses_missing_and_garbled_samples():
+    model_errors = prbs_errors()
+    levels = err_lanes(model_errors, 16, 40)
+    with pytest.raises(lane.LaneError):
+        lane.error_agreement({name: levels[name] for name in lane.ERRS[1:]}, {"lane0": 16}, model_errors)
+    with pytest.raises(lane.LaneError):
+        lane.error_agreement(levels, {}, model_errors)
+    for garbled in (np.full(40, 5), np.full(40, np.nan), np.zeros((2, 20))):
+        with pytest.raises(lane.LaneError):
+            lane.error_agreement(dict(levels, err1=garbled), {"lane0": 16}, model_errors)
+    with pytest.raises(lane.LaneError):
+        lane.error_agreement(levels, {"lane0": 16}, model_errors | {16: 3})
+
+
+class Slicer:
+    sampling_delay = 10e-12
+    aperture = 4e-12
+
+
+def test_error_margins_are_the_summer_sample_less_the_threshold():
+    t = np.arange(0, 1e-9, 1e-12)
+    replay = {"t": t, "even": 1e8 * t - 0.05}
+    margins = lane.error_margins(replay, Slicer(), 0.02, {4: 100e-12, 6: 300e-12})
+    # 1e8 V/s over 10 ps of sampling delay is 1 mV, so a missed delay or a swapped sign shows
+    assert margins[4] == pytest.approx(1e8 * 110e-12 - 0.05 - 0.02)
+    assert margins[6] == pytest.approx(1e8 * 310e-12 - 0.05 - 0.02)
+
+
+def test_section_bits_find_the_first_bit_after_a_time():
+    times = {10: 1e-9, 12: 1.2e-9, 14: 1.4e-9}
+    assert lane.section_bits(times, 1.1e-9) == 12
+    assert lane.section_bits(times, 1.2e-9) == 12
+    with pytest.raises(lane.LaneError):
+        lane.section_bits(times, 2e-9)
+
+
+def test_err_checks_on_ideal_blocks_pass_a_stepped_lane_and_fail_a_stuck_one():
+    from model.bitmodel import ERR_BIT, Blocks, Receiver
+    from model.bitmodel.synthetic import ideal_blocks
+
+    # ones at 100 mV with a 20 mV post-cursor, threshold 98 mV trained and 34 mV stepped
+    rx = Receiver(Blocks.from_dict(ideal_blocks(echo=0.2)), rate=lane.RATE)
+    codes = {"ctle": 50, "tap": 0, "thr": 56, "ofs_even": 32, "ofs_odd": 32, "ofs_err": 32}
+    delay = rx.sampling_phase(50)
+    bits = lane.pattern()[1][:240]
+    sent = 2.0 * bits - 1.0
+    start, stop = 20 * lane.UNIT, 260 * lane.UNIT
+    steps = [(100 * lane.UNIT, 40), (200 * lane.UNIT, 56)]
+    origin = start + 0.3e-9
+    first = origin + 10 * lane.UNIT
+    replay = rx.replay(sent, start, codes, delay, stop)
+    trained, times = lane.replay_error_samples(replay, bits, origin, first, stop)
+    stepped, _ = lane.replay_error_samples(rx.replay(sent, start, dict(codes, thr=40), delay, stop), bits, origin,
+                                           first, stop)
+    lane0 = min(trained) + 8
+
+    def err_lanes_of(source):
+        return {name: np.array([source(lane0 + ERR_BIT[index] + 8 * k) for k in range(26)], dtype=np.int8)
+                for index, name in enumerate(lane.ERRS[::-1])}
+
+    good = err_lanes_of(lambda bit: stepped[bit] if steps[0][0] <= times[bit] < steps[1][0] else trained[bit])
+    scores, decisive, code, margin = lane.err_checks(rx, replay, sent, start, codes, delay, stop, bits, origin, first,
+                                                     good, {"lane0": lane0}, steps)
+    assert code == 40
+    assert scores[0][0] == 100.0 and decisive[0][0] == 100.0
+    assert decisive[0][1] >= 30
+    assert all(decisive[shift][0] < 70.0 for shift in (-4, -2, 2, 4))
+    assert margin == pytest.approx(0.080 - 0.034, abs=1e-3)
+
+    # err lanes that never took the step, as on the trained threshold, fail the decisive check
+    stuck = err_lanes_of(lambda bit: trained[bit])
+    _, decisive, _, _ = lane.err_checks(rx, replay, sent, start, codes, delay, stop, bits, origin, first, stuck,
+                                        {"lane0": lane0}, steps)
+    assert decisive[0][0] < 80.0
+
+
+def test_step_limit_follows_the_process_and_falls_back_to_ff():
+    assert lane.step_limit("ff") == 4e-12
+    assert lane.step_limit("tt") == 5e-12
+    assert lane.step_limit("ss") == 5e-12
+    assert lane.step_limit("ss_cold") == 4e-12
+    assert lane.step_limit(None) == 4e-12
+
+
+def test_deck_carries_the_step_limit_and_the_threshold_steps(tmp_path):
+    codes = {"ctle": 55, "tap": 0, "thr": 56, "ofs_even": 31, "ofs_odd": 31, "ofs_err": 33}
+    _, bits = lane.pattern()
+    stop = lane.TOTAL_UI * lane.UNIT
+    steps = lane.decisive_steps(56)
+    path, _ = lane.deck("long", codes, 2.0 * bits - 1.0, 140e-12, stop, tmp_path, "header", "cells", "flops", steps,
+                        lane.step_limit("tt"))
+    text = path.read_text()
+    assert f".tran 1p {stop:.6e} 0 5e-12" in text
+    assert "rc_thr4 thr4 thr4_drive 2200" in text
+    path, _ = lane.deck("long", codes, 2.0 * bits - 1.0, 140e-12, stop, tmp_path, "header", "cells", "flops")
+    text = path.read_text()
+    assert f".tran 1p {stop:.6e} 0 4e-12" in text
+    assert "thr4_drive" not in text

@@ -158,3 +158,32 @@ def test_own_runs_train_again_in_each_folder_and_refuse_flags(runs, tmp_path):
     runs["training"] = {"codes": dict(CODES), "flags": {"done": 1}}
     with pytest.raises(corner.CornerError, match="STATUS"):
         corner.own_runs("long", tmp_path / "four", *arguments)
+
+
+# ----------------------------------------------------------------------------
+# Trainings on channels beyond the modes
+# ----------------------------------------------------------------------------
+
+def test_a_ctle_fail_on_a_channel_longer_than_the_lead_in_still_gets_margins(runs, tmp_path, capsys):
+    # 2.2 ns of channel is more than the 16 UI of lead-in of the model's
+    # sampling-phase rule, so the phase comes from the isolated one alone
+    runs["figures"] = ideal_blocks(level=LEVEL, delay=2.2e-9, codes=(50,))
+    runs["training"] = training(ctle_fail=1)
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["flag_ctle_fail"] == 1 and "train_us" not in figures
+    assert figures["margin_mv"] == pytest.approx(2e3 * (LEVEL - Q * NOISE), abs=0.05)
+    assert figures["margin_ui"] > 0.8
+    assert "training ended with ctle_fail" in printed.out
+
+
+def test_a_training_that_could_not_run_fails_the_bench_with_a_message(runs, monkeypatch, tmp_path, capsys):
+    from tb import train
+
+    def stopped(figures_path, channel, folder):
+        raise train.TrainingError("the training run stopped: ModelError: nokit")
+
+    monkeypatch.setattr("tb.train.train", stopped)
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 1 and not figures
+    assert "model bench failed: training could not run" in printed.err

@@ -21,6 +21,7 @@ CLOCK_EDGE = 15e-12
 IDLE_UI    = 20
 PULSE_UI   = 36
 LEAD_UI    = 16
+SPREAD_UI  = 48
 
 LAUNCH        = 1e-9
 STREAM_POINTS = 32
@@ -162,27 +163,36 @@ class Receiver:
 
     def sampling_phase(self, code):
         """Bench ck0 delay, in [UI, 2 UI), that puts the slicer clock edge midway between the half-height
-        crossings of an isolated one at the summer output, tap off. The lane bench uses the same rule."""
+        crossings of an isolated one at the summer output, tap off. The lane bench uses the same rule.
+
+        The isolated one is the run that carries it less the same run without it, because on a lossy or long
+        channel the summer is still settling from the lead-in when the one arrives. Where the summer's own
+        highest point lies inside the one's half-height span, the summer's crossings give the phase, as they
+        always did on channels that settle within the lead-in. Where the one never falls back under half its
+        height inside the window, the edge goes on its peak, so every code has a phase.
+        """
         self._ctle_code(code)
         if code not in self._phases:
-            levels = -np.ones(PULSE_UI)
-            levels[LEAD_UI] = 1
             start = IDLE_UI * self.unit
-            stop = start + PULSE_UI * self.unit
-            t = grid(stop)
-            summer = self.chain(driver(levels, start, self.unit, t), code)
-
             launch = start + LEAD_UI * self.unit
-            window = (t > launch) & (t < stop)
-            baseline = float(np.median(summer[window]))
-            top = int(np.argmax(np.where(window, summer, -np.inf)))
-            half = (baseline + summer[top]) / 2
-            before = np.flatnonzero((summer[:top] < half) & window[:top])
-            after = np.flatnonzero((summer[top:] < half) & window[top:])
-            if not before.size or not after.size:
-                raise ModelError(f"at CTLE code {code} the isolated one never rose above half its height")
-            peak = (t[before[-1]] + t[top + after[0]]) / 2
-            self._phases[code] = (peak - launch - self.blocks.buffer_delay - CLOCK_EDGE / 2) % self.unit + self.unit
+            levels = -np.ones(LEAD_UI + SPREAD_UI)
+            t = grid(start + levels.size * self.unit)
+            without = self.chain(driver(levels, start, self.unit, t), code)
+            levels[LEAD_UI] = 1
+            one = self.chain(driver(levels, start, self.unit, t), code) - without
+            centre, top, span = half_height(t, one, t > launch, 0.0)
+            if centre is None:
+                centre = t[top]
+
+            # the summer's own crossings over the first PULSE_UI
+            levels = levels[:PULSE_UI]
+            t = grid(start + PULSE_UI * self.unit)
+            summer = self.chain(driver(levels, start, self.unit, t), code)
+            window = t > launch
+            own, highest, _ = half_height(t, summer, window, float(np.median(summer[window])))
+            if own is not None and span is not None and span[0] <= t[highest] <= span[1]:
+                centre = own
+            self._phases[code] = (centre - launch - self.blocks.buffer_delay - CLOCK_EDGE / 2) % self.unit + self.unit
         return self._phases[code]
 
     def sampling_offset(self, code, clock_delay):
@@ -316,6 +326,23 @@ class Receiver:
                                    spectrum(self.blocks.gain_response, freq),
                                    spectrum(self.blocks.summer_response, freq))
         return self._impulses[key]
+
+
+def half_height(t, wave, window, floor):
+    """Centre of the highest point of wave inside window, midway between the last point under half height
+    before it and the first after it, half height lying midway from floor to the highest point.
+
+    Returns the centre, the index of the highest point and the span between those two points. Centre and span
+    are None where either point is missing or the highest point is not above floor.
+    """
+    top = int(np.argmax(np.where(window, wave, -np.inf)))
+    half = (floor + wave[top]) / 2
+    before = np.flatnonzero((wave[:top] < half) & window[:top])
+    after = np.flatnonzero((wave[top:] < half) & window[top:])
+    if wave[top] <= floor or not before.size or not after.size:
+        return None, top, None
+    span = (t[before[-1]], t[top + after[0]])
+    return (span[0] + span[1]) / 2, top, span
 
 
 def check_offsets(offsets):
