@@ -37,15 +37,19 @@ DECISIVE_DROP = 16
 DAC_SETTLE = 0.5e-9
 MIDSCALE = 32
 
-# capture window of the gearbox's flops, the largest setup (55.7 ps) and
-# hold time (76.1 ps) in the kit's sequential Liberty (RVT, SS) over every
-# data and clock slew, rounded up
+# Capture window at the lane outputs. The gearbox's DFFHQx4 and DFFLQx4 need
+# at most 40.2 ps of setup and 64.5 ps of hold at D (the kit's LVT
+# sequential Liberty, SS, every data and clock slew), behind a port buffer
+# of 19 to 32 ps at SS. The window was set by the RVT x1 flops (55.7 and
+# 76.1 ps) and is kept. The flow times the ports through the buffer and the
+# clock tree.
 SETUP = 60e-12
 HOLD = 80e-12
 
-# This window puts the run of 15 ones mid-run, and the pads of both channels
-# average under 1 mV over the first 127 UI (from the ladders' pulse responses),
-# so a charged coupling capacitor stands out.
+# This window puts the run of 15 ones mid-run. Every such window of PRBS15
+# holds 3 or more ones over zeros in its first 127 bits, so the pads' mean
+# there is not zero (about 12 mV on the long channel) and the coupling
+# capacitors' charge is read as the pads' offset from the bits sent.
 PATTERN_START = 32302
 
 UPPER = ["spice/frontend.sp", "spice/dfe.sp", "spice/lane.sp", "spice/clocking.sp", "spice/demux.sp"]
@@ -323,8 +327,9 @@ def figures_of(t, waves, bits, vdd, start):
     pad = waves["inp"] - waves["inn"]
     pad_delay = measure.delay(t, pad, bits[:300], start, UNIT)
     figure["pad_delay_ps"] = pad_delay * 1e12
-    opening_window = (t >= pad_delay) & (t < pad_delay + 127 * UNIT)
+    opening_window = (t >= start + pad_delay) & (t < start + pad_delay + 127 * UNIT)
     figure["pad_mean_mv"] = 1e3 * float(np.mean(pad[opening_window]))
+    figure["pad_offset_mv"] = 1e3 * measure.pad_offset(t, pad, bits, start, UNIT, pad_delay)
 
     # what the gearbox's flops captured, against the sent bits
     first = start + pad_delay + SETTLE_UI * UNIT
@@ -579,8 +584,8 @@ def main():
         print(f"lane bench failed: {problem}", file=sys.stderr)
         return 1
 
-    if abs(result["pad_mean_mv"]) > 5:
-        print(f"lane bench failed: the pads' mean differential over the first 127 UI is {result['pad_mean_mv']:.2f} mV, "
+    if abs(result["pad_offset_mv"]) > 5:
+        print(f"lane bench failed: the pads' differential offset from the bits sent is {result['pad_offset_mv']:.2f} mV, "
               "so the coupling capacitors are not centred", file=sys.stderr)
         return 1
     order = [result[f"word_bit_{lane}"] for lane in LANES[::-1]]

@@ -95,6 +95,27 @@ def delay(t, v, bits, start, unit, longest=3e-9, step=0.5e-12):
     return float(np.argmax(score) * step)
 
 
+def pad_offset(t, v, bits, start, unit, lag, taps=24):
+    """The offset of waveform v from the bits sent, the constant of a least-squares fit of v at each bit's
+    centre (lag after its launch) to that bit and the taps - 1 before it, taken as zero before the first.
+
+    A pattern whose ones and zeros are not balanced moves v's mean but not this constant, which a charged
+    coupling capacitor or an offset in the path moves.
+    """
+    t, v = _waveform(t, v)
+    bits = np.asarray(bits)
+    if bits.size <= 2 * taps or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"a pad offset needs more than {2 * taps} bits of 0 and 1")
+    levels = np.concatenate((np.zeros(taps - 1), 2.0 * bits - 1.0))
+    rows = np.lib.stride_tricks.sliding_window_view(levels, taps)[:, ::-1]
+    centres = start + lag + (np.arange(bits.size) + 0.5) * unit
+    if centres[-1] > t[-1] or centres[0] < t[0]:
+        raise MeasureError("the waveform ends before the last bit has reached it")
+    design = np.column_stack((rows, np.ones(bits.size)))
+    solution, *_ = np.linalg.lstsq(design, np.interp(centres, t, v), rcond=None)
+    return float(solution[-1])
+
+
 def align(received, sent, spacing, offsets):
     """Best offset o of a lane's samples, received[k] = sent[o + spacing*k], and its errors and bits."""
     received = np.asarray(received)

@@ -16,12 +16,12 @@ from benches import lane, measure, spice  # noqa: E402
 
 ROOT = lane.ROOT
 
-# Enough for the coupling capacitors to show a charge over the first 127 UI
-# and for every lane to be aligned on a dozen of its own bits. The run goes
+# Enough for the pads' offset from the bits sent to show a charged coupling
+# capacitor, and for every lane to be aligned on a dozen of its own bits. The run goes
 # on past the window for the 3 ns over which the pad delay is searched.
 SENT_UI = 150
 TAIL_UI = 40
-PAD_MEAN_MAX_MV = 5.0
+PAD_OFFSET_MAX_MV = 5.0
 
 
 class PolarityError(RuntimeError):
@@ -44,9 +44,9 @@ def compare(runs):
         raise PolarityError("a run starting on a one and one starting on a zero are needed")
     faults = []
     for first, result in sorted(runs.items()):
-        if abs(result["pad_mean_mv"]) > PAD_MEAN_MAX_MV:
-            faults.append(f"starting on a {first}, the pads' mean over the first 127 UI is "
-                          f"{result['pad_mean_mv']:.2f} mV")
+        if abs(result["pad_offset_mv"]) > PAD_OFFSET_MAX_MV:
+            faults.append(f"starting on a {first}, the pads' offset from the bits sent is "
+                          f"{result['pad_offset_mv']:.2f} mV")
     if runs[0]["errors"] != runs[1]["errors"]:
         faults.append(f"{runs[1]['errors']} errors starting on a one against {runs[0]['errors']} on a zero")
     return faults
@@ -87,6 +87,7 @@ def main():
             print(f"starts_{first}_errors = {result['errors']}")
             print(f"starts_{first}_bits = {result['bits']}")
             print(f"starts_{first}_pad_mean_mv = {result['pad_mean_mv']:.3f}")
+            print(f"starts_{first}_pad_offset_mv = {result['pad_offset_mv']:.3f}")
         faults = compare(runs)
     except (lane.LaneError, measure.MeasureError, bench.CornerError, BlockError, ModelError, PolarityError) as problem:
         if isinstance(problem, bench.TrainingFlagged):

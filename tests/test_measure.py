@@ -288,3 +288,53 @@ def test_relative_error_refuses_a_shut_eye_and_garbage():
         measure.relative_error_pct(0.01, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.relative_error_pct(float("nan"), 0.05)
+
+
+# ----------------------------------------------------------------------------
+# Pads' offset from the bits sent
+# ----------------------------------------------------------------------------
+
+
+
+def pads(bits, offset, start=2e-9, lag=1e-9, gain=0.15):
+    """Pads driven through a pulse three bits long, plus a constant offset, sampled every picosecond."""
+    t = np.arange(0.0, start + lag + (len(bits) + 8) * UNIT, 1e-12)
+    levels = 2.0 * np.asarray(bits) - 1.0
+    shape = np.array([0.2, 1.0, 0.35, -0.1])
+    v = np.full(t.size, offset)
+    for index, level in enumerate(levels):
+        for tap, height in enumerate(shape):
+            inside = (t >= start + lag + (index + tap) * UNIT) & (t < start + lag + (index + tap + 1) * UNIT)
+            v[inside] += gain * height * level
+    return t, v
+
+
+def unbalanced_bits():
+    bits = measure.prbs15(300)
+    bits[:40] = 1
+    return bits
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3, 6e-3, 0.0])
+def test_pad_offset_reads_the_offset_and_not_the_pattern(offset):
+    bits = unbalanced_bits()
+    t, v = pads(bits, offset)
+    found = measure.pad_offset(t, v, bits, 2e-9, UNIT, 1e-9)
+    assert found == pytest.approx(offset, abs=0.05e-3)
+    assert abs(np.mean(v) - offset) > 5e-3
+
+
+def test_pad_offset_refuses_short_garbled_or_cut_inputs():
+    bits = unbalanced_bits()
+    t, v = pads(bits, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_offset(t, v, bits[:40], 2e-9, UNIT, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_offset(t, v, np.where(bits == 1, 2, 0), 2e-9, UNIT, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.pad_offset(t[: t.size // 2], v[: t.size // 2], bits, 2e-9, UNIT, 1e-9)
+    broken = v.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.pad_offset(t, broken, bits, 2e-9, UNIT, 1e-9)
+

@@ -9,7 +9,7 @@ from benches import start_polarity as polarity
 
 
 def run(errors, mean):
-    return {"errors": errors, "pad_mean_mv": mean}
+    return {"errors": errors, "pad_offset_mv": mean}
 
 
 def test_window_is_kept_or_inverted_to_start_on_the_asked_bit():
