@@ -329,7 +329,8 @@ def figures_of(t, waves, bits, vdd, start):
     figure["pad_delay_ps"] = pad_delay * 1e12
     opening_window = (t >= start + pad_delay) & (t < start + pad_delay + 127 * UNIT)
     figure["pad_mean_mv"] = 1e3 * float(np.mean(pad[opening_window]))
-    figure["pad_offset_mv"] = 1e3 * measure.pad_offset(t, pad, bits, start, UNIT, pad_delay)
+    arrived = min(len(bits), int((t[-1] - start - pad_delay) / UNIT))
+    figure["pad_offset_mv"] = 1e3 * measure.pad_offset(t, pad, bits[:arrived], start, UNIT, pad_delay)
 
     # what the gearbox's flops captured, against the sent bits
     first = start + pad_delay + SETTLE_UI * UNIT
