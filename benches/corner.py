@@ -149,7 +149,11 @@ def own_runs(channel, folder, header, cells, corner, vdd, allow_flags=False):
     """Block runs and training of one corner and channel mode in this bench's own folder, read by nothing else."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     figures, path = block_figures(channel, folder, header, cells, corner, vdd)
+    runs = json.loads((Path(folder) / "blocks" / "runs.json").read_text())["cpu_s"]
+    print(f"own_block_runs = {len(runs)}")
+    print(f"own_block_runs_cpu_s = {sum(runs.values()):.1f}")
     trained = train(path, channel, folder)
+    print(f"own_training_cycles = {trained.get('cycles')}")
     check_flags(trained, folder, allow_flags)
     return figures, path, trained
 

@@ -1064,12 +1064,11 @@ Beyond the rows of section 6, the items of the following table are open.
        still moves by up to about 0.4 mV with the decisions of the slicer
        that shares its summer output. Such a die would end training with
        offset_fail.
-   * - Lossy channels
-     - Training does not end on channels of 32 dB and more (section 8).
-   * - Gearbox load
-     - The lane bench loads each lane output with the input stages of the
-       kit's x1 RVT flops, and the routed logic uses x4 LVT flops. Their D
-       and CLK devices have the same fin counts.
+   * - Channels beyond a mode
+     - Training ends done on every channel of the loss sweep. Up to 4 dB
+       beyond a mode's supported loss it ends with no flag on an eye that
+       is closed at 1e-12, because the CTLE check counts at about 1e-3
+       (section 8).
 
 16 Sign-off
 -----------

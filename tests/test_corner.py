@@ -2,6 +2,8 @@
 # test_corner.py    kit flip-flops and corner files of the benches
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from benches import corner
@@ -67,6 +69,8 @@ def test_mode_codes_are_eight_each_and_apart():
 def fake_runs(monkeypatch, tmp_path, calls):
     def block_figures(channel, folder, header, cells, corner_name, vdd):
         calls.append(("blocks", channel, corner_name))
+        (Path(folder) / "blocks").mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "blocks" / "runs.json").write_text('{"cpu_s": {"tap": 18.5, "frontend_ac": 4.0}}')
         path = corner.Path(folder) / "blocks.json"
         path.write_text(corner.json.dumps({"corner": corner_name, "channel": channel}))
         return {"corner": corner_name, "channel": channel}, path

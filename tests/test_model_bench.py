@@ -34,6 +34,8 @@ def runs(monkeypatch, tmp_path):
     state = {"figures": ideal_blocks(level=LEVEL, codes=(50,)), "training": training(), "trainings": 0}
 
     def block_figures(channel, folder, header, cells, corner_name, vdd):
+        (Path(folder) / "blocks").mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "blocks" / "runs.json").write_text('{"cpu_s": {"tap": 18.5, "frontend_ac": 4.0}}')
         path = Path(folder) / "blocks.json"
         path.write_text(json.dumps(state["figures"]))
         return state["figures"], path
@@ -68,6 +70,8 @@ def bench(tmp_path, capsys, name="run"):
 
 def test_a_clean_training_reports_its_time_and_margins(runs, tmp_path, capsys):
     status, figures, _ = bench(tmp_path, capsys)
+    assert figures["own_block_runs"] == 2 and figures["own_block_runs_cpu_s"] == pytest.approx(22.5)
+    assert figures["own_training_cycles"] == 19255
     assert status == 0
     assert figures["train_us"] == pytest.approx(25.6733)
     assert figures["flag_done"] == 1 and figures["flag_ctle_fail"] == 0
@@ -92,7 +96,7 @@ def test_a_training_that_never_reached_done_fails_the_bench(runs, tmp_path, caps
     runs["training"] = training(done=0, busy=1, timeout=1)
     status, figures, printed = bench(tmp_path, capsys)
     assert status == 1
-    assert not figures
+    assert set(figures) == {"own_block_runs", "own_block_runs_cpu_s"}
     assert "never reached done" in printed.err
 
 
@@ -185,5 +189,5 @@ def test_a_training_that_could_not_run_fails_the_bench_with_a_message(runs, monk
 
     monkeypatch.setattr("tb.train.train", stopped)
     status, figures, printed = bench(tmp_path, capsys)
-    assert status == 1 and not figures
+    assert status == 1 and set(figures) == {"own_block_runs", "own_block_runs_cpu_s"}
     assert "model bench failed: training could not run" in printed.err

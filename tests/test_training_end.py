@@ -5,6 +5,8 @@
 import json
 import sys
 
+from pathlib import Path
+
 import pytest
 
 from benches import corner, lane, loss_sweep, spice, start_polarity
@@ -58,6 +60,8 @@ def bench_runs(monkeypatch, tmp_path):
     state = {"training": None}
 
     def block_figures(channel, folder, header, cells, corner_name, vdd):
+        (Path(folder) / "blocks").mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "blocks" / "runs.json").write_text('{"cpu_s": {"tap": 18.5, "frontend_ac": 4.0}}')
         path = corner.Path(folder) / "blocks.json"
         figures = ideal_blocks(level=0.1, codes=(50,))
         path.write_text(json.dumps(figures))

@@ -1,0 +1,21 @@
+.. ----------------------------------------------------------------------------
+.. gearbox-load.rst    lane outputs loaded by the wrong flip-flops
+.. ----------------------------------------------------------------------------
+
+Lane outputs loaded by the wrong flip-flops
+===========================================
+
+The lane bench loaded each lane output with the input stage of the kit's
+DFFHQNx1 or DFFLQNx1 in RVT. The routed logic places a BUFx2 input buffer
+on every lane and err port and maps the gearbox's first flops to DFFHQx4
+and DFFLQx4 in LVT, so the lane outputs never saw a flop's D pin.
+
+Each lane output now drives the whole BUFx2_ASAP7_75t_L from the kit's LVT
+netlist, and the buffer drives the D and CLK input stage of the LVT x4
+flop, with wire loads on every net. On the trained codes at tt on the long
+channel the capture margins moved from 344.1 and 309.4 ps to 345.9 and
+307.2 ps, with no bit error (``signoff sim`` of lane_long at tt, schematic).
+The keep-out window stays at 60 ps before and 80 ps after each word-clock
+edge. The LVT flops need at most 40.2 ps of setup and 64.5 ps of hold at D
+(SS Liberty), and the flow times the ports through the buffer and the clock
+tree.
