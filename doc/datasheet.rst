@@ -682,8 +682,10 @@ in the front-end step it follows the zeros' level before it returns.
 ------------------------
 
 The loss that each mode supports was found by training the RTL against the
-model over channels from 2 to 40 dB at 6 GHz (``make loss-sweep`` on this
-revision, model on schematic block runs, run by hand at tt and ss). Each
+model over channels from 2 to 40 dB at 6 GHz (``make loss-sweep``, model
+on schematic block runs, run by hand at tt and ss on the sources of
+a22bf84, whose table equals that of an earlier run on the same model and
+block runs). Each
 channel is an RLGC ladder fitted by ``channel/ladder.py`` with the long
 route's skin-effect and dielectric terms scaled by its loss over 16 dB,
 with the long route's 18 sections and 1 ns of delay, so that the 16 dB
