@@ -131,7 +131,8 @@ margin-scan: netlists requirements
 training-trace: netlists requirements
 	$(PYTHON) benches/training_trace.py --corner tt --channel long
 
-# Training and model margins from 2 to 36 dB at 6 GHz in both modes at tt
+# Training and model margins from 2 to 40 dB at 6 GHz, and on the long route
+# twice in series, in both modes at tt
 # and ss (doc/loss_sweep.png), about 11 CPU minutes a corner with JOBS
 # points at once.
 

@@ -93,14 +93,19 @@ The findings of the first review are listed in the following table.
      - Coupling capacitors start charged to a data level.
      - Blocks every lane row.
      - The driver holds zero differential for the operating point and the
-       first 20 UI; the pattern window is chosen so that both channels'
-       pads average under 1 mV over the first 127 UI.
-     - Lane bench fails when the mean pad differential over the first
-       127 UI exceeds 5 mV. ``make start-polarity`` trains at tt and runs
-       150 UI of the same window starting on a one and, inverted, on a
-       zero (schematic, run by hand): 0 errors in 133 bits both ways on the
-       long channel (pads -1.37 and +1.37 mV) and 0 errors in 132 bits both
-       ways on the short channel (pads -2.29 and +2.29 mV).
+       first 20 UI. The pads' offset is the constant of a fit of the pads
+       at each bit's centre to the last 24 bits sent, so that the pattern's
+       own imbalance does not read as charge. An earlier check took the
+       pads' mean over a window that began before the pattern had arrived
+       (see the failure note *Pads' mean read before the pattern
+       arrived*).
+     - Lane bench fails when the pads' offset exceeds 5 mV (0.58 mV at tt
+       on the long channel, ``signoff sim`` of lane_long at b680803).
+       ``make start-polarity`` trains at tt and runs 150 UI of the same
+       window starting on a one and, inverted, on a zero (schematic, run
+       by hand at b680803): 0 errors in 133 bits both ways on the long
+       channel (offsets -1.87 and +1.87 mV) and 0 errors in 132 bits both
+       ways on the short channel (-0.20 and +0.20 mV).
    * - R7
      - Slow-corner eye target leaves 4 mV of 1e-12 margin.
      - Degrades a margin.

@@ -14,7 +14,7 @@ Each lane output now drives the whole BUFx2_ASAP7_75t_L from the kit's LVT
 netlist, and the buffer drives the D and CLK input stage of the LVT x4
 flop, with wire loads on every net. On the trained codes at tt on the long
 channel the capture margins moved from 344.1 and 309.4 ps to 345.9 and
-307.2 ps, with no bit error (``signoff sim`` of lane_long at tt, schematic).
+307.2 ps, with no bit error (``signoff sim`` of lane_long at tt at b680803, schematic).
 The keep-out window stays at 60 ps before and 80 ps after each word-clock
 edge. The LVT flops need at most 40.2 ps of setup and 64.5 ps of hold at D
 (SS Liberty), and the flow times the ports through the buffer and the clock

@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2773701 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the input stages of the kit's flip-flops as the gearbox's load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 2773701 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the port buffers and gearbox flip-flops of the routed logic (the kit's LVT BUFx2 whole and the input stages of its DFFHQx4 and DFFLQx4) as the load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel. A bench's CPU includes the shared block runs and training (about 120 s) where that bench made them; in this run the lane benches made all six.
 
@@ -129,9 +129,9 @@ Longer sweeps are make targets, run by hand, whose results are recorded here and
 
 Three things failed at the crossings. The CTLE's peaking at code 63 fell to 11.42 dB at ss_passives_low, and the capacitor bank was enlarged (12.49 dB there now, 16.26 dB or more at the locked corners). The gain stage's output common mode leaves its 0.50 to 0.53 V window at ss_cold (570 mV, with 1.46 dB of compression) and at ff_hot_low (446 mV), because its common-mode reference follows the thresholds, whose process and temperature terms cancel only at the locked corners. With the second common-mode loop it read 567 mV with 1.51 dB and 3.9 mV of hysteresis at ss_cold and 453 mV at ff_hot_low. That loop's reference is now a weighted difference of a pmos stack and a weakly inverted nmos diode, set by resistor ratios, and the gain stage's sweep alone at those crossings read 511.8 mV (at most 0.33 dB, 1.40 mV of hysteresis) and 513.4 mV (0.37 dB), and 518.6 to 520.1 mV at tt, ss and ff (run by hand, schematic, `doc/xcc.rst`). At ss_cold the model's eye on the long channel was 59.3% above the transistors', from the second CTLE stage's common-mode limit after long runs. The model now carries that limit as a state, with its depth and time constant fitted from a droop run of the front end at every corner and channel mode, and a rerun of both ss_cold lanes read 9.3% on the long channel (164.4 mV on the transistors) and 6.7% on the short (210.7 mV), where the model without the state read 54.3% on the same long run (`benches/crossings.py --only lanes --crossings ss_cold`, run by hand on the cells before the new gain-stage reference and the slicer, summer and trim DAC changes, schematic). The stage gains fall with low resistors (60% of the long channel's eye is lost from ss to ss_review), but the eye stays at 73 mV or more, over the 40 mV of the specification's slow-corner row.
 
-`make loss-sweep` trains the RTL against the model over channels from 2 to 36 dB at 6 GHz in both modes at tt and ss, on ladders fitted with the long route's loss terms scaled and its delay kept (model, run by hand, `doc/loss_sweep.png`). Every point up to 28 dB trained with no failure flag. The margins meet 15 mV and 0.2 UI up to 32 dB in the short mode and up to 24 dB in the long mode at ss (28 dB at tt). At 32 dB in the long mode and 36 dB in both, training does not end: the model's sampling-phase rule stops the run at the lowest code of the mode (pending training-end-lossy, `doc/failures/loss-sweep-sampling-phase.rst`). `make margin-scan` gives the margin and bathtub against sampling phase at ss (`doc/margin_scan.png`, 0.91 and 0.81 UI wide at 15 mV on the short and long channels), and `make training-trace` the codes of one training at tt (`doc/training_trace.png`). The datasheet, sections 7, 8 and 14, gives their tables.
+`make loss-sweep` trains the RTL against the model over channels from 2 to 40 dB at 6 GHz in both modes at tt and ss, on ladders fitted with the long route's loss terms scaled and its delay kept, and on the long route twice in series (31.95 dB, 2 ns; model, run by hand on the sources of a22bf84, `doc/loss_sweep.png`). Every point ended training done. The margins meet 15 mV and 0.2 UI up to 30 dB in the short mode and up to 26 dB in the long mode, at tt and ss alike. Beyond that, training first ends with no flag on margins below the specification's or an eye closed at 1e-12 (the short mode at 32 and 34 dB, the long mode at 28 and 30 dB), and then with ctle_fail (from 36 dB in the short mode and 32 dB in the long mode). The long route twice ends with ctle_fail in the long mode and with no flag on a closed eye in the short mode. A training with no flag therefore does not prove margin on such a channel, because the CTLE check counts at about 1e-3 (`doc/failures/loss-sweep-sampling-phase.rst`, datasheet section 8). `make margin-scan` gives the margin and bathtub against sampling phase at ss (`doc/margin_scan.png`, 0.91 and 0.81 UI wide at 15 mV on the short and long channels), and `make training-trace` the codes of one training at tt (`doc/training_trace.png`). The datasheet, sections 7, 8 and 14, gives their tables.
 
-`make start-polarity` trains at tt and runs 150 UI of the lane's PRBS window starting on a one and, inverted, on a zero (review R6). On the long channel both gave 0 errors in 133 bits with the pads' mean over the first 127 UI at -1.37 and +1.37 mV; on the short channel 0 errors in 132 bits with -2.29 and +2.29 mV (run by hand).
+`make start-polarity` trains at tt and runs 150 UI of the lane's PRBS window starting on a one and, inverted, on a zero (review R6). On the long channel both gave 0 errors in 133 bits with the pads' offset from the bits sent at -1.87 and +1.87 mV; on the short channel 0 errors in 132 bits with -0.20 and +0.20 mV (run by hand at b680803, schematic). The offset is the constant of a fit of the pads to the bits sent, because the window's mean (11.8 and 14.0 mV) follows its unbalanced ones and zeros (`doc/failures/lane-pad-window.rst`).
 
 `make xcc-technique` compares the gain stage with its cascode gates on a fixed bias at the same current and load (`doc/xcc.rst`, run by hand). The cross connection adds 3.5 to 4.3% of gain and 30 to 44% of bandwidth (23.4 against 16.8 GHz at tt, 21.3 against 14.8 GHz at ss), and at equal gain 40 to 53% of bandwidth for 6 to 9% more current. Its loop gain stays at 0.03 to 0.05: at the 120 mV floor on the input devices it cannot exceed about 0.1 at equal gain, and the variants that raised it gave less than 0.05 dB at 6 GHz (`doc/failures/xcc-loop-gain.rst`). `make xcc-sweep` with four mismatch seeds moved the output common mode out of its window in 37 of 48 runs on the cell with one common-mode loop. The cell now has a second, slow loop on stacked devices: over the runs with no mismatch and with seeds 1 and 2 (36 runs in transient, called from the sweep's own code) every limit held, with the output common mode at 505.8 to 526.1 mV and hysteresis at 0.59 mV at most, and seeds 3 and 4 read 507.3 to 525.6 mV at their operating points (runs by hand, `doc/failures/xcc-cm-mismatch.rst`). A run of the sweep now takes about 3.5 CPU minutes, so the whole target takes about 3.5 CPU hours. At the crossings ss_cold and ff_hot_low the common mode still leaves its window (567 and 453 mV), and at ss_cold the slow loop raises the hysteresis to 3.9 mV (`doc/failures/crossing-xcc-output-cm.rst`).
 
