@@ -283,14 +283,29 @@ table.
      - On a channel beyond the long mode the model's sampling-phase rule
        stops training with no defined end.
      - The datasheet cannot state where a mode's supported loss ends.
-     - Not built; pending ``training-end-lossy``.
-     - None yet.
+     - The rule takes the isolated one as the run that carries it less the
+       same run without it, keeps the summer's own half-height centre where
+       the summer's peak lies in that pulse's span, and otherwise takes the
+       pulse's centre or its peak, so every code has a phase. The benches
+       report a training that ends with a flag as figures and a message.
+       Phases on the channels that trained before are unchanged to the bit.
+     - ``tests/test_bitmodel.py``, ``tests/test_training_end.py`` (the long
+       route twice in series trains in Icarus to done with ctle_fail, about
+       14 CPU s in CI) and ``make loss-sweep`` at tt and ss, 2 to 40 dB and
+       the long route twice: every point ends done (datasheet section 8,
+       run by hand on the sources of a22bf84).
    * - V3
      - The err lanes are compared with the model where the threshold sits
        on the ones' level, so the check cannot fail.
      - A swapped owner or phase slip of the error slicer passes unseen.
-     - Not built; pending ``err-lane-decisive``.
-     - None yet.
+     - For 120 UI of the lane run the threshold code drops 16 codes below
+       the trained one, and the model replays those bits at the same code.
+       The first 0.5 ns after each step is left out. The data slicers do
+       not read the threshold, so the counted bits are not disturbed.
+     - Each lane bench prints ``err_decisive_agreement_pct`` with the
+       smallest margin of the model's decisions on those samples and the
+       agreement at shifts of -4, -2, +2 and +4 bits (CI run named in the
+       README; ``tests/test_lane.py`` for the comparison).
    * - V4
      - CI took 8,343 CPU s on a shared machine, over its 8,000, with the
        offset bench at 731 to 751 CPU s a corner against 200.
