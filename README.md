@@ -19,26 +19,39 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2773701 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the port buffers and gearbox flip-flops of the routed logic (the kit's LVT BUFx2 whole and the input stages of its DFFHQx4 and DFFLQx4) as the load, reads the word from the lane outputs at each word-clock edge with the kit's largest setup and hold times as a keep-out window, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 5aa18c7 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder, and prints their CPU (`own_block_runs_cpu_s`) and the training's cycles. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the port buffers and gearbox flip-flops of the routed logic (the kit's LVT BUFx2 whole and the input stages of its DFFHQx4 and DFFLQx4) as the load, reads the word from the lane outputs at each word-clock edge with a keep-out window of 60 ps before and 80 ps after it, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
-The lane figures at each corner are listed in the following table, as short channel / long channel. A bench's CPU includes the shared block runs and training (about 120 s) where that bench made them; in this run the lane benches made all six.
+The lane figures at each corner are listed in the following table, as short channel / long channel.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Bit errors (schematic) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | Bits compared (schematic) | 536 / 528 | 536 / 528 | 536 / 528 | at least 500 |
-| Summer eye height (mV, schematic) | 274.1 / 302.1 | 195.1 / 197.4 | 306.6 / 260.4 | at least 40, long at ss |
-| Summer eye width (ps, schematic) | 79.0 / 73.5 | 78.5 / 71.0 | 79.0 / 69.5 |  |
-| Eye height, model against schematic (%) | 5.4 / 2.4 | 7.0 / 6.5 | 3.9 / 2.1 | at most 20 |
-| Eye width, model against schematic (%) | 1.9 / 0.0 | 3.2 / 0.0 | 1.3 / 2.2 | at most 20 |
-| err lanes agreeing with the model's error samples (%) | 95.8 / 98.4 | 100.0 / 81.7 | 86.7 / 93.0 |  |
-| Energy per bit (pJ, schematic) | 0.437 / 0.437 | 0.328 / 0.329 | 0.613 / 0.614 | at most 1.2 at tt |
+| Summer eye height (mV, schematic) | 274.2 / 300.5 | 195.2 / 197.6 | 306.6 / 260.4 | at least 40, long at ss |
+| Summer eye width (ps, schematic) | 79.0 / 73.5 | 78.5 / 70.5 | 79.0 / 69.5 |  |
+| Eye height, model against schematic (%) | 5.3 / 2.9 | 6.9 / 6.4 | 3.9 / 2.1 | at most 20 |
+| Eye width, model against schematic (%) | 1.9 / 0.0 | 3.2 / 0.7 | 1.3 / 2.2 | at most 20 |
+| err lanes agreeing with the model at trained codes (%) | 95.5 / 97.9 | 100.0 / 84.5 | 86.5 / 93.3 |  |
+| Pads' offset from the bits sent (mV, schematic) | 0.11 / 0.58 | 0.10 / 0.50 | 0.12 / 0.64 | at most 5 (bench) |
+| Energy per bit (pJ, schematic) | 0.437 / 0.437 | 0.328 / 0.329 | 0.614 / 0.614 | at most 1.2 at tt |
 | Latency, pad to word register clock edge (UI) | 24.6 / 24.4 | 25.1 / 25.0 | 24.3 / 24.1 | at most 48 (40 stretch) |
-| Trained CTLE, tap and threshold codes | 57, 0, 54 / 55, 0, 56 | 57, 0, 49 / 55, 0, 51 | 57, 0, 54 / 54, 0, 54 |  |
-| Energy of the front end / DFE (pJ, short channel, schematic) | 0.214 / 0.211 | 0.158 / 0.160 | 0.308 / 0.291 |  |
-| CPU of the bench (s) | 368 / 367 | 358 / 354 | 375 / 380 | 1,000 (budget) |
+| Capture setup / hold margin, worst (ps) | 346, 307 / 346, 307 | 353, 296 / 353, 297 | 343, 313 / 343, 313 | |
+| Own block runs (CPU s) | 60 / 65 | 57 / 62 | 57 / 54 |  |
+| CPU of the bench (s) | 380 / 374 | 332 / 328 | 402 / 441 | 1,000 (budget) |
+| Trained CTLE, tap and threshold codes | 57, 0, 54 / 55, 0, 56 | 57, 0, 49 / 55, 0, 51 | 57, 0, 53 / 54, 0, 54 | |
 
-The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Their figures are listed in the following table, as short channel / long channel. In this run they read the shared block runs and training that the lane benches had made, so their own CPU is small.
+For 120 UI of each lane run the error slicer's threshold code is stepped 16 codes below the trained one, so that every err sample is decided by a clear margin, and the model replays those bits at the same code (review V3). The data slicers do not read the threshold, and the counted bits stay error-free. The err lanes' agreement with the model on those samples, at the stated bit position and moved by 4 and 2 bits either way, is listed in the following table, with the smallest margin by which the model decided them and the agreement at the trained code over the rest of the run.
+
+| Corner, channel | Code (trained) | At the stated position (%) | Moved -4 / -2 / +2 / +4 bits (%) | Smallest margin (mV) | At the trained code (%) |
+|---|---|---|---|---|---|
+| tt, short | 38 (54) | 100.0 of 57 | 40.4 / 40.4 / 40.4 / 40.4 | 103.2 | 95.5 of 199 |
+| tt, long | 40 (56) | 100.0 of 57 | 42.1 / 38.6 / 40.4 / 40.4 | 110.9 | 97.9 of 194 |
+| ss, short | 33 (49) | 100.0 of 57 | 40.4 / 40.4 / 40.4 / 40.4 | 99.8 | 100.0 of 199 |
+| ss, long | 35 (51) | 100.0 of 57 | 42.1 / 38.6 / 40.4 / 40.4 | 100.6 | 84.5 of 194 |
+| ff, short | 37 (53) | 100.0 of 57 | 40.4 / 40.4 / 40.4 / 40.4 | 127.1 | 86.5 of 200 |
+| ff, long | 38 (54) | 100.0 of 57 | 42.1 / 40.4 / 40.4 / 42.1 | 115.8 | 93.3 of 194 |
+
+The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Their figures are listed in the following table, as short channel / long channel.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -46,27 +59,28 @@ The model benches train the RTL against the model at each corner and estimate th
 | Vertical margin at 12 GBd (mV) | 279 / 290 | 198 / 207 | 304 / 237 | at least 15 at ss |
 | Vertical margin at 12 GBd with 12 mV of residual offset (mV) | 255 / 266 | 174 / 183 | 280 / 213 |  |
 | Horizontal margin at 12 GBd (UI) | 0.93 / 0.85 | 0.93 / 0.83 | 0.93 / 0.81 | at least 0.2 at ss |
-| ISI-only eye at 12 GBd (mV) | 293 / 298 | 215 / 218 | 317 / 243 |  |
-| Vertical margin at 14 GBd (mV) | 276 / 279 | 197 / 191 | 300 / 223 | stretch, 15 at ss |
-| Vertical margin at 14 GBd with 12 mV of residual offset (mV) | 252 / 255 | 173 / 167 | 276 / 199 |  |
+| ISI-only eye at 12 GBd (mV) | 293 / 299 | 215 / 218 | 317 / 243 |  |
+| Vertical margin at 14 GBd (mV) | 276 / 280 | 197 / 191 | 300 / 223 | stretch, 15 at ss |
+| Vertical margin at 14 GBd with 12 mV of residual offset (mV) | 252 / 256 | 173 / 167 | 276 / 199 |  |
 | Horizontal margin at 14 GBd (UI) | 0.92 / 0.82 | 0.91 / 0.79 | 0.91 / 0.79 | stretch, 0.2 at ss |
-| Data level with 8 mV of offset, share of the threshold's top (%) | 71.5 / 79.7 | 56.6 / 62.1 | 70.2 / 74.0 | at most 80 (review T4) |
+| Data level with 8 mV of offset, share of the threshold's top (%) | 71.5 / 79.7 | 56.6 / 62.1 | 70.9 / 74.7 | at most 80 (review T4) |
 | Trained CTLE code | 57 / 55 | 57 / 55 | 57 / 54 |  |
-| CPU of the bench (s) | 3 / 3 | 3 / 3 | 3 / 3 | at most 200 (budget) |
+| Own block runs (CPU s) | 57 / 53 | 56 / 49 | 53 / 49 |  |
+| CPU of the bench (s) | 71 / 68 | 71 / 64 | 68 / 64 | at most 200 (budget) |
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 13 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 25.67 µs in every model bench, counted from reset release with the host's write: 483 cycles of offset trim, 14,267 of CTLE search, 2,000 of final LMS and 2,500 of the front-end offset step. That last step runs the threshold on the zeros' level as well as the ones', takes the mean of the two as the front end's offset, which the trim cannot see, and subtracts it from the three trim codes. In the logic bench it left a planted front-end offset of +8 mV (short channel) and -12 mV (long channel) at 1.0 mV or less at the data slicers. The trained tap is 0 at every corner, because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero.
 
-The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on trained codes (short 57, long 55), run by hand at commit a128a8e with the same figures as the CI run. The clock buffers and dividers take under 2% of the energy and the retiming and demultiplexer under 1%, because they switch small loads (the datasheet, section 9).
+The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on trained codes (short 57, long 55), run by hand at commit a128a8e with the same figures as the CI run then. The clock buffers and dividers take under 2% of the energy and the retiming and demultiplexer under 1%, because they switch small loads (the datasheet, section 9).
 
 The front-end decks give the figures in the following table.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Return loss, worst to 6 GHz (dB) | 14.33 | 12.24 | 14.47 | at least 8 |
-| CTLE peaking, code 0 (dB) | 0.52 | 0.71 | 0.33 | at most 2 |
+| CTLE peaking, code 0 (dB) | 0.53 | 0.71 | 0.32 | at most 2 |
 | CTLE peaking, code 63 (dB) | 17.84 | 16.86 | 16.26 | at least 12 |
 
-The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. Its source levels come from a DC transfer and are then corrected by a first transient, so that the deciding slicer sees 18.7 to 19.5 mV at its edge (`doc/failures/dfe-loop-drive-shortfall.rst`). The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures (71 to 104 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled. `doc/dfe_loop.rst` gives the bench and how each figure moves.
+The `dfe_loop` bench drives both first-tap loops (even slicer into the odd summer and odd into even) with the deciding slicer at 20 mV, tap code 63, and ck180 moved 4 ps early and late against ck0. Its source levels come from a DC transfer and are then corrected by a first transient, so that the deciding slicer sees 18.7 to 19.5 mV at its edge (`doc/failures/dfe-loop-drive-shortfall.rst`). The timing margin is the time from the tap's settling to 95% to the receiving slicer's clock edge. Its figures (73 to 99 CPU s a run) are listed in the following table (schematic), at the nominal wire load / with every wire load doubled. `doc/dfe_loop.rst` gives the bench and how each figure moves.
 
 | Figure (schematic) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -86,7 +100,7 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 | Slicer searches failing the result check (of 48) | 0 | 0 | 1 |  |
 | Error slicer hysteresis at the trimmed code, worst (mV) | 0.39 | 0.30 | 0.41 | one bisection step |
 | Front end's offset at the summer input, rms / worst (mV) | 5.57 / 10.24 | 4.18 / 7.68 | 6.46 / 11.85 | 3 mV rms planned |
-| CPU of the bench (s) | 511 | 493 | 547 | 200 (budget, missed) |
+| CPU of the bench (s) | 540 | 524 | 576 | 200 (budget, missed) |
 
 The hysteresis reads one step of its bisection (0.25 mV at the summer input) or less at every corner, so none is resolved. Before the StrongARM's precharge devices went from nfin 3 to nfin 9 the error slicer held 1.25 mV at the summer input (`doc/failures/offset-slicer-memory.rst`). At ff one search fails its result check, the odd slicer of seed 10, which read its final code as 2 of 4 ones in the search and 4 of 4 in the check after the other slicers had moved: a slicer's balance still moves by up to about 0.4 mV with the decisions of the slicer that shares its summer output (`doc/failures/summer-tap-pair-coupling.rst`). This stands in `signoff/pending` with its three recorded attempts. The bench stays over its 200 CPU s. One seed's transient runs 90 clock periods at about 0.3 CPU s a period, and the search with its check alone takes 46 of them with the trim DAC settled and more than one decision counted. The earlier form, nine runs a seed from their own operating points with one decision counted, took 244 CPU s at tt on the same cells and failed two checks. At ff, three seeds stopped on a time step too small at the bench's 5 ps step limit and ran again at 4 ps. The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
 
@@ -99,19 +113,13 @@ The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROA
 | Setup slack, slow / fast (ns) | 0.114 / 0.383 | at least 0 |
 | Hold slack, slow / fast (ns) | 0.044 / 0.021 | at least 0 |
 | Cells, core area | 4,724, 2,640 µm² |  |
-| CPU of the bench (s) | 1,160 | 600 (budget, missed) |
+| CPU of the bench (s) | 952 | 600 (budget, missed) |
 
 The detailed router takes about 70% of the flow's CPU in two passes over every net, and a denser floorplan made it slower (1,146 CPU s at 40% in a run by hand), so the bench stays over its budget (`doc/failures/flow-router-cpu.rst`).
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV against 212.6 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run; `signoff sim` of model_long at ss on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
 
-The clean-clone CI run of commit 2773701 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 25 min 58 s of wall time and 6,375 CPU s (6,178 s user and 197 s system), within the 8,000 CPU s that CI allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,202 s with the shared block runs and training, the offset bench 1,551 s, the flow bench 857 s and the dfe_loop bench 506 s. The faults took 509 s of wall time at the end. The run of 3af29a2 before it took 7,883 CPU s, with lane benches of 521 to 583 CPU s each; the lane transient now takes 271 to 290 CPU s on the cells of this revision. An earlier run of this revision, at 82090e9, stopped the dfe_loop bench at tt and ff (`doc/failures/dfe-loop-drive-shortfall.rst`) and took 6,172 CPU s.
-
-The release check, `signoff run signoff/lane.toml --release`, was run once in the same clean clone of 3af29a2 after CI (its first five minutes beside a `make check` of a later clone). It ended SIGNOFF PASS, with 37 of 37 rows met and all four faults caught, in 32 min 7 s and 7,192 CPU s. No row of the specification was unmet. The release check was not run again on the cells of this revision.
-
-At ss on the long channel the model's eye is 6.5% above the transistors' (12.6% in the CI run of 3af29a2): the first bit after a long run is limited by the second CTLE stage's common mode in the transistors, which the model now carries as a state fitted from a droop run of the front end (`doc/failures/model-ss-isolated-one.rst`). The err lanes agree with the model's error samples at the stated bit positions better than at any position moved by 2 or 4 bits, at every corner. They agree less where the threshold sits close to the data level, because the err samples of ones are then decided by a few millivolts.
-
-The design review and its runs are in `doc/design_review.rst`, the training logic's ports, registers and steps in `doc/logic.rst`, and each design failure met so far has a short note in `doc/failures/`. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The clean-clone CI run of commit 5aa18c7 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 29 min 3 s of wall time and 6,994 CPU s (6,781 s user and 214 s system), within the 7,000 CPU s planned for CI and the 8,000 that it allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,258 s, each with its own block runs (54 to 65 s) and training, the six model benches 406 s with theirs, the offset bench 1,640 s, the flow bench 952 s and the dfe_loop bench 504 s. The faults took 514 s of wall time at the end, most of it a second whole flow (858 CPU s) for the planted hold margin. Against the run of 836cd10 (6,004 CPU s) CI took 990 CPU s more. The model benches' own block runs and trainings added 388 s, and the lane benches 56 s, after the cheaper block runs (56 in place of 75 CPU s at tt, `doc/failures/block-run-cpu.rst`) and the lane transient's 5 ps step limit at tt and ss (`doc/failures/lane-bench-cpu.rst`) had taken back about 450 s. The flow's two runs took 193 s more and the offset bench 89 s more for unchanged work. The margin to 7,000 CPU s is small: two clean-clone runs of the same code have differed by 371 CPU s (2773701 and 836cd10), and the flow, the offset bench and the lane transients, which hold four fifths of the CPU, have no cut left that keeps their figures (their notes in `doc/failures/`). A run of commit 07496a0, which differs only in signing off four benches at a time, took the same CPU per bench and a longer wall time, so CI keeps the default.
 
 ## Runs outside CI
 
