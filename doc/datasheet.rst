@@ -1087,4 +1087,10 @@ logic, and the err lanes were compared on a section with the threshold 16
 codes down. Section 6 gives its figures, and the other sections name the
 runs of their own figures.
 
-RELEASE_PLACEHOLDER
+The release check, ``signoff run signoff/lane.toml --release``, was run once
+in a clean clone of a14826f, whose sources equal those of the CI run above
+(only documents differ), with an empty HOME. It ended SIGNOFF PASS, with 37
+of 37 rows met and the four faults caught, in 27 min 12 s and 6,783 CPU s
+(a fresh virtual environment ran ``make lane`` and ``make check`` beside it
+for most of that time). The item of section 15 is the project's own and
+holds no row of the specification.

@@ -277,8 +277,10 @@ table.
        its own run folder, from the header and cells that it is given. The
        cache, its keys and its lock are removed.
      - ``tests/test_corner.py`` (two benches give two block runs and two
-       trainings). In the CI run named in the README each model and lane
-       bench's folder holds its own ``blocks/`` runs and ``train/`` log.
+       trainings). In the CI run of 5aa18c7 each of the twelve model and
+       lane benches made its own block runs (49 to 65 CPU s) and training
+       in its folder and printed ``own_block_runs_cpu_s`` and
+       ``own_training_cycles``.
    * - V2
      - On a channel beyond the long mode the model's sampling-phase rule
        stops training with no defined end.
@@ -304,8 +306,10 @@ table.
        not read the threshold, so the counted bits are not disturbed.
      - Each lane bench prints ``err_decisive_agreement_pct`` with the
        smallest margin of the model's decisions on those samples and the
-       agreement at shifts of -4, -2, +2 and +4 bits (CI run named in the
-       README; ``tests/test_lane.py`` for the comparison).
+       agreement at shifts of -4, -2, +2 and +4 bits. In the CI run of
+       5aa18c7 all six read 100% of 57 samples at the stated position and
+       38.6 to 42.1% at every shift, with the model's smallest margin 99.8 to
+       127.1 mV (``tests/test_lane.py`` for the comparison).
    * - V4
      - CI took 8,343 CPU s on a shared machine, over its 8,000, with the
        offset bench at 731 to 751 CPU s a corner against 200.

@@ -119,7 +119,9 @@ The detailed router takes about 70% of the flow's CPU in two passes over every n
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV against 212.6 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run; `signoff sim` of model_long at ss on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
 
-The clean-clone CI run of commit 5aa18c7 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 29 min 3 s of wall time and 6,994 CPU s (6,781 s user and 214 s system), within the 7,000 CPU s planned for CI and the 8,000 that it allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,258 s, each with its own block runs (54 to 65 s) and training, the six model benches 406 s with theirs, the offset bench 1,640 s, the flow bench 952 s and the dfe_loop bench 504 s. The faults took 514 s of wall time at the end, most of it a second whole flow (858 CPU s) for the planted hold margin. Against the run of 836cd10 (6,004 CPU s) CI took 990 CPU s more. The model benches' own block runs and trainings added 388 s, and the lane benches 56 s, after the cheaper block runs (56 in place of 75 CPU s at tt, `doc/failures/block-run-cpu.rst`) and the lane transient's 5 ps step limit at tt and ss (`doc/failures/lane-bench-cpu.rst`) had taken back about 450 s. The flow's two runs took 193 s more and the offset bench 89 s more for unchanged work. The margin to 7,000 CPU s is small: two clean-clone runs of the same code have differed by 371 CPU s (2773701 and 836cd10), and the flow, the offset bench and the lane transients, which hold four fifths of the CPU, have no cut left that keeps their figures (their notes in `doc/failures/`). A run of commit 07496a0, which differs only in signing off four benches at a time, took the same CPU per bench and a longer wall time, so CI keeps the default.
+The clean-clone CI run of commit 5aa18c7 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 29 min 3 s of wall time and 6,994 CPU s (6,781 s user and 214 s system), within the 7,000 CPU s planned for CI and the 8,000 that it allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,258 s, each with its own block runs (54 to 65 s) and training, the six model benches 406 s with theirs, the offset bench 1,640 s, the flow bench 952 s and the dfe_loop bench 504 s. The faults took 514 s of wall time at the end, most of it a second whole flow (858 CPU s) for the planted hold margin. Against the run of 836cd10 (6,004 CPU s) CI took 990 CPU s more. The model benches' own block runs and trainings added 388 s, and the lane benches 56 s, after the cheaper block runs (56 in place of 75 CPU s at tt, `doc/failures/block-run-cpu.rst`) and the lane transient's 5 ps step limit at tt and ss (`doc/failures/lane-bench-cpu.rst`) had taken back about 450 s. The flow's two runs took 193 s more and the offset bench 89 s more for unchanged work. The margin to 7,000 CPU s is small: two clean-clone runs of the same code have differed by 371 CPU s (2773701 and 836cd10), and the flow, the offset bench and the lane transients, which hold four fifths of the CPU, have no cut left that keeps their figures (their notes in `doc/failures/`). A run of commit 07496a0, which differs only in signing off four benches at a time, took the same CPU per bench, 7,071 CPU s in all (over the 7,000) and 36 min 21 s, so CI keeps the default.
+
+The release check, `signoff run signoff/lane.toml --release`, was run once in a clean clone of a14826f (the sources of 5aa18c7 with these documents) with an empty HOME, and ended SIGNOFF PASS: 37 of 37 rows met, all four planted faults caught, in 27 min 12 s and 6,783 CPU s, beside a new-user run of the set-up below for most of that time.
 
 ## Runs outside CI
 
@@ -154,7 +156,7 @@ On a new machine two commands do the whole set-up and the main work:
     make lane          # block runs, training and the transistor lane at tt on both channels, eye PNGs
     make check         # tests of the measurements, the model, the block runs and the logic
 
-Each first installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb) into the Python that runs it when one is missing, and netlists the leaf cells with xschem. The lane also needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11, the stock OpenROAD-flow-scripts flow with its asap7 platform at `$FLOW_HOME` (OpenROAD, Yosys with read_slang, KLayout), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Each first installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb) into the Python that runs it when one is missing, and netlists the leaf cells with xschem. In a fresh clone of a14826f, in a new virtual environment with nothing installed and an empty HOME, `make lane` installed the packages, trained and ran both lanes at tt with 0 errors in 536 and 528 bits, and `make check` then passed 619 tests. The lane also needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Icarus Verilog 13, Python 3.11, the stock OpenROAD-flow-scripts flow with its asap7 platform at `$FLOW_HOME` (OpenROAD, Yosys with read_slang, KLayout), and the sign-off command `signoff`, which is installed on the design machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The bit-by-bit model is the package `model/bitmodel`, and it imports nothing from the benches. The bench scripts, the block runs that give the model its figures (`benches/characterise.py`) and the SPICE decks are in `benches/`, the RTL's cocotb harness and training in `tb/`. Every model and lane bench makes its own block runs and its own training of the RTL against the model in its run folder, from the header and cells that it is given. The other targets are:
 
