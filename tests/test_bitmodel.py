@@ -241,7 +241,7 @@ def with_channel(figures, delay, direct=1.0, corner=300e6, sign=1.0):
 
 
 def test_sampling_phase_finds_a_one_that_arrives_after_the_lead_in():
-    # 2.2 ns is more than the 16 UI of lead-in, so the lead-in's own edge
+    # 2.2 ns is more than the 16 UI of preamble, so the preamble's own edge
     # reaches the summer inside the window, ahead of the one
     delay = 2.2e-9
     rx = Receiver(Blocks.from_dict(with_channel(ideal_blocks(level=LEVEL, delay=DELAY), delay)))

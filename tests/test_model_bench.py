@@ -169,7 +169,7 @@ def test_own_runs_train_again_in_each_folder_and_refuse_flags(runs, tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_a_ctle_fail_on_a_channel_longer_than_the_lead_in_still_gets_margins(runs, tmp_path, capsys):
-    # 2.2 ns of channel is more than the 16 UI of lead-in of the model's
+    # 2.2 ns of channel is more than the 16 UI of preamble of the model's
     # sampling-phase rule, so the phase comes from the isolated one alone
     runs["figures"] = ideal_blocks(level=LEVEL, delay=2.2e-9, codes=(50,))
     runs["training"] = training(ctle_fail=1)

@@ -30,10 +30,10 @@ and the peak of the one, 53.4 mV high, reached only -115.0 mV. On the long
 route at code 55 the summer falls by 12.5 mV over the window and the pulse
 is 348 mV high.
 
-A channel longer than the lead-in fails in another way. The lead-in's own
+A channel longer than the preamble fails in another way. The preamble's own
 edge then reaches the summer inside the window. With the long route twice
 in series (2 ns) the one arrives 25.6 UI after its launch, beyond the
-window, so the rule measured the lead-in's edge.
+window, so the rule measured the preamble's edge.
 
 The first loss sweep cut the long route's ladder to length, so its delay
 grew with its loss, and from 24 dB no point trained. That sweep was changed
@@ -44,7 +44,7 @@ Fix
 ---
 
 The isolated one is now taken as the run that carries it less the same run
-without it, over 48 UI after the launch, so the settling of the lead-in
+without it, over 48 UI after the launch, so the settling of the preamble
 drops out and a delay of up to about 3.5 ns stays inside the window. The
 summer's own crossings still give the phase wherever the summer's highest
 point lies inside the half-height span of that difference. That holds at

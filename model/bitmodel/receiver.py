@@ -166,9 +166,9 @@ class Receiver:
         crossings of an isolated one at the summer output, tap off. The lane bench uses the same rule.
 
         The isolated one is the run that carries it less the same run without it, because on a lossy or long
-        channel the summer is still settling from the lead-in when the one arrives. Where the summer's own
+        channel the summer is still settling from the preamble when the one arrives. Where the summer's own
         highest point lies inside the one's half-height span, the summer's crossings give the phase, as they
-        always did on channels that settle within the lead-in. Where the one never falls back under half its
+        always did on channels that settle within the preamble. Where the one never falls back under half its
         height inside the window, the edge goes on its peak, so every code has a phase.
         """
         self._ctle_code(code)
