@@ -1066,6 +1066,10 @@ Beyond the rows of section 6, the items of the following table are open.
        still moves by up to about 0.4 mV with the decisions of the slicer
        that shares its summer output. Such a die would end training with
        offset_fail.
+   * - Gearbox load
+     - The lane bench loads each lane output with two port buffers, one
+       for each gearbox flop, where the routed logic has one buffer
+       driving both, so the bench's load is one BUFx2 input heavier.
    * - Channels beyond a mode
      - Training ends done on every channel of the loss sweep. Up to 4 dB
        beyond a mode's supported loss it ends with no flag on an eye that
@@ -1092,5 +1096,5 @@ in a clean clone of a14826f, whose sources equal those of the CI run above
 (only documents differ), with an empty HOME. It ended SIGNOFF PASS, with 37
 of 37 rows met and the four faults caught, in 27 min 12 s and 6,783 CPU s
 (a fresh virtual environment ran ``make lane`` and ``make check`` beside it
-for most of that time). The item of section 15 is the project's own and
-holds no row of the specification.
+for most of that time). The items of section 15 are the project's own
+and hold no row of the specification.

@@ -12,7 +12,10 @@ and DFFLQx4 in LVT, so the lane outputs never saw a flop's D pin.
 
 Each lane output now drives the whole BUFx2_ASAP7_75t_L from the kit's LVT
 netlist, and the buffer drives the D and CLK input stage of the LVT x4
-flop, with wire loads on every net. On the trained codes at tt on the long
+flop, with wire loads on every net. A lane output loads two such pairs, one
+for the falling-edge flop and one for the word register. In the routed
+logic one buffer drives both flops, so the bench loads each lane output
+with one BUFx2 input (4 fins and a wire) more than the logic does. On the trained codes at tt on the long
 channel the capture margins moved from 344.1 and 309.4 ps to 345.9 and
 307.2 ps, with no bit error (``signoff sim`` of lane_long at tt at b680803, schematic).
 The keep-out window stays at 60 ps before and 80 ps after each word-clock

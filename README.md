@@ -19,7 +19,7 @@ quay-sampler is a 12 GBd NRZ receiver lane for the host port of an accelerator, 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 5aa18c7 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder, and prints their CPU (`own_block_runs_cpu_s`) and the training's cycles. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the port buffers and gearbox flip-flops of the routed logic (the kit's LVT BUFx2 whole and the input stages of its DFFHQx4 and DFFLQx4) as the load, reads the word from the lane outputs at each word-clock edge with a keep-out window of 60 ps before and 80 ps after it, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 5aa18c7 (`signoff run signoff/lane.toml`, described at the end of this section), unless its line says otherwise. Lane figures are from the schematic netlists (no layout is drawn on ASAP7), model figures from the bit-by-bit model on that corner's block runs, and the logic's flow figures from its routed layout. The datasheet, `doc/datasheet.rst`, gives every row of the specification at every corner with its source, both channel modes, the ports, codes and registers, the supported channel loss, the energy of each block, latency and training by step, and the plots. Every model and lane bench makes its own block runs and its own training of the RTL in Icarus against the model, in its own run folder, and prints their CPU (`own_block_runs_cpu_s`) and the training's cycles. Each lane bench runs 590 UI of PRBS15 through pads, channel and the transistor lane on the codes that training found, with the port buffers and gearbox flip-flops of the routed logic (the kit's LVT BUFx2 whole and the input stages of its DFFHQx4 and DFFLQx4) as the load, with one buffer for each of the two flops that a lane output drives where the routed logic shares one (`signoff/pending`), reads the word from the lane outputs at each word-clock edge with a keep-out window of 60 ps before and 80 ps after it, and then replays the same run in the model. A run of a few hundred bits proves no error rate.
 
 The lane figures at each corner are listed in the following table, as short channel / long channel.
 
