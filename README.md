@@ -119,7 +119,7 @@ The detailed router takes about 70% of the flow's CPU in two passes over every n
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -27.7 mV against 212.6 mV (margin_long_mv, a row of the model fed by the threshold DAC's block run; `signoff sim` of model_long at ss on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.069 ns in a run by hand).
 
-The clean-clone CI run of commit 5aa18c7 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 29 min 3 s of wall time and 6,994 CPU s (6,781 s user and 214 s system), within the 7,000 CPU s planned for CI and the 8,000 that it allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,258 s, each with its own block runs (54 to 65 s) and training, the six model benches 406 s with theirs, the offset bench 1,640 s, the flow bench 952 s and the dfe_loop bench 504 s. The faults took 514 s of wall time at the end, most of it a second whole flow (858 CPU s) for the planted hold margin. Against the run of 836cd10 (6,004 CPU s) CI took 990 CPU s more. The model benches' own block runs and trainings added 388 s, and the lane benches 56 s, after the cheaper block runs (56 in place of 75 CPU s at tt, `doc/failures/block-run-cpu.rst`) and the lane transient's 5 ps step limit at tt and ss (`doc/failures/lane-bench-cpu.rst`) had taken back about 450 s. The flow's two runs took 193 s more and the offset bench 89 s more for unchanged work. The margin to 7,000 CPU s is small: two clean-clone runs of the same code have differed by 371 CPU s (2773701 and 836cd10), and the flow, the offset bench and the lane transients, which hold four fifths of the CPU, have no cut left that keeps their figures (their notes in `doc/failures/`). A run of commit 07496a0, which differs only in signing off four benches at a time, took the same CPU per bench, 7,071 CPU s in all (over the 7,000) and 36 min 21 s, so CI keeps the default.
+The clean-clone CI run of commit 5aa18c7 (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 29 min 3 s of wall time and 6,994 CPU s (6,781 s user and 214 s system), within the 7,000 CPU s planned for CI and the 8,000 that it allows, and ended SIGNOFF PASS: 37 of 37 rows met and all four planted faults caught. Of its CPU, the six lane benches took 2,258 s, each with its own block runs (54 to 65 s) and training, the six model benches 406 s with theirs, the offset bench 1,640 s, the flow bench 952 s and the dfe_loop bench 504 s. The faults took 514 s of wall time at the end, most of it a second whole flow (858 CPU s) for the planted hold margin. Against the run of 836cd10 (6,004 CPU s) CI took 990 CPU s more. The model benches' own block runs and trainings added 388 s, and the lane benches 56 s, after the cheaper block runs (56 in place of 75 CPU s at tt, `doc/failures/block-run-cpu.rst`) and the lane transient's 5 ps step limit at tt and ss (`doc/failures/lane-bench-cpu.rst`) had taken back about 450 s. The flow's two runs took 193 s more and the offset bench 89 s more for unchanged work. The margin to 7,000 CPU s is small: two clean-clone runs of the same code have differed by 371 CPU s (2773701 and 836cd10), and the flow, the offset bench and the lane transients, which hold four fifths of the CPU, have no cut left that keeps their figures (their notes in `doc/failures/`). A run of commit 07496a0, which differs only in signing off four benches at a time, took the same CPU per bench, 7,071 CPU s in all (over the 7,000) and 36 min 21 s, so CI keeps the default. The last clean-clone run, of e1c71c7 (these sources with documents and `signoff/pending` changed), ended SIGNOFF PASS in 29 min 16 s and took 7,408 CPU s (7,199 user and 210 system), with the offset bench at 1,884 CPU s and the lane benches at 2,408 for the same work. The 7,000 CPU s planned for CI is therefore not held from run to run, and it stands in `signoff/pending` (ci-cpu).
 
 The release check, `signoff run signoff/lane.toml --release`, was run once in a clean clone of a14826f (the sources of 5aa18c7 with these documents) with an empty HOME, and ended SIGNOFF PASS: 37 of 37 rows met, all four planted faults caught, in 27 min 12 s and 6,783 CPU s, beside a new-user run of the set-up below for most of that time.
 
