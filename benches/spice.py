@@ -12,7 +12,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|no such command|undefined parameter|too (few|many) parameters")
@@ -20,6 +19,26 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timeste
 
 class SpiceError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+
+def pdk_root():
+    """The kit's root from $PDK_ROOT; there is no default install path."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SpiceError("PDK_ROOT is unset: set it to the folder that holds asap7")
+    if not (Path(root) / "asap7").is_dir():
+        raise SpiceError(f"PDK_ROOT={root} holds no asap7 folder")
+    return Path(root)
+
+
+def __getattr__(name):
+    if name == "PDK_ROOT":
+        return pdk_root()
+    raise AttributeError(name)
 
 
 def corners():
@@ -33,7 +52,7 @@ def header(name="tt", overrides=None):
     """Models, temperature and parameters of a corner, as signoff writes them."""
     corner = corners()[name]
     params = dict(corner.get("params", {})) | dict(overrides or {})
-    lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+    lines = [f".include {pdk_root()}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
@@ -47,7 +66,7 @@ def write_spiceinit(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                                       f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+                                       f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
 def run(deck, folder, timeout=3600):

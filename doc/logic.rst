@@ -268,9 +268,10 @@ Nothing starts at reset, because the channel mode is a register field. After
 reset release the host writes CTRL with the mode and start together, and the
 training time runs from reset release, that write included. Every start sets
 the CTLE to the first code of the mode, the tap to code 0 and the threshold to
-mid-scale (code 32), so that the offset trim never runs against feedback from
-an earlier training. With override set, the tap and threshold written by the
-host are kept. No start-up hold-off is built into the logic. The host must
+mid-scale (code 32), so that the offset trim never runs against feedback or a
+threshold from an earlier training or from the host. With override set, the
+tap and threshold written by the host are held during the trim and loaded
+when it ends, and the LMS starts from them. No start-up hold-off is built into the logic. The host must
 not start the first training before vcm_ref has settled. The least time from
 power-up to the first start is 6 ms, from the start-up run of vcm_ref at
 every corner (3.9 ms at tt, 4.2 ms at ss, 3.3 ms at ff to within 10 mV) and
@@ -292,14 +293,12 @@ each step is 1.5 times its counted cycles.
    * - Offset trim
      - Zero asserted, tap at 0, threshold at code 32. A binary search of 6
        steps runs on all three slicers at once, 64 words a step, on the ones
-       density (512 samples a slicer). One more count of 64 words is then
-       taken at the neighbour of the final code that the search did not
-       measure.
-     - The densities at the final code and its neighbour lie on opposite
-       sides of one half, and the final code is neither 0 nor 63
-       (offset_fail).
-     - 483
-     - 724
+       density (512 samples a slicer), and ends on code F. Two more counts
+       of 64 words are then taken, at F − 1 and at F + 2, and F is loaded.
+     - n(F − 1) is at most 256 + 64, n(F + 2) at least 256 − 64, n(F + 2)
+       − n(F − 1) at least 256, and F lies within 1 to 61 (offset_fail).
+     - 552
+     - 828
    * - CTLE search
      - For each of the mode's 8 codes, sign-sign LMS on tap and threshold for
        500 words from the previous code's result. Then a 5-step binary
@@ -307,8 +306,8 @@ each step is 1.5 times its counted cycles.
        highest threshold at which fewer than 1 in 1,000 ones fall below it,
        each step counting 1,000 ones (about 250 words). A code whose LMS
        threshold ends at code 63 scores zero and is not scanned.
-     - The best code's metric is at least code 33 (ctle_fail).
-     - 14,248
+     - The best code's metric is at least code 34 (ctle_fail).
+     - 14,282
      - 21,372
    * - Final LMS
      - The best code with its tap and level, LMS to the end of the step.
@@ -334,13 +333,24 @@ each step is 1.5 times its counted cycles.
    * - Total
      -
      -
-     - 19,231 (25.6 µs)
+     - 19,334 (25.8 µs)
      -
 
 Counting starts 4 words after every code change, to cover the data path's
 latency. The word tallies are registered, so 5 cycles pass after each change
 before a word is counted. The CTLE step's cycles depend on the data, because
-the scan counts ones and not words. A PRBS15 gives 14,267 cycles.
+the scan counts ones and not words. A PRBS15 gives 14,282 cycles.
+
+The check brackets the search's result. The ones density rises with the code,
+so a slicer balanced inside code F reads at most one half at F − 1 and at
+least one half at F + 2. The bracket is three codes wide because the error
+slicer and the even data slicer share a summer output, and each one's
+balance moves by up to about 1 mV with the other's last decision, which is
+half a trim step. The search and the check count under different partner
+decisions, so a one-code bracket would fail good slicers. The slack of 64
+(one eighth of the samples) covers the counting noise of 512 samples. The
+spread of at least one half fails a slicer whose DAC does not move its
+balance, which reads one half at every code.
 
 LMS uses the error samples whose even bit was decided one. The threshold
 moves with sign(e) and the tap with sign(e)·d[n−1], where e is +1 for an
@@ -352,7 +362,8 @@ The threshold DAC is offset binary. Code c gives 246 mV·(2c − 63)/63 nominal
 at tt, about 7.8 mV a step, with no zero code. The metric of a CTLE code is the
 highest passing threshold code, and the best code is the one with the highest
 metric (the lower code on a tie). The floor of 10 mV at the summer output is
-code 33 (11.7 mV) by the same formula.
+counted from code 32, where the error slicer was trimmed, at 2·246/63 =
+7.8 mV a code, and is code 34 (15.6 mV above the slicer's zero).
 
 The front end's own offset (termination to gain stage) enters ahead of the
 summers' input-zeroing switch, so the offset trim cannot see it. The error
@@ -422,69 +433,97 @@ results from the last run.
      - Cycles (trim, CTLE, final, front end)
    * - short
      - Short route, short mode
-     - Pass, 25.7 µs, CTLE 59, residual +1.6 and +0.5 mV
-     - 483, 14,267, 2,000, 2,500
+     - Pass, 25.8 µs, CTLE 59, residual +1.6 and +0.5 mV
+     - 552, 14,282, 2,000, 2,500
    * - long
      - Long route, long mode
-     - Pass, 25.7 µs, CTLE 55, residual −0.3 and −1.4 mV
-     - 483, 14,270, 2,000, 2,500
+     - Pass, 25.8 µs, CTLE 55, residual −0.3 and −1.4 mV
+     - 552, 14,282, 2,000, 2,500
    * - restart
      - After long, short mode and start, then long mode and start, no
        reset. Each start clears tap and threshold, offset codes within 1 of
        the run from reset.
      - Pass
-     - 483, 14,248, 2,000, 2,500 and 483, 14,255, 2,000, 2,500
+     - 552, 14,262, 2,000, 2,500 and 552, 14,245, 2,000, 2,500
    * - offset_beyond_range
      - Even slicer offset of 100 mV, beyond the ±60 mV trim
-     - offset_fail, ofs_even at 63, ends after 488 cycles
-     - 483, 0, 0, 0
+     - offset_fail, ofs_even at 63, ends after 557 cycles
+     - 552, 0, 0, 0
    * - closed_eye
      - Long route with a tenth of the summer gain, so every code's data
        level is under 9 mV
-     - ctle_fail, metric code 32, ends after 14,734 cycles
-     - 483, 14,246, 0, 0
+     - ctle_fail, metric code 32, ends after 14,853 cycles
+     - 552, 14,296, 0, 0
    * - stall_timeout
      - Lanes held at zero from the start of the CTLE search, so the first
        threshold step never counts its ones
      - timeout after exactly 21,372 CTLE cycles
-     - 483, 21,372, 0, 0
+     - 552, 21,372, 0, 0
    * - prbs_errors
      - PRBS15 driven on the lanes, 7 bits flipped in 4 words after lock
      - 7 counted, lock kept, cleared by prbs_enable = 0
      - none
    * - short_frontend_offset
      - Short route with a +8 mV front-end offset
-     - Pass, 25.7 µs, trims 4 codes lower, residual +0.1 and −1.0 mV
+     - Pass, 25.8 µs, trims 4 codes lower, residual +0.1 and −1.0 mV
        (+7.7 and +6.6 mV before the correction)
-     - 483, 14,267, 2,000, 2,500
+     - 552, 14,282, 2,000, 2,500
    * - long_frontend_offset
      - Long route with a −12 mV front-end offset
-     - Pass, 25.7 µs, trims 7 codes higher, residual +1.0 and −0.1 mV
+     - Pass, 25.9 µs, trims 7 codes higher, residual +1.0 and −0.1 mV
        (−12.3 and −13.4 mV before the correction)
-     - 483, 14,319, 2,000, 2,500
+     - 552, 14,342, 2,000, 2,500
    * - trim_noise_off
      - Offsets of +13.3, −24.9 and +5.1 mV, no noise
      - Pass, codes exactly at the DAC figures' crossings
-     - 483
+     - 552
    * - trim_noise_on
      - The same offsets with 1.5 mV rms noise
      - Pass, codes within 1
-     - 483
+     - 552
+   * - trim_partner_small
+     - The even data and error slicers' balances move by 0.4 mV with the
+       other's last decision, 6 seeds with the offsets at sixths of a trim
+       step apart
+     - Pass, no offset_fail, codes within 1
+     - 552 each
+   * - trim_partner_large
+     - The same with 1 mV
+     - Pass, no offset_fail, codes within 1
+     - 552 each
+   * - trim_stuck_dac
+     - The odd slicer's DAC stuck at code 32 with −11 mV of offset
+     - offset_fail
+     - 552
+   * - trim_stuck_balanced
+     - The even slicer's DAC stuck at code 32 with the slicer balanced
+       there, so every count reads about one half
+     - offset_fail, from the spread of the bracket
+     - 552
    * - long_small_h1
      - Long route with a tap step of 59.5 mV (32 times the DAC figure),
        more than twice the first post-cursor at every code
      - Pass, tap 0, no lms_fail
-     - 483, 14,267, 2,000, 2,500
+     - 552, 14,254, 2,000, 2,500
    * - override
      - Codes written without and with override, and while busy; a start
        under override with the lanes at zero
-     - Pass, tap and threshold kept, trim ends in offset_fail
-     - 483, 0, 0, 0
+     - Pass, trim at tap 0 and threshold 32, host codes loaded at its end,
+       trim ends in offset_fail
+     - 552, 0, 0, 0
+   * - override_live
+     - Override with tap 4 and threshold 36 written, long route, live data
+     - Pass, 25.8 µs, trim residuals +0.3, +1.4 and +1.2 mV against one
+       trim step, CTLE 55
+     - 552, 14,282, 2,000, 2,500
 
 The residuals are the even and odd data slicers' offsets at the summer output
 after training. The table comes from one run of ``python3 tb/logic_bench.py``
-(model, synthetic block figures): 13 cases, no failure, no unknown output in
-the reset test.
+(model, synthetic block figures): 18 cases, no failure, no unknown output in
+the reset test. The same partner cases on the previous check, which compared
+the final code with one neighbour within 32 of 512 samples, ended in
+offset_fail on 1 of 6 seeds at 0.4 mV and on 6 of 6 at 1 mV, and passed the
+balanced stuck DAC into the CTLE search.
 
 The reset test is a plain Icarus run of ``rx_logic``. It asserts reset
 between clock edges, releases it, reads every address, starts a training,
@@ -493,7 +532,7 @@ driven from a fixed-seed LFSR. Every output bit is checked on both clock
 edges from the first release on, and any bit found at x or z is counted in
 ``reset_unknown``.
 
-The whole bench took 161 CPU seconds on one core in that run.
+The whole bench took 74 CPU seconds on one core in that run.
 ``tb/train.py`` runs one training from reset against the model of a JSON
 file of block figures, for the model and lane benches, in about 16 CPU
 seconds.

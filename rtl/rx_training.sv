@@ -41,7 +41,7 @@ module rx_training #(
     localparam int SETTLE       = SETTLE_WORDS + 1;
     localparam int TRIM_WORDS   = 64;
     localparam int TRIM_HALF    = TRIM_WORDS * 8 / 2;
-    localparam int TRIM_SLACK   = TRIM_WORDS * 8 / 16;
+    localparam int TRIM_SLACK   = TRIM_WORDS * 8 / 8;
     localparam int LMS_CYCLES   = SETTLE + 500;
     localparam int SCAN_ONES    = 1000;
     localparam int SCAN_WORDS   = SCAN_ONES / 4;
@@ -55,11 +55,12 @@ module rx_training #(
     localparam logic [5:0] MID_CODE = 6'd32;
     localparam logic [5:0] TOP_CODE = 6'd63;
 
-    // Lowest threshold code whose nominal level, 246 mV * (2c - 63) / 63,
-    // reaches the 10 mV floor of the CTLE check
+    // Lowest threshold code at least 10 mV above code 32, 2 * 246 mV / 63 a
+    // code. The error slicer was trimmed at code 32, so its zero lies there
+    // and not at the DAC's nominal 31.5.
     localparam int FLOOR_MV   = 10;
     localparam int SPAN_MV    = 246;
-    localparam int FLOOR_CODE = (63 * FLOOR_MV + SPAN_MV * 63 + 2 * SPAN_MV - 1) / (2 * SPAN_MV);
+    localparam int FLOOR_CODE = 32 + (63 * FLOOR_MV + 2 * SPAN_MV - 1) / (2 * SPAN_MV);
 
     // Half a threshold step over one trim step, 1.99 to 2.09 in the block
     // runs at tt, ss and ff, taken as 65/32
@@ -70,7 +71,7 @@ module rx_training #(
 
     // Counted cycles of each step, the scan at 4 ones a word, and time-outs
     // at 1.5 times each. SETTLE includes the tally register's cycle.
-    localparam int TRIM_COUNT  = 7 * (SETTLE + TRIM_WORDS);
+    localparam int TRIM_COUNT  = 8 * (SETTLE + TRIM_WORDS);
     localparam int CTLE_COUNT  = 8 * (LMS_CYCLES + 5 * (SETTLE + SCAN_WORDS) + 1);
     localparam int FINAL_COUNT = FINAL_CYCLES;
     localparam int FRONT_COUNT = ZERO_CYCLES + RETURN_CYCLES;
@@ -89,10 +90,11 @@ module rx_training #(
 
     // Offset trim
     logic [2:0]  trim_bit;
-    logic        checking;
+    logic [1:0]  checking;
     logic [9:0]  count_even, count_odd, count_err;
     logic [5:0]  final_even, final_odd, final_err;
-    logic [2:0]  expect_above;
+    logic [9:0]  below_even, below_odd, below_err;
+    logic [5:0]  held_tap, held_thr;
 
     // CTLE search
     logic [5:0]  range_first;
@@ -245,39 +247,49 @@ module rx_training #(
     // ------------------------------------------------------------------------
     // Offset trim decisions
     // ------------------------------------------------------------------------
-    // A six-step binary search runs on the three slicers at once, then one
-    // more count at the neighbour that the search did not measure. A slicer
-    // passes when its final code and that neighbour lie on opposite sides of
-    // one half and the final code is at neither end. The neighbour's side is
-    // judged within 1/16 of half, the counting error of 512 samples, because
-    // a balance that falls on a code reads as half there and could land on
-    // either side of it.
+    // A six-step binary search runs on the three slicers at once and ends on
+    // code F, then one count at F - 1 and one at F + 2. The ones density
+    // rises with the code. A slicer passes when n(F - 1) is at most half plus
+    // slack, n(F + 2) at least half less slack, n(F + 2) - n(F - 1) at least
+    // half, and F lies within 1 to 61. The three-code bracket absorbs the
+    // balance shift that the partner slicer's decisions cause (up to about
+    // 1 mV), so the slack covers only the counting noise of 512 samples. The
+    // difference fails a DAC that does not move a balanced slicer.
 
-    logic [2:0] above, near_above, near_below;
+    logic [2:0] above;
     logic [5:0] bit_mask;
     logic [5:0] kept_even, kept_odd, kept_err;
     logic       trim_ok;
 
-    assign above    = {err_next > 10'(TRIM_HALF), odd_next > 10'(TRIM_HALF), even_next > 10'(TRIM_HALF)};
-    assign near_above = {err_next >= 10'(TRIM_HALF - TRIM_SLACK), odd_next >= 10'(TRIM_HALF - TRIM_SLACK),
-                         even_next >= 10'(TRIM_HALF - TRIM_SLACK)};
-    assign near_below = {err_next <= 10'(TRIM_HALF + TRIM_SLACK), odd_next <= 10'(TRIM_HALF + TRIM_SLACK),
-                         even_next <= 10'(TRIM_HALF + TRIM_SLACK)};
-    assign bit_mask = 6'd1 << trim_bit;
+    assign above     = {err_next > 10'(TRIM_HALF), odd_next > 10'(TRIM_HALF), even_next > 10'(TRIM_HALF)};
+    assign bit_mask  = 6'd1 << trim_bit;
     assign kept_even = above[0] ? (ofs_even & ~bit_mask) : ofs_even;
     assign kept_odd  = above[1] ? (ofs_odd & ~bit_mask) : ofs_odd;
     assign kept_err  = above[2] ? (ofs_err & ~bit_mask) : ofs_err;
 
-    function automatic logic [5:0] neighbour(input logic [5:0] code, input logic measured_above);
-        neighbour = (measured_above || code == TOP_CODE) ? code : code + 6'd1;
+    // Bracket codes, held inside the range so a failing F loads no wrapped code
+    function automatic logic [5:0] code_below(input logic [5:0] code);
+        code_below = (code == 6'd0) ? code : code - 6'd1;
+    endfunction
+
+    function automatic logic [5:0] code_above(input logic [5:0] code);
+        code_above = (code >= TOP_CODE - 6'd1) ? TOP_CODE : code + 6'd2;
     endfunction
 
     function automatic logic within_range(input logic [5:0] code);
         within_range = (code != 6'd0) && (code != TOP_CODE);
     endfunction
 
-    assign trim_ok = ((expect_above & near_above) | (~expect_above & near_below)) == 3'b111
-                     && within_range(final_even) && within_range(final_odd) && within_range(final_err);
+    function automatic logic bracketed(input logic [5:0] code, input logic [9:0] below, input logic [9:0] upper);
+        bracketed = (code >= 6'd1) && (code <= TOP_CODE - 6'd2)
+                    && (below <= 10'(TRIM_HALF + TRIM_SLACK))
+                    && (upper >= 10'(TRIM_HALF - TRIM_SLACK))
+                    && ({1'b0, upper} >= {1'b0, below} + 11'(TRIM_HALF));
+    endfunction
+
+    assign trim_ok = bracketed(final_even, below_even, even_next)
+                     && bracketed(final_odd, below_odd, odd_next)
+                     && bracketed(final_err, below_err, err_next);
 
     // ------------------------------------------------------------------------
     // Threshold scan and ranking
@@ -350,14 +362,18 @@ module rx_training #(
             lms_fail     <= 1'b0;
             timeout      <= 1'b0;
             trim_bit     <= '0;
-            checking     <= 1'b0;
+            checking     <= '0;
             count_even   <= '0;
             count_odd    <= '0;
             count_err    <= '0;
             final_even   <= '0;
             final_odd    <= '0;
             final_err    <= '0;
-            expect_above <= '0;
+            below_even   <= '0;
+            below_odd    <= '0;
+            below_err    <= '0;
+            held_tap     <= '0;
+            held_thr     <= MID_CODE;
             range_first  <= SHORT_FIRST;
             code_index   <= '0;
             level        <= '0;
@@ -410,9 +426,10 @@ module rx_training #(
                 // ------------------------------------------------------------
                 // Idle
                 // ------------------------------------------------------------
-                // Every start clears the tap and the threshold, so the trim
-                // never sees feedback left from an earlier training, and
-                // moves the CTLE to the first code of the mode.
+                // Every start runs the trim at tap 0 and threshold 32, so it
+                // never sees feedback or a threshold left from an earlier
+                // training or written by the host. Under override the host's
+                // tap and threshold are held and loaded at the trim's end.
 
                 IDLE: begin
                     if (start) begin
@@ -426,17 +443,17 @@ module rx_training #(
                         zero        <= 1'b1;
                         range_first <= mode ? LONG_FIRST : SHORT_FIRST;
                         ctle_code   <= mode ? LONG_FIRST : SHORT_FIRST;
-                        if (!override) begin
-                            tap_code <= 6'd0;
-                            thr_code <= MID_CODE;
-                        end
+                        tap_code    <= 6'd0;
+                        thr_code    <= MID_CODE;
+                        held_tap    <= override ? tap_code : 6'd0;
+                        held_thr    <= override ? thr_code : MID_CODE;
                         ofs_even    <= MID_CODE;
                         ofs_odd     <= MID_CODE;
                         ofs_err     <= MID_CODE;
                         ones_sum    <= '0;
                         zeros_sum   <= '0;
                         trim_bit    <= 3'd5;
-                        checking    <= 1'b0;
+                        checking    <= '0;
                         count_even  <= '0;
                         count_odd   <= '0;
                         count_err   <= '0;
@@ -477,28 +494,39 @@ module rx_training #(
                             settle     <= 3'(SETTLE);
 
                             // Search step
-                            if (!checking) begin
+                            if (checking == 2'd0) begin
                                 if (trim_bit != 3'd0) begin
                                     trim_bit <= trim_bit - 3'd1;
                                     ofs_even <= kept_even | (bit_mask >> 1);
                                     ofs_odd  <= kept_odd | (bit_mask >> 1);
                                     ofs_err  <= kept_err | (bit_mask >> 1);
                                 end else begin
-                                    checking     <= 1'b1;
-                                    final_even   <= kept_even;
-                                    final_odd    <= kept_odd;
-                                    final_err    <= kept_err;
-                                    ofs_even     <= neighbour(kept_even, above[0]);
-                                    ofs_odd      <= neighbour(kept_odd, above[1]);
-                                    ofs_err      <= neighbour(kept_err, above[2]);
-                                    expect_above <= ~above;
+                                    checking   <= 2'd1;
+                                    final_even <= kept_even;
+                                    final_odd  <= kept_odd;
+                                    final_err  <= kept_err;
+                                    ofs_even   <= code_below(kept_even);
+                                    ofs_odd    <= code_below(kept_odd);
+                                    ofs_err    <= code_below(kept_err);
                                 end
 
-                            // Result check
+                            // Result check, lower code of the bracket
+                            end else if (checking == 2'd1) begin
+                                checking   <= 2'd2;
+                                below_even <= even_next;
+                                below_odd  <= odd_next;
+                                below_err  <= err_next;
+                                ofs_even   <= code_above(final_even);
+                                ofs_odd    <= code_above(final_odd);
+                                ofs_err    <= code_above(final_err);
+
+                            // Result check, upper code, then the host's codes
                             end else begin
                                 ofs_even <= final_even;
                                 ofs_odd  <= final_odd;
                                 ofs_err  <= final_err;
+                                tap_code <= held_tap;
+                                thr_code <= held_thr;
                                 zero     <= 1'b0;
                                 if (trim_ok) begin
                                     state       <= LMS;
@@ -509,8 +537,8 @@ module rx_training #(
                                     tap_sum     <= '0;
                                     best_score  <= '0;
                                     best_index  <= '0;
-                                    best_tap    <= tap_code;
-                                    best_level  <= thr_code;
+                                    best_tap    <= held_tap;
+                                    best_level  <= held_thr;
                                 end else begin
                                     state       <= IDLE;
                                     busy        <= 1'b0;

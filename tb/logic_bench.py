@@ -18,7 +18,8 @@ ROOT = simulate.ROOT
 FOLDER = ROOT / "build" / "logic"
 CASES = ["short", "long", "restart", "offset_beyond_range", "closed_eye", "stall_timeout", "prbs_errors",
          "short_frontend_offset", "long_frontend_offset", "trim_noise_off", "trim_noise_on", "long_small_h1",
-         "override"]
+         "override", "override_live", "trim_partner_small", "trim_partner_large", "trim_stuck_dac",
+         "trim_stuck_balanced"]
 
 
 # ----------------------------------------------------------------------------

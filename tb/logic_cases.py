@@ -8,8 +8,8 @@ import os
 import cocotb
 
 from model.bitmodel import Blocks, Receiver, synthetic_blocks
-from word_driver import (CODES_LINK, CODES_OFFSET, CTRL, FLAGS, LONG, OVERRIDE, PRBS, PRBS_ENABLE, START,
-                         STATUS, WORD_CLOCK_HZ, WordDriver, pack, prbs15, residual_offsets, trim_targets)
+from word_driver import (CODES_LINK, CODES_OFFSET, CTRL, FLAGS, LONG, OFFSET_NAMES, OVERRIDE, PRBS, PRBS_ENABLE,
+                         START, STATUS, WORD_CLOCK_HZ, WordDriver, pack, prbs15, residual_offsets, trim_targets)
 
 PATTERN = prbs15(32767)
 NOISE = 1.5e-3
@@ -172,11 +172,12 @@ def check_clean(case, driver, mode):
 RECEIVERS = {}
 
 
-def stream_for(figures, offsets, noise=NOISE, seed=1):
+def stream_for(figures, offsets, noise=NOISE, seed=1, coupling=0.0, stuck=None):
     key = json.dumps(figures, sort_keys=True)
     if key not in RECEIVERS:
         RECEIVERS[key] = Receiver(Blocks.from_dict(figures))
-    return RECEIVERS[key].stream(PATTERN, noise_rms=noise, seed=seed, offsets=offsets)
+    return RECEIVERS[key].stream(PATTERN, noise_rms=noise, seed=seed, offsets=offsets, coupling=coupling,
+                                 stuck=stuck)
 
 
 async def train_from_reset(driver, mode, settings=0):
@@ -353,15 +354,21 @@ async def stall_timeout(dut, case):
 # Offset trim with noise off and on
 # ----------------------------------------------------------------------------
 
-async def trim_case(dut, case, noise):
-    offsets = {"even": 13.3e-3, "odd": -24.9e-3, "err": 5.1e-3}
-    figures = all_codes("long")
-    driver = WordDriver(dut, stream_for(figures, offsets, noise=noise))
+async def trim_only(dut, stream):
+    """Reset, start a long-mode training and run it to the end of the offset trim."""
+    driver = WordDriver(dut, stream)
     await driver.reset()
     await driver.run(2)
     await driver.write(CTRL, START | LONG)
     await driver.run_until(lambda state: state["step"] == 1, 10)
     await driver.run_until(lambda state: state["step"] != 1, 2000)
+    return driver
+
+
+async def trim_case(dut, case, noise):
+    offsets = {"even": 13.3e-3, "odd": -24.9e-3, "err": 5.1e-3}
+    figures = all_codes("long")
+    driver = await trim_only(dut, stream_for(figures, offsets, noise=noise))
     case.training(driver, None)
     case.figures = {"trim_cycles": driver.step_cycles["trim"]}
     case.expect(not driver.state["offset_fail"], "offset_fail is set")
@@ -376,6 +383,77 @@ async def trim_noise_off(dut, case):
 @bench_case("trim_noise_on")
 async def trim_noise_on(dut, case):
     await trim_case(dut, case, NOISE)
+
+
+# ----------------------------------------------------------------------------
+# Offset trim with partner coupling and with a stuck DAC
+# ----------------------------------------------------------------------------
+# The even data slicer and the error slicer share a summer output, so each
+# one's balance moves with the other's last decision. Every seed places the
+# planted offsets at a different fraction of a trim step, and each must trim
+# with no flag.
+
+PARTNER_SEEDS = 6
+
+
+def seed_offsets(seed, step):
+    fraction = (seed + 0.5) / PARTNER_SEEDS
+    return {"even": (6 + fraction) * step, "odd": -(11 + fraction) * step, "err": (3 - fraction) * step}
+
+
+async def partner_case(dut, case, coupling):
+    figures = all_codes("long")
+    blocks = Blocks.from_dict(figures)
+    flagged = 0
+    for seed in range(PARTNER_SEEDS):
+        offsets = seed_offsets(seed, blocks.trim_balance(31) - blocks.trim_balance(32))
+        driver = await trim_only(dut, stream_for(figures, offsets, seed=seed + 1, coupling=coupling))
+        flagged += driver.state["offset_fail"]
+        case.expect(not driver.state["offset_fail"], f"offset_fail is set on seed {seed + 1}")
+        targets = trim_targets(blocks, offsets)
+        for name, target in targets.items():
+            case.expect(abs(driver.state[name] - target) <= 1,
+                        f"seed {seed + 1}: {name} {driver.state[name]} is not within 1 of {target}")
+    case.figures = {"seeds": PARTNER_SEEDS, "coupling_mv": 1e3 * coupling, "offset_fail_seeds": flagged}
+
+
+@bench_case("trim_partner_small")
+async def trim_partner_small(dut, case):
+    await partner_case(dut, case, 0.4e-3)
+
+
+@bench_case("trim_partner_large")
+async def trim_partner_large(dut, case):
+    await partner_case(dut, case, 1.0e-3)
+
+
+async def stuck_case(dut, case, offsets, stuck):
+    driver = await trim_only(dut, stream_for(all_codes("long"), offsets, stuck=stuck))
+    await driver.run_until(lambda state: state["done"] and not state["busy"], driver.cycle + 10)
+    flags = driver.result()["flags"]
+    case.expect(flags["offset_fail"], f"offset_fail is clear with the {', '.join(stuck)} DAC stuck")
+    for flag in ("ctle_fail", "lms_fail", "timeout"):
+        case.expect(not flags[flag], f"{flag} is set")
+    case.expect(driver.step_cycles["ctle"] == 0, "the CTLE search ran after a failed trim")
+    case.figures = {"trim_cycles": driver.step_cycles["trim"]}
+    case.figures.update({name: driver.state[name] for name in OFFSET_NAMES})
+
+
+@bench_case("trim_stuck_dac")
+async def trim_stuck_dac(dut, case):
+    # The odd slicer's DAC stays at mid-scale while its offset needs about
+    # 13 codes, so its search runs to an end.
+    await stuck_case(dut, case, MISMATCH, {"odd": 32})
+
+
+@bench_case("trim_stuck_balanced")
+async def trim_stuck_balanced(dut, case):
+    # The even slicer balances at its stuck code, so every count reads about
+    # one half and the search ends on a code inside the range; only the
+    # bracket's spread of one half can fail it.
+    blocks = Blocks.from_dict(all_codes("long"))
+    offsets = dict(MISMATCH, even=-blocks.trim_balance(32))
+    await stuck_case(dut, case, offsets, {"even": 32})
 
 
 # ----------------------------------------------------------------------------
@@ -452,22 +530,62 @@ async def override(dut, case):
     case.expect(await driver.read(CODES_LINK) == word(link), "CODES_LINK does not read back")
     case.expect(await driver.read(CODES_OFFSET) == word(offset), "CODES_OFFSET does not read back")
 
-    # A start under override keeps the tap and threshold; the lanes are held
-    # at zero, so the trim ends at a code end and fails.
+    # A start under override trims at tap 0 and threshold 32 and loads the
+    # host's codes at the trim's end. The lanes are held at zero, so the trim
+    # ends at a code end and fails.
     driver.feeder = lambda: 0
     end = await driver.train("long", settings=OVERRIDE)
     case.training(driver, end - driver.started_cycle)
-    case.expect(driver.started["tap"] == link["tap"] and driver.started["thr"] == link["thr"],
-                f"the start under override moved tap or threshold to {driver.started['tap']}, {driver.started['thr']}")
+    case.expect(driver.started["tap"] == 0 and driver.started["thr"] == 32,
+                f"the trim under override started at tap {driver.started['tap']}, threshold {driver.started['thr']}")
     case.expect(driver.state["offset_fail"] and driver.state["done"], "no offset_fail with the lanes at zero")
+    case.expect(driver.state["tap"] == link["tap"] and driver.state["thr"] == link["thr"],
+                f"the host's tap and threshold were not loaded at the trim's end ({driver.state['tap']}, "
+                f"{driver.state['thr']})")
 
     # Ignored while busy
     await driver.write(CTRL, START | OVERRIDE | LONG)
     await driver.run_until(lambda state: state["busy"], driver.cycle + 8)
     await driver.write(CODES_LINK, word({"ctle": 51, "tap": 9, "thr": 40}))
+    await driver.run_until(lambda state: state["done"] and not state["busy"], driver.cycle + 2000)
+    case.expect(driver.state["tap"] == link["tap"] and driver.state["thr"] == link["thr"]
+                and driver.state["ctle"] == 48, "CODES_LINK was taken while busy")
+
+
+@bench_case("override_live")
+async def override_live(dut, case):
+    # Host codes of tap 4 and threshold 36 on live data. The trim must not see
+    # them: at threshold 36 the error slicer's trim would absorb four
+    # threshold steps and the front-end step would move the data slicers.
+    figures = all_codes("long")
+    stream = stream_for(figures, MISMATCH)
+    blocks = stream.receiver.blocks
+    driver = WordDriver(dut, stream)
+    await driver.reset()
+    await driver.run(2)
+    await driver.write(CTRL, OVERRIDE | LONG)
+    await driver.write(CODES_LINK, 48 | 4 << 8 | 36 << 16)
     await driver.run(3)
-    case.expect(driver.state["tap"] == link["tap"] and driver.state["ctle"] == 48,
-                "CODES_LINK was taken while busy")
+    end = await driver.train("long", settings=OVERRIDE)
+    case.training(driver, end - driver.started_cycle)
+    check_clean(case, driver, "long")
+    case.expect(driver.started["tap"] == 0 and driver.started["thr"] == 32,
+                f"the trim started at tap {driver.started['tap']}, threshold {driver.started['thr']}")
+    first_lms = next((row for row in driver.trace if row[0] >= driver.started_cycle and row[2:4] == [4, 36]), None)
+    case.expect(first_lms is not None, "the host's tap 4 and threshold 36 never reached the lanes")
+
+    # Residual of each slicer at its trimmed code, against one trim step
+    trim_step = blocks.trim_balance(31) - blocks.trim_balance(32)
+    if case.expect(driver.trimmed is not None, "no trim codes before the front-end correction"):
+        residual = {"even": blocks.trim_balance(driver.trimmed["ofs_even"]) + MISMATCH["even"],
+                    "odd": blocks.trim_balance(driver.trimmed["ofs_odd"]) + MISMATCH["odd"],
+                    "err": blocks.error_balance(32, driver.trimmed["ofs_err"]) + MISMATCH["err"]}
+        for name, value in residual.items():
+            case.figures[f"trim_residual_{name}_mv"] = round(1e3 * value, 2)
+            case.expect(abs(value) <= trim_step,
+                        f"{name} slicer {1e3 * value:.2f} mV off after the trim, one step is {1e3 * trim_step:.2f} mV")
+    check_residual(case, driver, blocks, MISMATCH)
+    await check_errors(case, driver)
 
 
 # ----------------------------------------------------------------------------

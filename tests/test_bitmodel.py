@@ -414,6 +414,60 @@ def test_a_planted_offset_beyond_the_trim_range_pins_the_ones_density(ideal):
     assert all(even_density(low, code) == 1 for code in range(64))
 
 
+def zeroed_pairs(stream, words=64):
+    """Even data and error decisions of a zeroed summer, in time order, from the half-words' raw bits."""
+    from model.bitmodel.receiver import ERR_BIT, LANE_BIT
+    even, error = [], []
+    for _ in range(words):
+        lane, err, _ = stream.half_word()
+        decided = {LANE_BIT[k]: lane >> k & 1 for k in range(8)}
+        errors = {ERR_BIT[j]: err >> j & 1 for j in range(4)}
+        even += [decided[k] for k in range(0, 8, 2)]
+        error += [errors[k] for k in range(0, 8, 2)]
+    return even, error
+
+
+def test_partner_coupling_moves_each_balance_against_the_other_slicers_last_decision(ideal):
+    # Balanced slicers, 10 mV of coupling and 1 mV of noise: a one from the
+    # partner raises the balance, so the next decision is a zero.
+    offsets = {"even": -ideal.blocks.trim_balance(32), "err": -ideal.blocks.error_balance(32, 32)}
+    stream = ideal.stream(pattern(), noise_rms=1e-3, seed=5, offsets=offsets, coupling=10e-3)
+    stream.set_codes(CODES, zero=True)
+    even, error = zeroed_pairs(stream)
+    assert all(even[n] != error[n - 1] for n in range(1, len(even)))
+    assert all(error[n] != even[n - 1] for n in range(1, len(even)))
+
+    # Opposite sign: each slicer follows its partner's last decision
+    stream = ideal.stream(pattern(), noise_rms=1e-3, seed=5, offsets=offsets, coupling=-10e-3)
+    stream.set_codes(CODES, zero=True)
+    even, error = zeroed_pairs(stream)
+    assert all(even[n] == error[n - 1] for n in range(1, len(even)))
+
+    # No coupling: about half of the pairs agree
+    stream = ideal.stream(pattern(), noise_rms=1e-3, seed=5, offsets=offsets)
+    stream.set_codes(CODES, zero=True)
+    even, error = zeroed_pairs(stream)
+    agree = sum(even[n] == error[n - 1] for n in range(1, len(even))) / (len(even) - 1)
+    assert 0.35 < agree < 0.65
+
+
+def test_a_stuck_dac_holds_its_balance_whatever_code_it_is_given(ideal):
+    stream = ideal.stream(pattern(), noise_rms=0.0, stuck={"odd": 20})
+    for code in (0, 32, 63):
+        stream.set_codes(dict(CODES, ofs_odd=code, ofs_even=code))
+        assert stream.balance[1] == ideal.blocks.trim_balance(20)
+        assert stream.balance[0] == ideal.blocks.trim_balance(code)
+
+
+def test_a_stream_refuses_a_garbled_coupling_or_stuck_dac(ideal):
+    for coupling in ("1e-3", float("nan"), True):
+        with pytest.raises(ValueError, match="coupling"):
+            ideal.stream(pattern(), coupling=coupling)
+    for stuck in ({"data": 3}, {"even": 64}, {"err": -1}, {"odd": 2.0}):
+        with pytest.raises(ValueError, match="stuck"):
+            ideal.stream(pattern(), stuck=stuck)
+
+
 def test_a_stream_refuses_an_unknown_offset_and_a_half_word_before_its_codes(ideal):
     with pytest.raises(ValueError, match="unknown offsets"):
         ideal.stream(pattern(), offsets={"data": 0.01})

@@ -283,10 +283,12 @@ class Receiver:
     # Stream
     # ------------------------------------------------------------------------
 
-    def stream(self, bits, noise_rms=1.5e-3, seed=1, offsets=None, clock_delay=None):
+    def stream(self, bits, noise_rms=1.5e-3, seed=1, offsets=None, clock_delay=None, coupling=0.0, stuck=None):
         """Decisions of a repeating pattern, half-word by half-word. Without a clock delay, every CTLE code is
-        sampled at its own sampling phase."""
-        return Stream(self, bits, noise_rms, seed, offsets, clock_delay)
+        sampled at its own sampling phase. coupling (V) moves the balance of the even data slicer and the error
+        slicer, which share a summer output, up by that much after the other decided a one and down after a
+        zero. stuck names trim DACs whose output stays at the given code."""
+        return Stream(self, bits, noise_rms, seed, offsets, clock_delay, coupling, stuck)
 
     def sampled_main(self, levels, code, clock_delay=None):
         """Main-path summer sample of every bit of a repeating pattern, at its slicer's sampling instant."""
@@ -362,7 +364,7 @@ def check_offsets(offsets):
 # ----------------------------------------------------------------------------
 
 class Stream:
-    def __init__(self, receiver, bits, noise_rms, seed, offsets, clock_delay):
+    def __init__(self, receiver, bits, noise_rms, seed, offsets, clock_delay, coupling=0.0, stuck=None):
         bits = np.asarray(bits)
         if bits.ndim != 1 or bits.size < 8 or not np.all((bits == 0) | (bits == 1)):
             raise ValueError("a stream needs a pattern of at least 8 bits, each 0 or 1")
@@ -373,6 +375,15 @@ class Stream:
         self.levels = 2.0 * bits - 1.0
         self.noise_rms = float(noise_rms)
         self.offsets = check_offsets(offsets)
+        if isinstance(coupling, bool) or not isinstance(coupling, (int, float)) or not math.isfinite(coupling):
+            raise ValueError(f"coupling {coupling!r} is not a finite voltage")
+        self.coupling = float(coupling)
+        self.stuck = dict(stuck or {})
+        for name, code in self.stuck.items():
+            if name not in ("even", "odd", "err") or not isinstance(code, int) or isinstance(code, bool) \
+                    or code not in CODE_RANGE:
+                raise ValueError(f"stuck DAC {name} = {code!r} is not a slicer with a six-bit code")
+        self.partner = [-1.0, -1.0]
         self.clock_delay = clock_delay
         self.random = np.random.default_rng(seed)
         self.settled = receiver.tap_settled()
@@ -385,6 +396,7 @@ class Stream:
 
     def set_codes(self, codes, zero=False):
         codes = self.receiver.check_codes(codes, zero)
+        codes = dict(codes, **{f"ofs_{name}": code for name, code in self.stuck.items()})
         self.tap_v = self.receiver.blocks.tap_voltage(codes["tap"])
         balance = self.receiver.balances(codes, self.offsets)
         self.balance = (balance["even"], balance["odd"], balance["err"])
@@ -413,17 +425,23 @@ class Stream:
         period = len(self.bits)
         frontend = self.offsets["frontend"]
         tap_v, settled = self.tap_v, self.settled
+        coupling, (even_last, err_last) = self.coupling, self.partner
         for k in range(8):
             index = (self.count + k) % period
             summer = 0.0 if self.zero else self.main[index] + frontend
             summer -= tap_v * (previous * (1 - settled) + latest * settled)
-            bit = summer + noise[k][0] > self.balance[k & 1]
+            if k & 1:
+                bit = summer + noise[k][0] > self.balance[1]
+            else:
+                bit = summer + noise[k][0] > self.balance[0] + coupling * err_last
+                error = summer + noise[k][1] > self.balance[2] + coupling * even_last
+                errors[k] = int(error)
+                even_last, err_last = (1.0 if bit else -1.0), (1.0 if error else -1.0)
             decided[k] = int(bit)
-            if k & 1 == 0:
-                errors[k] = int(summer + noise[k][1] > self.balance[2])
             sent[k] = self.bits[index]
             latest, middle, previous = (1.0 if bit else -1.0), latest, middle
         self.history = [latest, middle, previous]
+        self.partner = [even_last, err_last]
         self.count += 8
 
         lane = sum(decided[LANE_BIT[k]] << k for k in range(8))
