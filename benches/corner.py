@@ -12,10 +12,11 @@ from benches.characterise import MODE_CODES, characterise  # noqa: F401
 
 ROOT = spice.ROOT
 
-# Gearbox flip-flops and the input buffer in front of each, as the routed
-# logic maps them, from the kit's LVT standard cells
+# Gearbox flip-flops and the port's input buffer that drives both, as the
+# routed logic maps them, from the kit's LVT standard cells
 FLOPS        = ("DFFHQx4_ASAP7_75t_L", "DFFLQx4_ASAP7_75t_L")
 PORT_BUFFER  = "BUFx2_ASAP7_75t_L"
+PORT_LOAD    = "gearbox_port"
 CELL_LIBRARY = "asap7/netlist/asap7sc7p5t_28_L.cdl"
 
 # STATUS flags of a training that ended on a failed check or a stall
@@ -90,8 +91,9 @@ def flop_cells(folder, names=FLOPS, library=None):
 
 
 def flop_inputs(folder, names=FLOPS, library=None):
-    """The load of a lane output on the logic: the port's input buffer, whole, driving the input stage of a
-    gearbox flip-flop. Each subcircuit has the pins CLK D VDD VSS, with D the lane output.
+    """The load of a lane output on the logic, as the routed logic connects it: the port's input buffer, whole,
+    driving the input stage of each gearbox flip-flop. The subcircuit PORT_LOAD has the pins CLK D VDD VSS, with D
+    the lane output, and so has each flop's input stage, NAME_input, with D the buffer's output.
 
     The input stage keeps, from flop_cells, the devices whose gate is D or CLK and the inverter that the clock's
     first inverter drives, with their nets' wire loads. A whole flop costs the lane as much as its analog part
@@ -102,7 +104,8 @@ def flop_inputs(folder, names=FLOPS, library=None):
     if not buffer or buffer.group(1).split() != ["A", "VDD", "VSS", "Y"]:
         raise CornerError(f"{PORT_BUFFER} does not have the pins A VDD VSS Y")
     found = [buffer.group(0)]
-    for name in names:
+    port = [f".subckt {PORT_LOAD} CLK D VDD VSS", f"xbuffer D VDD VSS DB {PORT_BUFFER}"]
+    for index, name in enumerate(names):
         match = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", whole)
         if not match or match.group(1).split() not in (["CLK", "D", "Q", "VDD", "VSS"], ["CLK", "D", "QN", "VDD", "VSS"]):
             raise CornerError(f"{name} does not have the pins CLK D Q VDD VSS")
@@ -112,13 +115,12 @@ def flop_inputs(folder, names=FLOPS, library=None):
                 if words[2] in ("D", "CLK") or words[2] in inverted and words[3] in ("VDD", "VSS")]
         if not any(words[2] == "D" for words in kept) or not any(words[2] == "CLK" for words in kept):
             raise CornerError(f"{name} has no device on D or on CLK")
-        kept = [[word if position != 2 or word != "D" else "DB" for position, word in enumerate(words)]
-                for words in kept]
         nets = dict.fromkeys(net for words in kept for net in words[1:4] if net not in ("VDD", "VSS"))
-        lines = [f".subckt {name}_input CLK D VDD VSS", f"xbuffer D VDD VSS DB {PORT_BUFFER}",
-                 *(" ".join(words) for words in kept)]
-        lines += [f"Cw{index} {net} VSS {{cwire*cscale}}" for index, net in enumerate(nets)]
+        lines = [f".subckt {name}_input CLK D VDD VSS", *(" ".join(words) for words in kept)]
+        lines += [f"Cw{number} {net} VSS {{cwire*cscale}}" for number, net in enumerate(nets)]
         found.append("\n".join(lines + [".ends"]))
+        port.append(f"xflop{index} CLK DB VDD VSS {name}_input")
+    found.append("\n".join(port + [".ends"]))
     path = Path(folder) / "flop_inputs.spice"
     path.write_text("\n".join(found) + "\n")
     return path

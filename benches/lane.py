@@ -26,16 +26,30 @@ SETTLE_UI = 30
 # From DECISIVE_START_UI into the pattern and for DECISIVE_UI, the threshold
 # DAC sits DECISIVE_DROP codes under its trained code (123 mV lower at the
 # error slicer at tt), so that every err sample there is decided well clear
-# of the ones' level and a misplaced err lane shows. The threshold feeds the
-# error slicer alone. The section lies mid-run because the window's last 120
-# bits hold the PRBS's runs of 15 down to 8, over which err samples moved by
-# 2 or 4 bits still agree 65 to 85% of the time. Samples within DAC_SETTLE
-# of either step (0.2 mV left of a 76 mV step at tt) count in neither check.
+# of the ones' level and equals the even data bit. For the next DECISIVE_UI
+# it sits at ABOVE_CODE, its top, which lies 36 to 96 mV above the highest
+# summer sample of a one in the model at every corner and channel, so that
+# every err sample there is zero and differs from the data bit wherever that
+# bit is a one. Err lanes that carried the even data slicer would pass the
+# first section and fail the second. The threshold feeds the error slicer
+# alone. Both sections lie mid-run because the window's last 120 bits hold
+# the PRBS's runs of 15 down to 8, over which err samples moved by 2 or 4
+# bits still agree 65 to 85% of the time. Samples within DAC_SETTLE of any
+# step (0.3% of the step left at tt) count in no check.
 DECISIVE_START_UI = 210
 DECISIVE_UI = 120
 DECISIVE_DROP = 16
+ABOVE_CODE = 63
 DAC_SETTLE = 0.5e-9
 MIDSCALE = 32
+
+# Both sections must agree with the model on every sample. That holds only
+# while the model decides each sample by more than the model and the
+# transistors differ. Their summer eye heights differ by up to 15 mV at
+# any corner, and at the trained code their err samples differ only where
+# the model decides by under 3 mV (tt, short channel). A section decided
+# by less than ERR_MARGIN therefore fails as not decisive.
+ERR_MARGIN = 20e-3
 
 # Capture window at the lane outputs. The gearbox's DFFHQx4 and DFFLQx4 need
 # at most 40.2 ps of setup and 64.5 ps of hold at D (the kit's LVT
@@ -153,9 +167,11 @@ def code_sources(codes, threshold_steps=()):
 
 
 def decisive_steps(trained):
-    """Times and codes of the threshold's step down into the decisive section and back."""
+    """Times and codes of the threshold's steps into the decisive section, on to the section above the ones, and
+    back to the trained code."""
     start = (IDLE_UI + DECISIVE_START_UI) * UNIT
-    return [(start, decisive_code(trained)), (start + DECISIVE_UI * UNIT, six_bits("thr", trained))]
+    return [(start, decisive_code(trained)), (start + DECISIVE_UI * UNIT, ABOVE_CODE),
+            (start + 2 * DECISIVE_UI * UNIT, six_bits("thr", trained))]
 
 
 def decisive_code(trained):
@@ -164,11 +180,9 @@ def decisive_code(trained):
 
 
 def flop_loads():
-    """Each lane and err output drives the gearbox's falling-edge flop (first half-word) and its word register bit."""
-    lines = ["* gearbox flip-flops' input stages, on their own supply so that the lane's energy leaves them out"]
-    for name in OUTPUTS:
-        lines.append(f"xf_{name} ck750 {name} vlogic 0 {bench.FLOPS[1]}_input")
-        lines.append(f"xr_{name} ck750 {name} vlogic 0 {bench.FLOPS[0]}_input")
+    """Each lane and err output drives one port buffer, and the buffer both of the gearbox's flops."""
+    lines = ["* port buffers and gearbox flops, on their own supply so that the lane's energy leaves them out"]
+    lines += [f"xg_{name} ck750 {name} vlogic 0 {bench.PORT_LOAD}" for name in OUTPUTS]
     return lines
 
 
@@ -488,31 +502,82 @@ def section_bits(times, after):
 
 
 def err_checks(rx, replay, sent, start, codes, delay, stop, bits, origin, first, err_levels, offsets, steps):
-    """The err lanes against the model: on the trained threshold outside the decisive section, and inside it on
-    the decisive threshold, which the model applies to the same bits. steps are the threshold's step down and
-    back, as decisive_steps gives them. Returns both sets of scores, the decisive code and the least margin (V) of
-    the model's decisive error samples."""
-    (down, code), (up, _) = steps
+    """The err lanes against the model: on the trained threshold outside the two sections, and inside each on its
+    own threshold, which the model applies to the same bits. steps are the threshold's steps as decisive_steps
+    gives them. Returns the scores on the trained threshold and, for the sections decisive and above, each one's
+    code, scores, least margin (V) of the model's error samples, count of those that the model decided as ones
+    and count whose data bit is a one."""
+    if len(steps) != 3:
+        raise LaneError(f"{len(steps)} threshold steps, not the 3 of the two sections")
+    (down, low), (switch, high), (back, _) = steps
+    low, high = six_bits("thr of the decisive section", low), six_bits("thr above the ones", high)
     errors, times = replay_error_samples(replay, bits, origin, first, stop)
     scores = error_agreement(err_levels, offsets, errors,
                              windows=((-np.inf, section_bits(times, down)),
-                                      (section_bits(times, up + DAC_SETTLE), np.inf)))
+                                      (section_bits(times, back + DAC_SETTLE), np.inf)))
+    stated = [int(bit) for positions in err_positions(err_levels, offsets).values() for bit in positions]
 
-    stepped = dict(codes, thr=code)
-    decisive_replay = rx.replay(sent, start, stepped, delay, stop)
-    if not np.array_equal(decisive_replay["decisions_even"], replay["decisions_even"]):
-        raise LaneError("the threshold code moved the model's data decisions")
-    decisive_errors, decisive_times = replay_error_samples(decisive_replay, bits, origin, first, stop)
-    after, before = section_bits(decisive_times, down + DAC_SETTLE), section_bits(decisive_times, up)
-    decisive = error_agreement(err_levels, offsets, decisive_errors, windows=((after, before),))
+    sections = {}
+    for name, code, begin, end in (("decisive", low, down, switch), ("above", high, switch, back)):
+        stepped = dict(codes, thr=code)
+        section_replay = rx.replay(sent, start, stepped, delay, stop)
+        if not np.array_equal(section_replay["decisions_even"], replay["decisions_even"]):
+            raise LaneError("the threshold code moved the model's data decisions")
+        section_errors, section_times = replay_error_samples(section_replay, bits, origin, first, stop)
+        after, before = section_bits(section_times, begin + DAC_SETTLE), section_bits(section_times, end)
+        section_scores = error_agreement(err_levels, offsets, section_errors, windows=((after, before),))
 
-    balance = rx.blocks.error_balance(stepped["thr"], stepped["ofs_err"])
-    margins = error_margins(decisive_replay, rx.blocks, balance, decisive_times)
-    stated = [int(bit) for positions in err_positions(err_levels, offsets).values() for bit in positions
-              if after <= bit < before and bit in margins]
-    if any((margins[bit] > 0) != bool(decisive_errors[bit]) for bit in stated):
-        raise LaneError("the model's decisive error samples disagree with its own summer samples")
-    return scores, decisive, stepped["thr"], min(abs(margins[bit]) for bit in stated)
+        balance = rx.blocks.error_balance(stepped["thr"], stepped["ofs_err"])
+        margins = error_margins(section_replay, rx.blocks, balance, section_times)
+        inside = [bit for bit in stated if after <= bit < before and bit in margins]
+        if not inside:
+            raise LaneError(f"no err sample of the {name} section lies on a bit that the model decided")
+        if any((margins[bit] > 0) != bool(section_errors[bit]) for bit in inside):
+            raise LaneError(f"the model's {name} error samples disagree with its own summer samples")
+        sections[name] = {"code": stepped["thr"], "scores": section_scores,
+                          "margin": min(abs(margins[bit]) for bit in inside),
+                          "model_ones": sum(section_errors[bit] for bit in inside),
+                          "data_ones": sum(int(bits[bit]) for bit in inside)}
+    return scores, sections
+
+
+def err_faults(sections):
+    """What keeps the err lanes from passing: each section must agree with the model on every sample at the stated
+    position, by a margin of the model's of at least ERR_MARGIN. In the decisive section every moved position
+    must agree less. Above the ones the model must decide every sample as a zero, and some of them must lie on
+    ones, where the even data slicer would differ."""
+    faults = []
+    for name in ("decisive", "above"):
+        if name not in sections:
+            faults.append(f"no {name} section was compared")
+            continue
+        section = sections[name]
+        percent, count = section["scores"][0]
+        if percent < 100.0:
+            faults.append(f"the err lanes agree with the model on {percent:.1f}% of {count} samples of the {name} "
+                          f"section (code {section['code']}), not on all of them")
+        if section["margin"] < ERR_MARGIN:
+            faults.append(f"the model decides the {name} section (code {section['code']}) by "
+                          f"{section['margin'] * 1e3:.1f} mV, under the {ERR_MARGIN * 1e3:g} mV that the check needs")
+    if "decisive" in sections:
+        scores = sections["decisive"]["scores"]
+        moved = [shift for shift in scores if shift and scores[shift][0] >= scores[0][0]]
+        if moved:
+            faults.append(f"in the decisive section err samples moved by {moved} bits agree as well as at the stated "
+                          "position")
+    if "above" in sections:
+        above = sections["above"]
+        if above["model_ones"]:
+            faults.append(f"threshold code {above['code']} lies under the ones' peak: the model decides "
+                          f"{above['model_ones']} err samples of that section as ones")
+        if not above["data_ones"]:
+            faults.append("no err sample of the section above the ones lies on a one")
+    return faults
+
+
+def best_shift(scores):
+    """The shift that agrees best, the stated position on a tie."""
+    return max(scores, key=lambda shift: (scores[shift][0], shift == 0))
 
 
 def agreement(model, transistor):
@@ -575,9 +640,8 @@ def main():
         model = summer_eyes(replay["t"], (replay["even"], replay["odd"]),
                             (replay["edges_even"], replay["edges_odd"]),
                             (replay["decisions_even"], replay["decisions_odd"]), bits, origin, first, stop)
-        scores, decisive, decisive_thr, decisive_margin = err_checks(
-            rx, replay, levels, start, codes, delay, stop, bits, origin, first,
-            {name: result["levels"][name] for name in ERRS}, result["offsets"], steps)
+        scores, sections = err_checks(rx, replay, levels, start, codes, delay, stop, bits, origin, first,
+                                      {name: result["levels"][name] for name in ERRS}, result["offsets"], steps)
         result.pop("levels")
     except (LaneError, measure.MeasureError, bench.CornerError, BlockError, ModelError) as problem:
         if isinstance(problem, bench.TrainingFlagged):
@@ -611,13 +675,20 @@ def main():
     print(f"width_error_pct = {agreement(model[1], transistor[1]):.4f}")
     print(f"err_agreement_pct = {scores[0][0]:.3f}")
     print(f"err_compared = {scores[0][1]}")
-    print(f"err_best_shift_bits = {max(scores, key=lambda shift: (scores[shift][0], shift == 0))}")
-    print(f"err_decisive_code = {decisive_thr}")
-    print(f"err_decisive_agreement_pct = {decisive[0][0]:.3f}")
-    print(f"err_decisive_compared = {decisive[0][1]}")
+    print(f"err_best_shift_bits = {best_shift(scores)}")
+    for name in ("decisive", "above"):
+        section = sections[name]
+        print(f"err_{name}_code = {section['code']}")
+        print(f"err_{name}_agreement_pct = {section['scores'][0][0]:.3f}")
+        print(f"err_{name}_compared = {section['scores'][0][1]}")
+        print(f"err_{name}_best_shift_bits = {best_shift(section['scores'])}")
+        print(f"err_{name}_margin_mv = {section['margin'] * 1e3:.2f}")
+        print(f"err_{name}_model_ones = {section['model_ones']}")
+        print(f"err_{name}_data_ones = {section['data_ones']}")
+    # above the ones every sample is a zero, so only the decisive section can place them
     for shift in (-4, -2, 2, 4):
-        print(f"err_decisive_shift_{'m' if shift < 0 else 'p'}{abs(shift)}_pct = {decisive[shift][0]:.3f}")
-    print(f"err_decisive_margin_mv = {decisive_margin * 1e3:.2f}")
+        print(f"err_decisive_shift_{'m' if shift < 0 else 'p'}{abs(shift)}_pct = "
+              f"{sections['decisive']['scores'][shift][0]:.3f}")
 
     print(f"simulated_ui = {TOTAL_UI}")
     print(f"step_limit_ps = {step_limit(options.corner) * 1e12:g}")
@@ -627,7 +698,11 @@ def main():
     if options.plot:
         plot(t, waves, bits, vdd, start, options.plot,
              f"make lane: {options.channel} channel, {options.corner}, schematic, {result['bits']} bits compared")
-    return 0
+
+    faults = err_faults(sections)
+    for fault in faults:
+        print(f"lane bench failed: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

@@ -34,10 +34,19 @@ def test_flop_inputs_keep_the_gates_of_d_and_clk(tmp_path):
         block = block[:block.index(".ends")]
         devices = [line.split() for line in block.splitlines() if line.startswith("N")]
         gates = sorted(words[2] for words in devices)
-        assert gates == ["CLK", "CLK", "DB", "DB", "clkn", "clkn"]
-        assert f"xbuffer D VDD VSS DB {corner.PORT_BUFFER}" in block.splitlines()
+        assert gates == ["CLK", "CLK", "D", "D", "clkn", "clkn"]
+        assert "xbuffer" not in block
         assert not any("QN" in words[1:5] for words in devices)
         assert all(words[3] in ("VDD", "VSS") for words in devices)
+
+
+def test_flop_inputs_share_one_port_buffer_between_both_flops(tmp_path):
+    text = corner.flop_inputs(tmp_path).read_text()
+    block = text[text.index(f".subckt {corner.PORT_LOAD} CLK D VDD VSS"):]
+    block = block[:block.index(".ends")].splitlines()
+    assert [line for line in block if line.startswith("xbuffer")] == [f"xbuffer D VDD VSS DB {corner.PORT_BUFFER}"]
+    assert sorted(line.split()[1:] for line in block if line.startswith("xflop")) == sorted(
+        ["CLK", "DB", "VDD", "VSS", f"{name}_input"] for name in corner.FLOPS)
 
 
 def test_flop_inputs_carry_the_whole_port_buffer(tmp_path):

@@ -237,11 +237,14 @@ def test_code_sources_step_the_threshold_bits_that_change():
             "1.020000e-09, 1.000000, 1.000000e+00, 1.000000)") in rising
 
 
-def test_decisive_steps_go_down_and_back_inside_the_run():
-    (down, low), (up, back) = lane.decisive_steps(56)
-    assert (low, back) == (56 - lane.DECISIVE_DROP, 56)
-    assert up - down == pytest.approx(lane.DECISIVE_UI * lane.UNIT)
-    assert lane.SETTLE_UI * lane.UNIT < down and up < lane.TOTAL_UI * lane.UNIT
+def test_decisive_steps_go_down_then_above_the_ones_and_back_inside_the_run():
+    (down, low), (switch, high), (back, trained) = lane.decisive_steps(56)
+    assert (low, high, trained) == (56 - lane.DECISIVE_DROP, lane.ABOVE_CODE, 56)
+    assert switch - down == pytest.approx(lane.DECISIVE_UI * lane.UNIT)
+    assert back - switch == pytest.approx(lane.DECISIVE_UI * lane.UNIT)
+    assert lane.SETTLE_UI * lane.UNIT < down
+    # both sections end before the pattern's last 120 bits reach the pads
+    assert back <= (lane.TOTAL_UI - 120) * lane.UNIT
 
 
 def test_code_sources_refuse_a_threshold_step_out_of_range():
@@ -357,44 +360,165 @@ def test_section_bits_find_the_first_bit_after_a_time():
         lane.section_bits(times, 2e-9)
 
 
-def test_err_checks_on_ideal_blocks_pass_a_stepped_lane_and_fail_a_stuck_one():
-    from model.bitmodel import ERR_BIT, Blocks, Receiver
-    from model.bitmodel.synthetic import ideal_blocks
+class IdealLane:
+    """The err checks' inputs on ideal blocks: ones at 80 mV with an 8 mV post-cursor, the threshold at 4 mV a
+    code from -126 mV at code 0, trained at 50 (74 mV), 34 (10 mV) in the decisive section and 63 (126 mV)
+    above the ones."""
 
-    # ones at 100 mV with a 20 mV post-cursor, threshold 98 mV trained and 34 mV stepped
-    rx = Receiver(Blocks.from_dict(ideal_blocks(echo=0.2)), rate=lane.RATE)
-    codes = {"ctle": 50, "tap": 0, "thr": 56, "ofs_even": 32, "ofs_odd": 32, "ofs_err": 32}
-    delay = rx.sampling_phase(50)
-    bits = lane.pattern()[1][:240]
-    sent = 2.0 * bits - 1.0
-    start, stop = 20 * lane.UNIT, 260 * lane.UNIT
-    steps = [(100 * lane.UNIT, 40), (200 * lane.UNIT, 56)]
-    origin = start + 0.3e-9
-    first = origin + 10 * lane.UNIT
-    replay = rx.replay(sent, start, codes, delay, stop)
-    trained, times = lane.replay_error_samples(replay, bits, origin, first, stop)
-    stepped, _ = lane.replay_error_samples(rx.replay(sent, start, dict(codes, thr=40), delay, stop), bits, origin,
-                                           first, stop)
-    lane0 = min(trained) + 8
+    def __init__(self):
+        from model.bitmodel import Blocks, Receiver
+        from model.bitmodel.synthetic import ideal_blocks
 
-    def err_lanes_of(source):
-        return {name: np.array([source(lane0 + ERR_BIT[index] + 8 * k) for k in range(26)], dtype=np.int8)
+        self.rx = Receiver(Blocks.from_dict(ideal_blocks(level=0.08, echo=0.1)), rate=lane.RATE)
+        self.codes = {"ctle": 50, "tap": 0, "thr": 50, "ofs_even": 32, "ofs_odd": 32, "ofs_err": 32}
+        self.delay = self.rx.sampling_phase(50)
+        self.bits = lane.pattern()[1][:240]
+        self.sent = 2.0 * self.bits - 1.0
+        self.start, self.stop = 20 * lane.UNIT, 260 * lane.UNIT
+        self.steps = [(80 * lane.UNIT, 34), (150 * lane.UNIT, 63), (220 * lane.UNIT, 50)]
+        self.origin = self.start + 0.3e-9
+        self.first = self.origin + 10 * lane.UNIT
+        self.replay = self.rx.replay(self.sent, self.start, self.codes, self.delay, self.stop)
+        self.samples = {}
+        for code in (34, 50, 63):
+            replay = self.rx.replay(self.sent, self.start, dict(self.codes, thr=code), self.delay, self.stop)
+            self.samples[code], self.times = lane.replay_error_samples(replay, self.bits, self.origin, self.first,
+                                                                       self.stop)
+        self.lane0 = min(self.times) + 8
+
+    def err_lanes(self, source):
+        from model.bitmodel import ERR_BIT
+        return {name: np.array([source(self.lane0 + ERR_BIT[index] + 8 * k) for k in range(26)], dtype=np.int8)
                 for index, name in enumerate(lane.ERRS[::-1])}
 
-    good = err_lanes_of(lambda bit: stepped[bit] if steps[0][0] <= times[bit] < steps[1][0] else trained[bit])
-    scores, decisive, code, margin = lane.err_checks(rx, replay, sent, start, codes, delay, stop, bits, origin, first,
-                                                     good, {"lane0": lane0}, steps)
-    assert code == 40
-    assert scores[0][0] == 100.0 and decisive[0][0] == 100.0
-    assert decisive[0][1] >= 30
-    assert all(decisive[shift][0] < 70.0 for shift in (-4, -2, 2, 4))
-    assert margin == pytest.approx(0.080 - 0.034, abs=1e-3)
+    def following(self, bit):
+        """The error sample on the threshold that holds at this bit's slicer edge."""
+        code = self.codes["thr"]
+        for time, stepped in self.steps:
+            if self.times[bit] >= time:
+                code = stepped
+        return self.samples[code][bit]
 
-    # err lanes that never took the step, as on the trained threshold, fail the decisive check
-    stuck = err_lanes_of(lambda bit: trained[bit])
-    _, decisive, _, _ = lane.err_checks(rx, replay, sent, start, codes, delay, stop, bits, origin, first, stuck,
-                                        {"lane0": lane0}, steps)
-    assert decisive[0][0] < 80.0
+    def check(self, levels, steps=None):
+        return lane.err_checks(self.rx, self.replay, self.sent, self.start, self.codes, self.delay, self.stop,
+                               self.bits, self.origin, self.first, levels, {"lane0": self.lane0},
+                               self.steps if steps is None else steps)
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    return IdealLane()
+
+
+def test_err_checks_pass_err_lanes_that_follow_the_threshold(ideal):
+    scores, sections = ideal.check(ideal.err_lanes(ideal.following))
+    assert scores[0][0] == 100.0
+    decisive, above = sections["decisive"], sections["above"]
+    assert (decisive["code"], above["code"]) == (34, 63)
+    assert decisive["scores"][0][0] == 100.0 and decisive["scores"][0][1] >= 25
+    assert all(decisive["scores"][shift][0] < 70.0 for shift in (-4, -2, 2, 4))
+    assert above["scores"][0][0] == 100.0 and above["scores"][0][1] >= 25
+    # least margins: a one after a zero (72 mV) over 10 mV, and 126 mV over a one after a one (88 mV)
+    assert decisive["margin"] == pytest.approx(0.072 - 0.010, abs=1e-3)
+    assert above["margin"] == pytest.approx(0.126 - 0.088, abs=1e-3)
+    assert above["model_ones"] == 0
+    assert decisive["model_ones"] == decisive["data_ones"]
+    assert above["data_ones"] >= 10
+    assert lane.err_faults(sections) == []
+
+
+def test_err_checks_fail_err_lanes_that_carry_the_even_data_slicer(ideal):
+    # the even data slicer decides every bit right, so it carries the bit sent
+    scores, sections = ideal.check(ideal.err_lanes(lambda bit: int(ideal.bits[bit])))
+    assert sections["decisive"]["scores"][0][0] == 100.0
+    above = sections["above"]["scores"][0]
+    assert above[0] == pytest.approx(100.0 * (above[1] - sections["above"]["data_ones"]) / above[1])
+    faults = lane.err_faults(sections)
+    assert len(faults) == 1 and "above section (code 63)" in faults[0]
+
+
+def test_err_checks_fail_err_lanes_stuck_on_the_trained_threshold_or_at_zero(ideal):
+    _, sections = ideal.check(ideal.err_lanes(lambda bit: ideal.samples[50][bit]))
+    faults = lane.err_faults(sections)
+    assert sections["decisive"]["scores"][0][0] < 80.0
+    assert any("decisive section (code 34)" in fault for fault in faults)
+
+    _, sections = ideal.check(ideal.err_lanes(lambda bit: 0))
+    faults = lane.err_faults(sections)
+    assert sections["above"]["scores"][0][0] == 100.0
+    assert sections["decisive"]["scores"][0][0] < 70.0
+    assert any("decisive section (code 34)" in fault for fault in faults)
+
+
+def test_err_checks_fail_err_lanes_two_bits_late(ideal):
+    _, sections = ideal.check(ideal.err_lanes(lambda bit: ideal.following(bit - 2)))
+    faults = lane.err_faults(sections)
+    assert sections["decisive"]["scores"][0][0] < 70.0
+    assert lane.best_shift(sections["decisive"]["scores"]) == -2
+    assert any("decisive" in fault for fault in faults)
+
+
+def test_err_checks_refuse_missing_garbled_lanes_and_steps(ideal):
+    good = ideal.err_lanes(ideal.following)
+    with pytest.raises(lane.LaneError):
+        ideal.check({name: good[name] for name in lane.ERRS[1:]})
+    with pytest.raises(lane.LaneError):
+        ideal.check(dict(good, err2=np.full(26, 7)))
+    with pytest.raises(lane.LaneError):
+        ideal.check(good, steps=ideal.steps[:2])
+    with pytest.raises(lane.LaneError):
+        ideal.check(good, steps=[(80 * lane.UNIT, 34), (150 * lane.UNIT, 64), (220 * lane.UNIT, 50)])
+
+
+def test_err_checks_flag_a_top_code_under_the_ones_peak(ideal):
+    # at code 60 (114 mV) the ones after a one (88 mV) still clear, at code 52 (82 mV) they do not
+    steps = [ideal.steps[0], (ideal.steps[1][0], 60), ideal.steps[2]]
+    _, sections = ideal.check(ideal.err_lanes(ideal.following), steps)
+    assert sections["above"]["margin"] == pytest.approx(0.114 - 0.088, abs=1e-3)
+    steps = [ideal.steps[0], (ideal.steps[1][0], 52), ideal.steps[2]]
+    _, sections = ideal.check(ideal.err_lanes(ideal.following), steps)
+    faults = lane.err_faults(sections)
+    assert sections["above"]["model_ones"] > 0
+    assert any("lies under the ones' peak" in fault for fault in faults)
+    assert any("by 6.0 mV" in fault for fault in faults)
+
+
+def section(percent=100.0, moved=40.0, margin=0.05, model_ones=0, data_ones=20, code=63, count=57):
+    scores = {0: (percent, count)} | {shift: (moved, count) for shift in (-4, -2, 2, 4)}
+    return {"code": code, "scores": scores, "margin": margin, "model_ones": model_ones, "data_ones": data_ones}
+
+
+def test_err_faults_name_each_miss():
+    good = {"decisive": section(code=40, model_ones=28, data_ones=28), "above": section()}
+    assert lane.err_faults(good) == []
+
+    # one sample off in either section
+    for name in ("decisive", "above"):
+        faults = lane.err_faults(dict(good, **{name: section(percent=100.0 * 56 / 57)}))
+        assert len(faults) == 1 and f"98.2% of 57 samples of the {name} section" in faults[0]
+
+    # margin just under and just over the floor
+    faults = lane.err_faults(dict(good, above=section(margin=lane.ERR_MARGIN - 1e-4)))
+    assert len(faults) == 1 and "by 19.9 mV" in faults[0]
+    assert lane.err_faults(dict(good, above=section(margin=lane.ERR_MARGIN + 1e-4))) == []
+
+    # a moved position as good as the stated one, in the decisive section alone
+    faults = lane.err_faults(dict(good, decisive=section(code=40, moved=100.0, model_ones=28, data_ones=28)))
+    assert len(faults) == 1 and "moved by [-4, -2, 2, 4] bits" in faults[0]
+    assert lane.err_faults(dict(good, above=section(moved=100.0))) == []
+
+    # above the ones: every model sample a zero, and some on ones of the data
+    faults = lane.err_faults(dict(good, above=section(model_ones=3)))
+    assert len(faults) == 1 and "decides 3 err samples" in faults[0]
+    faults = lane.err_faults(dict(good, above=section(data_ones=0)))
+    assert len(faults) == 1 and "lies on a one" in faults[0]
+
+
+def test_err_faults_refuse_a_missing_section():
+    faults = lane.err_faults({"decisive": section(code=40, model_ones=28, data_ones=28)})
+    assert faults == ["no above section was compared"]
+    faults = lane.err_faults({})
+    assert len(faults) == 2
 
 
 def test_step_limit_follows_the_process_and_falls_back_to_ff():
@@ -419,3 +543,27 @@ def test_deck_carries_the_step_limit_and_the_threshold_steps(tmp_path):
     text = path.read_text()
     assert f".tran 1p {stop:.6e} 0 4e-12" in text
     assert "thr4_drive" not in text
+
+
+def test_deck_loads_each_output_with_one_port_buffer_and_both_flops(tmp_path):
+    from benches import corner
+
+    codes = {"ctle": 55, "tap": 0, "thr": 56, "ofs_even": 31, "ofs_odd": 31, "ofs_err": 33}
+    _, bits = lane.pattern()
+    path, _ = lane.deck("long", codes, 2.0 * bits - 1.0, 140e-12, 1e-9, tmp_path, "header", "cells", "flops")
+    loads = [line.split() for line in path.read_text().splitlines() if line.startswith("xg_")]
+    assert sorted(words[2] for words in loads) == sorted(lane.OUTPUTS)
+    assert all(words[1] == "ck750" and words[-1] == corner.PORT_LOAD for words in loads)
+
+    text = corner.flop_inputs(tmp_path).read_text()
+    port = text[text.index(f".subckt {corner.PORT_LOAD} CLK D VDD VSS"):]
+    port = port[:port.index(".ends")].splitlines()
+    assert [line for line in port if line.startswith("xbuffer")] == [f"xbuffer D VDD VSS DB {corner.PORT_BUFFER}"]
+    flops = sorted(line.split()[1:] for line in port if line.startswith("xflop"))
+    assert flops == sorted(["CLK", "DB", "VDD", "VSS", f"{name}_input"] for name in corner.FLOPS)
+    for name in corner.FLOPS:
+        block = text[text.index(f".subckt {name}_input CLK D VDD VSS"):]
+        block = block[:block.index(".ends")]
+        assert "xbuffer" not in block
+        assert sorted(line.split()[2] for line in block.splitlines() if line.startswith("N")) == [
+            "CLK", "CLK", "D", "D", "clkn", "clkn"]
