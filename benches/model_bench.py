@@ -17,7 +17,16 @@ from benches import spice  # noqa: E402
 from model.bitmodel import BlockError, Blocks, ModelError, Receiver, stat_eye  # noqa: E402
 from model.bitmodel.stateye import Eye  # noqa: E402
 
-FRONTEND_OFFSET = 8e-3
+# Front-end offset at the summer input, the worst of the offset bench's
+# seeds rounded up (10.24 mV at tt and 11.85 mV at ff, offset bench in the
+# clean-clone CI run of 5aa18c7, schematic). The data level and the
+# threshold are read at the summer output, so the offset is taken through
+# the corner's own summer gain.
+FRONTEND_OFFSET = 12e-3
+
+# The threshold scan runs before the front-end step, so the data level with
+# that offset must stay this far under the threshold's top.
+TOP_SHARE = 0.80
 
 # A residual offset moves the slicer's threshold off the eye's centre, and
 # the vertical margin loses twice its size. The figure beside each margin
@@ -59,6 +68,24 @@ def margins(blocks, codes, rate):
                 "isi_eye_mv": 2e3 * eye.lower(0.0, probability, 0.0, 0.0),
                 "data_level_mv": 1e3 * float(eye.heights(0.0)[eye.cursors == 0][0]), "closed": True,
                 "note": "closed at every sampling phase"}
+
+
+def threshold_top(blocks):
+    """The error slicer's balance at threshold code 63, which must lie above zero."""
+    if 63 not in blocks.threshold_codes:
+        raise BlockError("the block runs hold no balance at threshold code 63")
+    top = blocks.threshold_balance_at(63)
+    if top <= 0:
+        raise BlockError(f"threshold code 63 balances at {top * 1e3:.3f} mV, not above zero")
+    return top
+
+
+def frontend_offset(blocks):
+    """FRONTEND_OFFSET at the summer output, through the slope of the summer's DC sweep at zero."""
+    gain = blocks.summer_sweep_gain()
+    if not gain > 0:
+        raise BlockError(f"the summer's DC gain is {gain:.4g}, so no offset can be referred through it")
+    return FRONTEND_OFFSET * gain
 
 
 def report_margins(figures, suffix, rate):
@@ -125,13 +152,21 @@ def main(arguments=None):
         return 0
 
     # data level against the threshold's top, front-end offset added
-    slicer = figures["slicer"]
-    top = slicer["threshold_balance_v"][slicer["threshold_codes"].index(63)]
+    try:
+        top, offset = threshold_top(blocks), frontend_offset(blocks)
+    except BlockError as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        return 1
     level = found[12]["data_level_mv"] * 1e-3
     print(f"data_level_mv = {level * 1e3:.3f}")
     print(f"threshold_top_mv = {top * 1e3:.3f}")
-    print(f"data_level_pct_of_top = {100 * (level + FRONTEND_OFFSET) / top:.2f}")
+    print(f"frontend_offset_mv = {offset * 1e3:.3f}")
+    print(f"data_level_pct_of_top = {100 * (level + offset) / top:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    if level + offset > TOP_SHARE * top:
+        print(f"model bench failed: the data level with the front-end offset is {100 * (level + offset) / top:.2f}% "
+              f"of the threshold's top, over {100 * TOP_SHARE:g}%", file=sys.stderr)
+        return 1
     return 0
 
 

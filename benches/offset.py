@@ -35,6 +35,7 @@ SIGMA_VT = 0.020
 GAIN_STAGE_LOAD = "440"
 
 TRIM_STEPS = 6
+TRIM_COUNTS = TRIM_STEPS + 2
 TOP_CODE = 63
 
 LATCH_NETS = ("de", "deb", "do", "dob", "derr", "derrb")
@@ -159,8 +160,8 @@ def mismatched(cells, cell, path, shifts, tag, written=None):
 # ----------------------------------------------------------------------------
 # The search starts at mid-scale and settles one bit a step from the top. A
 # step that reads more than half ones clears the bit it tried, since a higher
-# code gives more ones. After the sixth step the code not yet measured of the
-# pair (final, final + 1) is counted once more for the result check.
+# code gives more ones. The six steps end on code F, and the result check
+# counts F - 1 and then F + 2 before F is loaded.
 
 def above_half(ones, decisions):
     """True where more than half of a step's decisions are ones."""
@@ -171,10 +172,14 @@ def above_half(ones, decisions):
     return 2 * int(ones) > int(decisions)
 
 
-def neighbour(final, measured_above):
-    """The code that the result check counts: the final code itself where the last step read above (it was not
-    measured), else the code above it."""
-    return final if measured_above or final == TOP_CODE else final + 1
+def code_below(final):
+    """Lower code of the check's bracket, held at 0 as the logic holds it."""
+    return final - 1 if final > 0 else 0
+
+
+def code_above(final):
+    """Upper code of the check's bracket, held at the top code as the logic holds it."""
+    return TOP_CODE if final >= TOP_CODE - 1 else final + 2
 
 
 def search_step(code, bit, ones, decisions):
@@ -185,48 +190,52 @@ def search_step(code, bit, ones, decisions):
     kept = code & ~(1 << bit) if above else code
     if bit > 0:
         return kept, kept | 1 << (bit - 1), above
-    return kept, neighbour(kept, above), above
+    return kept, code_below(kept), above
 
 
-def trim_check(final, expect_above, ones, decisions):
-    """The logic's result check of one slicer.
+def trim_check(final, below, upper, decisions):
+    """The logic's result check of one slicer, from the ones counted at F - 1 (below) and F + 2 (upper).
 
-    The neighbour must lie on the expected side of one half, judged within 1/16 of the count, and the final code at
-    neither end of the DAC.
+    The logic's half, slack and spread are N/2, N/8 and N/4 of its N = 512 decisions. They are kept as exact
+    fractions of the bench's own count and compared in whole numbers, so no bound is rounded.
     """
-    above_half(ones, decisions)
-    slack = decisions / 16
-    if expect_above:
-        side = ones >= decisions / 2 - slack
-    else:
-        side = ones <= decisions / 2 + slack
-    return bool(side and 0 < final < TOP_CODE)
+    above_half(below, decisions)
+    above_half(upper, decisions)
+    return bool(8 * below <= 5 * decisions and 8 * upper >= 3 * decisions and 4 * (upper - below) >= decisions
+                and 1 <= final <= TOP_CODE - 2)
 
 
 def trim_search(count, names):
     """The six steps and the check for every slicer at once. count(codes) gives (ones, decisions) by name.
 
-    Returns, by name, the final code, the codes and counts of every step, and whether the check passed.
+    Returns, by name, the final code, the codes and counts of every step and of the check, and whether the check
+    passed.
     """
     codes = {name: MID_CODE for name in names}
     steps = {name: [] for name in names}
-    finals, expected = {}, {}
+    finals = {}
     for bit in range(TRIM_STEPS - 1, -1, -1):
         counts = count(dict(codes))
         for name in names:
             ones, decisions = counts[name]
-            kept, following, above = search_step(codes[name], bit, ones, decisions)
+            kept, following, _ = search_step(codes[name], bit, ones, decisions)
             steps[name].append((codes[name], ones, decisions))
             if bit == 0:
-                finals[name], expected[name] = kept, not above
+                finals[name] = kept
             codes[name] = following
-    counts = count(dict(codes))
+
+    # result check, F - 1 then F + 2
+    below = count(dict(codes))
+    upper = count({name: code_above(finals[name]) for name in names})
     result = {}
     for name in names:
-        ones, decisions = counts[name]
-        steps[name].append((codes[name], ones, decisions))
+        ones_below, decisions = below[name]
+        ones_upper, other = upper[name]
+        if other != decisions:
+            raise OffsetError(f"{name}: the check's two counts hold different numbers of decisions")
+        steps[name] += [(codes[name], ones_below, decisions), (code_above(finals[name]), ones_upper, decisions)]
         result[name] = {"final": finals[name], "steps": steps[name],
-                        "passed": trim_check(finals[name], expected[name], ones, decisions)}
+                        "passed": trim_check(finals[name], ones_below, ones_upper, decisions)}
     return result
 
 
@@ -244,6 +253,12 @@ def balance(log, name, limits, steps, vdd):
         return inside(name, low, high, limits)
     except CharacteriseError as error:
         raise OffsetError(str(error)) from error
+
+
+def reach(limits, steps):
+    """The largest balance magnitude that a bisection over limits measures rather than refuses."""
+    width = (limits[1] - limits[0]) / 2 ** steps
+    return min(-limits[0], limits[1]) - 2 * width
 
 
 def referred(balance_v, gain):
@@ -544,8 +559,9 @@ def sensitivity_run(cells, header, folder, vdd):
 # error slicers fire on ck0 and the odd slicer on ck180, whose first rising
 # edge comes half a period after ck0's, so no slicer decides in the operating
 # point. Each seed is one transient: the untrimmed bisection, the trim
-# search, the trimmed bisection and the hysteresis bisections, with the trim
-# codes and zero moved by the control block at pauses.
+# search and the trimmed bisection, and with --memory the hysteresis
+# bisections and the staircase, with the trim codes and zero moved by the
+# control block at pauses.
 
 SLICERS = {"even": ("de", "deb"), "odd": ("do", "dob"), "error": ("derr", "derrb")}
 TRIM_PREFIX = {"even": "ofe", "odd": "ofo", "error": "ofr"}
@@ -561,28 +577,32 @@ READ_AFTER = 0.7 * PERIOD
 # Code bits and zero move as 15 ps ramps through the flops' drive.
 CODE_EDGE = 15e-12
 
-# A trim DAC settles to 99% in about 3.2 clock periods into one slicer, so
-# SETTLE decisions are skipped after every code change and COUNTED counted.
-# Each DAC moves just after its own slicer's last counted decision is read,
-# so its first counted decision comes SETTLE + 0.3 periods later. The odd
-# DAC also drives the dummy slicer and settles slower. Codes do not move
-# before the first count, where only zero settles.
-SETTLE = 3
-COUNTED = 4
+# A trim DAC settles into one slicer with a time constant of 0.7 clock
+# periods at tt and 1.1 at ss, the odd DAC slowest as it also drives the
+# dummy slicer. SETTLE[k] decisions are skipped ahead of count k + 1, more
+# after the large moves of the first steps (16, 8, 4, 2 and 1 codes, then 2
+# to F - 1 and 3 to F + 2). At ss at most about a third of a code is left,
+# about as far as the other slicers' decisions move a balance, and the
+# check's three-code bracket absorbs it. Each DAC moves just after its own
+# slicer's counted decision is read, so that decision comes SETTLE[k] + 0.3
+# periods after the move. Codes do not move before the first count, where
+# only zero settles.
+SETTLE = (4, 4, 3, 2, 2, 2, 3)
+COUNTED = 1
 ZERO_SETTLE = 1
+FINAL_SETTLE = 3
 
 # bisection ranges and steps at the summer input, before and after trim
 UNTRIMMED = ((-0.064, 0.064), 6)
-TRIMMED = ((-0.008, 0.008), 5)
+TRIMMED = ((-0.020, 0.020), 6)
 GAIN_STEP = 0.005
 
-# Hysteresis is measured on the error slicers alone, in 20 periods. The odd
-# slicers would add 10 and the even slicers 20 more, about a tenth and a
-# fifth of the bench's CPU. Each trial follows RUN_LENGTH decisions of its
-# own slicer at +RUN_LEVEL (ones) or -RUN_LEVEL (zeros), and the odd
-# slicer's latest decision is at the same level. The range lies about the
-# trimmed balance, from which an error slicer's balance after a run lay up
-# to 1.9 mV away at ss.
+# With --memory, hysteresis is measured on the error slicers alone, in 20
+# periods. The odd slicers would add 10 and the even slicers 20 more. Each
+# trial follows RUN_LENGTH decisions of its own slicer at +RUN_LEVEL (ones)
+# or -RUN_LEVEL (zeros), and the odd slicer's latest decision is at the same
+# level. The range lies about the trimmed balance, from which an error
+# slicer's balance after a run lay up to 1.9 mV away at ss.
 HYSTERESIS_SLICERS = ("error",)
 RUN_LEVEL = 0.008
 RUN_LENGTH = 1
@@ -728,9 +748,9 @@ def memory_rows(ck0_trials, odd_trials, length, level, kind):
     return rows
 
 
-def plan(measured=HYSTERESIS_SLICERS, staircase=False):
-    """Rows and events of one run: untrimmed bisection, trim search, trimmed bisection, hysteresis and, with
-    staircase, the staircase of MEMORY_LEVELS."""
+def plan(measured=HYSTERESIS_SLICERS, memory=False):
+    """Rows and events of one run: untrimmed bisection, trim search and trimmed bisection, and with memory the
+    hysteresis of the measured slicers and the staircase of MEMORY_LEVELS."""
     rows, events = [], {}
 
     def event(row, phase, item):
@@ -745,32 +765,36 @@ def plan(measured=HYSTERESIS_SLICERS, staircase=False):
     event(len(rows) - 1, 0, ("zero", 1))
     rows += rows_of(("level", 0.0), ("level", 0.0), ZERO_SETTLE)
 
-    # trim search and result check
-    for count in range(TRIM_STEPS + 1):
+    # trim search and result check, the DACs read a period ahead of each count
+    for count in range(TRIM_COUNTS):
+        if count:
+            rows += rows_of(("level", 0.0), ("level", 0.0), SETTLE[count - 1])
+        for phase in (0, 1):
+            event(len(rows) - 1, phase, ("dac", count))
         rows += [{"ck0": ("count", count, index), "odd": ("count", count, index)} for index in range(COUNTED)]
         for phase in (0, 1):
             event(len(rows) - 1, phase, ("step", count))
-        if count < TRIM_STEPS:
-            rows += rows_of(("level", 0.0), ("level", 0.0), SETTLE)
     event(len(rows) - 1, 1, ("zero", 0))
-    rows += rows_of(("level", 0.0), ("level", 0.0), SETTLE)
+    rows += rows_of(("level", 0.0), ("level", 0.0), FINAL_SETTLE)
 
     # trimmed bisection, in the same order
     steps = TRIMMED[1]
     rows += rows_of(("trial", "trimmed", "even", "error"), ("trial", "trimmed", "odd"))
     rows += rows_of(("trial", "trimmed", "even"), ("trial", "trimmed", "odd"), steps - 1)
     rows += rows_of(("trial", "trimmed", "error"), ("hold",), steps - 1)
-    event(len(rows) - 1, 1, ("centre",))
+    if not memory:
+        return rows, events
 
     # hysteresis, every step after ones and then every step after zeros
+    event(len(rows) - 1, 1, ("centre",))
     for sign, kind in ((1, "ones"), (-1, "zeros")):
         ck0 = [slicer for slicer in measured if slicer in GROUPS["ck0"]]
         odd = HYSTERESIS_STEPS if "odd" in measured else 0
         rows += memory_rows(ck0 * HYSTERESIS_STEPS, odd, RUN_LENGTH, sign * RUN_LEVEL, kind)
 
-    if staircase:
-        for level in MEMORY_LEVELS:
-            rows += rows_of(("stair", level), ("stair", level), MEMORY_HOLD)
+    # staircase
+    for level in MEMORY_LEVELS:
+        rows += rows_of(("stair", level), ("stair", level), MEMORY_HOLD)
     return rows, events
 
 
@@ -808,20 +832,23 @@ def code_lines(slicer, ending):
 
 
 def step_lines(slicer, count, ending):
-    """The search's decision after a count: the code kept, the next code to count, and after the check the final
-    code, which the slicer keeps from then on."""
+    """The search's decision after a count and the next code to count: the two codes of the check after the sixth
+    step, and after the check the final code, which the slicer keeps from then on."""
     label = f"{slicer}{ending}"
-    if count == TRIM_STEPS:
+    if count == TRIM_COUNTS - 1:
         return [f"let code_{label} = final_{label}", f"echo \"final {label} $&final_{label}\"",
                 *code_lines(slicer, ending)]
+    if count == TRIM_STEPS:
+        lines = [f"let code_{label} = final_{label} + 2", f"if final_{label} > {TOP_CODE - 2}",
+                 f"let code_{label} = {TOP_CODE}", "end"]
+        return lines + [f"let ones_{label} = 0", *code_lines(slicer, ending)]
     bit = TRIM_STEPS - 1 - count
-    lines = [f"let above_{label} = 0", f"if 2 * ones_{label} > {COUNTED}", f"let above_{label} = 1",
-             f"let code_{label} = code_{label} - {2 ** bit}", "end"]
+    lines = [f"if 2 * ones_{label} > {COUNTED}", f"let code_{label} = code_{label} - {2 ** bit}", "end"]
     if bit > 0:
         lines.append(f"let code_{label} = code_{label} + {2 ** (bit - 1)}")
     else:
-        lines += [f"let final_{label} = code_{label}", f"if above_{label} < 1", f"if code_{label} < {TOP_CODE}",
-                  f"let code_{label} = code_{label} + 1", "end", "end"]
+        lines += [f"let final_{label} = code_{label}", f"if code_{label} > 0", f"let code_{label} = code_{label} - 1",
+                  "end"]
     return lines + [f"let ones_{label} = 0", *code_lines(slicer, ending)]
 
 
@@ -829,6 +856,15 @@ def zero_lines(state, ending):
     return [f"let tc_zero{ending} = time[length(time) - 1] * 1e12 + {CODE_EDGE * 0.5e12:g}",
             f"alter vco_zero{ending} dc = {1 - state}", f"alter vcn_zero{ending} dc = {state}",
             f"alter vct_zero{ending} dc = $&tc_zero{ending}"]
+
+
+def dac_lines(slicer, count, index, ending):
+    """Control lines that echo a trim DAC's differential output: index 0 a period ahead of a count's first
+    decision, 1 at it."""
+    label, (high, low) = f"{slicer}{ending}", TRIM_OUTPUTS[slicer]
+    last = "[length(time) - 1]"
+    return [f"let dac_{label} = v(xdfe{ending}.{high}){last} - v(xdfe{ending}.{low}){last}",
+            f"echo \"dac {label} {count} {index} $&dac_{label}\""]
 
 
 def read_lines(role, phase, ending):
@@ -845,10 +881,8 @@ def read_lines(role, phase, ending):
             count, index = role[1], role[2]
             lines += [decision, f"echo \"count {label} {count} {index} $&code_{label} $&d_{label}\"",
                       f"if d_{label} > 0", f"let ones_{label} = ones_{label} + 1", "end"]
-            if index in (0, COUNTED - 1):
-                high, low = TRIM_OUTPUTS[slicer]
-                lines += [f"let dac_{label} = v(xdfe{ending}.{high}){last} - v(xdfe{ending}.{low}){last}",
-                          f"echo \"dac {label} {count} {index} $&dac_{label}\""]
+            if index == 0:
+                lines += dac_lines(slicer, count, 1, ending)
         elif role[0] in ("run", "stair"):
             lines += [decision, f"echo \"{role[0]} {label} {role[1]:.6f} $&d_{label}\""]
     return lines
@@ -883,6 +917,9 @@ def program(rows, events, copies, before=()):
                     if item[0] == "step":
                         for slicer in GROUPS[name]:
                             lines += step_lines(slicer, item[1], ending)
+                    elif item[0] == "dac":
+                        for slicer in GROUPS[name]:
+                            lines += dac_lines(slicer, item[1], 0, ending)
                     elif item[0] == "zero":
                         lines += zero_lines(item[1], ending)
                     elif item[0] == "centre":
@@ -948,7 +985,7 @@ def whole(label, value):
     return int(value)
 
 
-def counted(log, label, vdd, counts=TRIM_STEPS + 1, decisions=COUNTED):
+def counted(log, label, vdd, counts=TRIM_COUNTS, decisions=COUNTED):
     """(code, ones, decisions) of every count of the trim search that a run echoed for one slicer."""
     found = echoed(log, "count", label, 4)
     if len(found) != counts * decisions:
@@ -1031,24 +1068,27 @@ def run_shift(trimmed, after_ones, after_zeros):
     return (after_ones + after_zeros) / 2 - trimmed
 
 
-def unsettled(codes, first, last, least_move=4):
-    """The largest share of a code move left at the first counted decision, over moves of least_move codes or more.
+def unsettled(codes, before, at, least_move=4):
+    """The largest share of a code move that a DAC still made in the period before a count's first decision, over
+    moves of least_move codes or more.
 
-    codes, first and last hold one entry a count: the code counted and the DAC's output at the first and the last
-    counted decision. The move of a count is judged against the last output of the count before it.
+    codes, before and at hold one entry a count: the code counted and the DAC's output a period ahead of the first
+    decision and at it. The move of a count is judged against the output at the count before it. For a DAC that
+    settles with one time constant of 0.7 to 1.1 periods, the share lies within 0.8 to 1.2 times what is left at
+    the decision's edge.
     """
-    if not len(codes) == len(first) == len(last) >= 2:
+    if not len(codes) == len(before) == len(at) >= 2:
         raise OffsetError("settling needs a code and two outputs for two counts or more")
-    if not all(math.isfinite(value) for value in (*first, *last)):
+    if not all(math.isfinite(value) for value in (*before, *at)):
         raise OffsetError("a DAC output is not a number")
     worst = None
     for index in range(1, len(codes)):
         if abs(codes[index] - codes[index - 1]) < least_move:
             continue
-        move = last[index] - last[index - 1]
+        move = at[index] - at[index - 1]
         if move == 0:
             raise OffsetError(f"the DAC did not move from code {codes[index - 1]} to {codes[index]}")
-        share = (last[index] - first[index]) / move
+        share = (at[index] - before[index]) / move
         worst = share if worst is None or abs(share) > abs(worst) else worst
     if worst is None:
         raise OffsetError(f"no code moved by {least_move} or more")
@@ -1060,12 +1100,12 @@ def settling(log, label, codes):
     found = echoed(log, "dac", label, 3)
     if len(found) != 2 * len(codes):
         raise OffsetError(f"{label}: the run echoed {len(found)} DAC outputs, not {2 * len(codes)}")
-    first = [value for count, index, value in found if index == 0]
-    last = [value for count, index, value in found if index == COUNTED - 1]
     order = [(whole(label, count), whole(label, index)) for count, index, _ in found]
-    if order != [(count, index) for count in range(len(codes)) for index in (0, COUNTED - 1)]:
+    if order != [(count, index) for count in range(len(codes)) for index in (0, 1)]:
         raise OffsetError(f"{label}: DAC outputs echoed out of order")
-    return unsettled(codes, first, last)
+    before = [value for _, index, value in found if index == 0]
+    at = [value for _, index, value in found if index == 1]
+    return unsettled(codes, before, at)
 
 
 def stair_decisions(log, label, vdd):
@@ -1190,9 +1230,9 @@ class Slicers:
     # ------------------------------------------------------------------------
 
     def measure(self, memory=False):
-        """Summer gains, balance points at mid-scale, the trim search, balance points at the final codes and the
-        hysteresis there; with memory, the staircase at the final codes as well."""
-        rows, events = plan(staircase=memory)
+        """Summer gains, balance points at mid-scale, the trim search and balance points at the final codes; with
+        memory, the hysteresis and the staircase at the final codes as well."""
+        rows, events = plan(memory=memory)
         control, stops = program(rows, events, len(self.seeds), self.gain_control())
         log, step = self.run("run", "offset: trim search and balance points in one transient", stops[-1] + 5e-12,
                              control)
@@ -1204,6 +1244,8 @@ class Slicers:
 
         untrimmed, trimmed, counts, finals, memories, settle, bands = {}, {}, {}, {}, {}, {}, {}
         trials = sum(1 for row in rows for role in row.values() if role[0] == "run")
+        if memory and trials == 0:
+            raise OffsetError("the plan holds no hysteresis trial")
         for number, seed in enumerate(self.seeds):
             ending = tail(number)
             for slicer in SLICERS:
@@ -1213,23 +1255,21 @@ class Slicers:
                 counts[name] = counted(log, label, self.vdd)
                 finals[name] = final_code(log, label)
                 settle[name] = settling(log, label, [code for code, _, _ in counts[name]])
-                centre = trimmed[name]
-                limits = (centre - HYSTERESIS_SPAN, centre + HYSTERESIS_SPAN)
+                if not memory:
+                    continue
+                limits = (trimmed[name] - HYSTERESIS_SPAN, trimmed[name] + HYSTERESIS_SPAN)
                 if slicer in HYSTERESIS_SLICERS:
                     memories[name] = (balance(log, f"ones_{label}", limits, HYSTERESIS_STEPS, self.vdd),
                                       balance(log, f"zeros_{label}", limits, HYSTERESIS_STEPS, self.vdd))
-                if memory:
-                    bands[name] = band(MEMORY_LEVELS, stair_decisions(log, label, self.vdd), MEMORY_HOLD)
+                bands[name] = band(MEMORY_LEVELS, stair_decisions(log, label, self.vdd), MEMORY_HOLD)
             for phase in PHASES:
                 expected = sum(1 for row in rows if row[phase][0] == "run")
                 for slicer in GROUPS[phase]:
                     checked_runs(log, f"{slicer}{ending}", expected, self.vdd)
-        if trials == 0:
-            raise OffsetError("the plan holds no hysteresis trial")
         found = {"gains": gains, "untrimmed": untrimmed, "search": searched(counts, finals), "trimmed": trimmed,
-                 "memory": memories, "settle": settle, "step": {seed: step for seed in self.seeds}}
+                 "settle": settle, "step": {seed: step for seed in self.seeds}}
         if memory:
-            found["staircase"] = bands
+            found |= {"memory": memories, "staircase": bands}
         return found
 
 
@@ -1270,6 +1310,7 @@ def report(front, sensitivity, slicers):
             lines.append(f"{label}_{name}_mv = {abs(own):.3f}")
         lines.append(f"{label}_sigma_mv = {rms(values.values()):.3f}")
         lines.append(f"# worst {label}: {slicer} slicer, seed {seed}, {value:+.3f} mV")
+    lines.append(f"trimmed_reach_mv = {1e3 * reach(*TRIMMED) * min(slicers['gains'].values()):.3f}")
 
     finals = {name: result["final"] for name, result in slicers["search"].items()}
     for name in SLICERS:
@@ -1283,15 +1324,16 @@ def report(front, sensitivity, slicers):
         lines.append(f"# trim check failed: {slicer} slicer, seed {seed}, final code {result['final']}, steps {steps}")
     (slicer, seed), share = worst_of(slicers["settle"])
     lines += [f"trim_unsettled_pct = {100 * abs(share):.2f}",
-              f"# least settled: {slicer} slicer, seed {seed}, {100 * share:+.2f}% of a code move left at the first "
-              f"counted decision"]
+              f"# least settled: {slicer} slicer, seed {seed}, {100 * share:+.2f}% of a code move made in the period "
+              f"before the first counted decision"]
     shorter = sorted(seed for seed, step in slicers["step"].items() if step < MAX_STEP)
     lines.append(f"seeds_at_shorter_step = {len(shorter)}")
     lines += [f"# seed {seed} ran with steps of at most {1e12 * slicers['step'][seed]:g} ps after a time step too "
               f"small at {1e12 * MAX_STEP:g} ps" for seed in shorter]
     gains = list(slicers["gains"].values())
     lines += [f"summer_gain_min = {min(gains):.4f}", f"summer_gain_max = {max(gains):.4f}"]
-    lines += hysteresis_report(slicers["memory"], slicers["trimmed"], slicers["gains"])
+    if "memory" in slicers:
+        lines += hysteresis_report(slicers["memory"], slicers["trimmed"], slicers["gains"])
 
     every = {}
     for mode, values in front.items():
@@ -1301,12 +1343,13 @@ def report(front, sensitivity, slicers):
     lines += [f"frontend_offset_sigma_mv = {max(1e3 * rms(values.values()) for values in front.values()):.3f}",
               f"frontend_offset_worst_mv = {abs(value):.3f}",
               f"# worst front end: {mode} code {FRONTEND_CODES[mode]}, seed {seed}, {value:+.3f} mV"]
-    for mode, values in sensitivity.items():
-        linear = 1e3 * math.sqrt(sum(value ** 2 for value in values.values()))
-        lines.append(f"frontend_linear_sigma_{mode}_mv = {linear:.3f}")
-    ranked = sorted(sensitivity["long"].items(), key=lambda item: -abs(item[1]))
-    for path, value in ranked[:SHOWN]:
-        lines.append(f"# front end, long code, {path} at +1 sigma: {1e3 * value:+.3f} mV")
+    if sensitivity is not None:
+        for mode, values in sensitivity.items():
+            linear = 1e3 * math.sqrt(sum(value ** 2 for value in values.values()))
+            lines.append(f"frontend_linear_sigma_{mode}_mv = {linear:.3f}")
+        ranked = sorted(sensitivity["long"].items(), key=lambda item: -abs(item[1]))
+        for path, value in ranked[:SHOWN]:
+            lines.append(f"# front end, long code, {path} at +1 sigma: {1e3 * value:+.3f} mV")
     if "staircase" in slicers:
         lines += staircase_report(slicers["staircase"], slicers["gains"])
     return lines
@@ -1363,7 +1406,10 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--memory", action="store_true",
-                        help="also step the input down and up at the final codes, for each slicer's hysteresis")
+                        help="also measure the error slicers' hysteresis at the final codes and step the input down "
+                             "and up there, for each slicer's hysteresis")
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="also run each front-end device alone at +1 sigma, for its share of the offset")
     options = parser.parse_args()
 
     folder = Path(options.folder or ROOT / "build" / "offset" / options.corner).resolve()
@@ -1377,9 +1423,11 @@ def main():
         # two ngspice runs at a time: front end beside its sensitivity, then one seed each
         with ThreadPoolExecutor(max_workers=2) as pool:
             front = pool.submit(frontend_run, cells, SEEDS, shifts, header, folder / "frontend", vdd)
-            spread = pool.submit(sensitivity_run, cells, header, folder / "frontend", vdd)
+            spread = None
+            if options.sensitivity:
+                spread = pool.submit(sensitivity_run, cells, header, folder / "frontend", vdd)
             offsets, modes = front.result()
-            sensitivity = spread.result()
+            sensitivity = None if spread is None else spread.result()
             shared = Slicers(cells, SEEDS[:1], shifts, modes, header, folder / "slicers", vdd).shared
             parts = [pool.submit(slicer_part, cells, seed, shifts, modes, header, folder / "slicers" / f"s{seed}",
                                  vdd, options.memory, shared) for seed in SEEDS]
@@ -1393,7 +1441,8 @@ def main():
     print("\n".join(lines))
     print(f"seeds = {len(SEEDS)}")
     print(f"decisions_per_step = {COUNTED}")
-    print(f"decisions_skipped_per_step = {SETTLE}")
+    print(f"decisions_skipped = {ZERO_SETTLE + sum(SETTLE)}")
+    print(f"# decisions skipped ahead of each count: {ZERO_SETTLE} {' '.join(str(count) for count in SETTLE)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

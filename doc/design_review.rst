@@ -347,3 +347,47 @@ table.
        fails on one from model/ to benches/ or tb/, or from tb/ to
        benches/, and on a script in model/. Every bench script was started
        with ``--help`` after the move.
+
+
+5 Review of the released lane
+-----------------------------
+
+A review of the released lane, from a clean-clone CI run, its operating
+points and waveforms, the RTL and the routed logic, found ten faults. This
+revision closes the faults of the logic, the benches and the datasheet,
+which are listed in the following table. The faults of the circuits (X5 to
+X7) are closed in the next revision, and X9 and X10 belong to the
+recovered-clock mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - X1
+     - The trim's result check counted the final code's unmeasured
+       neighbour within 32 of 512 samples of one half, while the slicer
+       that shares a summer output moves a balance by 0.35 to 0.55 mV.
+     - Roughly 2 to 10% of dies would end training with offset_fail.
+     - The check counts at F − 1 and F + 2 after the search and passes when
+       n(F − 1) ≤ 256 + 64, n(F + 2) ≥ 256 − 64, n(F + 2) − n(F − 1) ≥ 128
+       and F lies within 1 to 61. The trim takes 552 cycles. The offset
+       bench follows the same rule.
+     - Logic bench cases trim_partner_small and trim_partner_large (0.4 and
+       1 mV of partner coupling in the model, 6 seeds each): no flag, codes
+       within 1. The previous check failed 1 and 6 of the 6 seeds. Cases
+       trim_stuck_dac and trim_stuck_balanced end in offset_fail.
+   * - X2
+     - A start under override trimmed against the host's tap and
+       threshold.
+     - Data slicers 15 to 31 mV off with no flag, or offset_fail.
+     - Every start trims at tap 0 and threshold 32. The host's codes are
+       held and loaded when the trim hands over to the LMS.
+     - Logic bench case override_live (tap 4, threshold 36, live data): no
+       flag, trim residuals +0.3, +1.4 and +1.6 mV against a 1.9 mV step.
+       The planted fault that keeps the codes at a start fails it and the
+       restart case.

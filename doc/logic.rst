@@ -296,7 +296,7 @@ each step is 1.5 times its counted cycles.
        density (512 samples a slicer), and ends on code F. Two more counts
        of 64 words are then taken, at F − 1 and at F + 2, and F is loaded.
      - n(F − 1) is at most 256 + 64, n(F + 2) at least 256 − 64, n(F + 2)
-       − n(F − 1) at least 256, and F lies within 1 to 61 (offset_fail).
+       − n(F − 1) at least 128, and F lies within 1 to 61 (offset_fail).
      - 552
      - 828
    * - CTLE search
@@ -321,7 +321,7 @@ each step is 1.5 times its counted cycles.
        2,000 words. The ones' and zeros' levels are the mean threshold
        codes over the last 1,024 cycles of the final LMS and of this pass.
        Their mean less code 32 is the offset at the summer output, which
-       is subtracted from all three trim codes at 2.03 trim codes a
+       is subtracted from all three trim codes at 2.28 trim codes a
        threshold code of ones + zeros − 64. The threshold then follows the
        ones again for 500 words.
      - The ones' level is above code 32, the zeros' level below it and
@@ -348,22 +348,19 @@ slicer and the even data slicer share a summer output, and each one's
 balance moves by up to about 1 mV with the other's last decision, which is
 half a trim step. The search and the check count under different partner
 decisions, so a one-code bracket would fail good slicers. The slack of 64
-(one eighth of the samples) covers the counting noise of 512 samples. The
-spread of at least one half fails a slicer whose DAC does not move its
-balance, which reads one half at every code.
+(one eighth of the samples) covers the counting noise of 512 samples. Where
+a balance falls near a code, the partner's shift can bring one end of a good
+bracket to one half, so the spread between the two ends must be at least one
+quarter. A slicer whose DAC does not move its balance reads the same at both
+codes and fails on the spread. A code that passes lies within about two
+codes of the balance.
 
-LMS uses the error samples whose even bit was decided one. The threshold
-moves with sign(e) and the tap with sign(e)·d[n−1], where e is +1 for an
-error sample of 1 and d[n−1] is the previous (odd) bit as ±1. Each moves one
-code per net count of 8 agreeing signs, and a move starts the 4-word wait
-again. Tap code 0 is a valid result because the tap DAC has one polarity.
-
-The threshold DAC is offset binary. Code c gives 246 mV·(2c − 63)/63 nominal
-at tt, about 7.8 mV a step, with no zero code. The metric of a CTLE code is the
+The threshold DAC is offset binary. Code c gives 267 mV·(2c − 63)/63 nominal
+at tt, about 8.5 mV a step, with no zero code. The metric of a CTLE code is the
 highest passing threshold code, and the best code is the one with the highest
 metric (the lower code on a tie). The floor of 10 mV at the summer output is
-counted from code 32, where the error slicer was trimmed, at 2·246/63 =
-7.8 mV a code, and is code 34 (15.6 mV above the slicer's zero).
+counted from code 32, where the error slicer was trimmed, at 2·267/63 =
+8.5 mV a code, and is code 34 (17.0 mV above the slicer's zero).
 
 The front end's own offset (termination to gain stage) enters ahead of the
 summers' input-zeroing switch, so the offset trim cannot see it. The error
@@ -373,10 +370,10 @@ the DAC's nominal 31.5, and the offset is the mean of the two levels less
 code 32. A positive offset lifts the summer output, so each slicer's balance
 point must rise by the same voltage, which is a lower trim code. The trim
 DACs cover ±60 mV at the slicer input in steps of about 1.9 mV. The ratio of
-half a threshold step to one trim step is 1.99 to 2.07 over each DAC's whole
-scale and 2.02 to 2.09 near mid-scale, at tt, ss and ff (block runs of the
-model benches, schematic). The logic takes it as 65/32 (2.03), within 3% of
-every corner, so the ratio adds at most 0.5 mV to the correction of a 15 mV
+half a threshold step to one trim step is 2.23 to 2.30 over each DAC's whole
+scale and 2.26 to 2.30 near mid-scale, at tt, ss and ff (block runs of the
+model benches, schematic). The logic takes it as 73/32 (2.28), within 2.2% of
+every corner, so the ratio adds at most 0.4 mV to the correction of a 15 mV
 offset.
 
 The error slicer's trim is corrected with the data slicers' trims. All three
@@ -384,7 +381,7 @@ slicers then share one zero, and the final threshold reads the ones' level
 above the data slicers' decision point. The threshold is therefore moved to
 32 + (ones − zeros)/2 before the last 500 words. The levels are means over
 1,024 cycles, because sign-sign LMS dithers between the codes on either side
-of each level. The mean resolves the offset more finely than the 3.9 mV that
+of each level. The mean resolves the offset more finely than the 4.2 mV that
 one code of ones + zeros would give.
 
 A failed check sets its flag and ends the sequencer with done set, busy
@@ -417,7 +414,7 @@ PRBS15 pattern, 1.5 mV rms noise and planted slicer offsets of +7, −11 and
 also checks the trim's codes, before the front-end correction, against the
 DAC figures (within 1 code), the offset left at each data slicer after
 training (the front-end offset less the slicer's balance point) against 1.5
-trim steps plus half a threshold step (6.76 mV on these figures), the tap
+trim steps plus half a threshold step (7.10 mV on these figures), the tap
 reached at every CTLE code against the model's first post-cursor (within 2
 codes), the registers read through the host port, and 4,096 bits at the codes
 found (no errors). The cases are listed in the following table, with their
@@ -437,7 +434,7 @@ results from the last run.
      - 552, 14,282, 2,000, 2,500
    * - long
      - Long route, long mode
-     - Pass, 25.8 µs, CTLE 55, residual −0.3 and −1.4 mV
+     - Pass, 25.8 µs, CTLE 55, residual +1.6 and +0.5 mV
      - 552, 14,282, 2,000, 2,500
    * - restart
      - After long, short mode and start, then long mode and start, no
@@ -452,8 +449,8 @@ results from the last run.
    * - closed_eye
      - Long route with a tenth of the summer gain, so every code's data
        level is under 9 mV
-     - ctle_fail, metric code 32, ends after 14,853 cycles
-     - 552, 14,296, 0, 0
+     - ctle_fail, metric code 32, ends after 14,815 cycles
+     - 552, 14,258, 0, 0
    * - stall_timeout
      - Lanes held at zero from the start of the CTLE search, so the first
        threshold step never counts its ones
@@ -470,9 +467,9 @@ results from the last run.
      - 552, 14,282, 2,000, 2,500
    * - long_frontend_offset
      - Long route with a −12 mV front-end offset
-     - Pass, 25.9 µs, trims 7 codes higher, residual +1.0 and −0.1 mV
+     - Pass, 25.8 µs, trims 7 codes higher, residual +1.0 and −0.1 mV
        (−12.3 and −13.4 mV before the correction)
-     - 552, 14,342, 2,000, 2,500
+     - 552, 14,324, 2,000, 2,500
    * - trim_noise_off
      - Offsets of +13.3, −24.9 and +5.1 mV, no noise
      - Pass, codes exactly at the DAC figures' crossings
@@ -504,7 +501,7 @@ results from the last run.
      - Long route with a tap step of 59.5 mV (32 times the DAC figure),
        more than twice the first post-cursor at every code
      - Pass, tap 0, no lms_fail
-     - 552, 14,254, 2,000, 2,500
+     - 552, 14,235, 2,000, 2,500
    * - override
      - Codes written without and with override, and while busy; a start
        under override with the lanes at zero
@@ -513,7 +510,7 @@ results from the last run.
      - 552, 0, 0, 0
    * - override_live
      - Override with tap 4 and threshold 36 written, long route, live data
-     - Pass, 25.8 µs, trim residuals +0.3, +1.4 and +1.2 mV against one
+     - Pass, 25.8 µs, trim residuals +0.3, +1.4 and +1.6 mV against one
        trim step, CTLE 55
      - 552, 14,282, 2,000, 2,500
 
@@ -523,7 +520,8 @@ after training. The table comes from one run of ``python3 tb/logic_bench.py``
 the reset test. The same partner cases on the previous check, which compared
 the final code with one neighbour within 32 of 512 samples, ended in
 offset_fail on 1 of 6 seeds at 0.4 mV and on 6 of 6 at 1 mV, and passed the
-balanced stuck DAC into the CTLE search.
+balanced stuck DAC into the CTLE search (synthetic threshold span of 246 mV
+at that time).
 
 The reset test is a plain Icarus run of ``rx_logic``. It asserts reset
 between clock edges, releases it, reads every address, starts a training,
@@ -532,7 +530,7 @@ driven from a fixed-seed LFSR. Every output bit is checked on both clock
 edges from the first release on, and any bit found at x or z is counted in
 ``reset_unknown``.
 
-The whole bench took 74 CPU seconds on one core in that run.
+The whole bench took 70 CPU seconds on one core in that run.
 ``tb/train.py`` runs one training from reset against the model of a JSON
 file of block figures, for the model and lane benches, in about 16 CPU
 seconds.

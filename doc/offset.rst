@@ -11,12 +11,16 @@ training logic finds each slicer's trim code by a binary search on the ones
 density. The offset bench (``benches/offset.py``) runs that search on the
 transistors of the DFE over 16 fixed mismatch seeds at one corner, in one
 transient a seed. It measures each slicer's input-referred offset at
-mid-scale and at the code the search found, the error slicer's hysteresis at
-that code, and the offset that the front end adds at the summer input, which
-the trim cannot see.
+mid-scale and at the code the search found, whether the logic's result check
+passes, and the offset that the front end adds at the summer input, which
+the trim cannot see. With ``--memory`` it also measures the error slicer's
+hysteresis at the final code and runs a staircase for all three slicers.
 
 Every figure in this document comes from ngspice runs of the schematic
 netlists (``build/xschem``) with estimated wire loads. No layout is drawn.
+Figures of the present bench come from the runs of section 4.1. Figures
+marked as earlier come from runs of the bench before its result check
+followed the logic's bracket (four decisions a count, section 4.2).
 
 1 Mismatch
 ----------
@@ -85,8 +89,8 @@ because an operating point of the mismatched copy started with balanced
 latches falls back to gmin stepping at about a hundred times the cost. They
 come from a short run of a nominal copy, made once a corner. Two operating
 points with the input at +5 and -5 mV then give each summer's DC gain. The
-transient holds the phases of the following table, 90 clock periods
-(15 ns) in all.
+transient holds the phases of the following table, 54 clock periods (9 ns)
+in all, and 108 with ``--memory``.
 
 .. list-table::
    :header-rows: 1
@@ -102,16 +106,19 @@ transient holds the phases of the following table, 90 clock periods
      - 1
      - Asserted, 32
    * - Trim search and result check
-     - 46
+     - 28
      - Asserted, moved by the search
    * - Codes settle
      - 3
      - Released, final codes
    * - Trimmed bisection
-     - 9
+     - 11
      - Released, final codes
-   * - Hysteresis of the error slicer
+   * - Hysteresis of the error slicer (``--memory``)
      - 20
+     - Released, final codes
+   * - Staircase (``--memory``)
+     - 34
      - Released, final codes
 
 Each clock period is a row, which holds one rising edge of ck0 (even and
@@ -133,43 +140,138 @@ The search is the one that ``rtl/rx_training.sv`` performs, on all three
 slicers of a seed at once, with zero asserted and the summer input at zero.
 It starts at code 32 and settles one bit a step from bit 5 down. A step
 whose ones density is above one half clears the bit it tried, because a
-higher code gives more ones. After the sixth step the logic counts once more
-the code of the pair (final, final + 1) that was not measured, and a slicer
-passes when the two lie on opposite sides of one half, the neighbour judged
-within 1/16 of the count, and the final code is at neither end.
+higher code gives more ones. The six steps end on code F. The logic then
+counts code F - 1 and then code F + 2, loads F, and passes a slicer when all
+of the following hold for N counted decisions:
+
+* n(F - 1) is at most N/2 + N/8,
+* n(F + 2) is at least N/2 - N/8,
+* n(F + 2) - n(F - 1) is at least N/4,
+* F lies within 1 to 61.
+
+The logic counts N = 512 decisions, so its bounds are 320, 192 and 128.
+The two codes of the bracket are held within the DAC's range, so F = 0
+counts codes 0 and 2, and F = 62 or 63 counts code 63 as its upper code.
+
+The bench applies the same bounds to its own count. They are kept as exact
+fractions of N and compared in whole numbers (8 n(F - 1) at most 5N,
+8 n(F + 2) at least 3N, 4 (n(F + 2) - n(F - 1)) at least N), so no bound is
+rounded. With N = 1 a slicer passes when F - 1 reads zero, F + 2 reads one
+and F lies within 1 to 61.
 
 The control block keeps each slicer's code and count, decides each step and
-moves the DAC's bits in the running transient. A step counts N = 4
-decisions of every slicer after S = 3 skipped ones. Each DAC moves at the
-pause that reads its own slicer's last counted decision, so the ck0 DACs
-move half a period ahead of the odd DAC, and each slicer's first counted
-decision comes 3.3 periods after its DAC moved. The first count, at code 32,
-skips one decision after zero is asserted, as no code moves there. The
-logic itself waits 4 words, 32 clock periods.
+moves the DAC's bits in the running transient. Each count takes N = 1
+decision of every slicer. Each DAC moves at the pause that reads its own
+slicer's counted decision, so the ck0 DACs move half a period ahead of the
+odd DAC, and the next counted decision comes S + 0.3 periods after the
+move, with S the skipped decisions of the following table. The first
+count, at code 32, skips one decision after zero is asserted, as no code
+moves there. The logic itself waits 4 words, 32 clock periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Count
+     - Code move before it
+     - Decisions skipped (S)
+   * - 2nd step (bit 4)
+     - 16
+     - 4
+   * - 3rd step (bit 3)
+     - 8
+     - 4
+   * - 4th step (bit 2)
+     - 4
+     - 3
+   * - 5th step (bit 1)
+     - 2
+     - 2
+   * - 6th step (bit 0)
+     - 1
+     - 2
+   * - F - 1
+     - 1 or 2
+     - 2
+   * - F + 2
+     - 3
+     - 3
 
 S follows from the DAC's settling. A code step from 0 to 32 into 35 fF
-settles to 90% in about 0.29 ns and to 99% in about 0.54 ns, 3.2 clock
-periods. The bench reads each trim DAC's differential output at the first
-and last counted decision of every count and prints the largest share of a
-move of 4 codes or more still left at the first counted decision
-(``trim_unsettled_pct``). That share was at most 0.88% at tt, 2.69% at ss
-and 0.21% at ff, each time at an odd slicer, whose DAC drives the dummy
-slicer as well. At ss it is 0.4 of a code on a 16-code move, in the first
-of four decisions, which cannot turn a count alone.
+settles to 90% in about 0.29 ns and to 99% in about 0.54 ns, a time constant
+of 0.7 clock periods (earlier run at tt). The odd DAC also drives the dummy
+slicer and settles slowest, with a time constant of about 1.1 periods at ss.
+The bench reads each trim DAC's differential output at the pause a period
+ahead of each count's decision and at that decision's own pause, 0.3 periods
+before and 0.7 after its edge, and prints the largest share of a move of 4
+codes or more made between the two (``trim_unsettled_pct``). For time
+constants of 0.7 to 1.1 periods that share lies within 0.8 to 1.2 times the
+share still left at the edge. The largest move made in that period, over
+every count and slicer, is listed in the following table (runs of section
+4.1), each time at an odd slicer.
 
-N follows from the result check. The logic's above_half and the check's
-1/16 slack are unchanged, so a count of four reads above at three or four
-ones, and two ones pass the check on either side. A slicer's balance moves
-0.35 to 0.5 mV with the other slicers' decisions (probe runs at tt), against
-1.5 mV a trim step at the summer input. A slicer whose balance lies that
-close to a code edge reads two of four where its decisions follow the
-others', and passes. One decision a count passed or failed such a slicer by
-the pattern of that one edge.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-After the run, the bench replays the search on the echoed counts through the
-same functions that its tests check, and refuses a count at any code other
-than the one that the search asks for, or a final code other than the one
-that the run kept.
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``trim_unsettled_pct``, moves of 4 codes or more (%)
+     - 2.15
+     - 4.43
+     - 0.63
+   * - Largest move in the last period, any count (codes)
+     - 0.15
+     - 0.27
+     - 0.07
+
+At ss about a third of a code is left at the decision after the 16-code
+and the 2-code moves, about as far as the other slicers' decisions move a
+balance (0.35 to 0.5 mV at the summer input against 1.4 mV a code). Such a
+residual can move F by one, and the check's three-code bracket still
+passes it.
+
+N follows from the result check. The bracket spans three codes about the
+search's result, about 4.2 mV at the summer input, so in a run without noise
+F - 1 and F + 2 read every decision alike, and one decision a count decides
+them. More decisions would only average the search's steps over the other
+slicers' decisions where a balance lies within a few tenths of a code of a
+tried code. The final codes of the runs of section 4.1 are compared with
+those of the earlier bench run on the same tree in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Corner
+     - Same code
+     - Codes that differ
+   * - tt
+     - 46 of 48
+     - error slicer of seed 4 (57 earlier, 58 now) and odd slicer of seed 14
+       (34, 33), each of which had read a step as two or three ones of four
+   * - ss
+     - 43 of 48
+     - five slicers by one, each of which had read a step as one to three
+       ones of four
+   * - ff
+     - 45 of 48
+     - even slicer of seed 9 by one after one of four; error slicers of
+       seeds 10 (14, 16) and 12 (33, 32), whose seeds ran at 4 ps steps in
+       the earlier run and at 5 ps now, each counted unanimously in both
+
+Seed 10 at ff run again with the present bench at steps of at most 4 ps
+(run by hand of the bench's ``Slicers`` class, schematic) ended on code 14
+for its error slicer, as the earlier run did, with a trimmed balance of
++0.94 mV at the summer input. At ff the step limit therefore moves a final
+code by up to two (section 2.4), more than the change of the count does.
+
+After the run, the bench replays the search and the check on the echoed
+counts through the same functions that its tests check, and refuses a count
+at any code other than the one that the search or the check asks for, or a
+final code other than the one that the run kept.
 
 2.3 Balance points
 ~~~~~~~~~~~~~~~~~~
@@ -200,13 +302,29 @@ resolutions are listed in the following table.
      - 6
      - 2 mV
    * - At the final code (trimmed)
-     - -8 to +8 mV
-     - 5
-     - 0.5 mV
+     - -20 to +20 mV
+     - 6
+     - 0.625 mV
 
-A balance in the outer 1.5 intervals of its range is refused, so a trimmed
-offset beyond 7.25 mV at the summer input (about 9 mV at the slicer) stops
-the bench rather than reading as a pass.
+A balance whose last interval comes within 1.5 intervals of an end of its
+range is refused, so the trimmed bisection measures a balance up to
+18.75 mV at the summer input and stops the bench beyond it. Through the
+lowest summer gain of each corner that is 23.5 mV at the slicer input at tt,
+20.4 mV at ss and 25.1 mV at ff (``trimmed_reach_mv``), so a residual up to
+the specification's 12 mV is measured rather than refused.
+
+The untrimmed offset has a bisection of its own, 11 periods a seed. The
+search brackets each slicer's balance between codes F and F + 1, and with
+the trimmed balance and the DAC outputs that the run reads, the untrimmed
+offset would follow from the gain of the slicer's trim pair against its
+input pair, without that bisection. That ratio varies too much from slicer
+to slicer for one value to serve. Over the slicers whose DAC moved by more
+than 30 mV in the earlier run at tt, the bisections gave 0.40 to 0.45 for the
+even slicers, 0.39 to 0.46 for the odd ones and 0.33 to 0.49 for the error
+slicers, each known to about 5% through the bisections' own intervals. One
+ratio would misplace a 40 mV offset by up to about 8 mV, where the bisection
+places it within 1 mV at the summer input (1.3 to 1.7 mV at the slicer input
+at tt).
 
 2.4 Time step
 ~~~~~~~~~~~~~
@@ -218,9 +336,9 @@ corner, which resolves the first picoseconds of every clock edge, where the
 slicers decide.
 
 Final codes at 4, 5 and 6 ps are compared with 1 ps in the following table,
-on one fixed copy of the netlists (runs by hand of the bench's ``Slicers``
-class, schematic, 96 periods a seed). Every code that differs does so by
-one, except where noted.
+on one fixed copy of the netlists (earlier runs by hand of the bench's
+``Slicers`` class, schematic, 96 periods a seed). Every code that differs
+does so by one, except where noted.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +365,8 @@ took 52,000 Newton iterations at 1 ps, 19,900 at 4 ps, 18,800 at 5 ps and
 A run that stops with a time step too small is run again with steps of at
 most 4 ps, and then 3 ps. Seed 6 at ff stopped at 5 ps, 25 ps after a ck0
 edge in its untrimmed bisection, with ngspice's trouble at the clock input
-node, and ran through at 4 ps. The bench prints the number of such seeds
+node, and ran through at 4 ps (earlier run). It did so again in the ff run
+of section 4.1. The bench prints the number of such seeds
 (``seeds_at_shorter_step``) and names each one.
 
 3 Front-end offset
@@ -263,24 +382,109 @@ mode's range has one rs setting.
 
 One nominal copy a mode is used for every seed. The control block alters
 each device's ``delvtrand`` to the seed's draw and takes an operating point,
-from node guesses of the nominal copy, converged to a reltol of 1e-6. The
-same deck without the summers, with one device at a time at +1 sigma, gives
-each front-end device's share of the offset. The summers are left out
-there, since their inputs draw no DC current. At the bench's reltol of 2e-3
-the shares fell 0.4% short of those of a bench that held one copy a case in
-one deck. Converged further they agree within 0.01 mV, and the seeds'
-offsets and common modes within 1 uV.
+from node guesses of the nominal copy, converged to a reltol of 1e-6. With
+``--sensitivity`` the same deck without the summers, with one device at a
+time at +1 sigma, gives each front-end device's share of the offset. The
+summers are left out there, since their inputs draw no DC current. At the
+bench's reltol of 2e-3 the shares fell 0.4% short of those of a bench that
+held one copy a case in one deck. Converged further they agree within 0.01
+mV, and the seeds' offsets and common modes within 1 uV.
 
 4 Results
 ---------
 
+4.1 Present bench
+~~~~~~~~~~~~~~~~~
+
 The results at each locked corner are listed in the following table. Each
 column comes from a run by hand of the command that ``make offset`` gives
 that corner, ``SIGNOFF_CORNER=<corner> python3 benches/offset.py --folder
-<folder>``, on the netlists of commit b6298a0 (schematic). Offsets are the
-worst magnitude over the 16 seeds at the slicer input, with the slicer and
-seed that it belongs to. The front-end figures are at the summer input, at
-the worse of the two codes.
+<folder>``, in the work tree of commit 5cf81f5 with this bench (netlists in
+``build/xschem``, schematic). The corners were run one at a time, each with
+two ngspice runs side by side. Offsets are the worst magnitude over the 16
+seeds at the slicer input, with the slicer and seed that it belongs to. The
+front-end figures are at the summer input, at the worse of the two codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Untrimmed offset, worst (mV)
+     - 40.6 (error, seed 4)
+     - 40.6 (error, seed 4)
+     - 40.8 (error, seed 4)
+   * - Untrimmed offset, rms (mV)
+     - 15.9
+     - 16.0
+     - 16.4
+   * - Trimmed offset, worst (mV)
+     - 2.35 (even, seed 1)
+     - 2.82 (error, seed 2)
+     - 2.52 (even, seed 8)
+   * - Trimmed offset, rms (mV)
+     - 1.21
+     - 1.34
+     - 1.34
+   * - Trimmed bisection's reach at the slicer input (mV)
+     - 23.5
+     - 20.4
+     - 25.1
+   * - Trim codes, lowest to highest
+     - 13 to 58
+     - 12 to 59
+     - 14 to 56
+   * - Slicers failing the result check (``trim_check_failures``)
+     - 0 of 48
+     - 0 of 48
+     - 0 of 48
+   * - Seeds run again with shorter steps
+     - 0
+     - 0
+     - 1 (seed 6)
+   * - Summer gain, lowest to highest
+     - 1.25 to 1.62
+     - 1.09 to 1.35
+     - 1.34 to 1.73
+   * - Front-end offset, rms (mV)
+     - 5.57
+     - 4.18
+     - 6.46
+   * - Front-end offset, worst (mV)
+     - 10.24 (seed 15)
+     - 7.68 (seed 15)
+     - 11.85 (seed 15)
+   * - CPU of the bench (s)
+     - 301
+     - 305
+     - 323
+
+The trimmed offset meets the specification's 12 mV at every corner. The
+untrimmed and front-end figures agree with the earlier runs, whose
+measurements are unchanged, except the untrimmed rms at ff, where seeds 10
+and 12 ran at 4 ps steps in the earlier run and at 5 ps now. The trimmed
+figures moved with the bisection's coarser last interval (0.625 against
+0.5 mV at the summer input) and with the final codes that moved (section
+2.2).
+
+With ``--memory`` at tt (``SIGNOFF_CORNER=tt python3 benches/offset.py
+--memory --folder <folder>``, same tree, 609 CPU s) the error slicer's
+hysteresis was 0.38 mV at most (seed 13) and its balance after runs lay up
+to 0.57 mV from its trimmed balance (seed 15), at the slicer input. The
+staircase resolved no band for any slicer.
+
+4.2 Earlier runs
+~~~~~~~~~~~~~~~~
+
+The bench before its result check followed the logic's bracket counted four
+decisions a step after three skipped, measured the error slicer's hysteresis
+and each front-end device's share in every run, and bisected the trimmed
+balance from -8 to +8 mV in five steps. Its results are listed in the
+following table. Each column comes from a run by hand of the same command
+on the netlists of commit b6298a0 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -310,11 +514,12 @@ the worse of the two codes.
      - 13 to 57
      - 12 to 59
      - 14 to 56
-   * - Slicers failing the result check
+   * - Slicers failing the earlier result check
      - 0 of 48
      - 0 of 48
      - 1 of 48 (odd, seed 10)
-   * - Share of a code move left at the first counted decision (%)
+   * - Share of a code move left at the pause after the first counted
+       decision (%)
      - 0.88
      - 2.69
      - 0.21
@@ -347,10 +552,11 @@ the worse of the two codes.
      - 460
      - 492
 
-The trimmed offset meets the specification's 12 mV at every corner. Most
-residuals lie within one nominal trim step (2 mV at the slicer). The
-untrimmed offsets are largest at the error slicers, whose conducting 16-fin
-threshold pair adds its own mismatch.
+The untrimmed offsets are largest at the error slicers, whose conducting
+16-fin threshold pair adds its own mismatch. The settling share of this
+table was read 0.7 periods after the first counted decision and understated
+what was left at that decision by about 2.5 times (design failure note on
+the trim DAC's settling reading).
 
 5 Front-end offset against its budget
 -------------------------------------
@@ -366,7 +572,8 @@ the front-end offset budget. The offset bench runs the trim search alone and
 prints the front end's offset before that step.
 
 The seeds' rms lies below the sum of the single-device shares (8.20 mV at
-tt, 5.47 mV at ss, 9.95 mV at ff, long code). Each seed also moves the bias
+tt, 5.47 mV at ss, 9.95 mV at ff, long code, earlier runs). The shares are
+measured only with ``--sensitivity``. Each seed also moves the bias
 currents and the gain stage's output common mode, which changes the gain
 that each device's share passes through, so the shares do not add exactly.
 
@@ -379,8 +586,8 @@ that each device's share passes through, so the shares do not add exactly.
 With the precharge devices of the StrongARM at nfin 3, the error slicer's
 balance followed its recent decisions by 1.3 to 6.4 mV at the slicer input
 (design failure note on the error slicer's memory). With them at nfin 9 the
-bench measures the error slicer's hysteresis in every run: its balance after
-a run of ones and its balance after a run of zeros, each found by a
+bench measures with ``--memory`` the error slicer's hysteresis: its balance
+after a run of ones and its balance after a run of zeros, each found by a
 bisection of its own. Every trial of the first follows one decision of the
 error slicer at +8 mV at the summer input, and every trial of the second one
 at -8 mV. The odd slicer's latest decision before each trial is at the same
@@ -394,20 +601,22 @@ worst of the 16 seeds is printed as ``memory_error_mv``.
 
 The even and odd slicers are not measured. The odd slicer would take 10 more
 periods a seed, because each of its trials needs a period of its own after a
-run on ck0, and the even slicer 20 more, about a tenth and a fifth of the
-bench's CPU (section 9). The staircase of section 6.2 bounds all three when
-it is run.
+run on ck0, and the even slicer 20 more. The staircase of section 6.2 bounds
+all three. The hysteresis serves no row of the specification, so ``make
+offset`` and sign-off run without it.
 
-The worst hysteresis at each corner, 0.30 to 0.41 mV at the slicer input, is
-one interval of the bisections (0.25 mV at the summer input). At the summer
-input 13 of the 16 error slicers at tt, 15 at ss and 7 at ff show none, and
-the others one interval of either sign, +0.25 mV for eight seeds at ff. The
-hysteresis is therefore below 0.25 mV at the summer input, with a hint of a
-positive one at ff.
+The worst hysteresis at each corner in the earlier runs, 0.30 to 0.41 mV at
+the slicer input, is one interval of the bisections (0.25 mV at the summer
+input). At the summer input 13 of the 16 error slicers at tt, 15 at ss and
+7 at ff show none, and the others one interval of either sign, +0.25 mV for
+eight seeds at ff. The hysteresis is therefore below 0.25 mV at the summer
+input, with a hint of a positive one at ff. The run with ``--memory`` at tt
+of section 4.1 gave 0.38 mV (seed 13).
 
 The two balances after runs agree within that interval, but their middle
 lay up to 0.92 mV (tt), 1.86 mV (ss) and 0.60 mV (ff) from the trimmed
-balance at the slicer input (``run_shift_error_mv``). The trimmed bisection
+balance at the slicer input in the earlier runs (``run_shift_error_mv``),
+and up to 0.57 mV at tt in the run of section 4.1. The trimmed bisection
 takes each trial after the trial before it, at levels close to both ck0
 slicers' balances. Seed 11's error slicer at ss read a zero at +2 mV at the
 summer input in its trimmed bisection and ones down to +0.75 mV after runs
@@ -419,48 +628,49 @@ shift, which stays well inside the specification's 12 mV.
 6.2 Staircase
 ~~~~~~~~~~~~~
 
-With ``--memory`` the run goes on at the final codes with a staircase of
+With ``--memory`` the run goes on after the hysteresis with a staircase of
 the summer input from +8 mV down to -8 mV and back (8, 4, 2, 1 and 0 mV of
 either sign), two decisions a level, for all three slicers. Where a slicer
 turns to zero on the way down at a lower level than it turns back to one on
 the way up, the gap between those levels is a least bound of its
 hysteresis, printed as ``staircase_<slicer>_mv``. A band narrower than the
 1 mV steps near zero is not resolved. The option is not part of ``make
-offset`` and adds 34 periods a seed. In a probe run of seed 8 at tt
-(schematic) it resolved no band for any of the three slicers.
+offset`` and adds 54 periods a seed with the hysteresis. In a probe run of
+seed 8 at tt (earlier bench, schematic) it resolved no band for any of the
+three slicers.
 
 7 Result check
 --------------
 
-One slicer of the 144 failed the logic's result check: the odd slicer of
-seed 10 at ff. It read its final code 20 as two ones of four in its fourth
-step and as four of four in the result check, where it expected at most
-half. Between the two counts the other slicers moved to their final codes,
-and the odd slicer's balance moves with their decisions (section 2.2). Such
-a die would end training with offset_fail, although its trimmed offset is
-0.38 mV.
+No slicer of the 144 failed the result check in the runs of section 4.1.
+Every slicer read its F - 1 as zero and its F + 2 as one.
+
+The earlier check counted the final code's one unmeasured neighbour and
+passed it within 1/16 of one half. In the earlier runs one slicer of the 144
+failed it: the odd slicer of seed 10 at ff. It read its final code 20 as two
+ones of four in its fourth step and as four of four in the result check,
+where it expected at most half. Between the two counts the other slicers
+moved to their final codes, and the odd slicer's balance moves with their
+decisions (section 2.2). Such a die would have ended training with
+offset_fail, although its trimmed offset is 0.38 mV. In the ff run of
+section 4.1 the same slicer ends on code 20 again, reads code 19 as zero
+and code 22 as one, and passes.
 
 Counts of one to three ones in four came from 5 slicers at tt, 17 at ss and
-4 at ff, and all of them but seed 10's odd slicer at ff passed. Seed 14's
-odd slicer at tt read code 34 as two of four both in its fifth step and in
-the result check.
-
-The nine-deck bench of section 8, which counted one decision a step from
-each step's own operating point, failed two slicers at tt on the same
-netlists. Seed 6's even slicer read its neighbour code 14 as one in its step
-and as zero in the result check, and seed 16's odd slicer its final code 36
-the other way round. Counted four times in the running transient, both read
-unanimously and pass.
+4 at ff in the earlier runs, and all of them but seed 10's odd slicer at ff
+passed the earlier check. The nine-deck bench of section 8, which counted
+one decision a step from each step's own operating point, failed two
+slicers at tt under the earlier check on the same netlists.
 
 8 Agreement with the nine-deck bench
 ------------------------------------
 
-The bench before this one ran each seed as nine decks, each from its own
-operating point: the summer gains with the untrimmed bisection, one deck for
-each of the search's seven counts with one decision skipped and one counted,
-and the trimmed bisection, at 3 ps steps. It was run by hand at tt on the
-same netlists (schematic) and is compared slicer by slicer with the tt run
-of section 4 in the following table.
+The bench before the single-transient one ran each seed as nine decks, each
+from its own operating point: the summer gains with the untrimmed bisection,
+one deck for each of the search's seven counts with one decision skipped and
+one counted, and the trimmed bisection, at 3 ps steps. It was run by hand at
+tt on the same netlists (schematic) and is compared slicer by slicer with
+the earlier tt run of section 4.2 in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -494,25 +704,57 @@ even slicer, one code apart).
 9 CPU time
 ----------
 
-The bench took 474 CPU s at tt, 460 s at ss and 492 s at ff, and about four
-minutes of wall time a corner on two cores, while other work raised the
-machine's load to between 2 and 13. Two earlier runs of the same command at
-tt gave the same figures in 491 s and 453 s, so a run's CPU time varies by
-about a tenth with the machine. The nine-deck bench took 244 CPU s at tt on
-the same netlists, and 470 to 500 s a corner before the cells changed. The
-200 CPU s a corner that would let the bench run in CI are not reached.
+The bench took 301 CPU s at tt, 305 s at ss and 323 s at ff in the runs of
+section 4.1, and 2 min 38 s to 2 min 56 s of wall time a corner on two
+cores. A second run at tt with the same figures took 309 CPU s. The bench as
+it was before the result check changed took 545.5 CPU s at tt in the same
+tree (4 min 37 s), 618.3 s at ss and 667.1 s at ff, and 474, 460 and 492 s
+in the earlier runs of section 4.2. A run's CPU time varies by about a tenth
+with the machine's load. The plan's 200 CPU s a corner are not reached.
 
 Nearly all of it is device evaluation. A period of one seed's DFE (371
 devices of the kit's OSDI model) costs about 190 Newton iterations at 5 ps
-steps, whatever the phase, and an iteration 1.5 to 2 ms. The 90 periods of a
-seed take 17,100 iterations, about 29 CPU s, and the front-end runs and the
-node guesses about 28 s a corner. The search alone holds 46 periods, seven
-counts of four decisions and six settlings of three, against 2.4 periods a
-count in the nine-deck bench. 200 CPU s a corner would leave about 33
-periods a seed, which the search cannot fit with more than one counted
-decision a step and its DAC settled. At ff three seeds stopped with a time
-step too small and ran again, which costs the part of each run up to that
-point once more.
+steps, whatever the phase, and an iteration about 1.8 ms. The 54 periods of
+a seed take about 10,200 iterations, about 18 CPU s at tt, and the front-end
+run and the node guesses about 14 s a corner. The periods of a seed are
+listed by part in the following table, against the earlier bench, with what
+each part serves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Part
+     - Earlier
+     - Present
+     - Serves
+   * - Untrimmed bisection
+     - 11
+     - 11
+     - slicer_offset_untrimmed
+   * - Zero settles, trim search and result check
+     - 47
+     - 29
+     - slicer_offset_trimmed, the result check
+   * - Codes settle and trimmed bisection
+     - 12
+     - 14
+     - slicer_offset_trimmed
+   * - Hysteresis of the error slicer
+     - 20
+     - with ``--memory``
+     - no row
+   * - Total
+     - 90
+     - 54
+     -
+
+200 CPU s a corner would leave about 34 periods a seed. The untrimmed
+bisection is the largest part that can still go, and the search's own path
+cannot stand in for it (section 2.3). Without it the bench would take about
+250 CPU s a corner. At ff seed 6 stopped with a time step too small and ran
+again (three seeds in the earlier runs), which costs the part of each run up
+to that point once more.
 
 The measures that keep the run's CPU down are listed in the following table.
 
@@ -527,14 +769,22 @@ The measures that keep the run's CPU down are listed in the following table.
        node guesses, as every run starts at code 32
    * - Steps of at most 5 ps (section 2.4)
      - 17,400 Newton iterations a seed against 22,400 at 3 ps (seed 8
-       at tt)
+       at tt, earlier bench)
    * - Only the latch, DAC, summer and input nodes saved
      - About a tenth less CPU at the same iterations
    * - Even and error slicers sharing the first step of each bisection
      - 2 periods a seed
+   * - One decision a count, decisions skipped by the size of each move
+       (section 2.2)
+     - 28 periods a seed for the search and check against 46
+   * - Hysteresis and staircase only with ``--memory``
+     - 20 periods a seed
+   * - Front-end device shares only with ``--sensitivity``
+     - About 9 CPU s a corner
    * - Hysteresis of the error slicer alone, one decision before each
        trial
-     - 20 periods a seed against 50 for all three slicers
+     - 20 periods a seed against 50 for all three slicers, with
+       ``--memory``
    * - A run that stops with a time step too small quits at its next pause
      - An aborted transient would otherwise run on to its end before the
        seed is run again

@@ -42,6 +42,7 @@ module rx_training #(
     localparam int TRIM_WORDS   = 64;
     localparam int TRIM_HALF    = TRIM_WORDS * 8 / 2;
     localparam int TRIM_SLACK   = TRIM_WORDS * 8 / 8;
+    localparam int TRIM_SPREAD  = TRIM_WORDS * 8 / 4;
     localparam int LMS_CYCLES   = SETTLE + 500;
     localparam int SCAN_ONES    = 1000;
     localparam int SCAN_WORDS   = SCAN_ONES / 4;
@@ -55,16 +56,16 @@ module rx_training #(
     localparam logic [5:0] MID_CODE = 6'd32;
     localparam logic [5:0] TOP_CODE = 6'd63;
 
-    // Lowest threshold code at least 10 mV above code 32, 2 * 246 mV / 63 a
+    // Lowest threshold code at least 10 mV above code 32, 2 * 267 mV / 63 a
     // code. The error slicer was trimmed at code 32, so its zero lies there
     // and not at the DAC's nominal 31.5.
     localparam int FLOOR_MV   = 10;
-    localparam int SPAN_MV    = 246;
+    localparam int SPAN_MV    = 267;
     localparam int FLOOR_CODE = 32 + (63 * FLOOR_MV + 2 * SPAN_MV - 1) / (2 * SPAN_MV);
 
-    // Half a threshold step over one trim step, 1.99 to 2.09 in the block
-    // runs at tt, ss and ff, taken as 65/32
-    localparam int RATIO        = 65;
+    // Half a threshold step over one trim step, 2.23 to 2.30 in the block
+    // runs at tt, ss and ff, taken as 73/32
+    localparam int RATIO        = 73;
     localparam int RATIO_SHIFT  = 5;
     localparam int MEAN_SHIFT   = 10;
     localparam int MID_SUM      = 2 * 32 * MEAN_WORDS;
@@ -210,7 +211,7 @@ module rx_training #(
     // The error slicer was trimmed at code 32, so its zero lies at code 32
     // and not at the DAC's nominal 31.5. The mean of the ones' and zeros'
     // levels over MEAN_WORDS cycles at the end of each pass is the front
-    // end's offset, (ones + zeros) / 2 - 32 threshold codes, and 2.03 trim
+    // end's offset, (ones + zeros) / 2 - 32 threshold codes, and 2.28 trim
     // codes a code of ones + zeros - 64. A positive offset lifts the summer,
     // so every slicer's balance is raised by it, which is a lower trim code.
     // The zeros' mean stops 2 cycles before the pass ends, so the correction
@@ -251,10 +252,12 @@ module rx_training #(
     // code F, then one count at F - 1 and one at F + 2. The ones density
     // rises with the code. A slicer passes when n(F - 1) is at most half plus
     // slack, n(F + 2) at least half less slack, n(F + 2) - n(F - 1) at least
-    // half, and F lies within 1 to 61. The three-code bracket absorbs the
-    // balance shift that the partner slicer's decisions cause (up to about
-    // 1 mV), so the slack covers only the counting noise of 512 samples. The
-    // difference fails a DAC that does not move a balanced slicer.
+    // a quarter, and F lies within 1 to 61. The three-code bracket absorbs
+    // the balance shift that the partner slicer's decisions cause (up to
+    // about 1 mV), so the slack covers only the counting noise of 512
+    // samples. Such a shift can leave one end of a good bracket at half, so
+    // the spread asks for a quarter. A DAC that does not move its slicer
+    // reads the same at both codes and fails on the spread.
 
     logic [2:0] above;
     logic [5:0] bit_mask;
@@ -284,7 +287,7 @@ module rx_training #(
         bracketed = (code >= 6'd1) && (code <= TOP_CODE - 6'd2)
                     && (below <= 10'(TRIM_HALF + TRIM_SLACK))
                     && (upper >= 10'(TRIM_HALF - TRIM_SLACK))
-                    && ({1'b0, upper} >= {1'b0, below} + 11'(TRIM_HALF));
+                    && ({1'b0, upper} >= {1'b0, below} + 11'(TRIM_SPREAD));
     endfunction
 
     assign trim_ok = bracketed(final_even, below_even, even_next)

@@ -12,6 +12,7 @@ from benches import corner, model_bench
 from model.bitmodel.synthetic import ideal_blocks
 
 LEVEL = 0.1
+TOP = 0.16
 NOISE = 1.5e-3
 Q = 7.03
 
@@ -32,6 +33,7 @@ def training(**flags):
 def runs(monkeypatch, tmp_path):
     """Own block runs and training in a root of their own, on ideal block figures and a stand-in for the Icarus training."""
     state = {"figures": ideal_blocks(level=LEVEL, codes=(50,)), "training": training(), "trainings": 0}
+    state["figures"]["slicer"]["threshold_balance_v"] = [-TOP, TOP]
 
     def block_figures(channel, folder, header, cells, corner_name, vdd):
         (Path(folder) / "blocks").mkdir(parents=True, exist_ok=True)
@@ -172,6 +174,7 @@ def test_a_ctle_fail_on_a_channel_longer_than_the_lead_in_still_gets_margins(run
     # 2.2 ns of channel is more than the 16 UI of preamble of the model's
     # sampling-phase rule, so the phase comes from the isolated one alone
     runs["figures"] = ideal_blocks(level=LEVEL, delay=2.2e-9, codes=(50,))
+    runs["figures"]["slicer"]["threshold_balance_v"] = [-TOP, TOP]
     runs["training"] = training(ctle_fail=1)
     status, figures, printed = bench(tmp_path, capsys)
     assert status == 0
@@ -191,3 +194,74 @@ def test_a_training_that_could_not_run_fails_the_bench_with_a_message(runs, monk
     status, figures, printed = bench(tmp_path, capsys)
     assert status == 1 and set(figures) == {"own_block_runs", "own_block_runs_cpu_s"}
     assert "model bench failed: training could not run" in printed.err
+
+
+# ----------------------------------------------------------------------------
+# Data level against the threshold's top
+# ----------------------------------------------------------------------------
+# The ideal blocks put the data level at LEVEL, and the fixture puts code 63
+# at TOP, both at the summer output.
+
+
+def with_summer_gain(figures, gain):
+    """The same data level at the summer output through a summer of this gain."""
+    figures = json.loads(json.dumps(figures))
+    for curve in figures["ctle"].values():
+        curve["re"] = [value / gain for value in curve["re"]]
+        curve["im"] = [value / gain for value in curve["im"]]
+    sweep = figures["ctle_sweep"]
+    sweep["sweep_out_up_v"] = [value / gain for value in sweep["sweep_out_up_v"]]
+    sweep["sweep_out_down_v"] = [value / gain for value in sweep["sweep_out_down_v"]]
+    summer = figures["summer"]
+    summer["response"]["re"] = [value * gain for value in summer["response"]["re"]]
+    summer["response"]["im"] = [value * gain for value in summer["response"]["im"]]
+    summer["sweep_out_v"] = [value * gain for value in summer["sweep_out_v"]]
+    return figures
+
+
+def test_the_data_level_share_adds_the_front_end_offset(runs, tmp_path, capsys):
+    status, figures, _ = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["data_level_mv"] == pytest.approx(1e3 * LEVEL, abs=0.05)
+    assert figures["threshold_top_mv"] == pytest.approx(1e3 * TOP)
+    assert figures["frontend_offset_mv"] == pytest.approx(12.0)
+    assert figures["data_level_pct_of_top"] == pytest.approx(100 * (LEVEL + 12e-3) / TOP, abs=0.05)
+
+
+def test_the_front_end_offset_is_taken_through_the_summer_gain(runs, tmp_path, capsys):
+    runs["figures"] = with_summer_gain(runs["figures"], 2.0)
+    status, figures, _ = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["data_level_mv"] == pytest.approx(1e3 * LEVEL, abs=0.05)
+    assert figures["frontend_offset_mv"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["data_level_pct_of_top"] == pytest.approx(100 * (LEVEL + 24e-3) / TOP, abs=0.05)
+
+
+def test_a_lower_top_gives_the_higher_share_and_over_80_percent_fails(runs, tmp_path, capsys):
+    runs["figures"]["slicer"]["threshold_balance_v"] = [-0.5 * TOP, 0.5 * TOP]
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 1
+    assert figures["threshold_top_mv"] == pytest.approx(500 * TOP)
+    assert figures["data_level_pct_of_top"] == pytest.approx(200 * (LEVEL + 12e-3) / TOP, abs=0.05)
+    assert "over 80%" in printed.err
+
+
+@pytest.mark.parametrize("share, status", ((0.79, 0), (0.81, 1)))
+def test_the_share_fails_just_over_80_percent(runs, tmp_path, capsys, share, status):
+    top = (LEVEL + 12e-3) / share
+    runs["figures"]["slicer"]["threshold_balance_v"] = [-top, top]
+    found, figures, _ = bench(tmp_path, capsys)
+    assert figures["data_level_pct_of_top"] == pytest.approx(100 * share, abs=0.1)
+    assert found == status
+
+
+@pytest.mark.parametrize("slicer, message", (
+    ({"threshold_codes": [0, 48], "threshold_balance_v": [-TOP, 0.75 * TOP]}, "no balance at threshold code 63"),
+    ({"threshold_codes": [0, 63], "threshold_balance_v": [TOP, -TOP]}, "not above zero"),
+))
+def test_a_threshold_without_a_top_above_zero_fails_the_bench(runs, tmp_path, capsys, slicer, message):
+    runs["figures"]["slicer"].update(slicer)
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 1
+    assert "data_level_pct_of_top" not in figures
+    assert message in printed.err

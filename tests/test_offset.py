@@ -114,10 +114,20 @@ def test_search_step_clears_the_bit_when_above_and_moves_on():
     assert offset.search_step(32, 5, 2, 2) == (0, 16, True)
     assert offset.search_step(32, 5, 0, 2) == (32, 48, False)
     assert offset.search_step(44, 2, 2, 2) == (40, 42, True)
-    assert offset.search_step(33, 0, 2, 2) == (32, 32, True)
-    assert offset.search_step(33, 0, 0, 2) == (33, 34, False)
     with pytest.raises(OffsetError):
         offset.search_step(32, 4, 0, 2)
+
+
+def test_last_step_moves_to_the_lower_code_of_the_bracket():
+    assert offset.search_step(33, 0, 2, 2) == (32, 31, True)
+    assert offset.search_step(33, 0, 0, 2) == (33, 32, False)
+    assert offset.search_step(1, 0, 1, 1) == (0, 0, True)
+    assert offset.search_step(63, 0, 0, 1) == (63, 62, False)
+
+
+def test_bracket_codes_are_held_inside_the_range_as_the_logic_holds_them():
+    assert [offset.code_below(code) for code in (0, 1, 30, 63)] == [0, 0, 29, 62]
+    assert [offset.code_above(code) for code in (0, 30, 61, 62, 63)] == [2, 32, 63, 63, 63]
 
 
 def slicer(threshold, decisions=2):
@@ -135,18 +145,24 @@ def slicer(threshold, decisions=2):
     return count
 
 
-def test_trim_search_finds_the_highest_code_below_half():
-    thresholds = {"a": 40.3, "b": 10.5, "c": 32.0, "d": 0.5, "e": 62.2}
+def test_trim_search_finds_the_highest_code_below_half_and_counts_its_bracket():
+    thresholds = {"a": 40.3, "b": 10.5, "c": 32.0, "d": 0.5, "e": 62.2, "f": 1.5, "g": 61.5}
     result = offset.trim_search(slicer(thresholds), list(thresholds))
-    assert {name: found["final"] for name, found in result.items()} == {"a": 40, "b": 10, "c": 32, "d": 0, "e": 62}
-    assert [found["passed"] for found in result.values()] == [True, True, True, False, True]
-    assert [code for code, _, _ in result["a"]["steps"]] == [32, 48, 40, 44, 42, 41, 40]
+    assert {name: found["final"] for name, found in result.items()} == \
+        {"a": 40, "b": 10, "c": 32, "d": 0, "e": 62, "f": 1, "g": 61}
+    assert {name: found["passed"] for name, found in result.items()} == \
+        {"a": True, "b": True, "c": True, "d": False, "e": False, "f": True, "g": True}
+    # six steps, then F - 1 and F + 2
+    assert [code for code, _, _ in result["a"]["steps"]] == [32, 48, 40, 44, 42, 41, 39, 42]
+    assert [code for code, _, _ in result["d"]["steps"]][-2:] == [0, 2]
+    assert [code for code, _, _ in result["e"]["steps"]][-2:] == [61, 63]
 
 
 def test_trim_search_fails_at_either_end_and_on_a_swapped_sign():
     result = offset.trim_search(slicer({"low": -5, "high": 80}), ["low", "high"])
     assert result["low"]["final"] == 0 and not result["low"]["passed"]
     assert result["high"]["final"] == 63 and not result["high"]["passed"]
+    assert [code for code, _, _ in result["high"]["steps"]][-2:] == [62, 63]
 
     def swapped(codes):
         return {name: (0, 2) if code > 40 else (2, 2) for name, code in codes.items()}
@@ -154,15 +170,90 @@ def test_trim_search_fails_at_either_end_and_on_a_swapped_sign():
     assert not result["x"]["passed"]
 
 
-def test_trim_check_allows_a_sixteenth_of_the_count():
-    assert offset.trim_check(30, True, 7, 16)
-    assert not offset.trim_check(30, True, 6, 16)
-    assert offset.trim_check(30, False, 9, 16)
-    assert not offset.trim_check(30, False, 10, 16)
-    assert not offset.trim_check(0, True, 16, 16)
-    assert not offset.trim_check(63, False, 0, 16)
+def shifted(search, check, decisions=4):
+    """A slicer whose balance lies at search during the six steps and at check during the result check."""
+    calls = []
+
+    def count(codes):
+        calls.append(codes)
+        balance = search if len(calls) <= offset.TRIM_STEPS else check
+        return {name: (decisions if code > balance else 0, decisions) for name, code in codes.items()}
+    return count
+
+
+def test_the_bracket_absorbs_a_one_code_shift_and_fails_a_search_two_codes_off():
+    assert offset.trim_search(shifted(40.3, 39.5), ["x"])["x"]["passed"]
+    assert offset.trim_search(shifted(40.3, 41.5), ["x"])["x"]["passed"]
+    # F = 40: the balance two codes down puts ones at F - 1, two codes up zeros at F + 2
+    assert not offset.trim_search(shifted(40.3, 38.5), ["x"])["x"]["passed"]
+    assert not offset.trim_search(shifted(40.3, 42.5), ["x"])["x"]["passed"]
+
+
+def test_trim_search_fails_a_dac_that_does_not_move_a_balanced_slicer():
+    calls = []
+
+    def stuck(codes):
+        calls.append(codes)
+        if len(calls) <= offset.TRIM_STEPS:
+            return slicer({"x": 40.3}, 4)(codes)
+        return {name: (2, 4) for name in codes}
+    result = offset.trim_search(stuck, ["x"])
+    assert result["x"]["final"] == 40 and not result["x"]["passed"]
+
+
+def test_trim_check_passes_a_good_bracket():
+    assert offset.trim_check(30, 0, 512, 512)
+    assert offset.trim_check(30, 200, 470, 512)
+    assert offset.trim_check(30, 0, 4, 4)
+    assert offset.trim_check(30, 0, 1, 1)
+
+
+@pytest.mark.parametrize("final, passed", [(0, False), (1, True), (61, True), (62, False), (63, False)])
+def test_trim_check_refuses_a_final_code_at_either_end(final, passed):
+    assert offset.trim_check(final, 0, 512, 512) is passed
+    assert offset.trim_check(final, 0, 1, 1) is passed
+
+
+def test_trim_check_holds_the_logic_bounds_at_512_decisions():
+    # half 256, slack 64, spread 128
+    assert offset.trim_check(30, 320, 512, 512)
+    assert not offset.trim_check(30, 321, 512, 512)
+    assert offset.trim_check(30, 0, 192, 512)
+    assert not offset.trim_check(30, 0, 191, 512)
+    assert offset.trim_check(30, 300, 428, 512)
+    assert not offset.trim_check(30, 300, 427, 512)
+
+
+def test_trim_check_fails_a_dac_that_does_not_respond():
+    assert not offset.trim_check(30, 256, 256, 512)
+    assert not offset.trim_check(30, 2, 2, 4)
+    assert not offset.trim_check(30, 0, 0, 1)
+    assert not offset.trim_check(30, 1, 1, 1)
+
+
+def test_trim_check_fails_a_search_two_codes_off():
+    # n(F + 2) below half less slack, or n(F - 1) above half plus slack
+    assert not offset.trim_check(30, 0, 191, 512)
+    assert not offset.trim_check(30, 321, 512, 512)
+    assert not offset.trim_check(30, 0, 1, 4)
+    assert not offset.trim_check(30, 3, 4, 4)
+
+
+def test_trim_check_keeps_the_bounds_exact_for_a_short_count():
+    # four decisions: half 2, slack 0.5, spread 1, so at most 2 ones at F - 1, at least 2 at F + 2 and one more
+    assert offset.trim_check(30, 2, 4, 4)
+    assert offset.trim_check(30, 0, 2, 4)
+    assert offset.trim_check(30, 1, 2, 4)
+    assert not offset.trim_check(30, 2, 2, 4)
+    assert not offset.trim_check(30, 3, 4, 4)
+    assert not offset.trim_check(30, 0, 1, 4)
+
+
+@pytest.mark.parametrize("below, upper, decisions", [(5, 4, 4), (0, 5, 4), (-1, 4, 4), (0, 0, 0), (True, 4, 4),
+                                                     (0, 1.5, 4)])
+def test_trim_check_refuses_a_garbled_count(below, upper, decisions):
     with pytest.raises(OffsetError):
-        offset.trim_check(30, True, 17, 16)
+        offset.trim_check(30, below, upper, decisions)
 
 
 # ----------------------------------------------------------------------------
@@ -207,6 +298,19 @@ def test_balance_refuses_a_swapped_sign_a_short_log_an_end_and_an_undecided_latc
         offset.balance(undecided, "x", limits, steps, VDD)
     with pytest.raises(OffsetError):
         offset.balance(bisection_log("x", 0.004, limits, steps).replace("0.7000", "nan"), "x", limits, steps, VDD)
+
+
+def test_trimmed_bisection_reaches_18_mv_at_the_slicer_input():
+    limits, steps = offset.TRIMMED
+    assert offset.reach(limits, steps) == pytest.approx(0.01875)
+    assert offset.reach((-0.008, 0.008), 5) == pytest.approx(0.007)
+    # through the lowest summer gain of the locked corners, 1.09 at ss
+    assert 1.09 * offset.reach(limits, steps) >= 0.018
+    for value in (0.0185, -0.0185):
+        log = bisection_log("x", value, limits, steps)
+        assert offset.balance(log, "x", limits, steps, VDD) == pytest.approx(value, abs=0.0004)
+    with pytest.raises(OffsetError):
+        offset.balance(bisection_log("x", 0.0191, limits, steps), "x", limits, steps, VDD)
 
 
 def test_clock_corners_coincide_exactly():
@@ -277,18 +381,20 @@ def test_plan_counts_every_step_once_the_dac_has_settled():
     rows, events = offset.plan()
     for phase, name in enumerate(offset.PHASES):
         counts = count_rows(rows, name)
-        assert sorted(counts) == list(range(offset.TRIM_STEPS + 1))
+        assert sorted(counts) == list(range(offset.TRIM_COUNTS))
         moves = []
         for count, found in sorted(counts.items()):
             first = found[0][0]
             assert found == [(first + index, index) for index in range(offset.COUNTED)]
+            assert ("dac", count) in events[(first - 1, phase)]
             last = found[-1][0]
             assert ("step", count) in events[(last, phase)]
             if moves:
                 # the first counted edge comes SETTLE + 0.3 periods after the DAC moved
                 wait = (edge(first, phase) - moves[-1]) / offset.PERIOD
-                assert wait == pytest.approx(offset.SETTLE + 0.3, abs=1e-6)
+                assert wait == pytest.approx(offset.SETTLE[count - 1] + 0.3, abs=1e-6)
             moves.append(offset.read_time(last, phase))
+    assert len(offset.SETTLE) == offset.TRIM_COUNTS - 1
 
 
 def test_plan_asserts_zero_for_the_search_alone():
@@ -333,8 +439,16 @@ def test_memory_rows_fit_the_odd_trials_between_the_error_trials():
     assert [row for row, roles in enumerate(rows) if roles["odd"][0] == "trial"] == [3, 6, 9, 12]
 
 
-def test_plan_bisects_every_slicer_after_ones_and_after_zeros():
+def test_plan_leaves_the_memory_trials_to_the_option():
     rows, events = offset.plan()
+    kinds = {role[1] for roles in rows for role in roles.values() if role[0] == "trial"}
+    assert kinds == {"untrimmed", "trimmed"}
+    assert not [roles for roles in rows if {role[0] for role in roles.values()} & {"run", "stair"}]
+    assert not [items for items in events.values() if ("centre",) in items]
+
+
+def test_plan_bisects_every_slicer_after_ones_and_after_zeros():
+    rows, events = offset.plan(memory=True)
     trials = {}
     for roles in rows:
         for role in roles.values():
@@ -350,10 +464,12 @@ def test_plan_bisects_every_slicer_after_ones_and_after_zeros():
     first = min(row for row, roles in enumerate(rows) for role in roles.values() if role[:2] == ("trial", "ones"))
     last = max(row for row, roles in enumerate(rows) for role in roles.values() if role[:2] == ("trial", "trimmed"))
     assert len(centre) == 1 and last <= centre[0] < first
-    ones = [roles for roles in rows[centre[0] + 1:] if ("run", offset.RUN_LEVEL) in roles.values()
+    stairs = min(row for row, roles in enumerate(rows) if roles["ck0"][0] == "stair")
+    assert len(rows) - stairs == offset.MEMORY_HOLD * len(offset.MEMORY_LEVELS)
+    ones = [roles for roles in rows[centre[0] + 1:stairs] if ("run", offset.RUN_LEVEL) in roles.values()
             or ("trial", "ones", "error") in roles.values()]
-    zeros = [roles for roles in rows[centre[0] + 1:] if ("run", -offset.RUN_LEVEL) in roles.values()]
-    assert len(ones) + len(zeros) == len(rows) - centre[0] - 1
+    zeros = [roles for roles in rows[centre[0] + 1:stairs] if ("run", -offset.RUN_LEVEL) in roles.values()]
+    assert len(ones) + len(zeros) == stairs - centre[0] - 1
     check_runs(ones, offset.RUN_LENGTH, offset.RUN_LEVEL)
     check_runs(zeros, offset.RUN_LENGTH, -offset.RUN_LEVEL)
     # a trial that two slicers share comes first in both bisections, where their middles agree
@@ -375,8 +491,21 @@ def test_program_pauses_in_order_and_moves_every_trim_bit_at_each_step():
     assert all(control[index + 1] == "quit" and control[index - 1].startswith("echo \"stopped ") for index in guards)
     for slicer, prefix in offset.TRIM_PREFIX.items():
         for bit in range(6):
-            assert sum(line.startswith(f"alter vcn_{prefix}{bit}_c0 ") for line in control) == offset.TRIM_STEPS + 1
+            assert sum(line.startswith(f"alter vcn_{prefix}{bit}_c0 ") for line in control) == offset.TRIM_COUNTS
     assert sum(line.startswith("alter vcn_zero_c0 ") for line in control) == 2
+
+
+def test_control_counts_f_minus_one_then_f_plus_two_then_loads_f():
+    last = offset.step_lines("odd", offset.TRIM_STEPS - 1, "_c0")
+    assert last[last.index("let final_odd_c0 = code_odd_c0"):][:4] == \
+        ["let final_odd_c0 = code_odd_c0", "if code_odd_c0 > 0", "let code_odd_c0 = code_odd_c0 - 1", "end"]
+    upper = offset.step_lines("odd", offset.TRIM_STEPS, "_c0")
+    assert upper[:4] == ["let code_odd_c0 = final_odd_c0 + 2", "if final_odd_c0 > 61", "let code_odd_c0 = 63", "end"]
+    loaded = offset.step_lines("odd", offset.TRIM_COUNTS - 1, "_c0")
+    assert loaded[:2] == ["let code_odd_c0 = final_odd_c0", "echo \"final odd_c0 $&final_odd_c0\""]
+    for lines in (last, upper, loaded):
+        assert sum(line.startswith("alter vcn_ofo") for line in lines) == 6
+    assert not [line for line in upper + loaded if "ones_odd_c0 >" in line]
 
 
 def test_program_refuses_a_run_that_does_not_start_at_zero():
@@ -417,26 +546,31 @@ def noiseless_counts(balance, decisions=offset.COUNTED):
 
 def test_counted_reads_codes_and_ones_of_every_count():
     counts = [(32, [1, 1, 0, 1]), (16, [0, 0, 0, 0]), (24, [1, 0, 1, 0]), (20, [1, 1, 1, 1]),
-              (18, [0, 1, 0, 0]), (19, [1, 1, 1, 0]), (18, [0, 0, 0, 0])]
-    found = offset.counted(count_log("odd_c0", counts) + count_log("even_c0", counts[::-1]), "odd_c0", VDD)
-    assert found == [(32, 3, 4), (16, 0, 4), (24, 2, 4), (20, 4, 4), (18, 1, 4), (19, 3, 4), (18, 0, 4)]
+              (18, [0, 1, 0, 0]), (19, [1, 1, 1, 0]), (17, [0, 0, 0, 0]), (20, [1, 1, 1, 1])]
+    log = count_log("odd_c0", counts) + count_log("even_c0", counts[::-1])
+    found = offset.counted(log, "odd_c0", VDD, decisions=4)
+    assert found == [(32, 3, 4), (16, 0, 4), (24, 2, 4), (20, 4, 4), (18, 1, 4), (19, 3, 4), (17, 0, 4), (20, 4, 4)]
+    single = [(code, [int(code > 18)]) for code in (32, 16, 24, 20, 18, 19, 17, 20)]
+    assert offset.counted(count_log("odd_c0", single), "odd_c0", VDD) == \
+        [(code, int(code > 18), 1) for code in (32, 16, 24, 20, 18, 19, 17, 20)]
 
 
 def test_counted_refuses_a_short_log_a_mixed_count_an_undecided_latch_and_garble():
-    counts = [(32, [1, 1, 0, 1])] * 7
+    counts = [(32, [1, 1, 0, 1])] * offset.TRIM_COUNTS
     log = count_log("x_c0", counts)
+    assert offset.counted(log, "x_c0", VDD, decisions=4) == [(32, 3, 4)] * offset.TRIM_COUNTS
     with pytest.raises(OffsetError):
-        offset.counted("\n".join(log.splitlines()[:-1]), "x_c0", VDD)
+        offset.counted("\n".join(log.splitlines()[:-1]), "x_c0", VDD, decisions=4)
     with pytest.raises(OffsetError):
-        offset.counted(log.replace("count x_c0 2 1 32", "count x_c0 2 1 33"), "x_c0", VDD)
+        offset.counted(log.replace("count x_c0 2 1 32", "count x_c0 2 1 33"), "x_c0", VDD, decisions=4)
     with pytest.raises(OffsetError):
-        offset.counted(log.replace("count x_c0 2 1 32", "count x_c0 1 1 32"), "x_c0", VDD)
+        offset.counted(log.replace("count x_c0 2 1 32", "count x_c0 1 1 32"), "x_c0", VDD, decisions=4)
     with pytest.raises(OffsetError):
-        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32 0.05"), "x_c0", VDD)
+        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32 0.05"), "x_c0", VDD, decisions=4)
     with pytest.raises(OffsetError):
-        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32 nan"), "x_c0", VDD)
+        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32 nan"), "x_c0", VDD, decisions=4)
     with pytest.raises(OffsetError):
-        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32.5 0.7"), "x_c0", VDD)
+        offset.counted(log.replace("count x_c0 3 1 32 0.7", "count x_c0 3 1 32.5 0.7"), "x_c0", VDD, decisions=4)
 
 
 @pytest.mark.parametrize("balance", [40.3, 10.5, 0.5, 62.2])
@@ -504,20 +638,20 @@ def test_run_shift_is_the_middle_of_the_runs_against_the_trimmed_balance():
         offset.run_shift(float("nan"), 0.0004, 0.0008)
 
 
-def test_unsettled_takes_the_share_left_of_large_moves_in_either_order():
+def test_unsettled_takes_the_share_still_moving_of_large_moves_in_either_order():
     codes = [32, 48, 40, 44, 42]
-    last = [0.0, 0.016, 0.008, 0.012, 0.010]
-    first = [0.0, 0.0158, 0.0081, 0.01195, 0.0110]
-    # an eightieth of each move left; the 2-code move is not judged
-    assert offset.unsettled(codes, first, last) == pytest.approx(0.0125)
-    first[2] = 0.0078
-    assert offset.unsettled(codes, first, last) == pytest.approx(-0.025)
-    first[2], first[1] = 0.0081, 0.0156
-    assert offset.unsettled(codes, first, last) == pytest.approx(0.025)
+    at = [0.0, 0.016, 0.008, 0.012, 0.010]
+    before = [0.0, 0.0158, 0.0081, 0.01195, 0.0110]
+    # an eightieth of each move made in the last period; the 2-code move is not judged
+    assert offset.unsettled(codes, before, at) == pytest.approx(0.0125)
+    before[2] = 0.0078
+    assert offset.unsettled(codes, before, at) == pytest.approx(-0.025)
+    before[2], before[1] = 0.0081, 0.0156
+    assert offset.unsettled(codes, before, at) == pytest.approx(0.025)
     with pytest.raises(OffsetError):
         offset.unsettled([32, 33], [0.0, 0.001], [0.0, 0.001])
     with pytest.raises(OffsetError):
-        offset.unsettled(codes, first[:-1], last)
+        offset.unsettled(codes, before[:-1], at)
     with pytest.raises(OffsetError):
         offset.unsettled([32, 48], [0.0, 0.01], [0.0, 0.0])
     with pytest.raises(OffsetError):
@@ -526,8 +660,8 @@ def test_unsettled_takes_the_share_left_of_large_moves_in_either_order():
 
 def test_settling_reads_the_echoed_outputs_in_order():
     codes = [32, 48, 40]
-    lines = ["dac x_c0 0 0 0.0", "dac x_c0 0 3 0.0", "dac x_c0 1 0 0.0158", "dac x_c0 1 3 0.016",
-             "dac x_c0 2 0 0.0079", "dac x_c0 2 3 0.008"]
+    lines = ["dac x_c0 0 0 0.0", "dac x_c0 0 1 0.0", "dac x_c0 1 0 0.0158", "dac x_c0 1 1 0.016",
+             "dac x_c0 2 0 0.0081", "dac x_c0 2 1 0.008"]
     assert offset.settling("\n".join(lines), "x_c0", codes) == pytest.approx(0.0125)
     with pytest.raises(OffsetError):
         offset.settling("\n".join(lines[:-1]), "x_c0", codes)
@@ -653,7 +787,8 @@ def test_report_refers_balances_through_their_own_summer_and_names_the_worst():
     assert figures["seeds_at_shorter_step"] == "1"
     assert "# seed 2 ran with steps of at most 4 ps after a time step too small at 5 ps" in lines
     assert float(figures["trim_unsettled_pct"]) == pytest.approx(0.4)
-    assert "# least settled: odd slicer, seed 1, -0.40% of a code move left at the first counted decision" in lines
+    assert "# least settled: odd slicer, seed 1, -0.40% of a code move made in the period before the first " \
+           "counted decision" in lines
     # even 1: 0.4 mV through 1.5; odd 1: 0.2 mV through 2.0 beats odd 2: -0.3 mV through 1.0; error 2: -0.4 mV
     assert float(figures["memory_even_mv"]) == pytest.approx(0.6)
     assert float(figures["memory_odd_mv"]) == pytest.approx(0.4)
@@ -664,10 +799,20 @@ def test_report_refers_balances_through_their_own_summer_and_names_the_worst():
     assert float(figures["run_shift_error_mv"]) == pytest.approx(1.3)
     assert "# worst shift after runs: error slicer, seed 2, +1.300 mV from its trimmed balance" in lines
     assert float(figures["run_shift_odd_mv"]) == pytest.approx(1.2)
+    assert float(figures["trimmed_reach_mv"]) == pytest.approx(18.75)
     swapped = memory | {("error", 1): (0.0002, 0.0007)}
     lines = offset.report(front, sensitivity, {"gains": gains, "untrimmed": untrimmed, "search": search,
                                                "trimmed": trimmed, "settle": settle, "memory": swapped, "step": step})
     assert any(line.startswith("# worst memory: error slicer, seed 1, +0.750 mV") for line in lines)
+
+    # without the options' runs, their figures are left out and the rest stand
+    lines = offset.report(front, None, {"gains": gains, "untrimmed": untrimmed, "search": search, "trimmed": trimmed,
+                                        "settle": settle, "step": step})
+    plain = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert not [name for name in plain if name.startswith(("memory_", "run_shift_", "frontend_linear_"))]
+    assert {name: plain[name] for name in figures if name in plain} == \
+        {name: value for name, value in figures.items() if name in plain}
+    assert {"untrimmed_mv", "trimmed_mv", "trim_check_failures", "frontend_offset_worst_mv"} <= set(plain)
 
 
 # ----------------------------------------------------------------------------

@@ -88,18 +88,18 @@ C {lab_pin.sym} 300 -50 0 1 {name=l57 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 -80 0 0 {name=l58 sig_type=std_logic lab=trimn}
 C {lab_pin.sym} 300 -80 0 1 {name=l59 sig_type=std_logic lab=vss}
 T {nfin 4: matches N11} 340 -90 0 0 0.16 0.16 {}
-C {nfet.sym} -320 40 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} -320 40 0 0 {name=N13 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} -300 10 0 1 {name=l60 sig_type=std_logic lab=sidep}
 C {lab_pin.sym} -300 70 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -340 40 0 0 {name=l62 sig_type=std_logic lab=thrp}
 C {lab_pin.sym} -300 40 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {nfin 16: 1.6 times N9 at its gate CM, so the 150 mV span reads as 242 mV at tt, 221 at ss, 262 at ff} -260 30 0 0 0.16 0.16 {}
-C {nfet.sym} 280 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=16}
+T {nfin 18: 1.8 times N9 at its gate CM, so the 150 mV span reads as 267 mV at tt, 249 at ss, 285 at ff} -260 30 0 0 0.16 0.16 {}
+C {nfet.sym} 280 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=18}
 C {lab_pin.sym} 300 10 0 1 {name=l64 sig_type=std_logic lab=siden}
 C {lab_pin.sym} 300 70 0 1 {name=l65 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 260 40 0 0 {name=l66 sig_type=std_logic lab=thrn}
 C {lab_pin.sym} 300 40 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {nfin 16: matches N13} 340 30 0 0 0.16 0.16 {}
+T {nfin 18: matches N13} 340 30 0 0 0.16 0.16 {}
 C {nfet.sym} -20 180 0 0 {name=N15 model=nmos_lvt l=20n nfin=28}
 C {lab_pin.sym} 0 150 0 1 {name=l68 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 210 0 1 {name=l69 sig_type=std_logic lab=vss}

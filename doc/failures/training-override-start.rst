@@ -17,6 +17,6 @@ Every start now sets the tap to 0 and the threshold to 32 for the trim. The
 host's codes are held and loaded when the trim ends, and the LMS starts from
 them. The logic bench's override_live case (override, tap 4, threshold 36,
 long route, live data) ends with no flag and trim residuals of +0.3, +1.4 and
-+1.2 mV against a trim step of about 1.9 mV (``python3 tb/logic_bench.py``,
++1.6 mV against a trim step of about 1.9 mV (``python3 tb/logic_bench.py``,
 model). With the planted fault that keeps the codes at a start, the same
 case ends in offset_fail.

@@ -19,6 +19,13 @@ at a code where the slicer happened to balance.
 
 The check now brackets the search's result. It counts at F − 1 and at F + 2,
 and passes when n(F − 1) is at most 256 + 64, n(F + 2) at least 256 − 64 and
-the two differ by at least 256, with F within 1 to 61. The trim takes 552
-cycles in place of 483. Both partner cases now pass on all 6 seeds, and both
-stuck-DAC cases end in offset_fail (logic bench, 18 cases, model).
+the two differ by at least 128, with F within 1 to 61. The trim takes 552
+cycles in place of 483. A first form asked for a spread of 256, one half. In
+a Monte Carlo of the rule on the model's stream (1.5 mV rms noise, 1 mV of
+coupling, offsets drawn within ±20 mV, 360 slicers, run by hand) it failed 2
+slicers, each with its final code within one code of its target: where a
+balance falls near a code, the partner's shift brings one end of the
+bracket to one half, and the spread came to 251 and 253. With a spread of
+128 the same Monte Carlo failed none of 1,200 slicers. Both partner cases of
+the logic bench pass on all 6 seeds, and both stuck-DAC cases end in
+offset_fail (logic bench, 18 cases, model).

@@ -55,7 +55,7 @@ TAP_STEP           = 1.86e-3
 TAP_SWITCH         = 22e-12
 TAP_TIME_CONSTANT  = 7e-12
 TRIM_SPAN          = 60e-3
-THRESHOLD_SPAN     = 246e-3
+THRESHOLD_SPAN     = 267e-3
 SAMPLING_DELAY     = 5e-12
 APERTURE           = 6e-12
 CLOCK_TO_Q         = ((5e-3, 24e-12), (10e-3, 21e-12), (20e-3, 18e-12), (50e-3, 15e-12), (100e-3, 13e-12))
@@ -146,7 +146,7 @@ def synthetic_blocks(channel, corner="tt"):
     lane's loss at 6 GHz (short 5 dB, long 16 dB) and delay. At tt the data level at the summer output is
     about 100 to 130 mV where the first post-cursor turns from small and positive to negative (codes 58 and
     59 short, 53 and 54 long), and the lower codes of each mode are under-equalised. The DACs sit on their
-    nominal formulae: threshold 246 mV (2c - 63)/63 with no zero code, trim 60 mV (63 - 2c)/63 (a higher
+    nominal formulae: threshold 267 mV (2c - 63)/63 with no zero code, trim 60 mV (63 - 2c)/63 (a higher
     trim code lowers the balance point, as on the data slicers), tap 1.86 mV a code. The CTLE's DC curve is a
     tanh that limits at 1 V, so it moves no data level by more than 0.5%, and the CTLE has no droop.
     """
