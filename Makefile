@@ -104,7 +104,7 @@ crossings: netlists requirements
 	$(PYTHON) benches/crossings.py -j $(JOBS)
 
 # Slicer offsets over 16 fixed mismatch seeds at each locked corner, one
-# transient a seed, about 450 to 500 CPU s and 4 minutes a corner with two
+# transient a seed, about 300 CPU s and 3 minutes a corner with two
 # ngspice runs side by side.
 
 offset: netlists requirements
