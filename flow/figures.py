@@ -122,6 +122,41 @@ def corner_slacks(log, corner):
 
 
 # ----------------------------------------------------------------------------
+# Parasitics
+# ----------------------------------------------------------------------------
+
+def unannotated_loads(log):
+    """Drivers left out of the SPEF, each with its load count; any with a load fails."""
+    counts = re.findall(r"^Found (\d+) unannotated drivers\.$", log, re.MULTILINE)
+    partial = re.findall(r"^Found (\d+) partially unannotated drivers\.$", log, re.MULTILINE)
+    if len(counts) != 1 or len(partial) != 1:
+        raise FigureError("no single parasitic annotation report in the timing log")
+
+    listing = re.search(r"^Found \d+ unannotated drivers\.\n((?: \S+\n)*)Found \d+ partially", log, re.MULTILINE)
+    if listing is None:
+        raise FigureError("the parasitic annotation report does not list its drivers")
+    drivers = listing.group(1).split()
+    if len(drivers) != int(counts[0]) or len(set(drivers)) != len(drivers):
+        raise FigureError(f"the annotation report counts {counts[0]} unannotated drivers and lists {len(drivers)}")
+    if int(partial[0]) != 0:
+        raise FigureError(f"{partial[0]} drivers have loads without parasitics")
+
+    loads = {}
+    for count, name in re.findall(r"^driver_loads = (\d+) (\S+)$", log, re.MULTILINE):
+        if name in loads:
+            raise FigureError(f"two load counts for {name}")
+        loads[name] = int(count)
+    if set(loads) != set(drivers):
+        raise FigureError("the load counts do not match the unannotated drivers")
+
+    driven = sorted(name for name, count in loads.items() if count > 0)
+    if driven:
+        raise FigureError(f"nets without parasitics would be timed as ideal wires: {len(driven)} with loads, "
+                          f"first driven by {driven[0]}")
+    return loads
+
+
+# ----------------------------------------------------------------------------
 # Size
 # ----------------------------------------------------------------------------
 

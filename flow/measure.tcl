@@ -17,13 +17,42 @@ read_sdc  $results/6_final.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
+puts "corner = $corner"
+report_units
+
+# ----------------------------------------------------------------------------
+# Parasitics
+# ----------------------------------------------------------------------------
+# OpenSTA times a net that the SPEF leaves out as an ideal wire without a
+# warning, so each unannotated driver is listed with the load count of its
+# net. Unused inputs and the clock tree's dummy loads drive no load.
+
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+puts -nonewline $annotation
+
+set section none
+foreach line [split $annotation "\n"] {
+    if {[regexp {^Found \d+ unannotated drivers} $line]} {
+        set section unannotated
+    } elseif {[regexp {^Found \d+ partially} $line]} {
+        set section partial
+    } elseif {$section eq "unannotated" && [regexp {^ (\S+)$} $line -> name]} {
+        set pin [sta::find_pin $name]
+        if {$pin eq "NULL" || $pin eq ""} {
+            error "no pin $name in the network"
+        }
+        set net [$pin net]
+        set loads [expr {$net eq "NULL" || $net eq "" ? 0 : [llength [sta::net_load_pins $net]]}]
+        puts "driver_loads = $loads $name"
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Timing
 # ----------------------------------------------------------------------------
 
-puts "corner = $corner"
-report_units
-report_parasitic_annotation
 report_checks -path_delay max -group_path_count 1 -digits 2
 report_checks -path_delay min -group_path_count 1 -digits 2
 

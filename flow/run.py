@@ -80,7 +80,9 @@ def measure(folder):
                            MEASURE_ANTENNAS="1" if corner == CORNERS[0] else "0")
         run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "measure.tcl")],
             log, measure_env, folder)
-        slacks[corner] = figures.corner_slacks(figures.read(log), corner)
+        timing = figures.read(log)
+        figures.unannotated_loads(timing)
+        slacks[corner] = figures.corner_slacks(timing, corner)
 
     first = figures.read(folder / f"timing_{CORNERS[0]}.log")
     antennas = figures.antenna_violations(first)
@@ -95,7 +97,7 @@ def main():
     try:
         drc, antennas, slacks, derate, cells, area = measure(folder)
     except (figures.FigureError, OSError) as error:
-        print(f"flow bench could not run: {error}", file=sys.stderr)
+        print(f"flow bench failed: {error}", file=sys.stderr)
         return 2
 
     print(f"drc_violations = {drc}")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import stat
 import subprocess
 import sys
@@ -116,6 +117,77 @@ def test_missing_report_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Parasitic annotation
+# ----------------------------------------------------------------------------
+
+def annotation(loads, partial=()):
+    """A parasitic annotation report with its load counts, as measure.tcl prints them."""
+    lines = [f"Found {len(loads)} unannotated drivers."]
+    lines += [f" {name}" for name in loads]
+    lines.append(f"Found {len(partial)} partially unannotated drivers.")
+    for name in partial:
+        lines += [f" {name}", f"  {name}_load/A"]
+    lines += [f"driver_loads = {count} {name}" for name, count in loads.items()]
+    return "\n".join(lines) + "\n"
+
+
+ANNOTATED = {"reg_write_data[14]": 0, "clkload0/Y": 0, "u_gearbox.first_err\\[0\\]$_DFF_N_/QN": 0}
+
+
+def test_drivers_without_loads_pass():
+    assert figures.unannotated_loads(annotation(ANNOTATED)) == ANNOTATED
+    assert figures.unannotated_loads(annotation({})) == {}
+
+
+@pytest.mark.parametrize("position", [0, 2])
+def test_unannotated_driven_net_fails(position):
+    loads = dict(ANNOTATED)
+    name = list(loads)[position]
+    loads[name] = 1
+    with pytest.raises(figures.FigureError, match="timed as ideal"):
+        figures.unannotated_loads(annotation(loads))
+
+
+def test_driven_output_port_fails():
+    with pytest.raises(figures.FigureError):
+        figures.unannotated_loads(annotation({**ANNOTATED, "u_out/Y": 3}))
+
+
+def test_partially_annotated_driver_fails():
+    with pytest.raises(figures.FigureError):
+        figures.unannotated_loads(annotation(ANNOTATED, partial=["u_buffer/Y"]))
+
+
+@pytest.mark.parametrize("damage", [
+    ("Found 3 unannotated drivers.", "Found 2 unannotated drivers."),
+    ("Found 3 unannotated drivers.", "Found 4 unannotated drivers."),
+    ("driver_loads = 0 clkload0/Y\n", ""),
+    ("driver_loads = 0 clkload0/Y", "driver_loads = ? clkload0/Y"),
+    ("driver_loads = 0 clkload0/Y", "driver_loads = 0 clkload9/Y"),
+    ("Found 0 partially unannotated drivers.\n", ""),
+    (" clkload0/Y\n", " clkload0/Y\n<html>proxy error</html>\n"),
+])
+def test_garbled_annotation_report_fails(damage):
+    report = annotation(ANNOTATED)
+    assert damage[0] in report
+    with pytest.raises(figures.FigureError):
+        figures.unannotated_loads(report.replace(*damage))
+
+
+def test_missing_or_doubled_annotation_report_fails():
+    report = annotation(ANNOTATED)
+    with pytest.raises(figures.FigureError):
+        figures.unannotated_loads(case("flow_timing_fast.log").split("Found")[0])
+    with pytest.raises(figures.FigureError):
+        figures.unannotated_loads(report + report)
+
+
+def test_count_without_listed_drivers_fails():
+    with pytest.raises(figures.FigureError):
+        figures.unannotated_loads(case("flow_timing_slow.log"))
+
+
+# ----------------------------------------------------------------------------
 # Routing, antennas and derate
 # ----------------------------------------------------------------------------
 
@@ -209,3 +281,53 @@ def test_script_prints_no_figure_when_the_flow_fails(tmp_path, make_exit):
     ran = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py")], capture_output=True, text=True, env=env)
     assert ran.returncode != 0
     assert " = " not in ran.stdout
+
+
+def routed_run(folder, loads):
+    """A finished flow run in folder, with a make and an openroad that print the stored logs."""
+    env = fake_tools(folder, 0)
+    tools = folder / "bin"
+    (tools / "make").write_text(
+        "#!/bin/sh\n"
+        "for word in \"$@\"; do\n"
+        "  case $word in\n"
+        "    print-SLOW_LIB_FILES) echo 'SLOW_LIB_FILES: /lib/cells_SS_nldm.lib' ;;\n"
+        "    print-FAST_LIB_FILES) echo 'FAST_LIB_FILES: /lib/cells_FF_nldm.lib' ;;\n"
+        "  esac\n"
+        "done\n")
+
+    for corner in ("slow", "fast"):
+        log = re.sub(r"^Found \d+ .*drivers\.\n", "", case(f"flow_timing_{corner}.log"), flags=re.MULTILINE)
+        head, start, tail = log.partition("Startpoint:")
+        (folder / f"timing_{corner}.txt").write_text(head + annotation(loads) + start + tail)
+    openroad = tools / "openroad"
+    openroad.write_text(f"#!{sys.executable}\nimport os, sys\n"
+                        f"sys.stdout.write(open('{folder}/timing_' + os.environ['MEASURE_CORNER'] + '.txt').read())\n")
+    openroad.chmod(openroad.stat().st_mode | stat.S_IEXEC)
+
+    run = folder / "run"
+    stage = "asap7/rx_logic/base"
+    for kind in ("results", "reports", "logs"):
+        (run / kind / stage).mkdir(parents=True)
+    for name in ("6_final.odb", "6_final.spef"):
+        (run / "results" / stage / name).write_text("routed\n")
+    (run / "results" / stage / "6_final.sdc").write_text(case("flow_final.sdc"))
+    (run / "reports" / stage / "5_route_drc.rpt").write_text(case("flow_route_drc.rpt"))
+    (run / "logs" / stage / "5_2_route.log").write_text(case("flow_route.log"))
+    return env
+
+
+def test_script_prints_figures_of_an_annotated_run(tmp_path):
+    env = routed_run(tmp_path, ANNOTATED)
+    ran = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py")], capture_output=True, text=True, env=env)
+    assert ran.returncode == 0, ran.stderr
+    assert "setup_slack_slow_ns = -0.0125" in ran.stdout
+    assert "hold_slack_fast_ns = 0.0284" in ran.stdout
+
+
+def test_script_fails_on_a_driven_net_without_parasitics(tmp_path):
+    env = routed_run(tmp_path, {**ANNOTATED, "u_out/Y": 1})
+    ran = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py")], capture_output=True, text=True, env=env)
+    assert ran.returncode != 0
+    assert " = " not in ran.stdout
+    assert "u_out/Y" in ran.stderr
