@@ -236,8 +236,8 @@ the ctle and dfe_loop benches).
        decisions at code 63, tt)
    * - thr_code
      - 0 to 63, offset binary
-     - Error threshold, 246 mV·(2c − 63)/63 at the error slicer's input
-       (about 7.8 mV a step), no zero code
+     - Error threshold, 267 mV·(2c − 63)/63 at the error slicer's input
+       (about 8.5 mV a step), no zero code
    * - ofs_even, ofs_odd, ofs_err
      - 0 to 63, mid-scale 32
      - Slicer offset trim, ±60 mV at the slicer input in steps of about

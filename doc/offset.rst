@@ -553,7 +553,7 @@ on the netlists of commit b6298a0 (schematic).
      - 492
 
 The untrimmed offsets are largest at the error slicers, whose conducting
-16-fin threshold pair adds its own mismatch. The settling share of this
+18-fin threshold pair adds its own mismatch. The settling share of this
 table was read 0.7 periods after the first counted decision and understated
 what was left at that decision by about 2.5 times (design failure note on
 the trim DAC's settling reading).
