@@ -152,6 +152,12 @@ def main(arguments=None):
         return 0
 
     # data level against the threshold's top, front-end offset added
+    # A training that ended with a flag already fails its rows, and its
+    # codes need not sit on a working threshold, so the range is not judged.
+    if raised:
+        print("the threshold's range is not judged on a training that ended with a flag")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 0
     try:
         top, offset = threshold_top(blocks), frontend_offset(blocks)
     except BlockError as problem:

@@ -265,3 +265,13 @@ def test_a_threshold_without_a_top_above_zero_fails_the_bench(runs, tmp_path, ca
     assert status == 1
     assert "data_level_pct_of_top" not in figures
     assert message in printed.err
+
+
+def test_a_flagged_training_leaves_the_threshold_range_unjudged_and_keeps_its_margins(runs, tmp_path, capsys):
+    runs["figures"]["slicer"]["threshold_balance_v"] = [TOP, -TOP]
+    runs["training"] = training(ctle_fail=1)
+    status, figures, printed = bench(tmp_path, capsys)
+    assert status == 0
+    assert figures["flag_ctle_fail"] == 1 and "margin_mv" in figures
+    assert "data_level_pct_of_top" not in figures
+    assert "range is not judged" in printed.out

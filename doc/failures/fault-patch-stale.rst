@@ -18,3 +18,13 @@ and stopped because code 63 then balances at −248.7 mV (run by hand).
 ``tests/test_faults.py`` now applies every planted fault to the sources
 with ``patch --dry-run`` in ``make check``, so a stale patch fails in the
 tests before sign-off.
+
+The next clean-clone CI run, of a658810, applied the patch but still did not
+count the fault as caught. The model bench now fails when the threshold's
+top is not above zero, and it exited with 1 on the patched cell, so signoff
+read no value of margin_long_mv and judged nothing to have gone from pass to
+fail. A training that ends with a flag already fails its rows and may leave
+codes on a threshold that does not work, so the model bench now judges the
+threshold's range only on a training that ended with no flag. On the
+patched copy it then printed the margin of −41.5 mV and ended with 0 (run by
+hand).
