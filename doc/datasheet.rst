@@ -349,7 +349,7 @@ mode and start together, and the training time runs from reset release, that
 write included. The host must not start the first training before vcm_ref
 has settled, at least 6 ms after power-up (section 11). Training runs the
 steps of the following table in a fixed order. The cycles come from every
-model bench of the clean-clone CI run of commit 5aa18c7 (model, RTL in
+model bench of the clean-clone CI run of commit 6e8a75a (model, RTL in
 Icarus against the block runs of each corner), which gave the same counts
 at every corner and on both channels.
 
@@ -363,14 +363,14 @@ at every corner and on both channels.
      - Time (µs)
    * - Offset trim
      - Zero asserted, binary search of each slicer's trim on the ones
-       density
-     - 483
-     - 0.64
+       density, then counts at F − 1 and F + 2 that bracket its result
+     - 552
+     - 0.74
    * - CTLE search
      - Sign-sign LMS on tap and threshold at each code of the mode, then a
        threshold scan for the eye metric
-     - 14,267
-     - 19.02
+     - 14,282
+     - 19.04
    * - Final LMS
      - Best code, tap and threshold
      - 2,000
@@ -386,8 +386,8 @@ at every corner and on both channels.
      - 0.01
    * - Total
      -
-     - 19,255
-     - 25.67
+     - 19,339
+     - 25.79
 
 A failed result check sets its STATUS flag (offset_fail, ctle_fail,
 lms_fail, or timeout for a stall) and ends training with done set and busy
@@ -395,8 +395,9 @@ clear, the codes of the failed step left readable. The training trace of
 ``doc/training_trace.png`` shows the codes against time.
 
 The trace below comes from ``make training-trace`` (RTL in Icarus against
-the model of the tt block runs, long channel, run by hand). Training ended
-at 25.67 µs with CTLE 55, tap 0, threshold 56 and trims 32, 32 and 34. The
+the model of the tt block runs, long channel, run by hand at commit
+6e8a75a). Training ended at 25.79 µs with CTLE 55, tap 0, threshold 53 and
+trims 32, 32 and 34. The
 threshold visits each CTLE code's ones' level and then scans below it, and
 in the front-end step it follows the zeros' level before it returns.
 
@@ -555,7 +556,7 @@ from the termination to the demultiplexer outputs, the clock buffers and
 dividers included, and leaves out the logic and the bench's own sources.
 Each block's share is read through a zero-volt source in its supply in
 ``spice/lane.sp``. The figures are listed in the following table (schematic,
-clean-clone CI run of commit 5aa18c7, pJ per bit, short channel / long
+clean-clone CI run of commit 6e8a75a, pJ per bit, short channel / long
 channel).
 
 .. list-table::
@@ -568,28 +569,28 @@ channel).
      - ff
    * - Front end
      - 0.2139 / 0.2147
-     - 0.1577 / 0.1585
+     - 0.1575 / 0.1585
      - 0.3082 / 0.3089
    * - DFE
-     - 0.2113 / 0.2105
-     - 0.1595 / 0.1597
-     - 0.2913 / 0.2910
+     - 0.2111 / 0.2115
+     - 0.1592 / 0.1593
+     - 0.2904 / 0.2906
    * - Clock buffers and dividers
      - 0.0086 / 0.0086
      - 0.0074 / 0.0074
      - 0.0104 / 0.0104
    * - Retiming and demultiplexer
-     - 0.0021 / 0.0021
-     - 0.0020 / 0.0020
-     - 0.0023 / 0.0023
-   * - Reference current (20 µA)
+     - 0.0020 / 0.0019
+     - 0.0018 / 0.0018
+     - 0.0022 / 0.0021
+   * - Reference current (20 µA), the remainder
      - 0.0012 / 0.0012
      - 0.0011 / 0.0011
      - 0.0013 / 0.0013
    * - Total
-     - 0.4371 / 0.4371
-     - 0.3277 / 0.3287
-     - 0.6135 / 0.6139
+     - 0.4368 / 0.4378
+     - 0.3270 / 0.3280
+     - 0.6124 / 0.6133
 
 The front end carries the CTLE stages, the gain stage, the bias and the
 termination's divider, and the DFE the summers with their tap currents,
@@ -610,8 +611,9 @@ are listed in the following table, generated with that of section 6.
    :start-after: table latency begins
    :end-before: table latency ends
 
-The steps were last read in the clean-clone CI run of commit 3af29a2, whose
-totals lie within 0.05 UI of those of the CI run of 5aa18c7. They are listed
+The steps were last read in the clean-clone CI run of commit 3af29a2, on
+cells whose slicers had a narrower threshold pair, and their totals lie
+within 0.1 UI of those of the clean-clone CI run of commit 6e8a75a. They are listed
 in the following table (schematic, clean-clone CI run of commit 3af29a2,
 short channel / long channel).
 
@@ -673,7 +675,7 @@ in the following table, generated with that of section 6.
    :end-before: table dfe_loop ends
 
 The bench's other figures are listed in the following table (schematic,
-clean-clone CI run of commit 5aa18c7), as nominal / doubled.
+clean-clone CI run of commit 6e8a75a), as nominal / doubled.
 
 .. list-table::
    :header-rows: 1
@@ -684,17 +686,17 @@ clean-clone CI run of commit 5aa18c7), as nominal / doubled.
      - ss
      - ff
    * - Loop time, clock edge to tap settled to 95% (ps)
-     - 34.1 / 37.0
-     - 49.4 / 53.8
-     - 26.1 / 27.8
+     - 34.3 / 37.1
+     - 49.6 / 54.0
+     - 26.3 / 27.9
    * - Slicer clock to SR latch output at 20 mV (ps)
-     - 27.1 / 29.2
-     - 37.1 / 40.5
-     - 20.7 / 22.2
+     - 27.2 / 29.4
+     - 37.3 / 40.7
+     - 20.9 / 22.4
    * - Tap step, 10% to 95% (ps)
-     - 10.2 / 11.0
+     - 10.1 / 10.9
      - 16.5 / 17.9
-     - 8.1 / 8.5
+     - 8.2 / 8.5
 
 13 Logic layout
 ---------------
@@ -716,7 +718,7 @@ following table, generated with that of section 6.
    :end-before: table flow ends
 
 The size and cost of the routed logic are listed in the following table
-(layout, clean-clone CI run of commit 5aa18c7).
+(layout, clean-clone CI run of commit 6e8a75a).
 
 .. list-table::
    :header-rows: 1
@@ -725,11 +727,11 @@ The size and cost of the routed logic are listed in the following table
    * - Figure (routed layout)
      - Value
    * - Cells
-     - 4,724
+     - 5,200
    * - Core area (µm²)
-     - 2,640
+     - 2,934
    * - CPU of the bench (s)
-     - 952
+     - 898
 
 .. image:: flow_routed.png
 
@@ -778,42 +780,32 @@ Beyond the rows of section 6, the items of the following table are open.
 
    * - Item
      - State
-   * - Slicer trim
-     - One trim search in 48 fails its result check at ff in the
-       ``offset`` bench of the clean-clone CI run of commit 5aa18c7 (none
-       at tt and ss), because a slicer's balance
-       still moves by up to about 0.4 mV with the decisions of the slicer
-       that shares its summer output. Such a die would end training with
-       offset_fail.
-   * - Gearbox load
-     - The lane bench loads each lane output with two port buffers, one
-       for each gearbox flop, where the routed logic has one buffer
-       driving both, so the bench's load is one BUFx2 input heavier.
    * - Channels beyond a mode
      - Training ends done on every channel of the loss sweep. Up to 4 dB
        beyond a mode's supported loss it ends with no flag on an eye that
        is closed at 1e-12, because the CTLE check counts at about 1e-3
        (section 8).
+   * - CPU of CI
+     - The clean-clone CI run of commit 6e8a75a took 5,953 CPU s against the 5,500 planned
+       for CI before the recovered-clock mode, within the 8,000 allowed.
 
 16 Sign-off
 -----------
 
 ``signoff run signoff/lane.toml`` is the sign-off of the lane, and only its
 last line SIGNOFF PASS signs it off. The clean-clone CI run of commit
-5aa18c7 ended SIGNOFF PASS, with 37 of 37 rows met and the four planted
-faults caught (a CTLE switch polarity, a training start that keeps the tap,
-the error slicer's threshold pair crossed twice, and the flow's hold margin
-left at -200 ps). It took 29 min 3 s and 6,994 CPU s on 8 cores. In that
-run every model and lane bench made its own block runs and training, the
-lane outputs drove the port buffers and LVT gearbox flops of the routed
-logic, and the err lanes were compared on a section with the threshold 16
-codes down. Section 6 gives its figures, and the other sections name the
-runs of their own figures.
+6e8a75a ended SIGNOFF OPEN. The 37 rows of the lane as built were met, the
+18 rows of the recovered-clock mode stood open in ``signoff/pending``
+because their benches do not exist yet, and the four planted faults were
+caught (a CTLE switch polarity, a training start that keeps the tap, the
+error slicer's threshold pair crossed twice, and the flow's hold margin left
+at -200 ps). It took 26 min 41 s and 5,953 CPU s on 8 cores. In that run
+every model and lane bench made its own block runs and training, each lane
+output drove one port buffer and the LVT gearbox flops of the routed logic,
+and the err lanes were compared on a section with the threshold 16 codes
+down and on one at code 63. Section 6 gives its figures, and the other
+sections name the runs of their own figures.
 
-The release check, ``signoff run signoff/lane.toml --release``, was run once
-in a clean clone of a14826f, whose sources equal those of the CI run above
-(only documents differ), with an empty HOME. It ended SIGNOFF PASS, with 37
-of 37 rows met and the four faults caught, in 27 min 12 s and 6,783 CPU s
-(a fresh virtual environment ran ``make lane`` and ``make check`` beside it
-for most of that time). The items of section 15 are the project's own
-and hold no row of the specification.
+The release check, ``signoff run signoff/lane.toml --release``, was not run
+on this revision, because it passes only with nothing open. The items of
+section 15 are the project's own and hold no row of the specification.

@@ -391,3 +391,49 @@ recovered-clock mode, which is not built yet.
        flag, trim residuals +0.3, +1.4 and +1.6 mV against a 1.9 mV step.
        The planted fault that keeps the codes at a start fails it and the
        restart case.
+   * - X3
+     - In the err lanes' decisive section the threshold sat 16 codes low,
+       where every err sample equals the even data bit, and the lane bench
+       failed on no err figure.
+     - Err lanes fed from the even data slicer would pass.
+     - The same transient holds a second section of 120 UI at threshold
+       code 63, above the ones' peak, where every err sample is a zero. The
+       bench exits non-zero unless both sections agree with the model on
+       every sample at the stated position, moved positions agree less,
+       and the model decides each sample by at least 20 mV.
+     - Every lane bench of the CI run named in the README: 100% of 57 in
+       both sections at every corner and channel, best shift 0, the model's
+       margin above the ones 55.4 mV or more. ``tests/test_lane.py`` runs
+       the check on err lanes carrying the even data samples, and it fails.
+   * - X4
+     - The model bench added 8 mV of front-end offset to the data level,
+       while the offset bench measures up to 11.85 mV at the summer input,
+       and more through the summer's gain.
+     - The long channel's data level reached 83.6% of the threshold's top
+       at tt, over the 80% that the threshold scan needs.
+     - The model bench carries 12 mV at the summer input through the
+       corner's summer gain and fails over 80%. The StrongARM's threshold
+       pair is nfin 18 (was 16), the logic's span 267 mV and its threshold
+       to trim ratio 73/32.
+     - Every model bench of the CI run named in the README: 75.3% at most
+       (long channel, tt), 50.3 to 75.3% over both modes and three
+       corners.
+   * - X8
+     - Datasheet tables named runs that had not made them, and the eye
+       plots predated circuit changes.
+     - The datasheet did not describe the released lane.
+     - ``doc/tables.py`` writes the datasheet's row tables from a run's
+       ``values.csv``, and every other table names its run. The eye plots
+       were made again on the current cells.
+     - The datasheet's tables of sections 6, 10, 12 and 13 come from the
+       values of the CI run named in the README. ``tests/test_tables.py``
+       for the script.
+
+The smaller findings of the same review were fixed as follows. The offset
+bench's trimmed bisection reaches 20.4 mV or more at the slicer input at
+every corner. The eye floor of training is code 34, 10 mV counted from code
+32 (``doc/failures/training-floor-code.rst``). The flow bench fails when a
+driver with a load has no parasitics. Each lane output in the lane bench
+drives one port buffer that drives both gearbox flops, as in the routed
+logic. The benches take the kit from ``$PDK_ROOT`` only and stop with a
+message when it is unset. CI's CPU is in the README, with where it goes.

@@ -462,6 +462,13 @@ front-end figures are at the summer input, at the worse of the two codes.
      - 305
      - 323
 
+These runs had the threshold pair of the StrongARM at nfin 16. With the
+pair at nfin 18, the offset bench of the clean-clone CI run of commit
+6e8a75a read a worst trimmed offset of 3.31 mV at tt, 3.62 mV at ss and
+2.52 mV at ff, a worst untrimmed offset of 40.6, 43.0 and 40.8 mV, a reach
+of 23.5, 20.4 and 25.1 mV, no failed result check at any corner, and the
+same front-end figures (schematic).
+
 The trimmed offset meets the specification's 12 mV at every corner. The
 untrimmed and front-end figures agree with the earlier runs, whose
 measurements are unchanged, except the untrimmed rms at ff, where seeds 10
