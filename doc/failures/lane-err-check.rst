@@ -59,3 +59,9 @@ following table (``python3 benches/lane.py --channel short``, schematic).
 On ideal blocks, err lanes that carry the even data bits agree on all of
 the decisive section and on half of the section above, and the bench
 fails.
+
+In the clean-clone CI run of commit 6e8a75a, on the threshold pair of
+nfin 18, both sections agreed with the model on 100% of 57 samples at every
+corner and channel with best shift 0, and the model decided the section
+above the ones by 55.4 mV (ff, long channel) to 129.2 mV (ss, short
+channel).
