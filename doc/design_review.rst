@@ -428,6 +428,37 @@ recovered-clock mode, which is not built yet.
      - The datasheet's tables of sections 6, 10, 12 and 13 come from the
        values of the CI run named in the README. ``tests/test_tables.py``
        for the script.
+   * - X5
+     - Each offset DAC draws about 125 µA against a 15 µA plan.
+     - Half the planned power of slicers, latches and DACs.
+     - Not repaired in this revision: the offset DACs go back to 30 µA or
+       less in the next.
+     - Pending as ``fault X5``.
+   * - X6
+     - At ss and tap code 0 the summer's tap mirrors leave saturation, so
+       the summer's gain moves with the tap.
+     - The MSB current is 17% short on the dump path.
+     - Not repaired in this revision: N6 and N7 at 12 fins and 100 mV of
+       drain voltage on every mirror at ss, in the next.
+     - Pending as ``fault X6``.
+   * - X7
+     - The gain stage's common-mode reference holds 82% of the lane's fins
+       and a 30 pF integrator.
+     - Area, and an output common mode 0.9 mV inside its limit at ff.
+     - Not repaired in this revision: a reference to the input common mode
+       or a supply fraction with 3 pF or less, in the next.
+     - Pending as ``fault X7``.
+   * - X9
+     - The logic has no lock input, no edge slicer and no edge lanes.
+     - The recovered-clock mode has nowhere to land.
+     - Section 10.1 of the plan, with the mode.
+     - Pending as ``fault X9``.
+   * - X10
+     - The edge path would skew against the data path.
+     - A static skew in the data sampling phase.
+     - Matched clock loads, a tied-off edge summer, the gain stage run with
+       three summers, with the mode.
+     - Pending as ``fault X10``.
 
 The smaller findings of the same review were fixed as follows. The offset
 bench's trimmed bisection reaches 20.4 mV or more at the slicer input at
@@ -437,3 +468,57 @@ driver with a load has no parasitics. Each lane output in the lane bench
 drives one port buffer that drives both gearbox flops, as in the routed
 logic. The benches take the kit from ``$PDK_ROOT`` only and stop with a
 message when it is unset. CI's CPU is in the README, with where it goes.
+
+
+6 Reviews of the recovered-clock plan
+-------------------------------------
+
+Two reviews of the recovered-clock plan, before it was built, found the
+faults of the following table. The mode is not built yet, so each stands
+in ``signoff/pending`` under the key given, except Y1, which concerns the
+CPU of CI as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Failing case
+     - Fix, and where it stands
+   * - W1
+     - The closed-loop transistor run does not fit CI.
+     - A recorded make target, with the interpolator bench and rx_cdr
+       around the model in CI. Pending as ``fault W1``.
+   * - W2
+     - The closed-loop row passes with a dead loop.
+     - Start on the far side of lock and judge the code trace. Pending as
+       ``fault W2``.
+   * - W3
+     - The CDR runs away during the offset trim.
+     - Both loop-filter paths hold while zero is asserted. Pending as
+       ``fault W3``.
+   * - W4
+     - A binary code at the interpolator glitches the sampling clock.
+     - Unit lines and polarity bits, one line a step. Pending as
+       ``fault W4``.
+   * - W5
+     - The integral step is half a bit of the stated accumulator.
+     - At least 9 fractional bits, jitter tolerance at +300 ppm. Pending as
+       ``fault W5``.
+   * - Y1
+     - CI's CPU does not close once the mode lands.
+     - The offset bench now takes 897 CPU s in place of 1,640 and the flow
+       skips the reports that no row reads, but the clean-clone CI runs of
+       this revision took 5,953 and 7,219 CPU s against the 5,500 planned.
+       Pending as ``ci-cpu``.
+   * - Y2
+     - A voltage scan through the trim cannot reach the eye.
+     - Scan the error slicer's threshold, walk edge_offset slowly. Pending
+       as ``fault Y2``.
+   * - Y3
+     - The lock rule locks on silence and loses lock on a healthy lane.
+     - Lock on vote counts over four windows. Pending as ``fault Y3``.
+   * - Y4
+     - The interpolator bench cannot settle the converter's duty loop.
+     - An open-loop sign run, a settled sweep and a planted reversed-sign
+       fault. Pending as ``fault Y4``.

@@ -22,7 +22,8 @@ and passes when n(F − 1) is at most 256 + 64, n(F + 2) at least 256 − 64 and
 the two differ by at least 128, with F within 1 to 61. The trim takes 552
 cycles in place of 483. A first form asked for a spread of 256, one half. In
 a Monte Carlo of the rule on the model's stream (1.5 mV rms noise, 1 mV of
-coupling, offsets drawn within ±20 mV, 360 slicers, run by hand) it failed 2
+coupling, offsets drawn within ±20 mV, 360 slicers, a script run by hand
+that is not part of the project) it failed 2
 slicers, each with its final code within one code of its target: where a
 balance falls near a code, the partner's shift brings one end of the
 bracket to one half, and the spread came to 251 and 253. With a spread of
