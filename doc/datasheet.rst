@@ -787,7 +787,8 @@ Beyond the rows of section 6, the items of the following table are open.
        (section 8).
    * - CPU of CI
      - The clean-clone CI run of commit 6e8a75a took 5,953 CPU s, and a
-       run of the same sources at 21b159b 7,219 CPU s, against the 5,500
+       run of the same sources at 21b159b 7,219 CPU s and at 4cecd5f
+       6,230 CPU s, against the 5,500
        planned for CI before the recovered-clock mode, within the 8,000
        allowed.
 

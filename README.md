@@ -120,7 +120,7 @@ The detailed router takes 73% of the flow's CPU in two passes over every net, an
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures, through the restart and override_live cases), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -41.5 mV (margin_long_mv; `benches/model_bench.py` on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.073 ns in a run by hand). `tests/test_faults.py` checks that each still applies to the sources (`doc/failures/fault-patch-stale.rst`).
 
-The clean-clone CI run of commit 6e8a75a (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 26 min 41 s of wall time and 5,953 CPU s (5,754 s user and 199 s system), within the 8,000 that CI allows, and ended SIGNOFF OPEN: the 37 rows of the lane as built met, the 18 rows of the recovered-clock mode open in `signoff/pending` because their benches (cdr and duty) do not exist yet, all four planted faults caught and the lock 2 of 2. Of its CPU, the six lane benches took 1,932 s, each with its own block runs (54 to 62 s) and training, the six model benches 399 s with theirs, the offset bench 897 s, the flow bench 898 s, the dfe_loop bench 494 s and the logic bench 74 s. The faults took 537 s of wall time at the end, most of it a second whole flow (906 CPU s) for the planted hold margin, then the model bench on the long channel at ss (76 s) and the logic bench (68 s). The tests of `make check`, the netlists, the decks and signoff itself took the remaining 250 s or so. Against the run of 5aa18c7 (6,994 CPU s) the offset bench takes 743 CPU s less, because its search counts one decision a step in place of four and the hysteresis and device shares no longer run in CI (`doc/failures/offset-bench-cpu.rst`), and the flow skips the stage reports that no row reads. The plan asks for 5,500 CPU s or less, so that the recovered-clock mode (about 2,180 CPU s more) lands within the 8,000 with 400 to spare. This run is 453 CPU s over it. The flow with its planted fault holds 1,800 CPU s, 73% of each run in the detailed router's two passes over every net, and the untrimmed bisection of the offset bench, which the search's own path cannot replace to better than about 8 mV, about 200. The two earlier clean-clone runs of this revision, of b70c1a5 and a658810, took 6,200 and 5,842 CPU s and ended SIGNOFF FAIL, on a planted fault whose patch no longer applied to the widened threshold pair and then on one that the model bench stopped before its margin was read (`doc/failures/fault-patch-stale.rst`). A last clean-clone run of the same sources, at 21b159b (documents only changed), ended the same way with the same figures in every row, in 30 min 21 s and 7,219 CPU s (6,998 user, 221 system), within the 8,000. Every bench took 14 to 47% more CPU than in the run of 6e8a75a for the same work (the lane benches 2,604 s, the flow 1,050 s, the offset bench 1,084 s), with nothing else running on the machine, so CPU seconds on this machine vary by about a fifth from run to run and the 5,500 planned is not held by either run. This stands in `signoff/pending` (ci-cpu).
+The clean-clone CI run of commit 6e8a75a (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 26 min 41 s of wall time and 5,953 CPU s (5,754 s user and 199 s system), within the 8,000 that CI allows, and ended SIGNOFF OPEN: the 37 rows of the lane as built met, the 18 rows of the recovered-clock mode open in `signoff/pending` because their benches (cdr and duty) do not exist yet, all four planted faults caught and the lock 2 of 2. Of its CPU, the six lane benches took 1,932 s, each with its own block runs (54 to 62 s) and training, the six model benches 399 s with theirs, the offset bench 897 s, the flow bench 898 s, the dfe_loop bench 494 s and the logic bench 74 s. The faults took 537 s of wall time at the end, most of it a second whole flow (906 CPU s) for the planted hold margin, then the model bench on the long channel at ss (76 s) and the logic bench (68 s). The tests of `make check`, the netlists, the decks and signoff itself took the remaining 250 s or so. Against the run of 5aa18c7 (6,994 CPU s) the offset bench takes 743 CPU s less, because its search counts one decision a step in place of four and the hysteresis and device shares no longer run in CI (`doc/failures/offset-bench-cpu.rst`), and the flow skips the stage reports that no row reads. The plan asks for 5,500 CPU s or less, so that the recovered-clock mode (about 2,180 CPU s more) lands within the 8,000 with 400 to spare. This run is 453 CPU s over it. The flow with its planted fault holds 1,800 CPU s, 73% of each run in the detailed router's two passes over every net, and the untrimmed bisection of the offset bench, which the search's own path cannot replace to better than about 8 mV, about 200. The two earlier clean-clone runs of this revision, of b70c1a5 and a658810, took 6,200 and 5,842 CPU s and ended SIGNOFF FAIL, on a planted fault whose patch no longer applied to the widened threshold pair and then on one that the model bench stopped before its margin was read (`doc/failures/fault-patch-stale.rst`). A last clean-clone run of the same sources, at 21b159b (documents only changed), ended the same way with the same figures in every row, in 30 min 21 s and 7,219 CPU s (6,998 user, 221 system), within the 8,000. Every bench took 14 to 47% more CPU than in the run of 6e8a75a for the same work (the lane benches 2,604 s, the flow 1,050 s, the offset bench 1,084 s), with nothing else running on the machine, so CPU seconds on this machine vary by about a fifth from run to run and the 5,500 planned is not held by either run. The last clean-clone run, of 4cecd5f (documents and `signoff/pending` changed), ended SIGNOFF OPEN with the same figures in every row, faults 4 of 4 and the lock 2 of 2, in 27 min 8 s and 6,230 CPU s (6,031 user, 199 system). This stands in `signoff/pending` (ci-cpu).
 
 The release check, `signoff run signoff/lane.toml --release`, was not run on this revision, because it passes only with nothing open and the recovered-clock rows are.
 
