@@ -94,6 +94,14 @@ SETTLED_WINDOW = 10e-12
 SHAPE_STEP = 0.5e-12
 CLOCK_TO_Q_OVERDRIVES = (0.005, 0.010, 0.020, 0.050, 0.100)
 
+# Tap DAC mirror drains, read in the tap run. The summer's operating point at the end codes, with the tap
+# steered each way, gives the MSB current on each path and the main pair's current: N3 is the main tail, and
+# N35 and N36 steer bit 5 to the tap pair and to the dump pair.
+MIRRORS = tuple(f"src{bit}" for bit in range(5, -1, -1))
+END_CODES = (0, 63)
+STEERS = {"one": (1, 0), "zero": (0, 1)}
+SUMMER_DEVICES = {"main": "n3", "msb_tap": "n35", "msb_dump": "n36"}
+
 # Transient runs take 2 ps steps at most. Against 1 ps steps at a tenth of the tolerance, the lane's 5 ps
 # moved balance points by up to 1.5 mV and clock-to-Q by 2 ps, while 2 ps left every bisection step
 # unchanged. At ff, tap runs with 5 ps steps also stopped with a time step too small on the reference line,
@@ -1154,7 +1162,8 @@ def tap_deck(header, cells, vdd, modes, ctle_resistance, resistance, balance, st
         "set wr_vecnames",
         "run",
         *control_end("tran_end", "time"),
-        "wrdata tap.txt v(ck0) v(cks0) v(cks180) v(sep)-v(sen) v(do) v(sop)-v(son)",
+        "wrdata tap.txt v(ck0) v(cks0) v(cks180) v(sep)-v(sen) v(do) v(sop)-v(son) "
+        + " ".join(f"v(xsume.{node})" for node in MIRRORS),
         "quit",
         ".endc",
         ".end",
@@ -1162,7 +1171,50 @@ def tap_deck(header, cells, vdd, modes, ctle_resistance, resistance, balance, st
     return lines, levels, stop
 
 
-TAP_NAMES = ["ck0", "cks0", "cks180", "summer", "do", "odd_in"]
+TAP_NAMES = ["ck0", "cks0", "cks180", "summer", "do", "odd_in", *MIRRORS]
+
+
+def summer_op_deck(header, cells, vdd, modes, ctle_resistance):
+    """The even summer driven as in the tap run, its tap code and tap gates static, at each end code with the
+    tap steered each way in turn."""
+    lines = preamble("characterise: summer operating point at the end codes", header, cells)
+    lines += code_sources("tap", END_CODES[0])
+    lines += [
+        "vc_zero zero 0 0",
+        "vtp tapp 0 {vdd}", "vtn tapn 0 0",
+        "",
+        "* gain stage at zero differential, driven at the CTLE's output common mode",
+        f"vgp gpx 0 {modes['gain_in']:.6f}", f"vgn gnx 0 {modes['gain_in']:.6f}",
+        f"rgp gpx gip {{{ctle_resistance}*rscale}}", f"rgn gnx gin {{{ctle_resistance}*rscale}}",
+        "xbias iref ibc1 ibc2 ibx ibe ibo vdd 0 bias",
+        "xgain gip gin gp gn ibx vdd 0 xcc_amp",
+        f"xsume gp gn tapp tapn {code_nodes('tap')} zero sep sen ibe vdd 0 dfe_summer",
+        "",
+        OPTIONS,
+        STRAIGHT_TO_GMIN,
+        ".control",
+    ]
+    for code in END_CODES:
+        for steer, (plus, minus) in STEERS.items():
+            lines += [f"alter vc_tap{bit} dc = {level * vdd:.4f}" for bit, level in zip(range(5, -1, -1), bits_of(code))]
+            lines += [f"alter vtp dc = {plus * vdd:.4f}", f"alter vtn dc = {minus * vdd:.4f}", "op"]
+            for name, device in SUMMER_DEVICES.items():
+                label = f"op_{code}_{steer}_{name}"
+                lines += [f"let {label} = @n.xsume.{device}[ids]", f"print {label}"]
+    return lines + ["quit", ".endc", ".end"]
+
+
+def summer_currents(log):
+    """Main pair current at each end code, and bit 5's current on the tap path at full scale and on the dump
+    path at code 0, each the mean of the two steers."""
+    def mean(code, name):
+        values = [printed(log, f"op_{code}_{steer}_{name}") for steer in STEERS]
+        if not all(value > 0 for value in values):
+            raise CharacteriseError(f"the summer's {name} current at code {code} is not positive")
+        return float(np.mean(values))
+
+    return {"main_pair_a": {str(code): mean(code, "main") for code in END_CODES},
+            "msb_a": {"tap": mean(END_CODES[-1], "msb_tap"), "dump": mean(END_CODES[0], "msb_dump")}}
 
 
 def odd_decisions(t, waves, vdd, edges):
@@ -1189,6 +1241,18 @@ def tap_swing(values, states):
     if not np.all(np.isfinite(values)):
         raise CharacteriseError("a settled summer value is not a number")
     return float((np.mean(values[~states]) - np.mean(values[states])) / 2)
+
+
+def lowest_drains(t, drains, edges):
+    """Lowest settled drain voltage of each mirror over the cycles that end at edges[1:], by node."""
+    if not drains:
+        raise CharacteriseError("no mirror drain to read")
+    found = {}
+    for node, wave in drains.items():
+        if not np.all(np.isfinite(wave)):
+            raise CharacteriseError(f"the drain voltage of {node} is not a number")
+        found[node] = float(np.min(settled(t, wave, edges)))
+    return found
 
 
 def settle_shape(t, summer, edges, finals, span):
@@ -1465,17 +1529,35 @@ def tap_run(folder, header, cells, vdd, modes, voltages, centre, cpu):
     if not np.array_equal(decisions, np.array(levels) > centre):
         raise CharacteriseError("the odd slicer's decisions do not follow its input")
 
-    found = {"tap_v": {}, "buffer": buffer_delay(t, waves["ck0"], waves["cks0"], vdd, CLOCK_START + PERIOD)}
+    found = {"tap_v": {}, "drains": {},
+             "buffer": buffer_delay(t, waves["ck0"], waves["cks0"], vdd, CLOCK_START + PERIOD)}
     for segment, code in enumerate(TAP_ORDER):
         cycles = slice(segment * TAP_CYCLES + TAP_SKIP, (segment + 1) * TAP_CYCLES)
         finals = settled(t, waves["summer"], odd_edges[cycles.start:cycles.stop + 1])
         found["tap_v"][code] = tap_swing(finals, decisions[cycles])
+        found["drains"][code] = lowest_drains(t, {node: waves[node] for node in MIRRORS},
+                                              odd_edges[cycles.start:cycles.stop + 1])
         if code == TAP_ORDER[-1]:
             found["settle"] = settle_shape(t, waves["summer"], odd_edges[cycles], finals, PERIOD - SETTLED_WINDOW)
     tail = slice(len(TAP_ORDER) * TAP_CYCLES, len(levels))
     delays = clock_to_q(t, waves["do"], odd_edges[tail], decisions[tail], vdd)
     found["clock_to_q"] = worst_of_pairs(delays)
     return found
+
+
+def summer_op_run(folder, header, cells, vdd, modes, cpu):
+    lines = summer_op_deck(header, cells, vdd, modes, load_resistor(cells, "ctle_stage"))
+    log, cpu["summer_op"] = simulate(lines, "summer_op", folder, {})
+    return summer_currents(log)
+
+
+def summer_notes(taps, currents):
+    """Tap steps at the end codes, mirror drains of the tap run and currents of the operating point."""
+    missing = [code for code in END_CODES if code not in taps["tap_v"] or code not in taps["drains"]]
+    if missing:
+        raise CharacteriseError(f"the tap run holds no code {missing[0]}")
+    return {"tap_v": {str(code): taps["tap_v"][code] for code in END_CODES},
+            "mirror_drain_v": {str(code): taps["drains"][code] for code in TAP_ORDER}, **currents}
 
 
 def characterise(channel, codes, folder, header, cells, corner, vdd):
@@ -1503,6 +1585,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
         centre = balances[f"d{MID_CODE}"]
         flips = timing_run(folder, header, cells, vdd, modes, centre, cpu)
         taps = tap_run(folder, header, cells, vdd, modes, voltages, centre, cpu)
+        currents = summer_op_run(folder, header, cells, vdd, modes, cpu)
         window = aperture(flips["early"], flips["late"])
     except (measure.MeasureError, xcc_sweep.SweepError, blocks.BlockError) as error:
         raise CharacteriseError(str(error)) from error
@@ -1527,7 +1610,7 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
                    "clock_to_q_input_v": list(CLOCK_TO_Q_OVERDRIVES), "clock_to_q_s": taps["clock_to_q"]},
         "clock": {"buffer_delay_s": taps["buffer"]},
     }
-    notes = {"cpu_s": cpu, "flip_s": flips}
+    notes = {"cpu_s": cpu, "flip_s": flips, "summer": summer_notes(taps, currents)}
     (folder / "runs.json").write_text(json.dumps(notes, indent=1) + "\n")
     return check_figures(figures)
 
@@ -1544,6 +1627,29 @@ def gain_at(curve, frequency):
 
 def pairs(keys, values, scale):
     return " ".join(f"{key}:{value * scale:.2f}" for key, value in zip(keys, values))
+
+
+def summer_lines(notes):
+    """The tap DAC's figures: mirror drains, end-code tap steps, MSB currents and the main pair's current."""
+    try:
+        summer = notes["summer"]
+        drains = summer["mirror_drain_v"]
+        lowest = {code: min(values.values()) for code, values in drains.items()}
+        bits = {node: min(drains[str(code)][node] for code in END_CODES) for node in MIRRORS}
+        lines = [f"summer_mirror_drain_min_mv = {min(lowest.values()) * 1e3:.1f}",
+                 "summer_mirror_drain_code_mv = " + pairs(lowest, lowest.values(), 1e3),
+                 "summer_mirror_drain_bit_mv = " + pairs([node[3:] for node in bits], bits.values(), 1e3),
+                 "summer_tap_end_mv = " + pairs(summer["tap_v"], summer["tap_v"].values(), 1e3),
+                 "summer_msb_ua = " + pairs(("tap", "dump"), (summer["msb_a"]["tap"], summer["msb_a"]["dump"]), 1e6),
+                 "summer_main_pair_ua = " + pairs(summer["main_pair_a"], summer["main_pair_a"].values(), 1e6)]
+        values = [value for values in drains.values() for value in values.values()]
+        values += list(summer["tap_v"].values()) + list(summer["msb_a"].values())
+        values += list(summer["main_pair_a"].values())
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise CharacteriseError(f"the summer's figures are missing or garbled: {error!r}") from error
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise CharacteriseError("a figure of the summer is not a number")
+    return lines
 
 
 def summary(figures, notes):
@@ -1583,6 +1689,7 @@ def summary(figures, notes):
                                    slicer["clock_to_q_s"], 1e12),
         f"buffer_delay_ps = {figures['clock']['buffer_delay_s'] * 1e12:.2f}",
     ]
+    lines += summer_lines(notes)
     lines += [f"cpu_{name}_s = {value:.1f}" for name, value in notes["cpu_s"].items()]
     lines.append(f"cpu_s = {sum(notes['cpu_s'].values()):.1f}")
     return "\n".join(lines)

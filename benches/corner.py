@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from benches import spice
-from benches.characterise import MODE_CODES, characterise  # noqa: F401
+from benches.characterise import MODE_CODES, characterise, summer_lines  # noqa: F401
 
 ROOT = spice.ROOT
 
@@ -144,6 +144,8 @@ def block_figures(channel, folder, header, cells, corner, vdd):
                            cells=cells, corner=corner, vdd=vdd)
     path = folder / "blocks.json"
     path.write_text(json.dumps(figures))
+    notes = json.loads((folder / "blocks" / "runs.json").read_text())
+    print("\n".join(summer_lines(notes)))
     return figures, path
 
 

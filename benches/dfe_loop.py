@@ -50,6 +50,10 @@ MAX_STEP = blocks.MAX_STEP
 CODE_PORTS = " ".join(blocks.code_nodes(prefix) for prefix in ("tap", "thr", "ofe", "ofo", "ofr"))
 PROBES = ("cks0", "cks180", "even", "odd", "de", "do")
 
+# tap DAC mirror drains of both summers, read in the DC run at zero input
+SUMMERS = {"even": "xsume", "odd": "xsumo"}
+MIRRORS = tuple(f"src{bit}" for bit in range(5, -1, -1))
+
 
 class LoopError(RuntimeError):
     pass
@@ -180,7 +184,8 @@ def transfer_deck(header, cells, cm, tap):
         "set wr_vecnames",
         f"dc vs {-SWEEP_SPAN} {SWEEP_SPAN + SWEEP_STEP / 2} {SWEEP_STEP}",
         *blocks.control_end("dc_end", "v(s)"),
-        "wrdata transfer.txt v(xdc.xdfe.sep)-v(xdc.xdfe.sen) v(xdc.xdfe.sop)-v(xdc.xdfe.son)",
+        "wrdata transfer.txt v(xdc.xdfe.sep)-v(xdc.xdfe.sen) v(xdc.xdfe.sop)-v(xdc.xdfe.son) "
+        + " ".join(f"v(xdc.xdfe.{cell}.{node})" for cell in SUMMERS.values() for node in MIRRORS),
         "quit",
         ".endc",
         ".end",
@@ -242,6 +247,10 @@ def probe_names():
     return [f"{probe}_{name}" for name in COPIES for probe in PROBES]
 
 
+def drain_names():
+    return [f"{summer}_{node}" for summer in SUMMERS for node in MIRRORS]
+
+
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
@@ -266,6 +275,27 @@ def drive_levels(source, partner_one, partner_zero, target=TARGET):
     if not levels[1] > 0 > levels[0]:
         raise LoopError(f"the tap adds to the previous decision (levels {levels[1]:.4g} and {levels[0]:.4g} V)")
     return levels
+
+
+def mirror_drains(source, columns, at=0.0):
+    """Lowest tap DAC mirror drain of each summer at one source level of the DC run.
+
+    The even summer takes its tap from the odd latch held at zero and the odd summer from the even latch held
+    at one, so the two summers hold the tap steered either way.
+    """
+    source = np.asarray(source, dtype=float)
+    if source.ndim != 1 or source.size < 2 or np.any(np.diff(source) <= 0) or not source[0] <= at <= source[-1]:
+        raise LoopError("the DC run's source does not rise through the level the drains are read at")
+    found = {}
+    for summer in SUMMERS:
+        values = []
+        for node in MIRRORS:
+            wave = np.asarray(columns.get(f"{summer}_{node}", []), dtype=float)
+            if wave.shape != source.shape or not np.all(np.isfinite(wave)):
+                raise LoopError(f"the DC run holds no usable drain voltage {summer}_{node}")
+            values.append(float(np.interp(at, source, wave)))
+        found[summer] = min(values)
+    return found
 
 
 def corrected_levels(levels, source, partner_one, partner_zero, seen, target=TARGET):
@@ -460,8 +490,9 @@ def run(folder, header, cells, vdd, tap=TAP_CODE):
     cm = blocks.printed(log, "gain_in")
 
     blocks.simulate(transfer_deck(header, cells, cm, tap), "transfer", folder, {"dc_end": SWEEP_SPAN})
-    source, columns = blocks.table(folder / "transfer.txt", ["even", "odd"])
+    source, columns = blocks.table(folder / "transfer.txt", ["even", "odd"] + drain_names())
     levels = drive_levels(source, columns["odd"], columns["even"])
+    drains = mirror_drains(source, columns)
 
     # first run at the transfer's levels, then once more at levels that meet the target at the edges
     lines, stop = loop_deck(header, cells, vdd, cm, levels, tap, "loop_first")
@@ -481,12 +512,14 @@ def run(folder, header, cells, vdd, tap=TAP_CODE):
     for name, (_, pattern) in COPIES.items():
         found, eyes[name], _ = copy_figures(t, waves, vdd, name, bits_of(pattern))
         cases += found
-    return {"common_mode": cm, "levels": levels, "cases": cases, "figures": figures(cases, eyes)}
+    return {"common_mode": cm, "levels": levels, "drains": drains, "cases": cases, "figures": figures(cases, eyes)}
 
 
 def report(result, tap):
     lines = [f"tap_code = {tap}", f"gain_input_cm_v = {result['common_mode']:.4f}",
-             f"drive_one_mv = {result['levels'][1] * 1e3:.2f}", f"drive_zero_mv = {result['levels'][0] * 1e3:.2f}"]
+             f"drive_one_mv = {result['levels'][1] * 1e3:.2f}", f"drive_zero_mv = {result['levels'][0] * 1e3:.2f}",
+             f"mirror_drain_min_mv = {min(result['drains'].values()) * 1e3:.1f}",
+             "mirror_drain_mv = " + " ".join(f"{summer}:{value * 1e3:.1f}" for summer, value in result["drains"].items())]
     lines += [f"{name} = {value:.2f}" for name, value in result["figures"].items()]
     lines.append("events: copy, bit, loop, polarity, input mV, clock to output, loop time, margin, tap settle ps")
     for case in result["cases"]:

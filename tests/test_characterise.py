@@ -2,6 +2,7 @@
 # test_characterise.py    block-run parsers and measurements on known signals
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import os
 import shutil
@@ -664,6 +665,148 @@ def test_buffer_delay_from_pin_to_slicer_clock():
 
 
 # ----------------------------------------------------------------------------
+# Tap DAC mirrors
+# ----------------------------------------------------------------------------
+
+def drain_wave(levels, dip=0.0):
+    """A drain voltage holding levels[k] from 5 ps into cycle k, with a dip early in each cycle that settles out."""
+    edges = 50e-12 + PERIOD * np.arange(len(levels) + 1)
+    t = np.arange(0, edges[-1] + 10e-12, 0.25e-12)
+    v = np.full_like(t, levels[0])
+    for edge, level in zip(edges + 5e-12, levels):
+        v = np.where(t >= edge, level, v)
+        v = np.where((t >= edge) & (t < edge + 20e-12), level - dip, v)
+    return t, v, edges
+
+
+@pytest.mark.parametrize("order", [(0.130, 0.105), (0.105, 0.130)])
+def test_lowest_drains_take_the_lower_cycle_in_either_order(order):
+    t, low, edges = drain_wave(order, dip=0.08)
+    _, high, _ = drain_wave((0.200, 0.210))
+    found = blocks.lowest_drains(t, {"src5": low, "src0": high}, edges)
+    # the settled value counts, and the dip after each edge does not
+    assert found["src5"] == pytest.approx(0.105, abs=1e-6)
+    assert found["src0"] == pytest.approx(0.200, abs=1e-6)
+
+
+def test_lowest_drains_refuse_no_drain_a_garbled_wave_and_one_edge():
+    t, v, edges = drain_wave((0.12, 0.12))
+    with pytest.raises(CharacteriseError):
+        blocks.lowest_drains(t, {}, edges)
+    with pytest.raises(CharacteriseError):
+        blocks.lowest_drains(t, {"src5": np.full_like(t, np.nan)}, edges)
+    with pytest.raises(CharacteriseError):
+        blocks.lowest_drains(t, {"src5": v}, edges[:1])
+
+
+def test_tap_deck_writes_a_column_for_every_name_and_each_mirror():
+    lines, _, _ = blocks.tap_deck("header.spice", "cells.spice", VDD, {"gain_in": 0.35, "summer_out": 0.5},
+                                  "395", "280", 0.0, blocks.CLOCK_START)
+    written = next(line for line in lines if line.startswith("wrdata tap.txt")).split()[2:]
+    assert len(written) == len(blocks.TAP_NAMES)
+    assert written[-6:] == [f"v(xsume.src{bit})" for bit in range(5, -1, -1)]
+    assert blocks.TAP_NAMES[-6:] == ["src5", "src4", "src3", "src2", "src1", "src0"]
+
+
+def test_summer_op_deck_steps_both_end_codes_each_way():
+    lines = blocks.summer_op_deck("header.spice", "cells.spice", VDD, {"gain_in": 0.35}, "395")
+    control = lines[lines.index(".control"):]
+    assert control.count("op") == 4
+    first = control.index("op")
+    # code 0 steered to tapp, every bit low
+    assert [line for line in control[:first] if line.startswith("alter vc_tap")] == \
+        [f"alter vc_tap{bit} dc = 0.0000" for bit in range(5, -1, -1)]
+    assert "alter vtp dc = 0.7000" in control[:first] and "alter vtn dc = 0.0000" in control[:first]
+    last = control[control.index("op", first + 1):]
+    assert f"alter vc_tap0 dc = {VDD:.4f}" in last and "alter vtp dc = 0.0000" in last
+    assert "let op_63_zero_msb_dump = @n.xsume.n36[ids]" in control
+    assert "let op_0_one_main = @n.xsume.n3[ids]" in control
+
+
+def op_log(values):
+    return "\n".join(f"op_{code}_{steer}_{name} = {value:.6e}" for (code, steer, name), value in values.items())
+
+
+def op_values(main=(800e-6, 737e-6), tap=199e-6, dump=165e-6):
+    values = {}
+    for steer, spread in (("one", 1.0), ("zero", 1.02)):
+        for code, current in zip((0, 63), main):
+            values[(code, steer, "main")] = current * spread
+            values[(code, steer, "msb_tap")] = (tap if code == 63 else 1e-12) * spread
+            values[(code, steer, "msb_dump")] = (dump if code == 0 else 1e-12) * spread
+    return values
+
+
+def test_summer_currents_read_the_msb_on_each_path_and_the_main_pair():
+    found = blocks.summer_currents(op_log(op_values()))
+    assert found["main_pair_a"]["0"] == pytest.approx(800e-6 * 1.01)
+    assert found["main_pair_a"]["63"] == pytest.approx(737e-6 * 1.01)
+    # the tap path at full scale, the dump path at code 0
+    assert found["msb_a"]["tap"] == pytest.approx(199e-6 * 1.01)
+    assert found["msb_a"]["dump"] == pytest.approx(165e-6 * 1.01)
+
+
+def test_summer_currents_refuse_a_missing_steer_and_a_negative_current():
+    values = op_values()
+    del values[(63, "zero", "msb_tap")]
+    with pytest.raises(CharacteriseError):
+        blocks.summer_currents(op_log(values))
+    values = op_values()
+    values[(0, "one", "main")] = -1e-6
+    with pytest.raises(CharacteriseError):
+        blocks.summer_currents(op_log(values))
+
+
+def summer_figures():
+    drains = {str(code): {f"src{bit}": 0.12 + 0.001 * bit for bit in range(5, -1, -1)} for code in blocks.TAP_ORDER}
+    drains["0"]["src3"] = 0.054
+    drains["63"]["src5"] = 0.079
+    drains["16"]["src1"] = 0.050
+    return {"summer": {"tap_v": {"0": -0.0004, "63": 0.1211}, "mirror_drain_v": drains,
+                       "msb_a": {"tap": 198.9e-6, "dump": 164.6e-6},
+                       "main_pair_a": {"0": 798e-6, "63": 737e-6}}}
+
+
+def test_summer_lines_give_the_lowest_drain_per_code_and_per_bit():
+    figures = {line.split(" = ")[0]: line.split(" = ")[1] for line in blocks.summer_lines(summer_figures())}
+    assert figures["summer_mirror_drain_min_mv"] == "50.0"
+    assert figures["summer_mirror_drain_code_mv"] == "0:54.00 8:120.00 16:50.00 63:79.00 32:120.00"
+    # per bit over the end codes only, so code 16's low src1 is left out
+    assert figures["summer_mirror_drain_bit_mv"] == "5:79.00 4:124.00 3:54.00 2:122.00 1:121.00 0:120.00"
+    assert figures["summer_tap_end_mv"] == "0:-0.40 63:121.10"
+    assert figures["summer_msb_ua"] == "tap:198.90 dump:164.60"
+    assert figures["summer_main_pair_ua"] == "0:798.00 63:737.00"
+
+
+@pytest.mark.parametrize("garble", ["missing", "end_code", "text", "nan"])
+def test_summer_lines_refuse_missing_or_garbled_figures(garble):
+    notes = summer_figures()
+    if garble == "missing":
+        del notes["summer"]["msb_a"]
+    elif garble == "end_code":
+        del notes["summer"]["mirror_drain_v"]["63"]
+    elif garble == "text":
+        notes["summer"]["main_pair_a"]["63"] = "737u"
+    elif garble == "nan":
+        notes["summer"]["mirror_drain_v"]["8"]["src2"] = float("nan")
+    with pytest.raises(CharacteriseError):
+        blocks.summer_lines(notes)
+    with pytest.raises(CharacteriseError):
+        blocks.summer_lines({"cpu_s": {}})
+
+
+def test_summer_notes_need_both_end_codes_of_the_tap_run():
+    drains = {code: {"src5": 0.1} for code in blocks.TAP_ORDER}
+    taps = {"tap_v": {code: 0.01 * code for code in blocks.TAP_ORDER}, "drains": drains}
+    currents = {"msb_a": {"tap": 1e-4, "dump": 1e-4}, "main_pair_a": {"0": 7e-4, "63": 7e-4}}
+    notes = blocks.summer_notes(taps, currents)
+    assert notes["tap_v"] == {"0": 0.0, "63": 0.63} and set(notes["mirror_drain_v"]) == {"0", "8", "16", "32", "63"}
+    del taps["tap_v"][63]
+    with pytest.raises(CharacteriseError):
+        blocks.summer_notes(taps, currents)
+
+
+# ----------------------------------------------------------------------------
 # Block figures
 # ----------------------------------------------------------------------------
 
@@ -746,6 +889,8 @@ def test_characterise_short_channel_at_tt(tmp_path):
     found = blocks.characterise(channel="short", codes=range(56, 58), folder=tmp_path / "runs", header=header,
                                 cells=cells, corner="tt", vdd=vdd)
     assert os.path.exists(tmp_path / "runs" / "runs.json")
+    notes = json.loads((tmp_path / "runs" / "runs.json").read_text())
+    assert min(min(drains.values()) for drains in notes["summer"]["mirror_drain_v"].values()) > 0.100
     assert sorted(found["ctle"]) == ["56", "57"]
     assert np.all(np.diff(found["summer"]["tap_v"]) > 0)
     assert np.all(np.diff(found["slicer"]["trim_balance_v"]) < 0)

@@ -2,6 +2,7 @@
 # test_corner.py    kit flip-flops and corner files of the benches
 # ----------------------------------------------------------------------------
 
+import json
 from pathlib import Path
 
 import pytest
@@ -145,3 +146,29 @@ def test_a_training_that_could_not_run_is_a_corner_error(monkeypatch, tmp_path, 
     monkeypatch.setattr(train, "train", stopped)
     with pytest.raises(corner.CornerError, match="training could not run"):
         corner.train(tmp_path / "nokit.json", "long", tmp_path)
+
+
+def test_block_figures_print_the_tap_dac_figures_of_their_own_runs(monkeypatch, tmp_path, capsys):
+    from tests.test_characterise import summer_figures
+
+    def characterise(channel, codes, folder, header, cells, corner, vdd):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "runs.json").write_text(json.dumps({"cpu_s": {"tap": 18.5}, **summer_figures()}))
+        return {"corner": corner, "channel": channel}
+
+    monkeypatch.setattr(corner, "characterise", characterise)
+    corner.block_figures("long", tmp_path, "header.spice", "cells.spice", "ss", 0.665)
+    printed = capsys.readouterr().out
+    assert "summer_mirror_drain_min_mv = 50.0\n" in printed
+    assert "summer_msb_ua = tap:198.90 dump:164.60\n" in printed
+
+
+def test_block_figures_refuse_runs_without_the_tap_dac_figures(monkeypatch, tmp_path):
+    def characterise(channel, codes, folder, header, cells, corner, vdd):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "runs.json").write_text(json.dumps({"cpu_s": {"tap": 18.5}}))
+        return {"corner": corner, "channel": channel}
+
+    monkeypatch.setattr(corner, "characterise", characterise)
+    with pytest.raises(RuntimeError, match="summer"):
+        corner.block_figures("long", tmp_path, "header.spice", "cells.spice", "ss", 0.665)

@@ -325,3 +325,51 @@ def test_corrected_levels_refuse_a_wrong_sign_or_a_missing_polarity():
         dfe_loop.corrected_levels(levels, source, one, zero, {1: 0.016})
     with pytest.raises(LoopError):
         dfe_loop.corrected_levels(levels, source, one, zero, {1: 0.016, 0: float("nan")})
+
+
+# ----------------------------------------------------------------------------
+# Tap DAC mirror drains
+# ----------------------------------------------------------------------------
+
+def drain_columns(even=0.117, odd=0.125):
+    source = np.linspace(-0.3, 0.3, 61)
+    columns = {}
+    for summer, level in (("even", even), ("odd", odd)):
+        for number, node in enumerate(dfe_loop.MIRRORS):
+            # falls with the source, so the reading must be taken at zero and not at an end
+            columns[f"{summer}_{node}"] = level + 0.002 * number - 0.1 * source
+    return source, columns
+
+
+@pytest.mark.parametrize("even, odd", [(0.117, 0.125), (0.125, 0.117)])
+def test_mirror_drains_read_the_lowest_of_each_summer_at_zero(even, odd):
+    source, columns = drain_columns(even, odd)
+    found = dfe_loop.mirror_drains(source, columns)
+    assert found == {"even": pytest.approx(even), "odd": pytest.approx(odd)}
+
+
+def test_mirror_drains_refuse_a_missing_column_garbled_values_and_a_level_off_the_sweep():
+    source, columns = drain_columns()
+    del columns["odd_src2"]
+    with pytest.raises(LoopError):
+        dfe_loop.mirror_drains(source, columns)
+    source, columns = drain_columns()
+    columns["even_src0"][30] = np.nan
+    with pytest.raises(LoopError):
+        dfe_loop.mirror_drains(source, columns)
+    with pytest.raises(LoopError):
+        dfe_loop.mirror_drains(source, drain_columns()[1], at=0.5)
+    with pytest.raises(LoopError):
+        dfe_loop.mirror_drains(source[::-1], drain_columns()[1])
+
+
+def test_transfer_deck_writes_both_summers_and_every_mirror(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ctle_stage inp inn outp outn vdd vss\nR1 vdd outp {395*rscale} m=1\n"
+                     "R3 outp outn {680*rscale} m=1\n.ends\n")
+    lines = dfe_loop.transfer_deck("header.spice", cells, 0.35, 63)
+    written = next(line for line in lines if line.startswith("wrdata transfer.txt")).split()[2:]
+    assert written[:2] == ["v(xdc.xdfe.sep)-v(xdc.xdfe.sen)", "v(xdc.xdfe.sop)-v(xdc.xdfe.son)"]
+    assert written[2:] == [f"v(xdc.xdfe.{cell}.src{bit})" for cell in ("xsume", "xsumo") for bit in range(5, -1, -1)]
+    assert len(written) == 2 + len(dfe_loop.drain_names())
+    assert dfe_loop.drain_names()[0] == "even_src5" and dfe_loop.drain_names()[-1] == "odd_src0"

@@ -49,30 +49,30 @@ C {lab_pin.sym} 350.0 140 0 0 {name=l15 lab=cmfb}
 C {lab_pin.sym} 390.0 140 0 1 {name=l16 lab=vss}
 T {nfin 96: CM loop sets 1 mA at 0.15 V Vds} 310.0 185 0 0 0.18 0.18 {}
 T {TAP PAIR AND DUMP PAIR} 880 -432.0 0 0 0.3 0.3 {}
-C {nfet.sym} 880 -80 0 0 {name=N4 model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 880 -80 0 0 {name=N4 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 900 -110 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 900 -50 0 1 {name=l18 lab=tailt}
 C {lab_pin.sym} 860 -80 0 0 {name=l19 lab=tapp}
 C {lab_pin.sym} 900 -80 0 1 {name=l20 lab=vss}
-T {nfin 24: 0.46 mA, keeps the tail at 0.19 V} 820 -35 0 0 0.18 0.18 {}
-C {nfet.sym} 1220 -80 0 0 {name=N5 model=nmos_lvt l=20n nfin=24}
+T {nfin 32: tail 0.16 V at ss full scale, so the mirrors keep 0.1 V} 820 -35 0 0 0.18 0.18 {}
+C {nfet.sym} 1220 -80 0 0 {name=N5 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1240 -110 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 1240 -50 0 1 {name=l22 lab=tailt}
 C {lab_pin.sym} 1200 -80 0 0 {name=l23 lab=tapn}
 C {lab_pin.sym} 1240 -80 0 1 {name=l24 lab=vss}
 T {nfin 24: matched to tap device} 1160 -35 0 0 0.18 0.18 {}
-C {nfet.sym} 1560 -80 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1560 -80 0 0 {name=N6 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1580 -110 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 1580 -50 0 1 {name=l26 lab=dump}
 C {lab_pin.sym} 1540 -80 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1580 -80 0 1 {name=l28 lab=vss}
-T {nfin 8: unused tap current, half a side} 1500 -35 0 0 0.18 0.18 {}
-C {nfet.sym} 1900 -80 0 0 {name=N7 model=nmos_lvt l=20n nfin=8}
+T {nfin 16: half of N4 for half the current, dump at the tap tail's level} 1500 -35 0 0 0.18 0.18 {}
+C {nfet.sym} 1900 -80 0 0 {name=N7 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1920 -110 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 1920 -50 0 1 {name=l30 lab=dump}
 C {lab_pin.sym} 1880 -80 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1920 -80 0 1 {name=l32 lab=vss}
-T {nfin 8: keeps output CM code-independent} 1840 -35 0 0 0.18 0.18 {}
+T {nfin 16: dump current equals tap current, main pair code-independent} 1840 -35 0 0 0.18 0.18 {}
 T {TAP CURRENT DAC} 200 294.0 0 0 0.3 0.3 {}
 C {nfet.sym} 200 448.0 0 0 {name=N8 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 220 418.0 0 1 {name=l33 lab=ibias}
@@ -86,18 +86,18 @@ C {lab_pin.sym} 560 830 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 520 800 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 560 800 0 1 {name=l40 lab=vss}
 T {nfin 4: 1 LSB of 7.3 uA} 480 845 0 0 0.18 0.18 {}
-C {nfet.sym} 540 580 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 540 580 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 560 550 0 1 {name=l41 lab=tailt}
 C {lab_pin.sym} 560 610 0 1 {name=l42 lab=src0}
 C {lab_pin.sym} 520 580 0 0 {name=l43 lab=tap0}
 C {lab_pin.sym} 560 580 0 1 {name=l44 lab=vss}
-T {nfin 1: bit 0 to tap pair} 480 625 0 0 0.18 0.18 {}
-C {nfet.sym} 710.0 580 0 0 {name=N11 model=nmos_lvt l=20n nfin=1}
+T {nfin 2: bit 0 to tap pair, small drop for mirror headroom} 480 625 0 0 0.18 0.18 {}
+C {nfet.sym} 710.0 580 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 730.0 550 0 1 {name=l45 lab=dump}
 C {lab_pin.sym} 730.0 610 0 1 {name=l46 lab=src0}
 C {lab_pin.sym} 690.0 580 0 0 {name=l47 lab=tap0b}
 C {lab_pin.sym} 730.0 580 0 1 {name=l48 lab=vss}
-T {nfin 1: bit 0 to dump} 650.0 625 0 0 0.18 0.18 {}
+T {nfin 2: bit 0 to dump, matches the tap side} 650.0 625 0 0 0.18 0.18 {}
 C {pfet.sym} 540 1064.0 0 0 {name=N12 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 560 1034.0 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 560 1094.0 0 1 {name=l50 lab=tap0b}
@@ -116,18 +116,18 @@ C {lab_pin.sym} 900 830 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 860 800 0 0 {name=l59 lab=ibias}
 C {lab_pin.sym} 900 800 0 1 {name=l60 lab=vss}
 T {nfin 8: 2 LSB of 7.3 uA} 820 845 0 0 0.18 0.18 {}
-C {nfet.sym} 880 580 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 880 580 0 0 {name=N15 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 900 550 0 1 {name=l61 lab=tailt}
 C {lab_pin.sym} 900 610 0 1 {name=l62 lab=src1}
 C {lab_pin.sym} 860 580 0 0 {name=l63 lab=tap1}
 C {lab_pin.sym} 900 580 0 1 {name=l64 lab=vss}
-T {nfin 2: bit 1 to tap pair} 820 625 0 0 0.18 0.18 {}
-C {nfet.sym} 1050.0 580 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
+T {nfin 3: bit 1 to tap pair, small drop for mirror headroom} 820 625 0 0 0.18 0.18 {}
+C {nfet.sym} 1050.0 580 0 0 {name=N16 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1070.0 550 0 1 {name=l65 lab=dump}
 C {lab_pin.sym} 1070.0 610 0 1 {name=l66 lab=src1}
 C {lab_pin.sym} 1030.0 580 0 0 {name=l67 lab=tap1b}
 C {lab_pin.sym} 1070.0 580 0 1 {name=l68 lab=vss}
-T {nfin 2: bit 1 to dump} 990.0 625 0 0 0.18 0.18 {}
+T {nfin 3: bit 1 to dump, matches the tap side} 990.0 625 0 0 0.18 0.18 {}
 C {pfet.sym} 880 1064.0 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 900 1034.0 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 900 1094.0 0 1 {name=l70 lab=tap1b}
@@ -146,18 +146,18 @@ C {lab_pin.sym} 1240 830 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 1200 800 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 1240 800 0 1 {name=l80 lab=vss}
 T {nfin 16: 4 LSB of 7.3 uA} 1160 845 0 0 0.18 0.18 {}
-C {nfet.sym} 1220 580 0 0 {name=N20 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1220 580 0 0 {name=N20 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1240 550 0 1 {name=l81 lab=tailt}
 C {lab_pin.sym} 1240 610 0 1 {name=l82 lab=src2}
 C {lab_pin.sym} 1200 580 0 0 {name=l83 lab=tap2}
 C {lab_pin.sym} 1240 580 0 1 {name=l84 lab=vss}
-T {nfin 4: bit 2 to tap pair} 1160 625 0 0 0.18 0.18 {}
-C {nfet.sym} 1390.0 580 0 0 {name=N21 model=nmos_lvt l=20n nfin=4}
+T {nfin 6: bit 2 to tap pair, small drop for mirror headroom} 1160 625 0 0 0.18 0.18 {}
+C {nfet.sym} 1390.0 580 0 0 {name=N21 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1410.0 550 0 1 {name=l85 lab=dump}
 C {lab_pin.sym} 1410.0 610 0 1 {name=l86 lab=src2}
 C {lab_pin.sym} 1370.0 580 0 0 {name=l87 lab=tap2b}
 C {lab_pin.sym} 1410.0 580 0 1 {name=l88 lab=vss}
-T {nfin 4: bit 2 to dump} 1330.0 625 0 0 0.18 0.18 {}
+T {nfin 6: bit 2 to dump, matches the tap side} 1330.0 625 0 0 0.18 0.18 {}
 C {pfet.sym} 1220 1064.0 0 0 {name=N22 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1240 1034.0 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1240 1094.0 0 1 {name=l90 lab=tap2b}
@@ -176,18 +176,18 @@ C {lab_pin.sym} 1580 830 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1540 800 0 0 {name=l99 lab=ibias}
 C {lab_pin.sym} 1580 800 0 1 {name=l100 lab=vss}
 T {nfin 32: 8 LSB of 7.3 uA} 1500 845 0 0 0.18 0.18 {}
-C {nfet.sym} 1560 580 0 0 {name=N25 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1560 580 0 0 {name=N25 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1580 550 0 1 {name=l101 lab=tailt}
 C {lab_pin.sym} 1580 610 0 1 {name=l102 lab=src3}
 C {lab_pin.sym} 1540 580 0 0 {name=l103 lab=tap3}
 C {lab_pin.sym} 1580 580 0 1 {name=l104 lab=vss}
-T {nfin 8: bit 3 to tap pair} 1500 625 0 0 0.18 0.18 {}
-C {nfet.sym} 1730.0 580 0 0 {name=N26 model=nmos_lvt l=20n nfin=8}
+T {nfin 12: bit 3 to tap pair, small drop for mirror headroom} 1500 625 0 0 0.18 0.18 {}
+C {nfet.sym} 1730.0 580 0 0 {name=N26 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1750.0 550 0 1 {name=l105 lab=dump}
 C {lab_pin.sym} 1750.0 610 0 1 {name=l106 lab=src3}
 C {lab_pin.sym} 1710.0 580 0 0 {name=l107 lab=tap3b}
 C {lab_pin.sym} 1750.0 580 0 1 {name=l108 lab=vss}
-T {nfin 8: bit 3 to dump} 1670.0 625 0 0 0.18 0.18 {}
+T {nfin 12: bit 3 to dump, matches the tap side} 1670.0 625 0 0 0.18 0.18 {}
 C {pfet.sym} 1560 1064.0 0 0 {name=N27 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1580 1034.0 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1580 1094.0 0 1 {name=l110 lab=tap3b}
@@ -206,18 +206,18 @@ C {lab_pin.sym} 1920 830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 1880 800 0 0 {name=l119 lab=ibias}
 C {lab_pin.sym} 1920 800 0 1 {name=l120 lab=vss}
 T {nfin 64: 16 LSB of 7.3 uA} 1840 845 0 0 0.18 0.18 {}
-C {nfet.sym} 1900 580 0 0 {name=N30 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 1900 580 0 0 {name=N30 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1920 550 0 1 {name=l121 lab=tailt}
 C {lab_pin.sym} 1920 610 0 1 {name=l122 lab=src4}
 C {lab_pin.sym} 1880 580 0 0 {name=l123 lab=tap4}
 C {lab_pin.sym} 1920 580 0 1 {name=l124 lab=vss}
-T {nfin 16: bit 4 to tap pair} 1840 625 0 0 0.18 0.18 {}
-C {nfet.sym} 2070.0 580 0 0 {name=N31 model=nmos_lvt l=20n nfin=16}
+T {nfin 24: bit 4 to tap pair, small drop for mirror headroom} 1840 625 0 0 0.18 0.18 {}
+C {nfet.sym} 2070.0 580 0 0 {name=N31 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 2090.0 550 0 1 {name=l125 lab=dump}
 C {lab_pin.sym} 2090.0 610 0 1 {name=l126 lab=src4}
 C {lab_pin.sym} 2050.0 580 0 0 {name=l127 lab=tap4b}
 C {lab_pin.sym} 2090.0 580 0 1 {name=l128 lab=vss}
-T {nfin 16: bit 4 to dump} 2010.0 625 0 0 0.18 0.18 {}
+T {nfin 24: bit 4 to dump, matches the tap side} 2010.0 625 0 0 0.18 0.18 {}
 C {pfet.sym} 1900 1064.0 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1920 1034.0 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 1920 1094.0 0 1 {name=l130 lab=tap4b}
@@ -236,18 +236,18 @@ C {lab_pin.sym} 2260 830 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 2220 800 0 0 {name=l139 lab=ibias}
 C {lab_pin.sym} 2260 800 0 1 {name=l140 lab=vss}
 T {nfin 128: 32 LSB of 7.3 uA} 2180 845 0 0 0.18 0.18 {}
-C {nfet.sym} 2240 580 0 0 {name=N35 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 2240 580 0 0 {name=N35 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 2260 550 0 1 {name=l141 lab=tailt}
 C {lab_pin.sym} 2260 610 0 1 {name=l142 lab=src5}
 C {lab_pin.sym} 2220 580 0 0 {name=l143 lab=tap5}
 C {lab_pin.sym} 2260 580 0 1 {name=l144 lab=vss}
-T {nfin 32: bit 5 to tap pair} 2180 625 0 0 0.18 0.18 {}
-C {nfet.sym} 2410.0 580 0 0 {name=N36 model=nmos_lvt l=20n nfin=32}
+T {nfin 48: bit 5 to tap pair, small drop for mirror headroom} 2180 625 0 0 0.18 0.18 {}
+C {nfet.sym} 2410.0 580 0 0 {name=N36 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 2430.0 550 0 1 {name=l145 lab=dump}
 C {lab_pin.sym} 2430.0 610 0 1 {name=l146 lab=src5}
 C {lab_pin.sym} 2390.0 580 0 0 {name=l147 lab=tap5b}
 C {lab_pin.sym} 2430.0 580 0 1 {name=l148 lab=vss}
-T {nfin 32: bit 5 to dump} 2350.0 625 0 0 0.18 0.18 {}
+T {nfin 48: bit 5 to dump, matches the tap side} 2350.0 625 0 0 0.18 0.18 {}
 C {pfet.sym} 2240 1064.0 0 0 {name=N37 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2260 1034.0 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 2260 1094.0 0 1 {name=l150 lab=tap5b}
@@ -464,24 +464,24 @@ C {lab_pin.sym} 280 2830 0 1 {name=l285 lab=zerob}
 C {lab_pin.sym} 280 2890 0 1 {name=l286 lab=vss}
 T {wire load, one per local net} -200 2460 0 0 0.3 0.3 {}
 T {TAP PAIR DUMMY} 2300 -432.0 0 0 0.3 0.3 {}
-C {nfet.sym} 2360 -80 0 0 {name=N50 model=nmos_lvt l=20n nfin=24}
+C {nfet.sym} 2360 -80 0 0 {name=N50 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2380 -110 0 1 {name=l287 lab=outn}
 C {lab_pin.sym} 2380 -50 0 1 {name=l288 lab=tailx}
 C {lab_pin.sym} 2340 -80 0 0 {name=l289 lab=tapp}
 C {lab_pin.sym} 2380 -80 0 1 {name=l290 lab=vss}
-T {nfin 24: hangs a tail like tailt on the other output} 2300 -35 0 0 0.18 0.18 {}
-C {nfet.sym} 2700 -80 0 0 {name=N51 model=nmos_lvt l=20n nfin=24}
+T {nfin 32: hangs a tail like tailt on the other output} 2300 -35 0 0 0.18 0.18 {}
+C {nfet.sym} 2700 -80 0 0 {name=N51 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2720 -110 0 1 {name=l291 lab=outp}
 C {lab_pin.sym} 2720 -50 0 1 {name=l292 lab=tailx}
 C {lab_pin.sym} 2680 -80 0 0 {name=l293 lab=tapn}
 C {lab_pin.sym} 2720 -80 0 1 {name=l294 lab=vss}
-T {nfin 24: matches N50} 2640 -35 0 0 0.18 0.18 {}
-C {nfet.sym} 3040 -80 0 0 {name=N52 model=nmos_lvt l=20n nfin=63}
+T {nfin 32: matches N50} 2640 -35 0 0 0.18 0.18 {}
+C {nfet.sym} 3040 -80 0 0 {name=N52 model=nmos_lvt l=20n nfin=95}
 C {lab_pin.sym} 3060 -110 0 1 {name=l295 lab=tailx}
 C {lab_pin.sym} 3060 -50 0 1 {name=l296 lab=vss}
 C {lab_pin.sym} 3020 -80 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 3060 -80 0 1 {name=l298 lab=vss}
-T {nfin 63: off, the drains of the six tap switches} 2980 -35 0 0 0.18 0.18 {}
+T {nfin 95: off, the drains of the six tap switches} 2980 -35 0 0 0.18 0.18 {}
 T {At tap code 0 the tap pair carries no current, and its on side still ties tailt to one output. The} 2300 -520 0 0 0.2 0.2 {}
 T {crossed dummy pair ties an equal tail to the other, so the other phase's decision moves no balance.} 2300 -495 0 0 0.2 0.2 {}
 C {capa.sym} 400 2860 0 0 {name=CW38 value="\{cwire*cscale\}" m=1}
