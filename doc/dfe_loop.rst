@@ -132,6 +132,9 @@ or over every bit for the eye.
    * - ``residual_mv``
      - Receiving summer's output at its sampling edge less its settled
        value, largest magnitude.
+   * - ``mirror_drain_min_mv``
+     - Lowest drain voltage of the twelve tap DAC mirrors of both summers,
+       read in the DC run at zero input.
 
 The tap step runs from the receiving summer's output at the deciding edge to
 its output at its own sampling edge two bits later, where neither its input
@@ -146,9 +149,9 @@ after its own edge is left out.
 
 The figures at each corner are listed in the following table, as nominal
 (0.15 fF) / doubled (0.30 fF) / change. They come from
-``signoff sim signoff/lane.toml dfe_loop --corner tt`` and the same with
-``--corner ss`` and ``--corner ff``, each of which runs the bench at cwire
-and at 2·cwire (schematic).
+``SIGNOFF_CORNER=tt python3 benches/dfe_loop.py --folder F`` and the same
+with ``--cwire 0.30e-15``, and likewise at ss and ff (schematic), on the
+cells with the tap DAC of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -159,59 +162,63 @@ and at 2·cwire (schematic).
      - ss
      - ff
    * - Timing margin (ps)
-     - 46.68 / 44.08 / -2.60
-     - 33.22 / 28.62 / -4.60
-     - 54.11 / 52.76 / -1.35
+     - 45.58 / 43.07 / -2.51
+     - 31.63 / 27.06 / -4.57
+     - 53.25 / 51.63 / -1.62
    * - Margin, even to odd (ps)
-     - 46.68 / 44.09 / -2.59
-     - 33.22 / 28.65 / -4.57
-     - 54.11 / 52.76 / -1.35
+     - 45.59 / 43.09 / -2.50
+     - 31.65 / 27.06 / -4.59
+     - 53.26 / 51.64 / -1.62
    * - Margin, odd to even (ps)
-     - 46.68 / 44.08 / -2.60
-     - 33.24 / 28.62 / -4.62
-     - 54.13 / 52.80 / -1.33
+     - 45.58 / 43.07 / -2.51
+     - 31.63 / 27.26 / -4.37
+     - 53.25 / 51.63 / -1.62
    * - Loop time (ps)
-     - 32.66 / 35.28 / +2.62
-     - 46.34 / 50.82 / +4.48
-     - 25.36 / 26.63 / +1.27
+     - 33.80 / 36.30 / +2.50
+     - 47.78 / 52.38 / +4.60
+     - 26.12 / 27.73 / +1.61
    * - Clock to SR output (ps)
-     - 24.69 / 26.87 / +2.18
-     - 33.27 / 36.69 / +3.42
-     - 19.25 / 20.51 / +1.26
+     - 27.71 / 29.88 / +2.17
+     - 38.02 / 41.43 / +3.41
+     - 21.28 / 22.77 / +1.49
    * - SR output to 95% (ps)
-     - 12.30 / 13.01 / +0.71
-     - 18.94 / 20.53 / +1.59
-     - 9.52 / 10.04 / +0.52
+     - 10.30 / 11.07 / +0.77
+     - 15.54 / 17.24 / +1.70
+     - 8.18 / 8.89 / +0.71
    * - Tap step 10% to 95% (ps)
-     - 10.53 / 11.02 / +0.49
-     - 16.73 / 18.16 / +1.43
-     - 8.23 / 8.33 / +0.10
+     - 8.85 / 9.38 / +0.53
+     - 13.71 / 15.27 / +1.56
+     - 7.30 / 7.63 / +0.33
    * - Summer eye (mV)
-     - 31.59 / 31.36 / -0.23
-     - 39.46 / 39.67 / +0.21
-     - 30.97 / 30.26 / -0.71
+     - 28.61 / 27.79 / -0.82
+     - 36.73 / 36.95 / +0.22
+     - 31.08 / 30.45 / -0.63
    * - Decision input, least (mV)
-     - 18.25 / 18.33
-     - 19.76 / 19.85
-     - 18.07 / 17.91
+     - 18.69 / 18.80
+     - 19.02 / 19.14
+     - 18.46 / 18.57
    * - Tap step (mV)
-     - 242.1 / 242.3
-     - 236.1 / 236.4
-     - 219.2 / 219.5
+     - 248.4 / 248.6
+     - 262.7 / 262.8
+     - 220.1 / 220.1
    * - Residual at the sampling edge (mV)
-     - 3.33 / 3.41
-     - 0.91 / 1.41
-     - 3.75 / 3.86
+     - 6.91 / 7.16
+     - 1.53 / 1.39
+     - 5.96 / 6.18
+   * - Lowest tap DAC mirror drain (mV)
+     - 182.5 / 182.5
+     - 116.9 / 116.9
+     - 242.1 / 242.1
 
 The margin is positive at every corner with either wire load, so
 ``dfe_timing_margin`` and its doubled stretch row are met. Doubling every
-wire load costs 4.6 ps of margin at ss, 2.6 ps at tt and 1.4 ps at ff, and
-the loop time grows by about the same amount. The clock to SR output grows by 1.3
-to 3.4 ps and the SR output to 95% by 0.5 to 1.6 ps, so most of the loss lies
-in the slicer, whose StrongARM and SR latch nodes all carry the doubled load.
-The least margin with doubled wires is 28.6 ps at ss, three times the 9 ps
-that the architecture keeps (*12 GBd NRZ Receiver Lane: Architecture*,
-section 4).
+wire load costs 4.6 ps of margin at ss, 2.5 ps at tt and 1.6 ps at ff, and
+the loop time grows by about the same amount. The clock to SR output grows
+by 1.5 to 3.4 ps and the SR output to 95% by 0.7 to 1.7 ps, so most of the
+loss lies in the slicer, whose StrongARM and SR latch nodes all carry the
+doubled load. The least margin with doubled wires is 27.1 ps at ss, three
+times the 9 ps that the architecture keeps (*12 GBd NRZ Receiver Lane:
+Architecture*, section 4).
 
 The clock-to-output and SR-output-to-95% rows do not add up to the loop
 time, because their worst cases come from opposite polarities. A falling
@@ -222,10 +229,11 @@ by under 1 ps.
 The eye in this bench is set by its 20 mV drive. It is at most 40 mV, less
 what the sampling slicer's own kick and the residual of the tap step take off
 the least one and the largest zero. After a full-scale tap step the summer
-stands 3 to 4 mV past its settled value at the sampling edge at tt and ff,
-against 1 mV at ss, so the eye is 31 to 32 mV there against 39.5 mV at ss.
-Doubled wire loads move the eye by under 1 mV. This eye is not the lane's
-summer eye, which the lane benches measure on a PRBS through the channel.
+stands 6 to 7 mV past its settled value at the sampling edge at tt and ff,
+against 1.5 mV at ss, so the eye is 28.6 to 31.1 mV there against 36.7 mV at
+ss. Doubled wire loads move the eye by under 1 mV. This eye is not the
+lane's summer eye, which the lane benches measure on a PRBS through the
+channel.
 
 4 Loop time against the budget
 ------------------------------
@@ -247,33 +255,33 @@ and its tap step with the SR output to 95%.
      - tt
    * - Clock edge to decision, SR latch and tap switch (ps)
      - 28 + 17
-     - 33.3
-     - 36.7
-     - 24.7
+     - 38.0
+     - 41.4
+     - 27.7
    * - Tap to 95% at the summer output (ps)
      - 25
-     - 18.9
-     - 20.5
-     - 12.3
+     - 15.5
+     - 17.2
+     - 10.3
    * - Loop time, clock edge to 95% (ps)
      - 70
-     - 46.3
-     - 50.8
-     - 32.7
+     - 47.8
+     - 52.4
+     - 33.8
    * - Margin before the next sampling edge, 4 ps skew included (ps)
      - 9 or more
-     - 33.2
-     - 28.6
-     - 46.7
+     - 31.6
+     - 27.1
+     - 45.6
 
-The loop closes in 32.7 ps at tt, inside the 60 ps that the architecture
-allows there, and in 46.3 ps at ss.
+The loop closes in 33.8 ps at tt, inside the 60 ps that the architecture
+allows there, and in 47.8 ps at ss.
 
 5 Loops and skews at the slow corner
 ------------------------------------
 
 Each event at ss is listed in the following table, as nominal / doubled wire
-load (schematic, ``signoff sim signoff/lane.toml dfe_loop --corner ss``).
+load (schematic, runs as in section 3).
 
 .. list-table::
    :header-rows: 1
@@ -291,52 +299,52 @@ load (schematic, ``signoff sim signoff/lane.toml dfe_loop --corner ss``).
      - 3
      - odd to even
      - rises
-     - +20.1 / +20.1
-     - 26.9 / 29.8
-     - 45.9 / 50.3
-     - 41.5 / 37.0
+     - +20.7 / +20.5
+     - 31.7 / 34.5
+     - 47.2 / 51.7
+     - 40.2 / 35.7
    * - early
      - 10
      - even to odd
      - rises
-     - +19.9 / +20.0
-     - 27.1 / 29.9
-     - 45.7 / 50.2
-     - 33.7 / 29.2
+     - +19.7 / +19.8
+     - 32.1 / 34.9
+     - 47.1 / 51.6
+     - 32.3 / 27.9
    * - early
      - 18
      - even to odd
      - falls
-     - -19.8 / -19.9
-     - 33.2 / 36.7
-     - 46.2 / 50.8
-     - 33.2 / 28.6
+     - -19.1 / -19.2
+     - 38.0 / 41.4
+     - 47.8 / 52.4
+     - 31.7 / 27.1
    * - late
      - 3
      - odd to even
      - rises
-     - +19.8 / +19.9
-     - 27.1 / 29.9
-     - 45.6 / 50.2
-     - 33.8 / 29.2
+     - +19.2 / +19.3
+     - 32.2 / 35.0
+     - 47.1 / 51.5
+     - 32.3 / 27.9
    * - late
      - 11
      - odd to even
      - falls
-     - -19.8 / -19.8
-     - 33.3 / 36.7
-     - 46.1 / 50.8
-     - 33.2 / 28.6
+     - -19.0 / -19.1
+     - 38.0 / 41.4
+     - 47.8 / 52.2
+     - 31.6 / 27.3
    * - late
      - 18
      - even to odd
      - falls
-     - -20.2 / -20.2
-     - 33.0 / 36.5
-     - 46.3 / 50.8
-     - 41.0 / 36.6
+     - -21.4 / -21.3
+     - 37.2 / 40.7
+     - 47.6 / 52.1
+     - 39.8 / 35.3
 
-The loop times of all six events lie within 0.7 ps of each other, and the
+The loop times of all six events lie within 0.9 ps of each other, and the
 8 ps between the skews falls on the margin alone.
 
 6 Mid-scale tap
@@ -357,40 +365,117 @@ gives the figures in the following table, as nominal / doubled wire load
      - tt
      - ss
    * - Timing margin (ps)
-     - 50.24 / 47.86
-     - 39.65 / 35.86
+     - 47.80 / 45.46
+     - 36.62 / 32.79
    * - Loop time (ps)
-     - 29.14 / 31.46
-     - 39.72 / 43.52
+     - 31.54 / 33.88
+     - 42.77 / 46.62
    * - Clock to SR output (ps)
-     - 24.28 / 26.45
-     - 33.01 / 36.45
+     - 27.17 / 29.34
+     - 37.34 / 40.77
    * - Tap step 10% to 95% (ps)
-     - 7.07 / 7.44
-     - 9.89 / 10.62
+     - 7.32 / 7.91
+     - 9.15 / 10.02
    * - Summer eye (mV)
-     - 37.65 / 37.53
-     - 38.58 / 38.64
+     - 36.98 / 36.47
+     - 35.63 / 34.75
    * - Tap step (mV)
-     - 134.3 / 134.5
-     - 147.5 / 147.8
+     - 136.2 / 136.3
+     - 152.4 / 152.4
 
 The smaller step settles sooner, so full scale is the worst case of the
 loop.
 
-7 Accuracy, cost and what the bench leaves out
+7 Tap DAC headroom
+------------------
+
+Each summer's tap DAC holds six binary mirrors under a 5-fin reference
+diode at 10 uA. Each mirror is steered either to the tap pair (N4, N5) or
+to the dump pair (N6, N7), which splits the unused current between the
+outputs so that the output common mode does not depend on the code. The
+output common-mode loop holds the load current, so any current that one
+path carries and the other does not is taken from the main pair, and the
+summer's gain would move with the tap. Every mirror must therefore keep at
+least 100 mV from drain to source at ss, at codes 0 and 63 and with the tap
+steered either way. The dump pair has 16 fins a side, half the 32-fin tap
+pair for half the current, so the dump node at code 0 sits at the tap
+tail's level at full scale.
+
+The block runs (``python3 benches/characterise.py --channel long --corner
+tt``, and likewise at ss and ff, schematic) read the mirror drains in the
+tap run and the currents in an operating point of the summer at codes 0
+and 63, each steer in turn. The lane and model benches print the same
+figures from their own block runs. The figures are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lowest mirror drain, code 0 (mV)
+     - 190.7
+     - 123.9
+     - 250.4
+   * - Lowest mirror drain, code 63 (mV)
+     - 184.1
+     - 118.6
+     - 243.3
+   * - Bit 5 on the dump path, code 0 (uA)
+     - 264.3
+     - 237.5
+     - 292.5
+   * - Bit 5 on the tap path, code 63 (uA)
+     - 262.7
+     - 234.0
+     - 291.1
+   * - Main pair, code 0 (uA)
+     - 911.8
+     - 667.4
+     - 1312.2
+   * - Main pair, code 63 (uA)
+     - 914.7
+     - 673.7
+     - 1314.7
+   * - Tap at code 0 / 63 (mV)
+     - 0.00 / 129.51
+     - -0.02 / 138.08
+     - 0.00 / 113.48
+
+The lowest drain sits on bit 5 at every corner, and bit 0, whose switch
+is larger for its current, sits 8 to 10 mV higher. The main pair's current
+moves by under 1% between the end codes. The dfe_loop bench reads its own
+lowest drain at code 63 with the two summers steered opposite ways (section
+3), within 2 mV of the block runs.
+
+Against the cells before this sizing (the lane's CI run, dfe_loop bench at
+cwire), the margin rose from 30.50 to 31.63 ps at ss, from 45.13 to 45.58 ps
+at tt and from 53.13 to 53.25 ps at ff. The tap step at code 63 rose from
+236.8 to 262.7 mV at ss and settles faster (13.7 against 16.5 ps from 10% to
+95%). The eye fell from 38.6 to 36.7 mV at ss, 34.1 to 28.6 mV at tt and
+33.9 to 31.1 mV at ff, with a larger residual at the sampling edge. The
+main pair at code 0 lost 126 uA at ss, because the dump path now draws its
+full share of the load current, and the summer's gain at 10 MHz fell from
+1.85 to 1.06 dB there (block runs of the long channel, CI run against the
+run above).
+
+8 Accuracy, cost and what the bench leaves out
 ----------------------------------------------
 
 The bench steps at up to 2 ps. Its tt deck, rerun by hand with a 1 ps limit,
 moved the margin by 0.12 ps, the loop time by 0.14 ps, the clock to output
-by 0.11 ps, the tap step's 10% to 95% by 0.29 ps and the eye by 0.23 mV. The
-slicers saw 17.9 to 20.2 mV at their sampling edges. At tt and ff that is up
-to 2.1 mV less than the 20 mV that the DC run sets: 10 ps before the edge the
-summer already stands 0.4 to 1.2 mV short, and the sampling slicer's own kick
-takes up to 0.9 mV more. A smaller input if anything slows the decision.
+by 0.11 ps, the tap step's 10% to 95% by 0.29 ps and the eye by 0.23 mV
+(cells before the sizing of section 7). The slicers saw 18.5 to 21.8 mV at
+their sampling edges in the runs of section 3. At tt and ff that is up to
+1.5 mV less than the 20 mV that the DC run sets, because the summer still
+moves before the edge and the sampling slicer's own kick takes a little
+more. A smaller input if anything slows the decision.
 
-Each run took 47 to 54 CPU s, ngspice and Python together, with the machine
-at a load of about 7 on 8 cores (the bench's own ``cpu_s``).
+Each run took 74 to 108 CPU s, ngspice and Python together, with the
+machine at a load of about 7 on 8 cores (the bench's own ``cpu_s``).
 
 The bench does not cover the following:
 
