@@ -85,7 +85,7 @@ C {lab_pin.sym} 560 770 0 1 {name=l37 lab=src0}
 C {lab_pin.sym} 560 830 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 520 800 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 560 800 0 1 {name=l40 lab=vss}
-T {nfin 4: 1 LSB of 7.3 uA} 480 845 0 0 0.18 0.18 {}
+T {nfin 4: 1 LSB of 8.2 uA at tt} 480 845 0 0 0.18 0.18 {}
 C {nfet.sym} 540 580 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 560 550 0 1 {name=l41 lab=tailt}
 C {lab_pin.sym} 560 610 0 1 {name=l42 lab=src0}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 900 770 0 1 {name=l57 lab=src1}
 C {lab_pin.sym} 900 830 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 860 800 0 0 {name=l59 lab=ibias}
 C {lab_pin.sym} 900 800 0 1 {name=l60 lab=vss}
-T {nfin 8: 2 LSB of 7.3 uA} 820 845 0 0 0.18 0.18 {}
+T {nfin 8: 2 LSB of 8.2 uA at tt} 820 845 0 0 0.18 0.18 {}
 C {nfet.sym} 880 580 0 0 {name=N15 model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 900 550 0 1 {name=l61 lab=tailt}
 C {lab_pin.sym} 900 610 0 1 {name=l62 lab=src1}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1240 770 0 1 {name=l77 lab=src2}
 C {lab_pin.sym} 1240 830 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 1200 800 0 0 {name=l79 lab=ibias}
 C {lab_pin.sym} 1240 800 0 1 {name=l80 lab=vss}
-T {nfin 16: 4 LSB of 7.3 uA} 1160 845 0 0 0.18 0.18 {}
+T {nfin 16: 4 LSB of 8.2 uA at tt} 1160 845 0 0 0.18 0.18 {}
 C {nfet.sym} 1220 580 0 0 {name=N20 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1240 550 0 1 {name=l81 lab=tailt}
 C {lab_pin.sym} 1240 610 0 1 {name=l82 lab=src2}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1580 770 0 1 {name=l97 lab=src3}
 C {lab_pin.sym} 1580 830 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1540 800 0 0 {name=l99 lab=ibias}
 C {lab_pin.sym} 1580 800 0 1 {name=l100 lab=vss}
-T {nfin 32: 8 LSB of 7.3 uA} 1500 845 0 0 0.18 0.18 {}
+T {nfin 32: 8 LSB of 8.2 uA at tt} 1500 845 0 0 0.18 0.18 {}
 C {nfet.sym} 1560 580 0 0 {name=N25 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1580 550 0 1 {name=l101 lab=tailt}
 C {lab_pin.sym} 1580 610 0 1 {name=l102 lab=src3}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1920 770 0 1 {name=l117 lab=src4}
 C {lab_pin.sym} 1920 830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 1880 800 0 0 {name=l119 lab=ibias}
 C {lab_pin.sym} 1920 800 0 1 {name=l120 lab=vss}
-T {nfin 64: 16 LSB of 7.3 uA} 1840 845 0 0 0.18 0.18 {}
+T {nfin 64: 16 LSB of 8.2 uA at tt} 1840 845 0 0 0.18 0.18 {}
 C {nfet.sym} 1900 580 0 0 {name=N30 model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 1920 550 0 1 {name=l121 lab=tailt}
 C {lab_pin.sym} 1920 610 0 1 {name=l122 lab=src4}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 2260 770 0 1 {name=l137 lab=src5}
 C {lab_pin.sym} 2260 830 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 2220 800 0 0 {name=l139 lab=ibias}
 C {lab_pin.sym} 2260 800 0 1 {name=l140 lab=vss}
-T {nfin 128: 32 LSB of 7.3 uA} 2180 845 0 0 0.18 0.18 {}
+T {nfin 128: 32 LSB of 8.2 uA at tt} 2180 845 0 0 0.18 0.18 {}
 C {nfet.sym} 2240 580 0 0 {name=N35 model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 2260 550 0 1 {name=l141 lab=tailt}
 C {lab_pin.sym} 2260 610 0 1 {name=l142 lab=src5}
