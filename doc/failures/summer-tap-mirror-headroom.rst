@@ -65,7 +65,10 @@ a side, half the tap pair for half the current, so the dump node follows the
 tap tail. The switches have 1.5 times their fins (2, 3, 6, 12, 24 and 48, on
 both paths), and the off device N52 that copies their drains onto the
 dummy tail has 95. The lowest drain is now 116.9 mV at ss, and the main
-pair's current moves by under 1% with the code.
+pair's current moves by under 1% with the code. A 36-fin tap pair with the
+old switches reached 114.7 mV, and the dfe_loop bench gave it the same
+timing margin within 0.3 ps at tt and ss (runs by hand), so the wider
+switches were kept for their headroom.
 
 Note that the main pair at code 0 now carries less than before, by 16% at
 ss, because the dump path now draws its full share of the load current. The
