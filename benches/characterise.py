@@ -1196,7 +1196,8 @@ def summer_op_deck(header, cells, vdd, modes, ctle_resistance):
     ]
     for code in END_CODES:
         for steer, (plus, minus) in STEERS.items():
-            lines += [f"alter vc_tap{bit} dc = {level * vdd:.4f}" for bit, level in zip(range(5, -1, -1), bits_of(code))]
+            lines += [f"alter vc_tap{bit} dc = {level * vdd:.4f}"
+                      for bit, level in zip(range(5, -1, -1), bits_of(code))]
             lines += [f"alter vtp dc = {plus * vdd:.4f}", f"alter vtn dc = {minus * vdd:.4f}", "op"]
             for name, device in SUMMER_DEVICES.items():
                 label = f"op_{code}_{steer}_{name}"
