@@ -577,20 +577,22 @@ READ_AFTER = 0.7 * PERIOD
 # Code bits and zero move as 15 ps ramps through the flops' drive.
 CODE_EDGE = 15e-12
 
-# A trim DAC settles into one slicer with a time constant of 0.7 clock
-# periods at tt and 1.1 at ss, the odd DAC slowest as it also drives the
-# dummy slicer. SETTLE[k] decisions are skipped ahead of count k + 1, more
-# after the large moves of the first steps (16, 8, 4, 2 and 1 codes, then 2
-# to F - 1 and 3 to F + 2). At ss at most about a third of a code is left,
-# about as far as the other slicers' decisions move a balance, and the
-# check's three-code bracket absorbs it. Each DAC moves just after its own
-# slicer's counted decision is read, so that decision comes SETTLE[k] + 0.3
-# periods after the move. Codes do not move before the first count, where
-# only zero settles.
-SETTLE = (4, 4, 3, 2, 2, 2, 3)
+# A trim DAC settles into one slicer with a time constant of 2.3 clock
+# periods at tt and 3.0 at ss, and the odd DAC, which also drives the dummy
+# slicer, with 3.8 and 5.0. SETTLE[k] decisions are skipped ahead of count
+# k + 1, more after the large moves of the first steps (16, 8, 4, 2 and 1
+# codes, then 2 to F - 1 and 3 to F + 2). Each is set so that the odd DAC
+# at ss has at most a third of a code left, about as far as the other
+# slicers' decisions move a balance, and the check's three-code bracket
+# absorbs it. Each DAC moves just after its own slicer's counted decision is
+# read, so that decision comes SETTLE[k] + 0.3 periods after the move. Codes
+# do not move before the first count, where only zero settles. The final
+# move, from F + 2 back to F, settles for FINAL_SETTLE periods to 0.12 of a
+# code ahead of the trimmed bisection.
+SETTLE = (20, 16, 13, 9, 6, 9, 11)
 COUNTED = 1
 ZERO_SETTLE = 1
-FINAL_SETTLE = 3
+FINAL_SETTLE = 14
 
 # bisection ranges and steps at the summer input, before and after trim
 UNTRIMMED = ((-0.064, 0.064), 6)

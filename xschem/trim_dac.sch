@@ -21,7 +21,7 @@ C {lab_pin.sym} 1720 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 1 {name=l2 lab=codeb0}
 C {lab_pin.sym} 1680 -300 0 0 {name=l3 lab=code0}
 C {lab_pin.sym} 1720 -300 0 1 {name=l4 lab=vdd}
-T {nfin 8: 0.9 kohm, 3.5% of a 2R leg} 1640 -255 0 0 0.18 0.18 {}
+T {nfin 8: 0.9 kohm, under 1% of a 2R leg} 1640 -255 0 0 0.18 0.18 {}
 C {nfet.sym} 1700 -80 0 0 {name=N2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1720 -110 0 1 {name=l5 lab=codeb0}
 C {lab_pin.sym} 1720 -50 0 1 {name=l6 lab=vss}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 1420 -330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1420 -270 0 1 {name=l18 lab=codeb1}
 C {lab_pin.sym} 1380 -300 0 0 {name=l19 lab=code1}
 C {lab_pin.sym} 1420 -300 0 1 {name=l20 lab=vdd}
-T {nfin 8: 0.9 kohm, 3.5% of a 2R leg} 1340 -255 0 0 0.18 0.18 {}
+T {nfin 8: 0.9 kohm, under 1% of a 2R leg} 1340 -255 0 0 0.18 0.18 {}
 C {nfet.sym} 1400 -80 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1420 -110 0 1 {name=l21 lab=codeb1}
 C {lab_pin.sym} 1420 -50 0 1 {name=l22 lab=vss}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1120 -330 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1120 -270 0 1 {name=l34 lab=codeb2}
 C {lab_pin.sym} 1080 -300 0 0 {name=l35 lab=code2}
 C {lab_pin.sym} 1120 -300 0 1 {name=l36 lab=vdd}
-T {nfin 8: 0.9 kohm, 3.5% of a 2R leg} 1040 -255 0 0 0.18 0.18 {}
+T {nfin 8: 0.9 kohm, under 1% of a 2R leg} 1040 -255 0 0 0.18 0.18 {}
 C {nfet.sym} 1100 -80 0 0 {name=N10 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1120 -110 0 1 {name=l37 lab=codeb2}
 C {lab_pin.sym} 1120 -50 0 1 {name=l38 lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 820 -270 0 1 {name=l50 lab=codeb3}
 C {lab_pin.sym} 780 -300 0 0 {name=l51 lab=code3}
 C {lab_pin.sym} 820 -300 0 1 {name=l52 lab=vdd}
-T {nfin 8: 0.9 kohm, 3.5% of a 2R leg} 740 -255 0 0 0.18 0.18 {}
+T {nfin 8: 0.9 kohm, under 1% of a 2R leg} 740 -255 0 0 0.18 0.18 {}
 C {nfet.sym} 800 -80 0 0 {name=N14 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 820 -110 0 1 {name=l53 lab=codeb3}
 C {lab_pin.sym} 820 -50 0 1 {name=l54 lab=vss}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 520 -330 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 520 -270 0 1 {name=l66 lab=codeb4}
 C {lab_pin.sym} 480 -300 0 0 {name=l67 lab=code4}
 C {lab_pin.sym} 520 -300 0 1 {name=l68 lab=vdd}
-T {nfin 8: 0.9 kohm, 3.5% of a 2R leg} 440 -255 0 0 0.18 0.18 {}
+T {nfin 8: 0.9 kohm, under 1% of a 2R leg} 440 -255 0 0 0.18 0.18 {}
 C {nfet.sym} 500 -80 0 0 {name=N18 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 520 -110 0 1 {name=l69 lab=codeb4}
 C {lab_pin.sym} 520 -50 0 1 {name=l70 lab=vss}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 220 -330 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 220 -270 0 1 {name=l82 lab=codeb5}
 C {lab_pin.sym} 180 -300 0 0 {name=l83 lab=code5}
 C {lab_pin.sym} 220 -300 0 1 {name=l84 lab=vdd}
-T {nfin 8: 0.9 kohm, 3.5% of a 2R leg} 140 -255 0 0 0.18 0.18 {}
+T {nfin 8: 0.9 kohm, under 1% of a 2R leg} 140 -255 0 0 0.18 0.18 {}
 C {nfet.sym} 200 -80 0 0 {name=N22 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 220 -110 0 1 {name=l85 lab=codeb5}
 C {lab_pin.sym} 220 -50 0 1 {name=l86 lab=vss}
@@ -161,111 +161,107 @@ C {lab_pin.sym} 180 404.0 0 0 {name=l95 lab=codeb5}
 C {lab_pin.sym} 220 404.0 0 1 {name=l96 lab=vss}
 T {nfin 8: drives its ladder as codeb does} 140 449.0 0 0 0.18 0.18 {}
 T {LADDER AND SCALING, OUTP} 200 558.0000000000001 0 0 0.3 0.3 {}
-C {res.sym} 1700 668.0000000000001 0 0 {name=R1 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 1700 668.0000000000001 0 0 {name=R1 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 1700 638.0000000000001 0 1 {name=l97 lab=codet0}
 C {lab_pin.sym} 1700 698.0000000000001 0 1 {name=l98 lab=lp0}
-T {2R leg} 1640 713.0000000000001 0 0 0.18 0.18 {}
-C {res.sym} 1850.0 888.0 0 0 {name=R2 value="\{12.5k*rscale\}" m=1}
+T {2R leg, high for a 30 uA DAC} 1640 713.0000000000001 0 0 0.18 0.18 {}
+C {res.sym} 1850.0 888.0 0 0 {name=R2 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 1850.0 858.0 0 1 {name=l99 lab=lp0}
 C {lab_pin.sym} 1850.0 918.0 0 1 {name=l100 lab=lp1}
-T {R series} 1790.0 933.0 0 0 0.18 0.18 {}
-C {res.sym} 1400 668.0000000000001 0 0 {name=R3 value="\{24.25k*rscale\}" m=1}
+T {R series, half a leg} 1790.0 933.0 0 0 0.18 0.18 {}
+C {res.sym} 1400 668.0000000000001 0 0 {name=R3 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 1400 638.0000000000001 0 1 {name=l101 lab=codet1}
 C {lab_pin.sym} 1400 698.0000000000001 0 1 {name=l102 lab=lp1}
-C {res.sym} 1550.0 888.0 0 0 {name=R4 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 1550.0 888.0 0 0 {name=R4 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 1550.0 858.0 0 1 {name=l103 lab=lp1}
 C {lab_pin.sym} 1550.0 918.0 0 1 {name=l104 lab=lp2}
-C {res.sym} 1100 668.0000000000001 0 0 {name=R5 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 1100 668.0000000000001 0 0 {name=R5 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 1100 638.0000000000001 0 1 {name=l105 lab=codet2}
 C {lab_pin.sym} 1100 698.0000000000001 0 1 {name=l106 lab=lp2}
-C {res.sym} 1250.0 888.0 0 0 {name=R6 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 1250.0 888.0 0 0 {name=R6 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 1250.0 858.0 0 1 {name=l107 lab=lp2}
 C {lab_pin.sym} 1250.0 918.0 0 1 {name=l108 lab=lp3}
-C {res.sym} 800 668.0000000000001 0 0 {name=R7 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 800 668.0000000000001 0 0 {name=R7 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 800 638.0000000000001 0 1 {name=l109 lab=codet3}
 C {lab_pin.sym} 800 698.0000000000001 0 1 {name=l110 lab=lp3}
-C {res.sym} 950.0 888.0 0 0 {name=R8 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 950.0 888.0 0 0 {name=R8 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 950.0 858.0 0 1 {name=l111 lab=lp3}
 C {lab_pin.sym} 950.0 918.0 0 1 {name=l112 lab=lp4}
-C {res.sym} 500 668.0000000000001 0 0 {name=R9 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 500 668.0000000000001 0 0 {name=R9 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 500 638.0000000000001 0 1 {name=l113 lab=codet4}
 C {lab_pin.sym} 500 698.0000000000001 0 1 {name=l114 lab=lp4}
-C {res.sym} 650.0 888.0 0 0 {name=R10 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 650.0 888.0 0 0 {name=R10 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 650.0 858.0 0 1 {name=l115 lab=lp4}
 C {lab_pin.sym} 650.0 918.0 0 1 {name=l116 lab=outp}
-C {res.sym} 200 668.0000000000001 0 0 {name=R11 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 200 668.0000000000001 0 0 {name=R11 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 200 638.0000000000001 0 1 {name=l117 lab=codet5}
 C {lab_pin.sym} 200 698.0000000000001 0 1 {name=l118 lab=outp}
-C {res.sym} 2000 668.0000000000001 0 0 {name=R12 value="\{25k*rscale\}" m=1}
+C {res.sym} 2000 668.0000000000001 0 0 {name=R12 value="\{112.5k*rscale\}" m=1}
 C {lab_pin.sym} 2000 638.0000000000001 0 1 {name=l119 lab=lp0}
 C {lab_pin.sym} 2000 698.0000000000001 0 1 {name=l120 lab=vss}
 T {2R termination} 1940 713.0000000000001 0 0 0.18 0.18 {}
-C {res.sym} 2300 668.0000000000001 0 0 {name=R13 value="\{4.47k*rscale\}" m=1}
+C {res.sym} 2300 668.0000000000001 0 0 {name=R13 value="\{73.7k*rscale\}" m=1}
 C {lab_pin.sym} 2300 638.0000000000001 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2300 698.0000000000001 0 1 {name=l122 lab=outp}
-T {sets CM 0.50 V, the summer output's} 2240 713.0000000000001 0 0 0.18 0.18 {}
-C {res.sym} 2450.0 668.0000000000001 0 0 {name=R14 value="\{15.19k*rscale\}" m=1}
+T {lifts CM to 0.50 V, the summer output's} 2240 713.0000000000001 0 0 0.18 0.18 {}
+C {res.sym} 2450.0 668.0000000000001 0 0 {name=R14 value="\{39.4k*rscale\}" m=1}
 C {lab_pin.sym} 2450.0 638.0000000000001 0 1 {name=l123 lab=outp}
-C {lab_pin.sym} 2450.0 698.0000000000001 0 1 {name=l124 lab=vss}
-T {and 150 mV full scale} 2390.0 713.0000000000001 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2450.0 698.0000000000001 0 1 {name=l124 lab=outn}
+T {shunt: 150 mV full scale, no CM current} 2390.0 713.0000000000001 0 0 0.18 0.18 {}
 C {capa.sym} 2660.0 668.0000000000001 0 0 {name=C1 value="\{10f*cscale\}" m=1}
 C {lab_pin.sym} 2660.0 638.0000000000001 0 1 {name=l125 lab=outp}
 C {lab_pin.sym} 2660.0 698.0000000000001 0 1 {name=l126 lab=vss}
 T {holds trim level against kickback} 2600.0 713.0000000000001 0 0 0.18 0.18 {}
 T {LADDER AND SCALING, OUTN} 200 1086.0000000000002 0 0 0.3 0.3 {}
-C {res.sym} 1700 1196.0000000000002 0 0 {name=R15 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 1700 1196.0000000000002 0 0 {name=R15 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 1700 1166.0000000000002 0 1 {name=l127 lab=codeb0}
 C {lab_pin.sym} 1700 1226.0000000000002 0 1 {name=l128 lab=ln0}
-T {2R leg} 1640 1241.0000000000002 0 0 0.18 0.18 {}
-C {res.sym} 1850.0 1416.0000000000002 0 0 {name=R16 value="\{12.5k*rscale\}" m=1}
+T {2R leg, high for a 30 uA DAC} 1640 1241.0000000000002 0 0 0.18 0.18 {}
+C {res.sym} 1850.0 1416.0000000000002 0 0 {name=R16 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 1850.0 1386.0000000000002 0 1 {name=l129 lab=ln0}
 C {lab_pin.sym} 1850.0 1446.0000000000002 0 1 {name=l130 lab=ln1}
-T {R series} 1790.0 1461.0000000000002 0 0 0.18 0.18 {}
-C {res.sym} 1400 1196.0000000000002 0 0 {name=R17 value="\{24.25k*rscale\}" m=1}
+T {R series, half a leg} 1790.0 1461.0000000000002 0 0 0.18 0.18 {}
+C {res.sym} 1400 1196.0000000000002 0 0 {name=R17 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 1400 1166.0000000000002 0 1 {name=l131 lab=codeb1}
 C {lab_pin.sym} 1400 1226.0000000000002 0 1 {name=l132 lab=ln1}
-C {res.sym} 1550.0 1416.0000000000002 0 0 {name=R18 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 1550.0 1416.0000000000002 0 0 {name=R18 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 1550.0 1386.0000000000002 0 1 {name=l133 lab=ln1}
 C {lab_pin.sym} 1550.0 1446.0000000000002 0 1 {name=l134 lab=ln2}
-C {res.sym} 1100 1196.0000000000002 0 0 {name=R19 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 1100 1196.0000000000002 0 0 {name=R19 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 1100 1166.0000000000002 0 1 {name=l135 lab=codeb2}
 C {lab_pin.sym} 1100 1226.0000000000002 0 1 {name=l136 lab=ln2}
-C {res.sym} 1250.0 1416.0000000000002 0 0 {name=R20 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 1250.0 1416.0000000000002 0 0 {name=R20 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 1250.0 1386.0000000000002 0 1 {name=l137 lab=ln2}
 C {lab_pin.sym} 1250.0 1446.0000000000002 0 1 {name=l138 lab=ln3}
-C {res.sym} 800 1196.0000000000002 0 0 {name=R21 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 800 1196.0000000000002 0 0 {name=R21 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 800 1166.0000000000002 0 1 {name=l139 lab=codeb3}
 C {lab_pin.sym} 800 1226.0000000000002 0 1 {name=l140 lab=ln3}
-C {res.sym} 950.0 1416.0000000000002 0 0 {name=R22 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 950.0 1416.0000000000002 0 0 {name=R22 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 950.0 1386.0000000000002 0 1 {name=l141 lab=ln3}
 C {lab_pin.sym} 950.0 1446.0000000000002 0 1 {name=l142 lab=ln4}
-C {res.sym} 500 1196.0000000000002 0 0 {name=R23 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 500 1196.0000000000002 0 0 {name=R23 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 500 1166.0000000000002 0 1 {name=l143 lab=codeb4}
 C {lab_pin.sym} 500 1226.0000000000002 0 1 {name=l144 lab=ln4}
-C {res.sym} 650.0 1416.0000000000002 0 0 {name=R24 value="\{12.5k*rscale\}" m=1}
+C {res.sym} 650.0 1416.0000000000002 0 0 {name=R24 value="\{56.25k*rscale\}" m=1}
 C {lab_pin.sym} 650.0 1386.0000000000002 0 1 {name=l145 lab=ln4}
 C {lab_pin.sym} 650.0 1446.0000000000002 0 1 {name=l146 lab=outn}
-C {res.sym} 200 1196.0000000000002 0 0 {name=R25 value="\{24.25k*rscale\}" m=1}
+C {res.sym} 200 1196.0000000000002 0 0 {name=R25 value="\{111.75k*rscale\}" m=1}
 C {lab_pin.sym} 200 1166.0000000000002 0 1 {name=l147 lab=codeb5}
 C {lab_pin.sym} 200 1226.0000000000002 0 1 {name=l148 lab=outn}
-C {res.sym} 2000 1196.0000000000002 0 0 {name=R26 value="\{25k*rscale\}" m=1}
+C {res.sym} 2000 1196.0000000000002 0 0 {name=R26 value="\{112.5k*rscale\}" m=1}
 C {lab_pin.sym} 2000 1166.0000000000002 0 1 {name=l149 lab=ln0}
 C {lab_pin.sym} 2000 1226.0000000000002 0 1 {name=l150 lab=vss}
 T {2R termination} 1940 1241.0000000000002 0 0 0.18 0.18 {}
-C {res.sym} 2300 1196.0000000000002 0 0 {name=R27 value="\{4.47k*rscale\}" m=1}
+C {res.sym} 2300 1196.0000000000002 0 0 {name=R27 value="\{73.7k*rscale\}" m=1}
 C {lab_pin.sym} 2300 1166.0000000000002 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 2300 1226.0000000000002 0 1 {name=l152 lab=outn}
-T {sets CM 0.50 V, the summer output's} 2240 1241.0000000000002 0 0 0.18 0.18 {}
-C {res.sym} 2450.0 1196.0000000000002 0 0 {name=R28 value="\{15.19k*rscale\}" m=1}
-C {lab_pin.sym} 2450.0 1166.0000000000002 0 1 {name=l153 lab=outn}
-C {lab_pin.sym} 2450.0 1226.0000000000002 0 1 {name=l154 lab=vss}
-T {and 150 mV full scale} 2390.0 1241.0000000000002 0 0 0.18 0.18 {}
+T {lifts CM to 0.50 V, the summer output's} 2240 1241.0000000000002 0 0 0.18 0.18 {}
 C {capa.sym} 2660.0 1196.0000000000002 0 0 {name=C2 value="\{10f*cscale\}" m=1}
 C {lab_pin.sym} 2660.0 1166.0000000000002 0 1 {name=l155 lab=outn}
 C {lab_pin.sym} 2660.0 1226.0000000000002 0 1 {name=l156 lab=vss}
 T {holds trim level against kickback} 2600.0 1241.0000000000002 0 0 0.18 0.18 {}
 T {Junction capacitance comes from the BSIM-CMG card with the asej, adej, psej and pdej that the fet symbols derive from nfin.} 200 -564.0 0 0 0.2 0.2 {}
-T {Each 2R leg is 0.75 kohm short of 25 kohm to absorb the bit driver on-resistance. The ladder sits at about 2.5 kohm at each output, so a code step settles within a clock period.} 200 -520.0 0 0 0.2 0.2 {}
+T {Each 2R leg is 0.75 kohm short of 112.5 kohm to absorb the bit driver on-resistance. R14 attenuates the difference alone, so only R13 and R27 carry current to lift the ladders' 0.35 V common mode. The DAC draws at most 28 uA at ff, and its outputs sit at 12.2 kohm differential, a time constant of 2.3 clock periods into one slicer at tt and 5.0 into the odd pair at ss.} 200 -520.0 0 0 0.2 0.2 {}
 C {capa.sym} -200 1660 0 0 {name=CW1 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -200 1630 0 1 {name=l157 lab=code0}
 C {lab_pin.sym} -200 1690 0 1 {name=l158 lab=vss}
@@ -357,21 +353,21 @@ C {capa.sym} 1360 1820 0 0 {name=CW30 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} 1360 1790 0 1 {name=l215 lab=outp}
 C {lab_pin.sym} 1360 1850 0 1 {name=l216 lab=vss}
 T {wire load, one per local net} -200 1580 0 0 0.3 0.3 {}
-T {2R leg} 140 713.0000000000001 0 0 0.18 0.18 {}
-T {2R leg} 440 713.0000000000001 0 0 0.18 0.18 {}
-T {R series} 590.0 933.0000000000001 0 0 0.18 0.18 {}
-T {2R leg} 740 713.0000000000001 0 0 0.18 0.18 {}
-T {R series} 890.0 933.0000000000001 0 0 0.18 0.18 {}
-T {2R leg} 1040 713.0000000000001 0 0 0.18 0.18 {}
-T {R series} 1190.0 933.0000000000001 0 0 0.18 0.18 {}
-T {2R leg} 1340 713.0000000000001 0 0 0.18 0.18 {}
-T {R series} 1490.0 933.0000000000001 0 0 0.18 0.18 {}
-T {2R leg} 140 1241.0000000000002 0 0 0.18 0.18 {}
-T {2R leg} 440 1241.0000000000002 0 0 0.18 0.18 {}
-T {R series} 590.0 1461.0000000000002 0 0 0.18 0.18 {}
-T {2R leg} 740 1241.0000000000002 0 0 0.18 0.18 {}
-T {R series} 890.0 1461.0000000000002 0 0 0.18 0.18 {}
-T {2R leg} 1040 1241.0000000000002 0 0 0.18 0.18 {}
-T {R series} 1190.0 1461.0000000000002 0 0 0.18 0.18 {}
-T {2R leg} 1340 1241.0000000000002 0 0 0.18 0.18 {}
-T {R series} 1490.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 140 713.0000000000001 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 440 713.0000000000001 0 0 0.18 0.18 {}
+T {R series, half a leg} 590.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 740 713.0000000000001 0 0 0.18 0.18 {}
+T {R series, half a leg} 890.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 1040 713.0000000000001 0 0 0.18 0.18 {}
+T {R series, half a leg} 1190.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 1340 713.0000000000001 0 0 0.18 0.18 {}
+T {R series, half a leg} 1490.0 933.0000000000001 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 140 1241.0000000000002 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 440 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series, half a leg} 590.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 740 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series, half a leg} 890.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 1040 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series, half a leg} 1190.0 1461.0000000000002 0 0 0.18 0.18 {}
+T {2R leg, high for a 30 uA DAC} 1340 1241.0000000000002 0 0 0.18 0.18 {}
+T {R series, half a leg} 1490.0 1461.0000000000002 0 0 0.18 0.18 {}
