@@ -77,6 +77,9 @@ LANE_PROBES = ({"inp": "inp", "inn": "inn", "ck0": "ck0", "cks0": "xl.cks0", "ck
 # Block supplies of spice/lane.sp, each read through its zero-volt source
 BLOCK_SUPPLIES = {"frontend": "v.xl.vsupply_fe", "dfe": "v.xl.vsupply_dfe",
                   "clocking": "v.xl.vsupply_clk", "demux": "v.xl.vsupply_dmx"}
+# Supplies of the DFE's own DACs, inside the dfe supply, so part of its energy
+DAC_SUPPLIES = {"even": "v.xl.xdfe.vsupply_dace", "odd": "v.xl.xdfe.vsupply_daco",
+                "err": "v.xl.xdfe.vsupply_dacr", "thr": "v.xl.xdfe.vsupply_dact"}
 CODE_PORTS = " ".join(f"{prefix}{bit}" for prefix in ("tap", "thr", "ofe", "ofo", "ofr") for bit in range(5, -1, -1))
 CTLE_PORTS = " ".join(f"ctle{bit}" for bit in range(5, -1, -1))
 
@@ -229,7 +232,8 @@ def deck(channel, codes, levels, clock_delay, stop, folder, header, cells, flops
         *flop_loads(),
     ]
     vectors = " ".join([f"v({name})" for name in LANE_PROBES.values()]
-                       + [f"i({source})" for source in BLOCK_SUPPLIES.values()] + ["i(vdd)"])
+                       + [f"i({source})" for source in (*BLOCK_SUPPLIES.values(), *DAC_SUPPLIES.values())]
+                       + ["i(vdd)"])
     lines += [
         "",
         OPTIONS,
@@ -285,7 +289,7 @@ def read(path, stop, names):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise LaneError(f"unreadable waveforms in {path}: {error}") from error
-    columns = len(names) + len(BLOCK_SUPPLIES) + 2
+    columns = len(names) + len(BLOCK_SUPPLIES) + len(DAC_SUPPLIES) + 2
     if data.shape[1] != columns:
         raise LaneError(f"{path} holds {data.shape[1]} columns, not {columns}")
     if not np.all(np.isfinite(data)):
@@ -293,7 +297,7 @@ def read(path, stop, names):
     if data[-1, 0] < 0.999 * stop:
         raise LaneError(f"the run stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
     waves = {name: data[:, index + 1] for index, name in enumerate(names)}
-    for index, block in enumerate(BLOCK_SUPPLIES):
+    for index, block in enumerate((*BLOCK_SUPPLIES, *(f"dac_{name}" for name in DAC_SUPPLIES))):
         waves[f"supply_{block}"] = data[:, len(names) + 1 + index]
     waves["supply"] = -data[:, -1]
     return data[:, 0], waves
@@ -376,7 +380,20 @@ def figures_of(t, waves, bits, vdd, start):
     for block in BLOCK_SUPPLIES:
         figure[f"energy_{block}_pj"] = 1e12 * measure.energy_per_bit(t, waves[f"supply_{block}"], vdd, first, t[-1],
                                                                      RATE)
+    for name in DAC_SUPPLIES:
+        figure[f"dac_{name}_ua"] = 1e6 * mean_current(t, waves[f"supply_dac_{name}"], first, t[-1], f"{name} DAC")
     return figure, None
+
+
+def mean_current(t, current, start, stop, source):
+    """Mean current that a supply delivers over the window, refused where it flows back into the supply."""
+    try:
+        mean = measure.energy_per_bit(t, current, 1.0, start, stop, 1.0)
+    except measure.MeasureError as error:
+        raise LaneError(f"{source}: {error}") from error
+    if not mean > 0:
+        raise LaneError(f"the {source} draws {1e6 * mean:.3g} uA from its supply, so its source is reversed")
+    return mean
 
 
 def plot(t, waves, bits, vdd, start, path, title):

@@ -1076,8 +1076,9 @@ def unsettled(codes, before, at, least_move=4):
 
     codes, before and at hold one entry a count: the code counted and the DAC's output a period ahead of the first
     decision and at it. The move of a count is judged against the output at the count before it. For a DAC that
-    settles with one time constant of 0.7 to 1.1 periods, the share lies within 0.8 to 1.2 times what is left at
-    the decision's edge.
+    settles with one time constant of tau periods, the share is exp(0.3 / tau) - exp(-0.7 / tau) times what is
+    left at the decision's edge, 0.40 for the 2.3 periods of one slicer at tt and 0.19 for the 5.0 of the odd
+    pair at ss.
     """
     if not len(codes) == len(before) == len(at) >= 2:
         raise OffsetError("settling needs a code and two outputs for two counts or more")

@@ -21,11 +21,18 @@ xsumo gp gn de deb tap5 tap4 tap3 tap2 tap1 tap0 zero sop son ibo vdd vss dfe_su
 * ----------------------------------------------------------------------------
 * Trim and threshold DACs
 * ----------------------------------------------------------------------------
+* Each DAC takes vdd through its own zero-volt source, so that a bench can
+* read its current.
 
-xdace ofe5 ofe4 ofe3 ofe2 ofe1 ofe0 tep ten vdd vss trim_dac
-xdaco ofo5 ofo4 ofo3 ofo2 ofo1 ofo0 top ton vdd vss trim_dac
-xdacr ofr5 ofr4 ofr3 ofr2 ofr1 ofr0 trp trn vdd vss trim_dac
-xdact thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdd vss trim_dac
+vsupply_dace vdd vdd_dace 0
+vsupply_daco vdd vdd_daco 0
+vsupply_dacr vdd vdd_dacr 0
+vsupply_dact vdd vdd_dact 0
+
+xdace ofe5 ofe4 ofe3 ofe2 ofe1 ofe0 tep ten vdd_dace vss trim_dac
+xdaco ofo5 ofo4 ofo3 ofo2 ofo1 ofo0 top ton vdd_daco vss trim_dac
+xdacr ofr5 ofr4 ofr3 ofr2 ofr1 ofr0 trp trn vdd_dacr vss trim_dac
+xdact thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdd_dact vss trim_dac
 
 * ----------------------------------------------------------------------------
 * Slicers

@@ -45,18 +45,19 @@ def test_code_sources_refuse_a_code_of_seven_bits():
         lane.code_sources({"ctle": 64, "tap": 0, "thr": 0, "ofs_even": 0, "ofs_odd": 0, "ofs_err": 0})
 
 
-BLOCKS = len(lane.BLOCK_SUPPLIES)
+BLOCKS = len(lane.BLOCK_SUPPLIES) + len(lane.DAC_SUPPLIES)
 
 
 def write(path, rows, names):
+    sources = (*lane.BLOCK_SUPPLIES.values(), *lane.DAC_SUPPLIES.values())
     header = (" time " + " ".join(f"v({name})" for name in names) + " "
-              + " ".join(f"i({source})" for source in lane.BLOCK_SUPPLIES.values()) + " i(vdd)\n")
+              + " ".join(f"i({source})" for source in sources) + " i(vdd)\n")
     path.write_text(header + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
 def test_read_gives_supply_current_as_delivered(tmp_path):
     names = ["a", "b"]
-    blocks = [[1e-4, 2e-4, 3e-4, 4e-4], [5e-4, 6e-4, 7e-4, 8e-4]]
+    blocks = [[1e-4, 2e-4, 3e-4, 4e-4, 11e-6, 12e-6, 13e-6, 14e-6], [5e-4, 6e-4, 7e-4, 8e-4, 15e-6, 16e-6, 17e-6, 18e-6]]
     write(tmp_path / "lane.txt", [[0, 0.1, 0.2, *blocks[0], -1e-3], [1e-9, 0.3, 0.4, *blocks[1], -2e-3]], names)
     t, waves = lane.read(tmp_path / "lane.txt", 1e-9, names)
     assert waves["supply"] == pytest.approx([1e-3, 2e-3])
@@ -64,6 +65,49 @@ def test_read_gives_supply_current_as_delivered(tmp_path):
     # the zero-volt sources carry the current into each block, in the listed order
     assert waves["supply_frontend"] == pytest.approx([1e-4, 5e-4])
     assert waves["supply_demux"] == pytest.approx([4e-4, 8e-4])
+    assert waves["supply_dac_even"] == pytest.approx([11e-6, 15e-6])
+    assert waves["supply_dac_thr"] == pytest.approx([14e-6, 18e-6])
+
+
+def test_dac_sources_sit_in_the_dfe_and_feed_each_dac():
+    text = (lane.ROOT / "spice" / "dfe.sp").read_text()
+    for name, instance in (("dace", "xdace"), ("daco", "xdaco"), ("dacr", "xdacr"), ("dact", "xdact")):
+        assert f"vsupply_{name} vdd vdd_{name} 0" in text
+        line = next(line for line in text.splitlines() if line.startswith(f"{instance} "))
+        assert line.split()[-3:] == [f"vdd_{name}", "vss", "trim_dac"]
+    assert sorted(lane.DAC_SUPPLIES.values()) == sorted(f"v.xl.xdfe.vsupply_{name}"
+                                                         for name in ("dace", "daco", "dacr", "dact"))
+
+
+def test_mean_current_of_a_known_waveform():
+    t = np.linspace(0, 4e-9, 401)
+    # 20 uA with a 10 uA step for the second half of the window
+    current = np.where(t < 2e-9, 20e-6, 30e-6)
+    assert lane.mean_current(t, current, 1e-9, 3e-9, "even DAC") == pytest.approx(25e-6, rel=2e-3)
+    assert lane.mean_current(t, current, 0.0, 1e-9, "even DAC") == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_mean_current_refuses_a_reversed_source_and_a_window_outside_the_run():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(lane.LaneError, match="reversed"):
+        lane.mean_current(t, np.full(t.size, -20e-6), 1e-9, 3e-9, "odd DAC")
+    with pytest.raises(lane.LaneError):
+        lane.mean_current(t, np.full(t.size, 20e-6), 1e-9, 5e-9, "odd DAC")
+    with pytest.raises(lane.LaneError):
+        lane.mean_current(t, np.full(t.size, np.nan), 1e-9, 3e-9, "odd DAC")
+
+
+def test_deck_writes_each_dac_current_after_the_blocks_and_before_the_total(tmp_path):
+    codes = {"ctle": 55, "tap": 0, "thr": 56, "ofs_even": 31, "ofs_odd": 31, "ofs_err": 33}
+    _, bits = lane.pattern()
+    path, names = lane.deck("long", codes, 2.0 * bits - 1.0, 140e-12, lane.TOTAL_UI * lane.UNIT, tmp_path, "header",
+                            "cells", "flops")
+    line = next(line for line in path.read_text().splitlines() if line.startswith("wrdata"))
+    vectors = line.split()[2:]
+    sources = [vector for vector in vectors if vector.startswith("i(")]
+    assert sources == ([f"i({source})" for source in lane.BLOCK_SUPPLIES.values()]
+                       + ["i(v.xl.xdfe.vsupply_dace)", "i(v.xl.xdfe.vsupply_daco)", "i(v.xl.xdfe.vsupply_dacr)",
+                          "i(v.xl.xdfe.vsupply_dact)", "i(vdd)"])
 
 
 def test_read_refuses_a_short_run(tmp_path):
