@@ -35,12 +35,13 @@ SETTLE_UI = 30
 # alone. Both sections lie mid-run because the window's last 120 bits hold
 # the PRBS's runs of 15 down to 8, over which err samples moved by 2 or 4
 # bits still agree 65 to 85% of the time. Samples within DAC_SETTLE of any
-# step (0.3% of the step left at tt) count in no check.
+# step count in no check. The threshold DAC settles with a time constant of
+# 0.40 ns at tt and 0.53 ns at ss, which leaves 0.2% and 0.9% of a step.
 DECISIVE_START_UI = 210
 DECISIVE_UI = 120
 DECISIVE_DROP = 16
 ABOVE_CODE = 63
-DAC_SETTLE = 0.5e-9
+DAC_SETTLE = 2.5e-9
 MIDSCALE = 32
 
 # Both sections must agree with the model on every sample. That holds only

@@ -419,7 +419,7 @@ class IdealLane:
         self.bits = lane.pattern()[1][:240]
         self.sent = 2.0 * self.bits - 1.0
         self.start, self.stop = 20 * lane.UNIT, 260 * lane.UNIT
-        self.steps = [(80 * lane.UNIT, 34), (150 * lane.UNIT, 63), (220 * lane.UNIT, 50)]
+        self.steps = [(50 * lane.UNIT, 34), (135 * lane.UNIT, 63), (220 * lane.UNIT, 50)]
         self.origin = self.start + 0.3e-9
         self.first = self.origin + 10 * lane.UNIT
         self.replay = self.rx.replay(self.sent, self.start, self.codes, self.delay, self.stop)
