@@ -89,8 +89,8 @@ because an operating point of the mismatched copy started with balanced
 latches falls back to gmin stepping at about a hundred times the cost. They
 come from a short run of a nominal copy, made once a corner. Two operating
 points with the input at +5 and -5 mV then give each summer's DC gain. The
-transient holds the phases of the following table, 54 clock periods (9 ns)
-in all, and 108 with ``--memory``.
+transient holds the phases of the following table, 129 clock periods
+(21.5 ns) in all, and 183 with ``--memory``.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +106,10 @@ in all, and 108 with ``--memory``.
      - 1
      - Asserted, 32
    * - Trim search and result check
-     - 28
+     - 92
      - Asserted, moved by the search
    * - Codes settle
-     - 3
+     - 14
      - Released, final codes
    * - Trimmed bisection
      - 11
@@ -177,61 +177,68 @@ moves there. The logic itself waits 4 words, 32 clock periods.
      - Decisions skipped (S)
    * - 2nd step (bit 4)
      - 16
-     - 4
+     - 20
    * - 3rd step (bit 3)
      - 8
-     - 4
+     - 16
    * - 4th step (bit 2)
      - 4
-     - 3
+     - 13
    * - 5th step (bit 1)
      - 2
-     - 2
+     - 9
    * - 6th step (bit 0)
      - 1
-     - 2
+     - 6
    * - F - 1
      - 1 or 2
-     - 2
+     - 9
    * - F + 2
      - 3
-     - 3
+     - 11
 
-S follows from the DAC's settling. A code step from 0 to 32 into 35 fF
-settles to 90% in about 0.29 ns and to 99% in about 0.54 ns, a time constant
-of 0.7 clock periods (earlier run at tt). The odd DAC also drives the dummy
-slicer and settles slowest, with a time constant of about 1.1 periods at ss.
+S follows from the DAC's settling. The DAC's outputs sit at 12.2 kohm
+differential (section 2.5), and a code step settles into one slicer with a
+time constant of 2.3 clock periods at tt and 3.0 at ss. The odd DAC also
+drives the dummy slicer and settles slowest, with 3.8 periods at tt and 5.0
+at ss. S is set so that the odd DAC at ss has at most about a third of a
+code left at the decision: S + 0.3 periods is at least 5.0 ln(3m) periods
+for a move of m codes.
+
 The bench reads each trim DAC's differential output at the pause a period
 ahead of each count's decision and at that decision's own pause, 0.3 periods
 before and 0.7 after its edge, and prints the largest share of a move of 4
-codes or more made between the two (``trim_unsettled_pct``). For time
-constants of 0.7 to 1.1 periods that share lies within 0.8 to 1.2 times the
-share still left at the edge. The largest move made in that period, over
-every count and slicer, is listed in the following table (runs of section
-4.1), each time at an odd slicer.
+codes or more made between the two (``trim_unsettled_pct``). For a time
+constant of tau periods that share is exp(0.3 / tau) - exp(-0.7 / tau) times
+the share still left at the edge, which is 0.40 for tau = 2.3, 0.25 for 3.8
+and 0.19 for 5.0. The largest move made in that period, over every count and
+slicer, is listed in the following table (runs of section 4.1), each time at
+an odd slicer, with what it leaves at the edge for the odd DAC's time
+constant.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 52 24 24
 
    * - Figure
      - tt
      - ss
-     - ff
    * - ``trim_unsettled_pct``, moves of 4 codes or more (%)
-     - 2.15
-     - 4.43
-     - 0.63
+     - 0.77
+     - 1.45
    * - Largest move in the last period, any count (codes)
-     - 0.15
-     - 0.27
-     - 0.07
+     - 0.057
+     - 0.076
+   * - Left at the decision's edge for that move (codes)
+     - 0.23
+     - 0.40
 
-At ss about a third of a code is left at the decision after the 16-code
-and the 2-code moves, about as far as the other slicers' decisions move a
-balance (0.35 to 0.5 mV at the summer input against 1.4 mV a code). Such a
-residual can move F by one, and the check's three-code bracket still
-passes it.
+At ss 0.3 to 0.4 of a code is left at the decision after the 2-code and
+1-code moves, about as far as the other slicers' decisions move a balance
+(0.35 to 0.5 mV at the summer input against 1.4 mV a code). Such a residual
+can move F by one, and the check's three-code bracket still passes it. With
+the DAC of 2.5 kohm outputs and S of 2 to 4, the same table read 2.15% and
+4.43%, and 0.15 and 0.27 of a code.
 
 N follows from the result check. The bracket spans three codes about the
 search's result, about 4.2 mV at the summer input, so in a run without noise
@@ -369,6 +376,69 @@ node, and ran through at 4 ps (earlier run). It did so again in the ff run
 of section 4.1. The bench prints the number of such seeds
 (``seeds_at_shorter_step``) and names each one.
 
+2.5 Trim DAC
+~~~~~~~~~~~~
+
+Each trim DAC (``xschem/trim_dac.sch``) holds two R-2R ladders, one driven
+by the code and one by its complement, with 2R legs of 111.75 kohm plus the
+bit driver's 0.9 kohm and R of 56.25 kohm. A pull-up of 73.7 kohm at each
+output lifts the ladders' common mode from 0.35 V to 0.50 V, and a shunt of
+39.4 kohm between the outputs attenuates the difference to 150 mV full
+scale. Because the two ladders always sum to the same common mode, the shunt
+carries no common-mode current. The code map is offset binary, as before.
+The DAC's figures are listed in the following table (probe runs by hand of
+the DAC netlist, schematic, the time constants with one or two StrongARM
+slicers at its outputs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Crossings, worst
+   * - Current from vdd, highest over the codes (uA)
+     - 21.3
+     - 17.1
+     - 28.0
+     - 25.7 (ff_hot_low)
+   * - Output common mode (mV)
+     - 498.3
+     - 473.4
+     - 523.2
+     -
+   * - Differential output at code 63 (mV)
+     - 149.2
+     - 141.7
+     - 156.7
+     -
+   * - Time constant into one slicer (clock periods)
+     - 2.3
+     - 3.0
+     -
+     -
+   * - Time constant into two slicers, odd DAC (clock periods)
+     - 3.8
+     - 5.0
+     -
+     -
+
+The DAC before drew up to 161 uA at tt and 212 uA at ff, with the same
+common mode, full scale and step within 0.3 mV, 0.3 mV and 0.3%. A
+full-scale step of the odd DAC at ss leaves 0.09 of a code after the logic's
+4 words (5.33 ns), and a 16-code step 0.02. The threshold DAC uses the same
+cell, because the error slicer's hysteresis did not change with it (section
+6.3).
+
+In the lane bench on the long channel at tt (``python3 benches/lane.py
+--channel long --corner tt``, schematic) the even, odd, error and threshold
+DACs drew 13.2, 13.2, 18.7 and 19.0 uA at their trained codes (32, 32, 34
+and 53), printed as ``dac_even_ua``, ``dac_odd_ua``, ``dac_err_ua`` and
+``dac_thr_ua``. The lane's energy fell from 0.438 to 0.410 pJ a bit and the
+DFE's share from 0.211 to 0.183 pJ against the clean-clone CI run.
+
 3 Front-end offset
 ------------------
 
@@ -468,6 +538,75 @@ pair at nfin 18, the offset bench of the clean-clone CI run of commit
 2.52 mV at ff, a worst untrimmed offset of 40.6, 43.0 and 40.8 mV, a reach
 of 23.5, 20.4 and 25.1 mV, no failed result check at any corner, and the
 same front-end figures (schematic).
+
+With the trim DAC of section 2.5 and the skips of section 2.2 the bench
+read the figures of the following table at tt and ss, against the same
+clean-clone CI run (runs by hand of ``SIGNOFF_CORNER=<corner> python3
+benches/offset.py --folder <folder>``, schematic). The untrimmed offsets
+and the front-end figures did not move. At tt 47 of the 48 final codes are
+the same and one moved by one, and at ss 34 are the same and 14 moved by
+one, where the CI run's shorter skips had left up to 0.8 of a code of the
+DAC's move at the decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt, CI
+     - tt, 30 uA DAC
+     - ss, CI
+     - ss, 30 uA DAC
+   * - Untrimmed offset, worst (mV)
+     - 40.60
+     - 40.60
+     - 43.04
+     - 43.04
+   * - Untrimmed offset, rms (mV)
+     - 16.00
+     - 16.00
+     - 16.27
+     - 16.34
+   * - Trimmed offset, worst (mV)
+     - 3.31 (error, seed 15)
+     - 2.53 (odd, seed 3)
+     - 3.62 (error, seed 2)
+     - 3.62 (error, seed 2)
+   * - Trimmed offset, worst of even, odd, error (mV)
+     - 1.45, 2.53, 3.31
+     - 2.35, 2.53, 2.36
+     - 2.00, 2.11, 3.62
+     - 2.02, 2.63, 3.62
+   * - Trimmed offset, rms (mV)
+     - 1.32
+     - 1.26
+     - 1.56
+     - 1.53
+   * - Trim codes, lowest to highest
+     - 13 to 59
+     - 13 to 59
+     - 12 to 60
+     - 12 to 60
+   * - Slicers failing the result check
+     - 0 of 48
+     - 0 of 48
+     - 0 of 48
+     - 0 of 48
+   * - ``trim_unsettled_pct`` (%)
+     - 2.15
+     - 0.77
+     - 4.45
+     - 1.45
+   * - Decisions skipped a seed
+     - 21
+     - 85
+     - 21
+     - 85
+   * - CPU of the bench (s)
+     - 324
+     - 664
+     - 306
+     - 780
 
 The trimmed offset meets the specification's 12 mV at every corner. The
 untrimmed and front-end figures agree with the earlier runs, whose
@@ -646,6 +785,41 @@ offset`` and adds 54 periods a seed with the hysteresis. In a probe run of
 seed 8 at tt (earlier bench, schematic) it resolved no band for any of the
 three slicers.
 
+6.3 Threshold DAC impedance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold DAC drives the error slicer's 18-fin threshold pair, where a
+low source impedance was once held against kickback. The bench with
+``--memory`` at tt was run on the same tree with the DAC of 2.5 kohm
+outputs and with the DAC of section 2.5 on all four instances. The results
+are listed in the following table (runs by hand of ``SIGNOFF_CORNER=tt
+python3 benches/offset.py --memory --folder <folder>``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure at tt
+     - 2.5 kohm DAC
+     - 30 uA DAC
+   * - Error slicer's hysteresis, worst (mV)
+     - 0.38 (seed 13)
+     - 0.39 (seed 3)
+   * - Error slicer's balance after runs from its trimmed balance, worst
+       (mV)
+     - 1.29
+     - 0.89
+   * - Staircase bands resolved, any slicer
+     - 0
+     - 0
+   * - CPU of the bench (s)
+     - 602
+     - 1069
+
+Both hysteresis figures are one interval of the bisection (0.25 mV at the
+summer input), and neither staircase resolved a band, so the threshold DAC
+needs no lower impedance than the offset DACs and draws the same current.
+
 7 Result check
 --------------
 
@@ -719,11 +893,16 @@ tree (4 min 37 s), 618.3 s at ss and 667.1 s at ff, and 474, 460 and 492 s
 in the earlier runs of section 4.2. A run's CPU time varies by about a tenth
 with the machine's load. The plan's 200 CPU s a corner are not reached.
 
+The trim DAC of section 2.5 settles about five times slower, and the skips
+that follow it (section 2.2) take a seed from 54 to 129 periods. The bench
+then took 664 CPU s at tt (5 min 43 s) and 780 s at ss (6 min 39 s), about
+twice the CPU of the clean-clone CI run's 324 and 306 s.
+
 Nearly all of it is device evaluation. A period of one seed's DFE (371
 devices of the kit's OSDI model) costs about 190 Newton iterations at 5 ps
-steps, whatever the phase, and an iteration about 1.8 ms. The 54 periods of
-a seed take about 10,200 iterations, about 18 CPU s at tt, and the front-end
-run and the node guesses about 14 s a corner. The periods of a seed are
+steps, whatever the phase, and an iteration about 1.8 ms. The 129 periods
+of a seed take about 40 CPU s at tt, and the front-end run and the node
+guesses about 14 s a corner. The periods of a seed are
 listed by part in the following table, against the earlier bench, with what
 each part serves.
 
@@ -741,11 +920,11 @@ each part serves.
      - slicer_offset_untrimmed
    * - Zero settles, trim search and result check
      - 47
-     - 29
+     - 93
      - slicer_offset_trimmed, the result check
    * - Codes settle and trimmed bisection
      - 12
-     - 14
+     - 25
      - slicer_offset_trimmed
    * - Hysteresis of the error slicer
      - 20
@@ -753,7 +932,7 @@ each part serves.
      - no row
    * - Total
      - 90
-     - 54
+     - 129
      -
 
 200 CPU s a corner would leave about 34 periods a seed. The untrimmed
@@ -783,7 +962,8 @@ The measures that keep the run's CPU down are listed in the following table.
      - 2 periods a seed
    * - One decision a count, decisions skipped by the size of each move
        (section 2.2)
-     - 28 periods a seed for the search and check against 46
+     - 92 periods a seed for the search and check, set by the trim DAC's
+       settling
    * - Hysteresis and staircase only with ``--memory``
      - 20 periods a seed
    * - Front-end device shares only with ``--sensitivity``
