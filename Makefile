@@ -92,7 +92,7 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice requirements
 	done
 
 xcc-sweep: netlists requirements
-	$(PYTHON) benches/xcc_sweep.py
+	$(PYTHON) benches/xcc_sweep.py --jobs $(JOBS)
 
 xcc-technique: netlists requirements
 	$(PYTHON) benches/xcc_technique.py

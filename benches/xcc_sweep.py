@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import re
 import shutil
 import sys
@@ -32,9 +33,17 @@ HYSTERESIS_MAX = 0.002
 VDS_MIN = 0.120
 LOOP_GAIN_MAX = 0.5
 COMPRESSION_MAX_DB = 1.0
-OUTPUT_CM = (0.500, 0.530)
 BANDWIDTH_MIN = 9e9
 EXTREME_MIN = 0.19
+
+# The output CM window holds at the slow corner's supply and scales with the
+# supply elsewhere, as the summers' own CM loop does.
+OUTPUT_CM = (0.500, 0.530)
+OUTPUT_CM_VDD = 0.665
+
+# Summers on the stage's output, over the full swing
+SUMMER_TAIL_MIN = 0.100
+SUMMER_SATURATION_MIN = 0.0
 
 # Mismatch is a threshold shift on every device of xcc_amp, delvtrand in
 # BSIM-CMG, drawn with sigma 20 mV/sqrt(nfin) in netlist order.
@@ -143,6 +152,27 @@ def extremes(inputs, vds_p, vds_n, reach=EXTREME_MIN):
             float(min(vds_p[low].min(), vds_n[low].min())))
 
 
+def output_cm_window(vdd):
+    """The output CM window at a supply, in V."""
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise SweepError(f"no window at a supply of {vdd} V")
+    return tuple(limit * vdd / OUTPUT_CM_VDD for limit in OUTPUT_CM)
+
+
+def output_cm_margin(level, vdd):
+    """Distance of an output CM inside its window at a supply, in V, negative outside."""
+    low, high = output_cm_window(vdd)
+    return float(min(level - low, high - level))
+
+
+def supply_of(header):
+    """The vdd parameter of a corner header."""
+    found = re.findall(r"(?mi)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header)
+    if len(found) != 1:
+        raise SweepError("the corner header does not give vdd once")
+    return float(found[0])
+
+
 # ----------------------------------------------------------------------------
 # Mismatch
 # ----------------------------------------------------------------------------
@@ -247,7 +277,9 @@ def measure(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS, seed
     name = f"{corner}_r{rscale:g}_cm{vcm:g}" + ("" if seed is None else f"_s{seed}")
     folder = Path(runs).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.inc").write_text(spice.header(corner, {"rscale": rscale}) + f".param vcm={vcm}\n")
+    header = spice.header(corner, {"rscale": rscale})
+    vdd = supply_of(header)
+    (folder / "corner.inc").write_text(header + f".param vcm={vcm}\n")
     (folder / "cells.inc").write_text(cells(netlist, seed) + "\n" + Path(summer).read_text())
     shutil.copy(DECK, folder / DECK.name)
     spice.run(folder / DECK.name, folder)
@@ -261,7 +293,7 @@ def measure(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS, seed
     corners_hz = [corner_frequency(frequency, response) for response in (gain, plain)]
     low = gain[0]
 
-    time, (vin, vout, vds_p, vds_n) = _columns(folder / "sweep.txt", 4)
+    time, (vin, vout, vds_p, vds_n, *summers) = _columns(folder / "sweep.txt", 10)
     apex = int(np.argmax(vin))
     if not (0 < apex < time.size - 1) or vin[apex] < 0.19 or min(vin[0], vin[-1]) > -0.19:
         raise SweepError(f"{folder.name}: the sweep did not reach +-200 mV")
@@ -272,6 +304,9 @@ def measure(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS, seed
     # Compression is read about the output at zero input, so that a seed's
     # offset does not count as lost gain.
     offset_up = float(np.interp(0.0, vin[up], vout[up]))
+    if not np.any(within) or not all(np.all(np.isfinite(values[within])) for values in summers):
+        raise SweepError(f"{folder.name}: no summer figures over the full swing")
+    output_cm = (outp + outn) / 2
 
     found = {
         "gain": float(low),
@@ -279,7 +314,11 @@ def measure(corner, rscale, vcm, netlist=NETLIST, summer=SUMMER, runs=RUNS, seed
         "plain_gain": float(plain[0]),
         "plain_bandwidth_ghz": float(corners_hz[1] / 1e9),
         "peaking_db": float(20 * np.log10(np.max(gain) / low)),
-        "output_cm_mv": 1000 * (outp + outn) / 2,
+        "output_cm_mv": 1000 * output_cm,
+        "vdd": vdd,
+        "output_cm_margin_mv": 1000 * output_cm_margin(output_cm, vdd),
+        "summer_tail_mv": 1000 * float(min(np.min(values[within]) for values in summers[:2])),
+        "summer_saturation_mv": 1000 * float(min(np.min(values[within]) for values in summers[2:])),
         "supply_ma": -1000 * supply,
         "loop_gain": float(loop[0]),
         "hysteresis_mv": 1000 * hysteresis(vin[up], vout[up], vin[down], vout[down]),
@@ -305,10 +344,14 @@ def faults(corner, found):
         missed.append("loop gain")
     if found["compression_db"] > COMPRESSION_MAX_DB:
         missed.append("compression")
-    if not OUTPUT_CM[0] <= found["output_cm_mv"] / 1000 <= OUTPUT_CM[1]:
+    if output_cm_margin(found["output_cm_mv"] / 1000, found["vdd"]) < 0:
         missed.append("output CM")
     if found["bandwidth_ghz"] < BANDWIDTH_MIN / 1e9:
         missed.append("bandwidth")
+    if found["summer_tail_mv"] < 1000 * SUMMER_TAIL_MIN:
+        missed.append("summer tail")
+    if found["summer_saturation_mv"] < 1000 * SUMMER_SATURATION_MIN:
+        missed.append("summer input pair")
     return missed
 
 
@@ -326,7 +369,17 @@ def _row(name, found):
             f"{found['vds_swing_mv']:8.1f}{found['swing_mv'][0]:8.1f}{found['swing_mv'][1]:8.1f}"
             f"{found['offset_mv']:8.2f}{found['loop_gain']:7.3f}{found['gain']:7.2f}{found['bandwidth_ghz']:7.1f}"
             f"{found['plain_gain']:7.2f}{found['plain_bandwidth_ghz']:7.1f}{found['peaking_db']:7.2f}"
-            f"{found['compression_db']:7.2f}{found['output_cm_mv']:7.1f}{found['supply_ma']:7.3f}")
+            f"{found['compression_db']:7.2f}{found['output_cm_mv']:7.1f}{found['output_cm_margin_mv']:7.1f}"
+            f"{found['summer_tail_mv']:7.1f}{found['summer_saturation_mv']:7.1f}{found['supply_ma']:7.3f}")
+
+
+def _point(point):
+    corner, rscale, vcm, seed, netlist, runs = point
+    try:
+        found = measure(corner, rscale, vcm, netlist, runs=runs, seed=seed)
+    except (SweepError, spice.SpiceError) as error:
+        return None, str(error)
+    return found, None
 
 
 def main():
@@ -335,30 +388,34 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--seeds", nargs="*", type=int, default=list(SEEDS))
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        parser.error("--jobs takes 1 or more")
 
     print(f"schematic, both dfe_summers as load; mismatch seeds {arguments.seeds or 'none'}, "
           f"delvtrand sigma {1000 * SIGMA_VT:g} mV/sqrt(nfin)")
     print(f"{'run':<22}{'hyst':>8}{'Vds1 at input':>16}{'Vds1':>8}{'swing':>16}{'offset':>8}{'loop':>7}"
-          f"{'gain':>7}{'GHz':>7}{'plain':>7}{'GHz':>7}{'peak':>7}{'comp':>7}{'CM':>7}{'':>7}")
+          f"{'gain':>7}{'GHz':>7}{'plain':>7}{'GHz':>7}{'peak':>7}{'comp':>7}{'CM':>7}{'inside':>7}"
+          f"{'tail':>7}{'sat':>7}{'':>7}")
     print(f"{'':<22}{'mV':>8}{'+200':>8}{'-200':>8}{'at 150':>8}{'+':>8}{'-':>8}{'mV':>8}{'':>7}"
-          f"{'':>7}{'':>7}{'':>7}{'':>7}{'dB':>7}{'dB':>7}{'mV':>7}{'mA':>7}")
+          f"{'':>7}{'':>7}{'':>7}{'':>7}{'dB':>7}{'dB':>7}{'mV':>7}{'mV':>7}{'mV':>7}{'mV':>7}{'mA':>7}")
+    points = [(corner, rscale, vcm, seed, arguments.netlist, arguments.runs)
+              for seed in [None] + list(arguments.seeds) for corner in arguments.corners
+              for rscale in RSCALES for vcm in COMMON_MODES]
     failed = []
-    for seed in [None] + list(arguments.seeds):
-        for corner in arguments.corners:
-            for rscale in RSCALES:
-                for vcm in COMMON_MODES:
-                    name = f"{corner} r{rscale:g} cm{vcm:g}" + ("" if seed is None else f" s{seed}")
-                    try:
-                        found = measure(corner, rscale, vcm, arguments.netlist, runs=arguments.runs, seed=seed)
-                    except (SweepError, spice.SpiceError) as error:
-                        print(f"{name:<22}failed: {error}", flush=True)
-                        failed.append(name)
-                        continue
-                    missed = faults(corner, found)
-                    print(_row(name, found) + ("  misses " + ", ".join(missed) if missed else ""), flush=True)
-                    if missed:
-                        failed.append(name)
+    with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
+        for point, (found, error) in zip(points, pool.map(_point, points)):
+            corner, rscale, vcm, seed = point[:4]
+            name = f"{corner} r{rscale:g} cm{vcm:g}" + ("" if seed is None else f" s{seed}")
+            if error:
+                print(f"{name:<22}failed: {error}", flush=True)
+                failed.append(name)
+                continue
+            missed = faults(corner, found)
+            print(_row(name, found) + ("  misses " + ", ".join(missed) if missed else ""), flush=True)
+            if missed:
+                failed.append(name)
     print(f"{len(failed)} failed" + (": " + ", ".join(failed) if failed else ""))
     return 1 if failed else 0
 

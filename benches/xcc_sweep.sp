@@ -18,6 +18,8 @@
 * ----------------------------------------------------------------------------
 * Both dfe_summer cells load each copy, as in the lane, with their own bias,
 * the tap pair steered to one side at tap code 0 and the input switch closed.
+* The sweep reads the tail (tailm) and the input pair (N1, N2) of both
+* summers on X1, so the summer's net and device names are part of the deck.
 
 .subckt summer_pair inp inn vdd vss
 Ib1  vdd  bias1 10u
@@ -102,9 +104,14 @@ let gain = v(outp3)-v(outn3)
 let plain = v(outp4)-v(outn4)
 wrdata ac.txt mag(loop) ph(loop) mag(gain) mag(plain)
 
-* triangle
+* triangle, with the input pair and tail of both summers on X1
+save all @n.xl1.x1.n1[vdssat] @n.xl1.x1.n2[vdssat] @n.xl1.x2.n1[vdssat] @n.xl1.x2.n2[vdssat]
 tran 20p 160n 0 20p
-wrdata sweep.txt v(inp1)-v(inn1) v(outp1)-v(outn1) v(drain_p1)-v(source_p1) v(drain_n1)-v(source_n1)
+let sat11 = v(xl1.out1n)-v(xl1.x1.tailm)-@n.xl1.x1.n1[vdssat]
+let sat12 = v(xl1.out1p)-v(xl1.x1.tailm)-@n.xl1.x1.n2[vdssat]
+let sat21 = v(xl1.out2n)-v(xl1.x2.tailm)-@n.xl1.x2.n1[vdssat]
+let sat22 = v(xl1.out2p)-v(xl1.x2.tailm)-@n.xl1.x2.n2[vdssat]
+wrdata sweep.txt v(inp1)-v(inn1) v(outp1)-v(outn1) v(drain_p1)-v(source_p1) v(drain_n1)-v(source_n1) v(xl1.x1.tailm) v(xl1.x2.tailm) sat11 sat12 sat21 sat22
 .endc
 
 .end
