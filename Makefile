@@ -12,7 +12,7 @@ NETLIST    := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all requirements netlists check lane lane-short lane-long model model-short model-long logic flow startup-vcm xcc-sweep xcc-technique start-polarity crossings offset margin-scan training-trace loss-sweep signoff clean
+.PHONY: all requirements netlists check lane lane-short lane-long model model-short model-long logic flow startup-vcm xcc-startup xcc-sweep xcc-technique start-polarity crossings offset margin-scan training-trace loss-sweep signoff clean
 
 all: netlists
 
@@ -89,6 +89,31 @@ startup-vcm: $(BUILD)/xschem/rx_term.spice requirements
 	  awk -v left=$$left 'BEGIN { exit !(left < 10) }' || \
 	    { echo "startup-vcm: vcm_ref still $$left mV off at the end of the run at $$corner"; exit 1; }; \
 	  echo "$$corner: vcm_ref $$final V, within 10 mV from $$settle us on"; \
+	done
+
+# Start-up of the gain stage's slow common-mode loop from a discharged
+# integrator at ss and ff. The run fails unless ngspice printed a settling
+# time with no error and the end of the run lies within 2 mV of the level.
+
+xcc-startup: $(BUILD)/xschem/xcc_amp.spice $(BUILD)/xschem/dfe_summer.spice requirements
+	@for corner in ss ff; do \
+	  folder=$(abspath $(BUILD)/xcc/startup/$$corner); \
+	  mkdir -p $$folder && cat $(BUILD)/xschem/xcc_amp.spice $(BUILD)/xschem/dfe_summer.spice > $$folder/cells.spice && \
+	  $(PYTHON) -c "import sys; from benches import spice; spice.write_spiceinit(sys.argv[1]); \
+	    open(sys.argv[1] + '/header.spice', 'w').write(spice.header(sys.argv[2]))" $$folder $$corner || exit 1; \
+	  (cd $$folder && SPICE_USERINIT_DIR=$$folder ngspice -b $(abspath benches/xcc_startup.sp) > run.log 2>&1) || \
+	    { echo "xcc-startup: ngspice failed at $$corner, see $$folder/run.log"; exit 1; }; \
+	  if grep -qiE "^\s*(error|fatal)|aborted|failed" $$folder/run.log; then \
+	    echo "xcc-startup: errors at $$corner, see $$folder/run.log"; exit 1; fi; \
+	  settle=$$(sed -n 's/^cm_settle_ns = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  periods=$$(sed -n 's/^cm_settle_ui = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  final=$$(sed -n 's/^cm_final_mv = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  left=$$(sed -n 's/^cm_end_error_mv = \([0-9.eE+-]*\)$$/\1/p' $$folder/run.log); \
+	  if [ -z "$$settle" ] || [ -z "$$periods" ] || [ -z "$$final" ] || [ -z "$$left" ]; then \
+	    echo "xcc-startup: no settling time at $$corner, see $$folder/run.log"; exit 1; fi; \
+	  awk -v left=$$left 'BEGIN { exit !(left < 2) }' || \
+	    { echo "xcc-startup: output CM still $$left mV off at the end of the run at $$corner"; exit 1; }; \
+	  echo "$$corner: output CM $$final mV, within 2 mV from $$settle ns ($$periods UI) on"; \
 	done
 
 xcc-sweep: netlists requirements

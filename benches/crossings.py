@@ -318,6 +318,7 @@ def xcc_worst(sweep):
     return {"gain": worst(run["gain"] for run in runs),
             "output_cm_mv": (worst(run["output_cm_mv"] for run in runs),
                              worst((run["output_cm_mv"] for run in runs), lowest=False)),
+            "output_cm_margin_mv": worst(run["output_cm_margin_mv"] for run in runs),
             "compression_db": worst((run["compression_db"] for run in runs), lowest=False),
             "hysteresis_mv": worst((run["hysteresis_mv"] for run in runs), lowest=False),
             "vds_swing_mv": worst(run["vds_swing_mv"] for run in runs),
@@ -369,10 +370,11 @@ def xcc_rows(results):
     for result in results:
         gain = xcc_worst(result.get("xcc", {"none": {"failed": "not run"}}))
         if "failed" in gain:
-            rows.append([result["crossing"]] + ["failed"] * 7)
+            rows.append([result["crossing"]] + ["failed"] * 8)
             continue
         low, high = gain["output_cm_mv"]
-        rows.append([result["crossing"], f"{gain['gain']:.2f}", f"{low:.0f} to {high:.0f}",
+        rows.append([result["crossing"], f"{gain['gain']:.2f}", f"{low:.1f} to {high:.1f}",
+                     f"{gain['output_cm_margin_mv']:.1f}",
                      f"{gain['compression_db']:.2f}", f"{gain['hysteresis_mv']:.2f}", f"{gain['vds_swing_mv']:.0f}",
                      f"{gain['loop_gain']:.3f}", " and ".join(f"{miss} *" for miss in gain["misses"]) or "none"])
     return rows
@@ -428,7 +430,8 @@ def report(benches, lanes):
                  rst_table(("Crossing", "Return loss (dB)", "Peaking code 0 (dB)", "Peaking code 63 (dB)",
                             "vcm_ref within 10 mV (ms)", "vcm_ref (V)"), decks_rows(benches)),
                  "Gain stage sweep, worst of both input common modes", "",
-                 rst_table(("Crossing", "Gain", "Output CM (mV)", "Compression (dB)", "Hysteresis (mV)",
+                 rst_table(("Crossing", "Gain", "Output CM (mV)", "Inside window (mV)", "Compression (dB)",
+                            "Hysteresis (mV)",
                             "Vds1 at 150 mV (mV)", "Loop gain", "Limits missed"), xcc_rows(benches)),
                  "Block runs of the long channel", "",
                  rst_table(("Crossing", "CTLE code 55 peaking (dB)", "Gain stage at 10 MHz (dB)",

@@ -53,22 +53,20 @@ The parts of the cell are listed in the following table.
      - output common mode divided by 0.554 and compared with the Vgs of the
        4-fin mirror load N9, holds the common mode at GHz rates
    * - Slow common-mode loop
-     - R11 to R13, N14 to N18, N25, C15
-     - output common mode and refn weighted on senses and compared with
-       cref on stacks of 8 devices of 512 fins, integrated on 30 pF, and fed
-       back as 11 to 20 uA into the fast loop's sense node against the
-       7.5 uA that N25 draws, which trims out the fast loop's offset
+     - R11, R12, N14 to N19, N25, C15
+     - output common mode averaged on senses and compared with cref by a
+       comparator of 4-device stacks at 0.65 uA, integrated on 2.7 pF
+       (trim), and fed back by N14 as 12 to 19 uA into the fast loop's
+       sense node against the 7.5 uA that N25 draws, which trims out the
+       fast loop's offset
    * - Common-mode reference
-     - R14, R15, N19 to N24
-     - cref = 0.911 refp, with refp on a pmos stack at 40 uA and refn on an
-       nmos diode at 10 uA, both mirrored from N1, so that the output common
-       mode is 4.12 cref - 3.12 refn
+     - R14, R15
+     - cref = 0.775 vdd, 515 mV at 0.665 V
 
-Once weighted, the two reference voltages move alike with both process and
-temperature, so their weighted difference holds the output common mode at
-both pairings of process and temperature (see the design
-failure note on the gain stage output common mode at crossed corners).
-Only resistor ratios set the weights, so rscale drops out.
+The slow loop holds the mean of the outputs at cref, a fraction of the
+supply set by a resistor ratio, so rscale drops out and the level follows
+vdd as the summers' own common-mode loop does (5/7 vdd at their outputs).
+Section 5 gives the reference, its window and its area.
 
 The tap is the level shift of the cross connection. It keeps the input
 devices' drain-source voltage (Vds1) near 190 mV at rest at tt, well away
@@ -505,7 +503,10 @@ then draws about 30% less current, so at ss its gain falls to 1.22 to 1.35
 and it compresses by up to 1.82 dB at 150 mV. The figures above are those
 of the cell with one common-mode loop.
 
-The cell now has a second, slow loop on stacked devices (section 1), which
+Two later cells added a slow loop to hold the window under mismatch and at
+the crossed corners. Their figures follow, and section 5 replaces them.
+
+The first added a slow loop on stacked devices, which
 cuts the output common mode's mismatch sigma from 30.9 to 2.5 mV over 40
 seeds at tt. On the new cell, the sweep's runs with no mismatch and with
 seeds 1 and 2 (36 runs, transient, called from the sweep's own measurement
@@ -520,7 +521,8 @@ over the 12 unseeded runs. These are runs by hand on a copy of the project,
 schematic. The crossed corners still missed the window on that cell.
 
 The slow loop's reference was then rebuilt as a weighted difference of two
-stack voltages (section 1). Its 12 unseeded runs of the sweep and the xcc
+stack voltages, a pmos stack at 40 uA and an nmos diode at 10 uA weighted
+3.75 and 3.12 by resistor ratios. Its 12 unseeded runs of the sweep and the xcc
 step of ``benches/crossings.py`` at ss_cold and ff_hot_low (runs by hand,
 schematic, two at a time) met every limit, with the figures listed in the
 following table. Each row holds the runs of one corner or crossing (both

@@ -8,7 +8,7 @@ from benches import crossings, spice
 from benches.crossings import CROSSINGS, Crossing, CrossingError
 
 def sweep(**changes):
-    run = {"gain": 1.8, "output_cm_mv": 515.0, "compression_db": 0.5, "hysteresis_mv": 0.1, "vds_swing_mv": 200.0,
+    run = {"gain": 1.8, "output_cm_mv": 515.0, "output_cm_margin_mv": 15.0, "compression_db": 0.5, "hysteresis_mv": 0.1, "vds_swing_mv": 200.0,
            "loop_gain": 0.1, "bandwidth_ghz": 12.0}
     return run | changes
 
@@ -86,14 +86,16 @@ def test_worst_refuses_nothing_and_a_missing_value():
 
 
 def test_xcc_worst_takes_each_figure_from_its_worse_run_in_both_orders():
-    first = sweep(gain=1.5, loop_gain=0.3, vds_swing_mv=150.0, output_cm_mv=505.0)
-    second = sweep(gain=1.9, loop_gain=0.1, vds_swing_mv=210.0, output_cm_mv=525.0, misses=["output CM"])
+    first = sweep(gain=1.5, loop_gain=0.3, vds_swing_mv=150.0, output_cm_mv=505.0, output_cm_margin_mv=5.0)
+    second = sweep(gain=1.9, loop_gain=0.1, vds_swing_mv=210.0, output_cm_mv=525.0, output_cm_margin_mv=8.0,
+                   misses=["output CM"])
     for order in ((first, second), (second, first)):
         found = crossings.xcc_worst(dict(zip(("cm0.34", "cm0.38"), order)))
         assert found["gain"] == 1.5
         assert found["loop_gain"] == 0.3
         assert found["vds_swing_mv"] == 150.0
         assert found["output_cm_mv"] == (505.0, 525.0)
+        assert found["output_cm_margin_mv"] == 5.0
         assert found["misses"] == ["output CM"]
 
 
@@ -104,7 +106,7 @@ def test_xcc_rows_list_every_missed_limit_and_misses_counts_them():
     assert row[-1] == "compression * and output CM *"
     # two xcc misses, and the ctle, start-up and block cells that were never run
     assert crossings.misses([result | {"rx_input": {"return_loss_db": 12.0}}], []) == 2 + 4 + 7
-    assert crossings.xcc_rows([{"crossing": "ss_cold"}])[0][1:] == ["failed"] * 7
+    assert crossings.xcc_rows([{"crossing": "ss_cold"}])[0][1:] == ["failed"] * 8
 
 
 def test_xcc_worst_passes_a_failed_run_on_and_refuses_no_run():

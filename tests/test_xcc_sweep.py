@@ -407,7 +407,8 @@ def test_loop_bound_refuses_bad_inputs(gain, ratio, fraction):
 # ----------------------------------------------------------------------------
 
 GOOD = {"hysteresis_mv": 0.2, "vds_swing_mv": 140.0, "loop_gain": 0.05, "compression_db": 0.4,
-        "output_cm_mv": 515.0, "bandwidth_ghz": 20.0}
+        "output_cm_mv": 515.0, "vdd": 0.665, "bandwidth_ghz": 20.0, "summer_tail_mv": 120.0,
+        "summer_saturation_mv": 50.0}
 
 
 def test_good_figures_miss_nothing():
@@ -417,10 +418,58 @@ def test_good_figures_miss_nothing():
 @pytest.mark.parametrize("key, value, miss", [
     ("hysteresis_mv", 2.5, "hysteresis"), ("vds_swing_mv", 119.0, "Vds1 at full swing"),
     ("loop_gain", 0.51, "loop gain"), ("loop_gain", -0.01, "loop gain"), ("compression_db", 1.1, "compression"),
-    ("output_cm_mv", 499.7, "output CM"), ("output_cm_mv", 530.5, "output CM"), ("bandwidth_ghz", 8.9, "bandwidth")])
+    ("output_cm_mv", 499.7, "output CM"), ("output_cm_mv", 530.5, "output CM"), ("bandwidth_ghz", 8.9, "bandwidth"),
+    ("summer_tail_mv", 99.0, "summer tail"), ("summer_saturation_mv", -1.0, "summer input pair")])
 def test_each_limit_is_missed_on_its_own(key, value, miss):
     assert xcc_sweep.faults("ss", GOOD | {key: value}) == [miss]
 
 
 def test_vds_floor_holds_at_ss_only():
     assert xcc_sweep.faults("tt", GOOD | {"vds_swing_mv": 110.0}) == []
+
+
+# ----------------------------------------------------------------------------
+# Output CM window
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, low, high", [(0.665, 500.0, 530.0), (0.7, 526.3, 557.9), (0.735, 552.6, 585.8)])
+def test_window_scales_with_the_supply(vdd, low, high):
+    window = xcc_sweep.output_cm_window(vdd)
+    assert 1000 * window[0] == pytest.approx(low, abs=0.05)
+    assert 1000 * window[1] == pytest.approx(high, abs=0.05)
+
+
+@pytest.mark.parametrize("vdd, inside, below, above", [
+    (0.665, 515.0, 499.5, 530.5), (0.7, 542.0, 526.0, 558.2), (0.735, 569.0, 552.3, 586.1)])
+def test_a_point_inside_and_one_outside_each_edge_at_each_supply(vdd, inside, below, above):
+    assert xcc_sweep.faults("tt", GOOD | {"vdd": vdd, "output_cm_mv": inside}) == []
+    assert xcc_sweep.faults("tt", GOOD | {"vdd": vdd, "output_cm_mv": below}) == ["output CM"]
+    assert xcc_sweep.faults("tt", GOOD | {"vdd": vdd, "output_cm_mv": above}) == ["output CM"]
+
+
+def test_a_fixed_window_level_fails_at_the_high_supply():
+    # 515 mV sits mid-window at 0.665 V and below the window at 0.735 V
+    assert xcc_sweep.faults("ff", GOOD | {"vdd": 0.735, "output_cm_mv": 515.0}) == ["output CM"]
+
+
+def test_margin_is_the_nearer_edge_with_its_sign():
+    assert 1000 * xcc_sweep.output_cm_margin(0.518, 0.665) == pytest.approx(12.0)
+    assert 1000 * xcc_sweep.output_cm_margin(0.505, 0.665) == pytest.approx(5.0)
+    assert 1000 * xcc_sweep.output_cm_margin(0.535, 0.665) == pytest.approx(-5.0)
+    assert 1000 * xcc_sweep.output_cm_margin(0.5435, 0.7) == pytest.approx(14.4, abs=0.05)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -0.7, float("nan")])
+def test_window_refuses_a_bad_supply(vdd):
+    with pytest.raises(xcc_sweep.SweepError):
+        xcc_sweep.output_cm_window(vdd)
+
+
+def test_supply_is_read_from_the_header():
+    assert xcc_sweep.supply_of(".include x.pm\n.temp 0\n.param vdd=0.735\n.param rscale=0.8\n") == 0.735
+
+
+@pytest.mark.parametrize("header", [".temp 25\n", ".param vdd=0.7\n.param vdd=0.665\n", ".param vdd=low\n"])
+def test_header_without_one_supply_fails(header):
+    with pytest.raises(xcc_sweep.SweepError):
+        xcc_sweep.supply_of(header)
