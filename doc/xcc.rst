@@ -308,14 +308,17 @@ with a triangle of -200 to +200 mV and back in two 80 ns passes, at tt, ss
 and ff, rscale 0.8 and 1.2, and input common modes of 0.34 and 0.38 V. It
 checks hysteresis (2 mV), Vds1 at 150 mV of output at ss (120 mV), loop gain
 (0 to 0.5), compression at 150 mV (1 dB, read about the output at zero
-input), output common mode (0.50 to 0.53 V) and bandwidth (9 GHz). Vds1 is
-printed at both input extremes, as the least of the two input devices.
+input), output common mode (0.50 to 0.53 V at 0.665 V, as a fraction of
+vdd elsewhere), bandwidth (9 GHz) and the summers' tail and input pair
+(section 5.1). Vds1 is printed at both input extremes, as the least of the
+two input devices. ``JOBS`` sets how many runs go at once.
 
 Mismatch is a threshold shift on every device of the cell (``delvtrand``
 of BSIM-CMG), drawn with numpy ``default_rng(seed)`` in netlist order with a
 sigma of 20 mV/sqrt(nfin), and written into the copy of the netlist that
 each run makes. The seeds are 1, 2, 3 and 4. Each seed runs the whole grid,
-so the sweep makes 60 runs and takes about 95 CPU minutes.
+so the sweep makes 60 runs and takes about 74 CPU minutes on the cell of
+section 5.
 Note that a positive ``delvtrand`` raises the drain current of nmos_lvt in
 this model; the draws are symmetric, so the sign does not matter here.
 
@@ -583,3 +586,407 @@ instead of 0.861 mA, and a run of the sweep takes about 2.3 times the CPU
 of the cell before. The design failure note on the gain stage output common
 mode at crossed corners gives the method, the operating points and the
 figures with the bias cell in place of the ideal 10 uA.
+That reference held 51,968 fins in N15 to N24 and its integrator 30 pF.
+
+5 Common-mode reference
+-----------------------
+
+The slow loop compares the mean of the outputs (senses, through R11 and
+R12) with cref, which R14 and R15 set to 0.775 vdd. Both resistors scale
+with rscale, so only their ratio enters. The comparator is a pair of nmos
+stacks (N15 on senses, N18 on cref) with a pmos mirror (N16, N17) and a
+tail N19 of 0.65 uA. Its output trim integrates on C15 and drives N14,
+which feeds the fast loop's sense node. Each stack holds four devices in
+series, which acts as one device four times as long and raises the
+comparator's output resistance. The residual error of the loop is 0.4 to
+2.6 mV at the operating points of the locked corners and the crossings.
+
+The comparator's offset reaches the output at unity weight. With the
+sweep's draws (20 mV/sqrt(nfin)) the nmos stacks give 1.44 mV and the pmos
+stacks 1.77 mV of threshold sigma a side, about 3.2 mV in all at the
+output. Forty seeds at tt, rscale 1.0 and an input common mode of 0.36 V
+gave a sigma of 3.20 mV and a range of 537.0 to 550.4 mV (operating points
+of the sweep's cells, runs by hand), 7.5 mV or more inside the window.
+
+N14 is 96 fins wide so that trim rests about 0.1 V above the comparator's
+tail, where the output stack stays in saturation (see the design failure
+note on the slow common-mode loop comparator without headroom). N19 sets
+the slew of trim at 0.24 V/us, and that slew sets the start-up time.
+
+5.1 Window
+~~~~~~~~~~
+
+The plan's signal budget gives the common-mode values at the slow corner's
+supply (*12 GBd NRZ Receiver Lane: Architecture*, section 3). A level that
+follows the supply serves the summers, whose own loop holds their outputs
+at 5/7 vdd. The sweep therefore reads the output common mode against 0.500
+to 0.530 V at 0.665 V and against the same fraction of vdd at the other
+supplies. The window at each supply of the sweep is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - vdd (V)
+     - Low (mV)
+     - High (mV)
+     - Points
+   * - 0.665
+     - 500.0
+     - 530.0
+     - ss and the crossings but ff_passives_high
+   * - 0.700
+     - 526.3
+     - 557.9
+     - tt
+   * - 0.735
+     - 552.6
+     - 585.8
+     - ff and ff_passives_high
+
+The sweep also reads both summers on the swept copy at every point of
+the triangle where the stage's output lies within 150 mV. The tail
+mirror (N3 of ``dfe_summer``, at tailm) must keep 100 mV of drain voltage,
+and each input device (N1, N2) must keep its drain voltage above the
+saturation voltage that BSIM-CMG gives (vdssat). The sweep prints the
+least of each.
+
+5.2 Area
+~~~~~~~~
+
+The devices of the reference and the whole cell are listed in the
+following table, before and after the change (from the schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Weighted reference
+     - Supply fraction
+   * - Reference and comparator fins
+     - 51,968 (N15 to N24)
+     - 644 (N15 to N19)
+   * - N14 fins
+     - 8
+     - 96
+   * - Bias diode N1 fins
+     - 1,024
+     - 1,024
+   * - Cell fins
+     - 54,859
+     - 3,623
+   * - Cell devices
+     - 146
+     - 50
+   * - Integrator C15
+     - 30 pF x cscale
+     - 2.7 pF x cscale (2.97 pF at most)
+   * - Wire loads
+     - 142 x 0.15 fF x cscale
+     - 49 x 0.15 fF x cscale
+   * - Reference resistors
+     - R13 to R15, 2.95 MOhm x rscale
+     - R14, R15, 1.0 MOhm x rscale
+
+C15 is the only capacitor of the cell above a wire load. With one gain
+stage a lane, the lane's fins fall from 64,456 to 13,220 (computed from
+the cell totals). N1 stays a stack of 16 devices of 64 fins, although its
+offset now only moves the fast loop's level, which the slow loop trims.
+
+5.3 Sweep
+~~~~~~~~~
+
+The R1 sweep (``make xcc-sweep JOBS=3``, schematic, 60 runs with no
+mismatch and seeds 1 to 4) met every limit at every point. It took 4,397
+CPU s of user time and 24 min 56 s of wall time with three runs at once.
+The results are given in the following table. Each row holds the four runs
+of one seed at one corner (rscale 0.8 and 1.2, input common mode 0.34 and
+0.38 V). Hysteresis and compression are the largest of each row, the
+margins, Vds1 and bandwidth the least.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 12 9 9 9 8 8 8 9 8
+
+   * - Seed
+     - Corner
+     - Output CM (mV)
+     - Inside window (mV)
+     - Summer tail (mV)
+     - Summer pair over vdssat (mV)
+     - Hysteresis (mV)
+     - Vds1 at 150 mV out (mV)
+     - Loop gain
+     - Compression (dB)
+     - Bandwidth (GHz)
+   * - none
+     - tt
+     - 543.1 to 543.3
+     - 14.6
+     - 153.8
+     - 31.9
+     - 0.73
+     - 182.2
+     - 0.028 to 0.033
+     - 0.31
+     - 19.9
+   * - none
+     - ss
+     - 517.5 to 518.0
+     - 12.0
+     - 119.8
+     - 41.9
+     - 0.73
+     - 138.7
+     - 0.033 to 0.051
+     - 0.44
+     - 21.2
+   * - none
+     - ff
+     - 569.9 to 570.0
+     - 15.8
+     - 197.8
+     - 13.4
+     - 0.54
+     - 212.6
+     - 0.027 to 0.029
+     - 0.24
+     - 17.6
+   * - 1
+     - tt
+     - 544.9 to 545.1
+     - 12.8
+     - 155.5
+     - 30.2
+     - 0.75
+     - 183.9
+     - 0.027 to 0.032
+     - 0.33
+     - 19.8
+   * - 1
+     - ss
+     - 519.4 to 520.0
+     - 10.0
+     - 121.2
+     - 40.1
+     - 0.78
+     - 140.4
+     - 0.033 to 0.049
+     - 0.45
+     - 21.2
+   * - 1
+     - ff
+     - 571.6 to 571.7
+     - 14.1
+     - 199.4
+     - 11.9
+     - 0.55
+     - 214.6
+     - 0.027 to 0.029
+     - 0.25
+     - 17.6
+   * - 2
+     - tt
+     - 545.3 to 545.5
+     - 12.4
+     - 155.9
+     - 29.7
+     - 0.79
+     - 184.5
+     - 0.027 to 0.032
+     - 0.34
+     - 19.8
+   * - 2
+     - ss
+     - 519.8 to 520.4
+     - 9.6
+     - 121.5
+     - 39.6
+     - 0.77
+     - 140.9
+     - 0.032 to 0.048
+     - 0.47
+     - 21.2
+   * - 2
+     - ff
+     - 572.1 to 572.2
+     - 13.6
+     - 199.8
+     - 11.5
+     - 0.59
+     - 215.0
+     - 0.027 to 0.028
+     - 0.26
+     - 17.6
+   * - 3
+     - tt
+     - 544.0 to 544.1
+     - 13.8
+     - 154.5
+     - 30.9
+     - 0.76
+     - 180.3
+     - 0.028 to 0.032
+     - 0.33
+     - 19.9
+   * - 3
+     - ss
+     - 517.6 to 517.8
+     - 12.2
+     - 119.7
+     - 41.8
+     - 0.77
+     - 136.2
+     - 0.033 to 0.051
+     - 0.44
+     - 21.2
+   * - 3
+     - ff
+     - 571.0 to 571.0
+     - 14.8
+     - 198.7
+     - 12.5
+     - 0.59
+     - 211.2
+     - 0.027 to 0.029
+     - 0.26
+     - 17.6
+   * - 4
+     - tt
+     - 543.8 to 544.0
+     - 13.9
+     - 154.4
+     - 31.2
+     - 0.74
+     - 179.6
+     - 0.028 to 0.033
+     - 0.33
+     - 19.9
+   * - 4
+     - ss
+     - 518.1 to 518.7
+     - 11.3
+     - 120.3
+     - 41.2
+     - 0.79
+     - 136.4
+     - 0.033 to 0.051
+     - 0.44
+     - 21.2
+   * - 4
+     - ff
+     - 570.5 to 570.6
+     - 15.2
+     - 198.3
+     - 12.8
+     - 0.54
+     - 209.6
+     - 0.027 to 0.029
+     - 0.26
+     - 17.6
+
+The output common mode keeps 9.6 mV or more inside its window, least at ss
+with seed 2. The summers' tails keep 119.7 mV or more, least at ss and
+rscale 0.8, where the common mode is lowest against the supply. Their input
+pairs keep 11.5 mV or more over vdssat, least at ff and rscale 1.2, where
+it is highest. The largest hysteresis is 0.79 mV, Vds1 at 150 mV of output
+at ss is 136.2 mV or more, and the least bandwidth is 17.6 GHz. The stage
+draws 0.593 to 0.941 mA over the sweep (X3 at rest, i(vdd)).
+
+The xcc step of ``benches/crossings.py`` (its function ``xcc``, called for
+the five crossings three at a time, schematic, no mismatch) met every limit
+at both input common modes. It took 690 CPU s and 4 min 35 s of wall time.
+The results are given in the following table, each row the worst of the two
+input common modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 10 10 10 10 10 10
+
+   * - Crossing
+     - Output CM (mV)
+     - Inside window (mV)
+     - Summer tail (mV)
+     - Summer pair over vdssat (mV)
+     - Hysteresis (mV)
+     - Vds1 at 150 mV out (mV)
+     - Loop gain
+     - Compression (dB)
+   * - ss_cold
+     - 516.1
+     - 13.9
+     - 146.6
+     - 62.6
+     - 1.21
+     - 156.9
+     - 0.034
+     - 0.36
+   * - ff_hot_low
+     - 517.5
+     - 12.5
+     - 168.3
+     - 25.7
+     - 0.41
+     - 141.9
+     - 0.047
+     - 0.40
+   * - ss_passives_low
+     - 518.0
+     - 12.0
+     - 119.8
+     - 91.8
+     - 0.74
+     - 138.7
+     - 0.051
+     - 0.44
+   * - ss_review
+     - 518.0
+     - 12.0
+     - 119.8
+     - 91.8
+     - 0.73
+     - 138.7
+     - 0.051
+     - 0.44
+   * - ff_passives_high
+     - 569.9
+     - 15.8
+     - 238.4
+     - 13.4
+     - 0.51
+     - 212.7
+     - 0.028
+     - 0.23
+
+5.4 Start-up
+~~~~~~~~~~~~
+
+``make xcc-startup`` runs ``benches/xcc_startup.sp`` at ss and ff: one
+stage loaded by both summers, inputs at 0.36 V, the operating point taken
+for the final level and the transient started with trim at 0 V. The run
+lasts 72,000 unit intervals of the 12 GBd line (6 us). It fails unless the
+output common mode ends within 2 mV of its level. The results are given in
+the following table (schematic, 26.9 CPU s for both corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - Output CM (mV)
+     - Within 2 mV from (ns)
+     - Within 2 mV from (UI)
+   * - ss
+     - 517.5
+     - 1,581
+     - 18,967
+   * - ff
+     - 570.0
+     - 1,468
+     - 17,616
+
+From a discharged trim, N14 drives the sense node hard, and at ss the
+output common mode stays near 0.3 V for about 1.4 us while trim slews up.
+It then reaches its level within about 0.2 us.

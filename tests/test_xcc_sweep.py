@@ -2,6 +2,9 @@
 # test_xcc_sweep.py    gain stage sweep measurements on known transfers
 # ----------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -473,3 +476,42 @@ def test_supply_is_read_from_the_header():
 def test_header_without_one_supply_fails(header):
     with pytest.raises(xcc_sweep.SweepError):
         xcc_sweep.supply_of(header)
+
+
+# ----------------------------------------------------------------------------
+# Cell capacitors
+# ----------------------------------------------------------------------------
+
+CELL = Path(__file__).resolve().parent.parent / "xschem" / "xcc_amp.sch"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def capacitors(text, cwire=0.15e-15, cscale=1.1):
+    """Every capacitor of a schematic at a cscale, in F, by name. A value it cannot read fails."""
+    found = {}
+    for name, value in re.findall(r'(?m)^C \{capa\.sym\}.*?name=(\S+).*?value="([^"]*)"', text):
+        match = re.fullmatch(r"\\\{(cwire|[0-9.]+([fpn]))\*cscale\\\}", value)
+        if not match:
+            raise ValueError(f"{name} has a value that cannot be read: {value}")
+        base = cwire if match.group(1) == "cwire" else float(match.group(1)[:-1]) * SUFFIX[match.group(2)]
+        found[name] = base * cscale
+    if not found:
+        raise ValueError("no capacitor in the schematic")
+    return found
+
+
+def test_no_capacitor_of_the_cell_is_above_3_pf_at_the_highest_cscale():
+    found = capacitors(CELL.read_text())
+    assert max(found.values()) <= 3e-12
+    assert found["C15"] == pytest.approx(2.97e-12)
+
+
+def test_capacitor_values_are_read_and_a_garbled_one_fails():
+    text = ('C {capa.sym} 0 0 0 0 {name=C1 m=1 value="\\{30p*cscale\\}" footprint=1206}\n'
+            'C {capa.sym} 0 0 0 0 {name=C2 m=1 value="\\{cwire*cscale\\}" footprint=1206}\n')
+    found = capacitors(text, cscale=1.0)
+    assert found == {"C1": pytest.approx(30e-12), "C2": pytest.approx(0.15e-15)}
+    with pytest.raises(ValueError):
+        capacitors(text.replace("30p", "30q"))
+    with pytest.raises(ValueError):
+        capacitors("")
