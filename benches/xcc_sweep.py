@@ -395,6 +395,9 @@ def main():
 
     print(f"schematic, both dfe_summers as load; mismatch seeds {arguments.seeds or 'none'}, "
           f"delvtrand sigma {1000 * SIGMA_VT:g} mV/sqrt(nfin)")
+    print(f"output CM window {1000 * OUTPUT_CM[0]:g} to {1000 * OUTPUT_CM[1]:g} mV at {OUTPUT_CM_VDD:g} V, "
+          f"the same fraction of vdd elsewhere; inside is the margin to the nearer edge, tail and sat the "
+          f"summers' least tail Vds and input pair Vds over vdssat within {1000 * FULL_SWING:g} mV of output")
     print(f"{'run':<22}{'hyst':>8}{'Vds1 at input':>16}{'Vds1':>8}{'swing':>16}{'offset':>8}{'loop':>7}"
           f"{'gain':>7}{'GHz':>7}{'plain':>7}{'GHz':>7}{'peak':>7}{'comp':>7}{'CM':>7}{'inside':>7}"
           f"{'tail':>7}{'sat':>7}{'':>7}")
