@@ -812,3 +812,23 @@ sections name the runs of their own figures.
 The release check, ``signoff run signoff/lane.toml --release``, was not run
 on this revision, because it passes only with nothing open. The items of
 section 15 are the project's own and hold no row of the specification.
+
+17 Devices and capacitance
+--------------------------
+
+No analog layout is drawn, so the fins and the explicit capacitors of each
+cell stand for its area. They are listed in the following table, counted by
+``doc/area.py`` from the schematic netlists of this revision (wire loads of
+0.15 fF a net left out).
+
+.. include:: area_table.rst
+
+The gain stage's output common mode is held by a fast loop against the Vgs
+of its bias diode and a slow loop that trims the fast one. The slow loop's
+reference is a resistor divider at 0.775 of vdd (R14 and R15, 1 Mohm in
+all, 0.7 µA), so that the level is a fraction of the supply, as the
+summers' own common-mode loop is. Its comparator (N15 to N19) holds 644
+fins, its trim device N14 96 fins and its integrator C15 2.7 pF (2.97 pF at
+cscale 1.1). The reference of the previous revision, a weighted difference
+of a pmos stack and an nmos diode, held 51,968 fins and a 30 pF integrator,
+and the lane 64,472 fins and 33.4 pF.
