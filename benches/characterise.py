@@ -71,8 +71,8 @@ MODE_CODES = {"short": range(56, 64), "long": range(48, 56)}
 # Balance search, differential at the slicer input. Every copy starts at the middle of the whole range. Searches
 # started near each copy's own balance, on the same grid of intervals, ended up to 1 mV away, because a slicer's
 # balance depends on the levels of its earlier decisions.
-BALANCE_RANGE = (-0.3, 0.3)
-BALANCE_STEPS = 12
+BALANCE_RANGE = (-0.4, 0.4)
+BALANCE_STEPS = 13
 
 # step-time search, from the bench clock's mid-edge
 STEP_RANGE = (-30e-12, 90e-12)

@@ -160,14 +160,14 @@ C {lab_pin.sym} 1020 190 2 0 {name=l94 sig_type=std_logic lab=vss}
 C {capa.sym} 1130 160 0 0 {name=C14 m=1 value="\{cwire*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1130 130 2 0 {name=l95 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1130 190 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {res.sym} 2200 -820 0 0 {name=R11 value="\{4.4Meg*rscale\}" footprint=1206 device=resistor m=1}
+C {res.sym} 2200 -820 0 0 {name=R11 value="\{200k*rscale\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 2200 -850 2 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2200 -790 2 0 {name=l98 sig_type=std_logic lab=senses}
-T {4.4Meg: output CM into senses, 0.01% of the load} 2240 -830 0 0 0.25 0.25 {}
-C {res.sym} 2200 -700 0 0 {name=R12 value="\{4.4Meg*rscale\}" footprint=1206 device=resistor m=1}
+T {200k: output CM into senses, 0.2% of the load, low so that a 100 Mohm shunt moves senses by only 0.1%} 2240 -830 0 0 0.25 0.25 {}
+C {res.sym} 2200 -700 0 0 {name=R12 value="\{200k*rscale\}" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 2200 -730 2 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2200 -670 2 0 {name=l100 sig_type=std_logic lab=senses}
-T {4.4Meg: as R11} 2240 -710 0 0 0.25 0.25 {}
+T {200k: as R11} 2240 -710 0 0 0.25 0.25 {}
 C {pfet.sym} 2180 -300 0 0 {name=N14 model=pmos_lvt l=20n nfin=96}
 C {lab_pin.sym} 2200 -330 2 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2200 -270 2 0 {name=l104 sig_type=std_logic lab=sense}
