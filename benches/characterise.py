@@ -1561,6 +1561,28 @@ def summer_notes(taps, currents):
             "mirror_drain_v": {str(code): taps["drains"][code] for code in TAP_ORDER}, **currents}
 
 
+def gain_stage_notes(voltages, modes, vdd):
+    """The gain stage's input and output common modes at the operating point, and the output's window."""
+    missing = [node for node in ("gp", "gn") if node not in voltages]
+    if missing:
+        raise CharacteriseError(f"the operating point holds no {', '.join(missing)}")
+    output = (voltages["gp"] + voltages["gn"]) / 2
+    low, high = xcc_sweep.output_cm_window(vdd)
+    return {"input_cm_v": float(modes["gain_in"]), "output_cm_v": float(output),
+            "window_v": [float(low), float(high)], "margin_v": float(min(output - low, high - output))}
+
+
+def gain_stage_lines(notes):
+    """Printed lines of the gain stage's common modes, for the benches that make block runs."""
+    stage = notes.get("gain_stage")
+    if stage is None:
+        raise CharacteriseError("the block runs hold no gain stage common modes")
+    low, high = stage["window_v"]
+    return [f"gain_stage_cm_mv = in:{stage['input_cm_v'] * 1e3:.1f} out:{stage['output_cm_v'] * 1e3:.1f}",
+            f"gain_stage_cm_window_mv = {low * 1e3:.1f} {high * 1e3:.1f}",
+            f"gain_stage_cm_margin_mv = {stage['margin_v'] * 1e3:.1f}"]
+
+
 def characterise(channel, codes, folder, header, cells, corner, vdd):
     """Block figures of one corner and channel mode, from ngspice runs made afresh in folder."""
     if channel not in ("short", "long"):
@@ -1611,7 +1633,8 @@ def characterise(channel, codes, folder, header, cells, corner, vdd):
                    "clock_to_q_input_v": list(CLOCK_TO_Q_OVERDRIVES), "clock_to_q_s": taps["clock_to_q"]},
         "clock": {"buffer_delay_s": taps["buffer"]},
     }
-    notes = {"cpu_s": cpu, "flip_s": flips, "summer": summer_notes(taps, currents)}
+    notes = {"cpu_s": cpu, "flip_s": flips, "summer": summer_notes(taps, currents),
+             "gain_stage": gain_stage_notes(voltages, modes, vdd)}
     (folder / "runs.json").write_text(json.dumps(notes, indent=1) + "\n")
     return check_figures(figures)
 
@@ -1691,6 +1714,7 @@ def summary(figures, notes):
         f"buffer_delay_ps = {figures['clock']['buffer_delay_s'] * 1e12:.2f}",
     ]
     lines += summer_lines(notes)
+    lines += gain_stage_lines(notes)
     lines += [f"cpu_{name}_s = {value:.1f}" for name, value in notes["cpu_s"].items()]
     lines.append(f"cpu_s = {sum(notes['cpu_s'].values()):.1f}")
     return "\n".join(lines)

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from benches import spice
-from benches.characterise import MODE_CODES, characterise, summer_lines  # noqa: F401
+from benches.characterise import MODE_CODES, characterise, gain_stage_lines, summer_lines  # noqa: F401
 
 ROOT = spice.ROOT
 
@@ -145,7 +145,7 @@ def block_figures(channel, folder, header, cells, corner, vdd):
     path = folder / "blocks.json"
     path.write_text(json.dumps(figures))
     notes = json.loads((folder / "blocks" / "runs.json").read_text())
-    print("\n".join(summer_lines(notes)))
+    print("\n".join(summer_lines(notes) + gain_stage_lines(notes)))
     return figures, path
 
 

@@ -767,6 +767,39 @@ def summer_figures():
                        "main_pair_a": {"0": 798e-6, "63": 737e-6}}}
 
 
+def gain_stage_figures():
+    return {"gain_stage": blocks.gain_stage_notes({"gp": 0.5433, "gn": 0.5431}, {"gain_in": 0.360}, 0.7)}
+
+
+def test_gain_stage_notes_read_the_window_at_the_supply():
+    notes = gain_stage_figures()["gain_stage"]
+    assert notes["output_cm_v"] == pytest.approx(0.5432)
+    assert notes["window_v"] == pytest.approx([0.500 * 0.7 / 0.665, 0.530 * 0.7 / 0.665])
+    # nearer edge is the top one here
+    assert notes["margin_v"] == pytest.approx(0.530 * 0.7 / 0.665 - 0.5432)
+    lines = blocks.gain_stage_lines(gain_stage_figures())
+    assert lines == ["gain_stage_cm_mv = in:360.0 out:543.2", "gain_stage_cm_window_mv = 526.3 557.9",
+                     "gain_stage_cm_margin_mv = 14.7"]
+
+
+@pytest.mark.parametrize("output, margin", [(0.505, 0.005), (0.526, 0.004)])
+def test_gain_stage_margin_takes_the_nearer_edge_either_way(output, margin):
+    notes = blocks.gain_stage_notes({"gp": output, "gn": output}, {"gain_in": 0.36}, 0.665)
+    assert notes["margin_v"] == pytest.approx(margin)
+
+
+def test_gain_stage_margin_is_negative_outside_the_window():
+    notes = blocks.gain_stage_notes({"gp": 0.490, "gn": 0.490}, {"gain_in": 0.36}, 0.665)
+    assert notes["margin_v"] == pytest.approx(-0.010)
+
+
+def test_gain_stage_notes_refuse_a_missing_output():
+    with pytest.raises(blocks.CharacteriseError):
+        blocks.gain_stage_notes({"gp": 0.54}, {"gain_in": 0.36}, 0.7)
+    with pytest.raises(blocks.CharacteriseError):
+        blocks.gain_stage_lines({"cpu_s": {}})
+
+
 def test_summer_lines_give_the_lowest_drain_per_code_and_per_bit():
     figures = {line.split(" = ")[0]: line.split(" = ")[1] for line in blocks.summer_lines(summer_figures())}
     assert figures["summer_mirror_drain_min_mv"] == "50.0"

@@ -149,6 +149,23 @@ def test_a_training_that_could_not_run_is_a_corner_error(monkeypatch, tmp_path, 
 
 
 def test_block_figures_print_the_tap_dac_figures_of_their_own_runs(monkeypatch, tmp_path, capsys):
+    from tests.test_characterise import gain_stage_figures, summer_figures
+
+    def characterise(channel, codes, folder, header, cells, corner, vdd):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "runs.json").write_text(json.dumps({"cpu_s": {"tap": 18.5}, **summer_figures(),
+                                                      **gain_stage_figures()}))
+        return {"corner": corner, "channel": channel}
+
+    monkeypatch.setattr(corner, "characterise", characterise)
+    corner.block_figures("long", tmp_path, "header.spice", "cells.spice", "ss", 0.665)
+    printed = capsys.readouterr().out
+    assert "summer_mirror_drain_min_mv = 50.0\n" in printed
+    assert "summer_msb_ua = tap:198.90 dump:164.60\n" in printed
+    assert "gain_stage_cm_mv = in:360.0 out:543.2\n" in printed
+
+
+def test_block_figures_refuse_runs_without_the_gain_stage_figures(monkeypatch, tmp_path):
     from tests.test_characterise import summer_figures
 
     def characterise(channel, codes, folder, header, cells, corner, vdd):
@@ -157,10 +174,8 @@ def test_block_figures_print_the_tap_dac_figures_of_their_own_runs(monkeypatch, 
         return {"corner": corner, "channel": channel}
 
     monkeypatch.setattr(corner, "characterise", characterise)
-    corner.block_figures("long", tmp_path, "header.spice", "cells.spice", "ss", 0.665)
-    printed = capsys.readouterr().out
-    assert "summer_mirror_drain_min_mv = 50.0\n" in printed
-    assert "summer_msb_ua = tap:198.90 dump:164.60\n" in printed
+    with pytest.raises(RuntimeError, match="gain stage"):
+        corner.block_figures("long", tmp_path, "header.spice", "cells.spice", "ss", 0.665)
 
 
 def test_block_figures_refuse_runs_without_the_tap_dac_figures(monkeypatch, tmp_path):
