@@ -331,7 +331,7 @@ table.
        stops the other phase's decision from moving a balance at tap code
        0 (see the failure notes *Error slicer balance follows its recent
        decisions* and *Tap pair at code 0 couples the phases*). The trim
-       DAC's outputs sit at about 2.5 kohm.
+       DAC's outputs sat at about 2.5 kohm then (see X5).
      - The offset bench in CI prints the failed result checks (0, 0 and 1
        of 48 at tt, ss and ff) and the error slicers' hysteresis (0.41 mV
        or less at the slicer input, one step of its bisection). The fine
@@ -353,11 +353,11 @@ table.
 -----------------------------
 
 A review of the released lane, from a clean-clone CI run, its operating
-points and waveforms, the RTL and the routed logic, found ten faults. This
-revision closes the faults of the logic, the benches and the datasheet,
-which are listed in the following table. The faults of the circuits (X5 to
-X7) are closed in the next revision, and X9 and X10 belong to the
-recovered-clock mode, which is not built yet.
+points and waveforms, the RTL and the routed logic, found ten faults. The
+previous revision closed the faults of the logic, the benches and the
+datasheet, and this one closes the faults of the circuits (X5 to X7). They
+are listed in the following table. X9 and X10 belong to the recovered-clock mode, which
+is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -429,25 +429,50 @@ recovered-clock mode, which is not built yet.
        values of the CI run named in the README. ``tests/test_tables.py``
        for the script.
    * - X5
-     - Each offset DAC draws about 125 µA against a 15 µA plan.
+     - Each offset DAC drew about 125 µA against a 15 µA plan.
      - Half the planned power of slicers, latches and DACs.
-     - Not repaired in this revision: the offset DACs go back to 30 µA or
-       less in the next.
-     - Pending as ``fault X5``.
+     - The ladder is 4.5 times its old resistance, and the divider to vss
+       is replaced by a pull-up on each output and a shunt between them,
+       so only the pull-ups carry the common-mode current. Output common
+       mode, full scale and step are unchanged within 0.3%. The threshold
+       DAC uses the same cell, because its hysteresis did not change with
+       the higher impedance. The offset bench skips more decisions after
+       each move, as the DACs settle with 2.3 to 5.0 clock periods.
+     - Each DAC draws 28.0 µA or less at every corner and crossing (probe
+       runs of the netlist, schematic), and the lane bench prints each
+       DAC's current from its own zero-volt source (section 9 of the
+       datasheet). The error slicers' hysteresis read 0.39 mV against 0.38
+       mV on the old DAC (offset bench with ``--memory`` at tt, run by
+       hand). *Trim DACs over their current plan* in the failure notes.
    * - X6
-     - At ss and tap code 0 the summer's tap mirrors leave saturation, so
-       the summer's gain moves with the tap.
-     - The MSB current is 17% short on the dump path.
-     - Not repaired in this revision: N6 and N7 at 12 fins and 100 mV of
-       drain voltage on every mirror at ss, in the next.
-     - Pending as ``fault X6``.
+     - At ss and tap code 0 the summer's tap mirrors sat at 54 mV of drain
+       voltage, out of saturation, so the summer's gain moved with the
+       tap.
+     - The MSB current was 17% short on the dump path.
+     - The dump pair N6 and N7 is 16 fins, half the tap pair, which grew
+       from 24 to 32 fins, and the steering switches are 1.5 times wider,
+       so that the tap tail no longer starves the mirrors at full scale.
+     - Lowest mirror drain 123.9 mV at ss (118.6 mV at code 63), 190.7 mV
+       at tt and 243.3 mV at ff; MSB current 237.5 µA on the dump path and
+       234.0 µA on the tap path at ss; the main pair's current moves by
+       under 1% with the code (summer block runs and the dfe_loop bench at
+       every corner, run by hand, schematic). Every lane and model bench
+       prints the mirror drains and the tap step at codes 0 and 63.
+       *Tap DAC mirrors out of saturation at ss* in the failure notes.
    * - X7
-     - The gain stage's common-mode reference holds 82% of the lane's fins
+     - The gain stage's common-mode reference held 82% of the lane's fins
        and a 30 pF integrator.
      - Area, and an output common mode 0.9 mV inside its limit at ff.
-     - Not repaired in this revision: a reference to the input common mode
-       or a supply fraction with 3 pF or less, in the next.
-     - Pending as ``fault X7``.
+     - The slow loop holds the output common mode at 0.775 of vdd, from a
+       resistor divider, against a comparator of 644 fins and a 2.7 pF
+       integrator. The plan's window of 0.50 to 0.53 V holds at 0.665 V
+       and is read as the same fraction of the supply at 0.7 and 0.735 V,
+       where the summers accept it.
+     - ``make xcc-sweep`` and the crossings' gain-stage sweep meet every
+       limit, with the output common mode 9.6 mV or more inside its
+       window. ``make xcc-startup`` settles within 2 mV by 1.66 µs at ss
+       and 1.54 µs at ff from a discharged integrator. The lane holds
+       13,524 fins and 6.1 pF (datasheet, section 17).
    * - X9
      - The logic has no lock input, no edge slicer and no edge lanes.
      - The recovered-clock mode has nowhere to land.
