@@ -508,6 +508,152 @@ def test_control_counts_f_minus_one_then_f_plus_two_then_loads_f():
     assert not [line for line in upper + loaded if "ones_odd_c0 >" in line]
 
 
+# ----------------------------------------------------------------------------
+# Clock rests
+# ----------------------------------------------------------------------------
+
+LEVEL = {"ck0": ("level", 0.0), "odd": ("level", 0.0)}
+REST = {"ck0": ("rest",), "odd": ("rest",)}
+COUNT = {"ck0": ("count", 0, 0), "odd": ("count", 0, 0)}
+TRIAL = {"ck0": ("trial", "untrimmed", "even", "error"), "odd": ("trial", "untrimmed", "odd")}
+
+
+def pwl_times(lines, name):
+    start = lines.index(f"{name} pwl(")
+    words = []
+    for line in lines[start + 1:]:
+        if line == "+ )":
+            break
+        words += line[2:].split()
+    return [float(word) for word in words[0::2]], words[1::2]
+
+
+def test_settle_rows_rest_all_but_the_last_periods():
+    rows = offset.settle_rows(20, resume=6)
+    assert rows == [REST] * 14 + [LEVEL] * 6
+    assert offset.settle_rows(4, resume=6) == [LEVEL] * 4
+    assert offset.settle_rows(6, resume=6) == [LEVEL] * 6
+
+
+def test_clock_edges_of_a_known_schedule():
+    rows = [TRIAL, REST, REST, LEVEL, LEVEL, COUNT, LEVEL]
+    edges = offset.clock_edges(rows, resume=2)
+    period, start = offset.PERIOD, offset.CLOCK_START
+    assert sorted(edges) == [0, 3, 4, 5, 6]
+    assert edges[0] == start
+    assert edges[5] == pytest.approx(start + 5 * period, abs=1e-20)
+    assert edges[6] - edges[3] == pytest.approx(3 * period, abs=1e-20)
+    # each row keeps its own time, so a read is where the continuous clock puts it
+    for row in edges:
+        for phase in (0, 1):
+            assert offset.read_time(row, phase, edges) == pytest.approx(offset.read_time(row, phase), abs=1e-18)
+    with pytest.raises(OffsetError):
+        offset.read_time(2, 0, edges)
+
+
+@pytest.mark.parametrize("gap", [0, 1])
+def test_a_rest_that_reaches_a_counted_decision_fails(gap):
+    rows = [TRIAL, REST] + [LEVEL] * gap + [COUNT]
+    with pytest.raises(OffsetError):
+        offset.clock_edges(rows, resume=2)
+    assert 3 + gap in offset.clock_edges([TRIAL, REST] + [LEVEL] * (gap + 2) + [COUNT], resume=2)
+
+
+def test_a_rest_that_reaches_a_trial_or_a_plan_row_within_resume_fails():
+    with pytest.raises(OffsetError):
+        offset.clock_edges([REST, LEVEL, TRIAL], resume=2)
+    rows, _ = offset.plan()
+    first = next(row for row, roles in enumerate(rows) if roles["ck0"][0] == "count" and roles["ck0"][1] == 1)
+    shifted = rows[:first - offset.RESUME] + [REST] + rows[first - offset.RESUME + 1:]
+    with pytest.raises(OffsetError):
+        offset.clock_edges(shifted)
+
+
+@pytest.mark.parametrize("rows", [
+    [{"ck0": ("rest",), "odd": ("level", 0.0)}],
+    [{"ck0": ("pause",), "odd": ("pause",)}],
+    [{"ck0": ("level", 0.0)}],
+    [{"ck0": "rest", "odd": "rest"}],
+    [{"ck0": (), "odd": ("rest",)}],
+    ["rest"],
+    [REST, REST],
+    [],
+])
+def test_clock_edges_refuse_a_garbled_schedule(rows):
+    with pytest.raises(OffsetError):
+        offset.clock_edges(rows, resume=2)
+
+
+def test_clock_edges_refuse_too_short_a_resume():
+    with pytest.raises(OffsetError):
+        offset.clock_edges([LEVEL, COUNT], resume=1)
+
+
+def test_pwl_clock_pulses_at_each_edge_and_rests_low_between():
+    rows = [TRIAL, REST, REST, LEVEL, LEVEL]
+    edges = offset.clock_edges(rows, resume=2)
+    lines = offset.clock_sources(edges=edges)
+    period, edge, start = offset.PERIOD, offset.CLOCK_EDGE, offset.CLOCK_START
+    high = period / 2 - edge
+    ck0, levels0 = pwl_times(lines, "vk0 k0 0")
+    ck180, levels180 = pwl_times(lines, "vk1 k1 0")
+    assert ck0[0] == ck180[0] == 0
+    assert len(ck0) == len(ck180) == 1 + 4 * 3
+    assert levels0 == levels180 == ["0"] + ["0", "{vdd}", "{vdd}", "0"] * 3
+    rises = ck0[1::4]
+    assert rises == pytest.approx([start, start + 3 * period, start + 4 * period], abs=1e-20)
+    assert ck0[2] - ck0[1] == pytest.approx(edge, abs=1e-20)
+    assert ck0[3] - ck0[2] == pytest.approx(high, abs=1e-20)
+    # ck180 rises half a period after ck0, from exactly the time at which ck0 falls
+    assert ck180[1::4] == ck0[3::4]
+    assert ck180[1] == pytest.approx(start + period / 2, abs=1e-20)
+    # nothing between the first pulse pair and the next
+    assert ck180[4] < ck0[5] and ck0[5] - ck0[4] > 2 * period
+    assert all(later > earlier for earlier, later in zip(ck0, ck0[1:]))
+    assert all(later > earlier for earlier, later in zip(ck180, ck180[1:]))
+
+
+def test_pwl_clock_refuses_edges_closer_than_a_period_or_none():
+    with pytest.raises(OffsetError):
+        offset.clock_sources(edges={0: 20e-12, 1: 20e-12 + 0.5 * offset.PERIOD})
+    with pytest.raises(OffsetError):
+        offset.clock_sources(edges={0: -1e-12})
+    with pytest.raises(OffsetError):
+        offset.clock_sources(edges={})
+
+
+def test_plan_rests_the_clocks_only_inside_settling():
+    rows, events = offset.plan()
+    edges = offset.clock_edges(rows)
+    resting = [row for row in range(len(rows)) if row not in edges]
+    settles = [*offset.SETTLE, offset.FINAL_SETTLE]
+    assert len(resting) == sum(max(0, count - offset.RESUME) for count in settles)
+    assert all(rows[row] == REST for row in resting)
+    assert not [key for key in events if key[0] in resting]
+    for phase, name in enumerate(offset.PHASES):
+        for count, found in count_rows(rows, name).items():
+            first = found[0][0]
+            assert all(row in edges for row in range(first - offset.RESUME, first + 1))
+    # the clocks rest only while a code moved from a count settles
+    counted = [row for row, roles in enumerate(rows) if roles["ck0"][0] == "count"]
+    assert resting and min(resting) > counted[0] and max(resting) < len(rows) - offset.TRIMMED[1]
+
+
+def test_program_reads_at_the_same_times_with_the_clocks_resting():
+    rows, events = offset.plan()
+    _, stops = offset.program(rows, events, 1)
+    running = [{phase: ("level", 0.0) if role == ("rest",) else role for phase, role in roles.items()}
+               for roles in rows]
+    _, continuous = offset.program(running, events, 1)
+    assert stops == pytest.approx(continuous, abs=1e-18)
+
+
+def test_program_refuses_an_input_move_while_the_clocks_rest():
+    rows = [TRIAL, REST, {"ck0": ("level", 0.004), "odd": ("level", 0.004)}, LEVEL, LEVEL]
+    with pytest.raises(OffsetError):
+        offset.program(rows, {}, 1)
+
+
 def test_program_refuses_a_run_that_does_not_start_at_zero():
     rows, events = offset.plan()
     with pytest.raises(OffsetError):
@@ -688,7 +834,8 @@ class FakeSlicers(offset.Slicers):
     def saved(self):
         return []
 
-    def deck(self, title, subcircuits, copies, stop, control=(), once=False, saved=None, step=offset.MAX_STEP):
+    def deck(self, title, subcircuits, copies, stop, control=(), once=False, saved=None, step=offset.MAX_STEP,
+             edges=None):
         return [f"* {step}", ".control", ".endc"]
 
 
