@@ -594,13 +594,6 @@ COUNTED = 1
 ZERO_SETTLE = 1
 FINAL_SETTLE = 14
 
-# Both bench clocks rest low, the slicers precharged, for all but the last
-# RESUME periods of each settling interval, because a static DFE takes
-# cheap time steps. Each row keeps its own time, so the DACs settle as
-# long as before. RESUME periods, about two DAC time constants, give the
-# kickback's average on the trim nodes time to return ahead of the count.
-RESUME = 6
-
 # bisection ranges and steps at the summer input, before and after trim
 UNTRIMMED = ((-0.064, 0.064), 6)
 TRIMMED = ((-0.020, 0.020), 6)
@@ -635,76 +628,17 @@ SHORTER_STEPS = (4e-12, 3e-12)
 GUESS_STOP = CLOCK_START + 1.6 * PERIOD
 
 
-def clock_sources(start=CLOCK_START, once=False, edges=None):
-    """Bench clocks, both low until ck0 first rises. With once, each gives one pulse and then rests low. With
-    edges, the start of ck0's rising edge by row from clock_edges(), each row's pair is written out as a
-    piecewise-linear source and the rows left out rest low.
+def clock_sources(start=CLOCK_START, once=False):
+    """Bench clocks, both low until ck0 first rises. With once, each gives one pulse and then rests low.
 
     ck180 rises exactly where ck0's fall ends. Written to seven digits, the two corners lay 3e-17 s apart, and
     ngspice cut its step to about 1e-18 s after every such pair and took some twenty steps to grow it back.
     """
     high = PERIOD / 2 - CLOCK_EDGE
-    if edges is not None:
-        return pwl_clock("vk0 k0 0", "vk1 k1 0", [edges[row] for row in sorted(edges)], high)
     period = 1.0 if once else PERIOD
     delay = start + CLOCK_EDGE + high
     return [f"vk0 k0 0 pulse(0 {{vdd}} {start!r} {CLOCK_EDGE!r} {CLOCK_EDGE!r} {high!r} {period!r})",
             f"vk1 k1 0 pulse(0 {{vdd}} {delay!r} {CLOCK_EDGE!r} {CLOCK_EDGE!r} {high!r} {period!r})"]
-
-
-def pwl_clock(first, second, starts, high):
-    """ck0 and ck180 as PWL sources with one pulse each from every start, written to full precision."""
-    if not starts or starts[0] <= 0 or any(later - earlier < PERIOD * (1 - 1e-9)
-                                           for earlier, later in zip(starts, starts[1:])):
-        raise OffsetError("clock edges must be positive and at least a period apart")
-    # ck180 starts from ck0's own fall, the same float, so the corners stay together
-    pulses = {first: [], second: []}
-    for start in starts:
-        for name in (first, second):
-            top = start + CLOCK_EDGE
-            fall = top + high
-            pulses[name] += [f"{start!r} 0", f"{top!r} {{vdd}}", f"{fall!r} {{vdd}}", f"{fall + CLOCK_EDGE!r} 0"]
-            start = fall
-    lines = []
-    for name, points in pulses.items():
-        points = ["0 0", *points]
-        lines.append(f"{name} pwl(")
-        lines += [f"+ {' '.join(points[index:index + 8])}" for index in range(0, len(points), 8)]
-        lines.append("+ )")
-    return lines
-
-
-def clock_edges(rows, resume=RESUME):
-    """Start of ck0's rising edge by row, for every row in which the clocks run.
-
-    A row whose two roles are both ("rest",) has no edges. Every row that is read (a count, a trial, a run or a
-    stair) must follow resume running rows since the last rest, so a rest that would reach into them, or into
-    the row ahead of a count at which the DAC is read, is refused.
-    """
-    if resume < 2:
-        raise OffsetError(f"the clocks must run for two periods or more ahead of a reading, not {resume}")
-    edges, running = {}, resume
-    for row, roles in enumerate(rows):
-        if not isinstance(roles, dict) or set(roles) != set(PHASES):
-            raise OffsetError(f"row {row} does not hold one role for each of {', '.join(PHASES)}")
-        kinds = set()
-        for role in roles.values():
-            if not isinstance(role, tuple) or not role or role[0] not in ROLES:
-                raise OffsetError(f"row {row} holds an unknown role {role!r}")
-            kinds.add(role[0])
-        if "rest" in kinds:
-            if kinds != {"rest"}:
-                raise OffsetError(f"row {row} rests one clock and runs the other")
-            running = 0
-            continue
-        if kinds - {"level"} and running < resume:
-            raise OffsetError(f"row {row} ({', '.join(sorted(kinds))}) comes {running} periods after the clocks "
-                              f"rest, not {resume}")
-        edges[row] = CLOCK_START + row * PERIOD
-        running += 1
-    if not edges:
-        raise OffsetError("the clocks never run")
-    return edges
 
 
 def latch_loads(cells, ending, shifts, tag, written):
@@ -785,21 +719,11 @@ def slicer_copy(cells, number, seed, shifts, cm, written):
 #   ("run", volts)           a decision before a hysteresis trial, checked
 #   ("stair", volts)         a decision of the staircase
 #   ("hold",)                a decision that is not used, input left as it is
-#   ("rest",)                no edges, both clocks low while the DACs settle
 # Events at a pause: ("zero", state), ("step", count) for the slicers read
 # there, ("centre",) to set the hysteresis ranges.
 
-ROLES = ("trial", "count", "level", "run", "stair", "hold", "rest")
-
-
 def rows_of(ck0, odd, count=1):
     return [{"ck0": ck0, "odd": odd} for _ in range(count)]
-
-
-def settle_rows(count, resume=RESUME):
-    """A settling interval of count periods, the clocks resting for all but the last resume of them."""
-    rest = max(0, count - resume)
-    return rows_of(("rest",), ("rest",), rest) + rows_of(("level", 0.0), ("level", 0.0), count - rest)
 
 
 def memory_rows(ck0_trials, odd_trials, length, level, kind):
@@ -846,14 +770,14 @@ def plan(measured=HYSTERESIS_SLICERS, memory=False):
     # trim search and result check, the DACs read a period ahead of each count
     for count in range(TRIM_COUNTS):
         if count:
-            rows += settle_rows(SETTLE[count - 1])
+            rows += rows_of(("level", 0.0), ("level", 0.0), SETTLE[count - 1])
         for phase in (0, 1):
             event(len(rows) - 1, phase, ("dac", count))
         rows += [{"ck0": ("count", count, index), "odd": ("count", count, index)} for index in range(COUNTED)]
         for phase in (0, 1):
             event(len(rows) - 1, phase, ("step", count))
     event(len(rows) - 1, 1, ("zero", 0))
-    rows += settle_rows(FINAL_SETTLE)
+    rows += rows_of(("level", 0.0), ("level", 0.0), FINAL_SETTLE)
 
     # trimmed bisection, in the same order
     steps = TRIMMED[1]
@@ -876,13 +800,8 @@ def plan(measured=HYSTERESIS_SLICERS, memory=False):
     return rows, events
 
 
-def read_time(row, phase, edges=None):
-    """READ_AFTER past a phase's rising edge; with edges, only in a row whose clocks run."""
-    if edges is None:
-        return float(edge_times(CLOCK_START, row + 1)[row] + phase * PERIOD / 2 + READ_AFTER)
-    if row not in edges:
-        raise OffsetError(f"row {row} is read or moves a code, but its clocks rest")
-    return float(edges[row] + CLOCK_EDGE / 2 + phase * PERIOD / 2 + READ_AFTER)
+def read_time(row, phase):
+    return float(edge_times(CLOCK_START, row + 1)[row] + phase * PERIOD / 2 + READ_AFTER)
 
 
 def next_level(role, label):
@@ -977,7 +896,6 @@ def program(rows, events, copies, before=()):
         if role not in (("level", 0.0), ("hold",)) and role[:2] != ("trial", "untrimmed"):
             raise OffsetError(f"a run starts at zero input, so its first row cannot be {role}")
     endings = [tail(number) for number in range(copies)]
-    edges = clock_edges(rows)
     control = list(before)
     for ending in endings:
         for kind, (limits, _) in (("untrimmed", UNTRIMMED), ("trimmed", TRIMMED)):
@@ -1023,7 +941,7 @@ def program(rows, events, copies, before=()):
                         lines += move_input(f"c{number}", (level, level))
                         present[ending] = None if level.startswith("$&") else level
             if lines:
-                blocks.append((read_time(row, phase, edges), lines))
+                blocks.append((read_time(row, phase), lines))
 
     # An aborted transient returns to the control block as if paused, and a
     # resume would run it on from there, so a pause short of its time ends
@@ -1250,10 +1168,9 @@ class Slicers:
         path.write_text("\n\n".join(written.values()) + "\n")
         return path, lines
 
-    def deck(self, title, subcircuits, copies, stop, control=(), once=False, saved=None, step=MAX_STEP,
-             edges=None):
+    def deck(self, title, subcircuits, copies, stop, control=(), once=False, saved=None, step=MAX_STEP):
         lines = [f"* {title}", f".include \"{self.header}\"", f".include \"{subcircuits}\"", "", "vdd vdd 0 {vdd}",
-                 *clock_sources(once=once, edges=edges), "", *copies, "", lane.OPTIONS,
+                 *clock_sources(once=once), "", *copies, "", lane.OPTIONS,
                  f".tran 1p {stop:.6e} 0 {step:.1e}"]
         if saved is not None:
             lines += [".save " + " ".join(f"v({node})" for node in saved[start:start + 8])
@@ -1269,11 +1186,11 @@ class Slicers:
             nodes += [f"xdfe{ending}.{node}" for pair in (*TRIM_OUTPUTS.values(), *SUMMERS.values()) for node in pair]
         return nodes
 
-    def run(self, name, title, stop, control, edges=None):
+    def run(self, name, title, stop, control):
         """The run's log and the step limit that it ran with."""
         path, copies = self.netlist(name)
         for step in (MAX_STEP, *SHORTER_STEPS):
-            lines = self.deck(title, path, copies, stop, control, saved=self.saved(), step=step, edges=edges)
+            lines = self.deck(title, path, copies, stop, control, saved=self.saved(), step=step)
             split = lines.index(".control")
             try:
                 return run_deck(lines[:split] + guess_lines(self.shared, "slicer guesses") + lines[split:], name,
@@ -1321,7 +1238,7 @@ class Slicers:
         rows, events = plan(memory=memory)
         control, stops = program(rows, events, len(self.seeds), self.gain_control())
         log, step = self.run("run", "offset: trim search and balance points in one transient", stops[-1] + 5e-12,
-                             control, clock_edges(rows))
+                             control)
         try:
             check_stops(log, stops)
         except CharacteriseError as error:
