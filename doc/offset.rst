@@ -942,6 +942,13 @@ cannot stand in for it (section 2.3). Without it the bench would take about
 again (three seeds in the earlier runs), which costs the part of each run up
 to that point once more.
 
+Holding both bench clocks low through all but the last 6 periods of each
+settling interval, with every row kept at its own time, was tried at tt and
+ss. It took 19 to 23% off the CPU, because a resting period at 5 ps steps
+still costs about half the Newton iterations of a running one, and at ss it
+moved one final code by one and the even slicers' worst trimmed offset by
+1.8 mV. The clocks therefore run through every period.
+
 The measures that keep the run's CPU down are listed in the following table.
 
 .. list-table::
