@@ -9,8 +9,8 @@ With the 30 uA trim DAC the offset bench skips 85 decisions a seed while the
 DACs settle, and a seed's transient grew from 54 to 129 clock periods. Only
 the settling time is needed there, not the decisions, so both bench clocks
 were held low (slicers precharged) for all but the last 6 periods of each
-settling interval, about two time constants of the odd DAC at ss, which let
-the kickback's average on the trim nodes return before the count. The
+settling interval, two time constants of a one-slicer DAC at ss, so that
+the kickback's average on the trim nodes could return before the count. The
 clocks were written as PWL sources with one pulse pair a running period.
 Every row kept its own time, so every reading and code move stayed at the
 time of the continuous clock, and the DAC read a period ahead of each count
