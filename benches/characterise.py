@@ -1146,7 +1146,7 @@ def tap_deck(header, cells, vdd, modes, ctle_resistance, resistance, balance, st
         "cwop sop 0 {cwire*cscale}", "cwon son 0 {cwire*cscale}",
         *dac("xdaco", "ofo", MID_CODE, "top", "ton"),
         data_slicer("xslo", "sop", "son", "cks180", ("top", "ton"), "do", "dob"),
-        data_slicer("xsld", "sop", "son", "cks180", ("top", "ton"), "dd", "ddb"),
+        data_slicer("xsld", "sop", "son", "cks180", ("0", "0"), "dd", "ddb"),
         "",
         "* slicer clock buffers, and the retiming loads of the odd SR latch",
         *table_clocks(start, stop),

@@ -577,22 +577,23 @@ READ_AFTER = 0.7 * PERIOD
 # Code bits and zero move as 15 ps ramps through the flops' drive.
 CODE_EDGE = 15e-12
 
-# A trim DAC settles into one slicer with a time constant of 2.3 clock
-# periods at tt and 3.0 at ss, and the odd DAC, which also drives the dummy
-# slicer, with 3.8 and 5.0. SETTLE[k] decisions are skipped ahead of count
-# k + 1, more after the large moves of the first steps (16, 8, 4, 2 and 1
-# codes, then 2 to F - 1 and 3 to F + 2). Each is set so that the odd DAC
-# at ss has at most a third of a code left, about as far as the other
-# slicers' decisions move a balance, and the check's three-code bracket
-# absorbs it. Each DAC moves just after its own slicer's counted decision is
-# read, so that decision comes SETTLE[k] + 0.3 periods after the move. Codes
-# do not move before the first count, where only zero settles. The final
-# move, from F + 2 back to F, settles for FINAL_SETTLE periods to 0.12 of a
-# code ahead of the trimmed bisection.
-SETTLE = (20, 16, 13, 9, 6, 9, 11)
+# A trim DAC settles into its slicer with a time constant of 2.3 clock
+# periods at tt and 3.0 at ss (the dummy slicer's trim pair is held off, so
+# the odd DAC carries one slicer as the others do). SETTLE[k] decisions are
+# skipped ahead of count k + 1, more after the large moves of the first
+# steps (16, 8, 4, 2 and 1 codes, then 2 to F - 1 and 3 to F + 2). Each is
+# set for a time constant of 3.2 periods, so that at ss at most a third of a
+# code is left, about as far as the other slicers' decisions move a balance,
+# and the check's three-code bracket absorbs it. Each DAC moves just after
+# its own slicer's counted decision is read, so that decision comes
+# SETTLE[k] + 0.3 periods after the move. Codes do not move before the first
+# count, where only zero settles. The final move, from F + 2 back to F,
+# settles for FINAL_SETTLE periods to 0.12 of a code ahead of the trimmed
+# bisection.
+SETTLE = (13, 10, 8, 6, 4, 6, 7)
 COUNTED = 1
 ZERO_SETTLE = 1
-FINAL_SETTLE = 14
+FINAL_SETTLE = 9
 
 # bisection ranges and steps at the summer input, before and after trim
 UNTRIMMED = ((-0.064, 0.064), 6)
@@ -1077,8 +1078,7 @@ def unsettled(codes, before, at, least_move=4):
     codes, before and at hold one entry a count: the code counted and the DAC's output a period ahead of the first
     decision and at it. The move of a count is judged against the output at the count before it. For a DAC that
     settles with one time constant of tau periods, the share is exp(0.3 / tau) - exp(-0.7 / tau) times what is
-    left at the decision's edge, 0.40 for the 2.3 periods of one slicer at tt and 0.19 for the 5.0 of the odd
-    pair at ss.
+    left at the decision's edge, 0.40 for the 2.3 periods at tt and 0.31 for the 3.0 at ss.
     """
     if not len(codes) == len(before) == len(at) >= 2:
         raise OffsetError("settling needs a code and two outputs for two counts or more")

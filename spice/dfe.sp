@@ -39,11 +39,12 @@ xdact thr5 thr4 thr3 thr2 thr1 thr0 thp thn vdd_dact vss trim_dac
 * ----------------------------------------------------------------------------
 * The threshold DAC drives the error slicer's pair crossed, so that a higher
 * code raises the threshold. The dummy on ck180 matches the clock load of the
-* even data and error slicers.
+* even data and error slicers. Its trim pair is held off, because on the odd
+* DAC it would double that DAC's load and settling time.
 
 xsle  sep sen cks0   tep ten vss vss de  deb  vdd vss strongarm
 xslr  sep sen cks0   trp trn thn thp derr derrb vdd vss strongarm
 xslo  sop son cks180 top ton vss vss do  dob  vdd vss strongarm
-xsld  sop son cks180 top ton vss vss dd  ddb  vdd vss strongarm
+xsld  sop son cks180 vss vss vss vss dd  ddb  vdd vss strongarm
 
 .ends dfe
