@@ -581,16 +581,18 @@ CODE_EDGE = 15e-12
 # periods at tt and 3.0 at ss (the dummy slicer's trim pair is held off, so
 # the odd DAC carries one slicer as the others do). SETTLE[k] decisions are
 # skipped ahead of count k + 1, more after the large moves of the first
-# steps (16, 8, 4, 2 and 1 codes, then 2 to F - 1 and 3 to F + 2). Each is
-# set for a time constant of 3.2 periods, so that at ss at most a third of a
-# code is left, about as far as the other slicers' decisions move a balance,
-# and the check's three-code bracket absorbs it. Each DAC moves just after
-# its own slicer's counted decision is read, so that decision comes
-# SETTLE[k] + 0.3 periods after the move. Codes do not move before the first
-# count, where only zero settles. The final move, from F + 2 back to F,
-# settles for FINAL_SETTLE periods to 0.12 of a code ahead of the trimmed
-# bisection.
-SETTLE = (13, 10, 8, 6, 4, 6, 7)
+# steps (16, 8, 4, 2 and 1 codes, then 2 to F - 1 and 3 to F + 2). The
+# search's are set for a time constant of 3.2 periods, so that at ss at most
+# a third of a code is left, about as far as the other slicers' decisions
+# move a balance. The two counts of the result check settle to about a tenth
+# of a code, because one decision a count reads the bracket, and with six and
+# seven skips one error slicer of 48 at ss read F - 1 the wrong way. Each DAC
+# moves just after its own slicer's counted decision is read, so that
+# decision comes SETTLE[k] + 0.3 periods after the move. Codes do not move
+# before the first count, where only zero settles. The final move, from
+# F + 2 back to F, settles for FINAL_SETTLE periods to 0.12 of a code ahead
+# of the trimmed bisection.
+SETTLE = (13, 10, 8, 6, 4, 9, 11)
 COUNTED = 1
 ZERO_SETTLE = 1
 FINAL_SETTLE = 9
