@@ -89,8 +89,8 @@ because an operating point of the mismatched copy started with balanced
 latches falls back to gmin stepping at about a hundred times the cost. They
 come from a short run of a nominal copy, made once a corner. Two operating
 points with the input at +5 and -5 mV then give each summer's DC gain. The
-transient holds the phases of the following table, 129 clock periods
-(21.5 ns) in all, and 183 with ``--memory``.
+transient holds the phases of the following table, 101 clock periods
+(16.8 ns) in all, and 155 with ``--memory``.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +106,10 @@ transient holds the phases of the following table, 129 clock periods
      - 1
      - Asserted, 32
    * - Trim search and result check
-     - 92
+     - 69
      - Asserted, moved by the search
    * - Codes settle
-     - 14
+     - 9
      - Released, final codes
    * - Trimmed bisection
      - 11
@@ -177,19 +177,19 @@ moves there. The logic itself waits 4 words, 32 clock periods.
      - Decisions skipped (S)
    * - 2nd step (bit 4)
      - 16
-     - 20
+     - 13
    * - 3rd step (bit 3)
      - 8
-     - 16
+     - 10
    * - 4th step (bit 2)
      - 4
-     - 13
+     - 8
    * - 5th step (bit 1)
      - 2
-     - 9
+     - 6
    * - 6th step (bit 0)
      - 1
-     - 6
+     - 4
    * - F - 1
      - 1 or 2
      - 9
@@ -198,23 +198,29 @@ moves there. The logic itself waits 4 words, 32 clock periods.
      - 11
 
 S follows from the DAC's settling. The DAC's outputs sit at 12.2 kohm
-differential (section 2.5), and a code step settles into one slicer with a
-time constant of 2.3 clock periods at tt and 3.0 at ss. The odd DAC also
-drives the dummy slicer and settles slowest, with 3.8 periods at tt and 5.0
-at ss. S is set so that the odd DAC at ss has at most about a third of a
-code left at the decision: S + 0.3 periods is at least 5.0 ln(3m) periods
-for a move of m codes.
+differential (section 2.5), and a code step settles into its slicer with a
+time constant of 2.3 clock periods at tt and 3.0 at ss. The dummy slicer's
+trim pair is held off (its gates on vss), so the odd DAC carries one slicer
+as the others do. When it also drove the dummy, it settled with 3.8 periods
+at tt and 5.0 at ss, and S was 20, 16, 13, 9 and 6 for the search. The
+search's S is set so that a DAC of 3.2 periods has at most about a third of
+a code left at the decision: S + 0.3 periods is at least 3.2 ln(3m) periods
+for a move of m codes. The two counts of the result check keep 9 and 11,
+which leave about a tenth of a code, because one decision a count reads the
+bracket. With 6 and 7 there, one error slicer of 48 at ss read F - 1 the
+wrong way (seed 1, ``benches/offset.py`` at ss, run by hand, schematic).
 
 The bench reads each trim DAC's differential output at the pause a period
 ahead of each count's decision and at that decision's own pause, 0.3 periods
 before and 0.7 after its edge, and prints the largest share of a move of 4
 codes or more made between the two (``trim_unsettled_pct``). For a time
 constant of tau periods that share is exp(0.3 / tau) - exp(-0.7 / tau) times
-the share still left at the edge, which is 0.40 for tau = 2.3, 0.25 for 3.8
-and 0.19 for 5.0. The largest move made in that period, over every count and
-slicer, is listed in the following table (runs of section 4.1), each time at
-an odd slicer, with what it leaves at the edge for the odd DAC's time
-constant.
+the share still left at the edge, which is 0.40 for tau = 2.3 and 0.31 for
+3.0. The largest move made in that period, over every count and slicer, is
+listed in the following table, from runs at tt and ss made while the odd
+DAC still drove the dummy's trim pair and S was longer, each time at an odd
+slicer, with what it leaves at the edge for that DAC's time constant of 3.8
+and 5.0 periods. The present bench read 2.36% at ss (run by hand, above).
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +425,7 @@ slicers at its outputs).
      - 3.0
      -
      -
-   * - Time constant into two slicers, odd DAC (clock periods)
+   * - Time constant into two slicers, as the odd DAC had with the dummy (clock periods)
      - 3.8
      - 5.0
      -
