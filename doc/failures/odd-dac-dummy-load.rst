@@ -36,4 +36,4 @@ by hand, schematic).
 
 Holding the bench clocks low through the settling intervals was tried
 first and took only 19 to 23% off (see *Offset bench clocks rested while
-the DACs settle*).
+the trim DACs settle*).
