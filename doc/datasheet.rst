@@ -822,6 +822,8 @@ cell stand for its area. They are listed in the following table, counted by
 0.15 fF a net left out).
 
 .. include:: area_table.rst
+   :start-after: area table begins
+   :end-before: area table ends
 
 The gain stage's output common mode is held by a fast loop against the Vgs
 of its bias diode and a slow loop that trims the fast one. The slow loop's
