@@ -592,7 +592,11 @@ That reference held 51,968 fins in N15 to N24 and its integrator 30 pF.
 -----------------------
 
 The slow loop compares the mean of the outputs (senses, through R11 and
-R12) with cref, which R14 and R15 set to 0.775 vdd. Both resistors scale
+R12 of 200 kohm) with cref, which R14 and R15 set to 0.775 vdd. R11 and R12
+were 4.4 Mohm at first. The transient decks carry a 100 Mohm shunt on every
+node (rshunt), which then pulled senses 2.2% below the outputs' mean, so the
+loop set the output 12 to 15 mV high in every lane and block run (see the
+design failure note on the gain stage's sense node under a node shunt). Both resistors scale
 with rscale, so only their ratio enters. The comparator is a pair of nmos
 stacks (N15 on senses, N18 on cref) with a pmos mirror (N16, N17) and a
 tail N19 of 0.65 uA. Its output trim integrates on C15 and drives N14,
@@ -699,8 +703,11 @@ offset now only moves the fast loop's level, which the slow loop trims.
 ~~~~~~~~~
 
 The R1 sweep (``make xcc-sweep JOBS=3``, schematic, 60 runs with no
-mismatch and seeds 1 to 4) met every limit at every point. It took 4,397
-CPU s of user time and 24 min 56 s of wall time with three runs at once.
+mismatch and seeds 1 to 4, on the cell with R11 and R12 at 200 kohm and
+the summers of this revision) met every limit at every point. It took
+3,654 CPU s and 21 min 30 s of wall time with three runs at once, beside
+``make crossings``. A first run with R11 and R12 at 4.4 Mohm met every
+limit as well (3,882 CPU s).
 The results are given in the following table. Each row holds the four runs
 of one seed at one corner (rscale 0.8 and 1.2, input common mode 0.34 and
 0.38 V). Hysteresis and compression are the largest of each row, the
@@ -725,181 +732,183 @@ margins, Vds1 and bandwidth the least.
      - tt
      - 543.1 to 543.3
      - 14.6
-     - 153.8
-     - 31.9
-     - 0.73
-     - 182.2
-     - 0.028 to 0.033
+     - 157.8
+     - 36.1
+     - 0.68
+     - 182.1
+     - 0.028 to 0.032
      - 0.31
-     - 19.9
+     - 20.3
    * - none
      - ss
      - 517.5 to 518.0
      - 12.0
-     - 119.8
-     - 41.9
-     - 0.73
-     - 138.7
+     - 125.0
+     - 41.7
+     - 0.69
+     - 138.6
      - 0.033 to 0.051
      - 0.44
-     - 21.2
+     - 21.8
    * - none
      - ff
      - 569.9 to 570.0
      - 15.8
-     - 197.8
-     - 13.4
-     - 0.54
-     - 212.6
+     - 199.7
+     - 19.4
+     - 0.50
+     - 212.7
      - 0.027 to 0.029
      - 0.24
-     - 17.6
+     - 18.0
    * - 1
      - tt
      - 544.9 to 545.1
      - 12.8
-     - 155.5
-     - 30.2
-     - 0.75
-     - 183.9
+     - 159.5
+     - 34.3
+     - 0.69
+     - 183.8
      - 0.027 to 0.032
      - 0.33
-     - 19.8
+     - 20.3
    * - 1
      - ss
      - 519.4 to 520.0
      - 10.0
-     - 121.2
-     - 40.1
-     - 0.78
-     - 140.4
-     - 0.033 to 0.049
-     - 0.45
-     - 21.2
+     - 126.6
+     - 39.8
+     - 0.74
+     - 140.3
+     - 0.032 to 0.049
+     - 0.46
+     - 21.8
    * - 1
      - ff
      - 571.6 to 571.7
      - 14.1
-     - 199.4
-     - 11.9
-     - 0.55
-     - 214.6
-     - 0.027 to 0.029
+     - 201.3
+     - 17.9
+     - 0.50
+     - 214.7
+     - 0.027 to 0.028
      - 0.25
-     - 17.6
+     - 18.0
    * - 2
      - tt
      - 545.3 to 545.5
      - 12.4
-     - 155.9
-     - 29.7
-     - 0.79
-     - 184.5
+     - 159.9
+     - 33.9
+     - 0.75
+     - 184.4
      - 0.027 to 0.032
      - 0.34
-     - 19.8
+     - 20.3
    * - 2
      - ss
      - 519.8 to 520.4
      - 9.6
-     - 121.5
-     - 39.6
-     - 0.77
-     - 140.9
+     - 126.9
+     - 39.4
+     - 0.73
+     - 140.7
      - 0.032 to 0.048
      - 0.47
-     - 21.2
+     - 21.8
    * - 2
      - ff
      - 572.1 to 572.2
      - 13.6
-     - 199.8
-     - 11.5
-     - 0.59
-     - 215.0
+     - 201.8
+     - 17.4
+     - 0.56
+     - 215.1
      - 0.027 to 0.028
-     - 0.26
-     - 17.6
+     - 0.27
+     - 18.0
    * - 3
      - tt
      - 544.0 to 544.1
      - 13.8
-     - 154.5
-     - 30.9
-     - 0.76
-     - 180.3
-     - 0.028 to 0.032
+     - 158.5
+     - 35.2
+     - 0.71
+     - 180.2
+     - 0.027 to 0.032
      - 0.33
-     - 19.9
+     - 20.3
    * - 3
      - ss
      - 517.6 to 517.8
      - 12.2
-     - 119.7
-     - 41.8
-     - 0.77
-     - 136.2
+     - 124.9
+     - 41.5
+     - 0.72
+     - 136.0
      - 0.033 to 0.051
      - 0.44
-     - 21.2
+     - 21.8
    * - 3
      - ff
      - 571.0 to 571.0
      - 14.8
-     - 198.7
-     - 12.5
-     - 0.59
+     - 200.6
+     - 18.5
+     - 0.54
      - 211.2
      - 0.027 to 0.029
      - 0.26
-     - 17.6
+     - 18.0
    * - 4
      - tt
      - 543.8 to 544.0
      - 13.9
-     - 154.4
-     - 31.2
-     - 0.74
-     - 179.6
+     - 158.4
+     - 35.3
+     - 0.69
+     - 179.5
      - 0.028 to 0.033
      - 0.33
-     - 19.9
+     - 20.3
    * - 4
      - ss
-     - 518.1 to 518.7
-     - 11.3
-     - 120.3
-     - 41.2
-     - 0.79
-     - 136.4
+     - 518.1 to 518.6
+     - 11.4
+     - 125.5
+     - 41.0
+     - 0.73
+     - 136.3
      - 0.033 to 0.051
-     - 0.44
-     - 21.2
+     - 0.45
+     - 21.8
    * - 4
      - ff
      - 570.5 to 570.6
      - 15.2
-     - 198.3
-     - 12.8
-     - 0.54
-     - 209.6
+     - 200.3
+     - 18.9
+     - 0.51
+     - 209.7
      - 0.027 to 0.029
      - 0.26
-     - 17.6
+     - 18.0
 
 The output common mode keeps 9.6 mV or more inside its window, least at ss
-with seed 2. The summers' tails keep 119.7 mV or more, least at ss and
+with seed 2. The summers' tails keep 124.9 mV or more, least at ss and
 rscale 0.8, where the common mode is lowest against the supply. Their input
-pairs keep 11.5 mV or more over vdssat, least at ff and rscale 1.2, where
-it is highest. The largest hysteresis is 0.79 mV, Vds1 at 150 mV of output
-at ss is 136.2 mV or more, and the least bandwidth is 17.6 GHz. The stage
-draws 0.593 to 0.941 mA over the sweep (X3 at rest, i(vdd)).
+pairs keep 17.4 mV or more over vdssat, least at ff and rscale 1.2, where
+it is highest. The largest hysteresis is 0.75 mV, Vds1 at 150 mV of output
+at ss is 136.0 mV or more, and the least bandwidth is 18.0 GHz. The stage
+draws 0.593 to 0.984 mA over the sweep (X3 at rest, i(vdd)).
 
 The xcc step of ``benches/crossings.py`` (its function ``xcc``, called for
 the five crossings three at a time, schematic, no mismatch) met every limit
 at both input common modes. It took 690 CPU s and 4 min 35 s of wall time.
 The results are given in the following table, each row the worst of the two
-input common modes.
+input common modes. ``make crossings`` on the cell with R11 and R12 at 200
+kohm read the same output common modes and margins, and hysteresis of 1.05,
+0.39, 0.69, 0.69 and 0.46 mV.
 
 .. list-table::
    :header-rows: 1
