@@ -10,7 +10,8 @@ high passives, and the fast process with 0 C, the high supply and the low
 passives. Some references of the lane lean on that pairing. The CTLE sets its
 current against the Vsg of one device, whose process and temperature terms
 cancel where slow meets hot. The gain stage did the same with the Vgs of one
-device until its reference was replaced by a weighted pair (section 3). The crossings
+device, then with a weighted pair (section 3), until its slow loop took a
+fraction of the supply as its reference (section 1.1). The crossings
 below pair process, temperature, supply and passives otherwise. They are not
 sign-off corners and carry no row of their own. The specification's rows
 are read against them to show where the design leans on the pairing.
@@ -48,6 +49,76 @@ for a locked corner. The block runs and the lane bench are given the
 crossing's process as their corner name, because the block figures take a
 temperature label from a locked corner. Every simulation uses the
 crossing's own header.
+
+1.1 Run on the present cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings JOBS=3`` ran on commit b041961, with the trim DACs of 30 uA
+or less, the summer's resized tap path and the gain stage's reference at
+0.775 of vdd (schematic). It took 2,984 CPU s and 19 min 22 s of wall time
+beside ``make xcc-sweep``, and every figure met its row. A first run on the
+same cells with R11 and R12 of xcc_amp at 4.4 Mohm and the slicer balance
+searched over -0.3 to 0.3 V stopped at ff_passives_high (see the design
+failure note on the gain stage's sense node under a node shunt). The dummy
+slicer's trim pair was turned off after this run, which the lane runs below
+do not include. The figures of the decks and of the vcm_ref start-up are
+listed in the following table.
+
+================  ================  ===================  ====================  =========================  ===========
+Crossing          Return loss (dB)  Peaking code 0 (dB)  Peaking code 63 (dB)  vcm_ref within 10 mV (ms)  vcm_ref (V)
+================  ================  ===================  ====================  =========================  ===========
+ss_cold           12.23             0.81                 19.00                 4.25                       0.450
+ff_hot_low        14.46             0.28                 14.11                 2.83                       0.450
+ss_passives_low   14.48             0.25                 12.49                 2.83                       0.450
+ss_review         13.32             0.32                 13.32                 2.83                       0.450
+ff_passives_high  12.16             0.87                 21.52                 4.96                       0.498
+================  ================  ===================  ====================  =========================  ===========
+
+The gain stage sweep's figures are listed in the following table, each the
+worse of the two input common modes. The output common mode is read against
+0.50 to 0.53 V at 0.665 V and the same fraction of the supply at 0.735 V.
+
+================  ====  ==============  ==================  ================  ===============  ===================  =========  =============
+Crossing          Gain  Output CM (mV)  Inside window (mV)  Compression (dB)  Hysteresis (mV)  Vds1 at 150 mV (mV)  Loop gain  Limits missed
+================  ====  ==============  ==================  ================  ===============  ===================  =========  =============
+ss_cold           1.82  516.1 to 516.1  13.9                0.36              1.05             157                  0.034      none
+ff_hot_low        1.56  517.5 to 517.5  12.5                0.40              0.39             142                  0.047      none
+ss_passives_low   1.50  518.0 to 518.0  12.0                0.44              0.69             139                  0.051      none
+ss_review         1.50  518.0 to 518.0  12.0                0.44              0.69             139                  0.051      none
+ff_passives_high  1.92  569.9 to 569.9  15.8                0.23              0.46             213                  0.028      none
+================  ====  ==============  ==================  ================  ===============  ===================  =========  =============
+
+The block runs' main figures on the long channel are listed in the
+following table.
+
+================  =========================  =========================  =====================  ================  ===================  ========================  =======
+Crossing          CTLE code 55 peaking (dB)  Gain stage at 10 MHz (dB)  Summer at 10 MHz (dB)  Tap code 63 (mV)  Threshold span (mV)  Clock to Q at 20 mV (ps)  CPU (s)
+================  =========================  =========================  =====================  ================  ===================  ========================  =======
+ss_cold           15.90                      5.23                       2.74                   140.1             492                  34.1                      46
+ff_hot_low        11.36                      4.14                       1.46                   107.6             525                  25.7                      48
+ss_passives_low   10.10                      3.49                       -0.47                  95.6              459                  35.7                      44
+ss_review         10.93                      3.49                       -0.47                  95.7              453                  36.3                      44
+ff_passives_high  18.11                      6.14                       4.48                   161.5             606                  21.0                      44
+================  =========================  =========================  =====================  ================  ===================  ========================  =======
+
+The lane's figures are listed in the following table. Every run compared
+its bits with no error and trained in 25.79 us. The summer eye is lowest
+at ss_passives_low (70.8 mV against the 40 mV of the specification's
+slow-corner row), and the model's height agrees within 12.5%.
+
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
+Crossing          Channel  Errors  Bits  Summer eye (mV)  Model height (%)  Model width (%)  CTLE, tap, threshold  Energy (pJ/bit)  CPU (s)
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
+ss_cold           long     0       528   183.4            11.3              2.0              53, 0, 52             0.287            297
+ss_cold           short    0       536   244.9            4.3               4.6              56, 1, 49             0.286            286
+ff_hot_low        long     0       528   115.6            12.5              2.9              55, 0, 43             0.451            308
+ss_passives_low   long     0       528   70.8             8.8               2.9              55, 1, 40             0.403            279
+ss_review         long     0       528   85.7             7.1               2.1              55, 0, 41             0.404            285
+ff_passives_high  long     0       528   300.1            1.7               1.4              52, 0, 52             0.395            360
+ff_passives_high  short    0       536   313.4            11.6              1.9              57, 0, 51             0.394            351
+================  =======  ======  ====  ===============  ================  ===============  ====================  ===============  =======
+
+Sections 2 to 6 report the earlier runs, on cells before these repairs.
 
 Two runs of ``benches/crossings.py``, the script behind ``make crossings``,
 are reported. The first ran on the cells as they stood before the crossings
@@ -251,6 +322,7 @@ CTLE peaking short of 12 dB with low passives      fixed in ctle_stage
 Gain stage output common mode at crossed corners   fixed in xcc_amp
 Stage gains fall with the resistor spread          open, row met, the fix belongs in dfe_summer
 Model eye high on the long channel at ss_cold      fixed in the model
+Gain stage sense node under a node shunt           fixed in xcc_amp and the block runs
 =================================================  ==========================================
 
 At the crossings, the gain stage's output common mode (ss_cold and
