@@ -128,23 +128,25 @@ The release check, `signoff run signoff/lane.toml --release`, was not run on thi
 
 Longer sweeps are make targets, run by hand, whose results are recorded here and in the documents named. Every figure below comes from the schematic netlists.
 
-`make crossings` runs each block's shortest bench and the lane at five crossings of process, temperature, supply and passives that the locked corners leave out (`doc/crossings.rst`). The lane carried PRBS on trained codes at every crossing, with the results listed in the following table (run by hand before the front-end offset step was added to training and before the gain stage gained its second common-mode loop).
+`make crossings` runs each block's shortest bench and the lane at five crossings of process, temperature, supply and passives that the locked corners leave out (`doc/crossings.rst`). On the repaired cells (commit b041961, `make crossings JOBS=3`, 2,984 CPU s) every figure met its row, and the lane carried PRBS on trained codes at every crossing, with the results listed in the following table. The dummy slicer's trim pair was turned off after this run.
 
-| Crossing | Process, temp, vdd, rscale, cscale | Channel | Errors in bits | Summer eye (mV) | Model against transistors (%) |
-|---|---|---|---|---|---|
-| ss_cold | ss, 0 C, 0.665 V, 1.2, 1.1 | long / short | 0 in 520 / 0 in 528 | 157.9 / 213.6 | 59.3 / 5.1 |
-| ff_hot_low | ff, 105 C, 0.665 V, 0.8, 0.9 | long | 0 in 520 | 157.6 | 15.8 |
-| ss_passives_low | ss, 105 C, 0.665 V, 0.8, 0.9 | long | 0 in 520 | 73.3 | 18.7 |
-| ss_review | ss, 105 C, 0.665 V, 0.8, 1.1 | long | 0 in 520 | 77.7 | 19.9 |
-| ff_passives_high | ff, 0 C, 0.735 V, 1.2, 1.1 | long / short | 0 in 520 / 0 in 528 | 426.4 / 388.0 | 3.0 / 8.7 |
+| Crossing | Process, temp, vdd, rscale, cscale | Channel | Errors in bits | Summer eye (mV) | Model against transistors (%) | Gain stage output CM (mV), inside its window |
+|---|---|---|---|---|---|---|
+| ss_cold | ss, 0 C, 0.665 V, 1.2, 1.1 | long / short | 0 in 528 / 0 in 536 | 183.4 / 244.9 | 11.3 / 4.3 | 516.1, 13.9 |
+| ff_hot_low | ff, 105 C, 0.665 V, 0.8, 0.9 | long | 0 in 528 | 115.6 | 12.5 | 517.5, 12.5 |
+| ss_passives_low | ss, 105 C, 0.665 V, 0.8, 0.9 | long | 0 in 528 | 70.8 | 8.8 | 518.0, 12.0 |
+| ss_review | ss, 105 C, 0.665 V, 0.8, 1.1 | long | 0 in 528 | 85.7 | 7.1 | 518.0, 12.0 |
+| ff_passives_high | ff, 0 C, 0.735 V, 1.2, 1.1 | long / short | 0 in 528 / 0 in 536 | 300.1 / 313.4 | 1.7 / 11.6 | 569.9, 15.8 |
 
-Three things failed at the crossings. The CTLE's peaking at code 63 fell to 11.42 dB at ss_passives_low, and the capacitor bank was enlarged (12.49 dB there now, 16.26 dB or more at the locked corners). The gain stage's output common mode leaves its 0.50 to 0.53 V window at ss_cold (570 mV, with 1.46 dB of compression) and at ff_hot_low (446 mV), because its common-mode reference follows the thresholds, whose process and temperature terms cancel only at the locked corners. With the second common-mode loop it read 567 mV with 1.51 dB and 3.9 mV of hysteresis at ss_cold and 453 mV at ff_hot_low. That loop's reference is now a weighted difference of a pmos stack and a weakly inverted nmos diode, set by resistor ratios, and the gain stage's sweep alone at those crossings read 511.8 mV (at most 0.33 dB, 1.40 mV of hysteresis) and 513.4 mV (0.37 dB), and 518.6 to 520.1 mV at tt, ss and ff (run by hand, schematic, `doc/xcc.rst`). At ss_cold the model's eye on the long channel was 59.3% above the transistors', from the second CTLE stage's common-mode limit after long runs. The model now carries that limit as a state, with its depth and time constant fitted from a droop run of the front end at every corner and channel mode, and a rerun of both ss_cold lanes read 9.3% on the long channel (164.4 mV on the transistors) and 6.7% on the short (210.7 mV), where the model without the state read 54.3% on the same long run (`benches/crossings.py --only lanes --crossings ss_cold`, run by hand on the cells before the new gain-stage reference and the slicer, summer and trim DAC changes, schematic). The stage gains fall with low resistors (60% of the long channel's eye is lost from ss to ss_review), but the eye stays at 73 mV or more, over the 40 mV of the specification's slow-corner row.
+A first run on the same cells stopped at ff_passives_high. The gain stage's slow loop sensed its outputs through 4.4 Mohm, against which the 100 Mohm node shunt of every transient deck lifted the output common mode by 12 to 15 mV, and the error slicer's balance at threshold code 0 lay beyond the block runs' -0.3 V search end (`doc/failures/xcc-sense-shunt.rst`). Earlier runs on older cells found the CTLE's peaking short at ss_passives_low (capacitor bank enlarged), the gain stage's output common mode out of its window at ss_cold and ff_hot_low (its reference is now a supply fraction), and the model's eye 59.3% high at ss_cold (the model now carries the second CTLE stage's common-mode droop); `doc/crossings.rst` keeps their tables. The stage gains fall with low resistors, but the summer eye stays at 70 mV or more, over the 40 mV of the specification's slow-corner row.
 
 `make loss-sweep` trains the RTL against the model over channels from 2 to 40 dB at 6 GHz in both modes at tt and ss, on ladders fitted with the long route's loss terms scaled and its delay kept, and on the long route twice in series (31.95 dB, 2 ns; model, run by hand on the sources of a22bf84, `doc/loss_sweep.png`). Every point ended training done. The margins meet 15 mV and 0.2 UI up to 30 dB in the short mode and up to 26 dB in the long mode, at tt and ss alike. Beyond that, training first ends with no flag on margins below the specification's or an eye closed at 1e-12 (the short mode at 32 and 34 dB, the long mode at 28 and 30 dB), and then with ctle_fail (from 36 dB in the short mode and 32 dB in the long mode). The long route twice ends with ctle_fail in the long mode and with no flag on a closed eye in the short mode. A training with no flag therefore does not prove margin on such a channel, because the CTLE check counts at about 1e-3 (`doc/failures/loss-sweep-sampling-phase.rst`, datasheet section 8). `make margin-scan` gives the margin and bathtub against sampling phase at ss (`doc/margin_scan.png`, 0.91 and 0.81 UI wide at 15 mV on the short and long channels), and `make training-trace` the codes of one training at tt (`doc/training_trace.png`, run by hand at 6e8a75a). The datasheet, sections 7, 8 and 14, gives their tables.
 
 `make start-polarity` trains at tt and runs 150 UI of the lane's PRBS window starting on a one and, inverted, on a zero (review R6). On the long channel both gave 0 errors in 133 bits with the pads' offset from the bits sent at -1.87 and +1.87 mV; on the short channel 0 errors in 132 bits with -0.20 and +0.20 mV (run by hand at b680803, schematic). The offset is the constant of a fit of the pads to the bits sent, because the window's mean (11.8 and 14.0 mV) follows its unbalanced ones and zeros (`doc/failures/lane-pad-window.rst`).
 
-`make xcc-technique` compares the gain stage with its cascode gates on a fixed bias at the same current and load (`doc/xcc.rst`, run by hand). The cross connection adds 3.5 to 4.3% of gain and 30 to 44% of bandwidth (23.4 against 16.8 GHz at tt, 21.3 against 14.8 GHz at ss), and at equal gain 40 to 53% of bandwidth for 6 to 9% more current. Its loop gain stays at 0.03 to 0.05: at the 120 mV floor on the input devices it cannot exceed about 0.1 at equal gain, and the variants that raised it gave less than 0.05 dB at 6 GHz (`doc/failures/xcc-loop-gain.rst`). `make xcc-sweep` with four mismatch seeds moved the output common mode out of its window in 37 of 48 runs on the cell with one common-mode loop. The cell now has a second, slow loop on stacked devices: over the runs with no mismatch and with seeds 1 and 2 (36 runs in transient, called from the sweep's own code) every limit held, with the output common mode at 505.8 to 526.1 mV and hysteresis at 0.59 mV at most, and seeds 3 and 4 read 507.3 to 525.6 mV at their operating points (runs by hand, `doc/failures/xcc-cm-mismatch.rst`). A run of the sweep now takes about 3.5 CPU minutes, so the whole target takes about 3.5 CPU hours. At the crossings ss_cold and ff_hot_low the common mode still leaves its window (567 and 453 mV), and at ss_cold the slow loop raises the hysteresis to 3.9 mV (`doc/failures/crossing-xcc-output-cm.rst`).
+`make xcc-technique` compares the gain stage with its cascode gates on a fixed bias at the same current and load (`doc/xcc.rst`, run by hand on an earlier cell). The cross connection adds 3.5 to 4.3% of gain and 30 to 44% of bandwidth (23.4 against 16.8 GHz at tt, 21.3 against 14.8 GHz at ss), and at equal gain 40 to 53% of bandwidth for 6 to 9% more current. Its loop gain stays at 0.03 to 0.05 (`doc/failures/xcc-loop-gain.rst`).
+
+The gain stage's output common mode is held by a fast loop against the Vgs of its bias diode and a slow loop that trims it against 0.775 of vdd, a resistor ratio (comparator 644 fins, trim device 96 fins, integrator 2.7 pF). The plan's window of 0.50 to 0.53 V is stated at 0.665 V, and at 0.7 and 0.735 V the sweep reads it as the same fraction of the supply, where the summers' tails keep 100 mV and their input pairs stay in saturation (both printed and checked at every point). `make xcc-sweep JOBS=3` (60 runs over tt, ss and ff, rscale 0.8 and 1.2, input common modes of 0.34 and 0.38 V, no mismatch and seeds 1 to 4; 3,654 CPU s, run by hand at b041961) met every limit, with the output common mode at 543.1 to 545.5 mV at tt, 517.5 to 520.4 mV at ss and 569.9 to 572.2 mV at ff, 9.6 mV or more inside its window (ss, seed 2), hysteresis 0.75 mV at most, Vds1 at 150 mV 136.0 mV or more, compression 0.47 dB at most and bandwidth 18.0 GHz or more. `make xcc-startup` starts the stage from a discharged integrator and settled within 2 mV by 1.66 µs at ss and 1.54 µs at ff (run by hand at b041961). The earlier reference, a weighted difference of a pmos stack and an nmos diode, held 51,968 fins and a 30 pF integrator (`doc/failures/crossing-xcc-output-cm.rst`, `doc/xcc.rst` section 5).
 
 ## Start-up
 
@@ -168,7 +170,8 @@ The bit-by-bit model is the package `model/bitmodel`, and it imports nothing fro
     make crossings     # short benches and lanes at the crossed corners (JOBS=2 runs at once)
     make start-polarity  # lane runs starting on a one and on a zero at tt
     make offset        # slicer and front-end offsets over 16 mismatch seeds at tt, ss and ff
-    make xcc-sweep     # gain stage hysteresis sweep over corners, rscale and mismatch seeds
+    make xcc-sweep     # gain stage hysteresis sweep over corners, rscale and mismatch seeds (JOBS at once)
+    make xcc-startup   # gain stage's slow loop from a discharged integrator at ss and ff
     make xcc-technique # gain stage against the same stage with fixed cascode gates
     make margin-scan   # model margin and bathtub against sampling phase at ss, both modes
     make training-trace  # codes of one RTL training against the model at tt, long channel
