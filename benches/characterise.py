@@ -30,6 +30,11 @@ CLOCK_EDGE = 15e-12
 DATA_EDGE = 20e-12
 DRIVER_CM = stimulus.DRIVER_CM
 
+# The droop run's tap gates are held through the drive of a latch output. From
+# ideal sources their branch currents stopped the run at its first steps at ff
+# (time step too small on vtn), as ideal code sources once stopped the lane.
+TAP_DRIVE = 2.2e3
+
 # operating-point common modes that the later decks drive their blocks at
 COMMON_MODES = ("gain_in", "summer_out")
 
@@ -690,7 +695,8 @@ def droop_deck(channel, code, header, cells):
         "",
         "* front end, the gain stage loaded by both summers",
         f"xfe inp inn iref {code_nodes('ctle')} gp gn ibe ibo vdd 0 frontend",
-        "vtp tapp 0 {vdd}", "vtn tapn 0 0",
+        "vtp tapq 0 {vdd}", "vtn tapm 0 0",
+        f"rtp tapq tapp {TAP_DRIVE:g}", f"rtn tapm tapn {TAP_DRIVE:g}",
         f"xsume gp gn tapp tapn {code_nodes('tap')} zero sep sen ibe vdd 0 dfe_summer",
         f"xsumo gp gn tapp tapn {code_nodes('tap')} zero sop son ibo vdd 0 dfe_summer",
         *[f"cw_{node} {node} 0 {{cwire*cscale}}" for node in ("sep", "sen", "sop", "son")],
