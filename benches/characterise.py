@@ -1108,6 +1108,15 @@ def latch_loads(demux, outputs):
     return lines + [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in sorted(local)]
 
 
+def gain_stage_at_rest(modes, ctle_resistance):
+    """The bias cell and the gain stage at zero differential, driven at the CTLE's output common mode."""
+    return ["* gain stage at zero differential, driven at the CTLE's output common mode",
+            f"vgp gpx 0 {modes['gain_in']:.6f}", f"vgn gnx 0 {modes['gain_in']:.6f}",
+            f"rgp gpx gip {{{ctle_resistance}*rscale}}", f"rgn gnx gin {{{ctle_resistance}*rscale}}",
+            "xbias iref ibc1 ibc2 ibx ibe ibo vdd 0 bias",
+            "xgain gip gin gp gn ibx vdd 0 xcc_amp"]
+
+
 def tap_deck(header, cells, vdd, modes, ctle_resistance, resistance, balance, start):
     """Odd data slicer fed alternating signs, its SR latch driving the even summer's tap; summer input at zero.
 
@@ -1130,11 +1139,7 @@ def tap_deck(header, cells, vdd, modes, ctle_resistance, resistance, balance, st
     lines += [
         "vc_zero zero 0 0",
         "",
-        "* gain stage at zero differential, driven at the CTLE's output common mode",
-        f"vgp gpx 0 {modes['gain_in']:.6f}", f"vgn gnx 0 {modes['gain_in']:.6f}",
-        f"rgp gpx gip {{{ctle_resistance}*rscale}}", f"rgn gnx gin {{{ctle_resistance}*rscale}}",
-        "xbias iref ibc1 ibc2 ibx ibe ibo vdd 0 bias",
-        "xgain gip gin gp gn ibx vdd 0 xcc_amp",
+        *gain_stage_at_rest(modes, ctle_resistance),
         "",
         "* even summer with its slicers, its tap from the odd data slicer",
         f"xsume gp gn do dob {code_nodes('tap')} zero sep sen ibe vdd 0 dfe_summer",
@@ -1189,11 +1194,7 @@ def summer_op_deck(header, cells, vdd, modes, ctle_resistance):
         "vc_zero zero 0 0",
         "vtp tapp 0 {vdd}", "vtn tapn 0 0",
         "",
-        "* gain stage at zero differential, driven at the CTLE's output common mode",
-        f"vgp gpx 0 {modes['gain_in']:.6f}", f"vgn gnx 0 {modes['gain_in']:.6f}",
-        f"rgp gpx gip {{{ctle_resistance}*rscale}}", f"rgn gnx gin {{{ctle_resistance}*rscale}}",
-        "xbias iref ibc1 ibc2 ibx ibe ibo vdd 0 bias",
-        "xgain gip gin gp gn ibx vdd 0 xcc_amp",
+        *gain_stage_at_rest(modes, ctle_resistance),
         f"xsume gp gn tapp tapn {code_nodes('tap')} zero sep sen ibe vdd 0 dfe_summer",
         "",
         OPTIONS,

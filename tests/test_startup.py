@@ -27,15 +27,20 @@ def stand_in(top, bottom):
             f"r3 vdd vcm_ref {top}\nr4 vcm_ref vss {bottom}\n.ends\n")
 
 
-def run(folder, cells):
+def run_deck(deck, folder, cells, header=HEADER):
+    """One batch run of a start-up deck in folder, on its header and the cells given (none when cells is None)."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(HEADER)
+    (folder / "header.spice").write_text(header)
     if cells is not None:
         (folder / "cells.spice").write_text(cells)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment, capture_output=True,
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=120)
     return done.stdout + done.stderr
+
+
+def run(folder, cells):
+    return run_deck(DECK, folder, cells)
 
 
 def figure(log, name):

@@ -3,13 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.test_startup import figure, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "xcc_startup.sp"
@@ -33,19 +33,7 @@ def stand_in(tau, fraction=0.75):
 
 
 def run(folder, cells):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(HEADER)
-    if cells is not None:
-        (folder / "cells.spice").write_text(cells)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    return done.stdout + done.stderr
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
-    return float(found[-1]) if found else None
+    return run_deck(DECK, folder, cells, HEADER)
 
 
 @pytest.mark.parametrize("tau", [0.2e-6, 0.5e-6])
