@@ -349,7 +349,7 @@ mode and start together, and the training time runs from reset release, that
 write included. The host must not start the first training before vcm_ref
 has settled, at least 6 ms after power-up (section 11). Training runs the
 steps of the following table in a fixed order. The cycles come from every
-model bench of the clean-clone CI run of commit 6e8a75a (model, RTL in
+model bench of the clean-clone CI run of commit 38cd66b (model, RTL in
 Icarus against the block runs of each corner), which gave the same counts
 at every corner and on both channels.
 
@@ -395,8 +395,8 @@ clear, the codes of the failed step left readable. The training trace of
 ``doc/training_trace.png`` shows the codes against time.
 
 The trace below comes from ``make training-trace`` (RTL in Icarus against
-the model of the tt block runs, long channel, run by hand at commit
-6e8a75a). Training ended at 25.79 µs with CTLE 55, tap 0, threshold 53 and
+the model of the tt block runs, long channel, run by hand on the sources of
+commit 38cd66b). Training ended at 25.79 µs with CTLE 54, tap 0, threshold 50 and
 trims 32, 32 and 34. The
 threshold visits each CTLE code's ones' level and then scans below it, and
 in the front-end step it follows the zeros' level before it returns.
@@ -556,7 +556,7 @@ from the termination to the demultiplexer outputs, the clock buffers and
 dividers included, and leaves out the logic and the bench's own sources.
 Each block's share is read through a zero-volt source in its supply in
 ``spice/lane.sp``. The figures are listed in the following table (schematic,
-clean-clone CI run of commit 6e8a75a, pJ per bit, short channel / long
+clean-clone CI run of commit 38cd66b, pJ per bit, short channel / long
 channel).
 
 .. list-table::
@@ -568,35 +568,71 @@ channel).
      - ss
      - ff
    * - Front end
-     - 0.2139 / 0.2147
-     - 0.1575 / 0.1585
-     - 0.3082 / 0.3089
+     - 0.1986 / 0.1993
+     - 0.1503 / 0.1510
+     - 0.2808 / 0.2815
    * - DFE
-     - 0.2111 / 0.2115
-     - 0.1592 / 0.1593
-     - 0.2904 / 0.2906
+     - 0.1839 / 0.1839
+     - 0.1404 / 0.1401
+     - 0.2522 / 0.2524
    * - Clock buffers and dividers
      - 0.0086 / 0.0086
      - 0.0074 / 0.0074
      - 0.0104 / 0.0104
    * - Retiming and demultiplexer
-     - 0.0020 / 0.0019
+     - 0.0019 / 0.0018
      - 0.0018 / 0.0018
-     - 0.0022 / 0.0021
+     - 0.0019 / 0.0020
    * - Reference current (20 µA), the remainder
      - 0.0012 / 0.0012
      - 0.0011 / 0.0011
      - 0.0013 / 0.0013
    * - Total
-     - 0.4368 / 0.4378
-     - 0.3270 / 0.3280
-     - 0.6124 / 0.6133
+     - 0.3942 / 0.3949
+     - 0.3010 / 0.3015
+     - 0.5466 / 0.5477
 
 The front end carries the CTLE stages, the gain stage, the bias and the
 termination's divider, and the DFE the summers with their tap currents,
 the four DACs and the slicers with their SR latches. The clock buffers and
 dividers switch small loads, so their share is under 2%. The specification
 binds the total at tt to 1.2 pJ.
+
+Each of the four DACs of the DFE takes its supply through its own zero-volt
+source in ``spice/dfe.sp``. Their mean currents over the data part of the
+same runs, at the trained codes, are listed in the following table (µA,
+short channel / long channel).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - DAC
+     - tt
+     - ss
+     - ff
+   * - Even data slicer's trim DAC
+     - 13.2 / 13.2
+     - 13.7 / 10.7
+     - 17.3 / 17.3
+   * - Odd data slicer's trim DAC
+     - 13.2 / 13.2
+     - 13.7 / 10.7
+     - 17.3 / 17.3
+   * - Error slicer's trim DAC
+     - 18.7 / 18.7
+     - 14.7 / 15.0
+     - 24.4 / 24.4
+   * - Threshold DAC
+     - 17.2 / 18.2
+     - 13.3 / 13.3
+     - 19.0 / 22.4
+
+A DAC's current depends on its code. Over all 64 codes, one DAC loaded by
+its slicer drew at most 21.3 µA at tt, 17.1 µA at ss and 28.0 µA at ff
+(codes 21 and 42, fast devices with rscale 0.8 at 0.735 V), and 25.7 µA at
+the crossing ff_hot_low (operating points of the DAC's netlist, run by hand,
+schematic). The DACs drew 118 to 161 µA at tt in the previous revision.
 
 10 Latency
 ----------
@@ -613,7 +649,7 @@ are listed in the following table, generated with that of section 6.
 
 The steps were last read in the clean-clone CI run of commit 3af29a2, on
 cells whose slicers had a narrower threshold pair, and their totals lie
-within 0.1 UI of those of the clean-clone CI run of commit 6e8a75a. They are listed
+within 0.1 UI of those of the clean-clone CI run of commit 38cd66b. They are listed
 in the following table (schematic, clean-clone CI run of commit 3af29a2,
 short channel / long channel).
 
@@ -675,7 +711,7 @@ in the following table, generated with that of section 6.
    :end-before: table dfe_loop ends
 
 The bench's other figures are listed in the following table (schematic,
-clean-clone CI run of commit 6e8a75a), as nominal / doubled.
+clean-clone CI run of commit 38cd66b), as nominal / doubled.
 
 .. list-table::
    :header-rows: 1
@@ -686,17 +722,21 @@ clean-clone CI run of commit 6e8a75a), as nominal / doubled.
      - ss
      - ff
    * - Loop time, clock edge to tap settled to 95% (ps)
-     - 34.3 / 37.1
-     - 49.6 / 54.0
-     - 26.3 / 27.9
+     - 33.8 / 36.2
+     - 47.7 / 52.3
+     - 26.0 / 27.7
    * - Slicer clock to SR latch output at 20 mV (ps)
-     - 27.2 / 29.4
-     - 37.3 / 40.7
-     - 20.9 / 22.4
+     - 27.7 / 29.9
+     - 38.0 / 41.4
+     - 21.3 / 22.8
    * - Tap step, 10% to 95% (ps)
-     - 10.1 / 10.9
-     - 16.5 / 17.9
-     - 8.2 / 8.5
+     - 8.8 / 9.4
+     - 13.7 / 15.2
+     - 7.2 / 7.5
+   * - Tap DAC's lowest mirror drain at code 63 (mV)
+     - 182.5 / 182.5
+     - 116.9 / 116.9
+     - 242.1 / 242.1
 
 13 Logic layout
 ---------------
@@ -718,7 +758,7 @@ following table, generated with that of section 6.
    :end-before: table flow ends
 
 The size and cost of the routed logic are listed in the following table
-(layout, clean-clone CI run of commit 6e8a75a).
+(layout, clean-clone CI run of commit 38cd66b).
 
 .. list-table::
    :header-rows: 1
@@ -731,7 +771,7 @@ The size and cost of the routed logic are listed in the following table
    * - Core area (µm²)
      - 2,934
    * - CPU of the bench (s)
-     - 898
+     - 978
 
 .. image:: flow_routed.png
 
@@ -786,23 +826,22 @@ Beyond the rows of section 6, the items of the following table are open.
        is closed at 1e-12, because the CTLE check counts at about 1e-3
        (section 8).
    * - CPU of CI
-     - The clean-clone CI run of commit 6e8a75a took 5,953 CPU s, and a
-       run of the same sources at 21b159b 7,219 CPU s and at 4cecd5f
-       6,230 CPU s, against the 5,500
-       planned for CI before the recovered-clock mode, within the 8,000
-       allowed.
+     - The clean-clone CI run of commit 38cd66b took 6,543 CPU s, against
+       the 5,500 planned for CI before the recovered-clock mode, within
+       the 8,000 allowed. The offset bench grew by about 750 CPU s with
+       the slower trim DACs of 30 µA.
 
 16 Sign-off
 -----------
 
 ``signoff run signoff/lane.toml`` is the sign-off of the lane, and only its
 last line SIGNOFF PASS signs it off. The clean-clone CI run of commit
-6e8a75a ended SIGNOFF OPEN. The 37 rows of the lane as built were met, the
+38cd66b ended SIGNOFF OPEN. The 37 rows of the lane as built were met, the
 18 rows of the recovered-clock mode stood open in ``signoff/pending``
 because their benches do not exist yet, and the four planted faults were
 caught (a CTLE switch polarity, a training start that keeps the tap, the
 error slicer's threshold pair crossed twice, and the flow's hold margin left
-at -200 ps). It took 26 min 41 s and 5,953 CPU s on 8 cores. In that run
+at -200 ps). It took 28 min 29 s and 6,543 CPU s on 8 cores. In that run
 every model and lane bench made its own block runs and training, each lane
 output drove one port buffer and the LVT gearbox flops of the routed logic,
 and the err lanes were compared on a section with the threshold 16 codes
@@ -833,4 +872,8 @@ summers' own common-mode loop is. Its comparator (N15 to N19) holds 644
 fins, its trim device N14 96 fins and its integrator C15 2.7 pF (2.97 pF at
 cscale 1.1). The reference of the previous revision, a weighted difference
 of a pmos stack and an nmos diode, held 51,968 fins and a 30 pF integrator,
-and the lane 64,472 fins and 33.4 pF.
+and the lane 64,472 fins and 33.4 pF. The window of 0.50 to 0.53 V holds
+at 0.665 V, and at 0.7 and 0.735 V it is read as the same fraction of the
+supply. In the clean-clone CI run of commit 38cd66b the block runs'
+operating points put the output common mode at 543.2 mV at tt, 517.4 mV
+at ss and 570.0 mV at ff, 14.7, 12.6 and 15.7 mV inside that window.

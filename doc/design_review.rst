@@ -401,9 +401,10 @@ is not built yet.
        bench exits non-zero unless both sections agree with the model on
        every sample at the stated position, moved positions agree less,
        and the model decides each sample by at least 20 mV.
-     - Every lane bench of the CI run named in the README: 100% of 57 in
-       both sections at every corner and channel, best shift 0, the model's
-       margin above the ones 55.4 mV or more. ``tests/test_lane.py`` runs
+     - Every lane bench of the CI run named in the README: 100% of 45 in
+       both sections at every corner and channel (57 before the sections
+       skipped 2.5 ns for the slower threshold DAC), best shift 0, the
+       model's margin above the ones 87.7 mV or more. ``tests/test_lane.py`` runs
        the check on err lanes carrying the even data samples, and it fails.
    * - X4
      - The model bench added 8 mV of front-end offset to the data level,
@@ -415,9 +416,9 @@ is not built yet.
        corner's summer gain and fails over 80%. The StrongARM's threshold
        pair is nfin 18 (was 16), the logic's span 267 mV and its threshold
        to trim ratio 73/32.
-     - Every model bench of the CI run named in the README: 75.3% at most
-       (long channel, tt), 50.3 to 75.3% over both modes and three
-       corners.
+     - Every model bench of the CI run named in the README: 65.5% at most
+       (long channel, tt), 49.4 to 65.5% over both modes and three
+       corners (75.3% at most before the repairs of X6 and X7).
    * - X8
      - Datasheet tables named runs that had not made them, and the eye
        plots predated circuit changes.
@@ -440,8 +441,9 @@ is not built yet.
        each move, as the DACs settle with 2.3 to 5.0 clock periods.
      - Each DAC draws 28.0 µA or less at every corner and crossing (probe
        runs of the netlist, schematic), and the lane bench prints each
-       DAC's current from its own zero-volt source (section 9 of the
-       datasheet). The error slicers' hysteresis read 0.39 mV against 0.38
+       DAC's current from its own zero-volt source, 10.7 to 24.4 µA at
+       the trained codes in the CI run named in the README (section 9 of
+       the datasheet). The error slicers' hysteresis read 0.39 mV against 0.38
        mV on the old DAC (offset bench with ``--memory`` at tt, run by
        hand). *Trim DACs over their current plan* in the failure notes.
    * - X6
@@ -457,7 +459,9 @@ is not built yet.
        234.0 µA on the tap path at ss; the main pair's current moves by
        under 1% with the code (summer block runs and the dfe_loop bench at
        every corner, run by hand, schematic). Every lane and model bench
-       prints the mirror drains and the tap step at codes 0 and 63.
+       prints the mirror drains and the tap step at codes 0 and 63, and
+       the dfe_loop bench the drains at code 63: 116.9 mV at ss in the CI
+       run named in the README.
        *Tap DAC mirrors out of saturation at ss* in the failure notes.
    * - X7
      - The gain stage's common-mode reference held 82% of the lane's fins
@@ -472,7 +476,10 @@ is not built yet.
        limit, with the output common mode 9.6 mV or more inside its
        window. ``make xcc-startup`` settles within 2 mV by 1.66 µs at ss
        and 1.54 µs at ff from a discharged integrator. The lane holds
-       13,524 fins and 6.1 pF (datasheet, section 17).
+       13,524 fins and 6.1 pF (datasheet, section 17). The lane benches of
+       the CI run named in the README put the output common mode at 543.2,
+       517.4 and 570.0 mV at tt, ss and ff, 12.6 mV or more inside its
+       window.
    * - X9
      - The logic has no lock input, no edge slicer and no edge lanes.
      - The recovered-clock mode has nowhere to land.
