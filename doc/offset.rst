@@ -472,6 +472,79 @@ mV, and the seeds' offsets and common modes within 1 uV.
 4.1 Present bench
 ~~~~~~~~~~~~~~~~~
 
+The offset bench of the clean-clone CI run of commit 38cd66b, on the trim
+DACs of 30 uA, the resized summer and the gain stage at 0.775 of vdd, with
+the dummy slicer's trim pair off and the skips of section 2.2, read the
+figures of the following table (schematic). Offsets are the worst magnitude
+over the 16 seeds at the slicer input, with the slicer and seed that it
+belongs to, and the front-end figures are at the summer input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Untrimmed offset, worst (mV)
+     - 50.7 (error, seed 3)
+     - 49.5 (error, seed 16)
+     - 48.3 (error, seed 3)
+   * - Untrimmed offset, rms (mV)
+     - 17.6
+     - 17.8
+     - 17.8
+   * - Trimmed offset, worst (mV)
+     - 2.40 (error, seed 3)
+     - 3.95 (error, seed 16)
+     - 3.24 (error, seed 15)
+   * - Trimmed offset, rms (mV)
+     - 1.20
+     - 1.59
+     - 1.42
+   * - Trimmed bisection's reach at the slicer input (mV)
+     - 21.0
+     - 18.4
+     - 22.5
+   * - Trim codes, lowest to highest
+     - 11 to 47
+     - 10 to 50
+     - 12 to 46
+   * - Slicers failing the result check (``trim_check_failures``)
+     - 0 of 48
+     - 0 of 48
+     - 0 of 48
+   * - Share of a move made in the period before a count (%)
+     - 1.12
+     - 2.36
+     - 0.36
+   * - Seeds run again with shorter steps
+     - 0
+     - 0
+     - 0
+   * - Summer gain, lowest to highest
+     - 1.12 to 1.54
+     - 0.98 to 1.29
+     - 1.20 to 1.67
+   * - Front-end offset, rms (mV)
+     - 5.20
+     - 4.21
+     - 5.90
+   * - Front-end offset, worst (mV)
+     - 9.87 (seed 15)
+     - 7.86 (seed 15)
+     - 10.98 (seed 15)
+   * - CPU of the bench (s)
+     - 555
+     - 542
+     - 553
+
+The untrimmed offsets are about a quarter higher than in the earlier runs,
+worst at the error slicers. The summer's tap path, its input common mode
+and the trim DACs changed together, and the cause was not isolated. The
+earlier runs of this bench follow.
+
 The results at each locked corner are listed in the following table. Each
 column comes from a run by hand of the command that ``make offset`` gives
 that corner, ``SIGNOFF_CORNER=<corner> python3 benches/offset.py --folder

@@ -106,7 +106,7 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 | Front end's offset at the summer input, rms / worst (mV) | 5.20 / 9.87 | 4.21 / 7.86 | 5.90 / 10.98 | 3 mV rms planned |
 | CPU of the bench (s) | 555 | 542 | 553 | 200 (budget, missed) |
 
-No search fails its result check at any corner, where the check of one neighbour within 32 of 512 samples failed one slicer of 48 at ff: the bracket of F - 1 and F + 2 absorbs the balance shift that the slicer sharing a summer output causes (`doc/failures/trim-check-partner-coupling.rst`). Each trim DAC now draws under 30 µA (section on energy below) and settles into its slicer with a time constant of 2.3 clock periods at tt and 3.0 at ss, so the bench skips more decisions after each move, and the dummy slicer's trim pair is held off so that the odd DAC carries one slicer as the others do (`doc/failures/trim-dac-current.rst`, `doc/failures/odd-dac-dummy-load.rst`). The error slicers' hysteresis read 0.39 mV on the 30 µA DAC against 0.38 mV on the old one in runs with `--memory` at tt (run by hand, `doc/offset.rst`), so the threshold DAC needs no lower impedance. The untrimmed offsets, read at the summer input, rose from about 41 to 50 mV, as the summer's gain fell with its resized tap path (0.98 at ss against 1.09 before, at the lowest seed), and the trimmed bisection reaches 18.4 mV at ss against its 18 mV floor. The bench stays over its 200 CPU s. One seed's transient runs 101 clock periods at about 0.3 CPU s a period, of which the settling after each trim move takes 62 and the untrimmed bisection, which cannot be read from the search's own path to better than about 8 mV, 11 (`doc/failures/offset-bench-cpu.rst`); resting the bench clocks while the DACs settle took only 19 to 23% off and moved a final code at ss, so it was not kept (`doc/failures/offset-clock-rest.rst`). The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
+No search fails its result check at any corner, where the check of one neighbour within 32 of 512 samples failed one slicer of 48 at ff: the bracket of F - 1 and F + 2 absorbs the balance shift that the slicer sharing a summer output causes (`doc/failures/trim-check-partner-coupling.rst`). Each trim DAC now draws under 30 µA (section on energy below) and settles into its slicer with a time constant of 2.3 clock periods at tt and 3.0 at ss, so the bench skips more decisions after each move, and the dummy slicer's trim pair is held off so that the odd DAC carries one slicer as the others do (`doc/failures/trim-dac-current.rst`, `doc/failures/odd-dac-dummy-load.rst`). The error slicers' hysteresis read 0.39 mV on the 30 µA DAC against 0.38 mV on the old one in runs with `--memory` at tt (run by hand, `doc/offset.rst`), so the threshold DAC needs no lower impedance. The untrimmed offsets rose from about 41 to 50 mV, worst at the error slicers; the summer's tap path, its input common mode and the trim DACs changed together, and the cause was not isolated. The summer's gain fell with its resized tap path (0.98 at ss against 1.09 before, at the lowest seed), and the trimmed bisection reaches 18.4 mV at ss against its 18 mV floor. The bench stays over its 200 CPU s. One seed's transient runs 101 clock periods at about 0.3 CPU s a period, of which the settling after each trim move takes 62 and the untrimmed bisection, which cannot be read from the search's own path to better than about 8 mV, 11 (`doc/failures/offset-bench-cpu.rst`); resting the bench clocks while the DACs settle took only 19 to 23% off and moved a final code at ss, so it was not kept (`doc/failures/offset-clock-rest.rst`). The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
 
 The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in an OpenROAD process of its own, with the parasitics that the flow extracted, and the bench fails when any driver with a load has no parasitics (`doc/failures/flow-unannotated-nets.rst`). Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
 
