@@ -73,7 +73,7 @@ The model benches train the RTL against the model at each corner and estimate th
 
 The logic bench (`tb/logic_bench.py`, cocotb in Icarus against the model on stated synthetic block figures, no corner) ran 18 cases with 0 failures, and the Icarus reset test found 0 unknown output bits. Training took 25.79 µs in every model bench, counted from reset release with the host's write: 552 cycles of offset trim, 14,282 of CTLE search, 2,000 of final LMS and 2,500 of the front-end offset step. The trim's result check counts the search's result F at F - 1 and at F + 2, and needs at most 256 + 64 ones of 512 at F - 1, at least 256 - 64 at F + 2 and a spread of at least 128, so that a balance moved by the partner slicer's decisions still passes while a DAC that does not respond fails. The logic bench carries that partner coupling in the model at 0.4 and 1 mV (6 seeds each, no flag), a stuck DAC and a stuck DAC balanced at its code (both offset_fail), and a start under override with tap 4 and threshold 36 on live data, which trims at tap 0 and threshold 32 and loads the host's codes when the trim ends (no flag, trim residuals within one trim step). The front-end step runs the threshold on the zeros' level as well as the ones', takes the mean of the two as the front end's offset, which the trim cannot see, and subtracts it from the three trim codes. In the logic bench it left a planted front-end offset of +8 mV (short channel) and -12 mV (long channel) at 1.0 mV or less at the data slicers. The trained tap is 0 at every corner but the short channel at ss (code 1), because the search picks the CTLE code with the largest eye, which leaves a first post-cursor at or below zero. `doc/logic.rst` gives every case.
 
-The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on trained codes (short 57, long 55), run by hand at commit 2930ce7 on the cells of this run, with this run's figures at tt. The clock buffers and dividers take under 2% of the energy and the retiming and demultiplexer under 1%, because they switch small loads (the datasheet, section 9).
+The eye plots `doc/eye_short.png` and `doc/eye_long.png` come from `make lane` at tt on trained codes (short 57, long 54), run by hand on the sources of 38cd66b, with the same figures at tt as that CI run (0 errors, summer eye 249.1 and 245.6 mV). The clock buffers and dividers take under 2% of the energy and the retiming and demultiplexer under 1%, because they switch small loads (the datasheet, section 9).
 
 The front-end decks give the figures in the following table.
 
