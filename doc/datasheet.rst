@@ -826,7 +826,8 @@ Beyond the rows of section 6, the items of the following table are open.
        is closed at 1e-12, because the CTLE check counts at about 1e-3
        (section 8).
    * - CPU of CI
-     - The clean-clone CI run of commit 38cd66b took 6,543 CPU s, against
+     - The clean-clone CI run of commit 38cd66b took 6,543 CPU s, and a
+       run of the same work at 0cd3f6d 6,738 CPU s, against
        the 5,500 planned for CI before the recovered-clock mode, within
        the 8,000 allowed. The offset bench grew by about 750 CPU s with
        the slower trim DACs of 30 µA.
@@ -846,7 +847,8 @@ every model and lane bench made its own block runs and training, each lane
 output drove one port buffer and the LVT gearbox flops of the routed logic,
 and the err lanes were compared on a section with the threshold 16 codes
 down and on one at code 63. Section 6 gives its figures, and the other
-sections name the runs of their own figures.
+sections name the runs of their own figures. A last clean-clone run, of
+0cd3f6d, gave the same values in every row in 29 min 9 s and 6,738 CPU s.
 
 The release check, ``signoff run signoff/lane.toml --release``, was not run
 on this revision, because it passes only with nothing open. The items of
