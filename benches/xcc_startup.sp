@@ -17,8 +17,11 @@
 
 Vdd  vdd  0 {vdd}
 Ib   vdd  ibias 10u
-Vip  inp  0 {vcm}
-Vin  inn  0 {vcm}
+* inputs through the second CTLE stage's 395 ohm load
+Vip  inpx 0 {vcm}
+Vin  innx 0 {vcm}
+Rip  inpx inp {395*rscale}
+Rin  innx inn {395*rscale}
 X1   inp inn outp outn ibias vdd 0 xcc_amp
 Ib1  vdd  bias1 10u
 Ib2  vdd  bias2 10u

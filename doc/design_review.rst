@@ -474,7 +474,7 @@ is not built yet.
        where the summers accept it.
      - ``make xcc-sweep`` and the crossings' gain-stage sweep meet every
        limit, with the output common mode 9.6 mV or more inside its
-       window. ``make xcc-startup`` settles within 2 mV by 1.66 µs at ss
+       window. ``make xcc-startup`` settles within 2 mV by 1.67 µs at ss
        and 1.54 µs at ff from a discharged integrator. The lane holds
        13,524 fins and 6.1 pF (datasheet, section 17). The lane benches of
        the CI run named in the README put the output common mode at 543.2,

@@ -977,9 +977,10 @@ stage loaded by both summers, inputs at 0.36 V, the operating point taken
 for the final level and the transient started with trim at 0 V. The run
 lasts 72,000 unit intervals of the 12 GBd line (6 us). It fails unless the
 output common mode ends within 2 mV of its level. The results are given in
-the following table (schematic, run by hand at b041961 with R11 and R12 at 200
-kohm, about 27 CPU s for both corners; at 4.4 Mohm the times were 1,581 and
-1,468 ns).
+the following table (schematic, run by hand on the final cells with R11 and
+R12 at 200 kohm and the inputs fed through the second CTLE stage's 395 ohm
+load, about 27 CPU s for both corners; from ideal inputs at 4.4 Mohm the
+times were 1,581 and 1,468 ns).
 
 .. list-table::
    :header-rows: 1
@@ -991,12 +992,12 @@ kohm, about 27 CPU s for both corners; at 4.4 Mohm the times were 1,581 and
      - Within 2 mV from (UI)
    * - ss
      - 517.5
-     - 1,662
-     - 19,938
+     - 1,671
+     - 20,048
    * - ff
      - 570.0
-     - 1,537
-     - 18,443
+     - 1,541
+     - 18,493
 
 From a discharged trim, N14 drives the sense node hard, and at ss the
 output common mode stays near 0.3 V for about 1.4 us while trim slews up.

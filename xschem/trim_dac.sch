@@ -261,7 +261,7 @@ C {lab_pin.sym} 2660.0 1166.0000000000002 0 1 {name=l155 lab=outn}
 C {lab_pin.sym} 2660.0 1226.0000000000002 0 1 {name=l156 lab=vss}
 T {holds trim level against kickback} 2600.0 1241.0000000000002 0 0 0.18 0.18 {}
 T {Junction capacitance comes from the BSIM-CMG card with the asej, adej, psej and pdej that the fet symbols derive from nfin.} 200 -564.0 0 0 0.2 0.2 {}
-T {Each 2R leg is 0.75 kohm short of 112.5 kohm to absorb the bit driver on-resistance. R14 attenuates the difference alone, so only R13 and R27 carry current to lift the ladders' 0.35 V common mode. The DAC draws at most 28 uA at ff, and its outputs sit at 12.2 kohm differential, a time constant of 2.3 clock periods into one slicer at tt and 5.0 into the odd pair at ss.} 200 -520.0 0 0 0.2 0.2 {}
+T {Each 2R leg is 0.75 kohm short of 112.5 kohm to absorb the bit driver on-resistance. R14 attenuates the difference alone, so only R13 and R27 carry current to lift the ladders' 0.35 V common mode. The DAC draws at most 28 uA at ff, and its outputs sit at 12.2 kohm differential, a time constant of 2.3 clock periods into its slicer at tt and 3.0 at ss.} 200 -520.0 0 0 0.2 0.2 {}
 C {capa.sym} -200 1660 0 0 {name=CW1 value="\{cwire*cscale\}" m=1}
 C {lab_pin.sym} -200 1630 0 1 {name=l157 lab=code0}
 C {lab_pin.sym} -200 1690 0 1 {name=l158 lab=vss}

@@ -149,7 +149,7 @@ A first run on the same cells stopped at ff_passives_high. The gain stage's slow
 
 `make xcc-technique` compares the gain stage with its cascode gates on a fixed bias at the same current and load (`doc/xcc.rst`, run by hand on an earlier cell). The cross connection adds 3.5 to 4.3% of gain and 30 to 44% of bandwidth (23.4 against 16.8 GHz at tt, 21.3 against 14.8 GHz at ss), and at equal gain 40 to 53% of bandwidth for 6 to 9% more current. Its loop gain stays at 0.03 to 0.05 (`doc/failures/xcc-loop-gain.rst`).
 
-The gain stage's output common mode is held by a fast loop against the Vgs of its bias diode and a slow loop that trims it against 0.775 of vdd, a resistor ratio (comparator 644 fins, trim device 96 fins, integrator 2.7 pF). The plan's window of 0.50 to 0.53 V is stated at 0.665 V, and at 0.7 and 0.735 V the sweep reads it as the same fraction of the supply, where the summers' tails keep 100 mV and their input pairs stay in saturation (both printed and checked at every point). `make xcc-sweep JOBS=3` (60 runs over tt, ss and ff, rscale 0.8 and 1.2, input common modes of 0.34 and 0.38 V, no mismatch and seeds 1 to 4; 3,654 CPU s, run by hand at b041961) met every limit, with the output common mode at 543.1 to 545.5 mV at tt, 517.5 to 520.4 mV at ss and 569.9 to 572.2 mV at ff, 9.6 mV or more inside its window (ss, seed 2), hysteresis 0.75 mV at most, Vds1 at 150 mV 136.0 mV or more, compression 0.47 dB at most and bandwidth 18.0 GHz or more. `make xcc-startup` starts the stage from a discharged integrator and settled within 2 mV by 1.66 µs at ss and 1.54 µs at ff (run by hand at b041961). The earlier reference, a weighted difference of a pmos stack and an nmos diode, held 51,968 fins and a 30 pF integrator (`doc/failures/crossing-xcc-output-cm.rst`, `doc/xcc.rst` section 5).
+The gain stage's output common mode is held by a fast loop against the Vgs of its bias diode and a slow loop that trims it against 0.775 of vdd, a resistor ratio (comparator 644 fins, trim device 96 fins, integrator 2.7 pF). The plan's window of 0.50 to 0.53 V is stated at 0.665 V, and at 0.7 and 0.735 V the sweep reads it as the same fraction of the supply, where the summers' tails keep 100 mV and their input pairs stay in saturation (both printed and checked at every point). `make xcc-sweep JOBS=3` (60 runs over tt, ss and ff, rscale 0.8 and 1.2, input common modes of 0.34 and 0.38 V, no mismatch and seeds 1 to 4; 3,654 CPU s, run by hand at b041961) met every limit, with the output common mode at 543.1 to 545.5 mV at tt, 517.5 to 520.4 mV at ss and 569.9 to 572.2 mV at ff, 9.6 mV or more inside its window (ss, seed 2), hysteresis 0.75 mV at most, Vds1 at 150 mV 136.0 mV or more, compression 0.47 dB at most and bandwidth 18.0 GHz or more. `make xcc-startup` starts the stage from a discharged integrator and settled within 2 mV by 1.67 µs at ss and 1.54 µs at ff, inputs through the CTLE's 395 ohm load (run by hand on the final cells). The earlier reference, a weighted difference of a pmos stack and an nmos diode, held 51,968 fins and a 30 pF integrator (`doc/failures/crossing-xcc-output-cm.rst`, `doc/xcc.rst` section 5).
 
 ## Start-up
 
