@@ -53,7 +53,7 @@ For 120 UI of each lane run the error slicer's threshold code is stepped 16 code
 | ff, short | 32 / 63 (48) | 100.0 of 45 / 100.0 of 45 | 44.4 / 40.0 / 42.2 / 42.2 | 144.2 / 129.8 | 28 | 92.2 of 128 |
 | ff, long | 33 / 63 (49) | 100.0 of 45 / 100.0 of 45 | 42.2 / 42.2 / 42.2 / 42.2 | 143.3 / 95.2 | 27 | 93.4 of 122 |
 
-The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Each bench also checks the threshold's range. The trained data level plus a front-end offset of 12 mV at the summer input (the offset bench's worst is 9.87 mV at tt and 10.98 mV at ff), taken through the corner's summer gain, must stay within 80% of the threshold's top, because the threshold scan runs before the front-end step removes that offset (review T4 and X4), and the bench fails above 80%. The threshold pair of the StrongARM went from nfin 16 to nfin 18 to hold it, which put the long channel at tt at 75.3% in place of 83.6% (`doc/failures/threshold-top-frontend-offset.rst`); with the summer's resized tap path and the gain stage at 0.775 of vdd it reads 65.5% at most. The figures are listed in the following table, as short channel / long channel.
+The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Each bench also checks the threshold's range. The trained data level plus a front-end offset of 12 mV at the summer input (above the offset bench's worst seed, 9.87 mV at tt and 10.98 mV at ff, but not a worst case of the front end, whose spread the device shares put at about 8.2 mV rms at tt), taken through the corner's summer gain, must stay within 80% of the threshold's top, because the threshold scan runs before the front-end step removes that offset (review T4 and X4), and the bench fails above 80%. The threshold pair of the StrongARM went from nfin 16 to nfin 18 to hold it, which put the long channel at tt at 75.3% in place of 83.6% (`doc/failures/threshold-top-frontend-offset.rst`); with the summer's resized tap path and the gain stage at 0.775 of vdd it reads 65.5% at most. The figures are listed in the following table, as short channel / long channel.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -103,10 +103,10 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 | Slicer offset before trim, worst (mV) | 50.7 | 49.5 | 48.3 | stretch, printed |
 | Reach of the trimmed bisection at the slicer input (mV) | 21.0 | 18.4 | 22.5 | at least 18 |
 | Slicer searches failing the result check (of 48) | 0 | 0 | 0 |  |
-| Front end's offset at the summer input, rms / worst (mV) | 5.20 / 9.87 | 4.21 / 7.86 | 5.90 / 10.98 | 3 mV rms planned |
+| Front end's offset at the summer input, rms / worst of the 16 seeds (mV) | 5.20 / 9.87 | 4.21 / 7.86 | 5.90 / 10.98 | 3 mV rms planned |
 | CPU of the bench (s) | 555 | 542 | 553 | 200 (budget, missed) |
 
-No search fails its result check at any corner, where the check of one neighbour within 32 of 512 samples failed one slicer of 48 at ff: the bracket of F - 1 and F + 2 absorbs the balance shift that the slicer sharing a summer output causes (`doc/failures/trim-check-partner-coupling.rst`). Each trim DAC now draws under 30 µA (section on energy below) and settles into its slicer with a time constant of 2.3 clock periods at tt and 3.0 at ss, so the bench skips more decisions after each move, and the dummy slicer's trim pair is held off so that the odd DAC carries one slicer as the others do (`doc/failures/trim-dac-current.rst`, `doc/failures/odd-dac-dummy-load.rst`). The error slicers' hysteresis read 0.39 mV on the 30 µA DAC against 0.38 mV on the old one in runs with `--memory` at tt (run by hand, `doc/offset.rst`), so the threshold DAC needs no lower impedance. The untrimmed offsets rose from about 41 to 50 mV, worst at the error slicers; the summer's tap path, its input common mode and the trim DACs changed together, and the cause was not isolated. The summer's gain fell with its resized tap path (0.98 at ss against 1.09 before, at the lowest seed), and the trimmed bisection reaches 18.4 mV at ss against its 18 mV floor. The bench stays over its 200 CPU s. One seed's transient runs 101 clock periods at about 0.3 CPU s a period, of which the settling after each trim move takes 62 and the untrimmed bisection, which cannot be read from the search's own path to better than about 8 mV, 11 (`doc/failures/offset-bench-cpu.rst`); resting the bench clocks while the DACs settle took only 19 to 23% off and moved a final code at ss, so it was not kept (`doc/failures/offset-clock-rest.rst`). The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
+No search fails its result check at any corner, where the check of one neighbour within 32 of 512 samples failed one slicer of 48 at ff: the bracket of F - 1 and F + 2 absorbs the balance shift that the slicer sharing a summer output causes (`doc/failures/trim-check-partner-coupling.rst`). Each trim DAC now draws under 30 µA (section on energy below) and settles into its slicer with a time constant of 2.3 clock periods at tt and 3.0 at ss, so the bench skips more decisions after each move, and the dummy slicer's trim pair is held off so that the odd DAC carries one slicer as the others do (`doc/failures/trim-dac-current.rst`, `doc/failures/odd-dac-dummy-load.rst`). The error slicers' hysteresis read 0.39 mV on the 30 µA DAC against 0.38 mV on the old one in runs with `--memory` at tt (run by hand, `doc/offset.rst`), so the threshold DAC needs no lower impedance. The untrimmed offsets rose from about 41 to 50 mV, worst at the error slicers; the summer's tap path, its input common mode and the trim DACs changed together, and the cause was not isolated. The summer's gain fell with its resized tap path (0.98 at ss against 1.09 before, at the lowest seed), and the trimmed bisection reaches 18.4 mV at ss against its 18 mV floor. The bench stays over its 200 CPU s. One seed's transient runs 101 clock periods at about 0.3 CPU s a period, of which the settling after each trim move takes 62 and the untrimmed bisection, which cannot be read from the search's own path to better than about 8 mV, 11 (`doc/failures/offset-bench-cpu.rst`); resting the bench clocks while the DACs settle took only 19 to 23% off and moved a final code at ss, so it was not kept (`doc/failures/offset-clock-rest.rst`). The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. These 16 seeds read below the spread that the device shares give (about 8.2 mV rms at tt, offset document section 5), so their worst is no bound on the front end's offset. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
 
 The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in an OpenROAD process of its own, with the parasitics that the flow extracted, and the bench fails when any driver with a load has no parasitics (`doc/failures/flow-unannotated-nets.rst`). Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
 
