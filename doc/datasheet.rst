@@ -849,7 +849,10 @@ and the err lanes were compared on a section with the threshold 16 codes
 down and on one at code 63. Section 6 gives its figures, and the other
 sections name the runs of their own figures. A last clean-clone run, of
 0cd3f6d, gave the same values in every row in 29 min 9 s and 6,738 CPU s,
-and one of 217c1fb in 27 min 12 s and 6,228 CPU s.
+and one of 217c1fb in 27 min 12 s and 6,228 CPU s. The last, of ebb6324,
+gave the same values again, but on a machine that ran every bench 1.9 to
+2.3 times longer it took 1 h 3 min 43 s and 14,402 CPU s, over the 8,000
+that CI allows (``ci-cpu`` in ``signoff/pending``).
 
 The release check, ``signoff run signoff/lane.toml --release``, was not run
 on this revision, because it passes only with nothing open. The items of
