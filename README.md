@@ -53,7 +53,7 @@ For 120 UI of each lane run the error slicer's threshold code is stepped 16 code
 | ff, short | 32 / 63 (48) | 100.0 of 45 / 100.0 of 45 | 44.4 / 40.0 / 42.2 / 42.2 | 144.2 / 129.8 | 28 | 92.2 of 128 |
 | ff, long | 33 / 63 (49) | 100.0 of 45 / 100.0 of 45 | 42.2 / 42.2 / 42.2 / 42.2 | 143.3 / 95.2 | 27 | 93.4 of 122 |
 
-The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Each bench also checks the threshold's range. The trained data level plus a front-end offset of 12 mV at the summer input (above the offset bench's worst seed, 9.87 mV at tt and 10.98 mV at ff, but not a worst case of the front end, whose spread the device shares put at about 8.2 mV rms at tt), taken through the corner's summer gain, must stay within 80% of the threshold's top, because the threshold scan runs before the front-end step removes that offset (review T4 and X4), and the bench fails above 80%. The threshold pair of the StrongARM went from nfin 16 to nfin 18 to hold it, which put the long channel at tt at 75.3% in place of 83.6% (`doc/failures/threshold-top-frontend-offset.rst`); with the summer's resized tap path and the gain stage at 0.775 of vdd it reads 65.5% at most. The figures are listed in the following table, as short channel / long channel.
+The model benches train the RTL against the model at each corner and estimate the margins from a statistical eye with 1.5 mV rms noise at the summer output and 300 fs rms jitter, at 1e-12 (Q = 7.03 a side), before residual offset. Beside each vertical margin the bench prints it with the largest offset after trim that the specification allows (12 mV), which moves the threshold off the eye's centre and takes twice its size from the opening. Each bench also checks the threshold's range. The trained data level plus a front-end offset of 12 mV at the summer input (above the offset bench's worst seed, 9.87 mV at tt and 10.98 mV at ff, but not a worst case of the front end, whose spread the device shares put at about 8.2 mV rms at tt, as the section on the offset bench below gives), taken through the corner's summer gain, must stay within 80% of the threshold's top, because the threshold scan runs before the front-end step removes that offset (review T4 and X4), and the bench fails above 80%. The threshold pair of the StrongARM went from nfin 16 to nfin 18 to hold it, which put the long channel at tt at 75.3% in place of 83.6% (`doc/failures/threshold-top-frontend-offset.rst`); with the summer's resized tap path and the gain stage at 0.775 of vdd it reads 65.5% at most. The figures are listed in the following table, as short channel / long channel.
 
 | Figure (model) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ The `offset` bench gives every device of the lane a threshold offset of sigma 20
 | Front end's offset at the summer input, rms / worst of the 16 seeds (mV) | 5.20 / 9.87 | 4.21 / 7.86 | 5.90 / 10.98 | 3 mV rms planned |
 | CPU of the bench (s) | 555 | 542 | 553 | 200 (budget, missed) |
 
-No search fails its result check at any corner, where the check of one neighbour within 32 of 512 samples failed one slicer of 48 at ff: the bracket of F - 1 and F + 2 absorbs the balance shift that the slicer sharing a summer output causes (`doc/failures/trim-check-partner-coupling.rst`). Each trim DAC now draws under 30 µA (section on energy below) and settles into its slicer with a time constant of 2.3 clock periods at tt and 3.0 at ss, so the bench skips more decisions after each move, and the dummy slicer's trim pair is held off so that the odd DAC carries one slicer as the others do (`doc/failures/trim-dac-current.rst`, `doc/failures/odd-dac-dummy-load.rst`). The error slicers' hysteresis read 0.39 mV on the 30 µA DAC against 0.38 mV on the old one in runs with `--memory` at tt (run by hand, `doc/offset.rst`), so the threshold DAC needs no lower impedance. The untrimmed offsets rose from about 41 to 50 mV, worst at the error slicers; the summer's tap path, its input common mode and the trim DACs changed together, and the cause was not isolated. The summer's gain fell with its resized tap path (0.98 at ss against 1.09 before, at the lowest seed), and the trimmed bisection reaches 18.4 mV at ss against its 18 mV floor. The bench stays over its 200 CPU s. One seed's transient runs 101 clock periods at about 0.3 CPU s a period, of which the settling after each trim move takes 62 and the untrimmed bisection, which cannot be read from the search's own path to better than about 8 mV, 11 (`doc/failures/offset-bench-cpu.rst`); resting the bench clocks while the DACs settle took only 19 to 23% off and moved a final code at ss, so it was not kept (`doc/failures/offset-clock-rest.rst`). The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. These 16 seeds read below the spread that the device shares give (about 8.2 mV rms at tt, offset document section 5), so their worst is no bound on the front end's offset. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
+No search fails its result check at any corner, where the check of one neighbour within 32 of 512 samples failed one slicer of 48 at ff: the bracket of F - 1 and F + 2 absorbs the balance shift that the slicer sharing a summer output causes (`doc/failures/trim-check-partner-coupling.rst`). Each trim DAC now draws under 30 µA (section on energy below) and settles into its slicer with a time constant of 2.3 clock periods at tt and 3.0 at ss, so the bench skips more decisions after each move, and the dummy slicer's trim pair is held off so that the odd DAC carries one slicer as the others do (`doc/failures/trim-dac-current.rst`, `doc/failures/odd-dac-dummy-load.rst`). The error slicers' hysteresis read 0.39 mV on the 30 µA DAC against 0.38 mV on the old one in runs with `--memory` at tt (run by hand, `doc/offset.rst`), so the threshold DAC needs no lower impedance. The untrimmed offsets rose from about 41 to 50 mV, worst at the error slicers; the summer's tap path, its input common mode and the trim DACs changed together, and the cause was not isolated. The summer's gain fell with its resized tap path (0.98 at ss against 1.09 before, at the lowest seed), and the trimmed bisection reaches 18.4 mV at ss against its 18 mV floor. The bench stays over its 200 CPU s. One seed's transient runs 101 clock periods at about 0.3 CPU s a period, of which the settling after each trim move takes 62 and the untrimmed bisection, which cannot be read from the search's own path to better than about 8 mV, 11 (`doc/failures/offset-bench-cpu.rst`); resting the bench clocks while the DACs settle took only 19 to 23% off and moved a final code at ss, so it was not kept (`doc/failures/offset-clock-rest.rst`). The front end misses its planned 3 mV rms, mostly through the split tails of the second CTLE stage, which sizing cannot cure at 20 nm. These 16 seeds read below the spread that the device shares give (about 8.2 mV rms at tt, the root-sum-square of the single-device shares from the earlier runs by hand of the offset bench on the schematic netlists of commit b6298a0, offset document sections 4.2 and 5), so their worst is no bound on the front end's offset. The training step above measures it on live data and removes it from the trims (`doc/failures/offset-frontend-budget.rst`).
 
 The `flow` bench (`flow/run.py`) takes the logic through the kit's stock OpenROAD flow for asap7: synthesis on the slow Liberty with LVT cells, placement at 20% utilisation, clock tree, repair at the slow and fast corners together with a 5% derate on both, and routing. The routed database is then timed at each corner in an OpenROAD process of its own, with the parasitics that the flow extracted, and the bench fails when any driver with a load has no parasitics (`doc/failures/flow-unannotated-nets.rst`). Its figures are listed in the following table (routed layout, `doc/flow_routed.png`).
 
@@ -123,7 +123,7 @@ The detailed router takes 73% of the flow's CPU in two passes over every net, an
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures, through the restart and override_live cases), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -41.5 mV (margin_long_mv; `benches/model_bench.py` on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.073 ns in a run by hand). `tests/test_faults.py` checks that each still applies to the sources (`doc/failures/fault-patch-stale.rst`).
 
-The clean-clone CI run of commit 38cd66b (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 28 min 29 s of wall time and 6,543 CPU s (6,329 s user and 214 s system), within the 8,000 that CI allows, and ended SIGNOFF OPEN: the 37 rows of the lane as built met, the 18 rows of the recovered-clock mode open in `signoff/pending` because their benches (cdr and duty) do not exist yet, all four planted faults caught and the lock 2 of 2. Of its CPU, the six lane benches took 1,892 s, each with its own block runs (48 to 53 s) and training, the six model benches 375 s with theirs, the offset bench 1,650 s, the flow bench 978 s, the dfe_loop bench 341 s and the logic bench 79 s. The faults took 529 s of wall time at the end, most of it a second whole flow (887 CPU s) for the planted hold margin, then the model bench on the long channel at ss (68 s) and the logic bench (78 s). Against the run of 6e8a75a (5,953 CPU s) the offset bench takes about 750 CPU s more, because the trim DACs now draw under 30 µA and settle into their slicers with 2.3 to 3.0 clock periods, so a seed's transient runs 101 periods in place of 54, and the lane benches about as much as before (1,892 against 1,932 s). A clean-clone run of bf039a6 before it took 28 min 6 s and 6,307 CPU s and ended SIGNOFF FAIL, because the front end's droop run stopped at ff on the short channel in the lane and model benches' own block runs (`doc/failures/droop-tap-sources.rst`); every other row was met and the faults caught. Of the earlier runs, 6e8a75a, 21b159b and 4cecd5f took 5,953, 7,219 and 6,230 CPU s for the same work on the same sources, so CPU seconds on this machine vary by about a fifth from run to run. The plan asks for 5,500 CPU s or less before the recovered-clock mode (about 2,180 CPU s more), and this run is 1,043 CPU s over it. This stands in `signoff/pending` (ci-cpu). A last clean-clone run, of 0cd3f6d (documents, tests, plots and a refactor of the block runs that leaves their decks the same, byte for byte), ended SIGNOFF OPEN with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 29 min 9 s and 6,738 CPU s (6,520 user, 218 system). A clean-clone run of 217c1fb (the gain stage's start-up deck fed through the CTLE's load, and a comment) ended the same way with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 27 min 12 s and 6,228 CPU s (6,024 user, 204 system). The last clean-clone run, of ebb6324 (the offset figures named as the offset bench's seeds, in this README only), ended SIGNOFF OPEN with rc 0, the same values in every row (the datasheet's row tables written again from its `values.csv` match those of 38cd66b line for line), faults 4 of 4 and the lock 2 of 2, but took 1 h 3 min 43 s and 14,402 CPU s (14,108 user, 294 system), over the 8,000 that CI allows, on a quiet machine of 8 cores (Intel Xeon Processor @ 2.00GHz) that ran every bench 1.9 to 2.3 times longer than the machine of 38cd66b's run: the six lane benches took 4,067 CPU s, the offset bench 3,837, the flow bench 2,049, the six model benches 806, the dfe_loop bench 642 and the logic bench 172, and the faults 1,309 s of wall time. The model bench on the long channel at tt, run again alone on the same quiet machine after CI, took 129.9 CPU s, about twice its share of the earlier run's 375 s for six. The work is the same, so the difference is the machine's speed; on a machine of 2 cores at this speed CI would run for about two hours. This stands in `signoff/pending` (ci-cpu); the commit after it records that run in the documents only.
+The clean-clone CI run of commit 38cd66b (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 28 min 29 s of wall time and 6,543 CPU s (6,329 s user and 214 s system), within the 8,000 that CI allows, and ended SIGNOFF OPEN: the 37 rows of the lane as built met, the 18 rows of the recovered-clock mode open in `signoff/pending` because their benches (cdr and duty) do not exist yet, all four planted faults caught and the lock 2 of 2. Of its CPU, the six lane benches took 1,892 s, each with its own block runs (48 to 53 s) and training, the six model benches 375 s with theirs, the offset bench 1,650 s, the flow bench 978 s, the dfe_loop bench 341 s and the logic bench 79 s. The faults took 529 s of wall time at the end, most of it a second whole flow (887 CPU s) for the planted hold margin, then the model bench on the long channel at ss (68 s) and the logic bench (78 s). Against the run of 6e8a75a (5,953 CPU s) the offset bench takes about 750 CPU s more, because the trim DACs now draw under 30 µA and settle into their slicers with 2.3 to 3.0 clock periods, so a seed's transient runs 101 periods in place of 54, and the lane benches about as much as before (1,892 against 1,932 s). A clean-clone run of bf039a6 before it took 28 min 6 s and 6,307 CPU s and ended SIGNOFF FAIL, because the front end's droop run stopped at ff on the short channel in the lane and model benches' own block runs (`doc/failures/droop-tap-sources.rst`); every other row was met and the faults caught. Of the earlier runs, 6e8a75a, 21b159b and 4cecd5f took 5,953, 7,219 and 6,230 CPU s for the same work on the same sources, so CPU seconds on this machine vary by about a fifth from run to run. The plan asks for 5,500 CPU s or less before the recovered-clock mode (about 2,180 CPU s more), and this run is 1,043 CPU s over it. This stands in `signoff/pending` (ci-cpu). A last clean-clone run, of 0cd3f6d (documents, tests, plots and a refactor of the block runs that leaves their decks the same, byte for byte), ended SIGNOFF OPEN with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 29 min 9 s and 6,738 CPU s (6,520 user, 218 system). A clean-clone run of 217c1fb (the gain stage's start-up deck fed through the CTLE's load, and a comment) ended the same way with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 27 min 12 s and 6,228 CPU s (6,024 user, 204 system). The last clean-clone run, of ebb6324 (the offset figures named as the offset bench's seeds, in this README only), ended SIGNOFF OPEN with rc 0, the same values in every row (the datasheet's row tables written again from its `values.csv` match those of 38cd66b in every row), faults 4 of 4 and the lock 2 of 2, but took 1 h 3 min 43 s and 14,402 CPU s (14,108 user, 294 system), over the 8,000 that CI allows, on a quiet machine of 8 cores (Intel Xeon Processor @ 2.00GHz) that ran every bench 1.9 to 2.3 times longer than the machine of 38cd66b's run: the six lane benches took 4,067 CPU s, the offset bench 3,837, the flow bench 2,049, the six model benches 806, the dfe_loop bench 642 and the logic bench 172, and the faults 1,309 s of wall time. The model bench on the long channel at tt, run again by hand alone on the same quiet machine after CI, took 129.9 CPU s, about twice its share of the earlier run's 375 s for six. The work is the same, so the difference is the machine's speed; on a machine of 2 cores at this speed CI would run for about two hours. This stands in `signoff/pending` (ci-cpu); the commit after it records that run in the documents only.
 
 The release check, `signoff run signoff/lane.toml --release`, was not run on this revision, because it passes only with nothing open and the recovered-clock rows are.
 
