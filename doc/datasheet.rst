@@ -852,7 +852,8 @@ sections name the runs of their own figures. A last clean-clone run, of
 and one of 217c1fb in 27 min 12 s and 6,228 CPU s. The last, of ebb6324,
 gave the same values again, but on a machine that ran every bench 1.9 to
 2.3 times longer it took 1 h 3 min 43 s and 14,402 CPU s, over the 8,000
-that CI allows (``ci-cpu`` in ``signoff/pending``).
+that CI allows, and the last, of a880db2, the same values in 58 min 5 s and
+13,229 CPU s on that machine (``ci-cpu`` in ``signoff/pending``).
 
 The release check, ``signoff run signoff/lane.toml --release``, was not run
 on this revision, because it passes only with nothing open. The items of

@@ -123,7 +123,7 @@ The detailed router takes 73% of the flow's CPU in two passes over every net, an
 
 Four planted faults stand in `signoff/lane.toml`, each a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one: the CTLE's degeneration switches on the wrong code polarity (ctle_peaking_high), a training start that keeps the tap and threshold (logic_failures, through the restart and override_live cases), the error slicer's threshold pair crossed a second time inside the StrongARM cell, so that training ends with ctle_fail and the model's margin at ss on the long channel falls to -41.5 mV (margin_long_mv; `benches/model_bench.py` on a patched copy, run by hand), and the flow's hold margin left at -200 ps, which leaves hold misses in the routed logic (flow_hold_fast, -0.073 ns in a run by hand). `tests/test_faults.py` checks that each still applies to the sources (`doc/failures/fault-patch-stale.rst`).
 
-The clean-clone CI run of commit 38cd66b (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 28 min 29 s of wall time and 6,543 CPU s (6,329 s user and 214 s system), within the 8,000 that CI allows, and ended SIGNOFF OPEN: the 37 rows of the lane as built met, the 18 rows of the recovered-clock mode open in `signoff/pending` because their benches (cdr and duty) do not exist yet, all four planted faults caught and the lock 2 of 2. Of its CPU, the six lane benches took 1,892 s, each with its own block runs (48 to 53 s) and training, the six model benches 375 s with theirs, the offset bench 1,650 s, the flow bench 978 s, the dfe_loop bench 341 s and the logic bench 79 s. The faults took 529 s of wall time at the end, most of it a second whole flow (887 CPU s) for the planted hold margin, then the model bench on the long channel at ss (68 s) and the logic bench (78 s). Against the run of 6e8a75a (5,953 CPU s) the offset bench takes about 750 CPU s more, because the trim DACs now draw under 30 µA and settle into their slicers with 2.3 to 3.0 clock periods, so a seed's transient runs 101 periods in place of 54, and the lane benches about as much as before (1,892 against 1,932 s). A clean-clone run of bf039a6 before it took 28 min 6 s and 6,307 CPU s and ended SIGNOFF FAIL, because the front end's droop run stopped at ff on the short channel in the lane and model benches' own block runs (`doc/failures/droop-tap-sources.rst`); every other row was met and the faults caught. Of the earlier runs, 6e8a75a, 21b159b and 4cecd5f took 5,953, 7,219 and 6,230 CPU s for the same work on the same sources, so CPU seconds on this machine vary by about a fifth from run to run. The plan asks for 5,500 CPU s or less before the recovered-clock mode (about 2,180 CPU s more), and this run is 1,043 CPU s over it. This stands in `signoff/pending` (ci-cpu). A last clean-clone run, of 0cd3f6d (documents, tests, plots and a refactor of the block runs that leaves their decks the same, byte for byte), ended SIGNOFF OPEN with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 29 min 9 s and 6,738 CPU s (6,520 user, 218 system). A clean-clone run of 217c1fb (the gain stage's start-up deck fed through the CTLE's load, and a comment) ended the same way with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 27 min 12 s and 6,228 CPU s (6,024 user, 204 system). The last clean-clone run, of ebb6324 (the offset figures named as the offset bench's seeds, in this README only), ended SIGNOFF OPEN with rc 0, the same values in every row (the datasheet's row tables written again from its `values.csv` match those of 38cd66b in every row), faults 4 of 4 and the lock 2 of 2, but took 1 h 3 min 43 s and 14,402 CPU s (14,108 user, 294 system), over the 8,000 that CI allows, on a quiet machine of 8 cores (Intel Xeon Processor @ 2.00GHz) that ran every bench 1.9 to 2.3 times longer than the machine of 38cd66b's run: the six lane benches took 4,067 CPU s, the offset bench 3,837, the flow bench 2,049, the six model benches 806, the dfe_loop bench 642 and the logic bench 172, and the faults 1,309 s of wall time. The model bench on the long channel at tt, run again by hand alone on the same quiet machine after CI, took 129.9 CPU s, about twice its share of the earlier run's 375 s for six. The work is the same, so the difference is the machine's speed; on a machine of 2 cores at this speed CI would run for about two hours. This stands in `signoff/pending` (ci-cpu); the commit after it records that run in the documents only.
+The clean-clone CI run of commit 38cd66b (`.ci/run` under `/usr/bin/time` with an empty HOME and a copy of shared/ beside the clone, on a quiet machine of 8 cores) took 28 min 29 s of wall time and 6,543 CPU s (6,329 s user and 214 s system), within the 8,000 that CI allows, and ended SIGNOFF OPEN: the 37 rows of the lane as built met, the 18 rows of the recovered-clock mode open in `signoff/pending` because their benches (cdr and duty) do not exist yet, all four planted faults caught and the lock 2 of 2. Of its CPU, the six lane benches took 1,892 s, each with its own block runs (48 to 53 s) and training, the six model benches 375 s with theirs, the offset bench 1,650 s, the flow bench 978 s, the dfe_loop bench 341 s and the logic bench 79 s. The faults took 529 s of wall time at the end, most of it a second whole flow (887 CPU s) for the planted hold margin, then the model bench on the long channel at ss (68 s) and the logic bench (78 s). Against the run of 6e8a75a (5,953 CPU s) the offset bench takes about 750 CPU s more, because the trim DACs now draw under 30 µA and settle into their slicers with 2.3 to 3.0 clock periods, so a seed's transient runs 101 periods in place of 54, and the lane benches about as much as before (1,892 against 1,932 s). A clean-clone run of bf039a6 before it took 28 min 6 s and 6,307 CPU s and ended SIGNOFF FAIL, because the front end's droop run stopped at ff on the short channel in the lane and model benches' own block runs (`doc/failures/droop-tap-sources.rst`); every other row was met and the faults caught. Of the earlier runs, 6e8a75a, 21b159b and 4cecd5f took 5,953, 7,219 and 6,230 CPU s for the same work on the same sources, so CPU seconds on this machine vary by about a fifth from run to run. The plan asks for 5,500 CPU s or less before the recovered-clock mode (about 2,180 CPU s more), and this run is 1,043 CPU s over it. This stands in `signoff/pending` (ci-cpu). A last clean-clone run, of 0cd3f6d (documents, tests, plots and a refactor of the block runs that leaves their decks the same, byte for byte), ended SIGNOFF OPEN with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 29 min 9 s and 6,738 CPU s (6,520 user, 218 system). A clean-clone run of 217c1fb (the gain stage's start-up deck fed through the CTLE's load, and a comment) ended the same way with the same values in every row, faults 4 of 4 and the lock 2 of 2, in 27 min 12 s and 6,228 CPU s (6,024 user, 204 system). The last clean-clone run, of ebb6324 (the offset figures named as the offset bench's seeds, in this README only), ended SIGNOFF OPEN with rc 0, the same values in every row (the datasheet's row tables written again from its `values.csv` match those of 38cd66b in every row), faults 4 of 4 and the lock 2 of 2, but took 1 h 3 min 43 s and 14,402 CPU s (14,108 user, 294 system), over the 8,000 that CI allows, on a quiet machine of 8 cores (Intel Xeon Processor @ 2.00GHz) that ran every bench 1.9 to 2.3 times longer than the machine of 38cd66b's run: the six lane benches took 4,067 CPU s, the offset bench 3,837, the flow bench 2,049, the six model benches 806, the dfe_loop bench 642 and the logic bench 172, and the faults 1,309 s of wall time. The model bench on the long channel at tt, run again by hand alone on the same quiet machine after CI, took 129.9 CPU s, about twice its share of the earlier run's 375 s for six. The work is the same, so the difference is the machine's speed; on a machine of 2 cores at this speed CI would run for about two hours. The last clean-clone run, of a880db2 (the README's sources of the device shares named), ended the same way with a `values.csv` identical to that of ebb6324, faults 4 of 4 and the lock 2 of 2, in 58 min 5 s and 13,229 CPU s (12,946 user, 283 system) on the same machine, each bench 1.7 to 2.4 times its CPU at 38cd66b (lane benches 3,824, offset bench 3,370, flow bench 2,318, model benches 746, dfe_loop bench 582, logic bench 191). Both runs stand in `signoff/pending` (ci-cpu); the commit after the last records it in the documents only.
 
 The release check, `signoff run signoff/lane.toml --release`, was not run on this revision, because it passes only with nothing open and the recovered-clock rows are.
 
